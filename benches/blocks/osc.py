@@ -1,0 +1,188 @@
+"""Oscillator bench: frequency and supply power of the dco at a band and fine code."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from konquad import spice, waves  # noqa: E402
+from konquad.measure import average_power, differential_crossings, fitted_frequency  # noqa: E402
+
+NETLISTS = ROOT / "build" / "netlists"
+RUNS = Path(os.environ.get("KONQUAD_RUNS", "/tmp/konquad-run")) / "osc"
+FINE_LINES = 46
+FINE_MAX = 511
+BANDS = 16
+PERIOD = 0.25e-9
+STEP = 5e-12
+SETTLE = 4e-9
+MEASURE = 4e-9
+PARALLEL = 2
+
+
+def default_cells():
+    names = ["dco_core", "dco_coarse", "dco_fine", "dco_prop"]
+    if (ROOT / "cells" / "bias_cgm.sch").is_file():
+        names.insert(0, "bias_cgm")
+    if (ROOT / "cells" / "div2_scl.sch").is_file():
+        names.append("div2_scl")
+    return [NETLISTS / f"{name}.spice" for name in names] + [ROOT / "spice" / "dco.spice"]
+
+
+def fine_thermometer(code):
+    """Levels of f0..f45 for a fine code 0..511."""
+    if not 0 <= code <= FINE_MAX:
+        raise ValueError(f"fine code {code} outside 0..{FINE_MAX}")
+    coarse_part, fine_part = code >> 4, code & 15
+    return [int(coarse_part > k) for k in range(31)] + [int(fine_part > k) for k in range(15)]
+
+
+def _defines(cells, name):
+    return any(f".subckt {name} " in Path(path).read_text().lower() for path in cells)
+
+
+def deck(cells=None, corner=spice.CORNERS["tt"], band=8, code=256, prop=0, settle=SETTLE, measure=MEASURE):
+    cells = [Path(path) for path in (cells or default_cells())]
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} outside 0..{BANDS - 1}")
+    level = {0: "0", 1: "vdd_dco"}
+    coarse = [level[(band >> bit) & 1] for bit in range(4)]
+    fine = [level[bit] for bit in fine_thermometer(code)]
+    lines = [f"* osc bench, band {band}, fine code {code}, bb_prop {prop}", spice.header(corner)]
+    lines += [f".include {path}" for path in cells]
+
+    # supplies, measured apart
+    lines += ["Vdco vdd_dco 0 {vdd}", "Vbias vdd_bias 0 {vdd}", "Vload vdd_load 0 {vdd}"]
+
+    # tail bias
+    if _defines(cells, "bias_cgm"):
+        lines.append("Xbias vdd_bias 0 vdd_bias vbn vbp bias_cgm")
+    else:
+        lines += ["Ibias vdd_bias vbn 50u", "XMdiode vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1", "Vbp vbp 0 0"]
+
+    # oscillator with static codes
+    controls = " ".join(coarse + fine)
+    lines.append(f"Xdco vdd_dco 0 vbn vdd_dco {controls} {level[prop]} outp outn dco")
+
+    # divider as the tank load, trim at mid code
+    if _defines(cells, "div2_scl"):
+        lines += ["Xdiv vdd_load 0 vbn vbp outp outn 0 0 0 0 vdd_load ip in qp qn div2_scl",
+                  "Xload_ip ip 0 cparasitic c=5f", "Xload_in in 0 cparasitic c=5f",
+                  "Xload_qp qp 0 cparasitic c=5f", "Xload_qn qn 0 cparasitic c=5f"]
+    else:
+        # stand-in for the divider's clock input, about 30 fF a side
+        lines += ["Xload_p outp 0 cap_cmim w=4.42u l=4.42u m=1", "Xload_n outn 0 cap_cmim w=4.42u l=4.42u m=1"]
+
+    # The kick is centred near the running common mode (0.57 vdd at tt) because a common-mode step
+    # settles through the coarse bank's 20 kOhm bias in about 13 ns. trtol=1000 holds every step at
+    # 5 ps, so decks one code apart see the same integration error and a 1-LSB step (35 ppm) resolves.
+    stop = settle + measure
+    lines += [".ic v(outp)={0.57*vdd+0.3} v(outn)={0.57*vdd-0.3}",
+              ".option method=trap trtol=1000",
+              ".save v(outp) v(outn) i(Vdco)",
+              f".tran {STEP:g} {stop:g} 0 {STEP:g}",
+              ".control", "run",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata wave.txt v(outp) v(outn) i(Vdco)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(cells=None, corner=spice.CORNERS["tt"], band=8, code=256, prop=0, settle=SETTLE, measure=MEASURE, folder=None):
+    """Frequency, dco supply power, cycles timed, differential amplitude and deck name of one run."""
+    name = f"{corner.name}_b{band}_c{code}_p{prop}"
+    folder = Path(folder) if folder else RUNS / name
+    spice.run(deck(cells, corner, band, code, prop, settle, measure), folder, name=name)
+    time, vectors = waves.read(folder / "wave.txt", ["v(outp)", "v(outn)", "i(vdco)"])
+    rises = differential_crossings(time, vectors["v(outp)"], vectors["v(outn)"], "rise")
+    # the tank is still settling at the start of the window, so a slope fit is used rather than the end edges
+    rises = rises[rises >= settle]
+    late = (vectors["v(outp)"] - vectors["v(outn)"])[time >= settle]
+    power = average_power(time, vectors["i(vdco)"], corner.vdd, settle, time[-1]) * 1e3
+    return {"freq_hz": fitted_frequency(rises), "power_mw": power, "cycles": rises.size,
+            "amplitude_v": 0.5 * (late.max() - late.min()), "deck": name}
+
+
+def run_many(points, cells=None, corner=spice.CORNERS["tt"], folder=None, **options):
+    """Runs (band, code, prop) points, two at a time, each in its own folder."""
+    def one(point):
+        band, code, prop = point
+        place = Path(folder) / f"{corner.name}_b{band}_c{code}_p{prop}" if folder else None
+        return run(cells, corner, band, code, prop, folder=place, **options)
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        return list(pool.map(one, points))
+
+
+def find_code(cells=None, corner=spice.CORNERS["tt"], target=4.0e9, folder=None):
+    """Band and fine code nearest the target. Returns (band, code, freq_hz, runs)."""
+    runs = []
+
+    # 1/f^2 is close to linear in the switched capacitance, so in band and in fine code
+    ends = run_many([(0, 256, 0), (BANDS - 1, 256, 0)], cells, corner, folder)
+    runs += ends
+    inverse = [1 / point["freq_hz"] ** 2 for point in ends]
+    per_band = (inverse[0] - inverse[1]) / (BANDS - 1)
+    band = int(np.clip(round((inverse[0] - 1 / target ** 2) / per_band), 0, BANDS - 1))
+
+    # fine slope in the chosen band
+    low, high = run_many([(band, 0, 0), (band, FINE_MAX, 0)], cells, corner, folder)
+    runs += [low, high]
+    per_code = (1 / low["freq_hz"] ** 2 - 1 / high["freq_hz"] ** 2) / FINE_MAX
+    neighbour = None
+    if target < low["freq_hz"] and band > 0:
+        neighbour = band - 1
+    elif target > high["freq_hz"] and band < BANDS - 1:
+        neighbour = band + 1
+    if neighbour is not None:
+        band = neighbour
+        low, high = run_many([(band, 0, 0), (band, FINE_MAX, 0)], cells, corner, folder)
+        runs += [low, high]
+        per_code = (1 / low["freq_hz"] ** 2 - 1 / high["freq_hz"] ** 2) / FINE_MAX
+    code = int(np.clip(round((1 / low["freq_hz"] ** 2 - 1 / target ** 2) / per_code), 0, FINE_MAX))
+
+    # check run, then one correction from the local slope
+    check = run_many([(band, code, 0)], cells, corner, folder)[0]
+    runs.append(check)
+    step = int(round((1 / check["freq_hz"] ** 2 - 1 / target ** 2) / per_code))
+    if step:
+        code = int(np.clip(code + step, 0, FINE_MAX))
+        check = run_many([(band, code, 0)], cells, corner, folder)[0]
+        runs.append(check)
+    return band, code, check["freq_hz"], runs
+
+
+def main():
+    corner = spice.corner_from_environment("tt")
+    points = [(0, 0, 0), (BANDS - 1, FINE_MAX, 0), (7, 256, 0), (8, 256, 0),
+              (8, 240, 0), (8, 256, 1)]
+    results = dict(zip(points, run_many(points, corner=corner)))
+    low, high = results[(0, 0, 0)], results[(BANDS - 1, FINE_MAX, 0)]
+    mid = results[(8, 256, 0)]
+    span_low, span_high = run_many([(8, 0, 0), (8, FINE_MAX, 0)], corner=corner)
+    band_step = mid["freq_hz"] - results[(7, 256, 0)]["freq_hz"]
+    prop_step = results[(8, 256, 1)]["freq_hz"] - mid["freq_hz"]
+    figures = {
+        "f_min_ghz": low["freq_hz"] / 1e9,
+        "f_max_ghz": high["freq_hz"] / 1e9,
+        "band_step_mhz": band_step / 1e6,
+        "mid_freq_ghz": mid["freq_hz"] / 1e9,
+        "lsb_span_khz": (span_high["freq_hz"] - span_low["freq_hz"]) / FINE_MAX / 1e3,
+        "lsb_step16_khz": (mid["freq_hz"] - results[(8, 240, 0)]["freq_hz"]) / 16 / 1e3,
+        "fine_span_bands": (span_high["freq_hz"] - span_low["freq_hz"]) / band_step,
+        "prop_step_khz": prop_step / 1e3,
+        "core_power_mw": mid["power_mw"],
+        "amplitude_v": mid["amplitude_v"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

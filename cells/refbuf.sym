@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 -60 50 60 50 {}
+L 4 -60 -50 -60 50 {}
+L 4 60 -50 60 50 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=vdd dir=inout}
+B 5 77.5 -2.5 82.5 2.5 {name=vss dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=in dir=in}
+B 5 77.5 17.5 82.5 22.5 {name=out dir=out}
+L 4 60 -20 80 -20 {}
+T {vdd} 55 -26 0 1 0.2 0.2 {}
+L 4 60 0 80 0 {}
+T {vss} 55 -6 0 1 0.2 0.2 {}
+L 4 -80 0 -60 0 {}
+T {in} -55 -6 0 0 0.2 0.2 {}
+L 4 60 20 80 20 {}
+T {out} 55 14 0 1 0.2 0.2 {}
+T {@symname} -40 -70 0 0 0.25 0.25 {}
+T {@name} -40 55 0 0 0.25 0.25 {}

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was checked before any design work by reviewers who had no part in it and had only the requirements and the plan, and they worked concrete cases through it by hand and with small phase models without simulating any circuit.
+The plan was then fixed for each finding that held, before the design began.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 33 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - With two cycles of latency the tracking limit cycle is +++--- (period 6, not 4). A proportional step of 2 LSB at 150 kHz gives -40.7 dBc at fref/6, and -37 to -38.5 dBc when 4.000 GHz falls between codes, yet a spur bench driven by a toggle pattern would pass.
+     - serious
+     - The tracking gear's proportional path is a separate 1-LSB varactor pair (dco_prop), driven by the retime flop half a cycle after the decision. The integral gain is 1/32, fine_t follows the bb_early register with no further stage, and the LSB at 4.0 GHz is held to 120 to 160 kHz at every corner. dco_prop and the retime flop are built in this release.
+     - Spur bench (ref_spur), driven by the model's noiseless tracking sequence at its worst integrator fraction, and the model's limit-cycle run. Both come in release 0.2.
+   * - DR2
+     - An acquisition step of 128 LSB plus the residual of the coarse search (up to 166 LSB at ss_hot) reaches a rail and biases the integrator by 25 to 40 LSB. A direct shift to a step of 2 LSB then walks the phase by up to 3 ns, and 59 to 76 of 100 modelled cold starts slipped or never locked.
+     - serious
+     - The acquisition step is 64 LSB, which keeps the step and the residual inside the code range. An intermediate gear (16 LSB, integral 1/4) is added, a gear shifts only on a balanced 64-cycle window with the integrator span within 24 LSB, and the integrator is loaded with the mean code at each shift.
+     - Model bench (lock_time) over lock codes 84 to 428, in release 0.2.
+   * - DR3
+     - On relock from held codes the acquisition integrator winds about 230 LSB during the slew, and a direct gear shift inherits the error. Of the return phases, 34 to 40% take over 4 µs (worst 7.2 to 7.8 µs), and loss of lock can fire during the slew and restart the coarse search.
+     - serious
+     - Relock runs the acquisition and intermediate gears with the integral gain at zero, because the held integrator already holds the frequency. LOR drops lock, and loss of lock is armed only after lock has been declared.
+     - Model bench (relock_time) over return phases across 8 ns, in release 0.2.
+   * - DR4
+     - A 150 kHz LSB needs a swing of 0.24 fF per varactor, but the smallest rfmode=1 sg13_lv_nmos has about 0.8 fF of gate capacitance, because the rf model adds 0.48 µm of capacitance width. A 16-finger unit then gives 8.2 LSB instead of 16, and the bank is not monotonic at the segment boundary.
+     - serious
+     - The 1-LSB unit is sized from the kit model, and each 16-LSB unit is m = 16 copies of the 1-LSB cell. Both are built in this release (dco_varunit uses an rfmode=0 device, and dco_fine places it with m = 16).
+     - Fine bench (osc_fine_step) at the top band at ff_cold and across the 15-to-16 boundary, in release 0.2.
+   * - DR5
+     - The whole transistor loop needs 37 to 42 reference cycles at about 52 s each, which is over 30 minutes a corner. The planned CI came to about 300 CPU-minutes with the faults.
+     - serious
+     - The whole loop runs at tt only (lock_tt), and each corner is held by the two-run form (settle and tencycle benches). The oscillator is split into short osc, bands and fine benches so that the band-slip fault reruns only osc, the model is split into model and jitter benches, and each bench has a CPU-minute budget.
+     - CI time is recorded at each landing. The loop bench runs at tt in this release, and its CPU time is recorded in *Design notes*. The settle and tencycle benches come in release 0.2.
+   * - DR6
+     - The ck0 converter drives the loaded TSPC clock inverter while the other three are unloaded, so those draw more Miller charge and ck0 arrives 2 to 3 ps early on every seed. The quad bench had no TSPC chain to show it.
+     - serious
+     - Each converter's clock inverter carries a copy of the TSPC clock load, and the quad bench holds tspc_div16 on ck0 and the copies on the other three. The copies are built in this release as tspc_clkload on the ck90, ck180 and ck270 converters.
+     - Quad bench (quad_error), on schematics in release 0.2 and on extracted layout in release 0.3.
+   * - DR7
+     - lor was synchronised into the ref_clk domain, which has no clock during an outage. lor then stays low and lock stays high while the reference is missing, and also at reset with no reference.
+     - serious
+     - lor is driven straight from the fb_clk watchdog flop, which resets to asserted, and lock is gated by it. The ref_clk domain keeps a sticky copy.
+     - Logic bench (an outage, and reset with no reference), in release 0.2.
+   * - DR8
+     - A reference gap during calibration sent the loop to the relock path with osc_en low and a half-done trim or band, which ended at a rail or in a false cal_fail. A count window across the gap is off by up to ±8 counts.
+     - serious
+     - Before the first lock, LOR restarts the sequencer at bias settle once the reference has been back for 64 cycles, and a count window that saw LOR is discarded. LOR takes the relock path only after lock.
+     - Logic bench (a reference gap inside each calibration step), in release 0.2.
+   * - DR9
+     - A stopped TSPC chain gives an increment of 0, which equals 16 mod 16. A dead divider then reads on target and the trim reports success.
+     - minor
+     - A toggle flop on fb_clk, synchronised into ref_clk, must change at least once every two reference cycles in each window. Otherwise the window is void and cal_fail is set.
+     - Logic bench (a calibration that cannot succeed, with a stalled count), in release 0.2.
+   * - DR10
+     - The watchdog's toggle misses reference edges for fb_clk of 57 to 70 MHz. The count aliases below 1.0 GHz at the divider, which an extracted divider at ss_hot can reach in the first trim steps.
+     - minor
+     - The watchdog watches a 2-bit Gray counter of ref_clk. The divider must run above 1.15 GHz at every trim code that the search can visit at ss_hot, extracted.
+     - Logic bench at 72 MHz fb_clk, in release 0.2. Free-running sweep of the div bench at ss_hot on extracted layout, in release 0.3.
+   * - DR11
+     - A runt pulse when the reference returns can clock part of a pending integrator update and move the code by up to 256 LSB.
+     - minor
+     - The logic's ref_clk passes a clock gate that closes on LOR and opens after 8 good cycles, with its enable synchronised on the ungated clock. Case 3 of the second review changes how the gate closes.
+     - Logic bench (a runt pulse on return), in release 0.2.
+   * - DR12
+     - quad_error has no corners key, so it appeared to need 20 seeds at each corner. signoff runs a row that has samples and no corners at the typical corner only (``signoff help spec``), so the figure is measured as it stands.
+     - not a fault
+     - The row is unchanged. Delay mismatch still grows at ss_hot, so the mismatch share of the 3 ps is also checked with 20 seeds at ss_hot outside CI, as a make target whose result is recorded.
+     - Crossings run, with the corners in release 0.2.
+
+Cases from a second review
+--------------------------
+
+A second review of the plan found six further cases, and each of them holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 29 20 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - The lock and loss-of-lock tests cannot see a large frequency error. A divider that drops out of injection lock and free-runs at 2.031 GHz gives fb_clk of 126.95 MHz, which beats with the reference once every 64 cycles. A 64-cycle window then holds 32 early decisions, and loss of lock (56 equal decisions or a rail) never fires.
+     - serious
+     - The count[7:0] frequency measurement keeps running in every gear. A gear exit and lock both require a window count error within ±1, and loss of lock is declared when consecutive windows exceed it.
+     - Logic bench, in release 0.2.
+     - Not built yet, listed as pending.
+   * - 2
+     - Relock hangs in acquisition if the oscillator drifted during a reference outage. With the integral gain at zero, the ±64 LSB proportional path must average out a 30 LSB drift, so a window holds about 47 decisions of one sign (17 early of 64) and never passes the exit test of 24 to 40. Nothing reloads the integrator and there is no timeout.
+     - serious
+     - The acquisition integral gain is restored when a window after the phase slew fails the exit test, and the coarse search restarts after a timeout. Oscillator drift is added to the relock sweep.
+     - Model bench (relock_time) with drift in the sweep, in release 0.2.
+     - Not built yet, listed as pending.
+   * - 3
+     - The clock gate cannot close while the reference is stopped. Its enable passes two flops on the ungated ref_clk, which has no edges, so the gate stays open and a runt pulse on return reaches part of the logic.
+     - serious
+     - LOR clears both enable flops asynchronously, and only the opening is synchronised.
+     - Logic bench, which checks that the first edges after an outage do not reach the gated clock, in release 0.2.
+     - Not built yet, listed as pending.
+   * - 4
+     - No row checked the sign of dco_prop, which is the tracking gear's only proportional path. An inverted bb_prop would give positive feedback on silicon while every row passed.
+     - serious
+     - The loop bench forces the detector early and then late on transistors (refbuf, bbpd and the oscillator with its fine codes fixed) and measures the signed change of oscillator frequency. The configuration carries the row prop_sign, with at most 0 wrong signs.
+     - Loop bench (prop_sign) in this release. In release 0.2 the tencycle bench counts a wrong sign in wrong_sign, and the model takes this signed gain.
+     - Fixed in this release.
+   * - 5
+     - Start-up deadlocks if bias_en resets low. With no bias the divider does not run and there is no fb_clk, so the watchdog never opens the clock gate and the sequencer never starts.
+     - serious
+     - bias_en resets high, with a reset trim code at which the divider oscillates. The model's fb_clk runs only while bias_en is high, and the cold-start test starts from reset.
+     - Model bench (lock_time) cold start from reset, in release 0.2.
+     - Not built yet, listed as pending.
+   * - 6
+     - A loss of reference during a repeated coarse search relocks from a trial band. After the first lock the codes are held by the after-lock rule, and a band two steps too high can pass every gear and lock test at about 4.076 GHz.
+     - serious
+     - Codes are held and reused only from a completed lock, with a valid flag that loss of lock clears. Otherwise calibration restarts when the reference returns.
+     - Logic bench, in release 0.2.
+     - Not built yet, listed as pending.

@@ -1,0 +1,133 @@
+module kq_loop_filter #(
+    parameter int WINDOW_LOG2_MAX = 8,
+    parameter int SPAN_LIMIT = 24
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        bb_early,
+
+    input  logic [3:0]  window_log2,
+    input  logic [7:0]  kp_acquisition,
+    input  logic [7:0]  kp_intermediate,
+    input  logic [9:0]  ki_acquisition,
+    input  logic [9:0]  ki_intermediate,
+    input  logic [9:0]  ki_tracking,
+
+    input  logic        load,
+    input  logic [8:0]  load_code,
+    input  logic [1:0]  load_gear,
+
+    output logic [45:0] fine_t,
+    output logic [8:0]  code,
+    output logic [1:0]  gear
+);
+
+    localparam logic [1:0] ACQUISITION = 2'd0;
+    localparam logic [1:0] INTERMEDIATE = 2'd1;
+    localparam logic [1:0] TRACKING = 2'd2;
+
+    // integrator in 1/32 LSB: 9 integer and 5 fraction bits
+    localparam logic [13:0] INTEGRATOR_MAX = 14'(511 << 5);
+    localparam logic [13:0] INTEGRATOR_MID = 14'(256 << 5);
+    localparam int COUNT_BITS = WINDOW_LOG2_MAX + 1;
+    localparam int SUM_BITS = 14 + WINDOW_LOG2_MAX;
+
+    logic [13:0] integrator;
+    logic [COUNT_BITS-1:0] cycle_count, early_count;
+    logic [SUM_BITS-1:0] window_sum;
+    logic [8:0] level_min, level_max;
+
+    // gains of the present gear, gear 3 acts as tracking
+    logic [7:0] kp;
+    logic [9:0] ki;
+
+    assign kp = gear == ACQUISITION ? kp_acquisition : gear == INTERMEDIATE ? kp_intermediate : 8'd0;
+    assign ki = gear == ACQUISITION ? ki_acquisition : gear == INTERMEDIATE ? ki_intermediate : ki_tracking;
+
+    // integral step, saturating
+    logic signed [15:0] integrator_sum;
+    logic [13:0] integrator_next;
+    logic [8:0] level_next;
+
+    assign integrator_sum = bb_early ? $signed({2'b00, integrator}) - $signed({6'd0, ki})
+                                     : $signed({2'b00, integrator}) + $signed({6'd0, ki});
+    assign integrator_next = integrator_sum < 0 ? 14'd0
+                           : integrator_sum > $signed({2'b00, INTEGRATOR_MAX}) ? INTEGRATOR_MAX
+                           : integrator_sum[13:0];
+    assign level_next = integrator_next[13:5];
+
+    // proportional step on the code, saturating
+    logic signed [10:0] code_step;
+    logic [8:0] code_next;
+
+    assign code_step = bb_early ? $signed({2'b00, level_next}) - $signed({3'd0, kp})
+                                : $signed({2'b00, level_next}) + $signed({3'd0, kp});
+    assign code_next = code_step < 0 ? 9'd0 : code_step > 11'sd511 ? 9'd511 : code_step[8:0];
+
+    // window totals including this cycle
+    // window_log2 must lie in 3..WINDOW_LOG2_MAX, because the counters wrap beyond it
+    logic [COUNT_BITS-1:0] window_length, early_total;
+    logic window_first, window_last;
+    logic [SUM_BITS-1:0] sum_total;
+    logic [8:0] level, min_total, max_total;
+
+    assign window_length = COUNT_BITS'(1) << window_log2;
+    assign window_first = cycle_count == '0;
+    assign window_last = cycle_count >= window_length - 1'b1;
+    assign level = integrator[13:5];
+    assign early_total = (window_first ? '0 : early_count) + COUNT_BITS'(bb_early);
+    assign sum_total = (window_first ? '0 : window_sum) + SUM_BITS'(integrator);
+    assign min_total = (window_first || level < level_min) ? level : level_min;
+    assign max_total = (window_first || level > level_max) ? level : level_max;
+
+    // shift on 3/8 to 5/8 early decisions and a small span
+    logic [COUNT_BITS+2:0] early_eighths, window_three_eighths, window_five_eighths;
+    logic balanced, steady, shift;
+    // The shift reloads the integrator's own window mean, fraction kept. The mean applied code would carry
+    // the proportional steps, which cancel only in an exactly balanced window.
+    logic [13:0] mean_integrator;
+
+    assign early_eighths = {early_total, 3'b000};
+    assign window_three_eighths = {2'b00, window_length, 1'b0} + {3'b000, window_length};
+    assign window_five_eighths = {1'b0, window_length, 2'b00} + {3'b000, window_length};
+    assign balanced = early_eighths >= window_three_eighths && early_eighths <= window_five_eighths;
+    assign steady = max_total - min_total <= 9'(SPAN_LIMIT);
+    assign shift = window_last && balanced && steady && gear < TRACKING;
+    assign mean_integrator = 14'(sum_total >> window_log2);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integrator <= INTEGRATOR_MID;
+            code <= 9'd256;
+            gear <= ACQUISITION;
+            cycle_count <= '0;
+            early_count <= '0;
+            window_sum <= '0;
+            level_min <= '0;
+            level_max <= '0;
+        end else if (load) begin
+            integrator <= {load_code, 5'd0};
+            code <= load_code;
+            gear <= load_gear;
+            cycle_count <= '0;
+        end else begin
+            if (shift) begin
+                integrator <= mean_integrator;
+                code <= mean_integrator[13:5];
+                gear <= gear + 1'b1;
+            end else begin
+                integrator <= integrator_next;
+                code <= code_next;
+            end
+
+            cycle_count <= window_last ? '0 : cycle_count + 1'b1;
+            early_count <= early_total;
+            window_sum <= sum_total;
+            level_min <= min_total;
+            level_max <= max_total;
+        end
+    end
+
+    kq_thermometer thermometer (.code(code), .fine_t(fine_t));
+
+endmodule
