@@ -24,7 +24,7 @@ REFERENCE_PERIOD = 8e-9
 TARGET = 32 / REFERENCE_PERIOD
 SETTLE = 6e-9
 PRESET_TIME = 0.52e-9
-START_ERROR = 28e-12
+START_ERROR = 24e-12
 LEAST_START_ERROR = 20e-12
 HELD_CYCLES = 16
 GEARS = {"acquisition": 0, "intermediate": 1, "tracking": 2}
@@ -116,7 +116,8 @@ def deck(files, corner, preset, first_edge, stop, tank=False):
     """The loop deck. The reference stays low until first_edge, so two runs that differ only there agree until then."""
     part = analog(preset["variant"])
     band, trim = preset["band"], preset["trim"]
-    plusargs = ["./loop_filter.vvp", f"+code={preset['fine']}", f"+gear={GEARS['intermediate']}",
+    # the relock path: codes that already hold the frequency, so the intermediate gear runs with no integral gain
+    plusargs = ["./loop_filter.vvp", f"+code={preset['fine']}", f"+gear={GEARS['intermediate']}", "+ki_mid=0",
                 f"+window_log2={preset['window_log2']}", "+log=./filter.log"]
     saved = [f"v({part.reference})", f"v({part.feedback})", "i(vdd)"]
     saved += [f"v({node})" for node in part.tank] if tank else []
@@ -221,24 +222,29 @@ def presets(files, corner, variant, folder):
 
 def first_reference_edge(files, corner, preset, folder):
     """START_ERROR behind the detector's threshold at the first feedback edge after SETTLE, from the same deck
-    with the reference held low. Where the tank misses the target by more than half an LSB, the fine code is
-    corrected and the open run repeated, because the loop's time step reads the frequency differently from the
-    block bench's."""
+    with the reference held low until just after that edge. Where the tank misses the target by more than half
+    an LSB, the fine code is corrected and the open run repeated, because the loop's time steps read the
+    frequency differently from the block bench's."""
     part = analog(preset["variant"])
-    stop = SETTLE + REFERENCE_PERIOD + 0.5e-9
+    stop = SETTLE + REFERENCE_PERIOD + 1.5e-9
+    probe = SETTLE + REFERENCE_PERIOD + 0.6e-9
     for attempt in range(3):
-        time, vectors = simulate(files, corner, preset, folder / f"open{attempt}", stop + REFERENCE_PERIOD, stop, tank=True)
+        time, vectors = simulate(files, corner, preset, folder / f"open{attempt}", probe, stop, tank=True)
         tank = measure.differential_crossings(time, vectors[f"v({part.tank[0]})"], vectors[f"v({part.tank[1]})"], "rise")
-        frequency = measure.frequency(tank[tank > SETTLE])
+        frequency = measure.frequency(tank[(tank > SETTLE) & (tank < probe)])
         correction = round((TARGET - frequency) / preset["lsb"])
         if correction == 0 or preset["variant"] != "transistor":
             break
         preset["fine"] = min(511, max(0, preset["fine"] + correction))
+
+    # the error is taken at the detector's reference input, which lags the source by the reference buffer
     fb = measure.crossings(time, vectors[f"v({part.feedback})"], corner.vdd / 2, "rise")
-    after = fb[fb > SETTLE]
-    if after.size == 0:
-        raise SystemExit(f"loop: no feedback edge after {SETTLE * 1e9:.0f} ns with the loop open; see {folder}")
-    return float(after[0] - preset["threshold"] - START_ERROR), frequency
+    ref = measure.crossings(time, vectors[f"v({part.reference})"], corner.vdd / 2, "rise")
+    after = fb[(fb > SETTLE) & (fb < probe)]
+    if after.size == 0 or ref.size == 0:
+        raise SystemExit(f"loop: no feedback edge after {SETTLE * 1e9:.0f} ns, or no reference edge, in the open run; see {folder}")
+    buffer_delay = ref[0] - probe
+    return float(after[0] - preset["threshold"] - START_ERROR - buffer_delay), frequency
 
 
 def main():

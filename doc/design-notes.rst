@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each design failure met while building release 0.1 is recorded here with its cause and its fix. Figures are from
-schematic simulations at tt unless a line says otherwise, and name the bench that made them.
+Each design failure met while building release 0.1 is recorded here with its cause and its fix, followed by the
+bring-up of the closed loop. Figures are from schematic simulations at tt unless a line says otherwise, and name
+the bench that made them.
 
 Oscillator
 ----------
@@ -146,3 +147,79 @@ Benches
      - dco_fine's netlist already holds dco_varunit, and a second definition makes ngspice drop the m of a
        subcircuit instance.
      - dco_varunit and tspc_dff are never listed or included on their own.
+
+Closed-loop bring-up
+--------------------
+
+The loop was first closed around behavioural blocks (spice/behavioural.spice: a B-source phase integrator for the
+oscillator, the dividers from its phase, and an XSPICE detector), and the blocks were then swapped for their
+transistor cells. Each row is one run of ``python3 benches/loop.py --variant NAME`` unless it names another command.
+The phase error is taken against the detector's own threshold, which the run's decisions bracket.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Run
+     - Blocks on transistors
+     - Result
+   * - behavioural, first try
+     - none
+     - Not locked. The behavioural detector decided early on every edge, and the preset code was 40 MHz fast. Both
+       fixed (see Benches above).
+   * - behavioural
+     - none
+     - Locked. Tracking from cycle 15, hold error 3.7 ps over the last 16 of 36 cycles (intermediate integral gain
+       1/4).
+   * - detector
+     - refbuf, bbpd
+     - Locked at the detector's threshold (24.6 ps after the reference edge in that run, during its redesign).
+       Started 70 ps from lock, because the start was placed without the threshold. Tracking from cycle 23, hold
+       error 10.0 ps: the phase walked after the shift.
+   * - divider16
+     - refbuf, bbpd, tspc_div16
+     - Not run on its own. The transistor divide-by-16 went in with the divider swap below.
+   * - divider
+     - bias_cgm, div2_scl, cml2cmos, phase_buf, tspc_div16, tspc_clkload, refbuf, bbpd, lane samplers
+     - First try: the operating point failed (the TSPC chain's dynamic nodes, fixed by a Johnson-state .ic).
+       Then locked with a static offset of 26.4 ps, started 75 ps from lock, tracking from cycle 23, hold error
+       14.0 ps. The long pull-in wound the intermediate integrator 3.2 LSB below the needed code, and the
+       tracking gear drifted 1 ps a cycle after the shift.
+   * - transistor, attempt 1
+     - every block (konquad_analog)
+     - ``signoff sim signoff/konquad.toml loop --corner tt``. Locked, static offset 27.4 ps, start error -57 ps
+       (the placement left out refbuf's delay), tracking from cycle 23, hold error 20.6 ps, power 7.99 mW. The
+       integrator wound 2.2 LSB low, and the phase drifted 1 ps a cycle in tracking.
+   * - transistor, attempt 2
+     - every block
+     - Placement through refbuf fixed, start error +22.7 ps, intermediate integral gain 1/4. Tracking from cycle 15,
+       hold error 6.3 ps, power 7.99 mW (run by hand with the same netlists, outside signoff).
+   * - transistor, attempt 3
+     - every block
+     - ``signoff sim signoff/konquad.toml loop --corner tt``, the bench as committed. Start error +22.1 ps, the
+       intermediate gear with no integral gain (the relock path from held codes), tracking from cycle 15, hold
+       error 6.9 ps, power 7.99 mW, proportional step +138.5 kHz from early to late (with a capacitor standing in for
+       the divider on the tank; the committed bench holds div2_scl there and gives +139.4 kHz). lock_tt, power
+       and prop_sign met.
+
+Two lessons shaped the bench. First, a phase step taken in the intermediate gear winds its integrator by about a
+quarter LSB a cycle of pull-in, and the winding decays with a time constant of Kp/Ki = 64 cycles, so a 40-cycle
+run cannot wait for it. A phase-domain sweep of start errors from 20 to 40 ps and frequency residuals of
++-0.5 LSB (a short script, not kept) gave a worst hold error of 16.7 ps with the integral gain at 1/4 and 9.3 ps
+with it at zero. The bench therefore runs the relock path: it presets codes that already hold the frequency
+(measured in its own open-loop run) and runs the intermediate gear with no integral gain, as the logic will after
+a loss of reference. Second, the tracking gear's code is the integer part of the integrator, so a reload that
+lands exactly on an integer steps the code down on the first early decision. The hold error of attempt 3 (6.9 ps)
+comes mostly from that step, which the tracking integral removes in about 18 cycles.
+
+The hold error depends on where the intermediate limit cycle stands at the shift. Only starts of about 22 ps were
+run on transistors, and larger starts were run only in the phase-domain sweep above.
+
+CPU time of the loop bench
+--------------------------
+
+Attempt 3 took 34.5 CPU-minutes and 30.8 minutes of wall time on this machine: about 2 minutes of block runs
+(oscillator code search, divider trim, detector threshold and the proportional-sign pair, up to six ngspice runs at
+once), two open-loop runs of 15.5 ns (1.5 minutes each, the second after a fine-code correction of -5 LSB), and
+the closed loop of 40 reference cycles in 26.4 minutes, or 40 s a reference cycle for 488 transistors and
+35 kit resistors and capacitors in konquad_analog, and 44 transistors in the four lane samplers. This is within the 40 minutes that the plan allows for the loop at tt.

@@ -24,7 +24,7 @@ Findings
    * - DR2
      - An acquisition step of 128 LSB plus the residual of the coarse search (up to 166 LSB at ss_hot) reaches a rail and biases the integrator by 25 to 40 LSB. A direct shift to a step of 2 LSB then walks the phase by up to 3 ns, and 59 to 76 of 100 modelled cold starts slipped or never locked.
      - serious
-     - The acquisition step is 64 LSB, which keeps the step and the residual inside the code range. An intermediate gear (16 LSB, integral 1/4) is added, a gear shifts only on a balanced 64-cycle window with the integrator span within 24 LSB, and the integrator is loaded with the mean code at each shift.
+     - The acquisition step is 64 LSB, which keeps the step and the residual inside the code range. An intermediate gear (16 LSB, integral 1/4) is added, a gear shifts only on a balanced 64-cycle window with the integrator span within 24 LSB, and the integrator is reloaded at each shift. As built, the reload is the integrator's own mean over the window, because the mean applied code carries the proportional steps of an unbalanced window.
      - Model bench (lock_time) over lock codes 84 to 428, in release 0.2.
    * - DR3
      - On relock from held codes the acquisition integrator winds about 230 LSB during the slew, and a direct gear shift inherits the error. Of the return phases, 34 to 40% take over 4 µs (worst 7.2 to 7.8 µs), and loss of lock can fire during the slew and restart the coarse search.

@@ -27,19 +27,6 @@ DRIVE_PEAK = 0.4
 DRIVE_OHMS = 125.0
 INPUT_CYCLES = 96
 
-LOAD_ESTIMATE = """
-* stands in for cml2cmos: its input pair and tail, plus 10 fF of wire on each input
-.subckt cml2cmos_estimate vdd vss vbn inp inn out tclk
-xtail tail vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4
-xleft out inp tail vss sg13_lv_nmos w=2u l=0.13u ng=1
-xright tclk inn tail vss sg13_lv_nmos w=2u l=0.13u ng=1
-rleft vdd out 2k
-rright vdd tclk 2k
-xwirep inp vss cparasitic c=10f
-xwiren inn vss cparasitic c=10f
-.ends
-"""
-
 # converter inputs as the IP wires them
 CONVERTERS = (("ck0", "ip", "in"), ("ck90", "qp", "qn"), ("ck180", "in", "ip"), ("ck270", "qn", "qp"))
 
@@ -53,11 +40,8 @@ def default_cells():
     if given:
         return [given]
     names = ["bias_cgm", "div2_scl", "cml2cmos", "tspc_clkload"]
-    return [str(netlist(name)) for name in names if netlist(name).is_file()]
+    return [str(netlist(name)) for name in names]
 
-
-def defines(cells, name):
-    return any(f".subckt {name} " in Path(path).read_text().lower() for path in cells)
 
 
 def trim_sources(code, vdd_name="{vdd}"):
@@ -68,9 +52,6 @@ def common(cells, corner, code):
     """Bias, divider, loads and supplies shared by both decks."""
     cells = list(cells or default_cells())
     lines = [spice.header(corner)] + [f".include {path}" for path in cells]
-    converter = "cml2cmos" if defines(cells, "cml2cmos") else "cml2cmos_estimate"
-    if converter == "cml2cmos_estimate":
-        lines.append(LOAD_ESTIMATE)
 
     lines += ["vsupply vdd 0 {vdd}", "vdivider vddd 0 {vdd}", "vloads vddl 0 {vdd}"]
     lines.append("xbias vdd 0 vdd vbn vbp bias_cgm")
@@ -78,9 +59,8 @@ def common(cells, corner, code):
     lines.append("xdiv vddd 0 vbn vbp ckp ckn trim0 trim1 trim2 trim3 trim4 ip in qp qn div2_scl")
 
     for name, plus, minus in CONVERTERS:
-        lines.append(f"x{name} vddl 0 vbn {plus} {minus} {name} t{name} {converter}")
-        if defines(cells, "tspc_clkload"):
-            lines.append(f"xclock{name} vddl 0 t{name} tspc_clkload")
+        lines.append(f"x{name} vddl 0 vbn {plus} {minus} {name} t{name} cml2cmos")
+        lines.append(f"xclock{name} vddl 0 t{name} tspc_clkload")
     return lines
 
 
@@ -213,8 +193,7 @@ def lock_range(cells=None, corner=spice.CORNERS["tt"], code=16, center=4.0e9, lo
 
 def main():
     corner = spice.corner_from_environment()
-    loads = "cml2cmos" if defines(default_cells(), "cml2cmos") else "estimated converter inputs"
-    print(f"# corner {corner.name}, schematic, outputs loaded by {loads}")
+    print(f"# corner {corner.name}, schematic, outputs loaded by cml2cmos")
     for code in (0, 8, 16, 24, 31):
         found = free_running(corner=corner, code=code)
         print(f"free_ghz_trim{code} = {found['frequency'] / 1e9:.4g}")

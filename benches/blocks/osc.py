@@ -27,11 +27,7 @@ PARALLEL = 2
 
 
 def default_cells():
-    names = ["dco_core", "dco_coarse", "dco_fine", "dco_prop"]
-    if (ROOT / "cells" / "bias_cgm.sch").is_file():
-        names.insert(0, "bias_cgm")
-    if (ROOT / "cells" / "div2_scl.sch").is_file():
-        names.append("div2_scl")
+    names = ["bias_cgm", "dco_core", "dco_coarse", "dco_fine", "dco_prop", "div2_scl"]
     return [NETLISTS / f"{name}.spice" for name in names] + [ROOT / "spice" / "dco.spice"]
 
 
@@ -42,9 +38,6 @@ def fine_thermometer(code):
     coarse_part, fine_part = code >> 4, code & 15
     return [int(coarse_part > k) for k in range(31)] + [int(fine_part > k) for k in range(15)]
 
-
-def _defines(cells, name):
-    return any(f".subckt {name} " in Path(path).read_text().lower() for path in cells)
 
 
 def deck(cells=None, corner=spice.CORNERS["tt"], band=8, code=256, prop=0, settle=SETTLE, measure=MEASURE):
@@ -61,23 +54,16 @@ def deck(cells=None, corner=spice.CORNERS["tt"], band=8, code=256, prop=0, settl
     lines += ["Vdco vdd_dco 0 {vdd}", "Vbias vdd_bias 0 {vdd}", "Vload vdd_load 0 {vdd}"]
 
     # tail bias
-    if _defines(cells, "bias_cgm"):
-        lines.append("Xbias vdd_bias 0 vdd_bias vbn vbp bias_cgm")
-    else:
-        lines += ["Ibias vdd_bias vbn 50u", "XMdiode vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1", "Vbp vbp 0 0"]
+    lines.append("Xbias vdd_bias 0 vdd_bias vbn vbp bias_cgm")
 
     # oscillator with static codes
     controls = " ".join(coarse + fine)
     lines.append(f"Xdco vdd_dco 0 vbn vdd_dco {controls} {level[prop]} outp outn dco")
 
     # divider as the tank load, trim at mid code
-    if _defines(cells, "div2_scl"):
-        lines += ["Xdiv vdd_load 0 vbn vbp outp outn 0 0 0 0 vdd_load ip in qp qn div2_scl",
-                  "Xload_ip ip 0 cparasitic c=5f", "Xload_in in 0 cparasitic c=5f",
-                  "Xload_qp qp 0 cparasitic c=5f", "Xload_qn qn 0 cparasitic c=5f"]
-    else:
-        # stand-in for the divider's clock input, about 30 fF a side
-        lines += ["Xload_p outp 0 cap_cmim w=4.42u l=4.42u m=1", "Xload_n outn 0 cap_cmim w=4.42u l=4.42u m=1"]
+    lines += ["Xdiv vdd_load 0 vbn vbp outp outn 0 0 0 0 vdd_load ip in qp qn div2_scl",
+              "Xload_ip ip 0 cparasitic c=5f", "Xload_in in 0 cparasitic c=5f",
+              "Xload_qp qp 0 cparasitic c=5f", "Xload_qn qn 0 cparasitic c=5f"]
 
     # The kick is centred near the running common mode (0.57 vdd at tt) because a common-mode step
     # settles through the coarse bank's 20 kOhm bias in about 13 ns. trtol=1000 holds every step at

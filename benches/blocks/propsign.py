@@ -21,7 +21,7 @@ RESOLUTION_HZ = 20e3
 
 
 def default_cells():
-    names = ["bias_cgm", "dco_core", "dco_coarse", "dco_fine", "dco_prop", "refbuf", "bbpd"]
+    names = ["bias_cgm", "dco_core", "dco_coarse", "dco_fine", "dco_prop", "div2_scl", "refbuf", "bbpd"]
     return spice.cell_netlists(names) + [spice.stdcells()]
 
 
@@ -38,9 +38,12 @@ vdd vdd 0 {{vdd}}
 xbias vdd 0 vdd vbn vbp bias_cgm
 xdco vdd 0 vbn vdd {controls} bb_prop tankp tankn dco
 
-* tank load standing in for the divider's clock input
-xload_p tankp 0 cap_cmim w=4.42u l=4.42u m=1
-xload_n tankn 0 cap_cmim w=4.42u l=4.42u m=1
+* divider on the tank at mid trim
+xdiv vdd 0 vbn vbp tankp tankn 0 0 0 0 vdd ip in qp qn div2_scl
+xload_ip ip 0 cparasitic c=5f
+xload_in in 0 cparasitic c=5f
+xload_qp qp 0 cparasitic c=5f
+xload_qn qn 0 cparasitic c=5f
 
 * reference and feedback through 50 ohm with 50 ps edges
 vref ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE - 25e-12:.6e} 50p 50p {REFERENCE_PERIOD / 2 - 50e-12:.6e} {REFERENCE_PERIOD:.6e})
