@@ -235,6 +235,8 @@ def first_reference_edge(files, corner, preset, folder):
         correction = round((TARGET - frequency) / preset["lsb"])
         if correction == 0 or preset["variant"] != "transistor":
             break
+        if attempt == 2:
+            raise SystemExit(f"loop: the open-loop frequency was still {correction:+d} LSB off after three runs; see {folder}")
         preset["fine"] = min(511, max(0, preset["fine"] + correction))
 
     # the error is taken at the detector's reference input, which lags the source by the reference buffer
