@@ -202,7 +202,8 @@ The tracking integrator, at 1/32 LSB a cycle, would need over a hundred cycles t
 
 The window is 64 cycles by default.
 The closed-loop bench sets window_log2 to 3 (8 cycles) so that the shift to tracking falls inside its run.
-It starts in the intermediate gear from a preset code with a phase error of at least 20 ps, and passes when the filter is in tracking for the last 16 of its at most 40 cycles.
+It runs the relock path: the code is preset from the bench's own open-loop run, so that it already holds the frequency, and the intermediate gear runs with no integral gain.
+The first reference edge is placed 24 ps from the detector's threshold, and the run fails unless the start error is at least 20 ps and the filter is in tracking for the last 16 of its 40 cycles.
 The load inputs (load_code, load_gear) set the integrator, the code and the gear at once, and the sequencer will use them in release 0.2.
 
 Logic
