@@ -223,3 +223,5 @@ Attempt 3 took 34.5 CPU-minutes and 30.8 minutes of wall time on this machine: a
 once), two open-loop runs of 15.5 ns (1.5 minutes each, the second after a fine-code correction of -5 LSB), and
 the closed loop of 40 reference cycles in 26.4 minutes, or 40 s a reference cycle for 488 transistors and
 35 kit resistors and capacitors in konquad_analog, and 44 transistors in the four lane samplers. This is within the 40 minutes that the plan allows for the loop at tt.
+The same bench under ``signoff run`` in ``.ci/run`` on a clean clone gave the same figures (hold error 6.915 ps,
+power 7.9949 mW) in 35.4 CPU-minutes and 31.7 minutes of wall time, and the whole ``.ci/run`` took 31.8 minutes.

@@ -33,7 +33,7 @@ in transient, so a noiseless run shows no random jitter.
 
 | Quantity | Limit | Result | Run |
 |---|---|---|---|
-| Closed loop at tt: largest phase error, last 16 of 40 reference cycles, from a 22 ps start | 10 ps (lock_tt) | 6.9 ps (tracking from cycle 15) | `loop` bench at tt, transistors (`signoff sim`, attempt 3 in the design notes) |
+| Closed loop at tt: largest phase error, last 16 of 40 reference cycles, from a 22 ps start | 10 ps (lock_tt) | 6.9 ps (tracking from cycle 15) | `loop` bench at tt, transistors: `signoff sim` (attempt 3 in the design notes) and `signoff run` in `.ci/run` gave the same 6.915 ps |
 | Supply power of the closed loop at tt | 90 mW (60 mW stretch) | 7.99 mW | `loop` bench at tt, transistors |
 | Frequency change from detector early to late, through refbuf, bbpd and dco_prop | positive (prop_sign) | +139.4 kHz (0 wrong signs) | `python3 benches/blocks/propsign.py`, the runs that the `loop` bench repeats |
 | Oscillator range at tt, band 0 fine 0 to band 15 fine 511 | 3.90 to 4.10 GHz at every corner | 3.685 to 4.336 GHz | `python3 benches/blocks/osc.py`, tt only |
