@@ -181,6 +181,20 @@ def filter_log(path):
     return rows
 
 
+def phase_record(time, vectors, rows, part, vdd):
+    """Reference edges, phase errors, the decisions on them, and the detector threshold that those decisions bracket."""
+    ref = measure.crossings(time, vectors[f"v({part.reference})"], vdd / 2, "rise")
+    fb = measure.crossings(time, vectors[f"v({part.feedback})"], vdd / 2, "rise")
+    errors = measure.phase_errors(ref, fb, REFERENCE_PERIOD)
+    if len(rows) < len(ref):
+        raise SystemExit(f"loop: the loop filter logged {len(rows)} edges for {len(ref)} reference edges")
+
+    # the filter registers at edge k + 1 the decision that the detector took at edge k
+    decided = min(len(errors), len(rows) - 1)
+    early = [rows[index + 1][1] for index in range(decided)]
+    return ref, errors, early, measure.decision_threshold(errors[:decided], early)
+
+
 def behavioural_code(target=TARGET, base=3.7e9, band_step=38e6, lsb=140e3):
     """Band and fine code of dco_behav's default parameters nearest the target, with the code near mid-scale."""
     band = min(15, max(0, round((target - base - 256 * lsb) / band_step)))
@@ -268,19 +282,11 @@ def main():
     time, vectors = simulate(files, corner, preset, folder / "closed", first_edge, stop)
 
     part = analog(preset["variant"])
-    ref = measure.crossings(time, vectors[f"v({part.reference})"], corner.vdd / 2, "rise")
-    fb = measure.crossings(time, vectors[f"v({part.feedback})"], corner.vdd / 2, "rise")
-    errors = measure.phase_errors(ref, fb, REFERENCE_PERIOD)
     rows = filter_log(folder / "closed" / "filter.log")
-    if len(rows) < len(ref):
-        raise SystemExit(f"loop: the loop filter logged {len(rows)} edges for {len(ref)} reference edges")
+    ref, errors, early, (threshold, contradicting, bracket) = phase_record(time, vectors, rows, part, corner.vdd)
+    decided = len(early)
     gears = [row[4] for row in rows]
     tracking = next((index for index, gear in enumerate(gears) if gear == GEARS["tracking"]), None)
-
-    # the filter registers at edge k + 1 the decision that the detector took at edge k
-    decided = min(len(errors), len(rows) - 1)
-    early = [rows[index + 1][1] for index in range(decided)]
-    threshold, contradicting, bracket = measure.decision_threshold(errors[:decided], early)
     start_error = errors[0] - threshold
 
     held_start = ref[-HELD_CYCLES] - REFERENCE_PERIOD / 2

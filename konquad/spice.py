@@ -42,6 +42,12 @@ def cell_netlists(names=CELLS):
     return [folder / f"{name}.spice" for name in names]
 
 
+def bench_cells(names):
+    """signoff's one netlist of every cell under signoff, else these cells' netlists from make."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    return [Path(given)] if given else cell_netlists(names)
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -115,14 +121,3 @@ def run(deck, folder, name="run", timeout_cycles=None):
         line = next((text for text in log.splitlines() if ERROR.search(text)), f"exit code {done.returncode}")
         raise SimulationError(f"ngspice run {folder / name}.sp failed: {line.strip()}")
     return log
-
-
-def measures(log):
-    """{name: value} of the 'name = number' lines that .meas and print write. A failed measure raises."""
-    failed = re.findall(r"(?im)^\s*(\w+)\s*=\s*failed", log) + re.findall(r"(?i)meas\w*\s+\w+\s+(\w+).*failed", log)
-    if failed:
-        raise SimulationError(f"measure {failed[0]} found no event")
-    found = {}
-    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)", log):
-        found[name.lower()] = float(value)
-    return found

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import loop  # noqa: E402
 from benches.blocks import osc  # noqa: E402
-from konquad import measure, spice, waves  # noqa: E402
+from konquad import spice, waves  # noqa: E402
 
 
 def tuning(folder, table):
@@ -46,16 +46,11 @@ def plot_tuning(table, image):
     figure.savefig(image)
 
 
-def plot_lock(run, image, vdd=1.2):
+def plot_lock(run, image, vdd=1.2, variant="transistor"):
     """Phase error against the detector's own threshold, and the fine code, cycle by cycle."""
     time, vectors = waves.read(run / "loop.txt")
-    reference = next(name for name in vectors if name.endswith("ref_buf)") or name == "v(ref_in)")
-    ref = measure.crossings(time, vectors[reference], vdd / 2, "rise")
-    fb = measure.crossings(time, vectors["v(count7)"], vdd / 2, "rise")
-    errors = measure.phase_errors(ref, fb, loop.REFERENCE_PERIOD)
     rows = loop.filter_log(run / "filter.log")
-    decided = min(len(errors), len(rows) - 1)
-    threshold = measure.decision_threshold(errors[:decided], [rows[k + 1][1] for k in range(decided)])[0]
+    _, errors, _, (threshold, _, _) = loop.phase_record(time, vectors, rows, loop.analog(variant), vdd)
     cycles = range(len(errors))
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4), dpi=120, sharex=True)
     upper.plot(cycles, (errors - threshold) * 1e12, marker=".", lw=1)

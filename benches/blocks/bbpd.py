@@ -1,4 +1,3 @@
-import os
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -19,10 +18,7 @@ RUNS = Path(tempfile.gettempdir()) / "konquad-run" / "bbpd"
 
 
 def default_cells():
-    given = os.environ.get("SIGNOFF_NETLIST")
-    if given:
-        return [given]
-    return [str(ROOT / "build/netlists" / f"{name}.spice") for name in ("refbuf", "bbpd")]
+    return spice.bench_cells(["refbuf", "bbpd"])
 
 
 def fb_source(offsets, shift, vdd, edge):

@@ -1,6 +1,5 @@
 """Clock path bench: four cml2cmos converters from quadrature 2 GHz sines, each with its phase_buf and lane sampler."""
 
-import os
 import sys
 import tempfile
 from pathlib import Path
@@ -20,11 +19,7 @@ VECTORS = [f"v(p{phase})" for phase in PHASES] + [f"v(ck{phase})" for phase in P
 
 
 def default_cells():
-    given = os.environ.get("SIGNOFF_NETLIST")
-    if given:
-        return [given]
-    names = ["cml2cmos", "phase_buf", "tspc_clkload"]
-    return [str(ROOT / "build/netlists" / f"{name}.spice") for name in names]
+    return spice.bench_cells(["cml2cmos", "phase_buf", "tspc_clkload"])
 
 
 def deck(cells=None, corner=spice.CORNERS["tt"], common_mode=0.9, swing=0.45, source_ohms=2000.0,

@@ -1,6 +1,5 @@
 """Divider bench: div2_scl fed from the tank's impedance, loaded by four cml2cmos converters."""
 
-import os
 import sys
 import tempfile
 from pathlib import Path
@@ -31,16 +30,9 @@ INPUT_CYCLES = 96
 CONVERTERS = (("ck0", "ip", "in"), ("ck90", "qp", "qn"), ("ck180", "in", "ip"), ("ck270", "qn", "qp"))
 
 
-def netlist(name):
-    return ROOT / "build/netlists" / f"{name}.spice"
-
 
 def default_cells():
-    given = os.environ.get("SIGNOFF_NETLIST")
-    if given:
-        return [given]
-    names = ["bias_cgm", "div2_scl", "cml2cmos", "tspc_clkload"]
-    return [str(netlist(name)) for name in names]
+    return spice.bench_cells(["bias_cgm", "div2_scl", "cml2cmos", "tspc_clkload"])
 
 
 

@@ -14,7 +14,6 @@ if str(ROOT) not in sys.path:
 from konquad import spice, waves  # noqa: E402
 from konquad.measure import average_power, differential_crossings, fitted_frequency  # noqa: E402
 
-NETLISTS = ROOT / "build" / "netlists"
 RUNS = Path(os.environ.get("KONQUAD_RUNS", "/tmp/konquad-run")) / "osc"
 FINE_LINES = 46
 FINE_MAX = 511
@@ -27,8 +26,8 @@ PARALLEL = 2
 
 
 def default_cells():
-    names = ["bias_cgm", "dco_core", "dco_coarse", "dco_fine", "dco_prop", "div2_scl"]
-    return [NETLISTS / f"{name}.spice" for name in names] + [ROOT / "spice" / "dco.spice"]
+    cells = spice.bench_cells(["bias_cgm", "dco_core", "dco_coarse", "dco_fine", "dco_prop", "div2_scl"])
+    return cells + [ROOT / "spice" / "dco.spice"]
 
 
 def fine_thermometer(code):

@@ -1,5 +1,4 @@
 import itertools
-import os
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -19,10 +18,7 @@ SWEEP_GHZ = (2.5, 3.0, 3.25, 3.5)
 
 
 def default_cells():
-    given = os.environ.get("SIGNOFF_NETLIST")
-    if given:
-        return [given]
-    return [str(ROOT / "build/netlists" / f"{name}.spice") for name in ("tspc_div16", "tspc_clkload")]
+    return spice.bench_cells(["tspc_div16", "tspc_clkload"])
 
 
 def successor(state):
