@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-IMPORTS = {"numpy": "numpy", "scipy": "scipy", "matplotlib": "matplotlib", "pytest": "pytest"}
+IMPORTS = {"numpy": "numpy", "scipy": "scipy", "matplotlib": "matplotlib", "pytest": "pytest", "cocotb": "cocotb"}
 
 
 def main():
