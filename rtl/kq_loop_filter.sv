@@ -16,10 +16,19 @@ module kq_loop_filter #(
     input  logic        load,
     input  logic [8:0]  load_code,
     input  logic [1:0]  load_gear,
+    input  logic        set_gear,
+    input  logic [1:0]  set_gear_value,
+    input  logic        hold,
+    input  logic        shift_hold,
 
     output logic [45:0] fine_t,
     output logic [8:0]  code,
-    output logic [1:0]  gear
+    output logic [1:0]  gear,
+    output logic [13:0] integrator,
+    output logic        window_first,
+    output logic        window_last,
+    output logic [WINDOW_LOG2_MAX:0] window_early,
+    output logic [8:0]  window_span
 );
 
     localparam logic [1:0] ACQUISITION = 2'd0;
@@ -32,7 +41,6 @@ module kq_loop_filter #(
     localparam int COUNT_BITS = WINDOW_LOG2_MAX + 1;
     localparam int SUM_BITS = 14 + WINDOW_LOG2_MAX;
 
-    logic [13:0] integrator;
     logic [COUNT_BITS-1:0] cycle_count, early_count;
     logic [SUM_BITS-1:0] window_sum;
     logic [8:0] level_min, level_max;
@@ -45,13 +53,18 @@ module kq_loop_filter #(
     assign ki = gear == ACQUISITION ? ki_acquisition : gear == INTERMEDIATE ? ki_intermediate : ki_tracking;
 
     // integral step, saturating
+    // The integrator also stops while the applied code sits at the rail it would move toward, because the
+    // acquisition gear overshoots by more than its proportional step and would otherwise wind up.
     logic signed [15:0] integrator_sum;
     logic [13:0] integrator_next;
     logic [8:0] level_next;
+    logic at_rail;
 
+    assign at_rail = bb_early ? code == 9'd0 : code == 9'd511;
     assign integrator_sum = bb_early ? $signed({2'b00, integrator}) - $signed({6'd0, ki})
                                      : $signed({2'b00, integrator}) + $signed({6'd0, ki});
-    assign integrator_next = integrator_sum < 0 ? 14'd0
+    assign integrator_next = at_rail ? integrator
+                           : integrator_sum < 0 ? 14'd0
                            : integrator_sum > $signed({2'b00, INTEGRATOR_MAX}) ? INTEGRATOR_MAX
                            : integrator_sum[13:0];
     assign level_next = integrator_next[13:5];
@@ -67,7 +80,6 @@ module kq_loop_filter #(
     // window totals including this cycle
     // window_log2 must lie in 3..WINDOW_LOG2_MAX, because the counters wrap beyond it
     logic [COUNT_BITS-1:0] window_length, early_total;
-    logic window_first, window_last;
     logic [SUM_BITS-1:0] sum_total;
     logic [8:0] level, min_total, max_total;
 
@@ -79,10 +91,12 @@ module kq_loop_filter #(
     assign sum_total = (window_first ? '0 : window_sum) + SUM_BITS'(integrator);
     assign min_total = (window_first || level < level_min) ? level : level_min;
     assign max_total = (window_first || level > level_max) ? level : level_max;
+    assign window_early = early_total;
+    assign window_span = max_total - min_total;
 
     // shift on 3/8 to 5/8 early decisions and a small span
     logic [COUNT_BITS+2:0] early_eighths, window_three_eighths, window_five_eighths;
-    logic balanced, steady, shift;
+    logic balanced, steady, shift_ready;
     // The shift reloads the integrator's own window mean, fraction kept. The mean applied code would carry
     // the proportional steps, which cancel only in an exactly balanced window.
     logic [13:0] mean_integrator;
@@ -92,9 +106,11 @@ module kq_loop_filter #(
     assign window_five_eighths = {1'b0, window_length, 2'b00} + {3'b000, window_length};
     assign balanced = early_eighths >= window_three_eighths && early_eighths <= window_five_eighths;
     assign steady = max_total - min_total <= 9'(SPAN_LIMIT);
-    assign shift = window_last && balanced && steady && gear < TRACKING;
+    assign shift_ready = window_last && balanced && steady && gear < TRACKING;
     assign mean_integrator = 14'(sum_total >> window_log2);
 
+    // The exceptions are tested as plain conditions with the normal update in the last branch, so that a bench
+    // that leaves set_gear, hold or shift_hold undriven runs the filter as before.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integrator <= INTEGRATOR_MID;
@@ -110,14 +126,20 @@ module kq_loop_filter #(
             code <= load_code;
             gear <= load_gear;
             cycle_count <= '0;
+        end else if (set_gear) begin
+            code <= level;
+            gear <= set_gear_value;
+            cycle_count <= '0;
+        end else if (hold) begin
+            // codes and windows stand still
         end else begin
-            if (shift) begin
+            if (!shift_ready || shift_hold) begin
+                integrator <= integrator_next;
+                code <= code_next;
+            end else begin
                 integrator <= mean_integrator;
                 code <= mean_integrator[13:5];
                 gear <= gear + 1'b1;
-            end else begin
-                integrator <= integrator_next;
-                code <= code_next;
             end
 
             cycle_count <= window_last ? '0 : cycle_count + 1'b1;

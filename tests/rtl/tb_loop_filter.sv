@@ -10,9 +10,15 @@ module tb_loop_filter;
     logic [7:0] kp_acquisition = 8'd64, kp_intermediate = 8'd16;
     logic [9:0] ki_acquisition = 10'd128, ki_intermediate = 10'd8, ki_tracking = 10'd1;
 
+    logic set_gear = 1'b0, hold = 1'b0, shift_hold = 1'b0;
+    logic [1:0] set_gear_value = '0;
+
     logic [45:0] fine_t;
     logic [8:0] code;
     logic [1:0] gear;
+    logic [13:0] integrator;
+    logic window_first, window_last;
+    logic [8:0] window_early, window_span;
 
     kq_loop_filter dut (.*);
 
@@ -171,17 +177,23 @@ module tb_loop_filter;
         repeat (32) tick(1'b0);
         check(integrator_lsb() == 257.0 && code == 257, "tracking 32 late steps make one LSB");
 
-        // saturation with the proportional step
+        // saturation with the proportional step, no integration toward a rail that the code sits at
         step_check(500, 0, 1'b0, 504.0, 511, "acquisition late near the top");
         repeat (2) tick(1'b0);
-        check(integrator_lsb() == 511.0 && code == 511, "acquisition saturates at 511");
+        check(integrator_lsb() == 504.0 && code == 511, "acquisition stops integrating at 511");
         tick(1'b1);
-        check(integrator_lsb() == 507.0 && code == 443, "acquisition leaves the top rail");
+        check(integrator_lsb() == 500.0 && code == 436, "acquisition leaves the top rail");
         step_check(10, 0, 1'b1, 6.0, 0, "acquisition early near the bottom");
         repeat (2) tick(1'b1);
-        check(integrator_lsb() == 0.0 && code == 0, "acquisition saturates at 0");
+        check(integrator_lsb() == 6.0 && code == 0, "acquisition stops integrating at 0");
         tick(1'b0);
-        check(integrator_lsb() == 4.0 && code == 68, "acquisition leaves the bottom rail");
+        check(integrator_lsb() == 10.0 && code == 74, "acquisition leaves the bottom rail");
+        step_check(509, 1, 1'b0, 509.25, 511, "intermediate late to the top");
+        repeat (40) tick(1'b0);
+        check(integrator_lsb() == 509.25 && code == 511, "intermediate holds its integrator at 511");
+        step_check(511, 2, 1'b0, 511.0, 511, "tracking at the top rail");
+        repeat (40) tick(1'b0);
+        check(integrator_lsb() == 511.0, "tracking integrator saturates at 511");
         step_check(511, 1, 1'b0, 511.0, 511, "intermediate held at the top");
         step_check(0, 1, 1'b1, 0.0, 0, "intermediate held at the bottom");
         step_check(511, 2, 1'b0, 511.0, 511, "tracking held at the top");
@@ -263,6 +275,29 @@ module tb_loop_filter;
         expect_stay(1, "window restarted by load");
         play(24);
         expect_shift(1, "full window after load");
+
+        // hold, set_gear and shift_hold
+        preset(300, 0);
+        hold = 1'b1;
+        repeat (5) tick(1'b0);
+        check(integrator_lsb() == 300.0 && code == 300 && gear == 0, "hold keeps the codes");
+        hold = 1'b0;
+        tick(1'b0);
+        check(integrator_lsb() == 304.0 && code == 368, "filter runs after hold");
+        set_gear = 1'b1;
+        set_gear_value = 2'd1;
+        tick(1'b1);
+        set_gear = 1'b0;
+        check(gear == 1 && integrator_lsb() == 304.0 && code == 304, "set_gear keeps the integrator, code at its level");
+        shift_hold = 1'b1;
+        preset(256, 0);
+        for (int i = 0; i < 64; i++)
+            pattern[i] = i[0];
+        play(64);
+        expect_stay(0, "balanced window with shift_hold");
+        shift_hold = 1'b0;
+        play(64);
+        expect_shift(0, "balanced window after shift_hold");
 
         check(unknown_cycles == 0, "outputs known on every cycle after reset");
 

@@ -1,0 +1,103 @@
+"""Self-checking logic bench: konquad_logic in Icarus with its loops closed around the typical plant."""
+
+import argparse
+import json
+import os
+import resource
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ["kq_sync.sv", "kq_watchdog.sv", "kq_clock_gate.sv", "kq_count_window.sv", "kq_thermometer.sv",
+           "kq_loop_filter.sv", "kq_handoff.sv", "kq_sequencer.sv", "kq_registers.sv", "konquad_logic.sv"]
+TOP = "konquad_logic"
+CASES = "benches.logic_cases"
+
+
+def simulate(folder, cases=None):
+    from cocotb_tools.runner import get_results, get_runner
+
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        sys.exit("logic: Icarus Verilog (iverilog, vvp) is not on PATH")
+    results = folder / "checks.jsonl"
+    results.unlink(missing_ok=True)
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "rtl" / name for name in SOURCES], hdl_toplevel=TOP, build_dir=folder,
+                 always=True, timescale=("1ps", "1ps"), log_file=folder / "build.log")
+    outcome = runner.test(test_module=CASES, hdl_toplevel=TOP, build_dir=folder, test_dir=folder,
+                          testcase=cases, seed=1, extra_env={"KONQUAD_LOGIC_RESULTS": str(results),
+                                                             "PYTHONPATH": str(ROOT)},
+                          log_file=folder / "test.log")
+    tests, errors = get_results(outcome)
+    return tests, errors, read_checks(results)
+
+
+def read_checks(path):
+    """The cases' checks, one JSON object a line with case, check, passed and detail."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no checks in {path}")
+    checks = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            item = json.loads(line)
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path}:{number}: {error}") from None
+        if not isinstance(item, dict) or set(item) != {"case", "check", "passed", "detail"} \
+                or not isinstance(item["passed"], bool):
+            raise ValueError(f"{path}:{number}: not a check: {line!r}")
+        checks.append(item)
+    if not checks:
+        raise ValueError(f"no checks in {path}")
+    return checks
+
+
+def figures(checks, tests, errors, reset_expected=True):
+    """Failed check names and the count of unknown outputs. A case that stopped on an error counts as one more
+    failed check. The reset test's checks carry the number of unknown outputs in their detail."""
+    failed = [f"{item['case']}: {item['check']}" + (f" ({item['detail']})" if item["detail"] else "")
+              for item in checks if not item["passed"] and item["check"] != "unknown outputs"]
+    if errors:
+        failed.append(f"{errors} of {tests} cases stopped on an error")
+    unknown = [item for item in checks if item["check"] == "unknown outputs"]
+    if reset_expected and not unknown:
+        raise ValueError("the reset test reported no outputs")
+    return failed, sum(int(item["detail"]) for item in unknown if not item["passed"])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--case", action="append", help="run only this cocotb test (repeatable)")
+    parser.add_argument("--folder", help="work folder (default $SIGNOFF_DIR or a new temporary folder)")
+    arguments = parser.parse_args()
+
+    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        tests, errors, checks = simulate(folder, arguments.case)
+        failed, unknown = figures(checks, tests, errors, reset_expected=not arguments.case)
+    except ValueError as error:
+        sys.exit(f"logic: {error}, see {folder / 'test.log'}")
+
+    passed = sum(1 for item in checks if item["passed"])
+    print(f"logic: {passed} of {len(checks)} checks passed in {tests} cases")
+    for line in failed:
+        print(f"FAILED {line}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    self_usage = resource.getrusage(resource.RUSAGE_SELF)
+    minutes = (usage.ru_utime + usage.ru_stime + self_usage.ru_utime + self_usage.ru_stime) / 60
+    print(f"cpu_minutes = {minutes:.2f}")
+    print(f"failures = {len(failed)}")
+    print(f"unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,491 @@
+"""Cases of the logic bench, run by benches/logic.py in Icarus through cocotb."""
+
+import json
+import math
+import os
+from dataclasses import replace
+
+import cocotb
+from cocotb.triggers import Edge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from model.closed_loop import PERIOD_S, drift, drop_injection, gap, run, shift_reference, stall, write
+from model.plant import Params, Plant
+
+RESULTS = os.environ.get("KONQUAD_LOGIC_RESULTS", "logic_results.jsonl")
+SEED = 1
+TARGET_HZ = 4.0e9
+
+# register addresses
+PROPORTIONAL, INTEGRAL_ACQUISITION, INTEGRAL_INTERMEDIATE, INTEGRAL_TRACKING, HANDOFF = 1, 2, 3, 4, 5
+STATUS, WINDOW = 9, 13
+LSB_HZ = 137e3
+
+# limits of the cases, in reference cycles and seconds
+COLD_START_CYCLES = 2500
+RELOCK_TIMEOUT_CYCLES = 1000
+HOLD_CYCLES = 128
+HELD_ERROR_S = 10e-12
+
+
+def check(case, name, passed, detail=""):
+    with open(RESULTS, "a") as results:
+        results.write(json.dumps({"case": case, "check": name, "passed": bool(passed), "detail": detail}) + "\n")
+
+
+def plant_for(lock_code=None, params=None, seed=SEED):
+    """A typical plant, with drift_hz moving the tuning so that the coarse search's band locks near lock_code."""
+    params = params or Params()
+    plant = Plant(params, seed=seed)
+    if lock_code is not None:
+        band = 8
+        plant.drift_hz = TARGET_HZ - params.frequency(band, lock_code, 0)
+    return plant
+
+
+async def reset(dut, plant, reference=True, cycles=4):
+    dut.ref_clk.value = 0
+    dut.fb_clk.value = 0
+    dut.count.value = 0
+    dut.bb_early.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    dut.reg_we.value = 0
+    dut.rst_n.value = 0
+    await Timer(1, "ns")
+    plant.now = get_sim_time("ps") * 1e-12
+    events = [] if reference else [gap(0, cycles)]
+    records = await run(dut, plant, cycles, events)
+    dut.rst_n.value = 1
+    return records
+
+
+async def until(dut, plant, condition, limit, events=None):
+    """Runs until condition(record) holds or limit cycles pass. Returns the records and the index, or None."""
+    records = []
+    for index in range(limit):
+        record = (await run(dut, plant, 1, events if index == 0 else None))[0]
+        records.append(record)
+        if condition(record):
+            return records, index
+    return records, None
+
+
+def largest_error(records):
+    errors = [abs(record["phase_error_s"]) for record in records if not math.isnan(record["phase_error_s"])]
+    return max(errors) if errors else math.inf
+
+
+def unknown_outputs(dut):
+    names = ["reg_rdata", "lock", "lol", "cal_done", "cal_fail", "lor", "coarse", "fine_t", "trim", "osc_en",
+             "bias_en"]
+    return [name for name in names if not getattr(dut, name).value.is_resolvable]
+
+
+async def cold_start(dut, case, lock_code):
+    plant = plant_for(lock_code)
+    await reset(dut, plant)
+    records, locked_at = await until(dut, plant, lambda record: record["lock"] == 1, COLD_START_CYCLES)
+    check(case, "locks within 20 us", locked_at is not None,
+          f"lock at {(locked_at + 1) * PERIOD_S * 1e6:.2f} us, code {records[-1]['code']}" if locked_at is not None
+          else f"state {records[-1]['state']}")
+    last = records[-1]
+    check(case, "calibration done without failure", last["cal_done"] == 1 and last["cal_fail"] == 0)
+    free = plant.params.free_running_hz
+    best_trim = min(range(len(free)), key=lambda trim: abs(free[trim] - TARGET_HZ / 2))
+    check(case, "trim nearest to half the target", abs(last["trim"] - best_trim) <= 1,
+          f"trim {last['trim']}, nearest {best_trim}")
+    if locked_at is None:
+        return plant, records
+    held = await run(dut, plant, HOLD_CYCLES)
+    check(case, "lock held", all(record["lock"] == 1 for record in held))
+    error = largest_error(held)
+    check(case, "held phase error under 10 ps", error < HELD_ERROR_S, f"{error * 1e12:.2f} ps")
+    return plant, records + held
+
+
+async def register(dut, plant, address):
+    """Register value read in the next cycle, from the combinational read port."""
+    events = [(0, lambda loop: setattr(loop.dut.reg_addr, "value", address))]
+    await run(dut, plant, 1, events)
+    value = dut.reg_rdata.value
+    return int(value) if value.is_resolvable else None
+
+
+async def locked_plant(dut, case, lock_code=300):
+    plant = plant_for(lock_code)
+    await reset(dut, plant)
+    records, locked_at = await until(dut, plant, lambda record: record["lock"] == 1, COLD_START_CYCLES)
+    check(case, "first lock", locked_at is not None, f"state {records[-1]['state']}")
+    return plant, locked_at is not None
+
+
+async def outage_and_return(dut, plant, cycles, delay_s=0.0, drift_step_hz=0.0, runts=(), limit=RELOCK_TIMEOUT_CYCLES):
+    """A reference outage of this many cycles, with oscillator drift in it and the reference back delay_s late.
+    Returns the records of the outage and of the relock, and the cycle from the return at which lock came."""
+    outage = await run(dut, plant, cycles, [gap(0, cycles, runts), drift(0, plant.drift_hz + drift_step_hz)])
+    events = [shift_reference(0, delay_s)] if delay_s else None
+    records, locked_at = await until(dut, plant, lambda record: record["lock"] == 1, limit, events)
+    return outage, records, locked_at
+
+
+# cold start over the lock codes
+@cocotb.test()
+async def cold_start_low(dut):
+    await cold_start(dut, "cold start, low lock code", 130)
+
+
+@cocotb.test()
+async def cold_start_middle(dut):
+    await cold_start(dut, "cold start, middle lock code", 300)
+
+
+@cocotb.test()
+async def cold_start_high(dut):
+    await cold_start(dut, "cold start, high lock code", 380)
+
+
+# start from reset (S5) and the reset test
+@cocotb.test()
+async def reset_state(dut):
+    case = "reset"
+    plant = plant_for(300)
+    records = await reset(dut, plant, reference=False, cycles=8)
+    missing = unknown_outputs(dut)
+    check(case, "unknown outputs", not missing, str(len(missing)))
+    check(case, "bias_en high and trim at 16 in reset", dut.bias_en.value == 1 and int(dut.trim.value) == 16)
+    check(case, "lor asserted in reset without reference", dut.lor.value == 1 and dut.lock.value == 0)
+
+    # released without a reference
+    records = await run(dut, plant, 40, [gap(0, 40)])
+    missing = unknown_outputs(dut)
+    check(case, "unknown outputs", not missing, str(len(missing)))
+    check(case, "lor held and lock low without reference", all(record["lor"] == 1 and record["lock"] == 0
+                                                                   for record in records))
+    check(case, "divider runs at the reset trim", plant.rate() > 1e9, f"{plant.rate() / 1e9:.3f} GHz")
+
+    # reference back
+    records, started = await until(dut, plant, lambda record: record["state"] == "trim", 400)
+    missing = unknown_outputs(dut)
+    check(case, "unknown outputs", not missing, str(len(missing)))
+    check(case, "lor falls and the sequence starts", started is not None and records[-1]["lor"] == 0)
+
+    # reset again with the reference running
+    dut.rst_n.value = 0
+    await run(dut, plant, 4)
+    missing = unknown_outputs(dut)
+    check(case, "unknown outputs", not missing, str(len(missing)))
+    dut.rst_n.value = 1
+    await run(dut, plant, 20)
+    missing = unknown_outputs(dut)
+    check(case, "unknown outputs", not missing, str(len(missing)))
+
+
+# relock over return phases with drift (S2, L2, L3)
+@cocotb.test()
+async def relock_sweep(dut):
+    case = "relock"
+    plant, locked = await locked_plant(dut, case)
+    if not locked:
+        return
+    await run(dut, plant, HOLD_CYCLES)
+
+    # each positive drift is followed by the same negative one, so the held code comes back to the middle
+    for delay_ns in (0.5, 2.0, 4.0, 6.0, 7.5):
+        for drift_lsb in (0, 64, -64, 30, -30):
+            name = f"return {delay_ns} ns late, drift {drift_lsb} LSB"
+            before = (await run(dut, plant, 1))[0]
+            outage, records, locked_at = await outage_and_return(dut, plant, 32, delay_ns * 1e-9,
+                                                                 drift_lsb * LSB_HZ)
+            relocked_from_held = all(record["state"] not in ("coarse", "bias", "trim", "wait_reference")
+                                     for record in records)
+            check(case, f"{name}: relocks from the held codes before the relock timeout",
+                  locked_at is not None and relocked_from_held,
+                  f"lock {(locked_at + 1) * PERIOD_S * 1e6:.2f} us after the return" if locked_at is not None
+                  else f"state {records[-1]['state']}")
+            check(case, f"{name}: band and trim kept", records[-1]["coarse"] == before["coarse"]
+                  and records[-1]["trim"] == before["trim"])
+            if locked_at is not None:
+                held = await run(dut, plant, 64)
+                error = largest_error(held)
+                check(case, f"{name}: held phase error under 10 ps", error < HELD_ERROR_S, f"{error * 1e12:.2f} ps")
+            else:
+                await until(dut, plant, lambda record: record["lock"] == 1, COLD_START_CYCLES)
+
+
+# a reference gap inside each calibration step (DR8)
+async def gap_in_step(dut, step):
+    case = f"gap in {step}"
+    plant = plant_for(300)
+    await reset(dut, plant)
+    records, found = await until(dut, plant, lambda record: record["state"] == step, COLD_START_CYCLES)
+    if found is None:
+        check(case, "step reached", False)
+        return
+    await run(dut, plant, 20)
+    outage = await run(dut, plant, 24, [gap(0, 24)])
+    records, locked_at = await until(dut, plant, lambda record: record["lock"] == 1, COLD_START_CYCLES)
+    states = [record["state"] for record in records]
+    restarted = "wait_reference" in states and "bias" in states and "slew" not in states
+    check(case, "sequence restarts at bias settle", restarted)
+    check(case, "no calibration failure", all(record["cal_fail"] == 0 for record in records))
+    check(case, "locks after the gap", locked_at is not None, f"state {records[-1]['state']}")
+    check(case, "band and trim as without the gap", records[-1]["coarse"] == 8 and records[-1]["trim"] == 17,
+          f"band {records[-1]['coarse']}, trim {records[-1]['trim']}")
+
+
+@cocotb.test()
+async def gap_in_bias(dut):
+    await gap_in_step(dut, "bias")
+
+
+@cocotb.test()
+async def gap_in_trim(dut):
+    await gap_in_step(dut, "trim")
+
+
+@cocotb.test()
+async def gap_in_start(dut):
+    await gap_in_step(dut, "start")
+
+
+@cocotb.test()
+async def gap_in_coarse(dut):
+    await gap_in_step(dut, "coarse")
+
+
+@cocotb.test()
+async def gap_in_band_check(dut):
+    await gap_in_step(dut, "check_low")
+    await gap_in_step(dut, "check_high")
+
+
+# outage after lock, and the lock pin through it (DR7, L4, L8)
+@cocotb.test()
+async def outage(dut):
+    case = "outage"
+    plant, locked = await locked_plant(dut, case)
+    if not locked:
+        return
+    await run(dut, plant, 64)
+    await write_and_run(dut, plant, STATUS, 1 << 2)
+    before = (await run(dut, plant, 1))[0]
+
+    # every change of the lock pin from the start of the outage
+    rises = []
+
+    async def watch():
+        while True:
+            await Edge(dut.lock)
+            await ReadOnly()
+            if dut.lock.value == 1:
+                state = dut.sequencer.state.value
+                rises.append((get_sim_time("ps"), int(state) if state.is_resolvable else None))
+
+    watcher = cocotb.start_soon(watch())
+    outage, records, locked_at = await outage_and_return(dut, plant, 100, 3e-9)
+    watcher.cancel()
+    lor_at = next((index for index, record in enumerate(outage) if record["lor"] == 1), None)
+    check(case, "lor asserted within 8 cycles of the outage", lor_at is not None and lor_at <= 8, f"cycle {lor_at}")
+    check(case, "lock low through the outage", lor_at is not None and all(record["lock"] == 0
+                                                                            for record in outage[lor_at:]))
+    frozen = all(record["code"] == before["code"] and record["coarse"] == before["coarse"]
+                 and record["trim"] == before["trim"] for record in outage)
+    check(case, "codes frozen through the outage", frozen)
+    sticky = await register(dut, plant, STATUS)
+    check(case, "sticky lor set", sticky is not None and sticky >> 2 & 1 == 1, f"status {sticky}")
+    check(case, "relocks after the outage", locked_at is not None)
+    check(case, "lock pin rises once, at the new lock", len(rises) == 1 and rises[0][1] == 10, str(rises))
+
+
+async def write_and_run(dut, plant, address, data, cycles=2):
+    return await run(dut, plant, cycles, [write(0, address, data)])
+
+
+# runt pulses while the reference is away and on its return (DR11, S3)
+@cocotb.test()
+async def runt_on_return(dut):
+    case = "runt"
+    plant, locked = await locked_plant(dut, case)
+    if not locked:
+        return
+    await run(dut, plant, 64)
+    gated = []
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.clk)
+            gated.append(get_sim_time("ps"))
+
+    runts = [(12, 1e-9, 150e-12), (20, 3e-9, 300e-12), (31, 7.0e-9, 200e-12), (39, 7.8e-9, 100e-12)]
+    before = (await run(dut, plant, 1))[0]
+    watcher = cocotb.start_soon(watch())
+    outage = await run(dut, plant, 40, [gap(0, 40, runts)])
+    watcher.cancel()
+    lor_at = next((index for index, record in enumerate(outage) if record["lor"] == 1), None)
+    late = [time for time in gated if lor_at is not None and time > outage[lor_at]["time"] * 1e12]
+    check(case, "no gated clock edge after lor", lor_at is not None and not late, f"{len(late)} edges")
+    check(case, "codes unchanged by the runts", all(record["code"] == before["code"] for record in outage))
+    records, locked_at = await until(dut, plant, lambda record: record["lock"] == 1, RELOCK_TIMEOUT_CYCLES)
+    check(case, "relocks after the runts", locked_at is not None)
+
+
+# calibrations that can't succeed (DR9, DR10, L7)
+@cocotb.test()
+async def stalled_count(dut):
+    case = "stalled count"
+    plant = plant_for(300)
+    await reset(dut, plant)
+    records, found = await until(dut, plant, lambda record: record["state"] == "trim", COLD_START_CYCLES)
+    records, failed = await until(dut, plant, lambda record: record["cal_fail"] == 1, 1000, [stall(0)])
+    check(case, "cal_fail set", failed is not None, f"state {records[-1]['state']}")
+    after = await run(dut, plant, 200)
+    check(case, "loop left open", all(record["code"] == after[0]["code"] and record["lock"] == 0
+                                      and record["state"] == "fail" for record in after))
+
+
+@cocotb.test()
+async def slow_divider(dut):
+    case = "divider at 1.15 GHz"
+    params = replace(Params(), free_running_hz=tuple(1.15e9 + 1e6 * trim for trim in range(32)))
+    plant = plant_for(300, params)
+    await reset(dut, plant)
+    records, failed = await until(dut, plant, lambda record: record["cal_fail"] == 1, COLD_START_CYCLES)
+    after_reset = [record for record in records if record["state"] not in ("bias", "wait_reference")]
+    check(case, "lor low at 72 MHz fb_clk", after_reset and all(record["lor"] == 0 for record in after_reset))
+    check(case, "trim search ends at code 31 with cal_fail", failed is not None and records[-1]["trim"] == 31,
+          f"trim {records[-1]['trim']}, state {records[-1]['state']}")
+    window = await register(dut, plant, WINDOW)
+    check(case, "last window not void", window is not None and window >> 15 == 0, f"window {window}")
+
+
+@cocotb.test()
+async def fast_divider(dut):
+    case = "divider too fast at code 0"
+    params = replace(Params(), free_running_hz=tuple(2.3e9 + 5e6 * trim for trim in range(32)))
+    plant = plant_for(300, params)
+    await reset(dut, plant)
+    records, failed = await until(dut, plant, lambda record: record["cal_fail"] == 1, COLD_START_CYCLES)
+    trims = [record["trim"] for record in records if record["state"] == "trim"]
+    check(case, "code 0 measured before cal_fail", failed is not None and trims and trims[-1] == 0,
+          f"last trim {trims[-1] if trims else None}")
+
+
+@cocotb.test()
+async def divider_not_following(dut):
+    case = "divider not following the oscillator"
+    plant = plant_for(300)
+    await reset(dut, plant)
+    records, failed = await until(dut, plant, lambda record: record["cal_fail"] == 1, COLD_START_CYCLES,
+                                  [drop_injection(0)])
+    states = [record["state"] for record in records]
+    check(case, "band check sets cal_fail", failed is not None and "check_high" in states
+          and records[-2]["state"] == "check_high", f"state {records[-1]['state']}")
+    after = await run(dut, plant, 100)
+    check(case, "loop left open", all(record["state"] == "fail" and record["code"] == after[0]["code"]
+                                      for record in after))
+
+
+# LOR during a repeated coarse search (S6), and the relock timeout followed by a LOR (L6)
+@cocotb.test()
+async def lor_in_repeated_search(dut):
+    case = "lor in a repeated search"
+    plant, locked = await locked_plant(dut, case)
+    if not locked:
+        return
+    await run(dut, plant, 64)
+
+    # a 45 MHz drift puts the fine code on a rail, so the coarse search runs again
+    records, searching = await until(dut, plant, lambda record: record["state"] == "coarse", 2000,
+                                     [drift(0, plant.drift_hz + 45e6)])
+    check(case, "loss of lock starts a coarse search", searching is not None and records[-1]["valid"] == 0)
+    await run(dut, plant, 100)
+    outage = await run(dut, plant, 30, [gap(0, 30)])
+    records, locked_at = await until(dut, plant, lambda record: record["lock"] == 1, COLD_START_CYCLES)
+    states = [record["state"] for record in records]
+    check(case, "calibration restarts on return", "slew" not in states and "bias" in states)
+    expected = min(range(16), key=lambda band: abs(plant.params.frequency(band, 256, 0) + plant.drift_hz - TARGET_HZ))
+    check(case, "lock in the band that the drift needs", locked_at is not None and records[-1]["coarse"] == expected,
+          f"band {records[-1]['coarse']}, expected {expected}")
+
+
+@cocotb.test()
+async def relock_timeout(dut):
+    case = "relock timeout"
+    plant, locked = await locked_plant(dut, case)
+    if not locked:
+        return
+    await run(dut, plant, 64)
+
+    # the divider drops out of injection in the outage, so no relock window passes its count
+    trim = int(dut.trim.value)
+    free = list(plant.params.free_running_hz)
+    free[trim] = 2.031e9
+    plant.params = replace(plant.params, free_running_hz=tuple(free))
+    outage = await run(dut, plant, 30, [gap(0, 30), drop_injection(0)])
+    records, searching = await until(dut, plant, lambda record: record["state"] == "coarse", 1500)
+    slewed = [index for index, record in enumerate(records) if record["state"] == "slew"]
+    check(case, "relock times out into a coarse search", searching is not None and slewed
+          and 950 <= searching - slewed[0] <= 1050, f"{searching - slewed[0] if slewed and searching else None}")
+    check(case, "coarse search clears the valid flag", records[-1]["valid"] == 0)
+    await run(dut, plant, 50)
+    outage = await run(dut, plant, 30, [gap(0, 30)])
+    records = await run(dut, plant, 200)
+    states = [record["state"] for record in records]
+    check(case, "lor after the timeout restarts the calibration", "slew" not in states and "wait_reference" in states)
+
+
+# divider drop-out in tracking (S1)
+@cocotb.test()
+async def divider_drop_out(dut):
+    case = "divider drop-out"
+    plant, locked = await locked_plant(dut, case)
+    if not locked:
+        return
+    await run(dut, plant, 64)
+    trim = int(dut.trim.value)
+    free = list(plant.params.free_running_hz)
+    free[trim] = 2.031e9
+    plant.params = replace(plant.params, free_running_hz=tuple(free))
+    records, lost = await until(dut, plant, lambda record: record["lol"] == 1, 400, [drop_injection(0)])
+    check(case, "loss of lock within 4 windows", lost is not None and records[-1]["lock"] == 0,
+          f"after {lost} cycles" if lost is not None else "never")
+    check(case, "valid flag cleared", records[-1]["valid"] == 0)
+
+
+# register writes while tracking
+@cocotb.test()
+async def register_writes(dut):
+    case = "register writes"
+    plant, locked = await locked_plant(dut, case)
+    if not locked:
+        return
+    writes = [(PROPORTIONAL, 16 << 8 | 64), (INTEGRAL_ACQUISITION, 128), (INTEGRAL_INTERMEDIATE, 8),
+              (INTEGRAL_TRACKING, 2), (HANDOFF, 5 << 10 | 4)]
+    records = []
+    for address, data in writes:
+        records += await write_and_run(dut, plant, address, data)
+        value = await register(dut, plant, address)
+        check(case, f"read back of register {address}", value == data, f"{value} against {data}")
+    records += await run(dut, plant, 256)
+    records += await write_and_run(dut, plant, INTEGRAL_TRACKING, 1, 256)
+    check(case, "lock held through the writes", all(record["lock"] == 1 for record in records))
+    error = largest_error(records)
+    check(case, "phase error under 10 ps through the writes", error < HELD_ERROR_S, f"{error * 1e12:.2f} ps")
+
+
+# a 1.5 LSB frequency step in tracking (L5)
+@cocotb.test()
+async def small_step(dut):
+    case = "1.5 LSB step"
+    plant, locked = await locked_plant(dut, case)
+    if not locked:
+        return
+    await run(dut, plant, 64)
+    records, dropped = await until(dut, plant, lambda record: record["lock"] == 0, 400,
+                                   [drift(0, plant.drift_hz + 1.5 * LSB_HZ)])
+    check(case, "lock dropped", dropped is not None)
+    records, locked_at = await until(dut, plant, lambda record: record["lock"] == 1, RELOCK_TIMEOUT_CYCLES)
+    states = [record["state"] for record in records]
+    check(case, "relocks from the held codes", locked_at is not None and "coarse" not in states
+          and "slew" in states, f"states {sorted(set(states))}")

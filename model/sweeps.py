@@ -1,0 +1,219 @@
+"""Cold-start and relock sweeps of the logic (rtl/konquad_logic.sv) around the fitted plant."""
+
+import json
+import math
+import os
+import sys
+from dataclasses import asdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = "konquad_logic"
+SETUP = "KONQUAD_SWEEPS"
+
+PERIOD = 8e-9
+CHUNK = 32
+RESET_S = 20e-9
+
+# band-8 lock codes that the cold-start drifts aim at, and relock cases as (return phase, drift step in LSB)
+LOCK_CODES = (84, 116, 200, 312, 396, 428)
+RELOCK_CASES = ((0.5e-9, 64), (1.5e-9, -64), (2.5e-9, -64), (3.5e-9, 64), (4.5e-9, 32), (5.5e-9, -32),
+                (6.5e-9, 0), (7.5e-9, 0))
+RELOCK_CODE = 256
+COLD_LIMIT_CYCLES = 3750
+RELOCK_LIMIT_CYCLES = 2500
+OUTAGE_CYCLES = 125
+HOLD_CYCLES = 256
+
+
+# figures from the records
+def first_lock(records, after_s):
+    """Time of the first record at or after after_s with the lock pin high, or None."""
+    for record in records:
+        if record["time"] >= after_s and record["lock"] == 1:
+            return record["time"]
+    return None
+
+
+def held_error(records, from_s, until_s=math.inf):
+    """Largest |phase error| from lock to the end of the hold, over edges the reference delivered."""
+    errors = [abs(record["phase_error_s"]) for record in records
+              if from_s <= record["time"] < until_s and record["reference"]]
+    if not errors or not all(math.isfinite(error) for error in errors):
+        raise ValueError(f"no finite phase error between {from_s:g} s and {until_s:g} s")
+    return max(errors)
+
+
+def state_changes(records, from_s=0.0):
+    """(time in us, state, gear) at each change of the sequencer's state or the filter's gear."""
+    changes, last = [], None
+    for record in records:
+        if record["time"] < from_s:
+            continue
+        now = (record["state"], record["gear"])
+        if now != last:
+            changes.append((round(record["time"] * 1e6, 3), *now))
+            last = now
+    return changes
+
+
+def worst(cases, key):
+    """The case with the largest value of key, and the names of cases that have none."""
+    missing = [case["name"] for case in cases if case.get(key) is None]
+    valued = [case for case in cases if case.get(key) is not None]
+    if not valued:
+        return None, missing
+    return max(valued, key=lambda case: case[key]), missing
+
+
+def worst_time(cases, key, limit_s):
+    """Largest time over the cases, a case that never locked counting at the run limit, and those names."""
+    if not cases:
+        raise ValueError(f"no cases for {key}")
+    worst_case, missing = worst(cases, key)
+    values = ([worst_case[key]] if worst_case else []) + ([limit_s] if missing else [])
+    return max(values), missing
+
+
+def drift_for_code(params, code, band=8, target_hz=4.0e9):
+    """Oscillator offset that puts the 4.0 GHz lock at this fine code of the band."""
+    return target_hz - params.frequency(band, code, 0)
+
+
+def lsb_hz(params, band=8, code=256):
+    return params.frequency(band, code + 1, 0) - params.frequency(band, code, 0)
+
+
+# the cocotb side
+async def reset(dut):
+    """Holds rst_n low with every input at rest, releases it, and returns the release time."""
+    from cocotb.triggers import Timer
+    from cocotb.utils import get_sim_time
+
+    for name, value in (("rst_n", 0), ("ref_clk", 0), ("fb_clk", 0), ("bb_early", 0), ("count", 0),
+                        ("reg_we", 0), ("reg_addr", 0), ("reg_wdata", 0)):
+        getattr(dut, name).value = value
+    await Timer(round(RESET_S * 1e12), "ps")
+    dut.rst_n.value = 1
+    return get_sim_time("ps") * 1e-12
+
+
+async def until_lock(dut, plant, start_s, limit, records):
+    from model import closed_loop
+
+    while len(records) < limit:
+        records += await closed_loop.run(dut, plant, CHUNK)
+        if first_lock(records, start_s) is not None:
+            return first_lock(records, start_s)
+        # a failed calibration leaves the loop open until the next reset
+        if records[-1]["cal_fail"] == 1:
+            return None
+    return None
+
+
+async def cold_start(dut, params, name, drift_hz, seed):
+    from model import closed_loop
+    from model.plant import Plant
+
+    plant = Plant(params, seed=seed, drift_hz=drift_hz)
+    release = await reset(dut)
+    records = []
+    locked = await until_lock(dut, plant, release, COLD_LIMIT_CYCLES, records)
+    case = {"name": name, "drift_hz": drift_hz, "release_s": release, "lock_s": locked, "lock_time_s": None,
+            "held_error_s": None, "cycles": len(records), "cal_fail": records[-1]["cal_fail"]}
+    if locked is not None:
+        records += await closed_loop.run(dut, plant, HOLD_CYCLES)
+        case["lock_time_s"] = locked - release
+        case["held_error_s"] = held_error(records, locked)
+        case["lock_code"] = records[-1]["code"]
+        case["lock_band"] = records[-1]["coarse"]
+    case["states"] = state_changes(records, release)
+    return case, plant, records
+
+
+async def relock_chain(dut, params, seed):
+    """One cold start, then each relock case in turn from the lock that the one before left."""
+    from model import closed_loop
+
+    first, plant, _ = await cold_start(dut, params, "relock_start", drift_for_code(params, RELOCK_CODE), seed)
+    cases = [first]
+    if first["lock_s"] is None:
+        return cases
+    lsb = lsb_hz(params)
+    for phase_s, drift_lsb in RELOCK_CASES:
+        name = f"relock_{1e9 * phase_s:.1f}ns_{drift_lsb:+d}lsb"
+        held = plant.drift_hz
+        final = held + drift_lsb * lsb
+        # The harness keeps the reference on its 8 ns grid, so the return phase is made by an oscillator
+        # offset held through the outage that moves the divider by phase_s / 8 ns of a feedback period.
+        shift = 16 * phase_s / PERIOD
+        during = held + 2 * shift / (OUTAGE_CYCLES * PERIOD)
+        events = [closed_loop.gap(0, OUTAGE_CYCLES), closed_loop.drift(0, during),
+                  closed_loop.drift(OUTAGE_CYCLES, final)]
+        records = await closed_loop.run(dut, plant, OUTAGE_CYCLES + 1, events=events)
+        returned = records[-1]["time"]
+        locked = await until_lock(dut, plant, returned, RELOCK_LIMIT_CYCLES + OUTAGE_CYCLES + 1, records)
+        case = {"name": name, "phase_s": phase_s, "drift_lsb": drift_lsb, "return_s": returned, "lock_s": locked,
+                "relock_time_s": None, "held_error_s": None}
+        if locked is not None:
+            records += await closed_loop.run(dut, plant, HOLD_CYCLES)
+            case["relock_time_s"] = locked - returned
+            case["held_error_s"] = held_error(records, locked)
+        case["states"] = state_changes(records, returned - PERIOD)
+        cases.append(case)
+        if locked is None:
+            break
+    return cases
+
+
+async def sweep(dut, setup):
+    from model.plant import Params
+
+    fields = dict(setup["params"])
+    fields["free_running_hz"] = tuple(fields["free_running_hz"])
+    params = Params(**fields)
+    cases = []
+    for index, code in enumerate(setup["lock_codes"]):
+        case, _, _ = await cold_start(dut, params, f"cold_code{code}", drift_for_code(params, code), setup["seed"] + index)
+        cases.append(case)
+    if setup["relock"]:
+        cases += await relock_chain(dut, params, setup["seed"])
+    return cases
+
+
+try:
+    import cocotb
+
+    @cocotb.test()
+    async def sweeps(dut):
+        setup = json.loads(Path(os.environ[SETUP]).read_text())
+        cases = await sweep(dut, setup)
+        Path(setup["output"]).write_text(json.dumps(cases, indent=1))
+except ImportError:
+    pass
+
+
+def run_sweeps(params, folder, lock_codes=LOCK_CODES, relock=True, seed=1):
+    """Builds the logic in folder and runs the sweeps in one Icarus process. Returns the case records."""
+    from cocotb_tools.runner import get_results, get_runner
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    setup = {"params": asdict(params), "lock_codes": list(lock_codes), "relock": relock, "seed": seed,
+             "output": str(folder / "cases.json")}
+    (folder / "setup.json").write_text(json.dumps(setup, default=float))
+    (folder / "cases.json").unlink(missing_ok=True)
+
+    # the runner hands its own sys.path to the simulator's Python
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    runner = get_runner("icarus")
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder, always=True, timescale=("1ps", "1ps"),
+                 log_file=folder / "build.log")
+    results = runner.test(test_module="model.sweeps", hdl_toplevel=TOP, build_dir=folder, test_dir=folder,
+                          extra_env={SETUP: str(folder / "setup.json")}, log_file=folder / "test.log")
+    tests, failures = get_results(results)
+    if tests != 1 or failures or not (folder / "cases.json").is_file():
+        raise RuntimeError(f"the sweeps in {folder} failed, see test.log")
+    return json.loads((folder / "cases.json").read_text())

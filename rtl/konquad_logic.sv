@@ -1,0 +1,128 @@
+module konquad_logic (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata,
+
+    output logic        lock,
+    output logic        lol,
+    output logic        cal_done,
+    output logic        cal_fail,
+    output logic        lor,
+
+    output logic [3:0]  coarse,
+    output logic [45:0] fine_t,
+    output logic [4:0]  trim,
+    output logic        osc_en,
+    output logic        bias_en,
+
+    input  logic        bb_early,
+    input  logic [7:0]  count,
+    input  logic        fb_clk
+);
+
+    // reference watchdog and clock gate
+    logic clk;
+
+    kq_watchdog watchdog (.ref_clk, .fb_clk, .rst_n, .lor);
+    kq_clock_gate gate (.ref_clk, .lor, .gated_clk(clk));
+
+    // registers
+    logic open_loop, force_codes, force_gear, gear_write, restart;
+    logic [1:0] forced_gear;
+    logic [7:0] kp_acquisition, kp_intermediate, kp_slew, check_min;
+    logic [9:0] ki_acquisition, ki_intermediate, ki_tracking, ki_handoff;
+    logic [3:0] handoff_log2, relock_log2, forced_coarse;
+    logic [9:0] ki_relock;
+    logic [4:0] forced_trim;
+    logic [8:0] forced_fine;
+
+    // loop filter and count window
+    logic load, set_gear, hold, slewing, relocking, settled, relock_ended;
+    logic window_first, window_last, sequencer_set_gear;
+    logic [9:0] ki_tracking_applied, ki_intermediate_applied;
+    logic [1:0] gear, set_gear_value, sequencer_gear_value;
+    logic [8:0] code, load_code, window_span;
+    logic [13:0] integrator;
+    logic [6:0] window_early;
+    logic [45:0] loop_fine_t, forced_fine_t;
+    logic count_first, count_last, count_discard, count_ok, count_void;
+    logic signed [9:0] count_error;
+
+    // sequencer
+    logic [3:0] state, sequencer_coarse;
+    logic [4:0] sequencer_trim;
+    logic lock_held, valid;
+
+    kq_registers registers (
+        .clk, .rst_n, .lor,
+        .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+        .open_loop, .force_codes, .force_gear, .forced_gear, .gear_write, .restart,
+        .kp_acquisition, .kp_intermediate, .kp_slew, .ki_acquisition, .ki_intermediate, .ki_tracking,
+        .ki_handoff, .handoff_log2, .ki_relock, .relock_log2, .forced_coarse, .forced_trim, .forced_fine, .check_min,
+        .lock(lock_held), .lol, .cal_done, .cal_fail, .valid, .gear, .state,
+        .coarse, .trim, .osc_en, .bias_en, .code, .integrator,
+        .window_last(count_last), .count_error, .count_void, .window_early
+    );
+
+    kq_count_window count_window (
+        .clk, .rst_n, .fb_clk, .count,
+        .first(count_first), .discard(count_discard),
+        .error_total(count_error), .void_total(count_void)
+    );
+
+    // a register write of the gear comes first, the end of the relock ramp restarts the window
+    assign set_gear = sequencer_set_gear || gear_write || relock_ended;
+    assign set_gear_value = gear_write ? forced_gear : sequencer_set_gear ? sequencer_gear_value : gear;
+
+    kq_handoff handoff (
+        .clk, .rst_n, .enable(1'b1), .gear,
+        .ki_start(ki_handoff), .stretch_log2(handoff_log2), .ki_final(ki_tracking),
+        .ki_applied(ki_tracking_applied), .settled, .ended()
+    );
+
+    kq_handoff #(.GEAR(2'd1)) relock_ramp (
+        .clk, .rst_n, .enable(relocking), .gear,
+        .ki_start(ki_relock), .stretch_log2(relock_log2), .ki_final(ki_intermediate),
+        .ki_applied(ki_intermediate_applied), .settled(), .ended(relock_ended)
+    );
+
+    kq_loop_filter #(.WINDOW_LOG2_MAX(6)) filter (
+        .clk, .rst_n, .bb_early,
+        .window_log2(4'd6),
+        // The relock slew steps by more than the largest drift in an outage (64 LSB), because a step equal to
+        // the drift cancels it and the phase stops moving.
+        .kp_acquisition(slewing ? kp_slew : kp_acquisition), .kp_intermediate,
+        .ki_acquisition(slewing ? 10'd0 : ki_acquisition), .ki_intermediate(ki_intermediate_applied),
+        .ki_tracking(ki_tracking_applied),
+        .load, .load_code, .load_gear(2'd0), .set_gear, .set_gear_value,
+        .hold(hold || force_codes), .shift_hold(force_gear || !count_ok),
+        .fine_t(loop_fine_t), .code, .gear, .integrator,
+        .window_first, .window_last, .window_early, .window_span
+    );
+
+    kq_sequencer sequencer (
+        .clk, .rst_n, .lor, .bb_early,
+        .open_loop(open_loop || force_codes), .restart, .check_min,
+        .gear, .code, .settled, .window_first, .window_last, .window_early, .window_span,
+        .count_error, .count_void,
+        .count_first, .count_last, .count_discard, .count_ok,
+        .load, .load_code, .set_gear(sequencer_set_gear), .set_gear_value(sequencer_gear_value),
+        .hold, .slewing, .relocking,
+        .coarse(sequencer_coarse), .trim(sequencer_trim), .osc_en, .bias_en,
+        .state, .lock(lock_held), .lol, .cal_done, .cal_fail, .valid
+    );
+
+    // overrides
+    kq_thermometer forced_thermometer (.code(forced_fine), .fine_t(forced_fine_t));
+
+    assign coarse = force_codes ? forced_coarse : sequencer_coarse;
+    assign trim = force_codes ? forced_trim : sequencer_trim;
+    assign fine_t = force_codes ? forced_fine_t : loop_fine_t;
+
+    assign lock = lock_held && !lor;
+
+endmodule

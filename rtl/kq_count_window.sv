@@ -1,0 +1,64 @@
+module kq_count_window (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              fb_clk,
+    input  logic [7:0]        count,
+
+    input  logic              first,
+    input  logic              discard,
+
+    output logic signed [9:0] error_total,
+    output logic              void_total
+);
+
+    // Johnson state to position 0..15
+    logic [7:0] count_seen;
+    logic [3:0] ones, position, position_last;
+    logic signed [3:0] error_step;
+
+    kq_sync #(.WIDTH(8)) count_sync (.clk, .rst_n, .d(count), .q(count_seen));
+
+    assign ones = 4'($countones(count_seen));
+    assign position = count_seen[0] ? ones : 4'(5'd16 - 5'(ones));
+
+    // 16 counts a reference cycle wrap to 0, so the step is the error in 2 GHz cycles
+    assign error_step = $signed(position - position_last);
+
+    // The toggle runs on the falling edge of fb_clk. In lock the rising edge sits on the reference edge that
+    // samples it, and a toggle there can show no change for two cycles running.
+    logic toggle, toggle_seen, toggle_last, quiet, void_seen;
+
+    always_ff @(negedge fb_clk or negedge rst_n) begin
+        if (!rst_n)
+            toggle <= 1'b0;
+        else
+            toggle <= !toggle;
+    end
+
+    kq_sync toggle_sync (.clk, .rst_n, .d(toggle), .q(toggle_seen));
+
+    // window totals including this cycle
+    logic signed [9:0] error_sum;
+    logic stalled;
+
+    assign stalled = toggle_seen == toggle_last && quiet;
+    assign error_total = (first ? 10'sd0 : error_sum) + 10'(error_step);
+    assign void_total = (!first && void_seen) || stalled || discard;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            position_last <= '0;
+            toggle_last <= 1'b0;
+            quiet <= 1'b0;
+            error_sum <= '0;
+            void_seen <= 1'b0;
+        end else begin
+            position_last <= position;
+            toggle_last <= toggle_seen;
+            quiet <= toggle_seen == toggle_last;
+            error_sum <= error_total;
+            void_seen <= void_total;
+        end
+    end
+
+endmodule

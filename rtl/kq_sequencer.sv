@@ -1,0 +1,478 @@
+module kq_sequencer (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              lor,
+    input  logic              bb_early,
+
+    input  logic              open_loop,
+    input  logic              restart,
+    input  logic [7:0]        check_min,
+
+    input  logic [1:0]        gear,
+    input  logic [8:0]        code,
+    input  logic              settled,
+    input  logic              window_first,
+    input  logic              window_last,
+    input  logic [6:0]        window_early,
+    input  logic [8:0]        window_span,
+    input  logic signed [9:0] count_error,
+    input  logic              count_void,
+
+    output logic              count_first,
+    output logic              count_last,
+    output logic              count_discard,
+    output logic              count_ok,
+
+    output logic              load,
+    output logic [8:0]        load_code,
+    output logic              set_gear,
+    output logic [1:0]        set_gear_value,
+    output logic              hold,
+    output logic              slewing,
+    output logic              relocking,
+
+    output logic [3:0]        coarse,
+    output logic [4:0]        trim,
+    output logic              osc_en,
+    output logic              bias_en,
+
+    output logic [3:0]        state,
+    output logic              lock,
+    output logic              lol,
+    output logic              cal_done,
+    output logic              cal_fail,
+    output logic              valid
+);
+
+    localparam logic [3:0] WAIT_REFERENCE = 4'd0;
+    localparam logic [3:0] BIAS = 4'd1;
+    localparam logic [3:0] TRIM = 4'd2;
+    localparam logic [3:0] START = 4'd3;
+    localparam logic [3:0] COARSE = 4'd4;
+    localparam logic [3:0] CHECK_LOW = 4'd5;
+    localparam logic [3:0] CHECK_HIGH = 4'd6;
+    localparam logic [3:0] ACQUIRE = 4'd7;
+    localparam logic [3:0] SLEW = 4'd8;
+    localparam logic [3:0] TRACK = 4'd9;
+    localparam logic [3:0] LOCKED = 4'd10;
+    localparam logic [3:0] FAIL = 4'd11;
+
+    localparam logic [1:0] ACQUISITION = 2'd0;
+    localparam logic [1:0] INTERMEDIATE = 2'd1;
+    localparam logic [1:0] TRACKING = 2'd2;
+
+    // lengths in reference cycles
+    localparam int WAIT_CYCLES = 64;
+    localparam int BIAS_CYCLES = 125;
+    localparam int START_CYCLES = 38;
+    localparam int SETTLE_CYCLES = 8;
+    localparam int TRIM_STEP = 40;
+    localparam int COARSE_STEP = 72;
+    localparam int RELOCK_LIMIT = 1000;
+
+    // ends of range, in counts of the step's window
+    localparam int TRIM_TOLERANCE = 4;
+    localparam int COARSE_TOLERANCE = 8;
+
+    localparam logic [8:0] MID_CODE = 9'd256;
+    localparam logic [8:0] CHECK_LOW_CODE = 9'd64;
+    localparam logic [8:0] CHECK_HIGH_CODE = 9'd448;
+    localparam logic [4:0] TRIM_RESET = 5'd16;
+    localparam logic [3:0] COARSE_RESET = 4'd8;
+
+    // open_loop freezes the sequence where it stands
+    logic advance;
+
+    assign advance = !open_loop || restart;
+
+    // loss of reference, set asynchronously
+    logic lor_event, lor_handled;
+
+    always_ff @(posedge clk or posedge lor) begin
+        if (lor)
+            lor_event <= 1'b1;
+        else if (lor_handled && advance)
+            lor_event <= 1'b0;
+    end
+
+    // lock is cleared by lor at once, so the pin can't pulse before the first gated edge
+    logic lock_set, lock_clear;
+
+    always_ff @(posedge clk or posedge lor) begin
+        if (lor)
+            lock <= 1'b0;
+        else if (lock_clear && advance)
+            lock <= 1'b0;
+        else if (lock_set && advance)
+            lock <= 1'b1;
+    end
+
+    // registered state
+    logic [9:0] timer, relock_timer;
+    logic [2:0] bit_index;
+    logic [4:0] result;
+    logic signed [9:0] error_low, error_high, error_check;
+    logic kept_any, zero_step, decision_last;
+    logic [1:0] passes, bad_windows;
+
+    // next state
+    logic [3:0] state_next, coarse_next;
+    logic [4:0] trim_next, result_next;
+    logic [9:0] timer_next, relock_timer_next;
+    logic [2:0] bit_index_next;
+    logic signed [9:0] error_low_next, error_high_next, error_check_next;
+    logic kept_any_next, zero_step_next, relocking_next, osc_en_next;
+    logic lol_next, cal_done_next, cal_fail_next, valid_next;
+    logic [1:0] passes_next, bad_windows_next;
+
+    // measurement windows
+    logic calibrating, step_end, measure_first;
+    logic [9:0] step_length;
+
+    assign calibrating = state == TRIM || state == COARSE || state == CHECK_LOW || state == CHECK_HIGH;
+    assign step_length = state == TRIM ? 10'(TRIM_STEP) : 10'(COARSE_STEP);
+    assign step_end = timer == step_length - 1'b1;
+    assign measure_first = timer == 10'(SETTLE_CYCLES);
+
+    assign count_first = calibrating ? measure_first : window_first;
+    assign count_last = calibrating ? step_end : window_last;
+    assign count_discard = lor_event;
+    assign count_ok = !count_void && count_error >= -10'sd1 && count_error <= 10'sd1;
+    assign hold = open_loop || !(state == ACQUIRE || state == SLEW || state == TRACK || state == LOCKED);
+
+    // binary search step, keeping the trial when it runs at or below the target
+    logic [4:0] search_top, trial, search_choice;
+    logic keep, search_done, search_fail, search_zero;
+    logic signed [9:0] tolerance, low_final;
+
+    assign search_top = state == TRIM ? 5'd31 : 5'd15;
+    assign tolerance = state == TRIM ? 10'(TRIM_TOLERANCE) : 10'(COARSE_TOLERANCE);
+    assign trial = state == TRIM ? trim : 5'(coarse);
+    assign keep = count_error <= 10'sd0;
+
+    always_comb begin
+        result_next = result;
+        error_low_next = error_low;
+        error_high_next = error_high;
+        kept_any_next = kept_any;
+        search_done = 1'b0;
+        search_zero = 1'b0;
+        search_fail = 1'b0;
+        search_choice = result;
+        low_final = error_low;
+
+        if (zero_step) begin
+            kept_any_next = 1'b1;
+            error_low_next = count_error;
+            low_final = count_error;
+            search_done = 1'b1;
+        end else begin
+            if (keep) begin
+                result_next = trial;
+                error_low_next = count_error;
+                kept_any_next = 1'b1;
+                low_final = count_error;
+            end else begin
+                error_high_next = count_error;
+            end
+            search_done = bit_index == 3'd0;
+            search_zero = search_done && !kept_any_next;
+        end
+
+        // the nearer of the last code kept and the one above it, which the search has always measured
+        if (search_done && !search_zero) begin
+            if (result_next == search_top) begin
+                search_choice = search_top;
+                search_fail = low_final < -tolerance;
+            end else if (low_final > 10'sd0) begin
+                search_choice = 5'd0;
+                search_fail = low_final > tolerance;
+            end else begin
+                search_choice = error_high_next < -low_final ? result_next + 1'b1 : result_next;
+            end
+        end
+    end
+
+    // sequence
+    always_comb begin
+        state_next = state;
+        timer_next = timer + 1'b1;
+        relock_timer_next = relocking ? relock_timer + 1'b1 : relock_timer;
+        bit_index_next = bit_index;
+        trim_next = trim;
+        coarse_next = coarse;
+        error_check_next = error_check;
+        zero_step_next = zero_step;
+        relocking_next = relocking;
+        osc_en_next = osc_en;
+        lol_next = lol;
+        cal_done_next = cal_done;
+        cal_fail_next = cal_fail;
+        valid_next = valid;
+        passes_next = passes;
+        bad_windows_next = bad_windows;
+        lor_handled = 1'b0;
+        lock_set = 1'b0;
+        lock_clear = 1'b0;
+        load = 1'b0;
+        load_code = MID_CODE;
+        set_gear = 1'b0;
+        set_gear_value = ACQUISITION;
+        slewing = state == SLEW;
+
+        if (restart) begin
+            state_next = BIAS;
+        end else if (lor_event && state != FAIL) begin
+            lor_handled = 1'b1;
+            if (valid) begin
+                state_next = SLEW;
+                relocking_next = 1'b1;
+                relock_timer_next = '0;
+            end else begin
+                state_next = WAIT_REFERENCE;
+            end
+        end else begin
+            case (state)
+                WAIT_REFERENCE:
+                    if (timer == 10'(WAIT_CYCLES - 1))
+                        state_next = BIAS;
+
+                BIAS:
+                    if (timer == 10'(BIAS_CYCLES - 1))
+                        state_next = TRIM;
+
+                START:
+                    if (timer == 10'(START_CYCLES - 1))
+                        state_next = COARSE;
+
+                TRIM, COARSE:
+                    if (step_end) begin
+                        timer_next = '0;
+                        if (count_void) begin
+                            state_next = FAIL;
+                        end else if (search_zero) begin
+                            zero_step_next = 1'b1;
+                            if (state == TRIM)
+                                trim_next = 5'd0;
+                            else
+                                coarse_next = 4'd0;
+                        end else if (search_done) begin
+                            if (search_fail) begin
+                                state_next = FAIL;
+                            end else if (state == TRIM) begin
+                                trim_next = search_choice;
+                                state_next = START;
+                            end else begin
+                                coarse_next = 4'(search_choice);
+                                state_next = CHECK_LOW;
+                            end
+                        end else begin
+                            bit_index_next = bit_index - 1'b1;
+                            if (state == TRIM)
+                                trim_next = result_next | (5'd1 << (bit_index - 1'b1));
+                            else
+                                coarse_next = 4'(result_next | (5'd1 << (bit_index - 1'b1)));
+                        end
+                    end
+
+                // the divider must follow the fine code
+                CHECK_LOW:
+                    if (step_end) begin
+                        error_check_next = count_error;
+                        state_next = count_void ? FAIL : CHECK_HIGH;
+                    end
+
+                CHECK_HIGH:
+                    if (step_end) begin
+                        if (count_void || count_error - error_check < $signed({2'b00, check_min}))
+                            state_next = FAIL;
+                        else begin
+                            cal_done_next = 1'b1;
+                            state_next = ACQUIRE;
+                        end
+                    end
+
+                ACQUIRE:
+                    if (gear >= TRACKING)
+                        state_next = TRACK;
+
+                // relock ends its slew at the first change of decision
+                SLEW:
+                    if (timer != '0 && bb_early != decision_last) begin
+                        set_gear = 1'b1;
+                        set_gear_value = INTERMEDIATE;
+                        state_next = ACQUIRE;
+                    end
+
+                // the lock windows run alongside the handoff, and lock waits for its end
+                TRACK:
+                    if (window_last) begin
+                        if (count_ok && window_early >= 7'd20 && window_early <= 7'd44 && window_span <= 9'd16) begin
+                            passes_next = passes == 2'd0 ? 2'd1 : 2'd2;
+                            if (passes != 2'd0 && settled) begin
+                                lock_set = 1'b1;
+                                valid_next = 1'b1;
+                                lol_next = 1'b0;
+                                relocking_next = 1'b0;
+                                state_next = LOCKED;
+                            end
+                        end else begin
+                            passes_next = '0;
+                        end
+                    end
+
+                LOCKED:
+                    if (code == 9'd0 || code == 9'd511) begin
+                        lock_clear = 1'b1;
+                        lol_next = 1'b1;
+                        state_next = COARSE;
+                    end else if (window_last) begin
+                        if (!count_ok) begin
+                            bad_windows_next = bad_windows + 1'b1;
+                            if (bad_windows == 2'd1) begin
+                                lock_clear = 1'b1;
+                                lol_next = 1'b1;
+                                state_next = COARSE;
+                            end
+                        end else begin
+                            bad_windows_next = '0;
+                            // a small frequency step gives runs of equal decisions, relock from the held codes
+                            if (window_early >= 7'd56 || window_early <= 7'd8) begin
+                                lock_clear = 1'b1;
+                                lol_next = 1'b1;
+                                state_next = SLEW;
+                                relocking_next = 1'b1;
+                                relock_timer_next = '0;
+                            end
+                        end
+                    end
+
+                default: ;
+            endcase
+
+            if (relocking && (state == SLEW || state == ACQUIRE) && relock_timer == 10'(RELOCK_LIMIT - 1))
+                state_next = COARSE;
+        end
+
+        // entry actions
+        if (state_next != state || restart) begin
+            timer_next = '0;
+            passes_next = '0;
+            bad_windows_next = '0;
+            case (state_next)
+                BIAS: begin
+                    trim_next = TRIM_RESET;
+                    coarse_next = COARSE_RESET;
+                    osc_en_next = 1'b0;
+                    load = 1'b1;
+                    cal_done_next = 1'b0;
+                    cal_fail_next = 1'b0;
+                    valid_next = 1'b0;
+                    relocking_next = 1'b0;
+                end
+                TRIM: begin
+                    bit_index_next = 3'd4;
+                    trim_next = 5'd16;
+                    zero_step_next = 1'b0;
+                end
+                START: begin
+                    osc_en_next = 1'b1;
+                    coarse_next = COARSE_RESET;
+                end
+                COARSE: begin
+                    bit_index_next = 3'd3;
+                    coarse_next = 4'd8;
+                    zero_step_next = 1'b0;
+                    osc_en_next = 1'b1;
+                    load = 1'b1;
+                    valid_next = 1'b0;
+                    cal_done_next = 1'b0;
+                    relocking_next = 1'b0;
+                end
+                CHECK_LOW: begin
+                    load = 1'b1;
+                    load_code = CHECK_LOW_CODE;
+                end
+                CHECK_HIGH: begin
+                    load = 1'b1;
+                    load_code = CHECK_HIGH_CODE;
+                end
+                ACQUIRE:
+                    if (state == CHECK_HIGH)
+                        load = 1'b1;
+                SLEW: begin
+                    set_gear = 1'b1;
+                    set_gear_value = ACQUISITION;
+                    lock_clear = 1'b1;
+                end
+                WAIT_REFERENCE:
+                    cal_done_next = 1'b0;
+                FAIL:
+                    cal_fail_next = 1'b1;
+                default: ;
+            endcase
+        end
+    end
+
+    // search registers restart with each search
+    logic search_step;
+
+    assign search_step = (state == TRIM || state == COARSE) && step_end && !lor_event && !restart;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= BIAS;
+            timer <= '0;
+            relock_timer <= '0;
+            bit_index <= 3'd4;
+            result <= '0;
+            error_low <= '0;
+            error_high <= '0;
+            error_check <= '0;
+            kept_any <= 1'b0;
+            zero_step <= 1'b0;
+            relocking <= 1'b0;
+            decision_last <= 1'b0;
+            passes <= '0;
+            bad_windows <= '0;
+            trim <= TRIM_RESET;
+            coarse <= COARSE_RESET;
+            osc_en <= 1'b0;
+            bias_en <= 1'b1;
+            lol <= 1'b0;
+            cal_done <= 1'b0;
+            cal_fail <= 1'b0;
+            valid <= 1'b0;
+        end else if (advance) begin
+            state <= state_next;
+            timer <= timer_next;
+            relock_timer <= relock_timer_next;
+            bit_index <= bit_index_next;
+            trim <= trim_next;
+            coarse <= coarse_next;
+            error_check <= error_check_next;
+            zero_step <= zero_step_next;
+            relocking <= relocking_next;
+            decision_last <= bb_early;
+            passes <= passes_next;
+            bad_windows <= bad_windows_next;
+            osc_en <= osc_en_next;
+            bias_en <= 1'b1;
+            lol <= lol_next;
+            cal_done <= cal_done_next;
+            cal_fail <= cal_fail_next;
+            valid <= valid_next;
+
+            if (state_next != state && (state_next == TRIM || state_next == COARSE)) begin
+                result <= '0;
+                kept_any <= 1'b0;
+            end else if (search_step) begin
+                result <= result_next;
+                error_low <= error_low_next;
+                error_high <= error_high_next;
+                kept_any <= kept_any_next;
+            end
+        end
+    end
+
+endmodule

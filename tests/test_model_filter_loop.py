@@ -1,0 +1,30 @@
+import pytest
+
+from model.filter_loop import run_filter_loop
+from model.plant import Params
+
+
+def test_late_start_raises_the_code_and_closes_the_error(tmp_path):
+    found = run_filter_loop(Params(), 160, 327, 1, 20e-12, folder=tmp_path)
+    assert len(found) == 160
+    # the decision at one edge reaches the code at the next
+    assert found[0]["decision"] == 0 and found[1]["code"] == 327 + 16
+    assert found[0]["phase_error_s"] == pytest.approx(20e-12, abs=1e-15)
+    assert max(abs(record["phase_error_s"]) for record in found[-32:]) < 10e-12
+
+
+def test_early_start_lowers_the_code(tmp_path):
+    found = run_filter_loop(Params(), 4, 327, 1, -20e-12, folder=tmp_path)
+    assert found[0]["decision"] == 1 and found[1]["code"] == 327 - 16
+
+
+def test_unknown_port_fails(tmp_path):
+    with pytest.raises(ValueError):
+        run_filter_loop(Params(), 4, 327, 1, 0.0, ports={"no_such_port": 1}, folder=tmp_path)
+
+
+def test_integrator_start_keeps_its_fraction(tmp_path):
+    found = run_filter_loop(Params(), 2, 327, 2, 0.0, integrator=327.4, folder=tmp_path)
+    # 327.4 is held as 327 + 13/32, and the first decision moves it by the tracking gain
+    assert abs(found[0]["integrator"] - 327.40625) == pytest.approx(1 / 32)
+    assert found[0]["gear"] == 2 and found[0]["code"] == 327

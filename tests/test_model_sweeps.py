@@ -1,0 +1,60 @@
+import math
+
+import pytest
+
+from model.plant import Params
+from model.sweeps import drift_for_code, first_lock, held_error, state_changes, worst, worst_time
+
+
+def records(locks, errors, reference=None):
+    reference = reference or [True] * len(locks)
+    return [{"time": 8e-9 * index, "lock": lock, "phase_error_s": error, "reference": present,
+             "state": "locked" if lock else "track", "gear": 2}
+            for index, (lock, error, present) in enumerate(zip(locks, errors, reference))]
+
+
+def test_first_lock_after_a_time():
+    found = records([0, 1, 0, 0, 1, 1], [0.0] * 6)
+    assert first_lock(found, 0.0) == pytest.approx(8e-9)
+    assert first_lock(found, 10e-9) == pytest.approx(32e-9)
+    assert first_lock(records([0, 0], [0.0, 0.0]), 0.0) is None
+
+
+def test_held_error_takes_the_largest_magnitude_where_the_reference_ran():
+    found = records([1] * 5, [2e-12, -7e-12, 3e-12, 50e-12, 1e-12], [True, True, True, False, True])
+    assert held_error(found, 0.0) == pytest.approx(7e-12)
+    assert held_error(found, 16e-9) == pytest.approx(3e-12)
+    with pytest.raises(ValueError):
+        held_error(found, 1.0)
+    with pytest.raises(ValueError):
+        held_error(records([1, 1], [1e-12, math.nan]), 0.0)
+
+
+def test_worst_in_both_orders_and_missing_cases():
+    cases = [{"name": "a", "lock_time_s": 3e-6}, {"name": "b", "lock_time_s": 9e-6}, {"name": "c", "lock_time_s": None}]
+    for order in (cases, cases[::-1]):
+        found, missing = worst(order, "lock_time_s")
+        assert found["name"] == "b" and missing == ["c"]
+    assert worst([{"name": "c", "lock_time_s": None}], "lock_time_s") == (None, ["c"])
+
+
+def test_drift_puts_the_lock_at_the_code():
+    params = Params()
+    for code in (84, 428):
+        drift = drift_for_code(params, code)
+        assert params.frequency(8, code, 0) + drift == pytest.approx(4.0e9, abs=1.0)
+    assert drift_for_code(params, 84) > drift_for_code(params, 428)
+
+
+def test_state_changes():
+    found = records([0, 0, 1, 1], [0.0] * 4)
+    assert [change[1] for change in state_changes(found)] == ["track", "locked"]
+
+
+def test_worst_time_counts_an_unlocked_case_at_the_limit():
+    cases = [{"name": "a", "lock_time_s": 12e-6}, {"name": "b", "lock_time_s": None}]
+    for order in (cases, cases[::-1]):
+        assert worst_time(order, "lock_time_s", 30e-6) == (30e-6, ["b"])
+    assert worst_time(cases[:1], "lock_time_s", 30e-6) == (12e-6, [])
+    with pytest.raises(ValueError):
+        worst_time([], "lock_time_s", 30e-6)
