@@ -12,11 +12,11 @@ C {ipin.sym} -400 -320 0 0 {name=p5 lab=c0}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=c1}
 C {ipin.sym} -400 -280 0 0 {name=p7 lab=c2}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=c3}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=6.92u l=6.92u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=6.56u l=6.56u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=outp}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=x0}
-T {73 fF unit, about 64 fF step} 60 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=6.92u l=6.92u m=1 spiceprefix=X}
+T {66 fF unit, about 58 fF step, small enough for 30 % band overlap at ss_hot} 60 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=6.56u l=6.56u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l3 lab=outn}
 C {lab_pin.sym} 300 30 0 1 {name=l4 lab=y0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 200 0 0 {name=M1 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -43,11 +43,11 @@ C {lab_pin.sym} 170 770 0 1 {name=l17 lab=cb0}
 C {lab_pin.sym} 130 800 0 1 {name=l18 lab=c0}
 C {lab_pin.sym} 170 830 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 170 800 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C3 model=cap_cmim w=6.92u l=6.92u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C3 model=cap_cmim w=6.56u l=6.56u m=2 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} 700 30 0 1 {name=l22 lab=x1}
 T {2x unit a side} 760 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C4 model=cap_cmim w=6.92u l=6.92u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C4 model=cap_cmim w=6.56u l=6.56u m=2 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l23 lab=outn}
 C {lab_pin.sym} 1000 30 0 1 {name=l24 lab=y1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 200 0 0 {name=M4 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -71,11 +71,11 @@ C {lab_pin.sym} 870 770 0 1 {name=l37 lab=cb1}
 C {lab_pin.sym} 830 800 0 1 {name=l38 lab=c1}
 C {lab_pin.sym} 870 830 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 870 800 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=C5 model=cap_cmim w=6.92u l=6.92u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=C5 model=cap_cmim w=6.56u l=6.56u m=4 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 1400 30 0 1 {name=l42 lab=x2}
 T {4x unit a side} 1460 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 0 0 0 {name=C6 model=cap_cmim w=6.92u l=6.92u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 0 0 0 {name=C6 model=cap_cmim w=6.56u l=6.56u m=4 spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 1 {name=l43 lab=outn}
 C {lab_pin.sym} 1700 30 0 1 {name=l44 lab=y2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 200 0 0 {name=M7 l=0.13u w=80u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -99,11 +99,11 @@ C {lab_pin.sym} 1570 770 0 1 {name=l57 lab=cb2}
 C {lab_pin.sym} 1530 800 0 1 {name=l58 lab=c2}
 C {lab_pin.sym} 1570 830 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1570 800 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=C7 model=cap_cmim w=6.92u l=6.92u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=C7 model=cap_cmim w=6.56u l=6.56u m=8 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 1 {name=l61 lab=outp}
 C {lab_pin.sym} 2100 30 0 1 {name=l62 lab=x3}
 T {8x unit a side} 2160 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=C8 model=cap_cmim w=6.92u l=6.92u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=C8 model=cap_cmim w=6.56u l=6.56u m=8 spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 1 {name=l63 lab=outn}
 C {lab_pin.sym} 2400 30 0 1 {name=l64 lab=y3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 200 0 0 {name=M10 l=0.13u w=160u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 2270 770 0 1 {name=l77 lab=cb3}
 C {lab_pin.sym} 2230 800 0 1 {name=l78 lab=c3}
 C {lab_pin.sym} 2270 830 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 2270 800 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=C9 model=cap_cmim w=23.2u l=23.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=C9 model=cap_cmim w=23.7u l=23.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -30 0 1 {name=l81 lab=outp}
 C {lab_pin.sym} 3000 30 0 1 {name=l82 lab=outn}
-T {fixed tank capacitance, 0.81 pF} 3060 -40 0 0 0.25 0.25 {}
+T {fixed tank capacitance, 0.85 pF, centres the range between ss and ff with crossed passives} 3060 -40 0 0 0.25 0.25 {}

@@ -143,6 +143,55 @@ def find_code(cells=None, corner=spice.CORNERS["tt"], target=4.0e9, folder=None)
     return band, code, check["freq_hz"], runs
 
 
+def band_overlaps(low, high):
+    """Overlap of each adjacent band pair in %, as a share of the wider of the two bands.
+
+    low[k] and high[k] are band k's frequencies at fine codes 0 and 511. Entry k is the pair (k, k + 1).
+    """
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.shape != high.shape or low.ndim != 1 or low.size < 2:
+        raise ValueError(f"need two 1-D records of one length, at least two bands, not {low.shape} and {high.shape}")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high)) and np.all(low > 0)):
+        raise ValueError("band frequencies must be finite and positive")
+
+    spans = high - low
+    if np.any(spans <= 0):
+        band = int(np.argmax(spans <= 0))
+        raise ValueError(f"band {band} does not rise from fine code 0 to {FINE_MAX}")
+    upward = (low[1:] > low[:-1]) & (high[1:] > high[:-1])
+    if not upward.all():
+        band = int(np.argmin(upward))
+        raise ValueError(f"band {band + 1} does not lie above band {band}")
+
+    return 100 * (high[:-1] - low[1:]) / np.maximum(spans[:-1], spans[1:])
+
+
+def code_steps(frequencies, pairs):
+    """Frequency change from code a to code b for each pair (a, b), from a {code: Hz} record."""
+    missing = [code for pair in pairs for code in pair if code not in frequencies]
+    if missing:
+        raise ValueError(f"no run at fine code {missing[0]}")
+    return [frequencies[b] - frequencies[a] for a, b in pairs]
+
+
+def largest_step(steps):
+    """Index and size of the step of largest magnitude. A step of the wrong sign counts by its size."""
+    steps = np.asarray(steps, dtype=float)
+    if steps.ndim != 1 or steps.size == 0 or not np.all(np.isfinite(steps)):
+        raise ValueError("need at least one finite step")
+    index = int(np.argmax(np.abs(steps)))
+    return index, float(abs(steps[index]))
+
+
+def unit_ratio(boundary_step, lsb):
+    """A 16-LSB unit against 16 single LSBs, from the step of codes 15 to 16 (the unit less 15 single LSBs) and the
+    band's mean LSB. 1 is an exact match."""
+    if not (np.isfinite(boundary_step) and np.isfinite(lsb)) or lsb <= 0:
+        raise ValueError(f"the band's LSB must be finite and positive, not {lsb:g}")
+    return (boundary_step + 15 * lsb) / (16 * lsb)
+
+
 def main():
     corner = spice.corner_from_environment("tt")
     points = [(0, 0, 0), (BANDS - 1, FINE_MAX, 0), (7, 256, 0), (8, 256, 0),

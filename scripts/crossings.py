@@ -1,0 +1,108 @@
+"""Each block's shortest bench at the range crossings that the CI corners leave out, outside CI."""
+
+import argparse
+import csv
+import sys
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.blocks import bbpd, clockpath, div, osc, tspc  # noqa: E402
+from konquad import spice  # noqa: E402
+
+Corner = spice.Corner
+CROSSINGS = {
+    "ss_cold_low": Corner("ss_cold_low", "ss", 1.14, -40, "wcs", "wcs", "wcs"),
+    "ss_cold_high": Corner("ss_cold_high", "ss", 1.26, -40, "wcs", "wcs", "wcs"),
+    "ff_hot_low": Corner("ff_hot_low", "ff", 1.14, 125, "bcs", "bcs", "bcs"),
+    "ss_hot_bcs": Corner("ss_hot_bcs", "ss", 1.14, 125, "bcs", "bcs", "bcs"),
+    "ff_cold_wcs": Corner("ff_cold_wcs", "ff", 1.26, -40, "wcs", "wcs", "wcs"),
+}
+RUNS = Path("/tmp/konquad-run/crossings")
+
+
+def oscillator(corner, folder):
+    cells = osc.default_cells()
+    points = {"low": (0, 0), "high": (osc.BANDS - 1, osc.FINE_MAX), "below_top": (osc.BANDS - 1, osc.FINE_MAX - 1)}
+    found = {name: osc.run(cells, corner, band, code, folder=folder / name)["freq_hz"]
+             for name, (band, code) in points.items()}
+    return {
+        "osc_f_min_ghz": found["low"] / 1e9,
+        "osc_f_max_ghz": found["high"] / 1e9,
+        "osc_top_step_khz": (found["high"] - found["below_top"]) / 1e3,
+    }
+
+
+def divider(corner, folder):
+    code, measured = div.find_trim(None, corner, folder=folder / "trim")
+    driven = div.driven(None, corner, code, 4.0e9, folder / "driven")
+    return {
+        "div_trim": code,
+        "div_free_ghz": measured[code] / 1e9,
+        "div_slowest_searched_ghz": min(measured.values()) / 1e9,
+        "div_locked_4ghz": int(driven["locked"]),
+    }
+
+
+def detector(corner, folder):
+    shift = -bbpd.run_calibration(None, corner, folder / "calibration")
+    centre, width = bbpd.run_aperture(None, corner, folder / "aperture", shift)
+    return {"bbpd_aperture_ps": 1e12 * centre, "bbpd_bracket_ps": 1e12 * width}
+
+
+def chain(corner, folder):
+    found = tspc.run_sequence(None, corner, folder / "sequence")
+    return {key: found[key] for key in ("sequence_errors", "fb_mhz", "fb_duty_pct", "glitch_mv")}
+
+
+def clock_path(corner, folder):
+    found = clockpath.run(None, corner, folder=folder / "clockpath")
+    return {key: found[key] for key in ("quad_error_ps", "duty_ck0_pct", "delay_ck0_ps")}
+
+
+BLOCKS = {"oscillator": oscillator, "divider": divider, "detector": detector, "tspc": chain, "clockpath": clock_path}
+
+
+def job(corner, block):
+    folder = RUNS / corner.name / block
+    try:
+        return corner.name, block, BLOCKS[block](corner, folder), ""
+    except Exception as error:  # a block that stops working is a result here, not the end of the sweep
+        traceback.print_exc()
+        return corner.name, block, {}, f"{type(error).__name__}: {error}"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", choices=sorted(CROSSINGS), action="append", help="default: every crossing")
+    parser.add_argument("--block", choices=sorted(BLOCKS), action="append", help="default: every block")
+    parser.add_argument("--table", type=Path, default=RUNS / "crossings.csv")
+    arguments = parser.parse_args()
+    corners = [CROSSINGS[name] for name in arguments.corner or CROSSINGS]
+    blocks = arguments.block or list(BLOCKS)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda pair: job(*pair), [(corner, block) for corner in corners for block in blocks]))
+
+    arguments.table.parent.mkdir(parents=True, exist_ok=True)
+    with open(arguments.table, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["crossing", "block", "figure", "value", "error"])
+        for name, block, figures, error in results:
+            for figure, value in figures.items():
+                writer.writerow([name, block, figure, f"{value:.6g}", ""])
+            if error:
+                writer.writerow([name, block, "", "", error])
+    for name, block, figures, error in results:
+        shown = ", ".join(f"{figure} = {value:.4g}" for figure, value in figures.items())
+        print(f"{name} {block}: {shown or 'failed: ' + error}")
+    failed = [f"{name} {block}" for name, block, _, error in results if error]
+    if failed:
+        sys.exit(f"crossings: no result for {', '.join(failed)}")
+
+
+if __name__ == "__main__":
+    main()
