@@ -2,7 +2,7 @@ PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: setup netlists rtl build loop test signoff check clean
+.PHONY: setup netlists rtl build loop test signoff check crossings clean
 
 setup:
 	$(PYTHON) scripts/setup.py
@@ -25,6 +25,10 @@ signoff: build
 	$(PYTHON) scripts/signoff_all.py
 
 check: test signoff
+
+# outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst
+crossings: setup build
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

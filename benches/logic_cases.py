@@ -24,6 +24,7 @@ LSB_HZ = 137e3
 # limits of the cases, in reference cycles and seconds
 COLD_START_CYCLES = 2500
 RELOCK_TIMEOUT_CYCLES = 1000
+RELOCK_BUDGET_S = 4e-6
 HOLD_CYCLES = 128
 HELD_ERROR_S = 10e-12
 
@@ -203,6 +204,9 @@ async def relock_sweep(dut):
                   locked_at is not None and relocked_from_held,
                   f"lock {(locked_at + 1) * PERIOD_S * 1e6:.2f} us after the return" if locked_at is not None
                   else f"state {records[-1]['state']}")
+            spent = (locked_at + 1) * PERIOD_S if locked_at is not None else None
+            check(case, f"{name}: relocks within 4 us of the return", spent is not None and spent <= RELOCK_BUDGET_S,
+                  f"{spent * 1e6:.2f} us" if spent is not None else "no lock")
             check(case, f"{name}: band and trim kept", records[-1]["coarse"] == before["coarse"]
                   and records[-1]["trim"] == before["trim"])
             if locked_at is not None:

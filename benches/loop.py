@@ -22,11 +22,19 @@ from konquad import measure, spice, waves  # noqa: E402
 
 REFERENCE_PERIOD = 8e-9
 TARGET = 32 / REFERENCE_PERIOD
-SETTLE = 6e-9
+# The oscillator's start pulls vbn by about 2 mV, and the frequency settles with it over about 15 ns (R2 in
+# the design notes), so the open-loop frequency is read, and the reference starts, after 18 ns.
+SETTLE = 18e-9
 PRESET_TIME = 0.52e-9
 START_ERROR = 24e-12
 LEAST_START_ERROR = 20e-12
 HELD_CYCLES = 16
+KICK = 0.3
+# the handoff stretch in tracking: integral gain 1/8 LSB, halved every 2^hand_log2 cycles down to 1/32
+HANDOFF = {"ki_hand": 4, "hand_log2": 3}
+# A proportional step of 8 LSB halves the intermediate limit cycle, so the phase error left at the shift, which
+# the tracking integral alone must pull in, is about 4 ps at most.
+RELOCK = {"kp_mid": 8}
 GEARS = {"acquisition": 0, "intermediate": 1, "tracking": 2}
 VARIANTS = ("behavioural", "detector", "divider16", "divider", "transistor")
 
@@ -46,8 +54,12 @@ class Analog:
     counter: str = None
 
 
-def analog(variant):
-    """The analog part of the loop. Every variant keeps konquad_analog's net names."""
+def analog(variant, tuning=None):
+    """The analog part of the loop. Every variant keeps konquad_analog's net names. tuning holds the fitted
+    parameters of dco_behav and tspc_behav."""
+    tuning = tuning or {}
+    oscillator = " ".join(f"{name}={value:.9g}" for name, value in tuning.get("dco", {}).items())
+    counter = " ".join(f"{name}={value:.9g}" for name, value in tuning.get("tspc", {}).items())
     if variant == "transistor":
         body = f"""xa vdd 0 ref_in bias_en osc_en {TRIM} c0 c1 c2 c3
 + {FINE}
@@ -55,14 +67,15 @@ def analog(variant):
 """ + lanes()
         return Analog(body, "xa.ref_buf", "count7", ("xa.tankp", "xa.tankn"), "xa.xtspc")
 
-    lines = [f"xosc vdd 0 0 osc_en c0 c1 c2 c3 {FINE} bb_prop tankp tankn ph dco_behav"]
+    lines = [f"xosc vdd 0 0 osc_en c0 c1 c2 c3 {FINE} bb_prop tankp tankn ph dco_behav {oscillator}".rstrip()]
     if variant == "behavioural":
-        lines += [f"xtspc vdd 0 ph {COUNT} tspc_behav", "xpd vdd 0 ref_in count7 bb_early bb_prop bbpd_behav"]
+        lines += [f"xtspc vdd 0 ph {COUNT} tspc_behav {counter}".rstrip(),
+                  "xpd vdd 0 ref_in count7 bb_early bb_prop bbpd_behav"]
         return Analog("\n".join(lines) + "\n", "ref_in", "count7", ("tankp", "tankn"))
 
     lines += ["xref vdd 0 ref_in ref_buf refbuf", "xpd vdd 0 ref_buf count7 bb_early bb_prop bbpd"]
     if variant == "detector":
-        lines += [f"xtspc vdd 0 ph {COUNT} tspc_behav"]
+        lines += [f"xtspc vdd 0 ph {COUNT} tspc_behav {counter}".rstrip()]
         return Analog("\n".join(lines) + "\n", "ref_buf", "count7", ("tankp", "tankn"))
     if variant == "divider16":
         lines += ["xdiv vdd 0 ph ip in qp qn tclk_ck0 div2_behav", f"xtspc vdd 0 tclk_ck0 {COUNT} tspc_div16"]
@@ -103,22 +116,31 @@ def levels(bits, names):
 
 def initial_conditions(part, preset):
     # kick the tank about its settled common mode, and start the divide-by-16 in a legal Johnson state
-    conditions = [f"v({part.tank[0]})={{0.57*vdd + 0.3}}", f"v({part.tank[1]})={{0.57*vdd - 0.3}}"]
-    if preset["variant"] != "transistor":
+    conditions = [f"v({part.tank[0]})={{0.57*vdd + {KICK}}}", f"v({part.tank[1]})={{0.57*vdd - {KICK}}}"]
+
+    # An off coarse branch holds the kick on its coupling capacitor and bleeds it through its 20 kOhm bias over
+    # about 15 ns, so its floating nodes start where the kick puts them.
+    if preset["variant"] == "transistor":
+        for bit in range(4):
+            if preset["band"] >> bit & 1:
+                conditions += [f"v(xa.xosc.xcoarse.x{bit})={{vdd + {KICK}}}", f"v(xa.xosc.xcoarse.y{bit})={{vdd - {KICK}}}"]
+    else:
         conditions.append(f"v(ph)={preset.get('theta', 0.0)}")
     if part.counter:
-        conditions += [f"v(count{bit})=0" for bit in range(8)]
-        conditions += [f"v({part.counter}.xff{bit}.qb)={{vdd}}" for bit in range(8)]
+        state = preset.get("count_state", 0)
+        conditions += [f"v(count{bit})={{{'vdd' if state >> bit & 1 else 0}}}" for bit in range(8)]
+        conditions += [f"v({part.counter}.xff{bit}.qb)={{{0 if state >> bit & 1 else 'vdd'}}}" for bit in range(8)]
     return " ".join(conditions)
 
 
 def deck(files, corner, preset, first_edge, stop, tank=False):
     """The loop deck. The reference stays low until first_edge, so two runs that differ only there agree until then."""
-    part = analog(preset["variant"])
+    part = analog(preset["variant"], preset.get("tuning"))
     band, trim = preset["band"], preset["trim"]
     # the relock path: codes that already hold the frequency, so the intermediate gear runs with no integral gain
-    plusargs = ["./loop_filter.vvp", f"+code={preset['fine']}", f"+gear={GEARS['intermediate']}", "+ki_mid=0",
-                f"+window_log2={preset['window_log2']}", "+log=./filter.log"]
+    settings = {"code": preset["fine"], "gear": GEARS["intermediate"], "ki_mid": 0,
+                "window_log2": preset["window_log2"]} | RELOCK | HANDOFF | preset.get("plusargs", {})
+    plusargs = ["./loop_filter.vvp"] + [f"+{name}={value}" for name, value in settings.items()] + ["+log=./filter.log"]
     saved = [f"v({part.reference})", f"v({part.feedback})", "i(vdd)"]
     saved += [f"v({node})" for node in part.tank] if tank else []
     return f"""* konquad closed loop, {preset['variant']}
@@ -195,6 +217,13 @@ def phase_record(time, vectors, rows, part, vdd):
     return ref, errors, early, measure.decision_threshold(errors[:decided], early)
 
 
+def handoff_end(tracking, preset):
+    """First reference cycle at the final tracking gain of 1/32 LSB (ki_trk = 1)."""
+    settings = HANDOFF | preset.get("plusargs", {})
+    stages = max(0, settings["ki_hand"].bit_length() - 1)
+    return tracking + stages * (1 << settings["hand_log2"])
+
+
 def behavioural_code(target=TARGET, base=3.7e9, band_step=38e6, lsb=140e3):
     """Band and fine code of dco_behav's default parameters nearest the target, with the code near mid-scale."""
     band = min(15, max(0, round((target - base - 256 * lsb) / band_step)))
@@ -216,51 +245,60 @@ def presets(files, corner, variant, folder):
     if variant == "divider":
         return found | behavioural_code() | {"trim": div.find_trim(files, corner, folder=folder / "div")[0]}
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        code = pool.submit(osc.find_code, [*files, ROOT / "spice" / "dco.spice"], corner, folder=folder / "osc")
+    # two ngspice runs at a time: the code search and the sign pair run two of their own
+    band, fine, _, runs = osc.find_code([*files, ROOT / "spice" / "dco.spice"], corner, folder=folder / "osc")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         trim = pool.submit(div.find_trim, files, corner, folder=folder / "div")
-        sign = pool.submit(propsign.run, files, corner, folder / "propsign")
         threshold = pool.submit(detector_threshold, files, corner, folder / "bbpd")
-        band, fine, _, runs = code.result()
-        ends = {}
-        for run in runs:
-            point = re.search(r"_b(\d+)_c(\d+)_p0$", run["deck"])
-            if point and int(point[1]) == band:
-                ends[int(point[2])] = run["freq_hz"]
-        if not {0, 511} <= ends.keys():
-            raise SystemExit(f"loop: the oscillator search ran no fine ends in band {band}")
-        lsb = (ends[511] - ends[0]) / 511
-        return found | {"band": band, "fine": fine, "lsb": lsb, "trim": trim.result()[0],
-                        "threshold": threshold.result(), "figures": sign.result()}
+        trim, threshold = trim.result(), threshold.result()
+    sign = propsign.run(files, corner, folder / "propsign")
+    ends = fine_ends(runs, band, "loop")
+    lsb = (ends[511] - ends[0]) / 511
+    return found | {"band": band, "fine": fine, "lsb": lsb, "trim": trim[0], "threshold": threshold, "figures": sign}
 
 
-def first_reference_edge(files, corner, preset, folder):
-    """START_ERROR behind the detector's threshold at the first feedback edge after SETTLE, from the same deck
-    with the reference held low until just after that edge. Where the tank misses the target by more than half
-    an LSB, the fine code is corrected and the open run repeated, because the loop's time steps read the
-    frequency differently from the block bench's."""
-    part = analog(preset["variant"])
-    stop = SETTLE + REFERENCE_PERIOD + 1.5e-9
-    probe = SETTLE + REFERENCE_PERIOD + 0.6e-9
-    for attempt in range(3):
+def fine_ends(runs, band, bench):
+    """Frequencies of fine codes 0 and 511 in this band, from the oscillator search's own runs."""
+    ends = {}
+    for run in runs:
+        point = re.search(r"_b(\d+)_c(\d+)_p0$", run["deck"])
+        if point and int(point[1]) == band:
+            ends[int(point[2])] = run["freq_hz"]
+    if not {0, 511} <= ends.keys():
+        raise SystemExit(f"{bench}: the oscillator search ran no fine ends in band {band}")
+    return ends
+
+
+def first_reference_edge(files, corner, preset, folder, start_error=START_ERROR, settle=SETTLE, span=REFERENCE_PERIOD,
+                         attempts=3):
+    """start_error behind the detector's threshold at the first feedback edge within span after settle, from the
+    same deck with the reference held low until just after that edge. Where the tank misses the target by more
+    than half an LSB, the fine code is corrected and the open run repeated, because the loop's time steps read
+    the frequency differently from the block bench's. With attempts = 1 the code is kept."""
+    part = analog(preset["variant"], preset.get("tuning"))
+    stop = settle + span + 1.5e-9
+    probe = settle + span + 0.6e-9
+    for attempt in range(attempts):
         time, vectors = simulate(files, corner, preset, folder / f"open{attempt}", probe, stop, tank=True)
         tank = measure.differential_crossings(time, vectors[f"v({part.tank[0]})"], vectors[f"v({part.tank[1]})"], "rise")
-        frequency = measure.frequency(tank[(tank > SETTLE) & (tank < probe)])
+        frequency = measure.frequency(tank[(tank > settle) & (tank < probe)])
         correction = round((TARGET - frequency) / preset["lsb"])
-        if correction == 0 or preset["variant"] != "transistor":
+        if correction == 0 or preset["variant"] != "transistor" or attempts == 1:
             break
-        if attempt == 2:
-            raise SystemExit(f"loop: the open-loop frequency was still {correction:+d} LSB off after three runs; see {folder}")
+        if attempt == attempts - 1:
+            raise SystemExit(f"loop: the open-loop frequency was still {correction:+d} LSB off after {attempts} runs; "
+                             f"see {folder}")
         preset["fine"] = min(511, max(0, preset["fine"] + correction))
 
     # the error is taken at the detector's reference input, which lags the source by the reference buffer
     fb = measure.crossings(time, vectors[f"v({part.feedback})"], corner.vdd / 2, "rise")
     ref = measure.crossings(time, vectors[f"v({part.reference})"], corner.vdd / 2, "rise")
-    after = fb[(fb > SETTLE) & (fb < probe)]
+    after = fb[(fb > settle) & (fb < probe)]
     if after.size == 0 or ref.size == 0:
-        raise SystemExit(f"loop: no feedback edge after {SETTLE * 1e9:.0f} ns, or no reference edge, in the open run; see {folder}")
+        raise SystemExit(f"loop: no feedback edge after {settle * 1e9:.1f} ns, or no reference edge, in the open run; "
+                         f"see {folder}")
     buffer_delay = ref[0] - probe
-    return float(after[0] - preset["threshold"] - START_ERROR - buffer_delay), frequency
+    return float(after[0] - preset["threshold"] - start_error - buffer_delay), frequency
 
 
 def main():
@@ -308,6 +346,8 @@ def main():
     print(f"contradicting_decisions = {contradicting}")
     print(f"reference_cycles = {len(ref)}")
     print(f"tracking_from_cycle = {tracking if tracking is not None else -1}")
+    if tracking is not None:
+        print(f"handoff_end_cycle = {handoff_end(tracking, preset)}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
     print(f"cpu_minutes = {used / 60:.2f}")
     print(f"wall_minutes = {(clock.time() - began) / 60:.2f}")
@@ -317,6 +357,7 @@ def main():
     if tracking is None or tracking > len(ref) - HELD_CYCLES:
         raise SystemExit(f"loop: the loop was not in tracking for the last {HELD_CYCLES} reference cycles")
     print(f"hold_error_ps = {measure.hold_error(errors, HELD_CYCLES, threshold) * 1e12:.3f}")
+    print(f"settled_drift_ps = {measure.settled_drift(errors, HELD_CYCLES) * 1e12:.3f}")
 
 
 if __name__ == "__main__":

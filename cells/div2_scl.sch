@@ -40,18 +40,18 @@ C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=in}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=A_hold}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vss}
 T {regenerative pair, under evaluate} 1340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MA7 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MA7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=ip}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=load}
 C {lab_pin.sym} 20 170 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vdd}
-T {load, 2.3x the load diode} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=MA8 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load, 2x the load diode, weak enough that the ring starts over mismatch} 40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=MA8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 230 0 1 {name=l29 lab=in}
 C {lab_pin.sym} 240 200 0 0 {name=l30 lab=load}
 C {lab_pin.sym} 280 170 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 280 200 0 1 {name=l32 lab=vdd}
-T {load, 2.3x the load diode} 300 240 0 0 0.2 0.2 {}
+T {load, 2x the load diode, weak enough that the ring starts over mismatch} 300 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MB1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l33 lab=B_eval}
 C {lab_pin.sym} 500 200 0 0 {name=l34 lab=clock_n}
@@ -88,26 +88,26 @@ C {lab_pin.sym} 240 400 0 0 {name=l54 lab=qn}
 C {lab_pin.sym} 280 430 0 1 {name=l55 lab=B_hold}
 C {lab_pin.sym} 280 400 0 1 {name=l56 lab=vss}
 T {regenerative pair, under evaluate} 300 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MB7 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MB7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 1 {name=l57 lab=qp}
 C {lab_pin.sym} 500 400 0 0 {name=l58 lab=load}
 C {lab_pin.sym} 540 370 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 540 400 0 1 {name=l60 lab=vdd}
-T {load, 2.3x the load diode} 560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 400 0 0 {name=MB8 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load, 2x the load diode, weak enough that the ring starts over mismatch} 560 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 400 0 0 {name=MB8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 430 0 1 {name=l61 lab=qn}
 C {lab_pin.sym} 760 400 0 0 {name=l62 lab=load}
 C {lab_pin.sym} 800 370 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 800 400 0 1 {name=l64 lab=vdd}
-T {load, 2.3x the load diode} 820 440 0 0 0.2 0.2 {}
+T {load, 2x the load diode, weak enough that the ring starts over mismatch} 820 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 400 0 0 {name=C1 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 370 0 1 {name=l65 lab=ckp}
 C {lab_pin.sym} 1040 430 0 1 {name=l66 lab=clock_p}
-T {18 ff, 0.6 of the tank swing} 1080 440 0 0 0.2 0.2 {}
+T {19 ff, 0.6 of the tank swing} 1080 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 400 0 0 {name=C2 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 1 {name=l67 lab=ckn}
 C {lab_pin.sym} 1300 430 0 1 {name=l68 lab=clock_n}
-T {18 ff, 0.6 of the tank swing} 1340 440 0 0 0.2 0.2 {}
+T {19 ff, 0.6 of the tank swing} 1340 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 1 {name=l69 lab=tail_bias}
 C {lab_pin.sym} 0 630 0 1 {name=l70 lab=clock_p}
@@ -134,66 +134,66 @@ C {lab_pin.sym} 1020 600 0 0 {name=l82 lab=tail_bias}
 C {lab_pin.sym} 1060 630 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1060 600 0 1 {name=l84 lab=vss}
 T {tail bias diode, clock common mode} 1080 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=M4 l=6.5u w=0.5u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=M4 l=6.5u w=0.5u ng=1 m=80 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 570 0 1 {name=l85 lab=load}
 C {lab_pin.sym} 1280 600 0 0 {name=l86 lab=vbn}
 C {lab_pin.sym} 1320 630 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1320 600 0 1 {name=l88 lab=vss}
-T {40 lsb floor, code 0 above 1.15 ghz} 1340 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M5 l=6.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {80 unit floor, code 0 above 1.15 ghz at ss_hot} 1340 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M5 l=6.5u w=0.5u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l89 lab=load}
 C {lab_pin.sym} -20 800 0 0 {name=l90 lab=vbn}
 C {lab_pin.sym} 20 830 0 1 {name=l91 lab=segment0}
 C {lab_pin.sym} 20 800 0 1 {name=l92 lab=vss}
-T {1 lsb, long for a small lsb} 40 840 0 0 0.2 0.2 {}
+T {7 units, long for a small unit} 40 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 770 0 1 {name=l93 lab=segment0}
 C {lab_pin.sym} 240 800 0 0 {name=l94 lab=trim0}
 C {lab_pin.sym} 280 830 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 280 800 0 1 {name=l96 lab=vss}
 T {segment switch, trim bit direct} 300 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=M7 l=6.5u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=M7 l=6.5u w=0.5u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 770 0 1 {name=l97 lab=load}
 C {lab_pin.sym} 500 800 0 0 {name=l98 lab=vbn}
 C {lab_pin.sym} 540 830 0 1 {name=l99 lab=segment1}
 C {lab_pin.sym} 540 800 0 1 {name=l100 lab=vss}
-T {2 lsb, long for a small lsb} 560 840 0 0 0.2 0.2 {}
+T {14 units, long for a small unit} 560 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 800 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 770 0 1 {name=l101 lab=segment1}
 C {lab_pin.sym} 760 800 0 0 {name=l102 lab=trim1}
 C {lab_pin.sym} 800 830 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 800 800 0 1 {name=l104 lab=vss}
 T {segment switch, trim bit direct} 820 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=M9 l=6.5u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=M9 l=6.5u w=0.5u ng=1 m=28 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 770 0 1 {name=l105 lab=load}
 C {lab_pin.sym} 1020 800 0 0 {name=l106 lab=vbn}
 C {lab_pin.sym} 1060 830 0 1 {name=l107 lab=segment2}
 C {lab_pin.sym} 1060 800 0 1 {name=l108 lab=vss}
-T {4 lsb, long for a small lsb} 1080 840 0 0 0.2 0.2 {}
+T {28 units, long for a small unit} 1080 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 770 0 1 {name=l109 lab=segment2}
 C {lab_pin.sym} 1280 800 0 0 {name=l110 lab=trim2}
 C {lab_pin.sym} 1320 830 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1320 800 0 1 {name=l112 lab=vss}
 T {segment switch, trim bit direct} 1340 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M11 l=6.5u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M11 l=6.5u w=0.5u ng=1 m=56 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l113 lab=load}
 C {lab_pin.sym} -20 1000 0 0 {name=l114 lab=vbn}
 C {lab_pin.sym} 20 1030 0 1 {name=l115 lab=segment3}
 C {lab_pin.sym} 20 1000 0 1 {name=l116 lab=vss}
-T {8 lsb, long for a small lsb} 40 1040 0 0 0.2 0.2 {}
+T {56 units, long for a small unit} 40 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1000 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 970 0 1 {name=l117 lab=segment3}
 C {lab_pin.sym} 240 1000 0 0 {name=l118 lab=trim3}
 C {lab_pin.sym} 280 1030 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 280 1000 0 1 {name=l120 lab=vss}
 T {segment switch, trim bit direct} 300 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=M13 l=6.5u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=M13 l=6.5u w=0.5u ng=1 m=112 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 970 0 1 {name=l121 lab=load}
 C {lab_pin.sym} 500 1000 0 0 {name=l122 lab=vbn}
 C {lab_pin.sym} 540 1030 0 1 {name=l123 lab=segment4}
 C {lab_pin.sym} 540 1000 0 1 {name=l124 lab=vss}
-T {16 lsb, long for a small lsb} 560 1040 0 0 0.2 0.2 {}
+T {112 units, long for a small unit} 560 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1000 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 970 0 1 {name=l125 lab=segment4}
 C {lab_pin.sym} 760 1000 0 0 {name=l126 lab=trim4}

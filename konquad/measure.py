@@ -189,3 +189,91 @@ def decision(time, value, moment, high, guard=0.0):
     bits = levels > high / 2
     solid = np.all((levels > 0.9 * high) | (levels < 0.1 * high))
     return int(bits[1]), int(solid and bits.all() == bits.any())
+
+
+def settled_drift(errors, last=16):
+    """Net change of the phase error over the last `last` errors, as |slope| of a fitted line times its span.
+
+    A fit rather than the end points is used, so the limit cycle's dither of a few ps does not read as drift.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1:
+        raise ValueError(f"errors must be 1-D, not {errors.shape}")
+    if last < 3:
+        raise ValueError(f"last must be at least 3, not {last}")
+    if errors.size < last:
+        raise ValueError(f"need {last} errors, got {errors.size}")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be finite")
+
+    window = errors[-last:]
+    cycles = np.arange(last) - (last - 1) / 2
+    slope = np.sum(cycles * (window - window.mean())) / np.sum(cycles ** 2)
+    return float(abs(slope) * (last - 1))
+
+
+def cycle_positions(edges, moments):
+    """Position of each moment in oscillator cycles, counted and interpolated along the edges."""
+    edges = np.asarray(edges, dtype=float)
+    moments = np.asarray(moments, dtype=float)
+    _periods(edges, 1)
+    if moments.ndim != 1:
+        raise ValueError("moments must be 1-D")
+    outside = (moments < edges[0]) | (moments > edges[-1])
+    if np.any(outside):
+        moment = moments[np.argmax(outside)]
+        raise ValueError(f"moment {moment:.6g} s lies outside the edges [{edges[0]:.6g}, {edges[-1]:.6g}]")
+    return np.interp(moments, edges, np.arange(edges.size, dtype=float))
+
+
+def count_error(oscillator_edges, feedback_edges, ratio=32):
+    """Largest difference, in whole oscillator cycles, between a feedback period and ratio oscillator cycles."""
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    _periods(feedback_edges, 1)
+    counts = np.diff(cycle_positions(oscillator_edges, feedback_edges))
+    return int(np.max(np.abs(np.rint(counts) - ratio)))
+
+
+def window_frequencies(edges, windows):
+    """Fitted frequency of the edges inside each (start, stop) window."""
+    edges = np.asarray(edges, dtype=float)
+    frequencies = []
+    for start, stop in windows:
+        if not stop > start:
+            raise ValueError(f"empty window [{start:g}, {stop:g}]")
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 3:
+            raise ValueError(f"window [{start:g}, {stop:g}] holds {inside.size} edges, at least 3 are needed")
+        frequencies.append(fitted_frequency(inside))
+    return np.array(frequencies)
+
+
+def wrong_corrections(required, changes, least=0.0):
+    """Corrections that moved the wrong way or by less than least.
+
+    required holds +1 where the correction had to raise the measured quantity and -1 where it had to lower it.
+    """
+    required = np.asarray(required)
+    changes = np.asarray(changes, dtype=float)
+    if required.shape != changes.shape or required.ndim != 1:
+        raise ValueError(f"required and changes must be 1-D of one length, not {required.shape} and {changes.shape}")
+    if not np.all(np.isin(required, (-1, 1))):
+        raise ValueError("required directions must be +1 or -1")
+    if not np.all(np.isfinite(changes)):
+        raise ValueError("changes must be finite")
+    if least < 0:
+        raise ValueError(f"least must not be negative, not {least:g}")
+    return int(np.count_nonzero(required * changes <= least))
+
+
+def rms_share(model, measured, start):
+    """Rms difference of two equal-length records as a percentage of |start|."""
+    model = np.asarray(model, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if model.shape != measured.shape or model.ndim != 1 or model.size == 0:
+        raise ValueError(f"records must be 1-D of one length, not {model.shape} and {measured.shape}")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(measured))):
+        raise ValueError("records must be finite")
+    if not abs(start) > 0:
+        raise ValueError("the starting error must not be zero")
+    return float(100 * np.sqrt(np.mean((model - measured) ** 2)) / abs(start))

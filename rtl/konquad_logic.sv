@@ -36,14 +36,17 @@ module konquad_logic (
     logic [7:0] kp_acquisition, kp_intermediate, kp_slew, check_min;
     logic [9:0] ki_acquisition, ki_intermediate, ki_tracking, ki_handoff;
     logic [3:0] handoff_log2, relock_log2, forced_coarse;
+    logic [1:0] relock_kp_shift;
     logic [9:0] ki_relock;
+    logic [7:0] ki_relock_intermediate;
     logic [4:0] forced_trim;
     logic [8:0] forced_fine;
 
     // loop filter and count window
-    logic load, set_gear, hold, slewing, relocking, settled, relock_ended;
+    logic load, set_gear, hold, slewing, relocking, settled;
+    logic relock_ended, acquisition_ramp_ended, intermediate_ramp_ended;
     logic window_first, window_last, sequencer_set_gear;
-    logic [9:0] ki_tracking_applied, ki_intermediate_applied;
+    logic [9:0] ki_tracking_applied, ki_acquisition_applied, ki_intermediate_applied;
     logic [1:0] gear, set_gear_value, sequencer_gear_value;
     logic [8:0] code, load_code, window_span;
     logic [13:0] integrator;
@@ -62,7 +65,8 @@ module konquad_logic (
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
         .open_loop, .force_codes, .force_gear, .forced_gear, .gear_write, .restart,
         .kp_acquisition, .kp_intermediate, .kp_slew, .ki_acquisition, .ki_intermediate, .ki_tracking,
-        .ki_handoff, .handoff_log2, .ki_relock, .relock_log2, .forced_coarse, .forced_trim, .forced_fine, .check_min,
+        .ki_handoff, .handoff_log2, .ki_relock, .ki_relock_intermediate, .relock_log2, .relock_kp_shift,
+        .forced_coarse, .forced_trim, .forced_fine, .check_min,
         .lock(lock_held), .lol, .cal_done, .cal_fail, .valid, .gear, .state,
         .coarse, .trim, .osc_en, .bias_en, .code, .integrator,
         .window_last(count_last), .count_error, .count_void, .window_early
@@ -74,7 +78,8 @@ module konquad_logic (
         .error_total(count_error), .void_total(count_void)
     );
 
-    // a register write of the gear comes first, the end of the relock ramp restarts the window
+    // a register write of the gear comes first, the end of a relock ramp restarts the window
+    assign relock_ended = acquisition_ramp_ended || intermediate_ramp_ended;
     assign set_gear = sequencer_set_gear || gear_write || relock_ended;
     assign set_gear_value = gear_write ? forced_gear : sequencer_set_gear ? sequencer_gear_value : gear;
 
@@ -84,19 +89,38 @@ module konquad_logic (
         .ki_applied(ki_tracking_applied), .settled, .ended()
     );
 
-    kq_handoff #(.GEAR(2'd1)) relock_ramp (
-        .clk, .rst_n, .enable(relocking), .gear,
-        .ki_start(ki_relock), .stretch_log2(relock_log2), .ki_final(ki_intermediate),
-        .ki_applied(ki_intermediate_applied), .settled(), .ended(relock_ended)
+    // relock ramps
+    kq_handoff #(.GEAR(2'd0)) relock_acquisition_ramp (
+        .clk, .rst_n, .enable(relocking && !slewing), .gear,
+        .ki_start(ki_relock), .stretch_log2(relock_log2), .ki_final(ki_acquisition),
+        .ki_applied(ki_acquisition_applied), .settled(), .ended(acquisition_ramp_ended)
     );
+
+    kq_handoff #(.GEAR(2'd1)) relock_intermediate_ramp (
+        .clk, .rst_n, .enable(relocking), .gear,
+        .ki_start({2'd0, ki_relock_intermediate}), .stretch_log2(relock_log2), .ki_final(ki_intermediate),
+        .ki_applied(ki_intermediate_applied), .settled(), .ended(intermediate_ramp_ended)
+    );
+
+    // The relock slew steps by more than the largest drift in an outage (64 LSB), because a step equal to the
+    // drift cancels it and the phase stops moving. After the slew the acquisition step is smaller, because a
+    // held code near a rail plus the drift plus the full step would reach the rail, where the integrator stops
+    // and no window balances.
+    logic [7:0] kp_acquisition_applied;
+
+    assign kp_acquisition_applied = slewing ? kp_slew : relocking ? kp_acquisition >> relock_kp_shift : kp_acquisition;
+
+    // The lock windows of a relock are 32 cycles long, because a failed window would otherwise cost 128 cycles
+    // of the 4 us relock budget. The count window follows them.
+    logic [3:0] window_log2;
+
+    assign window_log2 = relocking && gear >= 2'd2 ? 4'd5 : 4'd6;
 
     kq_loop_filter #(.WINDOW_LOG2_MAX(6)) filter (
         .clk, .rst_n, .bb_early,
-        .window_log2(4'd6),
-        // The relock slew steps by more than the largest drift in an outage (64 LSB), because a step equal to
-        // the drift cancels it and the phase stops moving.
-        .kp_acquisition(slewing ? kp_slew : kp_acquisition), .kp_intermediate,
-        .ki_acquisition(slewing ? 10'd0 : ki_acquisition), .ki_intermediate(ki_intermediate_applied),
+        .window_log2,
+        .kp_acquisition(kp_acquisition_applied), .kp_intermediate,
+        .ki_acquisition(slewing ? 10'd0 : ki_acquisition_applied), .ki_intermediate(ki_intermediate_applied),
         .ki_tracking(ki_tracking_applied),
         .load, .load_code, .load_gear(2'd0), .set_gear, .set_gear_value,
         .hold(hold || force_codes), .shift_hold(force_gear || !count_ok),

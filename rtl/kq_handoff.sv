@@ -17,8 +17,9 @@ module kq_handoff #(
     localparam logic [1:0] TRACKING = 2'd2;
 
     // The gear starts at ki_start and halves it every 2^stretch_log2 cycles down to ki_final. In tracking
-    // this takes up the code error that the intermediate gear leaves before the phase walks far, and in the
-    // intermediate gear of a relock it takes up the drift of the outage.
+    // this takes up the code error that the intermediate gear leaves before the phase walks far. On a relock
+    // the acquisition ramp takes up the drift of the outage, and the intermediate ramp trims the code that
+    // tracking will start from.
     logic active;
     logic [3:0] stage;
     logic [15:0] count;

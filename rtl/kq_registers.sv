@@ -23,7 +23,9 @@ module kq_registers (
     output logic [9:0]  ki_handoff,
     output logic [3:0]  handoff_log2,
     output logic [9:0]  ki_relock,
+    output logic [7:0]  ki_relock_intermediate,
     output logic [3:0]  relock_log2,
+    output logic [1:0]  relock_kp_shift,
     output logic [3:0]  forced_coarse,
     output logic [4:0]  forced_trim,
     output logic [8:0]  forced_fine,
@@ -95,14 +97,16 @@ module kq_registers (
             forced_gear <= 2'd0;
             kp_acquisition <= 8'd64;
             kp_intermediate <= 8'd16;
-            kp_slew <= 8'd128;
+            kp_slew <= 8'd255;
             ki_acquisition <= 10'd128;
             ki_intermediate <= 10'd8;
             ki_tracking <= 10'd1;
             ki_handoff <= 10'd4;
             handoff_log2 <= 4'd5;
-            ki_relock <= 10'd64;
+            ki_relock <= 10'd256;
+            ki_relock_intermediate <= 8'd16;
             relock_log2 <= 4'd4;
+            relock_kp_shift <= 2'd1;
             forced_coarse <= 4'd8;
             forced_trim <= 5'd16;
             forced_fine <= 9'd256;
@@ -127,8 +131,8 @@ module kq_registers (
                     FORCED_CODES: {forced_trim, forced_coarse} <= reg_wdata[8:0];
                     FORCED_FINE: forced_fine <= reg_wdata[8:0];
                     BAND_CHECK: check_min <= reg_wdata[7:0];
-                    SLEW: kp_slew <= reg_wdata[7:0];
-                    RELOCK: {relock_log2, ki_relock} <= reg_wdata[13:0];
+                    SLEW: {ki_relock_intermediate, kp_slew} <= reg_wdata;
+                    RELOCK: {relock_kp_shift, relock_log2, ki_relock} <= reg_wdata;
                     default: ;
                 endcase
 
@@ -157,8 +161,8 @@ module kq_registers (
             FINE: reg_rdata = {7'd0, code};
             INTEGRATOR: reg_rdata = {2'd0, integrator};
             WINDOW: reg_rdata = {last_void, last_early, last_error};
-            SLEW: reg_rdata = {8'd0, kp_slew};
-            RELOCK: reg_rdata = {2'd0, relock_log2, ki_relock};
+            SLEW: reg_rdata = {ki_relock_intermediate, kp_slew};
+            RELOCK: reg_rdata = {relock_kp_shift, relock_log2, ki_relock};
             default: reg_rdata = 16'd0;
         endcase
     end

@@ -58,7 +58,6 @@ module kq_sequencer (
     localparam logic [3:0] FAIL = 4'd11;
 
     localparam logic [1:0] ACQUISITION = 2'd0;
-    localparam logic [1:0] INTERMEDIATE = 2'd1;
     localparam logic [1:0] TRACKING = 2'd2;
 
     // lengths in reference cycles
@@ -139,6 +138,12 @@ module kq_sequencer (
     assign count_discard = lor_event;
     assign count_ok = !count_void && count_error >= -10'sd1 && count_error <= 10'sd1;
     assign hold = open_loop || !(state == ACQUIRE || state == SLEW || state == TRACK || state == LOCKED);
+
+    // lock test, on the 32-cycle windows of a relock
+    logic [6:0] early_low, early_high;
+
+    assign early_low = relocking ? 7'd10 : 7'd20;
+    assign early_high = relocking ? 7'd22 : 7'd44;
 
     // binary search step, keeping the trial when it runs at or below the target
     logic [4:0] search_top, trial, search_choice;
@@ -296,18 +301,18 @@ module kq_sequencer (
                     if (gear >= TRACKING)
                         state_next = TRACK;
 
-                // relock ends its slew at the first change of decision
+                // relock ends its slew at the first change of decision and takes up the drift in acquisition
                 SLEW:
                     if (timer != '0 && bb_early != decision_last) begin
                         set_gear = 1'b1;
-                        set_gear_value = INTERMEDIATE;
+                        set_gear_value = ACQUISITION;
                         state_next = ACQUIRE;
                     end
 
                 // the lock windows run alongside the handoff, and lock waits for its end
                 TRACK:
                     if (window_last) begin
-                        if (count_ok && window_early >= 7'd20 && window_early <= 7'd44 && window_span <= 9'd16) begin
+                        if (count_ok && window_early >= early_low && window_early <= early_high && window_span <= 9'd16) begin
                             passes_next = passes == 2'd0 ? 2'd1 : 2'd2;
                             if (passes != 2'd0 && settled) begin
                                 lock_set = 1'b1;

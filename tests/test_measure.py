@@ -279,3 +279,102 @@ def test_decision_outside_data(moment, guard):
     time = np.array([0, 1e-9, 2e-9])
     with pytest.raises(ValueError):
         measure.decision(time, np.zeros(3), moment, 1.2, guard)
+
+
+# settled drift
+
+@pytest.mark.parametrize("slope", [0.2 * PS, -0.2 * PS])
+def test_settled_drift_of_a_ramp(slope):
+    errors = np.concatenate((np.full(10, 40 * PS), 5 * PS + slope * np.arange(16)))
+    assert measure.settled_drift(errors) == pytest.approx(3 * PS, rel=1e-9)
+
+
+def test_settled_drift_ignores_dither():
+    dither = PS * np.tile([1, -1], 8)
+    assert measure.settled_drift(dither + 0.1 * PS * np.arange(16)) == pytest.approx(1.5 * PS, abs=0.5 * PS)
+    assert measure.settled_drift(np.full(16, 7 * PS)) == pytest.approx(0, abs=1e-18)
+
+
+@pytest.mark.parametrize("errors, last", [(np.zeros(15), 16), (np.zeros(20), 2), (np.zeros((4, 16)), 16),
+                                          (np.r_[np.zeros(15), np.nan], 16)])
+def test_settled_drift_bad_input(errors, last):
+    with pytest.raises(ValueError):
+        measure.settled_drift(errors, last)
+
+
+# count error
+
+def test_count_error_of_known_edges():
+    oscillator = np.arange(400) * 250 * PS + 3 * PS
+    periods = [32, 32, 33, 32, 30, 32]
+    feedback = 1.1e-9 + 250 * PS * np.concatenate(([0], np.cumsum(periods)))
+    assert measure.count_error(oscillator, feedback) == 2
+    assert measure.count_error(oscillator, feedback[:3]) == 0
+    assert measure.count_error(oscillator, feedback[1:4]) == 1
+
+
+def test_count_error_half_cycle_delay():
+    oscillator = np.arange(200) * 250 * PS
+    feedback = 125 * PS + 8e-9 * np.arange(5) + np.array([0, 20, -20, 30, 0]) * PS
+    assert measure.count_error(oscillator, feedback) == 0
+
+
+@pytest.mark.parametrize("oscillator, feedback", [
+    (np.arange(100) * 250 * PS, np.array([1e-9])),
+    (np.arange(100) * 250 * PS, np.array([1e-9, 30e-9])),
+    (np.arange(100) * 250 * PS, np.array([9e-9, 1e-9])),
+    (np.array([0.0, 0.0, 1e-9]), np.array([0.1e-9, 0.5e-9])),
+])
+def test_count_error_bad_input(oscillator, feedback):
+    with pytest.raises(ValueError):
+        measure.count_error(oscillator, feedback)
+
+
+# frequency in windows
+
+def test_window_frequencies():
+    edges = np.concatenate((np.arange(16) * 250 * PS, 4e-9 + np.arange(1, 17) / 4.001e9))
+    low, high = measure.window_frequencies(edges, [(0, 3.9e-9), (4.1e-9, 8e-9)])
+    assert low == pytest.approx(4e9, rel=1e-9)
+    assert high == pytest.approx(4.001e9, rel=1e-9)
+
+
+def test_window_frequencies_needs_edges():
+    with pytest.raises(ValueError, match="edges"):
+        measure.window_frequencies(np.arange(16) * 250 * PS, [(1e-9, 1.3e-9)])
+    with pytest.raises(ValueError, match="empty"):
+        measure.window_frequencies(np.arange(16) * 250 * PS, [(1e-9, 1e-9)])
+
+
+# wrong-sign corrections
+
+def test_wrong_corrections_of_a_known_sequence():
+    required = [1, -1, -1, 1, 1, -1]
+    changes = [140e3, -150e3, 130e3, -120e3, 10e3, -145e3]
+    assert measure.wrong_corrections(required, changes) == 2
+    assert measure.wrong_corrections(required, changes, least=20e3) == 3
+    assert measure.wrong_corrections([-r for r in required], changes) == 4
+
+
+@pytest.mark.parametrize("required, changes", [([1, 0], [1.0, 1.0]), ([1], [1.0, 2.0]), ([1], [np.nan]),
+                                               ([[1]], [[1.0]])])
+def test_wrong_corrections_bad_input(required, changes):
+    with pytest.raises(ValueError):
+        measure.wrong_corrections(required, changes)
+
+
+# rms share
+
+def test_rms_share():
+    transistor = np.array([10, 8, 5, 2]) * PS
+    model = transistor + np.array([1, -1, 1, -1]) * PS
+    assert measure.rms_share(model, transistor, 10 * PS) == pytest.approx(10)
+    assert measure.rms_share(transistor, model, -10 * PS) == pytest.approx(10)
+    assert measure.rms_share(model, transistor, 5 * PS) == pytest.approx(20)
+
+
+@pytest.mark.parametrize("model, measured, start", [([1.0], [1.0, 2.0], 1.0), ([], [], 1.0), ([1.0], [1.0], 0.0),
+                                                   ([np.inf], [1.0], 1.0)])
+def test_rms_share_bad_input(model, measured, start):
+    with pytest.raises(ValueError):
+        measure.rms_share(model, measured, start)

@@ -1,10 +1,16 @@
 """Divider bench: div2_scl fed from the tank's impedance, loaded by four cml2cmos converters."""
 
+import math
+import os
+import resource
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -24,20 +30,41 @@ TANK_OHMS = 125.0
 # the tank's own resistance at resonance. The coil's 2.5 ohm of series loss is not a source impedance.
 DRIVE_PEAK = 0.4
 DRIVE_OHMS = 125.0
-INPUT_CYCLES = 96
+INPUT_CYCLES = 80
+
+# lock test over the last third of a driven run
+FREQUENCY_TOLERANCE = 1e-3
+DRIFT_TOLERANCE = 0.02
+
+# lock search at the calibrated trim, input frequencies in Hz
+SEARCH_LOW = 2.0e9
+SEARCH_HIGH = 10.0e9
+SEARCH_STEPS = 5
 
 # converter inputs as the IP wires them
 CONVERTERS = (("ck0", "ip", "in"), ("ck90", "qp", "qn"), ("ck180", "in", "ip"), ("ck270", "qn", "qp"))
+OUTPUTS = ("ip", "in", "qp", "qn")
 
+# route from the divider to the converters, as estimated in konquad_analog
+WIRE_FARAD = 8e-15
 
 
 def default_cells():
     return spice.bench_cells(["bias_cgm", "div2_scl", "cml2cmos", "tspc_clkload"])
 
 
-
 def trim_sources(code, vdd_name="{vdd}"):
     return [f"vtrim{bit} trim{bit} 0 {vdd_name if code >> bit & 1 else 0}" for bit in range(5)]
+
+
+def drive_sources(frequency, peak, ramp=1e-9):
+    """Differential sine behind the tank's resistance, its amplitude ramped over the first ns."""
+    lines = []
+    for side, sign in (("ckp", 1), ("ckn", -1)):
+        lines.append(f"bdrive{side} src{side} 0 v={{vdd/2}} + {sign * peak}*min(time/{ramp:g}, 1)"
+                     f"*sin(2*pi*{frequency}*time)")
+        lines.append(f"r{side} src{side} {side} {DRIVE_OHMS}")
+    return lines
 
 
 def common(cells, corner, code):
@@ -49,6 +76,7 @@ def common(cells, corner, code):
     lines.append("xbias vdd 0 vdd vbn vbp bias_cgm")
     lines += trim_sources(code)
     lines.append("xdiv vddd 0 vbn vbp ckp ckn trim0 trim1 trim2 trim3 trim4 ip in qp qn div2_scl")
+    lines += [f"xwire{name} {name} 0 cparasitic c={WIRE_FARAD:g}" for name in OUTPUTS]
 
     for name, plus, minus in CONVERTERS:
         lines.append(f"x{name} vddl 0 vbn {plus} {minus} {name} t{name} cml2cmos")
@@ -80,18 +108,15 @@ def driven_deck(cells=None, corner=spice.CORNERS["tt"], code=16, frequency=4.0e9
     """Oscillator running: a differential sine behind the tank's resistance, 1 ns amplitude ramp."""
     step = step or 1 / (50 * frequency)
     stop = stop or INPUT_CYCLES / frequency
-    lines = ["* konquad divider, driven"] + common(cells, corner, code)
-    for side, sign in (("ckp", 1), ("ckn", -1)):
-        lines.append(f"bdrive{side} src{side} 0 v={{vdd/2}} + {sign * peak}*min(time/1n, 1)*sin(2*pi*{frequency}*time)")
-        lines.append(f"r{side} src{side} {side} {DRIVE_OHMS}")
+    lines = ["* konquad divider, driven"] + common(cells, corner, code) + drive_sources(frequency, peak)
     return finish(lines, corner, stop, step, ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(ckp)", "v(ckn)", "i(vdivider)"],
                   output)
 
 
-def free_running(cells=None, corner=spice.CORNERS["tt"], code=16, folder=None, stop=8e-9):
+def free_running(cells=None, corner=spice.CORNERS["tt"], code=16, folder=None, stop=8e-9, step=5e-12):
     """Free-running frequency of I (Hz), its swing and the divider's power. 0 Hz if it does not oscillate."""
     folder = Path(folder or RUNS / f"free_{corner.name}_{code}")
-    spice.run(free_running_deck(cells, corner, code, stop), folder)
+    spice.run(free_running_deck(cells, corner, code, stop, step), folder)
     time, node = waves.read(folder / "waves.txt", ["v(ip)", "v(in)", "i(vdivider)"])
     start = stop / 2
     edges = measure.differential_crossings(time, node["v(ip)"], node["v(in)"], "rise")
@@ -104,6 +129,37 @@ def free_running(cells=None, corner=spice.CORNERS["tt"], code=16, folder=None, s
     return result
 
 
+def lock_state(edges, input_frequency, start, stop):
+    """Whether rising output edges follow the input at half its frequency between start and stop.
+
+    Returns locked, the output frequency, the drift of the output phase in output cycles, and the phase of the
+    output edges against the input's rising zero crossings in input radians (0 to 2 pi), which is the phase of
+    the Adler equation. Fewer than 0.8 of the expected edges is no lock.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges must be a 1-D array of finite times")
+    if not input_frequency > 0 or not stop > start:
+        raise ValueError(f"need a positive input frequency and a window, not {input_frequency:g} Hz, "
+                         f"[{start:g}, {stop:g}]")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be strictly increasing")
+
+    period = 2 / input_frequency
+    edges = edges[(edges >= start) & (edges <= stop)]
+    result = {"locked": False, "frequency": float("nan"), "phase_drift": float("nan"), "phase": float("nan")}
+    if edges.size < max(3, 0.8 * (stop - start) / period):
+        return result
+
+    cycles = np.unwrap(2 * np.pi * edges / period) / (2 * np.pi)
+    result["phase_drift"] = float(cycles.max() - cycles.min())
+    result["frequency"] = measure.frequency(edges)
+    in_step = abs(result["frequency"] * period - 1) < FREQUENCY_TOLERANCE
+    result["locked"] = bool(in_step and result["phase_drift"] < DRIFT_TOLERANCE)
+    result["phase"] = float(np.angle(np.mean(np.exp(2j * np.pi * input_frequency * edges))) % (2 * np.pi))
+    return result
+
+
 def driven(cells=None, corner=spice.CORNERS["tt"], code=16, frequency=4.0e9, folder=None, peak=DRIVE_PEAK):
     """Whether I follows the input at half its frequency over the last third of the run, and the I to Q spacing."""
     folder = Path(folder or RUNS / f"driven_{corner.name}_{code}_{frequency / 1e6:.0f}")
@@ -111,34 +167,25 @@ def driven(cells=None, corner=spice.CORNERS["tt"], code=16, frequency=4.0e9, fol
     spice.run(driven_deck(cells, corner, code, frequency, peak, stop), folder)
     time, node = waves.read(folder / "waves.txt", ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(ckp)", "i(vdivider)"])
     start = stop * 2 / 3
-    period = 2 / frequency
     i_edges = measure.differential_crossings(time, node["v(ip)"], node["v(in)"], "rise")
     q_edges = measure.differential_crossings(time, node["v(qp)"], node["v(qn)"], "rise")
-    i_edges, q_edges = i_edges[i_edges >= start], q_edges[q_edges >= start]
-    result = {"locked": False, "spacing": float("nan"), "phase_drift": float("nan"),
-              "power": measure.average_power(time, node["i(vdivider)"], corner.vdd, start, time[-1])}
+    result = lock_state(i_edges, frequency, start, stop)
+    result["power"] = measure.average_power(time, node["i(vdivider)"], corner.vdd, start, time[-1])
+    result["spacing"] = float("nan")
     window = time >= start
     for name in ("ip", "ckp"):
         signal = node[f"v({name})"][window]
         result[f"{name}_swing"] = signal.max() - signal.min()
         result[f"{name}_common_mode"] = (signal.max() + signal.min()) / 2
-    expected = (stop - start) / period
-    if i_edges.size < 0.8 * expected or q_edges.size < 2:
-        return result
 
-    # phase of each I edge against the input, in output cycles
-    phase = np.unwrap(2 * np.pi * i_edges / period) / (2 * np.pi)
-    result["phase_drift"] = phase.max() - phase.min()
-    result["frequency"] = measure.frequency(i_edges)
-    in_step = abs(result["frequency"] * period - 1) < 1e-3
-    result["locked"] = bool(in_step and result["phase_drift"] < 0.02)
-
-    result["spacing"] = float(np.mean(measure.edge_delays(i_edges, q_edges)))
-    result["quadrature_error"] = result["spacing"] - period / 4
+    i_edges, q_edges = i_edges[i_edges >= start], q_edges[q_edges >= start]
+    if result["locked"] and q_edges.size >= 2:
+        result["spacing"] = float(np.mean(measure.edge_delays(i_edges, q_edges)))
+        result["quadrature_error"] = result["spacing"] - 1 / (2 * frequency)
     return result
 
 
-def find_trim(cells=None, corner=spice.CORNERS["tt"], target=TARGET, folder=None):
+def find_trim(cells=None, corner=spice.CORNERS["tt"], target=TARGET, folder=None, stop=8e-9, step=5e-12):
     """The calibration's successive approximation: keep a bit while the divider is still below target,
     then take the nearer of the last two codes. Five runs. Returns (code, {code: frequency})."""
     folder = Path(folder or RUNS / f"trim_{corner.name}")
@@ -146,7 +193,7 @@ def find_trim(cells=None, corner=spice.CORNERS["tt"], target=TARGET, folder=None
     code = 0
     for bit in range(4, -1, -1):
         trial = code | 1 << bit
-        measured[trial] = free_running(cells, corner, trial, folder / f"code{trial}")["frequency"]
+        measured[trial] = free_running(cells, corner, trial, folder / f"code{trial}", stop, step)["frequency"]
         if measured[trial] <= target:
             code = trial
     candidates = [candidate for candidate in (code, code + 1) if candidate in measured]
@@ -154,8 +201,19 @@ def find_trim(cells=None, corner=spice.CORNERS["tt"], target=TARGET, folder=None
     return best, measured
 
 
+def edge_search(holds, inside, outside, steps):
+    """Bisect between a point that holds and one that does not. Returns (last that held, first that failed)."""
+    for _ in range(steps):
+        middle = (inside + outside) / 2
+        if holds(middle):
+            inside = middle
+        else:
+            outside = middle
+    return inside, outside
+
+
 def lock_range(cells=None, corner=spice.CORNERS["tt"], code=16, center=4.0e9, low=2.0e9, high=8.0e9, steps=3,
-               peak=DRIVE_PEAK, folder=None):
+               peak=DRIVE_PEAK, folder=None, workers=1):
     """Lowest and highest input frequency held at this trim, by bisection between center (must lock)
     and the two bounds. Returns (lowest, highest, runs); a bound that locks is returned as is."""
     folder = Path(folder or RUNS / f"lock_{corner.name}_{code}_{1e3 * peak:.0f}mv")
@@ -165,40 +223,150 @@ def lock_range(cells=None, corner=spice.CORNERS["tt"], code=16, center=4.0e9, lo
         runs[frequency] = driven(cells, corner, code, frequency, folder / f"f{frequency / 1e6:.0f}", peak)
         return runs[frequency]["locked"]
 
+    def edge(bound):
+        if holds(bound):
+            return bound
+        return edge_search(holds, center, bound, steps)[0]
+
     if not holds(center):
         return float("nan"), float("nan"), runs
-    edges = []
-    for bound in (low, high):
-        inside, outside = center, bound
-        if holds(bound):
-            edges.append(bound)
-            continue
-        for _ in range(steps):
-            middle = (inside + outside) / 2
-            if holds(middle):
-                inside = middle
-            else:
-                outside = middle
-        edges.append(inside)
-    return edges[0], edges[1], runs
+    with ThreadPoolExecutor(workers) as pool:
+        lowest, highest = pool.map(edge, (low, high))
+    return lowest, highest, runs
+
+
+def minimum_drive(cells=None, corner=spice.CORNERS["tt"], code=16, frequency=4.0e9, low=0.004, high=0.8, steps=6,
+                  folder=None):
+    """Smallest drive (V a side) that holds lock at this input frequency, by bisection in log scale.
+    Returns (drive, runs); nan when high does not hold."""
+    folder = Path(folder or RUNS / f"drive_{corner.name}_{code}_{frequency / 1e6:.0f}")
+    runs = {}
+
+    def holds(exponent):
+        peak = math.exp(exponent)
+        runs[peak] = driven(cells, corner, code, frequency, folder / f"p{1e4 * peak:.0f}", peak)
+        return runs[peak]["locked"]
+
+    if not holds(math.log(high)):
+        return float("nan"), runs
+    exponent = edge_search(holds, math.log(high), math.log(low), steps)[0]
+    return math.exp(exponent), runs
+
+
+@dataclass
+class Adler:
+    """Lock range and phase of the divider as an injection-locked oscillator, in input frequency.
+
+    Each side of the lock range grows in proportion to the drive (V differential peak), at its own slope in Hz/V,
+    and inside it the output phase against the input is offset + asin(detuning / half-range).
+    """
+    center: float
+    below: float
+    above: float
+    offset: float = 0.0
+
+    def edges(self, drive):
+        return self.center - self.below * drive, self.center + self.above * drive
+
+    def half_range(self, frequency, drive):
+        return (self.above if frequency >= self.center else self.below) * drive
+
+    def phase(self, frequency, drive):
+        """Output phase against the input in input radians, nan outside the lock range."""
+        ratio = (frequency - self.center) / self.half_range(frequency, drive)
+        return self.offset + math.asin(ratio) if abs(ratio) <= 1 else float("nan")
+
+
+def adler_fit(frequencies, drives):
+    """Fit the Adler lock range to the smallest drive that held lock at each input frequency.
+
+    The drive must rise linearly on either side of the dip, drive = |f - center| / slope, with one slope below
+    and one above. A constant floor is fitted with them and then dropped, because near the dip the pull-in
+    outlasts the run and the bench cannot resolve the smallest drives. The fit is made on the logarithm of the
+    drive so that every point counts alike. Needs two points on each side of the dip. Returns (Adler, floor).
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    drives = np.asarray(drives, dtype=float)
+    if frequencies.shape != drives.shape or frequencies.ndim != 1:
+        raise ValueError(f"frequencies and drives must be 1-D of one length, not {frequencies.shape} and "
+                         f"{drives.shape}")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(drives)) and np.all(drives > 0)):
+        raise ValueError("frequencies and drives must be finite, and drives positive")
+    dip = frequencies[np.argmin(drives)]
+    if np.sum(frequencies < dip) < 2 or np.sum(frequencies > dip) < 2:
+        raise ValueError("the dip needs two points on each side")
+
+    # slopes are fitted as their inverse in V per GHz, so every parameter is of order one
+    def residuals(parameters):
+        center, below, above, floor = parameters
+        inverse = np.where(frequencies < center, below, above)
+        return np.log(floor + np.abs(frequencies - center) / 1e9 * inverse) - np.log(drives)
+
+    span = np.ptp(frequencies) / 1e9
+    guess = [dip, drives.max() / span, drives.max() / span, drives.min()]
+    fit = optimize.least_squares(residuals, guess, x_scale=[np.ptp(frequencies) / 10, guess[1], guess[2], guess[3]],
+                                 bounds=([frequencies.min(), 1e-6, 1e-6, 1e-9],
+                                         [frequencies.max(), np.inf, np.inf, drives.max()]))
+    if not fit.success:
+        raise ValueError(f"Adler fit failed: {fit.message}")
+    center, below, above, floor = fit.x
+    return Adler(float(center), float(1e9 / below), float(1e9 / above)), float(floor)
+
+
+def phase_fit(frequencies, phases, center):
+    """Fit offset + asin((f - center) / half_range) to the locked phases at one drive, in input radians.
+    Returns (offset, half_range in Hz, signed: negative when the phase falls with frequency)."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    phases = np.unwrap(np.asarray(phases, dtype=float))
+    if frequencies.shape != phases.shape or frequencies.ndim != 1 or frequencies.size < 3:
+        raise ValueError("need three or more phases, one for each frequency")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(phases))):
+        raise ValueError("frequencies and phases must be finite")
+    # detuning scaled to the widest point, so both parameters are of order one
+    widest = np.abs(frequencies - center).max()
+    scaled = (frequencies - center) / widest
+
+    def residuals(parameters):
+        offset, ratio = parameters
+        return offset + np.arcsin(np.clip(scaled * ratio, -1, 1)) - phases
+
+    best = None
+    for start in (0.5, -0.5):
+        fit = optimize.least_squares(residuals, [phases.mean(), start], bounds=([-np.inf, -1], [np.inf, 1]))
+        if best is None or fit.cost < best.cost:
+            best = fit
+    offset, ratio = best.x
+    if abs(ratio) < 1e-3:
+        raise ValueError("the phase does not move with detuning")
+    inverse = ratio / widest
+    return float(offset), float(1 / inverse)
 
 
 def main():
     corner = spice.corner_from_environment()
-    print(f"# corner {corner.name}, schematic, outputs loaded by cml2cmos")
-    for code in (0, 8, 16, 24, 31):
-        found = free_running(corner=corner, code=code)
-        print(f"free_ghz_trim{code} = {found['frequency'] / 1e9:.4g}")
-        if code == 16:
-            print(f"free_swing_mv_trim16 = {1e3 * found['swing']:.4g}")
-
-    code, measured = find_trim(corner=corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR", RUNS)) / "runs"
+    cells = default_cells()
+    print(f"# corner {corner.name}, schematic, outputs loaded by cml2cmos and their clock loads")
+    code, measured = find_trim(cells, corner, folder=folder / "trim")
     print(f"trim = {code}")
     print(f"free_ghz = {measured[code] / 1e9:.4g}")
 
-    lowest, highest, runs = lock_range(corner=corner, code=code)
-    # an edge equal to its search bound means the divider still held there
-    print(f"# drive {2 * DRIVE_PEAK} V differential peak behind {DRIVE_OHMS:.0f} ohm a side, search 2 to 8 GHz")
+    # ends of the trim range, which must bracket 2.0 GHz and stay above 1.15 GHz
+    with ThreadPoolExecutor(2) as pool:
+        ends = list(pool.map(lambda end: free_running(cells, corner, end, folder / f"end{end}"), (0, 31)))
+    print(f"free_ghz_trim0 = {ends[0]['frequency'] / 1e9:.4g}")
+    print(f"free_ghz_trim31 = {ends[1]['frequency'] / 1e9:.4g}")
+
+    lowest, highest, runs = lock_range(cells, corner, code, low=SEARCH_LOW, high=SEARCH_HIGH, steps=SEARCH_STEPS,
+                                       folder=folder / "lock", workers=2)
+    print(f"# drive {2 * DRIVE_PEAK} V differential peak behind {DRIVE_OHMS:.0f} ohm a side, "
+          f"search {SEARCH_LOW / 1e9:g} to {SEARCH_HIGH / 1e9:g} GHz in {SEARCH_STEPS} steps a side")
+    if not math.isfinite(lowest):
+        sys.exit(f"div: the divider does not hold 4.0 GHz at trim {code}")
+    if highest == SEARCH_HIGH:
+        sys.exit(f"div: lock held at the {SEARCH_HIGH / 1e9:g} GHz bound, so no upper edge was found")
+    if lowest == SEARCH_LOW:
+        print(f"# lock held at the {SEARCH_LOW / 1e9:g} GHz bound: the divider runs as a static divider there")
     print(f"lock_min_ghz = {lowest / 1e9:.4g}")
     print(f"lock_max_ghz = {highest / 1e9:.4g}")
     nominal = runs[4.0e9]
@@ -206,6 +374,8 @@ def main():
     print(f"output_common_mode_mv = {1e3 * nominal['ip_common_mode']:.4g}")
     print(f"output_swing_mv = {1e3 * nominal['ip_swing']:.4g}")
     print(f"power_mw = {1e3 * nominal['power']:.4g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
