@@ -38,7 +38,8 @@ module konquad_logic (
     logic [3:0] handoff_log2, relock_log2, forced_coarse;
     logic [1:0] relock_kp_shift;
     logic [9:0] ki_relock;
-    logic [7:0] ki_relock_intermediate;
+    logic [4:0] ki_relock_intermediate;
+    logic [2:0] relock_intermediate_log2;
     logic [4:0] forced_trim;
     logic [8:0] forced_fine;
 
@@ -65,7 +66,8 @@ module konquad_logic (
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
         .open_loop, .force_codes, .force_gear, .forced_gear, .gear_write, .restart,
         .kp_acquisition, .kp_intermediate, .kp_slew, .ki_acquisition, .ki_intermediate, .ki_tracking,
-        .ki_handoff, .handoff_log2, .ki_relock, .ki_relock_intermediate, .relock_log2, .relock_kp_shift,
+        .ki_handoff, .handoff_log2, .ki_relock, .ki_relock_intermediate, .relock_intermediate_log2, .relock_log2,
+        .relock_kp_shift,
         .forced_coarse, .forced_trim, .forced_fine, .check_min,
         .lock(lock_held), .lol, .cal_done, .cal_fail, .valid, .gear, .state,
         .coarse, .trim, .osc_en, .bias_en, .code, .integrator,
@@ -98,7 +100,8 @@ module konquad_logic (
 
     kq_handoff #(.GEAR(2'd1)) relock_intermediate_ramp (
         .clk, .rst_n, .enable(relocking), .gear,
-        .ki_start({2'd0, ki_relock_intermediate}), .stretch_log2(relock_log2), .ki_final(ki_intermediate),
+        .ki_start({5'd0, ki_relock_intermediate}), .stretch_log2({1'b0, relock_intermediate_log2}),
+        .ki_final(ki_intermediate),
         .ki_applied(ki_intermediate_applied), .settled(), .ended(intermediate_ramp_ended)
     );
 

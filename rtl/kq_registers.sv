@@ -23,7 +23,8 @@ module kq_registers (
     output logic [9:0]  ki_handoff,
     output logic [3:0]  handoff_log2,
     output logic [9:0]  ki_relock,
-    output logic [7:0]  ki_relock_intermediate,
+    output logic [4:0]  ki_relock_intermediate,
+    output logic [2:0]  relock_intermediate_log2,
     output logic [3:0]  relock_log2,
     output logic [1:0]  relock_kp_shift,
     output logic [3:0]  forced_coarse,
@@ -104,8 +105,9 @@ module kq_registers (
             ki_handoff <= 10'd4;
             handoff_log2 <= 4'd5;
             ki_relock <= 10'd256;
-            ki_relock_intermediate <= 8'd16;
-            relock_log2 <= 4'd4;
+            ki_relock_intermediate <= 5'd16;
+            relock_intermediate_log2 <= 3'd4;
+            relock_log2 <= 4'd5;
             relock_kp_shift <= 2'd1;
             forced_coarse <= 4'd8;
             forced_trim <= 5'd16;
@@ -131,7 +133,7 @@ module kq_registers (
                     FORCED_CODES: {forced_trim, forced_coarse} <= reg_wdata[8:0];
                     FORCED_FINE: forced_fine <= reg_wdata[8:0];
                     BAND_CHECK: check_min <= reg_wdata[7:0];
-                    SLEW: {ki_relock_intermediate, kp_slew} <= reg_wdata;
+                    SLEW: {relock_intermediate_log2, ki_relock_intermediate, kp_slew} <= reg_wdata;
                     RELOCK: {relock_kp_shift, relock_log2, ki_relock} <= reg_wdata;
                     default: ;
                 endcase
@@ -161,7 +163,7 @@ module kq_registers (
             FINE: reg_rdata = {7'd0, code};
             INTEGRATOR: reg_rdata = {2'd0, integrator};
             WINDOW: reg_rdata = {last_void, last_early, last_error};
-            SLEW: reg_rdata = {ki_relock_intermediate, kp_slew};
+            SLEW: reg_rdata = {relock_intermediate_log2, ki_relock_intermediate, kp_slew};
             RELOCK: reg_rdata = {relock_kp_shift, relock_log2, ki_relock};
             default: reg_rdata = 16'd0;
         endcase
