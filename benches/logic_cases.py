@@ -375,6 +375,79 @@ async def fast_divider(dut):
           f"last trim {trims[-1] if trims else None}")
 
 
+async def trim_search(dut, free_running_hz):
+    """Runs from reset to the end of the trim search. Returns the trims measured, the trim left and cal_fail."""
+    params = replace(Params(), free_running_hz=tuple(free_running_hz))
+    plant = plant_for(300, params)
+    await reset(dut, plant)
+    await until(dut, plant, lambda record: record["state"] == "trim", COLD_START_CYCLES)
+    records, ended = await until(dut, plant, lambda record: record["state"] != "trim", COLD_START_CYCLES)
+    trims = [record["trim"] for record in records if record["state"] == "trim"]
+    return trims, records[-1]["trim"], records[-1]["cal_fail"], ended is not None
+
+
+# search ends, reached or short of the target
+@cocotb.test()
+async def trim_bracket_at_zero(dut):
+    case = "trim step from 1.849 to 2.028 GHz at codes 0 and 1"
+    trims, trim, failed, ended = await trim_search(dut, [1.849e9] + [2.028e9 + 25e6 * code for code in range(31)])
+    check(case, "code 0 measured", 0 in trims, f"trims {sorted(set(trims))}")
+    check(case, "search ends at trim 1 without cal_fail", ended and trim == 1 and failed == 0,
+          f"trim {trim}, cal_fail {failed}")
+
+
+@cocotb.test()
+async def trim_top_within_count(dut):
+    case = "code 31 at 1.998 GHz"
+    trims, trim, failed, ended = await trim_search(dut, [1.6e9 + 0.398e9 * code / 31 for code in range(32)])
+    check(case, "search ends at trim 31 without cal_fail", ended and trim == 31 and failed == 0,
+          f"trim {trim}, cal_fail {failed}")
+
+
+@cocotb.test()
+async def trim_bottom_within_count(dut):
+    case = "code 0 at 2.002 GHz"
+    trims, trim, failed, ended = await trim_search(dut, [2.002e9 + 20e6 * code for code in range(32)])
+    check(case, "search ends at trim 0 without cal_fail", ended and trim == 0 and failed == 0,
+          f"trim {trim}, cal_fail {failed}")
+
+
+@cocotb.test()
+async def trim_top_short(dut):
+    case = "code 31 at 1.988 GHz"
+    trims, trim, failed, ended = await trim_search(dut, [1.6e9 + 0.388e9 * code / 31 for code in range(32)])
+    check(case, "search ends at trim 31 with cal_fail", ended and trim == 31 and failed == 1,
+          f"trim {trim}, cal_fail {failed}")
+
+
+async def coarse_search(dut, drift_hz):
+    """Runs from reset to the end of the coarse search. Returns the bands measured, the band left and cal_fail."""
+    plant = Plant(Params(), seed=SEED, drift_hz=drift_hz)
+    await reset(dut, plant)
+    await until(dut, plant, lambda record: record["state"] == "coarse", COLD_START_CYCLES)
+    records, ended = await until(dut, plant, lambda record: record["state"] != "coarse", COLD_START_CYCLES)
+    bands = [record["coarse"] for record in records if record["state"] == "coarse"]
+    return bands, records[-1]["coarse"], records[-1]["cal_fail"], ended is not None
+
+
+@cocotb.test()
+async def coarse_top_short(dut):
+    case = "band 15 at 20 MHz below the target"
+    drift = TARGET_HZ - 20e6 - Params().frequency(15, 256, 0)
+    bands, band, failed, ended = await coarse_search(dut, drift)
+    check(case, "search ends at band 15 with cal_fail", ended and band == 15 and failed == 1,
+          f"band {band}, cal_fail {failed}")
+
+
+@cocotb.test()
+async def coarse_bottom_short(dut):
+    case = "band 0 at 20 MHz above the target"
+    drift = TARGET_HZ + 20e6 - Params().frequency(0, 256, 0)
+    bands, band, failed, ended = await coarse_search(dut, drift)
+    check(case, "band 0 measured before cal_fail", ended and bands and bands[-1] == 0 and failed == 1,
+          f"last band {bands[-1] if bands else None}, cal_fail {failed}")
+
+
 @cocotb.test()
 async def divider_not_following(dut):
     case = "divider not following the oscillator"

@@ -1,5 +1,6 @@
 """Model bench: fit the plant at the corner, then drive the logic through the cold-start and relock sweeps."""
 
+import json
 import os
 import resource
 import sys
@@ -24,6 +25,8 @@ def describe(case):
         words.append(f"lock after {spent * 1e6:.3f} us, held error {case['held_error_s'] * 1e12:.3f} ps")
         if "lock_code" in case:
             words.append(f"band {case['lock_band']} code {case['lock_code']}")
+        if "held_code" in case:
+            words.append(f"held code {case['held_code']}")
     path = ", ".join(f"{state}/{gear} at {time:.2f}" for time, state, gear in case.get("states", []))
     return "# " + "; ".join(words) + (f" ({path} us)" if path else "")
 
@@ -44,6 +47,11 @@ def main():
     print(f"fit_free_running_ghz = {params.free_running_hz[params.calibrated_trim] / 1e9:.5g}")
     print(f"fit_lock_half_range_mhz = {params.lock_half_range_hz / 1e6:.4g}")
     print(f"fit_lock_center_offset_mhz = {params.lock_center_offset_hz / 1e6:.3f}")
+    held = json.loads((folder / "fit" / "fit.json").read_text())["lock_bounds_held_hz"]
+    if held:
+        bounds = " and ".join(f"{bound / 1e9:.4g}" for bound in held)
+        print(f"# the divider held lock at the search bound {bounds} GHz, so fit_lock_half_range_mhz is a lower bound")
+    print(f"fit_lock_bounds_held = {len(held)}")
     print(f"fit_threshold_ps = {params.threshold_s * 1e12:.4g}")
     print(f"fit_decision_delay_cycles = {params.decision_delay_cycles}")
     print(f"fit_polarity = {params.polarity}")
@@ -51,8 +59,8 @@ def main():
     cases = run_sweeps(params, folder / "sweeps")
     for case in cases:
         print(describe(case))
-    cold = [case for case in cases if case["name"].startswith("cold") or case["name"] == "relock_start"]
-    relock = [case for case in cases if case["name"].startswith("relock_") and case["name"] != "relock_start"]
+    cold = [case for case in cases if case["name"].startswith(("cold", "relock_start"))]
+    relock = [case for case in cases if case["name"].startswith("relock_") and not case["name"].startswith("relock_start")]
     if not relock:
         relock = [{"name": "relock_start", "relock_time_s": None}]
 

@@ -88,6 +88,15 @@ def lock_edges(held, center):
     return edges[0], edges[1]
 
 
+def bounds_held(held, low, high):
+    """The search bounds, of low and high, at which the divider still held. An end found there is only as far
+    as the search went, so the half-range from it is a lower bound."""
+    missing = [bound for bound in (low, high) if bound not in held]
+    if missing:
+        raise ValueError(f"no run at the search bound {missing[0]:.6g} Hz")
+    return [bound for bound in (low, high) if held[bound]]
+
+
 def adler_half_range(lowest, highest):
     """Lock half-range at the divider output from the two ends of the input lock range."""
     if not (np.isfinite(lowest) and np.isfinite(highest)) or highest <= lowest:
@@ -185,15 +194,21 @@ def fit_divider(cells, corner, folder):
     center = 2 * measured[trim]
     if not center > 0:
         raise spice.SimulationError(f"the divider does not run at its calibrated trim {trim}")
-    _, _, runs = div.lock_range(cells, corner, trim, center=center, low=center - LOCK_SPAN, high=center + LOCK_SPAN,
-                                steps=LOCK_STEPS, folder=folder / "lock")
+    low, high = center - LOCK_SPAN, center + LOCK_SPAN
+    _, _, runs = div.lock_range(cells, corner, trim, center=center, low=low, high=high, steps=LOCK_STEPS,
+                                folder=folder / "lock")
+    held = {frequency: run["locked"] for frequency, run in runs.items()}
     try:
-        lowest, highest = lock_edges({frequency: run["locked"] for frequency, run in runs.items()}, center)
+        lowest, highest = lock_edges(held, center)
+        bounds = bounds_held(held, low, high)
     except ValueError as error:
         raise spice.SimulationError(str(error)) from error
+
+    # An end that still holds at its bound is taken as the end of the lock range, so the half-range is then a
+    # lower bound. A static divider holds at both, and the centre falls on its free-running frequency.
     found = {"free_running_hz": divider_table(measured), "lock_half_range_hz": adler_half_range(lowest, highest),
              "lock_center_offset_hz": (lowest + highest) / 4 - measured[trim], "calibrated_trim": trim}
-    return found, {"trims": measured, "lock_low_hz": lowest, "lock_high_hz": highest}
+    return found, {"trims": measured, "lock_low_hz": lowest, "lock_high_hz": highest, "bounds_held_hz": bounds}
 
 
 def corner_of(corner):
@@ -223,6 +238,7 @@ def fit(corner, cells, folder):
     params = Params(corner=corner.name, **oscillator, **divider, **detector)
     record = {"params": params.__dict__, "oscillator_hz": {str(key): value for key, value in points.items()},
               "divider_trims_hz": divider_runs["trims"], "lock_low_hz": divider_runs["lock_low_hz"],
-              "lock_high_hz": divider_runs["lock_high_hz"], "threshold_bracket_s": bracket}
+              "lock_high_hz": divider_runs["lock_high_hz"], "lock_bounds_held_hz": divider_runs["bounds_held_hz"],
+              "threshold_bracket_s": bracket}
     (folder / "fit.json").write_text(json.dumps(record, indent=1, default=str))
     return params

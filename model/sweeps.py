@@ -20,6 +20,9 @@ LOCK_CODES = (84, 116, 200, 312, 396, 428)
 RELOCK_CASES = ((0.5e-9, 64), (1.5e-9, -64), (2.5e-9, -64), (3.5e-9, 64), (4.5e-9, 32), (5.5e-9, -32),
                 (6.5e-9, 0), (7.5e-9, 0))
 RELOCK_CODE = 256
+# held codes of the further relock chains, reached from the lock at RELOCK_CODE by a slow oscillator drift
+EDGE_CODES = (84, 428)
+RAMP_CYCLES_PER_LSB = 64
 COLD_LIMIT_CYCLES = 3750
 RELOCK_LIMIT_CYCLES = 2500
 OUTAGE_CYCLES = 125
@@ -84,6 +87,16 @@ def lsb_hz(params, band=8, code=256):
     return params.frequency(band, code + 1, 0) - params.frequency(band, code, 0)
 
 
+def ramp(start_hz, end_hz, cycles):
+    """A per-cycle event that moves the oscillator drift in a straight line over this many cycles."""
+    if cycles < 1:
+        raise ValueError(f"a ramp needs at least one cycle, not {cycles}")
+
+    def action(loop):
+        loop.plant.drift_hz = start_hz + (end_hz - start_hz) * min(1.0, (loop.cycle + 1) / cycles)
+    return action
+
+
 # the cocotb side
 async def reset(dut):
     """Holds rst_n low with every input at rest, releases it, and returns the release time."""
@@ -131,17 +144,39 @@ async def cold_start(dut, params, name, drift_hz, seed):
     return case, plant, records
 
 
-async def relock_chain(dut, params, seed):
-    """One cold start, then each relock case in turn from the lock that the one before left."""
+async def move_held_code(dut, plant, params, band, code):
+    """Drifts the oscillator slowly enough for the tracking loop to follow until band holds the lock at code.
+    Returns the records and whether lock held all the way."""
     from model import closed_loop
 
-    first, plant, _ = await cold_start(dut, params, "relock_start", drift_for_code(params, RELOCK_CODE), seed)
+    held = plant.drift_hz
+    target = drift_for_code(params, code, band)
+    cycles = max(1, round(abs(target - held) / lsb_hz(params, band, code) * RAMP_CYCLES_PER_LSB))
+    records = await closed_loop.run(dut, plant, cycles + HOLD_CYCLES, events=[ramp(held, target, cycles)])
+    return records, all(record["lock"] == 1 for record in records)
+
+
+async def relock_chain(dut, params, seed, code=RELOCK_CODE):
+    """One cold start, then each relock case in turn from the lock that the one before left. A chain at
+    another code drifts the held code there first."""
+    from model import closed_loop
+
+    suffix = "" if code == RELOCK_CODE else f"_code{code}"
+    first, plant, records = await cold_start(dut, params, "relock_start" + suffix,
+                                             drift_for_code(params, RELOCK_CODE), seed)
     cases = [first]
     if first["lock_s"] is None:
         return cases
+    if code != RELOCK_CODE:
+        moved, kept = await move_held_code(dut, plant, params, records[-1]["coarse"], code)
+        if not kept:
+            cases.append({"name": f"relock{suffix}_drift", "relock_time_s": None, "held_error_s": None,
+                          "states": state_changes(moved, moved[0]["time"])})
+            return cases
+        first["held_code"] = moved[-1]["code"]
     lsb = lsb_hz(params)
     for phase_s, drift_lsb in RELOCK_CASES:
-        name = f"relock_{1e9 * phase_s:.1f}ns_{drift_lsb:+d}lsb"
+        name = f"relock{suffix}_{1e9 * phase_s:.1f}ns_{drift_lsb:+d}lsb"
         held = plant.drift_hz
         final = held + drift_lsb * lsb
         # The harness keeps the reference on its 8 ns grid, so the return phase is made by an oscillator
@@ -152,9 +187,10 @@ async def relock_chain(dut, params, seed):
                   closed_loop.drift(OUTAGE_CYCLES, final)]
         records = await closed_loop.run(dut, plant, OUTAGE_CYCLES + 1, events=events)
         returned = records[-1]["time"]
+        held_code = records[0]["code"]
         locked = await until_lock(dut, plant, returned, RELOCK_LIMIT_CYCLES + OUTAGE_CYCLES + 1, records)
-        case = {"name": name, "phase_s": phase_s, "drift_lsb": drift_lsb, "return_s": returned, "lock_s": locked,
-                "relock_time_s": None, "held_error_s": None}
+        case = {"name": name, "phase_s": phase_s, "drift_lsb": drift_lsb, "held_code": held_code,
+                "return_s": returned, "lock_s": locked, "relock_time_s": None, "held_error_s": None}
         if locked is not None:
             records += await closed_loop.run(dut, plant, HOLD_CYCLES)
             case["relock_time_s"] = locked - returned
@@ -177,7 +213,8 @@ async def sweep(dut, setup):
         case, _, _ = await cold_start(dut, params, f"cold_code{code}", drift_for_code(params, code), setup["seed"] + index)
         cases.append(case)
     if setup["relock"]:
-        cases += await relock_chain(dut, params, setup["seed"])
+        for index, code in enumerate((RELOCK_CODE, *setup["edge_codes"])):
+            cases += await relock_chain(dut, params, setup["seed"] + index, code)
     return cases
 
 
@@ -193,14 +230,14 @@ except ImportError:
     pass
 
 
-def run_sweeps(params, folder, lock_codes=LOCK_CODES, relock=True, seed=1):
+def run_sweeps(params, folder, lock_codes=LOCK_CODES, relock=True, seed=1, edge_codes=EDGE_CODES):
     """Builds the logic in folder and runs the sweeps in one Icarus process. Returns the case records."""
     from cocotb_tools.runner import get_results, get_runner
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     setup = {"params": asdict(params), "lock_codes": list(lock_codes), "relock": relock, "seed": seed,
-             "output": str(folder / "cases.json")}
+             "edge_codes": list(edge_codes), "output": str(folder / "cases.json")}
     (folder / "setup.json").write_text(json.dumps(setup, default=float))
     (folder / "cases.json").unlink(missing_ok=True)
 

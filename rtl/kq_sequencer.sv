@@ -69,9 +69,9 @@ module kq_sequencer (
     localparam int COARSE_STEP = 72;
     localparam int RELOCK_LIMIT = 1000;
 
-    // ends of range, in counts of the step's window
-    localparam int TRIM_TOLERANCE = 4;
-    localparam int COARSE_TOLERANCE = 8;
+    // A window reads one count either side of a divider exactly on target, so an end code within one count
+    // has reached the target.
+    localparam logic signed [9:0] REACHED = 10'sd1;
 
     localparam logic [8:0] MID_CODE = 9'd256;
     localparam logic [8:0] CHECK_LOW_CODE = 9'd64;
@@ -148,10 +148,9 @@ module kq_sequencer (
     // binary search step, keeping the trial when it runs at or below the target
     logic [4:0] search_top, trial, search_choice;
     logic keep, search_done, search_fail, search_zero;
-    logic signed [9:0] tolerance, low_final;
+    logic signed [9:0] low_final;
 
     assign search_top = state == TRIM ? 5'd31 : 5'd15;
-    assign tolerance = state == TRIM ? 10'(TRIM_TOLERANCE) : 10'(COARSE_TOLERANCE);
     assign trial = state == TRIM ? trim : 5'(coarse);
     assign keep = count_error <= 10'sd0;
 
@@ -184,14 +183,15 @@ module kq_sequencer (
             search_zero = search_done && !kept_any_next;
         end
 
-        // the nearer of the last code kept and the one above it, which the search has always measured
+        // An end code still short of the target fails. Otherwise the pick is the nearer of the last code kept
+        // and the one above it, which the search has always measured.
         if (search_done && !search_zero) begin
             if (result_next == search_top) begin
                 search_choice = search_top;
-                search_fail = low_final < -tolerance;
+                search_fail = low_final < -REACHED;
             end else if (low_final > 10'sd0) begin
                 search_choice = 5'd0;
-                search_fail = low_final > tolerance;
+                search_fail = low_final > REACHED;
             end else begin
                 search_choice = error_high_next < -low_final ? result_next + 1'b1 : result_next;
             end

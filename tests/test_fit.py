@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.fit import (OSCILLATOR_POINTS, adler_half_range, detector_timing, divider_table, fit_oscillator_points,
-                       lock_edges, logic_samples, narrow)
+from model.fit import (OSCILLATOR_POINTS, adler_half_range, bounds_held, detector_timing, divider_table,
+                       fit_oscillator_points, lock_edges, logic_samples, narrow)
 from model.plant import Params
 
 KNOWN = Params(inverse_square_base=7.4e-20, inverse_square_band=1.2e-21, inverse_square_code=4.3e-24,
@@ -136,3 +136,17 @@ def test_lock_edges_stop_at_a_bound_that_holds_and_need_the_centre():
     assert lock_edges(held, 4.0e9) == pytest.approx((3.6e9, 4.3e9))
     with pytest.raises(ValueError):
         lock_edges({4.0e9: False, 3.6e9: True}, 4.0e9)
+
+
+def test_bounds_held_names_each_bound_that_holds():
+    both = {4.0e9: True, 3.6e9: True, 4.4e9: True}
+    assert bounds_held(both, 3.6e9, 4.4e9) == [3.6e9, 4.4e9]
+    assert adler_half_range(*lock_edges(both, 4.0e9)) == pytest.approx(200e6)
+    assert bounds_held({4.0e9: True, 3.6e9: False, 3.8e9: True, 4.4e9: True}, 3.6e9, 4.4e9) == [4.4e9]
+    assert bounds_held({4.0e9: True, 3.6e9: True, 4.4e9: False}, 3.6e9, 4.4e9) == [3.6e9]
+    assert bounds_held({4.0e9: True, 3.6e9: False, 4.4e9: False}, 3.6e9, 4.4e9) == []
+
+
+def test_bounds_held_needs_a_run_at_each_bound():
+    with pytest.raises(ValueError):
+        bounds_held({4.0e9: True, 3.6e9: True}, 3.6e9, 4.4e9)

@@ -1,9 +1,10 @@
 import math
+from types import SimpleNamespace
 
 import pytest
 
 from model.plant import Params
-from model.sweeps import drift_for_code, first_lock, held_error, state_changes, worst, worst_time
+from model.sweeps import drift_for_code, first_lock, held_error, ramp, state_changes, worst, worst_time
 
 
 def records(locks, errors, reference=None):
@@ -58,3 +59,18 @@ def test_worst_time_counts_an_unlocked_case_at_the_limit():
     assert worst_time(cases[:1], "lock_time_s", 30e-6) == (12e-6, [])
     with pytest.raises(ValueError):
         worst_time([], "lock_time_s", 30e-6)
+
+
+def test_ramp_moves_the_drift_in_a_line_and_stays_at_its_end():
+    for start, end in ((1e6, 5e6), (5e6, 1e6)):
+        loop = SimpleNamespace(cycle=0, plant=SimpleNamespace(drift_hz=start))
+        action = ramp(start, end, 4)
+        seen = []
+        for cycle in range(6):
+            loop.cycle = cycle
+            action(loop)
+            seen.append(loop.plant.drift_hz)
+        step = (end - start) / 4
+        assert seen == pytest.approx([start + step, start + 2 * step, start + 3 * step, end, end, end])
+    with pytest.raises(ValueError):
+        ramp(0.0, 1e6, 0)
