@@ -23,9 +23,9 @@ VECTORS = [f"v(ck{phase})" for phase in PHASES] + [f"v(cmos{phase})" for phase i
     [f"v({name})" for name in ("ip", "in", "qp", "qn")] + ["v(count7)", "i(vdivider)", "i(vpath)"]
 
 # The trim that the calibration's search picks at tt without mismatch (div bench). A search in each sample
-# would take a third of the bench's time, and in its static regime the divider holds 2 to 7.4 GHz at this
+# would take a third of the bench's time, and in its static regime the divider holds 2 to 7.5 GHz at this
 # code, so the code sets its current and delay but not whether it holds.
-TRIM = 5
+TRIM = 11
 
 
 def default_cells():

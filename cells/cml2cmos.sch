@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MT l=0.5u w=2u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MT l=0.5u w=2u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {300 ua tail, 6 units of vbn} 40 40 0 0 0.2 0.2 {}
+T {600 ua tail, 12 units of vbn, for the halved load} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=drain_p}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=inp}
@@ -22,66 +22,66 @@ C {lab_pin.sym} 500 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
 T {pair, steers the whole tail} 560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=R1 w=1u l=8.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=R1 w=1u l=4.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 780 30 0 1 {name=l14 lab=drain_p}
-T {2.2 kohm, 0.66 v full swing} 820 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R2 w=1u l=8.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.1 kohm, same 0.66 v swing with half the time constant} 820 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R2 w=1u l=4.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 0 230 0 1 {name=l16 lab=drain_n}
-T {2.2 kohm, 0.66 v full swing} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 200 0 0 {name=C1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+T {1.1 kohm, same 0.66 v swing with half the time constant} 40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 200 0 0 {name=C1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 170 0 1 {name=l17 lab=drain_p}
 C {lab_pin.sym} 260 230 0 1 {name=l18 lab=coupled}
-T {38 ff, 10x the inverter gate} 300 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MF1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {75 ff, 5x the larger inverter gate} 300 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MF1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l19 lab=coupled}
 C {lab_pin.sym} 500 200 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 540 230 0 1 {name=l21 lab=stage1}
 C {lab_pin.sym} 540 200 0 1 {name=l22 lab=vss}
-T {feedback gate, about 100 kohm} 560 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=MF2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {feedback gate, shorter so the larger coupling settles in about 2 ns} 560 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=MF2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 1 {name=l23 lab=coupled}
 C {lab_pin.sym} 760 200 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 800 170 0 1 {name=l25 lab=stage1}
 C {lab_pin.sym} 800 200 0 1 {name=l26 lab=vdd}
-T {feedback gate, about 100 kohm} 820 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {feedback gate, shorter so the larger coupling settles in about 2 ns} 820 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP1 l=0.18u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l27 lab=stage1}
 C {lab_pin.sym} -20 400 0 0 {name=l28 lab=coupled}
 C {lab_pin.sym} 20 370 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 20 400 0 1 {name=l30 lab=vdd}
-T {self-biased at its trip point} 40 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {self-biased at its trip point, 4x area because its offset meets the slowest edge} 40 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=MN1 l=0.18u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 370 0 1 {name=l31 lab=stage1}
 C {lab_pin.sym} 240 400 0 0 {name=l32 lab=coupled}
 C {lab_pin.sym} 280 430 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 280 400 0 1 {name=l34 lab=vss}
-T {self-biased at its trip point} 300 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MP2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {self-biased at its trip point, 4x area because its offset meets the slowest edge} 300 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MP2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 1 {name=l35 lab=stage2}
 C {lab_pin.sym} 500 400 0 0 {name=l36 lab=stage1}
 C {lab_pin.sym} 540 370 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 540 400 0 1 {name=l38 lab=vdd}
-T {narrow nmos centres the duty cycle} 560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MN2 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wider for a fast falling edge, which times the sampler edge} 560 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=l39 lab=stage2}
 C {lab_pin.sym} 760 400 0 0 {name=l40 lab=stage1}
 C {lab_pin.sym} 800 430 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 800 400 0 1 {name=l42 lab=vss}
-T {narrow nmos centres the duty cycle} 820 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP3 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wider for a fast falling edge, which times the sampler edge} 820 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP3 l=0.13u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l43 lab=out}
 C {lab_pin.sym} -20 600 0 0 {name=l44 lab=stage2}
 C {lab_pin.sym} 20 570 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 20 600 0 1 {name=l46 lab=vdd}
-T {drives phase_buf and clock inverter} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 0 {name=MN3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives phase_buf and clock inverter at fanout 1, a slow edge here shows at the sampler} 40 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 0 {name=MN3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 570 0 1 {name=l47 lab=out}
 C {lab_pin.sym} 240 600 0 0 {name=l48 lab=stage2}
 C {lab_pin.sym} 280 630 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 280 600 0 1 {name=l50 lab=vss}
-T {drives phase_buf and clock inverter} 300 640 0 0 0.2 0.2 {}
+T {drives phase_buf and clock inverter at fanout 1, a slow edge here shows at the sampler} 300 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MP4 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 630 0 1 {name=l51 lab=tclk}
 C {lab_pin.sym} 500 600 0 0 {name=l52 lab=out}

@@ -40,18 +40,18 @@ C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=in}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=A_hold}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vss}
 T {regenerative pair, under evaluate} 1340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MA7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MA7 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=ip}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=load}
 C {lab_pin.sym} 20 170 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vdd}
-T {load, 2x the load diode, weak enough that the ring starts over mismatch} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=MA8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load, 2x the load diode, weak enough that the ring starts over mismatch. 0.2 long for matching, longer cuts the free-running range} 40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=MA8 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 230 0 1 {name=l29 lab=in}
 C {lab_pin.sym} 240 200 0 0 {name=l30 lab=load}
 C {lab_pin.sym} 280 170 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 280 200 0 1 {name=l32 lab=vdd}
-T {load, 2x the load diode, weak enough that the ring starts over mismatch} 300 240 0 0 0.2 0.2 {}
+T {load, 2x the load diode, weak enough that the ring starts over mismatch. 0.2 long for matching, longer cuts the free-running range} 300 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MB1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l33 lab=B_eval}
 C {lab_pin.sym} 500 200 0 0 {name=l34 lab=clock_n}
@@ -88,18 +88,18 @@ C {lab_pin.sym} 240 400 0 0 {name=l54 lab=qn}
 C {lab_pin.sym} 280 430 0 1 {name=l55 lab=B_hold}
 C {lab_pin.sym} 280 400 0 1 {name=l56 lab=vss}
 T {regenerative pair, under evaluate} 300 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MB7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MB7 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 1 {name=l57 lab=qp}
 C {lab_pin.sym} 500 400 0 0 {name=l58 lab=load}
 C {lab_pin.sym} 540 370 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 540 400 0 1 {name=l60 lab=vdd}
-T {load, 2x the load diode, weak enough that the ring starts over mismatch} 560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 400 0 0 {name=MB8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load, 2x the load diode, weak enough that the ring starts over mismatch. 0.2 long for matching, longer cuts the free-running range} 560 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 400 0 0 {name=MB8 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 430 0 1 {name=l61 lab=qn}
 C {lab_pin.sym} 760 400 0 0 {name=l62 lab=load}
 C {lab_pin.sym} 800 370 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 800 400 0 1 {name=l64 lab=vdd}
-T {load, 2x the load diode, weak enough that the ring starts over mismatch} 820 440 0 0 0.2 0.2 {}
+T {load, 2x the load diode, weak enough that the ring starts over mismatch. 0.2 long for matching, longer cuts the free-running range} 820 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 400 0 0 {name=C1 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 370 0 1 {name=l65 lab=ckp}
 C {lab_pin.sym} 1040 430 0 1 {name=l66 lab=clock_p}
@@ -116,18 +116,18 @@ C {sg13g2_pr/rppd.sym} 260 600 0 0 {name=R2 w=0.5u l=38u model=rppd body=vss spi
 C {lab_pin.sym} 260 570 0 1 {name=l71 lab=tail_bias}
 C {lab_pin.sym} 260 630 0 1 {name=l72 lab=clock_n}
 T {20k gate bias, corner 0.3 ghz} 300 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=M1 l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 630 0 1 {name=l73 lab=load}
 C {lab_pin.sym} 500 600 0 0 {name=l74 lab=load}
 C {lab_pin.sym} 540 570 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 540 600 0 1 {name=l76 lab=vdd}
-T {load bias diode, trim current} 560 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 600 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load bias diode, trim current, same length as the loads} 560 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 600 0 0 {name=M2 l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 630 0 1 {name=l77 lab=tail_bias}
 C {lab_pin.sym} 760 600 0 0 {name=l78 lab=load}
 C {lab_pin.sym} 800 570 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 800 600 0 1 {name=l80 lab=vdd}
-T {copies the trim current} 820 640 0 0 0.2 0.2 {}
+T {copies the trim current, same length as the loads} 820 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=M3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 570 0 1 {name=l81 lab=tail_bias}
 C {lab_pin.sym} 1020 600 0 0 {name=l82 lab=tail_bias}
