@@ -6,11 +6,13 @@ import os
 from dataclasses import replace
 
 import cocotb
+import numpy as np
 from cocotb.triggers import Edge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model.closed_loop import PERIOD_S, drift, drop_injection, gap, run, shift_reference, stall, write
 from model.plant import Params, Plant
+from model.sweeps import move_held_code
 
 RESULTS = os.environ.get("KONQUAD_LOGIC_RESULTS", "logic_results.jsonl")
 SEED = 1
@@ -154,7 +156,7 @@ async def reset_state(dut):
     records = await reset(dut, plant, reference=False, cycles=8)
     missing = unknown_outputs(dut)
     check(case, "unknown outputs", not missing, str(len(missing)))
-    check(case, "bias_en high and trim at 16 in reset", dut.bias_en.value == 1 and int(dut.trim.value) == 16)
+    check(case, "bias_en high and trim at 1 in reset", dut.bias_en.value == 1 and int(dut.trim.value) == 1)
     check(case, "lor asserted in reset without reference", dut.lor.value == 1 and dut.lock.value == 0)
 
     # released without a reference
@@ -215,6 +217,36 @@ async def relock_sweep(dut):
                 check(case, f"{name}: held phase error under 10 ps", error < HELD_ERROR_S, f"{error * 1e12:.2f} ps")
             else:
                 await until(dut, plant, lambda record: record["lock"] == 1, COLD_START_CYCLES)
+
+
+# relock from a held code near the bottom rail, where the code the loop needs lies within the acquisition
+# step of the rail (L1)
+@cocotb.test()
+async def relock_near_rail(dut):
+    case = "relock near the bottom rail"
+    plant, locked = await locked_plant(dut, case)
+    if not locked:
+        return
+    band = (await run(dut, plant, 1))[0]["coarse"]
+    moved, kept = await move_held_code(dut, plant, plant.params, band, 84)
+    check(case, "lock held while the code drifts to 84", kept and abs(moved[-1]["code"] - 84) <= 2,
+          f"code {moved[-1]['code']}")
+    if not kept:
+        return
+
+    outage, records, locked_at = await outage_and_return(dut, plant, 32, 0.5e-9, 64 * LSB_HZ)
+    relocked_from_held = all(record["state"] not in ("coarse", "bias", "trim", "wait_reference")
+                             for record in records)
+    spent = (locked_at + 1) * PERIOD_S if locked_at is not None else None
+    check(case, "64 LSB of drift: relocks from the held codes before the relock timeout",
+          locked_at is not None and relocked_from_held, f"state {records[-1]['state']}")
+    check(case, "64 LSB of drift: relocks within 4 us of the return", spent is not None and spent <= RELOCK_BUDGET_S,
+          f"{spent * 1e6:.2f} us" if spent is not None else "no lock")
+    check(case, "64 LSB of drift: code within 32 LSB of the rail", records[-1]["code"] < 32,
+          f"code {records[-1]['code']}")
+    if locked_at is not None:
+        error = largest_error(await run(dut, plant, 64))
+        check(case, "64 LSB of drift: held phase error under 10 ps", error < HELD_ERROR_S, f"{error * 1e12:.2f} ps")
 
 
 # a reference gap inside each calibration step (DR8)
@@ -343,6 +375,8 @@ async def stalled_count(dut):
     records, found = await until(dut, plant, lambda record: record["state"] == "trim", COLD_START_CYCLES)
     records, failed = await until(dut, plant, lambda record: record["cal_fail"] == 1, 1000, [stall(0)])
     check(case, "cal_fail set", failed is not None, f"state {records[-1]['state']}")
+    trims = {record["trim"] for record in records if record["state"] == "trim"}
+    check(case, "cal_fail after the first trial", trims == {1}, f"trims {sorted(trims)}")
     after = await run(dut, plant, 200)
     check(case, "loop left open", all(record["code"] == after[0]["code"] and record["lock"] == 0
                                       and record["state"] == "fail" for record in after))
@@ -418,6 +452,43 @@ async def trim_top_short(dut):
     trims, trim, failed, ended = await trim_search(dut, [1.6e9 + 0.388e9 * code / 31 for code in range(32)])
     check(case, "search ends at trim 31 with cal_fail", ended and trim == 31 and failed == 1,
           f"trim {trim}, cal_fail {failed}")
+
+
+# The trim search must stay at or below the first code over the target, because a fast corner's divider
+# aliases above 2.8 GHz at the upper codes.
+def divider_table(points):
+    """Free-running frequency at every trim, straight between the (trim, Hz) points."""
+    trims, values = zip(*points)
+    return [float(value) for value in np.interp(range(32), trims, values)]
+
+
+@cocotb.test()
+async def trim_ff_cold(dut):
+    case = "ff_cold divider, 1.849 GHz at trim 0 to 4.192 GHz at trim 31"
+    table = divider_table([(0, 1.849e9), (1, 2.028e9), (16, 3.18e9), (31, 4.192e9)])
+    trims, trim, failed, ended = await trim_search(dut, table)
+    check(case, "search ends at trim 1 without cal_fail", ended and trim == 1 and failed == 0,
+          f"trim {trim}, cal_fail {failed}")
+    check(case, "no trial above trim 1", trims and max(trims) <= 1, f"trims {sorted(set(trims))}")
+
+
+@cocotb.test()
+async def trim_ss_hot(dut):
+    case = "ss_hot divider, 1.242 GHz at trim 0 to 2.165 GHz at trim 31"
+    table = divider_table([(0, 1.242e9), (24, 1.988e9), (31, 2.165e9)])
+    trims, trim, failed, ended = await trim_search(dut, table)
+    check(case, "search ends at trim 24 or 25 without cal_fail", ended and trim in (24, 25) and failed == 0,
+          f"trim {trim}, cal_fail {failed}")
+
+
+@cocotb.test()
+async def trim_fast_above_target(dut):
+    case = "divider at 3.6 GHz from trim 5 up"
+    table = [1.85e9, 1.9e9, 1.95e9, 1.99e9, 2.03e9] + [3.6e9] * 27
+    trims, trim, failed, ended = await trim_search(dut, table)
+    check(case, "search ends at trim 3 without cal_fail", ended and trim == 3 and failed == 0,
+          f"trim {trim}, cal_fail {failed}")
+    check(case, "no trial above trim 4", trims and max(trims) <= 4, f"trims {sorted(set(trims))}")
 
 
 async def coarse_search(dut, drift_hz):

@@ -106,12 +106,18 @@ module konquad_logic (
     );
 
     // The relock slew steps by more than the largest drift in an outage (64 LSB), because a step equal to the
-    // drift cancels it and the phase stops moving. After the slew the acquisition step is smaller, because a
-    // held code near a rail plus the drift plus the full step would reach the rail, where the integrator stops
-    // and no window balances.
-    logic [7:0] kp_acquisition_applied;
+    // drift cancels it and the phase stops moving. After the slew the acquisition step is smaller, and near a
+    // rail it shrinks to the integrator's distance from the rail, no lower than the intermediate step. A step
+    // clipped at the rail would pull the integrator's mean away from the code the loop needs.
+    logic [7:0] kp_acquisition_applied, kp_relock, rail_distance;
 
-    assign kp_acquisition_applied = slewing ? kp_slew : relocking ? kp_acquisition >> relock_kp_shift : kp_acquisition;
+    assign rail_distance = integrator[13] ? 8'(~integrator[12:5]) : integrator[12:5];
+    assign kp_relock = kp_acquisition >> relock_kp_shift;
+    assign kp_acquisition_applied = slewing ? kp_slew
+                                  : !relocking ? kp_acquisition
+                                  : rail_distance >= kp_relock ? kp_relock
+                                  : rail_distance >= kp_intermediate ? rail_distance
+                                  : kp_intermediate;
 
     // The lock windows of a relock are 32 cycles long, because a failed window would otherwise cost 128 cycles
     // of the 4 us relock budget. The count window follows them.

@@ -53,14 +53,14 @@ module kq_loop_filter #(
     assign ki = gear == ACQUISITION ? ki_acquisition : gear == INTERMEDIATE ? ki_intermediate : ki_tracking;
 
     // integral step, saturating
-    // The integrator also stops while the applied code sits at the rail it would move toward, because the
-    // acquisition gear overshoots by more than its proportional step and would otherwise wind up.
+    // The integrator stops toward a rail once its own level reaches it, not while the applied code sits there,
+    // because a code within the proportional step of the rail must stay reachable on relock.
     logic signed [15:0] integrator_sum;
     logic [13:0] integrator_next;
     logic [8:0] level_next;
     logic at_rail;
 
-    assign at_rail = bb_early ? code == 9'd0 : code == 9'd511;
+    assign at_rail = bb_early ? integrator[13:5] == 9'd0 : integrator[13:5] == 9'd511;
     assign integrator_sum = bb_early ? $signed({2'b00, integrator}) - $signed({6'd0, ki})
                                      : $signed({2'b00, integrator}) + $signed({6'd0, ki});
     assign integrator_next = at_rail ? integrator

@@ -110,7 +110,7 @@ module kq_registers (
             relock_log2 <= 4'd5;
             relock_kp_shift <= 2'd1;
             forced_coarse <= 4'd8;
-            forced_trim <= 5'd16;
+            forced_trim <= 5'd1;
             forced_fine <= 9'd256;
             check_min <= 8'd7;
             last_error <= '0;

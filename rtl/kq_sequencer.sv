@@ -76,7 +76,7 @@ module kq_sequencer (
     localparam logic [8:0] MID_CODE = 9'd256;
     localparam logic [8:0] CHECK_LOW_CODE = 9'd64;
     localparam logic [8:0] CHECK_HIGH_CODE = 9'd448;
-    localparam logic [4:0] TRIM_RESET = 5'd16;
+    localparam logic [4:0] TRIM_RESET = 5'd1;
     localparam logic [3:0] COARSE_RESET = 4'd8;
 
     // open_loop freezes the sequence where it stands
@@ -111,7 +111,7 @@ module kq_sequencer (
     logic [2:0] bit_index;
     logic [4:0] result;
     logic signed [9:0] error_low, error_high, error_check;
-    logic kept_any, zero_step, decision_last;
+    logic kept_any, zero_step, climbing, decision_last;
     logic [1:0] passes, bad_windows;
 
     // next state
@@ -120,7 +120,7 @@ module kq_sequencer (
     logic [9:0] timer_next, relock_timer_next;
     logic [2:0] bit_index_next;
     logic signed [9:0] error_low_next, error_high_next, error_check_next;
-    logic kept_any_next, zero_step_next, relocking_next, osc_en_next;
+    logic kept_any_next, zero_step_next, climbing_next, relocking_next, osc_en_next;
     logic lol_next, cal_done_next, cal_fail_next, valid_next;
     logic [1:0] passes_next, bad_windows_next;
 
@@ -145,8 +145,12 @@ module kq_sequencer (
     assign early_low = relocking ? 7'd10 : 7'd20;
     assign early_high = relocking ? 7'd22 : 7'd44;
 
-    // binary search step, keeping the trial when it runs at or below the target
-    logic [4:0] search_top, trial, search_choice;
+    // search step, keeping the trial when it runs at or below the target
+    // The trim search climbs through codes 1, 2, 4, 8 and 16 before it bisects, so it never tries a code
+    // above the first one found over the target. A fast corner's divider then stays below 2.8 GHz, where the
+    // count and the fb_clk toggle don't alias.
+    logic [4:0] search_top, trial, search_choice, trial_next;
+    logic [2:0] bit_next;
     logic keep, search_done, search_fail, search_zero;
     logic signed [9:0] low_final;
 
@@ -179,8 +183,22 @@ module kq_sequencer (
             end else begin
                 error_high_next = count_error;
             end
-            search_done = bit_index == 3'd0;
+            if (climbing)
+                search_done = !keep && bit_index <= 3'd1;
+            else
+                search_done = bit_index == 3'd0;
             search_zero = search_done && !kept_any_next;
+        end
+
+        // next trial
+        climbing_next = 1'b0;
+        if (climbing && keep && bit_index != 3'd4) begin
+            climbing_next = 1'b1;
+            bit_next = bit_index + 1'b1;
+            trial_next = trial << 1;
+        end else begin
+            bit_next = climbing && !keep ? bit_index - 3'd2 : bit_index - 1'b1;
+            trial_next = result_next | (5'd1 << bit_next);
         end
 
         // An end code still short of the target fails. Otherwise the pick is the nearer of the last code kept
@@ -272,11 +290,11 @@ module kq_sequencer (
                                 state_next = CHECK_LOW;
                             end
                         end else begin
-                            bit_index_next = bit_index - 1'b1;
+                            bit_index_next = bit_next;
                             if (state == TRIM)
-                                trim_next = result_next | (5'd1 << (bit_index - 1'b1));
+                                trim_next = trial_next;
                             else
-                                coarse_next = 4'(result_next | (5'd1 << (bit_index - 1'b1)));
+                                coarse_next = 4'(trial_next);
                         end
                     end
 
@@ -376,8 +394,8 @@ module kq_sequencer (
                     relocking_next = 1'b0;
                 end
                 TRIM: begin
-                    bit_index_next = 3'd4;
-                    trim_next = 5'd16;
+                    bit_index_next = 3'd0;
+                    trim_next = 5'd1;
                     zero_step_next = 1'b0;
                 end
                 START: begin
@@ -436,6 +454,7 @@ module kq_sequencer (
             error_check <= '0;
             kept_any <= 1'b0;
             zero_step <= 1'b0;
+            climbing <= 1'b0;
             relocking <= 1'b0;
             decision_last <= 1'b0;
             passes <= '0;
@@ -471,7 +490,9 @@ module kq_sequencer (
             if (state_next != state && (state_next == TRIM || state_next == COARSE)) begin
                 result <= '0;
                 kept_any <= 1'b0;
+                climbing <= state_next == TRIM;
             end else if (search_step) begin
+                climbing <= climbing_next;
                 result <= result_next;
                 error_low <= error_low_next;
                 error_high <= error_high_next;

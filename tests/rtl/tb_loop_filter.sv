@@ -177,20 +177,37 @@ module tb_loop_filter;
         repeat (32) tick(1'b0);
         check(integrator_lsb() == 257.0 && code == 257, "tracking 32 late steps make one LSB");
 
-        // saturation with the proportional step, no integration toward a rail that the code sits at
+        // saturation with the proportional step, integration up to the rail while the code sits at it
         step_check(500, 0, 1'b0, 504.0, 511, "acquisition late near the top");
         repeat (2) tick(1'b0);
-        check(integrator_lsb() == 504.0 && code == 511, "acquisition stops integrating at 511");
+        check(integrator_lsb() == 511.0 && code == 511, "acquisition integrates to 511 and saturates");
         tick(1'b1);
-        check(integrator_lsb() == 500.0 && code == 436, "acquisition leaves the top rail");
+        check(integrator_lsb() == 507.0 && code == 443, "acquisition leaves the top rail");
         step_check(10, 0, 1'b1, 6.0, 0, "acquisition early near the bottom");
         repeat (2) tick(1'b1);
-        check(integrator_lsb() == 6.0 && code == 0, "acquisition stops integrating at 0");
+        check(integrator_lsb() == 0.0 && code == 0, "acquisition integrates to 0 and saturates");
         tick(1'b0);
-        check(integrator_lsb() == 10.0 && code == 74, "acquisition leaves the bottom rail");
+        check(integrator_lsb() == 4.0 && code == 68, "acquisition leaves the bottom rail");
         step_check(509, 1, 1'b0, 509.25, 511, "intermediate late to the top");
         repeat (40) tick(1'b0);
-        check(integrator_lsb() == 509.25 && code == 511, "intermediate holds its integrator at 511");
+        check(integrator_lsb() == 511.0 && code == 511, "intermediate integrator saturates at 511");
+
+        // a level within the acquisition step of a rail stays reachable
+        preset(40, 0);
+        repeat (8) begin
+            tick(1'b1);
+            tick(1'b0);
+        end
+        check(integrator_lsb() == 40.0, "acquisition balanced near the bottom holds its integrator");
+        repeat (5) tick(1'b1);
+        check(integrator_lsb() == 20.0 && code == 0, "acquisition early reaches 20 with the code at 0");
+        preset(471, 0);
+        repeat (5) tick(1'b0);
+        check(integrator_lsb() == 491.0 && code == 511, "acquisition late reaches 491 with the code at 511");
+        preset(0, 0);
+        repeat (2) tick(1'b1);
+        tick(1'b0);
+        check(integrator_lsb() == 4.0 && code == 68, "acquisition at 0 holds until a late decision");
         step_check(511, 2, 1'b0, 511.0, 511, "tracking at the top rail");
         repeat (40) tick(1'b0);
         check(integrator_lsb() == 511.0, "tracking integrator saturates at 511");
