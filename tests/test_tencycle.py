@@ -1,0 +1,89 @@
+import numpy as np
+import pytest
+
+from benches import tencycle
+
+PERIOD = 8e-9
+LSB = 140e3
+
+
+def tank_edges(ref, early, codes, prop_sign=1, code_sign=1, base=4e9):
+    """Oscillator rising edges for a loop whose bb_prop follows each decision at the falling edge and whose
+    code changes at each rising edge. Early lowers the frequency when both signs are 1."""
+    edges, phase = [], 0.0
+    for k, start in enumerate(ref):
+        previous = early[k - 1] if k > 0 else early[0]
+        for low, decision in ((start, previous), (start + PERIOD / 2, early[k])):
+            frequency = base + code_sign * codes[k] * LSB - prop_sign * decision * LSB
+            end = phase + frequency * PERIOD / 2
+            edges += [low + (n - phase) / frequency for n in range(int(np.floor(phase)) + 1, int(np.floor(end)) + 1)]
+            phase = end
+    return np.array(edges)
+
+
+def run(prop_sign=1, code_sign=1):
+    ref = np.arange(10) * PERIOD
+    early = [1, 1, 0, 1, 0, 0, 1, 0, 1, 1]
+    codes = np.concatenate(([0], np.cumsum([-16 if decision else 16 for decision in early[:-1]])))
+    tank = tank_edges(ref, early, codes, prop_sign, code_sign)
+    return tencycle.corrections(ref, tank, early, codes, PERIOD)
+
+
+def test_corrections_of_the_right_sign():
+    required, changes, kinds = run()
+    assert kinds.count("prop") == 6
+    assert kinds.count("code") == 8
+    assert np.all(required * changes > 100e3)
+
+
+@pytest.mark.parametrize("prop_sign, code_sign, wrong", [(-1, 1, 6), (1, -1, 8), (-1, -1, 14)])
+def test_corrections_of_the_wrong_sign(prop_sign, code_sign, wrong):
+    required, changes, kinds = run(prop_sign, code_sign)
+    bad = [kind for kind, direction, change in zip(kinds, required, changes) if direction * change <= 20e3]
+    assert len(bad) == wrong
+
+
+def test_corrections_need_edges_in_every_half_cycle():
+    ref = np.arange(4) * PERIOD
+    tank = np.arange(0, 2 * PERIOD, 250e-12)
+    with pytest.raises(ValueError, match="edges"):
+        tencycle.corrections(ref, tank, [1, 0, 1, 0], [0, 1, 2, 3], PERIOD)
+
+
+def search_runs(params, corner, band, code):
+    """The oscillator search's runs as osc.find_code returns them, from a known model."""
+    points = [(0, 256), (15, 256), (band, 0), (band, 511), (band, code)]
+    return [{"deck": f"{corner}_b{b}_c{c}_p0", "freq_hz": params.frequency(b, c, 0)} for b, c in points]
+
+
+def test_oscillator_params_recover_the_model():
+    from konquad.spice import CORNERS
+    from model.plant import Params
+
+    truth = Params(inverse_square_base=1 / 3.70e9 ** 2, inverse_square_band=9.0e-22, inverse_square_code=4.3e-24,
+                   inverse_square_prop=4.4e-24)
+    runs = search_runs(truth, "tt", 9, 181)
+    fitted = tencycle.oscillator_params(runs, 9, 181, truth.frequency(9, 181, 1), CORNERS["tt"])
+    for band, code, prop in ((9, 181, 0), (9, 182, 0), (9, 181, 1), (8, 300, 0)):
+        assert fitted.frequency(band, code, prop) == pytest.approx(truth.frequency(band, code, prop), rel=1e-9)
+    assert fitted.inverse_square_prop == pytest.approx(truth.inverse_square_prop, rel=1e-6)
+
+
+def test_oscillator_params_need_the_search_runs():
+    from konquad.spice import CORNERS
+    from model.plant import Params
+
+    runs = search_runs(Params(), "tt", 9, 181)[1:]
+    with pytest.raises(SystemExit, match="band ends"):
+        tencycle.oscillator_params(runs, 9, 181, 4.0e9, CORNERS["tt"])
+
+
+def test_divider_params_between_measured_trims():
+    from model.plant import Params
+
+    measured = {16: 2.1e9, 8: 1.8e9, 12: 1.95e9, 10: 1.9e9, 9: 1.85e9}
+    free = tencycle.divider_params(Params(), measured).free_running_hz
+    assert len(free) == 32
+    assert free[9] == 1.85e9 and free[16] == 2.1e9
+    assert free[14] == pytest.approx(2.025e9)
+    assert free[0] == 1.8e9 and free[31] == 2.1e9
