@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each design failure met while building release 0.1 is recorded here with its cause and its fix, followed by the
-bring-up of the closed loop. Figures are from schematic simulations at tt unless a line says otherwise, and name
-the bench that made them.
+Each design failure met while building releases 0.1 and 0.2 is recorded here with its cause and its fix, with the
+bring-up of the closed loop and the CPU time of CI. Figures are from schematic simulations, or from the phase-domain
+model where a line says so, at tt unless a line says otherwise, and name the bench that made them.
 
 Oscillator
 ----------
@@ -214,6 +214,195 @@ comes mostly from that step, which the tracking integral removes in about 18 cyc
 
 The hold error depends on where the intermediate limit cycle stands at the shift. Only starts of about 22 ps were
 run on transistors, and larger starts were run only in the phase-domain sweep above.
+
+Release 0.2: oscillator at the corners
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The smallest band overlap was 27.6 % at ss_hot (bands 7 and 8), and pairs 3/4 and 11/12 were also under 30 %.
+     - At ss_hot the cmim is at its wcs value and the varactor swing is smallest, so the fine span (47 to 75 MHz) was short against band steps of up to 47.5 MHz. The carry steps run about 8 % above their neighbours.
+     - Coarse cmim unit reduced from 73 fF to 66 fF. The overlap at ss_hot is 35.5 % (bands bench), and the LSB at 4.0 GHz did not move.
+   * - At the crossing of slow transistors with best-case passives, band 0 ran at 3.900 GHz, on the limit.
+     - Those give the smallest tank capacitance, and the smaller coarse unit had raised band 0 by about 50 MHz.
+     - Fixed tank cmim raised from 0.81 to 0.85 pF. The range at tt is now 3.70 to 4.28 GHz, with 34 MHz of margin at that crossing.
+   * - Fine steps taken by switching the code inside one run read 1.1 to 1.4 MHz at ff_cold.
+     - The tank frequency is still settling along a curve (4.185 to 4.353 GHz over 12 ns), so a straight drift correction between windows fails.
+     - Each step is the difference of two runs with the same start. At ff_cold these still read up to 19 % above the band's mean LSB, so the margin of the 231 kHz step to 250 kHz is smaller than it looks.
+
+Release 0.2: divider and clock path
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the loop's 8 fF output routes the release 0.1 divider free-ran at only 1.35 GHz (trim 16) to 1.79 GHz (trim 31) at tt.
+     - The div bench had left out the route estimates, and the loop held only because the divider was overdriven.
+     - The bench carries the wire loads, and the trim floor and segments were raised from 40 units with 1, 2, 4, 8 and 16 to 80 units with 7, 14, 28, 56 and 112.
+   * - With 2.3 um loads one of 10 mismatch seeds did not oscillate, and the rest spread from 1.75 to 2.61 GHz at one code.
+     - Loads at 2.3 times the diode sit at the edge of the start condition.
+     - Loads of 2.0 um. Every seed oscillated. Bias diodes four times larger at 0.52 um length stopped every seed and were not used.
+   * - Weak injection (a clocked tenth of each tail and a 38 fF shunt) held only 3.675 to 4.300 GHz at tt and gave 6.0 to 18.4 ps of divider quadrature error over mismatch, and one of 20 samples could not be locked.
+     - With a steady tail both latches stay partly transparent, so each latch's own delay mismatch sets the edge times, and tail injection is common mode to a latch that has stalled.
+     - Full clocked tails are kept, so the divider runs in its static regime (see the section on the regime below).
+   * - At ss_hot trim 31 reached only 1.935 GHz with 4-unit segments.
+     - At ss_hot the frequency stops rising with current.
+     - Segments of 7 units on the 80-unit floor.
+   * - The first div bench took 4.8 CPU-minutes.
+     - Long runs and a wide bisection.
+     - 80-cycle runs, 5 bisection steps, and each search bound tried before the bisection.
+   * - The first quad run failed with 'tspc_div16 does not count'.
+     - After the run was cut to 8 ns count7 gave one edge, and the check wanted two.
+     - The check needs one rising edge.
+
+The divider's regime
+~~~~~~~~~~~~~~~~~~~~
+
+The divider was characterised as an injection-locked oscillator at tt (``python3 scripts/divider_plot.py --corner tt``,
+schematic, doc/divider_lock.png). The smallest drive that holds lock dips at twice the free-running frequency at every
+trim: 3.187 GHz at trim 0 (twice the free-running frequency is 3.159 GHz), 4.049 GHz at trim 5 (4.021 GHz) and
+4.669 GHz at trim 11 (4.628 GHz). At trim 5, holding 3.90 and 4.14 GHz needs 16 to 17 mV of differential drive, while the
+tank gives 0.8 V, about 47 times more. The output phase follows asin(detuning / 323 MHz) at 42 mV of drive, which is the
+half-range that the drive curve predicts. At the tank's full drive the divider is therefore deep in its static regime
+and holds lock from the 2.0 GHz search bound to 6.25 to 7.9 GHz. A weaker injection that would make the trim matter
+failed the quadrature row by a wide margin under mismatch (above), so the static regime is kept and the trim only
+centres the divider's own frequency near 2.0 GHz.
+
+Quadrature spacing over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+quad_error is missed after three recorded attempts. Each row is one run of
+``signoff sim signoff/konquad.toml quad --corner tt --samples 20`` (schematic, 20 seeds, divider driven at 4.0 GHz
+through the tank impedance, lane samplers as loads). The shares by block come from runs of single samples with the
+mismatch of every other group switched off (mm_ok=0), which moves the later random draws, so they rank the blocks and
+are not exact shares.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Attempt
+     - Change
+     - Result and cause
+   * - 0
+     - Release 0.2 divider with the clock path of release 0.1 (minimum-size converter inverters).
+     - 0.79 to 13.04 ps, spacing sigma about 5.5 ps. The self-biased inverter after the AC coupling sees a sine-like edge of about 4 V/ns, so 10 mV of threshold mismatch is 2.4 ps.
+   * - 1
+     - Converter tail 600 uA with 1.1 kOhm loads (same 0.66 V swing), 75 fF coupling, first inverter 4.5 and 3 at 0.18 um, second 6 and 2.2, phase_buf first stage 4.5 and 3. The feedback gates went to 0.15/0.5, because with 75 fF the 0.15/2 gates settled in about 9 ns, longer than the bench's settling time.
+     - 1.82 to 11.33 ps, path power 4.1 to 4.3 mW, duty about 45 %. The narrow NMOS of the second stage gives a slow falling edge, which sets the sampler's rising edge. By group: divider 6.4 to 7.9 ps, third stage about 3 ps, second stage 2.1 ps, pair, first stage and phase_buf 1 to 1.7 ps each.
+   * - 2
+     - Second stage 8 and 4, third stage 9 and 6 with 2 fingers, phase_buf output 10 and 6.
+     - 0.61 to 10.18 ps, duty 49 to 51 %. The divider's 2/0.13 PMOS loads alone give 3.4 to 3.7 ps. Loads of 4/0.26 cut that to 1.2 ps but dropped the tt trim range to 1.35 to 2.56 GHz, which breaks the ss_hot bracket, and loads of 2/0.3 were worse (4.7 ps).
+   * - 3
+     - Divider loads 3/0.2 with load diodes 1.5/0.2, bench trim 11 (the code that the div bench's search now picks at tt).
+     - 0.94 to 8.15 ps (sigma 1.97 ps), divider share 0.60 to 4.35 ps, converter share 1.48 to 7.98 ps, clock path 4.5 to 4.75 mW. The divider's loads, regenerative pairs and clocked tails, and each converter and buffer stage, still add 1 to 2 ps each.
+
+The next step is to scale the divider's loads and trim units together and to redesign the converter's first stage for
+bandwidth as well as area. The divider's trim range at ss_hot is now 1.153 to 2.038 GHz, which brackets 2.0 GHz with
+little margin at the top and sits just above the 1.15 GHz floor at code 0, on schematic.
+
+Release 0.2: jitter and spur benches
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Oscillator flicker sets most of the random jitter: 0.53 of the 0.75 ps at tt and 0.82 of the 0.94 ps at ff_cold (jitter bench). Not fixed.
+     - bias_cgm's flicker is mirrored 84 times into the tail with no filter on the tail gate. At 1 kHz each of its main devices gives about 21 nA/rtHz against 1 nA/rtHz from the tail itself, and the tail moves the timing by about 6 fs per fC at tt.
+     - An RC low-pass between vbn and the tail gate would take about 0.2 ps off at tt. It must be weighed against the tail-gate settling recorded for release 0.1, and the row is met without it.
+   * - The noise run aborted.
+     - The holding sources had no AC value.
+     - ac 1 on each holding source.
+   * - The noise spectrum was read from the wrong plot.
+     - The integrated-noise plot is current after noise.
+     - setplot noise1, then destroy all.
+   * - The charge kicks clustered in phase.
+     - A spacing of 3.65 cycles is close to 2/3 of a cycle modulo one.
+     - Kicks 3.618 cycles apart.
+   * - The divider sat at its balanced point for 4 ns in the clock-path run.
+     - No initial condition on its outputs.
+     - .ic off balance. At ss_hot the converters start 3.7 ns late, so that run is 7 ns long.
+   * - Holding the whole clock path at an operating point took 4 s a point.
+     - Latch nodes left floating.
+     - One copy of each stage's cell with its ports held.
+   * - The spur run at ss_hot was spoilt by start-up.
+     - The common mode settles over about 30 ns at 125 C.
+     - The kick is centred on the running common mode, and the window starts at the third edge.
+   * - The spectrum tests passed a deliberate factor of 2.
+     - pytest.approx and numpy.allclose have absolute tolerances that swamp values near 1e-22.
+     - Comparisons with no absolute tolerance.
+
+Release 0.2: model and logic
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Under the cocotb runner the simulator could not import the model package.
+     - The runner sets PYTHONPATH from the caller's sys.path and ignores extra_env.
+     - The project root is put on sys.path before the runner starts.
+   * - A symmetric lock-range search outward from 4.0 GHz misplaced the divider's range at ss_hot, and three cold starts failed the band check.
+     - The range was asymmetric and coarsely resolved.
+     - The search starts from twice the free-running frequency, each edge is placed midway between the last frequency held and the first lost, and the plant carries a lock-centre offset.
+   * - With the detector inverted (the planted fault) one cold start declared lock on fb_clk's falling edge, 4 ns from lock.
+     - Neither the lock test nor the count window can tell which edge is locked.
+     - lock_hold_model catches it in the model. Not otherwise guarded.
+   * - Every loop window was void once in lock (logic bench).
+     - The fb_clk toggle flop ran on the rising edge of fb_clk, which in lock sits on the reference edge that samples it.
+     - The toggle runs on the falling edge of fb_clk.
+   * - The relock slew stuck until the 8 us timeout with 64 LSB of drift.
+     - A 64 LSB step cancels the drift exactly, so the phase stops and the decision never changes sign.
+     - The slew has its own step, kp_slew.
+   * - A watchdog that took one Gray bit twice was not seen by its unit bench.
+     - One bit alone still changes every 16 ns, which is enough at 72 to 175 MHz.
+     - Not used as the planted fault.
+   * - A trim search whose nearer code was more than 4 counts from target set cal_fail, and at ff_cold one trim code moves the divider by about 180 MHz.
+     - The tolerance was not the Logic section's rule, which fails a search only when it ends at an end of its range without reaching the target.
+     - Both searches end by that rule, with reached meaning within one count.
+
+Relock time from held codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The relock row was missed with the relock path of the architecture and met after three recorded attempts. Figures are
+worst relock times of the model bench's sweep (noiseless, fitted to schematic block runs), return phases across 8 ns and
+drift up to +-64 LSB at held code 256.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Attempt
+     - Change
+     - Result and cause
+   * - 0
+     - Relock path of the architecture: slew with no integral, intermediate gear with its integral ramp from 2 LSB to 1/4, 64-cycle lock windows.
+     - 6.42 us at tt, 6.69 us at ss_hot, 6.14 us at ff_cold. The 16 LSB step of the intermediate gear is below the drift, so its ramp lets the phase run out to about 260 ps and leaves about 3 LSB at the handoff, and each failed 64-cycle lock window costs 128 cycles.
+   * - 1
+     - Acquisition gear after the slew (64 LSB, integral 4 LSB), slew step 192.
+     - 3.54 to 4.16 us. The first acquisition window always failed its span test, and one failed lock window cost 128 cycles.
+   * - 2
+     - An 8 LSB integral ramp with a window restart in that acquisition, slew step 255, 32-cycle lock windows on relock.
+     - 2.79 to 3.40 us. At held codes near a rail with 64 LSB of drift the 64 LSB step drove the code onto the rail, the integrator stopped, and the relock timed out into a coarse search (15.1 us at ss_hot).
+   * - 3
+     - The relock acquisition step halved (32 LSB), and an intermediate ramp from 1/2 LSB with its own 16-cycle stretch.
+     - 3.12 us at tt and 3.49 us at ss_hot (model bench). Worst of 3.70 us over 320 cases in a wider sweep outside CI (return phases every 0.25 ns, four parameter sets).
 
 CPU time of the loop bench
 --------------------------

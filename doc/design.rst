@@ -7,9 +7,10 @@ Overview
 konquad is the receive clock of a four-lane serial-link PHY at 8 Gb/s a lane, on IHP SG13G2 at 1.2 V.
 An integer-N bang-bang digital PLL locks an LC oscillator at 4.000 GHz to a 125 MHz reference.
 A source-coupled-logic divide-by-2, run injection-locked, gives four phases at 2.000 GHz to the quarter-rate lane samplers, and a TSPC divide-by-16 closes the loop (N = 32).
-Release 0.1 is the analog top, konquad_analog, with every block on transistors, and the loop filter in SystemVerilog (kq_loop_filter), which closes the loop in ngspice through d_cosim.
+The IP is the analog top, konquad_analog, with every block on transistors, and the logic, konquad_logic, in SystemVerilog, which biases, trims, calibrates, acquires, declares lock, watches the reference and relocks.
 Every analog block is an xschem leaf cell, and the two levels above them (dco and konquad_analog) are hand-written SPICE.
-In this release the testbench sets bias_en, osc_en, the band and the divider trim, because the sequencer, the calibrations, lock detection and the register block come with the logic in release 0.2.
+A phase-domain model in NumPy and SciPy, fitted at each corner to block simulations, drives the logic through cocotb to predict lock time, relock time, jitter and bandwidth.
+Release 0.2 is on schematics, and no block is drawn yet.
 
 ::
 
@@ -56,7 +57,7 @@ The coil and the tank wiring are the only parts of the loop outside the drawn ce
      - 9 MOS, 1 cmim
    * - dco_coarse
      - 4-bit binary-weighted switched cmim bank (c0..c3), differential, and the fixed tank capacitance.
-     - 73 fF cmim unit a side, 1, 2, 4 and 8 units. NMOS switch 20/0.13 x 8 a unit, on-state Q near 35. The switch nodes are biased through 20 kΩ rppd from the control so that the off state has low loss. Fixed 0.81 pF cmim across the tank.
+     - 66 fF cmim unit a side, 1, 2, 4 and 8 units, small enough that the fine span overlaps adjacent bands by 30 % at ss_hot. NMOS switch 20/0.13 x 8 a unit, on-state Q near 35. The switch nodes are biased through 20 kΩ rppd from the control so that the off state has low loss. Fixed 0.85 pF cmim across the tank, which keeps band 0 below 3.90 GHz with slow transistors and best-case passives.
      - 12 MOS, 8 rppd, 9 cmim
    * - dco_varunit
      - One fine-tuning unit: a varactor pair and its own inverter, which presents a static load to the control line.
@@ -76,15 +77,15 @@ The coil and the tank wiring are the only parts of the loop outside the drawn ce
      - L, R, 2 C
    * - div2_scl
      - Two SCL latches with PMOS loads and NMOS clocked tails. The tank drives the tails through cmim with an rppd bias, so the clock common mode is the same with the oscillator running or stopped. trim0..trim4 set the free-running frequency.
-     - Clocked tail 3/0.13, twice the tail bias diode. Evaluate pair 2/0.13 for gm at 2 GHz, regenerative pair 1.5/0.13. Loads 2.3 times the load diode. Coupling cmim of 18 fF, which passes 0.6 of the tank swing, and 20 kΩ gate bias. Trim current from 0.5/6.5 units of vbn, long for a small LSB. A floor of 40 units and switched segments of 1, 2, 4, 8 and 16.
+     - Clocked tail 3/0.13, twice the tail bias diode. Evaluate pair 2/0.13 for gm at 2 GHz, regenerative pair 1.5/0.13. Loads 3/0.2 against a 1.5/0.2 load diode, long for matching and short of the start condition's edge. Coupling cmim of 19 fF and 20 kΩ gate bias. Trim current from 0.5/6.5 units of vbn, a floor of 80 units and switched segments of 7, 14, 28, 56 and 112, so that the range brackets 2.0 GHz at every corner with the output routes in place.
      - 30 MOS, 2 rppd, 2 cmim
    * - cml2cmos
      - Differential pair and AC-coupled inverters. Four copies (ip/in, qp/qn, in/ip, qn/qp). Each also drives a clock inverter (tclk) with a TSPC clock load.
-     - Tail of 6 units (300 µA). 2.2 kΩ rppd loads give a 0.66 V swing. A 38 fF cmim couples into an inverter self-biased at its trip point through a 0.15/2 feedback gate pair. Narrow NMOS in the second inverter centres the duty cycle. Output inverter 4.5 and 3, clock inverter 4.5 and 3 with 2 fingers.
+     - Tail of 12 units (600 µA). 1.1 kΩ rppd loads keep a 0.66 V swing with twice the edge rate. A 75 fF cmim couples into an inverter of 4.5 and 3 at 0.18 µm, self-biased at its trip point through a 0.15/0.5 feedback gate pair. Second inverter 8 and 4, output inverter 9 and 6 with 2 fingers, all wide for threshold matching. Clock inverter 4.5 and 3 with 2 fingers.
      - 13 MOS, 2 rppd, 1 cmim
    * - phase_buf
      - Tapered inverter chain to one lane sampler and its wire. Four copies.
-     - Inverters 2.25 and 1.5 at fanout 3, then 7 and 4 with 2 fingers for equal edges at the sampler.
+     - Inverters 4.5 and 3, then 10 and 6 with 2 fingers for equal edges at the sampler and for matching.
      - 4 MOS
    * - tspc_dff
      - Positive-edge TSPC flop with a static output inverter.
@@ -114,7 +115,7 @@ This is a static phase offset, and the loop takes it up.
 div2_scl has a vbp port, which is not used inside the cell.
 Its loads are biased from its own trim current.
 
-dco_coarse also holds the fixed 0.81 pF differential cmim, to keep every tank device in a drawn cell.
+dco_coarse also holds the fixed 0.85 pF differential cmim, to keep every tank device in a drawn cell.
 
 The 1-LSB varactor is an rfmode=0 sg13_lv_nmos, because the smallest rfmode=1 device has far more gate capacitance than one LSB needs.
 Its gate is driven by the unit's inverter, and its source and drain are tied to the tank node.
@@ -130,8 +131,8 @@ Frequency plan and sign conventions
 -----------------------------------
 
 The tank is about 1.0 nH and 1.6 pF.
-It is sized to tune 3.70 to 4.32 GHz at tt, so that the range of 3.90 to 4.10 GHz is covered at every corner, where the tank capacitance moves by about 6%.
-The sixteen bands step by about 38 MHz at tt.
+It tunes 3.70 to 4.28 GHz at tt, 3.60 to 4.19 GHz at ss_hot and 3.80 to 4.35 GHz at ff_cold (osc bench, schematic), so that the range of 3.90 to 4.10 GHz is covered at every corner.
+The sixteen bands step by 33 MHz on average at tt, and by at most 38.4 MHz.
 The fine LSB must lie between 120 and 160 kHz at 4.0 GHz at every corner.
 The lower bound keeps the fine span of 511 LSB at least 1/0.7 of a band step, for an overlap of 30% between adjacent bands. The upper bound keeps the tracking limit cycle's sideband below -40 dBc.
 One LSB moves the phase by 0.28 ps a reference cycle.
@@ -209,56 +210,216 @@ The load inputs (load_code, load_gear) set the integrator, the code and the gear
 Logic
 -----
 
-The logic is planned for release 0.2 and is not built yet.
-It is SystemVerilog clocked at 125 MHz by ref_clk through a clock gate, so it stops and holds every code when the reference stops.
+The logic (rtl/, top konquad_logic) is synthesisable SystemVerilog clocked at 125 MHz by ref_clk through a clock gate, so it stops and holds every code when the reference stops.
+Yosys maps it to 3420 generic cells with 388 flops and no latches.
 
-A watchdog in the fb_clk domain watches a 2-bit Gray counter clocked by ref_clk, through a synchroniser, and asserts LOR after 4 fb_clk cycles without a change.
-The watchdog flop resets to asserted and drives the lor pin directly, and lock is gated by it.
-The clock gate closes on LOR and opens after the watchdog has seen 8 good reference cycles.
-The ref_clk domain keeps a sticky copy of LOR for the sequencer and the registers.
-fb_clk can run from 72 to 175 MHz over trim codes and corners, and is constrained at 175 MHz.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
 
-After reset the sequencer runs these steps:
+   * - Module
+     - Function
+   * - kq_watchdog
+     - A 2-bit Gray counter on ref_clk, synchronised into the fb_clk domain. LOR is asserted after 4 fb_clk cycles without a change and released after 8 good reference cycles. The flop resets to asserted and drives the lor pin directly.
+   * - kq_clock_gate
+     - Two enable flops on the ungated ref_clk, cleared asynchronously by lor, so the gate closes at once and only its opening is synchronised.
+   * - kq_count_window
+     - count[7:0] through two-flop synchronisers, the increment mod 16 against 16 a cycle, summed over a window, and a toggle flop on the falling edge of fb_clk that must change at least once every two reference cycles, otherwise the window is void.
+   * - kq_loop_filter
+     - The integrator, the three gears and the gear-shift test (see Loop).
+   * - kq_handoff
+     - The integral gain schedule that starts at a larger value and halves every stretch down to the gear's own gain. One copy serves the handoff to tracking, one the intermediate ramp of a relock.
+   * - kq_sequencer
+     - Start-up, both calibrations, the band check, the gears, lock, loss of lock and relock.
+   * - kq_registers
+     - The register block on the gated clock, with the sticky LOR copy set asynchronously by lor.
+   * - kq_sync, kq_thermometer
+     - Two-flop synchroniser, and the fine code to fine_t decoder.
 
-#. bias settle (1 µs)
-#. divider trim with osc_en low, a binary search of 5 steps of 40 cycles
+Sequence
+~~~~~~~~
+
+After reset the sequencer waits until the reference has been present for 64 cycles and then runs these steps:
+
+#. bias settle (1 µs), with bias_en high from reset
+#. divider trim with osc_en low, in 40-cycle steps (8 settling cycles, then a 32-cycle count window)
 #. oscillator start (0.3 µs)
-#. coarse-band search with the fine code at mid-scale, a binary search of 4 steps of 72 cycles, then the nearer neighbour
-#. band check
+#. coarse-band search with the fine code at mid-scale, a binary search of 4 steps of 72 cycles (8 settling cycles and a 64-cycle window), then the nearer neighbour
+#. band check at fine codes 64 and 448
 #. acquisition, intermediate and tracking gears, then lock
 
-Both calibrations sample count[7:0] at each reference edge through two-flop synchronisers.
+The trim search climbs through codes 1, 2, 4, 8 and 16 while the divider runs below 2.0 GHz, bisects between the last two codes, and takes the nearer of the two codes around the target.
+Code 0 is measured only when code 1 is already above the target.
+The search therefore never tries a code above the target's upper neighbour, which keeps fb_clk inside the 72 to 175 MHz for which the count and the watchdog are built, although at ff_cold the divider's upper trim codes run above 2.8 GHz.
+It takes up to 9 steps (2.9 µs at ss_hot).
+trim resets to 1, which runs the divider between 1.15 and 2.8 GHz at every corner.
+
+Both calibrations count by sampling count[7:0] at each reference edge.
 The increment mod 16 against the target of 16 a cycle gives the frequency error in 2 GHz cycles, which is unambiguous within ±1 GHz.
 A 64-cycle window resolves 3.9 MHz at the oscillator.
-The band check accepts a band only if the count moves by at least half the expected amount between fine codes 64 and 448, which shows that the divider follows the oscillator.
-A search that ends at either end of its range without reaching the target sets cal_fail and leaves the loop open.
+A search fails (cal_fail, loop left open) when it ends at code 0 with the frequency still above the target, or at its top code still below it, where reached means within one count, or when a window is void.
+The band check accepts a band only if the count moves by at least check_min counts (7) between fine codes 64 and 448, which shows that the divider follows the oscillator.
+A count window that saw LOR is discarded.
 
-Lock is declared after two 64-cycle windows in tracking with 20 to 44 early decisions and the integrator within ±8 LSB.
+Lock and loss of lock
+~~~~~~~~~~~~~~~~~~~~~
+
+The count window keeps running in every gear, and a gear shift and lock both need its count error within ±1, because the detector alone is blind to a divider that free-runs beside the oscillator.
+Lock is declared after two 64-cycle windows in tracking with 20 to 44 early decisions, the integrator within ±8 LSB, the count error within ±1 and the handoff to tracking at its end.
 Loss of lock is armed only once lock has been declared.
-It is 56 equal decisions in a window or the fine code at either rail, and it restarts the coarse search.
+The fine code at either rail, or two consecutive windows with a count error beyond ±1, clear the held-codes valid flag and restart the coarse search.
+56 or more equal decisions in a window drop lock and relock from the held codes, so a small frequency step does not cost a calibration.
+lol is set by each of these and cleared at the next lock.
+
 LOR drops lock.
+The lock flop and the sticky LOR copy are cleared and set asynchronously by lor, so the lock pin cannot pulse high between lor falling and the first gated edge.
 Before the first lock, LOR restarts the sequencer at bias settle once the reference has been back for 64 cycles.
-After a lock, LOR holds the codes, and when the reference returns the loop relocks from them through the acquisition and intermediate gears with the integral gain at zero, because the held integrator already holds the frequency, and then tracking.
+After a lock, LOR holds the codes, and on return the loop relocks from them if their valid flag is set, otherwise the calibration restarts.
+A coarse search clears the valid flag when it starts.
 
-The logic must keep these rules:
+Relock from held codes
+~~~~~~~~~~~~~~~~~~~~~~
 
-* lor comes straight from the fb_clk watchdog flop and is asserted at reset.
-* A count window that saw LOR is discarded.
-* A toggle flop on fb_clk, synchronised into ref_clk, must change at least once every two reference cycles in each window. Otherwise the window is void and sets cal_fail, because a stopped chain reads exactly on target.
-* The divider must run above 1.15 GHz at every trim code that the search can visit at ss_hot, on extracted layout, so that the count never aliases.
-* The count[7:0] frequency measurement runs in every gear. A gear exit and lock both require a window count error within ±1, and loss of lock is declared when consecutive windows exceed it.
-* When a window after the phase slew of a relock fails the exit test, the acquisition integral gain is restored. The coarse search restarts after a timeout.
-* LOR clears both enable flops of the clock gate asynchronously, and only the opening of the gate is synchronised.
-* bias_en resets high, with a reset trim code at which the divider oscillates. The model's fb_clk runs only while bias_en is high.
-* Held codes are reused after a loss of reference only if they come from a completed lock, which a valid flag marks and loss of lock clears. Otherwise calibration restarts when the reference returns.
+The relock path was changed from the architecture's plan, which missed 4 µs with oscillator drift in the outage (see *Design notes*).
 
-The reasons for the last five rules are given in *Design review*, section *Cases from a second review*.
+#. Slew: the acquisition gear with no integral gain and a step of kp_slew (255 LSB), limited near a rail to the integrator's distance from it and never below the intermediate step. It ends at the first sign change of bb_early.
+#. Acquisition: half the acquisition step (32 LSB) with an integral gain that starts at 8 LSB for 32 cycles and then drops to 4 LSB, after which the window restarts.
+#. Intermediate: an integral ramp from 1/2 LSB for 16 cycles down to 1/4 LSB, after which the window restarts.
+#. Tracking with the handoff, and lock on two 32-cycle windows with 10 to 22 early decisions.
+
+A relock that has not reached tracking within 8 µs (1000 cycles) restarts the coarse search.
+
+Registers
+~~~~~~~~~
+
+The register port (reg_addr, reg_wdata, reg_we, reg_rdata) is in the gated ref_clk domain, so writes made while lor is asserted are lost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 40 10 26
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Use
+   * - 0
+     - control
+     - [0] open_loop, [1] force_codes, [2] force_gear, [4:3] gear, [8] restart
+     - 0
+     - freeze the loop, drive the codes from registers 6 and 7, hold the gear; writing 1 to bit 8 restarts at bias settle
+   * - 1
+     - proportional
+     - [7:0] kp_acquisition, [15:8] kp_intermediate
+     - 64, 16
+     - LSB
+   * - 2
+     - integral_acquisition
+     - [9:0]
+     - 128
+     - 1/32 LSB (4 LSB)
+   * - 3
+     - integral_intermediate
+     - [9:0]
+     - 8
+     - 1/4 LSB
+   * - 4
+     - integral_tracking
+     - [9:0]
+     - 1
+     - 1/32 LSB
+   * - 5
+     - handoff
+     - [9:0] ki_handoff, [13:10] stretch log2
+     - 4, 5
+     - tracking gain starts at 1/8 and halves every 32 cycles
+   * - 6
+     - forced_codes
+     - [3:0] coarse, [8:4] trim
+     - 8, 1
+     - used with force_codes
+   * - 7
+     - forced_fine
+     - [8:0]
+     - 256
+     - used with force_codes
+   * - 8
+     - band_check
+     - [7:0] check_min
+     - 7
+     - counts
+   * - 9
+     - status
+     - [0] lock, [1] lol, [2] lor sticky, [3] cal_done, [4] cal_fail, [5] valid, [7:6] gear, [11:8] state
+     - lor sticky 1
+     - writing 1 to bit 2 clears the sticky LOR copy
+   * - 10
+     - codes (read)
+     - [3:0] coarse, [8:4] trim, [9] osc_en, [10] bias_en
+     -
+     -
+   * - 11
+     - fine (read)
+     - [8:0]
+     -
+     - applied fine code
+   * - 12
+     - integrator (read)
+     - [13:0]
+     -
+     - 1/32 LSB
+   * - 13
+     - window (read)
+     - [7:0] count error, [14:8] early decisions, [15] void
+     -
+     - last count window
+   * - 14
+     - slew
+     - [7:0] kp_slew, [12:8] start of the relock intermediate ramp, [15:13] its stretch log2
+     - 255, 16, 4
+     - LSB, 1/32 LSB
+   * - 15
+     - relock
+     - [9:0] ki_relock, [13:10] relock_log2, [15:14] relock_kp_shift
+     - 256, 5, 1
+     - start of the relock acquisition ramp, its stretch, and the step as kp_acquisition >> n
+
+The states read in status are 0 wait_reference, 1 bias, 2 trim, 3 start, 4 coarse, 5 check_low, 6 check_high, 7 acquire, 8 slew, 9 track, 10 locked and 11 fail.
+
+Phase-domain model
+------------------
+
+The model (model/) steps once a reference edge.
+Between edges it integrates the oscillator phase from the band, the fine code and bb_prop in the form 1/f² = a - b·band - c·code + d·prop, which follows the switched capacitance.
+The divider runs at half the oscillator while the detuning from its free-running frequency lies within its lock half-range, and free-runs at the free-running frequency of its trim code otherwise, so a divider out of lock shows in the count.
+The divide-by-16 gives count[7:0] and fb_clk from the divider phase, and the detector decides on fb_clk's level at the reference edge less its threshold, with its aperture as decision noise.
+bb_early is retimed at the falling reference edge, bb_prop follows it, and a code change reaches the tank one cycle after the decision, as built.
+Wherever the logic acts, the model drives the RTL itself through cocotb on Icarus (model/closed_loop.py with konquad_logic, model/filter_loop.py with kq_loop_filter alone).
+
+Every parameter is fitted by the bench that uses it, at its own corner, from block runs through the corner's models and netlists (model/fit.py): the band and fine ends and the proportional step from the osc bench's runs, the divider's free-running table from its trim search and its lock range from driven runs, and the detector's threshold, latency and sign from the bbpd bench's runs.
+In the static regime the divider holds lock at both bounds of the driven search, so the fitted half-range is only a lower bound (fit_lock_bounds_held in the bench's output).
+
+Jitter and reference spur
+-------------------------
+
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The jitter bench takes the oscillator's impulse sensitivity from one transient with 20 kicks of 10 fC at spread phases against an unkicked twin, and its device noise from .noise at 12 bias points along a cycle with the tank and tail nodes held.
+The divider, converters, phase buffers, TSPC chain and detector inputs add their edge noise from .noise at their own crossings.
+The reference is taken as a -150 dBc/Hz floor at 125 MHz, an assumption.
+A noisy tracking run of the model (49,152 cycles, seed 1) through the RTL filter carries the oscillator's white FM, the reference and the detector-input noise, and the oscillator's flicker is added through the linearised loop.
+The integral from 10 kHz to 40 MHz at ck0 gives rj_ps, and the -3 dB point of the linearised jitter transfer gives bandwidth_mhz.
+doc/phase_noise_tt.png shows the phase noise by source at tt (``python3 scripts/phase_noise_plot.py``).
+
+The spur bench finds the integrator fraction with the largest tracking limit cycle in a noiseless model run, and drives the transistor oscillator (with div2_scl as its load, bias_cgm, and refbuf and bbpd on the same supply) with that sequence of fine codes through the thermometer lines, while bb_prop comes from the transistor bbpd.
+The largest sideband of the tank phase over 15 reference cycles (Hann window) is ref_spur_dbc.
 
 Ports
 -----
 
+The IP's own pins are those of konquad_logic and konquad_analog together.
+konquad_logic has ref_clk, rst_n, the register port (reg_addr[3:0], reg_wdata[15:0], reg_we, reg_rdata[15:0]) and the status outputs lock, lol, cal_done, cal_fail and lor, all in the ref_clk domain except lor, which comes straight from the fb_clk watchdog and is asserted at reset.
+It drives coarse[3:0], fine_t[45:0], trim[4:0], osc_en and bias_en, and reads bb_early, count[7:0] and fb_clk (count7).
 The ports below are those of konquad_analog.
-The IP's own pins (ref_clk, rst_n, the register port and the status outputs lock, lol, cal_done, cal_fail and lor) come with the logic in release 0.2.
 
 .. list-table::
    :header-rows: 1

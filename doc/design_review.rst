@@ -80,7 +80,7 @@ Findings
 Cases from a second review
 --------------------------
 
-A second review of the plan found six further cases, and each of them holds.
+A second review of the plan found six further cases, and each of them holds. Case 4 was closed in release 0.1 and the others in release 0.2.
 
 .. list-table::
    :header-rows: 1
@@ -96,20 +96,20 @@ A second review of the plan found six further cases, and each of them holds.
      - The lock and loss-of-lock tests cannot see a large frequency error. A divider that drops out of injection lock and free-runs at 2.031 GHz gives fb_clk of 126.95 MHz, which beats with the reference once every 64 cycles. A 64-cycle window then holds 32 early decisions, and loss of lock (56 equal decisions or a rail) never fires.
      - serious
      - The count[7:0] frequency measurement keeps running in every gear. A gear exit and lock both require a window count error within ±1, and loss of lock is declared when consecutive windows exceed it.
-     - Logic bench, in release 0.2.
-     - Not built yet, listed as pending.
+     - Logic bench: the divider drops out of injection lock in tracking (1.5 % frequency error) and loss of lock must follow.
+     - Built in release 0.2. The case passes.
    * - 2
      - Relock hangs in acquisition if the oscillator drifted during a reference outage. With the integral gain at zero, the ±64 LSB proportional path must average out a 30 LSB drift, so a window holds about 47 decisions of one sign (17 early of 64) and never passes the exit test of 24 to 40. Nothing reloads the integrator and there is no timeout.
      - serious
      - The acquisition integral gain is restored when a window after the phase slew fails the exit test, and the coarse search restarts after a timeout. Oscillator drift is added to the relock sweep.
-     - Model bench (relock_time) with drift in the sweep, in release 0.2.
-     - Not built yet, listed as pending.
+     - Model bench (relock_time) with drift of up to ±64 LSB in the sweep, and the logic bench's relock sweep.
+     - Built in release 0.2, with the relock path changed (see L2, L3 and the design notes). Met in the model bench at every corner.
    * - 3
      - The clock gate cannot close while the reference is stopped. Its enable passes two flops on the ungated ref_clk, which has no edges, so the gate stays open and a runt pulse on return reaches part of the logic.
      - serious
      - LOR clears both enable flops asynchronously, and only the opening is synchronised.
-     - Logic bench, which checks that the first edges after an outage do not reach the gated clock, in release 0.2.
-     - Not built yet, listed as pending.
+     - Logic bench: a runt pulse on return must not reach the gated clock.
+     - Built in release 0.2. The case passes.
    * - 4
      - No row checked the sign of dco_prop, which is the tracking gear's only proportional path. An inverted bb_prop would give positive feedback on silicon while every row passed.
      - serious
@@ -120,11 +120,66 @@ A second review of the plan found six further cases, and each of them holds.
      - Start-up deadlocks if bias_en resets low. With no bias the divider does not run and there is no fb_clk, so the watchdog never opens the clock gate and the sequencer never starts.
      - serious
      - bias_en resets high, with a reset trim code at which the divider oscillates. The model's fb_clk runs only while bias_en is high, and the cold-start test starts from reset.
-     - Model bench (lock_time) cold start from reset, in release 0.2.
-     - Not built yet, listed as pending.
+     - Logic bench: start from reset with bias_en at its reset value, and the model bench's cold starts from reset.
+     - Built in release 0.2. Both pass.
    * - 6
      - A loss of reference during a repeated coarse search relocks from a trial band. After the first lock the codes are held by the after-lock rule, and a band two steps too high can pass every gear and lock test at about 4.076 GHz.
      - serious
      - Codes are held and reused only from a completed lock, with a valid flag that loss of lock clears. Otherwise calibration restarts when the reference returns.
-     - Logic bench, in release 0.2.
-     - Not built yet, listed as pending.
+     - Logic bench: a LOR during a repeated coarse search must restart the calibration on return.
+     - Built in release 0.2. The case passes, and the planted logic fault (the valid flag not cleared by a coarse search) is caught by it.
+
+Review of the logic plan
+------------------------
+
+A reading of the revised Loop and Logic sections before the logic was built found eight more cases, each worked with a small noiseless phase-domain sketch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - From a 166 LSB residual the acquisition integrator overshoots to about 220 LSB above mid-scale and the applied code passes a rail at most start phases. A wrapping integrator then takes 12.9 µs to acquire, and one without anti-windup winds to +1044 LSB.
+     - serious
+     - The integrator saturates at 0 and 511. It first stopped integrating toward a rail while the applied code sat at it, as planned, but that stopped a relock near a rail from reaching the code it needed, so it now stops when its own level is at the rail, which with saturation still prevents wrap and windup.
+     - Model bench (lock_time over lock codes 84 to 428, relock chains at held codes 84 and 428), the filter's Icarus testbench and the logic bench.
+   * - L2
+     - Relock from 4 ns spends a failed window across the slew and takes 4.19 µs.
+     - serious
+     - The slew ends at the first sign change of bb_early, and the windows start there.
+     - Model bench (relock_time), logic bench relock sweep.
+   * - L3
+     - With zero intermediate integral after a drift of 8 LSB no window passes, and the loop sits until the timeout.
+     - serious
+     - The relock keeps integral gain after the slew: an acquisition stretch with a ramp from 8 LSB, then an intermediate ramp from 1/2 LSB to 1/4 LSB.
+     - Model bench and logic bench, relock with drift of up to ±64 LSB.
+   * - L4
+     - After an outage the lock pin pulses high for 16 to 24 ns between lor falling and the first gated edge.
+     - serious
+     - lor clears the lock flop asynchronously, and only a new lock declaration sets it.
+     - Logic bench: the lock pin through an outage and return.
+   * - L5
+     - A 1.5 LSB frequency step in tracking gives 64 equal decisions while the phase moves only 6 ps, and loss of lock then recalibrates.
+     - minor
+     - 56 equal decisions drop lock and relock from the held codes, while the rail and count-error criteria recalibrate.
+     - Logic bench: a 1.5 LSB step in tracking.
+   * - L6
+     - The relock timeout restarts the coarse search with the valid flag still set, so a LOR during that search relocks from a trial band.
+     - minor
+     - A coarse search clears the valid flag when it starts.
+     - Logic bench: the relock timeout followed by a LOR.
+   * - L7
+     - A 5-step binary trim search never measures code 0.
+     - minor
+     - The trim search now climbs from code 1 before it bisects, because at ff_cold its first binary trial (code 16) ran the divider at 3.18 GHz, where the count aliases. Code 0 is measured whenever code 1 is already above the target.
+     - Logic bench: a calibration that cannot succeed, and the ff_cold and ss_hot trim tables.
+   * - L8
+     - The sticky LOR copy on the gated clock never sees lor high.
+     - minor
+     - The sticky copy is set asynchronously by lor.
+     - Logic bench: an outage.
