@@ -8,8 +8,9 @@ import time as clock
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+# this file's own folder would shadow the model package with this script, whatever else is on the path
+HERE = Path(__file__).resolve().parent
+sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != HERE]
 
 from konquad import spice  # noqa: E402
 from model.fit import fit  # noqa: E402

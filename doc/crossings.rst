@@ -208,3 +208,7 @@ The following cases miss and are open:
 * Divider trim at ff_hot_low. Every trial of the search ran above 2.0 GHz, so it ended at code 1 (2.073 GHz) at
   the low end of its range. Code 0 was not measured, and the calibration sets cal_fail there unless code 0 runs
   at or below 2.0 GHz. The divider still held lock at 4.0 GHz at code 1.
+
+The run above was made before the divider's loads and the clock path were resized for matching (cml2cmos,
+phase_buf and div2_scl), and before the logic's trim search was changed to climb from code 1, so its divider and
+clock-path rows describe the earlier cells. It has not been repeated since.

@@ -4,8 +4,10 @@ konquad datasheet
 konquad is a quadrature receive clock for a four-lane, 8 Gb/s-per-lane serial-link PHY on IHP SG13G2 at 1.2 V.
 An integer-N bang-bang digital PLL locks a 4.000 GHz LC oscillator to a 125 MHz reference, and an
 injection-locked source-coupled-logic divide-by-2 gives four 2.000 GHz phases to the lanes' quarter-rate samplers.
-This is release 0.1: the analog top on transistors with the loop filter in the loop, at the typical corner. The
-design is described in *konquad design*, and its failures and fixes in *Design notes*.
+Its logic starts the IP from reset: it biases the blocks, trims the divider, finds the band, acquires, declares lock,
+and relocks from held codes after a loss of reference.
+This is release 0.2, on schematics at three corners.
+The design is described in *konquad design*, and its failures and fixes in *Design notes*.
 
 Operating conditions
 --------------------
@@ -18,95 +20,249 @@ Operating conditions
    * - Supply
      - 1.2 V ±5 %
    * - Temperature
-     - -40 to 125 °C (benches), only 25 °C run in this release
+     - -40 to 125 °C
    * - Reference
-     - 125 MHz CMOS
+     - 125 MHz CMOS on ref_clk
    * - Output
      - ck0, ck90, ck180, ck270 at 2.000 GHz, one lane sampler each
    * - Divide ratio
      - 32 (SCL divide-by-2, then TSPC divide-by-16)
 
-Results
--------
-
-Every figure is from the schematic at tt (process tt, 1.2 V, 25 °C), with the kit's junction areas and the
-estimated wire loads in the cells. No block is drawn yet, so none comes from an extracted layout, and none comes
-from the phase-domain model. ngspice's devices are silent in transient, so the closed-loop runs carry no random
-jitter and no jitter figure is given.
+Pins
+----
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 18 22 26
+   :widths: 30 12 58
 
-   * - Quantity
-     - Specification
-     - Result at tt
-     - Run
-   * - Largest phase error over the last 16 of 40 reference cycles, whole loop on transistors (lock_tt)
-     - at most 10 ps
-     - 6.9 ps (40 cycles, tracking from cycle 15)
-     - loop bench, attempt 3 (see below)
-   * - Supply power of the closed loop (power)
-     - at most 90 mW (60 mW stretch)
-     - 7.99 mW
-     - loop bench, same run
-   * - Frequency change from detector early to late, through refbuf, bbpd and dco_prop (prop_sign)
-     - positive
-     - +139.4 kHz (0 wrong signs)
-     - propsign block bench (benches/blocks/propsign.py), the pair of runs that the loop bench repeats
-   * - Oscillator range, band 0 fine 0 to band 15 fine 511
-     - 3.90 to 4.10 GHz at every corner
-     - 3.685 to 4.336 GHz
-     - osc block bench (benches/blocks/osc.py)
-   * - Band step, smallest band overlap
-     - overlap at least 30 %
-     - 30.5 to 44.8 MHz, 42.8 %
-     - tuning runs of scripts/plots.py (doc/tuning_tt.csv)
-   * - Fine step at 4.0 GHz (band 8) and at the top band
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.2 V ±5 %
+   * - ref_clk
+     - input
+     - 125 MHz CMOS reference
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - ck0, ck90, ck180, ck270
+     - output
+     - 2.000 GHz CMOS phases
+   * - reg_addr[3:0], reg_wdata[15:0], reg_we, reg_rdata[15:0]
+     - register port
+     - ref_clk domain, through the clock gate (see *konquad design*, Registers)
+   * - lock, lol, cal_done, cal_fail
+     - output
+     - status in the ref_clk domain, lock gated by lor
+   * - lor
+     - output
+     - loss of reference, straight from the fb_clk watchdog, asserted at reset
+
+Behaviour
+---------
+
+After reset the logic waits for 64 reference cycles, settles the bias for 1 µs, trims the divider with the
+oscillator off, starts the oscillator, searches the band, checks that the divider follows it, and acquires through
+three gears.
+lock rises after two tracking windows pass, 10.8 to 13.9 µs after reset in the model's cold starts.
+A loss of reference asserts lor within 4 fb_clk cycles, drops lock and freezes every code.
+When the reference returns the loop relocks from the held codes within 3.4 to 3.9 µs over the model's sweep, or
+recalibrates if the codes were not held from a completed lock.
+cal_fail is set, and the loop left open, when a calibration ends at an end of its range without reaching the target
+or when the divider's count stops.
+
+Results
+-------
+
+Every figure comes from the sign-off run of this release's CI on a clean clone, and says whether it is from the
+schematic or the model.
+ngspice's devices are silent in transient, so the jitter figures are model estimates from simulated sensitivities
+and device noise, never figures of a noiseless run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 20
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Bench, source
+   * - osc_low, lowest frequency (band 0, fine 0)
+     - at most 3.90 GHz
+     - 3.700
+     - 3.598
+     - 3.796
+     - osc, schematic
+   * - osc_high, highest frequency (band 15, fine 511)
+     - at least 4.10 GHz
+     - 4.279
+     - 4.189
+     - 4.351
+     - osc, schematic
+   * - osc_overlap, smallest overlap of adjacent bands
+     - at least 30 %
+     - 49.7
+     - 35.5
+     - 60.9
+     - bands, schematic
+   * - osc_fine_step, largest one-code step
      - at most 250 kHz
-     - 137 kHz, 172 kHz
-     - same tuning runs
-   * - Oscillator power and differential amplitude (band 8, code 256)
-     - 
-     - 4.04 mW, 1.01 V peak
-     - osc block bench
-   * - Divider free-running frequency over trim 0 to 31, and the calibrated trim
-     - 
-     - 1.37 to 2.54 GHz, trim 17 at 2.003 GHz
-     - div block bench (benches/blocks/div.py)
-   * - Divider lock under the tank's drive at trim 17
-     - 3.90 to 4.10 GHz
-     - held over the whole 2 to 8 GHz search
-     - div block bench, driven decks (search bounds, not measured edges)
-   * - Quadrature spacing error, clock path from an ideal quadrature source, no mismatch
-     - at most 3 ps over 20 seeds
-     - 0.05 to 0.10 ps
-     - clockpath block bench (benches/blocks/clockpath.py)
-   * - Detector threshold after the reference edge, and hysteresis
-     - 
-     - 28 ps, 4.8 ps
-     - bbpd block bench, aperture runs (benches/blocks/bbpd.py)
-   * - Divide-by-16: highest clock, recovery from the worst illegal state
-     - 
-     - 3.25 GHz, 13 clocks
-     - tspc block bench (benches/blocks/tspc.py)
+     - 172.5
+     - 144.1
+     - 207.2
+     - fine, schematic
+   * - fine LSB at 4.0 GHz (plan: 120 to 160 kHz)
+     -  
+     - 139.4
+     - 126.4
+     - 155.8
+     - fine, schematic
+   * - div_lock_low, div_lock_high at the searched trim
+     - 3.90 and 4.10 GHz
+     - 2.0 (search bound) to 7.56, trim 11
+     - 2.0 to 6.25, trim 29
+     - 2.0 to 7.75, trim 2
+     - div, schematic
+   * - quad_error, 20 mismatch seeds, untrimmed
+     - at most 3 ps
+     - 0.94 to 8.15, missed
+     -  
+     -  
+     - quad, schematic
+   * - ref_spur
+     - at most -40 dBc
+     - -47.7
+     - -49.4
+     - -47.1
+     - spur, schematic driven by the model's sequence
+   * - jitter, 10 kHz to 40 MHz at ck0
+     - at most 1.5 ps (1.2 stretch)
+     - 0.75
+     - 0.61
+     - 1.05
+     - jitter, model estimate
+   * - bandwidth, tracking jitter transfer
+     - at most 12.5 MHz
+     - 5.2
+     - 4.5
+     - 5.9
+     - jitter, model
+   * - lock_time, worst cold start
+     - at most 20 µs
+     - 12.0
+     - 13.9
+     - 10.8
+     - model, model driving the RTL
+   * - relock_time, worst relock from held codes
+     - at most 4 µs
+     - 3.64
+     - 3.88
+     - 3.42
+     - model, model driving the RTL
+   * - lock_hold_model, largest phase error after lock, noiseless
+     - at most 10 ps
+     - 0.71
+     - 0.50
+     - 0.91
+     - model, model driving the RTL
+   * - lock_tt, largest phase error over the last 16 of 40 cycles
+     - at most 10 ps
+     - 6.60
+     -  
+     -  
+     - loop, schematic, whole loop
+   * - lock_tt_settled, net drift over those cycles
+     - at most 3 ps
+     - 5.04, missed
+     -  
+     -  
+     - loop, schematic, whole loop
+   * - power, closed loop
+     - at most 90 mW (60 stretch)
+     - 9.82 mW
+     -  
+     -  
+     - loop, schematic
+   * - prop_sign, wrong signs of dco_prop
+     - 0
+     - 0 (+137.5 kHz from early to late)
+     -  
+     -  
+     - loop, schematic
+   * - lock_settle, largest phase error after the handoff
+     - at most 10 ps
+     - 12.64, missed
+     - 6.68
+     - 8.45
+     - settle, behavioural oscillator and dividers fitted to schematic runs, transistor detector
+   * - lock_settle_settled, net drift
+     - at most 3 ps
+     - 3.57, missed
+     - 1.28
+     - 1.14
+     - settle, as above
+   * - lock_count, cycles a reference cycle off 32
+     - 0
+     - 0
+     - 0
+     - 0
+     - tencycle, schematic, whole loop
+   * - lock_sign, corrections of the wrong sign
+     - 0
+     - 0
+     - 0
+     - 0
+     - tencycle, schematic, whole loop
+   * - step_agreement, model against transistors
+     - at most 20 %
+     - 1.8
+     - 36.1, missed
+     - 2.9
+     - tencycle, schematic and model
+   * - logic_bench, failed checks
+     - 0
+     - 1 of 210, missed
+     -  
+     -  
+     - logic, RTL in Icarus around the typical model
+   * - logic_reset, unknown outputs after reset
+     - 0
+     - 0
+     -  
+     -  
+     - logic, RTL in Icarus
+   * - flow_setup, flow_hold, flow_violations
+     -  
+     - not built
+     -  
+     -  
+     - the OpenROAD flow comes in release 1.0
 
-The block-bench figures were printed by each bench's main() at tt. The tuning runs and the oscillator figures
-hold the divider as the tank's load; the divider figures hold four cml2cmos converters and their clock loads.
-
-Not measured in this release
-----------------------------
-
-The corners (ss_hot and ff_cold), the mismatch run, the reference spur, random jitter and bandwidth, cold-start
-lock and relock times, the model's agreement with the transistors, the logic's bench and timing, and the area.
-Each is listed, with its reason, in signoff/pending.
+Power by block at tt, from schematic block benches rather than the loop run: the oscillator core draws about 4 mW
+(osc block bench, release 0.1 cells), the divider 1.1 to 1.2 mW and the four converters with their phase buffers
+4.5 to 4.8 mW (quad bench). The loop run's 9.82 mW holds every block, the lane samplers excluded.
+The area is not given, because no block is drawn yet.
 
 Plots
 -----
 
 .. image:: tuning_tt.png
 
+.. image:: tuning_ss_hot.png
+
+.. image:: tuning_ff_cold.png
+
+.. image:: phase_noise_tt.png
+
+.. image:: divider_lock.png
+
 .. image:: lock_tt.png
 
-Both are made by scripts/plots.py: the tuning curves from 32 osc bench runs at tt (``--tuning``), and the lock
-transient from the closed-loop run's own files (``--loop FOLDER``).
+The tuning curves come from the osc bench's runs at each corner (``python3 scripts/plots.py --tuning``), the phase
+noise by source from the jitter bench's method at tt (``python3 scripts/phase_noise_plot.py``, model estimate), the
+divider's lock characteristics from ``python3 scripts/divider_plot.py --corner tt`` (schematic), and the lock
+transient from the release 0.1 closed-loop run (``python3 scripts/plots.py --loop FOLDER``, schematic).

@@ -310,6 +310,55 @@ The next step is to scale the divider's loads and trim units together and to red
 bandwidth as well as area. The divider's trim range at ss_hot is now 1.153 to 2.038 GHz, which brackets 2.0 GHz with
 little margin at the top and sits just above the 1.15 GHz floor at code 0, on schematic.
 
+Release 0.2: the loop on transistors
+------------------------------------
+
+The slow node of release 0.1 is vbn, the output of bias_cgm.
+The oscillator's start pulls it by about 2.3 mV, and it recovers with a time constant of 4 to 5 ns and then creeps by about 0.2 mV over the next 100 ns, while the oscillator moves by about 0.9 MHz a mV.
+With the release 0.1 cells the creep was 0.21 MHz (1.5 LSB) between 12 and 88 ns, as the review found, and it grew with the release 0.2 divider, whose long-channel tail mirror puts about 300 gates of 0.5/6.5 (about 8 pF) on vbn.
+At band 9 code 161 the oscillator ran at 3999.0 MHz at 6.5 ns, 4001.15 MHz at 22 ns and 4001.04 MHz at 116 ns.
+The off branches of the coarse bank hold the start kick through 20 kOhm with a time constant of about 14 ns, worth about 0.02 MHz, and the benches start those nodes at their kicked value.
+The time constant of vbn was not shortened in this release, so the loop and tencycle benches read the open-loop frequency, and start the reference, after 18 ns.
+A start from a saved mid-oscillation state was tried and dropped, because .ic puts the differential tank voltage across the coil, which is a short in the operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Loop attempt 1 at tt (``signoff sim signoff/konquad.toml loop --corner tt``): start 22.1 ps, tracking from cycle 15, hold error 7.58 ps, settled drift 10.66 ps (lock_tt_settled missed), 29.3 CPU-minutes.
+     - The phase error left at the shift (-8.4 ps, inside the intermediate gear's ±4.5 ps steps) is pulled in by the tracking integral alone, which overshoots, because dco_prop holds the phase only while the code error is under 0.5 LSB. A larger handoff gain makes a phase offset overshoot more.
+     - The bench's intermediate step is 8 LSB on the relock path, so the phase left at the shift is smaller.
+   * - Loop attempt 2 was stopped at cycle 25. The code was 6 to 8 LSB fast and the gear never balanced.
+     - The open run read the frequency at 6 to 14.6 ns, while vbn was still moving it by 1.8 MHz.
+     - The open run reads the frequency after 18 ns.
+   * - Loop attempt 3: start 22.6 ps, tracking from cycle 15, hold error 5.81 ps, settled drift 2.78 ps, power 8.31 mW, 37.7 CPU-minutes. lock_tt, lock_tt_settled, power and prop_sign met.
+     - The phase was still climbing about 0.19 ps a cycle at cycle 39, so the drift row is met with little margin.
+     - A handoff that also takes up a phase error left at the shift is open.
+   * - Loop in the CI run (``signoff run signoff/konquad.toml`` in .ci/run), with the clock path and the divider loads resized after attempt 3: start 26.0 ps, tracking from cycle 23, hold error 6.60 ps, settled drift 5.04 ps (lock_tt_settled missed), power 9.82 mW, 37.2 CPU-minutes.
+     - From cycle 30 every decision was late and the code stayed at 153 while the tracking integral climbed at 1/32 LSB a cycle, and the handoff ended only at cycle 39, so the phase was still walking 0.22 ps a cycle when the run ended.
+     - Open. The row stays listed with its three attempts (10.66, 2.78 and 5.04 ps).
+   * - The tencycle bench's model agreed with the transistors only within 32 to 44 %.
+     - The detector's threshold in the loop (31.1 ps at tt) lies about 5.6 ps later than the bbpd bench's (25.5 ps), one decision near the threshold flipped, and the two records split from there.
+     - Both records, and the model's threshold, use the threshold that the transistors' own decisions bracket. They now agree within 2.8 to 2.9 %.
+   * - The tencycle bench's code was 27 to 30 LSB off at tt.
+     - The osc block bench reads the frequency about 3.8 MHz away from the loop deck.
+     - The code is corrected from one open run, and a second open run at the corrected code places the reference.
+   * - In the settle bench's chain run at ss_hot count7 never rose.
+     - The converter's clock starts only at 4.3 ns at ss_hot.
+     - The chain run is 7 ns long and starts with count7 rising on the third clock edge.
+   * - The tencycle bench did not run at ss_hot with an intermediate version of the clock path. In its open run count7 rose at 10.3 ns and fell at 19.1 ns, about 1.1 ns a count against 0.5 ns, at trim 25.
+     - Not found. With the final cells the quad bench's clock path counts correctly at ss_hot at trims 11 and 29 (run outside signoff), and the tencycle bench runs at ss_hot in the CI run.
+     - None needed with the final cells.
+   * - The tencycle bench's model and transistors differ by 36.1 % at ss_hot in the CI run (step_agreement missed), against 1.8 % at tt and 2.9 % at ff_cold.
+     - In the first cycle the transistors' phase error moves +2.4 ps where the model's moves -4.8 ps, and the records then stay 5 to 9 ps apart. The cause is not found.
+     - Open.
+   * - The settle bench's drift was 5.16 ps at ss_hot with the earlier cells, and in the CI run it is 3.57 ps at tt with a hold error of 12.64 ps (lock_settle and lock_settle_settled missed at tt, met at ss_hot and ff_cold). One earlier tt run gave 6.43 ps of hold error.
+     - The same mechanism as loop attempt 1: the hold depends on the phase and code error left at the shift.
+     - Open, with the handoff above.
+
 Release 0.2: jitter and spur benches
 ------------------------------------
 
@@ -376,11 +425,14 @@ Release 0.2: model and logic
    * - A trim search whose nearer code was more than 4 counts from target set cal_fail, and at ff_cold one trim code moves the divider by about 180 MHz.
      - The tolerance was not the Logic section's rule, which fails a search only when it ends at an end of its range without reaching the target.
      - Both searches end by that rule, with reached meaning within one count.
+   * - At ff_cold no cold start locked (model bench): the trim search set cal_fail at its first step.
+     - The first binary trial, trim 16, ran the divider at 3.18 GHz (fb_clk about 199 MHz), where the fb_clk toggle aliases against the reference and the count aliases above 2.875 GHz, so the window was void.
+     - The trim search climbs through codes 1, 2, 4, 8 and 16 while the divider is below target, bisects between the last two, and takes the nearer code. trim resets to 1. ff_cold locks in 10.76 us (model bench), and the search takes up to 2.9 us at ss_hot.
 
 Relock time from held codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The relock row was missed with the relock path of the architecture and met after three recorded attempts. Figures are
+The relock row was missed with the relock path of the architecture and is met in the model bench's sweep after the attempts below, with a gap near the rails that the logic bench shows. Figures are
 worst relock times of the model bench's sweep (noiseless, fitted to schematic block runs), return phases across 8 ns and
 drift up to +-64 LSB at held code 256.
 
@@ -403,6 +455,20 @@ drift up to +-64 LSB at held code 256.
    * - 3
      - The relock acquisition step halved (32 LSB), and an intermediate ramp from 1/2 LSB with its own 16-cycle stretch.
      - 3.12 us at tt and 3.49 us at ss_hot (model bench). Worst of 3.70 us over 320 cases in a wider sweep outside CI (return phases every 0.25 ns, four parameter sets).
+   * - 4
+     - Relock chains added at held codes 84 and 428. The integrator first froze while the applied code, which carries the 32 LSB relock step, sat at a rail, so it could not come within 32 LSB of it.
+     - 14.6 us at tt and 15.1 us at ss_hot: the relock livelocked in acquisition until the 8 us limit and recalibrated. The freeze now acts on the integrator's own level at the rail (L1).
+   * - 5
+     - The freeze on the integrator's own level.
+     - 4.23 us at tt (held code 84, 0.5 ns, +64 LSB). The relock step was clipped at the rail, which pulled the integrator's mean to 8 to 12 LSB against the 20 needed, and tracking started 3 LSB off.
+   * - 6
+     - The relock acquisition step limited to the integrator's distance from the rail, never below the intermediate step.
+     - 3.64 us at tt, 3.88 us at ss_hot and 3.42 us at ff_cold (model bench), relock_time met. A 16 LSB step on every relock gave 4.12 us, and slewing away from a near rail gave 3.94 us at the rail but 4.12 us elsewhere, so both were rejected.
+
+The logic bench holds one more relock case near the bottom rail (held code 84, 64 LSB of drift, return 0.5 ns late after a 32-cycle outage), which takes 4.34 us and is a listed miss of that bench.
+Toward the rail the slew can move the code only about 20 LSB, about 5 ps a cycle, so slewing 1.27 ns takes 2.05 us.
+A return near 4 ns there would take about 6 us.
+The model bench's sweep has few return phases at held codes near the rails, so its relock figures are optimistic there.
 
 CPU time of the loop bench
 --------------------------

@@ -166,6 +166,7 @@ kq_loop_filter registers bb_early at the next rising edge, and fine_t follows th
 A code step therefore reaches the tank one cycle after the decision.
 
 The integrator holds 9 integer and 5 fraction bits (1/32 LSB), resets to mid-scale (256) and saturates at 0 and 511.
+It stops integrating toward a rail once its own level is at that rail, which prevents wrap and windup without blocking a code that a relock near a rail needs.
 The code is the integrator's integer part plus or minus the proportional gain of the gear, clipped to 0..511.
 The gains are register inputs, given below in their register units.
 
@@ -201,11 +202,26 @@ The mean of the applied code would carry the proportional steps, and these cance
 A window at the 3/8 or 5/8 limit would then bias the reload by up to a quarter of the proportional step, which is 4 LSB in the intermediate gear.
 The tracking integrator, at 1/32 LSB a cycle, would need over a hundred cycles to remove it.
 
+Handoff to tracking
+~~~~~~~~~~~~~~~~~~~
+
+The tracking integral removes one LSB in 32 cycles while dco_prop covers only ±0.5 LSB, so a code error left at the shift walks the phase by several ps before the integral catches it.
+kq_handoff therefore starts the tracking gear with an integral gain of 1/8 LSB and halves it every 32 cycles down to 1/32 (registers ki_handoff and the stretch), and lock is declared only once this schedule has ended.
+Note that a larger handoff gain pulls in a code error faster but makes a phase error left at the shift overshoot, because dco_prop holds the phase only while the code error stays under 0.5 LSB.
+In the model's cold-start and relock sweeps the largest phase error after lock is below 1 ps at every corner (model bench, held_error_ps).
+
+Closed-loop bench on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 The window is 64 cycles by default.
-The closed-loop bench sets window_log2 to 3 (8 cycles) so that the shift to tracking falls inside its run.
-It runs the relock path: the code is preset from the bench's own open-loop run, so that it already holds the frequency, and the intermediate gear runs with no integral gain.
+The closed-loop bench (benches/loop.py) runs the whole transistor deck at tt for 40 reference cycles, which is as long as CI allows, and so sets bench values of registers that the product leaves at their defaults: 8-cycle windows, an intermediate gear of 8 LSB with no integral gain (the relock path from codes that already hold the frequency), and a handoff stretch of 8 cycles.
+The code is preset from the bench's own open-loop run, which reads the oscillator after 18 ns, because vbn settles over tens of ns after the oscillator starts (see *Design notes*).
 The first reference edge is placed 24 ps from the detector's threshold, and the run fails unless the start error is at least 20 ps and the filter is in tracking for the last 16 of its 40 cycles.
-The load inputs (load_code, load_gear) set the integrator, the code and the gear at once, and the sequencer will use them in release 0.2.
+The bench prints the largest phase error over the last 16 cycles (hold_error_ps) and the net change over them (settled_drift_ps).
+
+Every corner is held by two shorter runs.
+The settle bench closes the loop around the behavioural oscillator and dividers of spice/behavioural.spice, fitted to the corner's block runs, with the transistor refbuf and bbpd and the RTL filter, started in the intermediate gear with its integral on, at least 40 ps of phase error and several LSB of frequency error, and runs through the handoff.
+The tencycle bench runs ten reference cycles of the whole transistor deck started in lock with about 10 ps of phase error, and the model from the same start with the detector threshold that the transistors' own decisions bracket, and compares count, correction signs and phase.
 
 Logic
 -----

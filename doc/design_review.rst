@@ -183,3 +183,38 @@ A reading of the revised Loop and Logic sections before the logic was built foun
      - minor
      - The sticky copy is set asynchronously by lor.
      - Logic bench: an outage.
+
+Review of release 0.1
+---------------------
+
+The landed loop was read as netlists and waveforms, and its lock was rerun from a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The tracking integral removes 1 LSB in 32 cycles and dco_prop covers ±0.5 LSB, so a code error e left at the shift walks the phase by about 4.3 e² ps. The transistor loop met lock_tt (6.9 ps) with its phase still climbing 0.23 ps a cycle at cycle 39, 1.4 LSB from the code that holds the frequency.
+     - serious
+     - The tracking gear starts with an integral gain of 1/8 LSB and halves it every 32 cycles down to 1/32 (kq_handoff), and lock waits for the end of that schedule. The transistor loop bench runs the schedule with an 8-cycle stretch and an 8 LSB intermediate step, because a phase error left at the shift overshoots under a larger tracking gain. A handoff that also takes up the phase left at the shift is still open.
+     - Loop bench (lock_tt_settled: 2.78 ps in attempt 3, 5.04 ps in the CI run after the clock path was resized, missed), settle bench (lock_settle_settled: 3.57 ps at tt, missed, 1.28 ps at ss_hot and 1.14 ps at ff_cold), model bench (lock_hold_model, below 1 ps at every corner). Listed in the pending list.
+   * - R2
+     - At a fixed code the phase slope changed over the first 50 to 100 ns of the loop run, so the open-loop run that set the preset measured an oscillator that had not settled.
+     - serious
+     - The node is vbn, which the oscillator's start pulls by about 2.3 mV, now loaded by about 8 pF of divider mirror gates. Its time constant was not shortened, and the loop and tencycle benches read the oscillator after 18 ns. Listed as slow-bias-node.
+     - Loop bench (attempt 3 in the design notes), tencycle bench (step_agreement 2.8 % at tt and 2.9 % at ff_cold).
+   * - R3
+     - The divider ran in its static regime, holding lock over the whole 2 to 8 GHz search, so the trim hardly mattered and no Adler fit could be made from search bounds.
+     - serious
+     - The divider was characterised as an injection-locked oscillator at tt (doc/divider_lock.png): the smallest drive dips at twice the free-running frequency at trims 0, 5 and 11, and the phase follows asin(detuning / 323 MHz) at 42 mV. The tank's 0.8 V is about 47 times the drive that holds 3.90 to 4.14 GHz. A weak injection that made the trim matter gave 6 to 18 ps of divider quadrature error over mismatch, so the static regime is kept and recorded in the design notes.
+     - div bench at every corner, scripts/divider_plot.py (outside CI), model fit (lock range given as a lower bound where both search bounds hold).
+   * - R4
+     - CI took 32 CPU-minutes for one bench at one corner, and the planned benches at three corners with their faults came to about 210.
+     - minor
+     - The whole .ci/run is measured (CPU time of every child) and recorded in the design notes.
+     - .ci/run, design notes.

@@ -4,65 +4,94 @@ konquad is a transistor-level quadrature receive clock for a four-lane, 8 Gb/s-p
 SG13G2 at 1.2 V. An integer-N bang-bang digital PLL locks a 4.000 GHz LC oscillator to a 125 MHz reference
 (N = 32). A source-coupled-logic divide-by-2, run injection-locked with its free-running frequency trimmed near
 2.0 GHz, hands four 2.000 GHz phases (ck0, ck90, ck180, ck270) to the lanes' quarter-rate samplers, and a TSPC
-divide-by-16 closes the loop. Release 0.1 is the whole loop with every analog block on transistors and the loop
-filter in SystemVerilog, locking at the typical corner in ngspice.
+divide-by-16 closes the loop. The logic biases the blocks, trims the divider, finds the oscillator's band, acquires
+through three gears, declares lock, watches for loss of lock and of the reference, freezes the codes and relocks
+from them. Release 0.2 has every analog block on transistors (schematic, no block drawn yet), the logic in
+SystemVerilog, and a phase-domain model fitted at each corner that predicts lock time, relock time, jitter and
+bandwidth.
 
 ```
-ref_in -> refbuf -> bbpd: StrongARM, SR latch, retime flop (falling ref edge)
-                     ^                  |
-                     | count7 (fb_clk)  +-> bb_early -> kq_loop_filter (RTL) -> f0..f45 --+
-                     |                  +-> bb_prop ----------------------------------+   |
-                     |                                                                v   v
-                     |   bias_en -> bias_cgm -> vbn, vbp    osc_en, c0..c3 -> dco: coil (pi model), dco_core,
-                     |                                                   dco_coarse, dco_fine, dco_prop
-                     |                                                                |
-                     |                     tankp, tankn at 4.0 GHz, AC-coupled         v
-                     |               div2_scl, trim0..trim4: ip, in, qp, qn at 2.0 GHz (injection-locked)
-                     |                                                                |
-                     |   ck0 ck90 ck180 ck270 <- phase_buf x4 <- cml2cmos x4 <--------+
-                     |                                              |
-                     |                tclk0                         |  tclk90, tclk180, tclk270
-                     +--- tspc_div16 <------------------------------+--> tspc_clkload x3
+                 +--------------- konquad_logic (ref_clk through a clock gate) ---------------+
+ref_clk -> refbuf -> bbpd: StrongARM, SR latch, retime flop (falling ref edge)                 |
+                      ^                  |                                                      |
+                      | fb_clk           +-> bb_early -> sequencer, calibrations, gears,        |
+                      |                  |               lock, registers, fb_clk watchdog -> lor|
+                      |                  +-> bb_prop -------------------------------------+     |
+                      |                                                                   v     |
+                      |   bias_en -> bias_cgm -> vbn, vbp      coarse, fine_t, osc_en <--------+
+                      |                                        dco: coil (pi model), dco_core,
+                      |                                        dco_coarse, dco_fine, dco_prop
+                      |                   tankp, tankn at 4.0 GHz, AC-coupled   |
+                      |                                                         v
+                      |              div2_scl, trim[4:0]: ip, in, qp, qn at 2.0 GHz (injection-locked)
+                      |                                                         |
+                      |   ck0 ck90 ck180 ck270 <- phase_buf x4 <- cml2cmos x4 <-+
+                      |                                            |
+                      +--- tspc_div16 (count[7:0]) <- tclk0        +-> tclk90, tclk180, tclk270 -> tspc_clkload x3
 ```
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names its run. No figure comes from the
-phase-domain model, which arrives in release 0.2, and no jitter figure is given: ngspice's transistors are silent
-in transient, so a noiseless run shows no random jitter.
+Every figure below comes from the `signoff run signoff/konquad.toml` of `.ci/run` on a clean clone of this release,
+at the corners tt (tt, 1.2 V, 25 °C), ss_hot (ss, 1.14 V, 125 °C, worst-case passives) and ff_cold (ff, 1.26 V,
+-40 °C, best-case passives). Figures marked schematic are transistor simulations of the xschem cells with junction
+areas and estimated wire loads (no block is drawn yet, so none comes from an extracted layout). Figures marked model
+come from the phase-domain model, fitted by the same bench at the same corner to block simulations of the
+schematics, driving the RTL. ngspice's devices are silent in transient, so no closed-loop run gives random jitter:
+the jitter rows are model estimates from simulated sensitivities and device noise. Rows marked missed stand in
+`signoff/pending` with their reasons.
 
-| Quantity | Limit | Result | Run |
-|---|---|---|---|
-| Closed loop at tt: largest phase error, last 16 of 40 reference cycles, from a 22 ps start | 10 ps (lock_tt) | 6.9 ps (tracking from cycle 15) | `loop` bench at tt, transistors: `signoff sim` (attempt 3 in the design notes) and `signoff run` in `.ci/run` gave the same 6.915 ps |
-| Supply power of the closed loop at tt | 90 mW (60 mW stretch) | 7.99 mW | `loop` bench at tt, transistors |
-| Frequency change from detector early to late, through refbuf, bbpd and dco_prop | positive (prop_sign) | +139.4 kHz (0 wrong signs) | `python3 benches/blocks/propsign.py`, the runs that the `loop` bench repeats |
-| Oscillator range at tt, band 0 fine 0 to band 15 fine 511 | 3.90 to 4.10 GHz at every corner | 3.685 to 4.336 GHz | `python3 benches/blocks/osc.py`, tt only |
-| Smallest band overlap at tt | 30 % | 42.8 % | `python3 scripts/plots.py --tuning`, tt only |
-| Fine step at 4.0 GHz (band 8) and at the top band | 250 kHz | 137 kHz, 172 kHz | same tuning runs |
-| Divider free-running frequency, trim 0 to 31, at tt | (trim near 2.0 GHz) | 1.37 to 2.54 GHz, trim 17 at 2.003 GHz | `python3 benches/blocks/div.py` |
-| Detector threshold after the reference edge at tt | (static offset) | 28 ps | `python3 benches/blocks/bbpd.py`, aperture runs |
-| Quadrature spacing error at tt, no mismatch | 3 ps over 20 seeds | 0.05 to 0.10 ps | `python3 benches/blocks/clockpath.py`, ideal quadrature source |
+| Row | Limit | tt | ss_hot | ff_cold | Bench, source |
+|---|---|---|---|---|---|
+| osc_low, lowest frequency (band 0, fine 0) | at most 3.90 GHz | 3.700 | 3.598 | 3.796 | osc, schematic |
+| osc_high, highest frequency (band 15, fine 511) | at least 4.10 GHz | 4.279 | 4.189 | 4.351 | osc, schematic |
+| osc_overlap, smallest overlap of adjacent bands | at least 30 % | 49.7 | 35.5 | 60.9 | bands, schematic |
+| osc_fine_step, largest one-code step | at most 250 kHz | 172.5 | 144.1 | 207.2 | fine, schematic |
+| fine LSB at 4.0 GHz (plan: 120 to 160 kHz) | | 139.4 | 126.4 | 155.8 | fine, schematic |
+| div_lock_low, div_lock_high at the searched trim | 3.90 and 4.10 GHz | 2.0 (search bound) to 7.56, trim 11 | 2.0 to 6.25, trim 29 | 2.0 to 7.75, trim 2 | div, schematic |
+| quad_error, 20 mismatch seeds, untrimmed | at most 3 ps | 0.94 to 8.15, missed | | | quad, schematic |
+| ref_spur | at most -40 dBc | -47.7 | -49.4 | -47.1 | spur, schematic driven by the model's sequence |
+| jitter, 10 kHz to 40 MHz at ck0 | at most 1.5 ps (1.2 stretch) | 0.75 | 0.61 | 1.05 | jitter, model estimate |
+| bandwidth, tracking jitter transfer | at most 12.5 MHz | 5.2 | 4.5 | 5.9 | jitter, model |
+| lock_time, worst cold start | at most 20 µs | 12.0 | 13.9 | 10.8 | model, model driving the RTL |
+| relock_time, worst relock from held codes | at most 4 µs | 3.64 | 3.88 | 3.42 | model, model driving the RTL |
+| lock_hold_model, largest phase error after lock, noiseless | at most 10 ps | 0.71 | 0.50 | 0.91 | model, model driving the RTL |
+| lock_tt, largest phase error over the last 16 of 40 cycles | at most 10 ps | 6.60 | | | loop, schematic, whole loop |
+| lock_tt_settled, net drift over those cycles | at most 3 ps | 5.04, missed | | | loop, schematic, whole loop |
+| power, closed loop | at most 90 mW (60 stretch) | 9.82 mW | | | loop, schematic |
+| prop_sign, wrong signs of dco_prop | 0 | 0 (+137.5 kHz from early to late) | | | loop, schematic |
+| lock_settle, largest phase error after the handoff | at most 10 ps | 12.64, missed | 6.68 | 8.45 | settle, behavioural oscillator and dividers fitted to schematic runs, transistor detector |
+| lock_settle_settled, net drift | at most 3 ps | 3.57, missed | 1.28 | 1.14 | settle, as above |
+| lock_count, cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | tencycle, schematic, whole loop |
+| lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | tencycle, schematic, whole loop |
+| step_agreement, model against transistors | at most 20 % | 1.8 | 36.1, missed | 2.9 | tencycle, schematic and model |
+| logic_bench, failed checks | 0 | 1 of 210, missed | | | logic, RTL in Icarus around the typical model |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
+| flow_setup, flow_hold, flow_violations | | not built | | | the OpenROAD flow comes in release 1.0 |
 
-The corner, mismatch, model, spur, jitter and lock-time rows of the specification are not run in this release;
-each stands in `signoff/pending` with its reason.
+The divider runs in its static regime, so it holds lock from the 2.0 GHz bound of the div bench's search upward
+and the low figure is a bound, not an edge (see *Design notes*). The planted faults band_slip (caught by osc_low) and
+detector_slip (caught by lock_time) are caught; logic_slip is caught on a patched copy outside signoff, but the
+logic_bench row already fails by one listed check, so signoff cannot count it.
 
 ## Set-up and use
 
 The project needs the machine's own tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem,
-Icarus Verilog 13, Yosys, Python 3 with NumPy, SciPy, Matplotlib and pytest, and `signoff`, the project's sign-off
-command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
-failed is on the pending list.
+Icarus Verilog 13, Yosys, Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb, and `signoff`, the project's
+sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
+that failed is on the pending list, and this release ends `SIGNOFF OPEN`.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, netlists the cells, builds the loop filter, and runs the closed loop on transistors at tt through `signoff sim signoff/konquad.toml loop --corner tt`, printing its cycle-by-cycle phase error and its figures (about 31 minutes, most of it on one core) |
+| `make loop` | installs the Python packages, netlists the cells, builds the RTL, and runs the closed loop on transistors at tt through `signoff sim signoff/konquad.toml loop --corner tt`, printing its cycle-by-cycle phase error and its figures (about 37 minutes, most of it on one core) |
 | `make check` | the same set-up, then the tests (`pytest tests`), then `signoff run` whole on each configuration in `signoff/`, then the pending list. `.ci/run` calls it. |
 
-Other targets: `make netlists`, `make rtl`, `make test`, `make signoff`. The block benches run on their own, for
-example `python3 benches/blocks/osc.py`, and `python3 benches/loop.py --variant behavioural` closes the loop around
-the behavioural oscillator, dividers and detector in about two minutes.
+Other targets: `make netlists`, `make rtl`, `make test`, `make signoff`, and `make crossings` (each block's shortest
+bench at the crossings of the ranges, outside CI, recorded in `doc/crossings.rst`). One bench at one corner runs with
+`signoff sim signoff/konquad.toml BENCH --corner tt`. Plots are remade by `python3 scripts/plots.py --tuning`,
+`python3 scripts/phase_noise_plot.py` and `python3 scripts/divider_plot.py`.
 
 ## Tree
 
@@ -70,10 +99,11 @@ the behavioural oscillator, dividers and detector in about two minutes.
 |---|---|
 | `cells/` | xschem leaf cells (schematic and symbol), with the reason for each size beside the device |
 | `spice/` | the levels above the leaves (`dco.spice` with the coil's pi model, `konquad_analog.spice`) and the behavioural models |
-| `rtl/` | the loop filter in SystemVerilog |
-| `benches/` | the closed-loop bench `loop.py`, block benches in `benches/blocks/`, the lane-sampler load and the co-simulation wrapper |
+| `rtl/` | the logic in SystemVerilog, top `konquad_logic` |
+| `model/` | the phase-domain model, its fits to block runs, the cocotb harnesses that close the loop around the RTL, and the noise model |
+| `benches/` | the benches of `signoff/konquad.toml` (osc deck, bands, fine, div, quad, spur, jitter, model, settle, tencycle, loop, logic), block benches in `benches/blocks/`, the lane-sampler load and the co-simulation wrapper |
 | `konquad/` | the ngspice runner and the waveform measurements |
-| `scripts/` | netlisting, RTL build, plots, set-up and the sign-off driver |
-| `signoff/` | `konquad.toml`, the locked `konquad.limits.toml`, and `pending` |
-| `tests/` | tests of the measurements, the loop filter RTL and the thermometer mapping; `tests/cases/` holds their inputs |
-| `doc/` | design (`design.rst`), design review, design notes, and plots made by `scripts/plots.py` |
+| `scripts/` | netlisting, RTL build, plots, crossings, set-up and the sign-off driver |
+| `signoff/` | `konquad.toml`, the locked `konquad.limits.toml` and `divider.limits.toml` (included from release 0.3), and `pending` |
+| `tests/` | tests of the measurements, fits, plant and RTL; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
+| `doc/` | design (`design.rst`), datasheet, design review, design notes, crossings, and the plots |
