@@ -470,6 +470,78 @@ Toward the rail the slew can move the code only about 20 LSB, about 5 ps a cycle
 A return near 4 ns there would take about 6 us.
 The model bench's sweep has few return phases at held codes near the rails, so its relock figures are optimistic there.
 
+
+CPU time of CI
+--------------
+
+The whole ``.ci/run`` of release 0.2 on a clean clone (with the shared documents beside it and an empty HOME) took
+161.5 CPU-minutes (160.4 user and 1.2 system, the shell's children as bash's times reports them, and the same from
+/usr/bin/time) and 39.1 minutes of wall time on 8 cores, within the 200 CPU-minutes that a 2-core machine allows
+against the 120-minute limit. It ended SIGNOFF OPEN with every failed item on the pending list.
+The benches' own figures in that run, in CPU-minutes a corner at tt, ss_hot and ff_cold:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+     - Budget of the plan
+   * - loop
+     - 31.6
+     - 
+     - 
+     - 40 at tt
+   * - tencycle
+     - 13.8
+     - 12.5
+     - 13.9
+     - 12
+   * - spur
+     - 5.6
+     - 5.2
+     - 5.4
+     - 3
+   * - jitter
+     - 4.7
+     - 4.7
+     - 4.6
+     - 8
+   * - model
+     - 3.6
+     - 3.4
+     - 3.4
+     - 5
+   * - settle
+     - 3.0
+     - 2.8
+     - 3.2
+     - 3
+   * - div
+     - 2.2
+     - 2.1
+     - 2.1
+     - 3
+   * - quad (20 seeds)
+     - 5.4
+     - 
+     - 
+     - 10 at tt
+   * - logic
+     - 0.7
+     - 
+     - 
+     - 2 once
+
+The osc deck, bands and fine benches print no CPU figure of their own, and the helper runs that built them gave
+about 0.6, 3.6 and 2.6 CPU-minutes a corner. The faults reran osc at three corners, the model bench at three corners
+(detector_slip) and the logic bench once, in 227 s of wall time. The tencycle and spur benches are over the plan's
+budgets, which the jitter and model benches' savings cover. An earlier .ci/run of this release, whose detector fault
+failed at once on an import error, took 179.5 CPU-minutes and 42.5 minutes, its loop bench alone 37.2 CPU-minutes against
+31.6 in the final run. The cause of that difference was not looked into.
+
 CPU time of the loop bench
 --------------------------
 

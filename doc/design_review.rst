@@ -216,5 +216,5 @@ The landed loop was read as netlists and waveforms, and its lock was rerun from 
    * - R4
      - CI took 32 CPU-minutes for one bench at one corner, and the planned benches at three corners with their faults came to about 210.
      - minor
-     - The whole .ci/run is measured (CPU time of every child) and recorded in the design notes.
+     - The whole .ci/run is measured (CPU time of every child) and recorded in the design notes: 161.5 CPU-minutes and 39.1 minutes of wall time for release 0.2, faults included.
      - .ci/run, design notes.
