@@ -535,7 +535,7 @@ The benches' own figures in that run, in CPU-minutes a corner at tt, ss_hot and 
      - 
      - 2 once
 
-The osc deck, bands and fine benches print no CPU figure of their own, and the helper runs that built them gave
+The osc deck, bands and fine benches print no CPU figure of their own, and their signoff sim runs while they were built gave
 about 0.6, 3.6 and 2.6 CPU-minutes a corner. The faults reran osc at three corners, the model bench at three corners
 (detector_slip) and the logic bench once, in 227 s of wall time. The tencycle and spur benches are over the plan's
 budgets, which the jitter and model benches' savings cover. An earlier .ci/run of this release, whose detector fault
