@@ -425,6 +425,9 @@ Release 0.2: model and logic
    * - A trim search whose nearer code was more than 4 counts from target set cal_fail, and at ff_cold one trim code moves the divider by about 180 MHz.
      - The tolerance was not the Logic section's rule, which fails a search only when it ends at an end of its range without reaching the target.
      - Both searches end by that rule, with reached meaning within one count.
+   * - The first .ci/run of this release failed: under the detector fault every model bench run stopped with "No module named 'model.fit'; 'model' is not a package", so the fault caught nothing.
+     - signoff runs a fault's copy with the project root already on PYTHONPATH, so benches/model.py skipped its own insert of the root, and its own folder, first on the path, shadowed the model package with the script itself.
+     - The script puts the root first and drops its own folder from the path, whatever PYTHONPATH holds. The next .ci/run caught the fault (lock_time 30 us at the run limit).
    * - At ff_cold no cold start locked (model bench): the trim search set cal_fail at its first step.
      - The first binary trial, trim 16, ran the divider at 3.18 GHz (fb_clk about 199 MHz), where the fb_clk toggle aliases against the reference and the count aliases above 2.875 GHz, so the window was void.
      - The trim search climbs through codes 1, 2, 4, 8 and 16 while the divider is below target, bisects between the last two, and takes the nearer code. trim resets to 1. ff_cold locks in 10.76 us (model bench), and the search takes up to 2.9 us at ss_hot.

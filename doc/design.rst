@@ -267,7 +267,7 @@ After reset the sequencer waits until the reference has been present for 64 cycl
 The trim search climbs through codes 1, 2, 4, 8 and 16 while the divider runs below 2.0 GHz, bisects between the last two codes, and takes the nearer of the two codes around the target.
 Code 0 is measured only when code 1 is already above the target.
 The search therefore never tries a code above the target's upper neighbour, which keeps fb_clk inside the 72 to 175 MHz for which the count and the watchdog are built, although at ff_cold the divider's upper trim codes run above 2.8 GHz.
-It takes up to 9 steps (2.9 µs at ss_hot).
+It takes up to 9 steps (2.9 µs at ss_hot in the model bench's cold starts).
 trim resets to 1, which runs the divider between 1.15 and 2.8 GHz at every corner.
 
 Both calibrations count by sampling count[7:0] at each reference edge.
