@@ -609,7 +609,7 @@ async def register_writes(dut):
     if not locked:
         return
     writes = [(PROPORTIONAL, 16 << 8 | 64), (INTEGRAL_ACQUISITION, 128), (INTEGRAL_INTERMEDIATE, 8),
-              (INTEGRAL_TRACKING, 2), (HANDOFF, 5 << 10 | 4)]
+              (INTEGRAL_TRACKING, 2), (HANDOFF, 4 << 12 | 4 << 8 | 16)]
     records = []
     for address, data in writes:
         records += await write_and_run(dut, plant, address, data)

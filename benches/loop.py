@@ -30,8 +30,11 @@ START_ERROR = 24e-12
 LEAST_START_ERROR = 20e-12
 HELD_CYCLES = 16
 KICK = 0.3
-# the handoff stretch in tracking: integral gain 1/8 LSB, halved every 2^hand_log2 cycles down to 1/32
-HANDOFF = {"ki_hand": 4, "hand_log2": 3}
+# The handoff to tracking: a step of 4 LSB on the code and an integral gain of 16/32 LSB, both halved every
+# 2^hand_log2 cycles until the step is gone and the gain is 1/32 LSB. The product's stretch is 16 cycles (64 in
+# all); this bench runs 8-cycle stretches (32 in all), because its shift leaves at most about 4 ps and 2 LSB.
+HANDOFF = {"kp_hand": 4, "ki_hand": 16, "hand_log2": 3}
+CYCLES = 72
 # A proportional step of 8 LSB halves the intermediate limit cycle, so the phase error left at the shift, which
 # the tracking integral alone must pull in, is about 4 ps at most.
 RELOCK = {"kp_mid": 8}
@@ -218,9 +221,9 @@ def phase_record(time, vectors, rows, part, vdd):
 
 
 def handoff_end(tracking, preset):
-    """First reference cycle at the final tracking gain of 1/32 LSB (ki_trk = 1)."""
+    """First reference cycle at the final tracking gains: no step on the code and 1/32 LSB (ki_trk = 1)."""
     settings = HANDOFF | preset.get("plusargs", {})
-    stages = max(0, settings["ki_hand"].bit_length() - 1)
+    stages = max(settings["ki_hand"].bit_length() - 1, settings["kp_hand"].bit_length(), 0)
     return tracking + stages * (1 << settings["hand_log2"])
 
 
@@ -304,11 +307,11 @@ def first_reference_edge(files, corner, preset, folder, start_error=START_ERROR,
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--variant", choices=VARIANTS, default="transistor")
-    parser.add_argument("--cycles", type=int, default=40, help="reference cycles of the closed loop, 40 at most")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help=f"reference cycles of the closed loop, {CYCLES} at most")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "/tmp/konquad-run/loop"))
     arguments = parser.parse_args()
-    if not HELD_CYCLES < arguments.cycles <= 40:
-        raise SystemExit(f"loop: --cycles must lie in {HELD_CYCLES + 1}..40")
+    if not HELD_CYCLES < arguments.cycles <= CYCLES:
+        raise SystemExit(f"loop: --cycles must lie in {HELD_CYCLES + 1}..{CYCLES}")
     began = clock.time()
     folder = Path(arguments.folder)
     corner = spice.corner_from_environment()

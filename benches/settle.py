@@ -20,15 +20,15 @@ from benches import loop  # noqa: E402
 from benches.blocks import div, osc  # noqa: E402
 from konquad import measure, spice, waves  # noqa: E402
 
-CYCLES = 96
+CYCLES = 120
 # The start is placed against a nominal detector threshold, and the error is then measured against the
 # threshold that the run's own decisions bracket, so the aim leaves room for the threshold's spread.
 START_ERROR = 60e-12
 LEAST_START_ERROR = 40e-12
 NOMINAL_THRESHOLD = 28e-12
 FREQUENCY_ERROR_LSB = -4
-# The intermediate gear keeps its integral gain of 1/4 LSB, as on a cold start. Its integrator is still
-# about 2 LSB from the code that holds the frequency when it shifts, so the handoff stages last 16 cycles.
+# The intermediate gear keeps its integral gain of 1/4 LSB, and the handoff its 16-cycle stretches (64 cycles
+# in all), as on a cold start.
 PLUSARGS = {"kp_mid": 16, "ki_mid": 8, "hand_log2": 4}
 CHAIN_CYCLES = 28
 JOHNSON_ONES = 5

@@ -33,7 +33,7 @@ module konquad_logic (
     // registers
     logic open_loop, force_codes, force_gear, gear_write, restart;
     logic [1:0] forced_gear;
-    logic [7:0] kp_acquisition, kp_intermediate, kp_slew, check_min;
+    logic [7:0] kp_acquisition, kp_intermediate, kp_slew, kp_handoff, kp_tracking_applied, check_min;
     logic [9:0] ki_acquisition, ki_intermediate, ki_tracking, ki_handoff;
     logic [3:0] handoff_log2, relock_log2, forced_coarse;
     logic [1:0] relock_kp_shift;
@@ -66,7 +66,7 @@ module konquad_logic (
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
         .open_loop, .force_codes, .force_gear, .forced_gear, .gear_write, .restart,
         .kp_acquisition, .kp_intermediate, .kp_slew, .ki_acquisition, .ki_intermediate, .ki_tracking,
-        .ki_handoff, .handoff_log2, .ki_relock, .ki_relock_intermediate, .relock_intermediate_log2, .relock_log2,
+        .kp_handoff, .ki_handoff, .handoff_log2, .ki_relock, .ki_relock_intermediate, .relock_intermediate_log2, .relock_log2,
         .relock_kp_shift,
         .forced_coarse, .forced_trim, .forced_fine, .check_min,
         .lock(lock_held), .lol, .cal_done, .cal_fail, .valid, .gear, .state,
@@ -87,22 +87,22 @@ module konquad_logic (
 
     kq_handoff handoff (
         .clk, .rst_n, .enable(1'b1), .gear,
-        .ki_start(ki_handoff), .stretch_log2(handoff_log2), .ki_final(ki_tracking),
-        .ki_applied(ki_tracking_applied), .settled, .ended()
+        .kp_start(kp_handoff), .ki_start(ki_handoff), .stretch_log2(handoff_log2), .ki_final(ki_tracking),
+        .kp_applied(kp_tracking_applied), .ki_applied(ki_tracking_applied), .settled, .ended()
     );
 
     // relock ramps
     kq_handoff #(.GEAR(2'd0)) relock_acquisition_ramp (
         .clk, .rst_n, .enable(relocking && !slewing), .gear,
-        .ki_start(ki_relock), .stretch_log2(relock_log2), .ki_final(ki_acquisition),
-        .ki_applied(ki_acquisition_applied), .settled(), .ended(acquisition_ramp_ended)
+        .kp_start(8'd0), .ki_start(ki_relock), .stretch_log2(relock_log2), .ki_final(ki_acquisition),
+        .kp_applied(), .ki_applied(ki_acquisition_applied), .settled(), .ended(acquisition_ramp_ended)
     );
 
     kq_handoff #(.GEAR(2'd1)) relock_intermediate_ramp (
         .clk, .rst_n, .enable(relocking), .gear,
-        .ki_start({5'd0, ki_relock_intermediate}), .stretch_log2({1'b0, relock_intermediate_log2}),
+        .kp_start(8'd0), .ki_start({5'd0, ki_relock_intermediate}), .stretch_log2({1'b0, relock_intermediate_log2}),
         .ki_final(ki_intermediate),
-        .ki_applied(ki_intermediate_applied), .settled(), .ended(intermediate_ramp_ended)
+        .kp_applied(), .ki_applied(ki_intermediate_applied), .settled(), .ended(intermediate_ramp_ended)
     );
 
     // The relock slew steps by more than the largest drift in an outage (64 LSB), because a step equal to the
@@ -128,7 +128,7 @@ module konquad_logic (
     kq_loop_filter #(.WINDOW_LOG2_MAX(6)) filter (
         .clk, .rst_n, .bb_early,
         .window_log2,
-        .kp_acquisition(kp_acquisition_applied), .kp_intermediate,
+        .kp_acquisition(kp_acquisition_applied), .kp_intermediate, .kp_tracking(kp_tracking_applied),
         .ki_acquisition(slewing ? 10'd0 : ki_acquisition_applied), .ki_intermediate(ki_intermediate_applied),
         .ki_tracking(ki_tracking_applied),
         .load, .load_code, .load_gear(2'd0), .set_gear, .set_gear_value,

@@ -9,6 +9,7 @@ module kq_loop_filter #(
     input  logic [3:0]  window_log2,
     input  logic [7:0]  kp_acquisition,
     input  logic [7:0]  kp_intermediate,
+    input  logic [7:0]  kp_tracking,
     input  logic [9:0]  ki_acquisition,
     input  logic [9:0]  ki_intermediate,
     input  logic [9:0]  ki_tracking,
@@ -45,11 +46,12 @@ module kq_loop_filter #(
     logic [SUM_BITS-1:0] window_sum;
     logic [8:0] level_min, level_max;
 
-    // gains of the present gear, gear 3 acts as tracking
+    // gains of the present gear, gear 3 acts as tracking. In tracking dco_prop takes the proportional step,
+    // and kp_tracking on the code is non-zero only during the handoff.
     logic [7:0] kp;
     logic [9:0] ki;
 
-    assign kp = gear == ACQUISITION ? kp_acquisition : gear == INTERMEDIATE ? kp_intermediate : 8'd0;
+    assign kp = gear == ACQUISITION ? kp_acquisition : gear == INTERMEDIATE ? kp_intermediate : kp_tracking;
     assign ki = gear == ACQUISITION ? ki_acquisition : gear == INTERMEDIATE ? ki_intermediate : ki_tracking;
 
     // integral step, saturating

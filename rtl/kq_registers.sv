@@ -20,6 +20,7 @@ module kq_registers (
     output logic [9:0]  ki_acquisition,
     output logic [9:0]  ki_intermediate,
     output logic [9:0]  ki_tracking,
+    output logic [7:0]  kp_handoff,
     output logic [9:0]  ki_handoff,
     output logic [3:0]  handoff_log2,
     output logic [9:0]  ki_relock,
@@ -85,6 +86,13 @@ module kq_registers (
             lor_sticky <= 1'b0;
     end
 
+    // the handoff's fields are narrower than the gains that they set
+    logic [3:0] kp_handoff_field;
+    logic [7:0] ki_handoff_field;
+
+    assign kp_handoff = {4'd0, kp_handoff_field};
+    assign ki_handoff = {2'd0, ki_handoff_field};
+
     // last window seen by the count
     logic signed [7:0] last_error;
     logic [6:0] last_early;
@@ -102,8 +110,10 @@ module kq_registers (
             ki_acquisition <= 10'd128;
             ki_intermediate <= 10'd8;
             ki_tracking <= 10'd1;
-            ki_handoff <= 10'd4;
-            handoff_log2 <= 4'd5;
+            // handoff: 4 LSB on the code and 1/2 LSB of integral, halved every 16 cycles, 64 cycles in all
+            kp_handoff_field <= 4'd4;
+            ki_handoff_field <= 8'd16;
+            handoff_log2 <= 4'd4;
             ki_relock <= 10'd256;
             ki_relock_intermediate <= 5'd16;
             relock_intermediate_log2 <= 3'd4;
@@ -129,7 +139,11 @@ module kq_registers (
                     INTEGRAL_ACQUISITION: ki_acquisition <= reg_wdata[9:0];
                     INTEGRAL_INTERMEDIATE: ki_intermediate <= reg_wdata[9:0];
                     INTEGRAL_TRACKING: ki_tracking <= reg_wdata[9:0];
-                    HANDOFF: {handoff_log2, ki_handoff} <= reg_wdata[13:0];
+                    HANDOFF: begin
+                        ki_handoff_field <= reg_wdata[7:0];
+                        handoff_log2 <= reg_wdata[11:8];
+                        kp_handoff_field <= reg_wdata[15:12];
+                    end
                     FORCED_CODES: {forced_trim, forced_coarse} <= reg_wdata[8:0];
                     FORCED_FINE: forced_fine <= reg_wdata[8:0];
                     BAND_CHECK: check_min <= reg_wdata[7:0];
@@ -154,7 +168,7 @@ module kq_registers (
             INTEGRAL_ACQUISITION: reg_rdata = {6'd0, ki_acquisition};
             INTEGRAL_INTERMEDIATE: reg_rdata = {6'd0, ki_intermediate};
             INTEGRAL_TRACKING: reg_rdata = {6'd0, ki_tracking};
-            HANDOFF: reg_rdata = {2'd0, handoff_log2, ki_handoff};
+            HANDOFF: reg_rdata = {kp_handoff_field, handoff_log2, ki_handoff_field};
             FORCED_CODES: reg_rdata = {7'd0, forced_trim, forced_coarse};
             FORCED_FINE: reg_rdata = {7'd0, forced_fine};
             BAND_CHECK: reg_rdata = {8'd0, check_min};

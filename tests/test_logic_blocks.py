@@ -10,6 +10,7 @@ BENCHES = {
     "watchdog": ["rtl/kq_sync.sv", "rtl/kq_watchdog.sv"],
     "clock_gate": ["rtl/kq_clock_gate.sv"],
     "count_window": ["rtl/kq_sync.sv", "rtl/kq_count_window.sv"],
+    "handoff": ["rtl/kq_handoff.sv"],
 }
 
 

@@ -3,8 +3,9 @@ import pytest
 from benches import loop
 
 
-@pytest.mark.parametrize("plusargs, end", [({}, 26), ({"hand_log2": 4}, 42), ({"ki_hand": 1}, 10),
-                                           ({"ki_hand": 8, "hand_log2": 2}, 22)])
+@pytest.mark.parametrize("plusargs, end", [({}, 42), ({"hand_log2": 4}, 74), ({"ki_hand": 1, "kp_hand": 0}, 10),
+                                           ({"ki_hand": 8, "kp_hand": 0, "hand_log2": 2}, 22),
+                                           ({"ki_hand": 1, "kp_hand": 2}, 26), ({"ki_hand": 4, "kp_hand": 8}, 42)])
 def test_handoff_end(plusargs, end):
     assert loop.handoff_end(10, {"plusargs": plusargs}) == end
 

@@ -20,7 +20,7 @@ module loop_filter_cosim (
     int preset_code = 256, preset_gear = 0, window_log2 = 6;
     int kp_acquisition = 64, kp_intermediate = 16;
     int ki_acquisition = 128, ki_intermediate = 8, ki_tracking = 1;
-    int ki_handoff = 4, handoff_log2 = 5;
+    int kp_handoff = 4, ki_handoff = 16, handoff_log2 = 4;
     string log_name = "loop_filter.log";
     int log_file;
 
@@ -33,6 +33,7 @@ module loop_filter_cosim (
         void'($value$plusargs("ki_acq=%d", ki_acquisition));
         void'($value$plusargs("ki_mid=%d", ki_intermediate));
         void'($value$plusargs("ki_trk=%d", ki_tracking));
+        void'($value$plusargs("kp_hand=%d", kp_handoff));
         void'($value$plusargs("ki_hand=%d", ki_handoff));
         void'($value$plusargs("hand_log2=%d", handoff_log2));
         void'($value$plusargs("log=%s", log_name));
@@ -51,23 +52,24 @@ module loop_filter_cosim (
     end
 
     // the handoff schedule drives the filter's tracking gain, as in the product
+    logic [7:0] kp_applied;
     logic [9:0] ki_applied;
-    logic settled, handoff_ended;
+    logic settled;
 
     kq_handoff handoff (
         .clk(clk | boot_clock), .rst_n, .enable(1'b1), .gear,
-        .ki_start(10'(ki_handoff)), .stretch_log2(4'(handoff_log2)), .ki_final(10'(ki_tracking)),
-        .ki_applied, .settled, .ended(handoff_ended)
+        .kp_start(8'(kp_handoff)), .ki_start(10'(ki_handoff)), .stretch_log2(4'(handoff_log2)),
+        .ki_final(10'(ki_tracking)), .kp_applied, .ki_applied, .settled, .ended()
     );
 
     kq_loop_filter dut (
         .clk(clk | boot_clock), .rst_n, .bb_early,
         .window_log2(4'(window_log2)),
-        .kp_acquisition(8'(kp_acquisition)), .kp_intermediate(8'(kp_intermediate)),
+        .kp_acquisition(8'(kp_acquisition)), .kp_intermediate(8'(kp_intermediate)), .kp_tracking(kp_applied),
         .ki_acquisition(10'(ki_acquisition)), .ki_intermediate(10'(ki_intermediate)),
         .ki_tracking(ki_applied),
         .load, .load_code(9'(preset_code)), .load_gear(2'(preset_gear)),
-        .set_gear(handoff_ended), .set_gear_value(gear), .hold(1'b0), .shift_hold(1'b0),
+        .set_gear(1'b0), .set_gear_value(gear), .hold(1'b0), .shift_hold(1'b0),
         .fine_t, .code, .gear,
         .integrator(), .window_first(), .window_last(), .window_early(), .window_span()
     );

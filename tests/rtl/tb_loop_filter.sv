@@ -7,7 +7,7 @@ module tb_loop_filter;
     logic [8:0] load_code = '0;
     logic [1:0] load_gear = '0;
     logic [3:0] window_log2 = 4'd6;
-    logic [7:0] kp_acquisition = 8'd64, kp_intermediate = 8'd16;
+    logic [7:0] kp_acquisition = 8'd64, kp_intermediate = 8'd16, kp_tracking = 8'd0;
     logic [9:0] ki_acquisition = 10'd128, ki_intermediate = 10'd8, ki_tracking = 10'd1;
 
     logic set_gear = 1'b0, hold = 1'b0, shift_hold = 1'b0;
@@ -176,6 +176,10 @@ module tb_loop_filter;
         preset(256, 2);
         repeat (32) tick(1'b0);
         check(integrator_lsb() == 257.0 && code == 257, "tracking 32 late steps make one LSB");
+        kp_tracking = 8'd4;
+        step_check(256, 2, 1'b0, 256.03125, 260, "tracking late with a handoff step of 4");
+        step_check(256, 2, 1'b1, 255.96875, 251, "tracking early with a handoff step of 4");
+        kp_tracking = 8'd0;
 
         // saturation with the proportional step, integration up to the rail while the code sits at it
         step_check(500, 0, 1'b0, 504.0, 511, "acquisition late near the top");
