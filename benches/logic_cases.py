@@ -249,6 +249,37 @@ async def relock_near_rail(dut):
         check(case, "64 LSB of drift: held phase error under 10 ps", error < HELD_ERROR_S, f"{error * 1e12:.2f} ps")
 
 
+# The same held code with the reference back 3 ns late, so the slew starts about 3.8 ns early. Toward the rail
+# it would take about 6 us, and the relock must turn away from the rail and slip a cycle.
+@cocotb.test()
+async def relock_near_rail_half_period(dut):
+    case = "relock near the bottom rail, return near the half period"
+    plant, locked = await locked_plant(dut, case)
+    if not locked:
+        return
+    band = (await run(dut, plant, 1))[0]["coarse"]
+    moved, kept = await move_held_code(dut, plant, plant.params, band, 84)
+    check(case, "lock held while the code drifts to 84", kept and abs(moved[-1]["code"] - 84) <= 2,
+          f"code {moved[-1]['code']}")
+    if not kept:
+        return
+
+    outage, records, locked_at = await outage_and_return(dut, plant, 32, 3.0e-9, 64 * LSB_HZ)
+    relocked_from_held = all(record["state"] not in ("coarse", "bias", "trim", "wait_reference")
+                             for record in records)
+    spent = (locked_at + 1) * PERIOD_S if locked_at is not None else None
+    check(case, "relocks from the held codes before the relock timeout", locked_at is not None and relocked_from_held,
+          f"state {records[-1]['state']}")
+    check(case, "relocks within 4 us of the return", spent is not None and spent <= RELOCK_BUDGET_S,
+          f"{spent * 1e6:.2f} us" if spent is not None else "no lock")
+    slewing = [record for record in records if record["state"] == "slew"]
+    check(case, "the slew leaves the rail", any(record["code"] > 255 for record in slewing),
+          f"largest slew code {max((record['code'] for record in slewing), default=None)}")
+    if locked_at is not None:
+        error = largest_error(await run(dut, plant, 64))
+        check(case, "held phase error under 10 ps", error < HELD_ERROR_S, f"{error * 1e12:.2f} ps")
+
+
 # a reference gap inside each calibration step (DR8)
 async def gap_in_step(dut, step):
     case = f"gap in {step}"

@@ -8,7 +8,9 @@ transistors in the cold, fast transistors in the heat at low supply, and passive
 transistors.
 Each block's shortest bench was run once at every crossing on the schematic, outside CI, by ``make crossings``
 (``python3 scripts/crossings.py``), with two ngspice runs at a time.
-The figures below are from that one run, which took 16 CPU-minutes and 9 minutes of wall time.
+The figures below are from the second such run, made with the cells of release 0.2 as they stand, which took about
+14 minutes of wall time on a machine shared with other runs (its CPU time was not recorded). The first run, made
+before the divider and the clock path were resized, took 16 CPU-minutes and 9 minutes of wall time.
 It writes its figures to ``/tmp/konquad-run/crossings/crossings.csv``.
 
 .. list-table::
@@ -61,7 +63,7 @@ block bench gives it.
      - ``osc.run`` at band 0 with fine code 0, and at band 15 with fine codes 510 and 511, divider as the load
      - lowest frequency at most 3.90 GHz, highest at least 4.10 GHz, top step at most 250 kHz
    * - Divider
-     - ``div.find_trim``, the calibration's five-step search with the oscillator stopped, then ``div.driven`` at
+     - ``div.find_trim``, the calibration's own search (climbing from code 1, then bisecting) with the oscillator stopped, then ``div.driven`` at
        4.0 GHz at the trim found
      - the search lands next to 2.0 GHz inside its range, and the divider holds lock at 4.0 GHz
    * - Detector
@@ -99,7 +101,7 @@ Oscillator
    * - ff_hot_low
      - 3.776
      - 4.358
-     - 227
+     - 246
    * - ss_hot_bcs
      - 3.866
      - 4.458
@@ -107,7 +109,7 @@ Oscillator
    * - ff_cold_wcs
      - 3.573
      - 4.146
-     - 160
+     - 161
 
 The first run of the crossings, with the fixed tank capacitor at 0.81 pF, gave 3.900 GHz at band 0 in
 ss_hot_bcs, which meets the 3.90 GHz limit by 0.1 MHz.
@@ -127,29 +129,29 @@ Divider
      - Slowest code searched (GHz)
      - Lock at 4.0 GHz
    * - ss_cold_low
-     - 10
-     - 1.987
-     - 1.881
+     - 9
+     - 1.975
+     - 1.487
      - held
    * - ss_cold_high
-     - 8
-     - 1.988
-     - 1.988
+     - 10
+     - 2.015
+     - 1.371
      - held
    * - ff_hot_low
-     - 1
-     - 2.073
-     - 2.073
+     - 6
+     - 1.980
+     - 1.666
      - held
    * - ss_hot_bcs
-     - 17
-     - 1.991
-     - 1.947
+     - 21
+     - 1.995
+     - 1.390
      - held
    * - ff_cold_wcs
-     - 5
-     - 2.018
-     - 1.870
+     - 8
+     - 1.998
+     - 1.373
      - held
 
 Detector, TSPC chain and clock path
@@ -168,47 +170,45 @@ Detector, TSPC chain and clock path
      - 36.0
      - 0
      - 50.6
-     - 8.47
-     - 39.1
+     - 3.88
+     - 48.5
    * - ss_cold_high
      - 27.2
      - 0
      - 50.5
-     - 0.08
-     - 51.8
+     - 0.09
+     - 51.3
    * - ff_hot_low
-     - 26.3
+     - 26.2
      - 0
      - 50.4
-     - 0.09
-     - 49.9
+     - 0.01
+     - 45.5
    * - ss_hot_bcs
      - 36.1
      - 0
      - 50.6
-     - 1.67
-     - 43.5
+     - 1.81
+     - 34.7
    * - ff_cold_wcs
      - 18.7
      - 0
      - 50.3
-     - 0.07
-     - 53.6
+     - 0.01
+     - 51.4
 
 Every aperture search converged to a bracket under 0.3 ps, and fb_clk ran at 125.0 MHz at every crossing.
 
 Misses
 ------
 
-The following cases miss and are open:
+The following case misses and is open:
 
-* Clock path at ss_cold_low. The quadrature error is 8.47 ps against the 3 ps limit, with ck0 at 39.1 % duty,
-  before any mismatch. At ss_hot_bcs the error is 1.67 ps and the duty 43.5 %, which leaves less than the 1.5 ps
+* Clock path at ss_cold_low. The quadrature error is 3.88 ps against the 3 ps limit, with ck0 at 48.5 % duty,
+  before any mismatch. At ss_hot_bcs the error is 1.81 ps and ck0's duty 34.7 %, which leaves less than the 1.5 ps
   that the mismatch share needs.
-* Divider trim at ff_hot_low. Every trial of the search ran above 2.0 GHz, so it ended at code 1 (2.073 GHz) at
-  the low end of its range. Code 0 was not measured, and the calibration sets cal_fail there unless code 0 runs
-  at or below 2.0 GHz. The divider still held lock at 4.0 GHz at code 1.
 
-The run above was made before the divider's loads and the clock path were resized for matching (cml2cmos,
-phase_buf and div2_scl), and before the logic's trim search was changed to climb from code 1, so its divider and
-clock-path rows describe the earlier cells. It has not been repeated since.
+In the first run, with the earlier cells and the earlier five-step trim search, the clock path gave 8.47 ps at
+ss_cold_low, and at ff_hot_low every trial of the trim search ran above 2.0 GHz, so the calibration would have set
+cal_fail. The resized divider is trimmable at every crossing (trim 6 at 1.98 GHz at ff_hot_low), and its slowest
+searched code stays above 1.37 GHz, clear of the 1.15 GHz below which the count can alias.

@@ -206,17 +206,22 @@ Handoff to tracking
 ~~~~~~~~~~~~~~~~~~~
 
 The tracking integral removes one LSB in 32 cycles while dco_prop covers only ±0.5 LSB, so a code error left at the shift walks the phase by several ps before the integral catches it.
-kq_handoff therefore starts the tracking gear with an integral gain of 1/8 LSB and halves it every 32 cycles down to 1/32 (registers ki_handoff and the stretch), and lock is declared only once this schedule has ended.
-Note that a larger handoff gain pulls in a code error faster but makes a phase error left at the shift overshoot, because dco_prop holds the phase only while the code error stays under 0.5 LSB.
+A phase error left at the shift is worse.
+With a step of kp LSB on the code and an integral gain of ki LSB a cycle, a bang-bang loop pulls a phase error in without overshoot only while the error stays under about 0.27 kp²/ki ps (0.27 ps a cycle for one LSB), which is about 2 ps for dco_prop and 1/32 LSB, while the intermediate gear leaves up to about ±10 ps.
+kq_handoff therefore starts the tracking gear with a step of 4 LSB on the code besides dco_prop and an integral gain of 1/2 LSB, and halves both every 16 cycles until the step is gone and the gain is 1/32 LSB (registers kp_handoff, ki_handoff and the stretch, 64 cycles in all).
+Each stage hands the next a phase error within its limit cycle and a code error within its own integral's reach.
+Lock is declared only once this schedule has ended.
+A noiseless phase-domain sketch (``python3 scripts/handoff_sketch.py``, one or two cycles of latency, starts at the shift of up to ±15 ps and ±3 LSB) ends this schedule within 1.8 ps with at most 2.4 ps of drift over the last 16 cycles, where the earlier integral ramp alone (1/8 LSB halving to 1/32 every 32 cycles, no step on the code) left up to 32 ps and 8.9 ps.
+On transistors the settle bench at tt holds 1.83 ps with 1.07 ps of drift after this handoff, against 12.64 and 3.57 ps with the integral ramp alone.
 In the model's cold-start and relock sweeps the largest phase error after lock is below 1 ps at every corner (model bench, held_error_ps).
 
 Closed-loop bench on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The window is 64 cycles by default.
-The closed-loop bench (benches/loop.py) runs the whole transistor deck at tt for 40 reference cycles, which is as long as CI allows, and so sets bench values of registers that the product leaves at their defaults: 8-cycle windows, an intermediate gear of 8 LSB with no integral gain (the relock path from codes that already hold the frequency), and a handoff stretch of 8 cycles.
+The closed-loop bench (benches/loop.py) runs the whole transistor deck at tt for 72 reference cycles and sets bench values of registers that the product leaves at their defaults: 8-cycle windows, an intermediate gear of 8 LSB with no integral gain (the relock path from codes that already hold the frequency), and a handoff stretch of 8 cycles (32 cycles in all).
 The code is preset from the bench's own open-loop run, which reads the oscillator after 18 ns, because vbn settles over tens of ns after the oscillator starts (see *Design notes*).
-The first reference edge is placed 24 ps from the detector's threshold, and the run fails unless the start error is at least 20 ps and the filter is in tracking for the last 16 of its 40 cycles.
+The first reference edge is placed 24 ps from the detector's threshold, and the run fails unless the start error is at least 20 ps and the filter is in tracking for the last 16 of its cycles.
 The bench prints the largest phase error over the last 16 cycles (hold_error_ps) and the net change over them (settled_drift_ps).
 
 Every corner is held by two shorter runs.
@@ -244,7 +249,7 @@ Yosys maps it to 3420 generic cells with 388 flops and no latches.
    * - kq_loop_filter
      - The integrator, the three gears and the gear-shift test (see Loop).
    * - kq_handoff
-     - The integral gain schedule that starts at a larger value and halves every stretch down to the gear's own gain. One copy serves the handoff to tracking, one the intermediate ramp of a relock.
+     - The gain schedule that starts with a step on the code and a larger integral gain and halves both every stretch down to the gear's own gains. One copy serves the handoff to tracking, and two with no step on the code serve the ramps of a relock.
    * - kq_sequencer
      - Start-up, both calibrations, the band check, the gears, lock, loss of lock and relock.
    * - kq_registers
@@ -346,9 +351,9 @@ The register port (reg_addr, reg_wdata, reg_we, reg_rdata) is in the gated ref_c
      - 1/32 LSB
    * - 5
      - handoff
-     - [9:0] ki_handoff, [13:10] stretch log2
-     - 4, 5
-     - tracking gain starts at 1/8 and halves every 32 cycles
+     - [7:0] ki_handoff, [11:8] stretch log2, [15:12] kp_handoff
+     - 16, 4, 4
+     - tracking starts at 1/2 LSB and 4 LSB on the code, both halved every 16 cycles
    * - 6
      - forced_codes
      - [3:0] coarse, [8:4] trim

@@ -22,6 +22,10 @@ RELOCK_CASES = ((0.5e-9, 64), (1.5e-9, -64), (2.5e-9, -64), (3.5e-9, 64), (4.5e-
 RELOCK_CODE = 256
 # held codes of the further relock chains, reached from the lock at RELOCK_CODE by a slow oscillator drift
 EDGE_CODES = (84, 428)
+# More cases for those chains, written for the bottom rail and mirrored at the top one. A positive drift moves
+# the code the loop needs toward the bottom rail, and each chain's drifts add up to at most 64 LSB either way.
+EDGE_CASES = ((3.0e-9, 64), (1.0e-9, -64), (2.0e-9, -64), (5.0e-9, 64), (6.0e-9, 0), (4.0e-9, 32), (7.0e-9, -32),
+              (2.5e-9, 0))
 RAMP_CYCLES_PER_LSB = 64
 COLD_LIMIT_CYCLES = 3750
 RELOCK_LIMIT_CYCLES = 2500
@@ -85,6 +89,15 @@ def drift_for_code(params, code, band=8, target_hz=4.0e9):
 
 def lsb_hz(params, band=8, code=256):
     return params.frequency(band, code + 1, 0) - params.frequency(band, code, 0)
+
+
+def relock_cases(code):
+    """Relock cases of the chain at this held code: the common ones, then EDGE_CASES facing its nearer rail."""
+    if code == RELOCK_CODE:
+        return RELOCK_CASES
+    if code < RELOCK_CODE:
+        return RELOCK_CASES + EDGE_CASES
+    return RELOCK_CASES + tuple((PERIOD - phase_s, -drift_lsb) for phase_s, drift_lsb in EDGE_CASES)
 
 
 def ramp(start_hz, end_hz, cycles):
@@ -175,7 +188,7 @@ async def relock_chain(dut, params, seed, code=RELOCK_CODE):
             return cases
         first["held_code"] = moved[-1]["code"]
     lsb = lsb_hz(params)
-    for phase_s, drift_lsb in RELOCK_CASES:
+    for phase_s, drift_lsb in relock_cases(code):
         name = f"relock{suffix}_{1e9 * phase_s:.1f}ns_{drift_lsb:+d}lsb"
         held = plant.drift_hz
         final = held + drift_lsb * lsb

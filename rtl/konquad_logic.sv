@@ -44,7 +44,7 @@ module konquad_logic (
     logic [8:0] forced_fine;
 
     // loop filter and count window
-    logic load, set_gear, hold, slewing, relocking, settled;
+    logic load, set_gear, hold, slewing, far_rail, relocking, settled;
     logic relock_ended, acquisition_ramp_ended, intermediate_ramp_ended;
     logic window_first, window_last, sequencer_set_gear;
     logic [9:0] ki_tracking_applied, ki_acquisition_applied, ki_intermediate_applied;
@@ -125,6 +125,7 @@ module konquad_logic (
 
     assign window_log2 = relocking && gear >= 2'd2 ? 4'd5 : 4'd6;
 
+    // a window across the half-period point of a turned slew can be balanced, so the gear never shifts in a slew
     kq_loop_filter #(.WINDOW_LOG2_MAX(6)) filter (
         .clk, .rst_n, .bb_early,
         .window_log2,
@@ -132,7 +133,7 @@ module konquad_logic (
         .ki_acquisition(slewing ? 10'd0 : ki_acquisition_applied), .ki_intermediate(ki_intermediate_applied),
         .ki_tracking(ki_tracking_applied),
         .load, .load_code, .load_gear(2'd0), .set_gear, .set_gear_value,
-        .hold(hold || force_codes), .shift_hold(force_gear || !count_ok),
+        .hold(hold || force_codes), .shift_hold(force_gear || !count_ok || slewing),
         .fine_t(loop_fine_t), .code, .gear, .integrator,
         .window_first, .window_last, .window_early, .window_span
     );
@@ -140,11 +141,11 @@ module konquad_logic (
     kq_sequencer sequencer (
         .clk, .rst_n, .lor, .bb_early,
         .open_loop(open_loop || force_codes), .restart, .check_min,
-        .gear, .code, .settled, .window_first, .window_last, .window_early, .window_span,
+        .gear, .code, .rail_distance, .settled, .window_first, .window_last, .window_early, .window_span,
         .count_error, .count_void,
         .count_first, .count_last, .count_discard, .count_ok,
         .load, .load_code, .set_gear(sequencer_set_gear), .set_gear_value(sequencer_gear_value),
-        .hold, .slewing, .relocking,
+        .hold, .slewing, .far_rail, .relocking,
         .coarse(sequencer_coarse), .trim(sequencer_trim), .osc_en, .bias_en,
         .state, .lock(lock_held), .lol, .cal_done, .cal_fail, .valid
     );
@@ -154,7 +155,8 @@ module konquad_logic (
 
     assign coarse = force_codes ? forced_coarse : sequencer_coarse;
     assign trim = force_codes ? forced_trim : sequencer_trim;
-    assign fine_t = force_codes ? forced_fine_t : loop_fine_t;
+    // a turned slew drives the far rail, the top one from a level in the lower half
+    assign fine_t = force_codes ? forced_fine_t : far_rail ? {46{!integrator[13]}} : loop_fine_t;
 
     assign lock = lock_held && !lor;
 

@@ -10,6 +10,7 @@ module kq_sequencer (
 
     input  logic [1:0]        gear,
     input  logic [8:0]        code,
+    input  logic [7:0]        rail_distance,
     input  logic              settled,
     input  logic              window_first,
     input  logic              window_last,
@@ -29,6 +30,7 @@ module kq_sequencer (
     output logic [1:0]        set_gear_value,
     output logic              hold,
     output logic              slewing,
+    output logic              far_rail,
     output logic              relocking,
 
     output logic [3:0]        coarse,
@@ -68,6 +70,8 @@ module kq_sequencer (
     localparam int TRIM_STEP = 40;
     localparam int COARSE_STEP = 72;
     localparam int RELOCK_LIMIT = 1000;
+    localparam int TURN_CYCLES = 8;
+    localparam logic [7:0] TURN_DISTANCE = 8'd192;
 
     // A window reads one count either side of a divider exactly on target, so an end code within one count
     // has reached the target.
@@ -111,7 +115,7 @@ module kq_sequencer (
     logic [2:0] bit_index;
     logic [4:0] result;
     logic signed [9:0] error_low, error_high, error_check;
-    logic kept_any, zero_step, climbing, decision_last;
+    logic kept_any, zero_step, climbing, decision_last, passed;
     logic [1:0] passes, bad_windows;
 
     // next state
@@ -120,7 +124,7 @@ module kq_sequencer (
     logic [9:0] timer_next, relock_timer_next;
     logic [2:0] bit_index_next;
     logic signed [9:0] error_low_next, error_high_next, error_check_next;
-    logic kept_any_next, zero_step_next, climbing_next, relocking_next, osc_en_next;
+    logic kept_any_next, zero_step_next, climbing_next, relocking_next, osc_en_next, far_rail_next, passed_next;
     logic lol_next, cal_done_next, cal_fail_next, valid_next;
     logic [1:0] passes_next, bad_windows_next;
 
@@ -144,6 +148,19 @@ module kq_sequencer (
 
     assign early_low = relocking ? 7'd10 : 7'd20;
     assign early_high = relocking ? 7'd22 : 7'd44;
+
+    // slew turned away from a near rail
+    // The detector's sign repeats every reference period, so a slew may also end a cycle slipped the other way.
+    // Clipped at a rail, the slew moves the phase at as little as its level's distance from the rail less the
+    // 64 LSB of drift, over up to half a period. Driven to the far rail it moves at least 511 - 64 LSB less that
+    // distance, over up to a whole period, and the two worst cases meet at a distance of 192 LSB. A slew still
+    // clipped within that distance after TURN_CYCLES therefore drives the far rail until it ends, while a shorter
+    // one keeps its direction. The first change of decision after the turn is the half-period point and is
+    // passed, and the slew ends at the next one.
+    logic clipped, turn;
+
+    assign clipped = bb_early ? code == 9'd0 : code == 9'd511;
+    assign turn = state == SLEW && !far_rail && timer == 10'(TURN_CYCLES) && clipped && rail_distance < TURN_DISTANCE;
 
     // search step, keeping the trial when it runs at or below the target
     // The trim search climbs through codes 1, 2, 4, 8 and 16 before it bisects, so it never tries a code
@@ -227,6 +244,8 @@ module kq_sequencer (
         error_check_next = error_check;
         zero_step_next = zero_step;
         relocking_next = relocking;
+        far_rail_next = far_rail;
+        passed_next = passed;
         osc_en_next = osc_en;
         lol_next = lol;
         cal_done_next = cal_done;
@@ -247,10 +266,14 @@ module kq_sequencer (
             state_next = BIAS;
         end else if (lor_event && state != FAIL) begin
             lor_handled = 1'b1;
+            far_rail_next = 1'b0;
+            passed_next = 1'b0;
             if (valid) begin
                 state_next = SLEW;
                 relocking_next = 1'b1;
                 relock_timer_next = '0;
+                // an outage within the slew restarts its turn count
+                timer_next = '0;
             end else begin
                 state_next = WAIT_REFERENCE;
             end
@@ -319,12 +342,19 @@ module kq_sequencer (
                     if (gear >= TRACKING)
                         state_next = TRACK;
 
-                // relock ends its slew at the first change of decision and takes up the drift in acquisition
+                // relock ends its slew at a change of decision, the second after a turn, and takes up the drift
+                // in acquisition
                 SLEW:
                     if (timer != '0 && bb_early != decision_last) begin
-                        set_gear = 1'b1;
-                        set_gear_value = ACQUISITION;
-                        state_next = ACQUIRE;
+                        if (far_rail && !passed) begin
+                            passed_next = 1'b1;
+                        end else begin
+                            set_gear = 1'b1;
+                            set_gear_value = ACQUISITION;
+                            state_next = ACQUIRE;
+                        end
+                    end else if (turn) begin
+                        far_rail_next = 1'b1;
                     end
 
                 // the lock windows run alongside the handoff, and lock waits for its end
@@ -380,6 +410,8 @@ module kq_sequencer (
         // entry actions
         if (state_next != state || restart) begin
             timer_next = '0;
+            far_rail_next = 1'b0;
+            passed_next = 1'b0;
             passes_next = '0;
             bad_windows_next = '0;
             case (state_next)
@@ -457,6 +489,8 @@ module kq_sequencer (
             climbing <= 1'b0;
             relocking <= 1'b0;
             decision_last <= 1'b0;
+            far_rail <= 1'b0;
+            passed <= 1'b0;
             passes <= '0;
             bad_windows <= '0;
             trim <= TRIM_RESET;
@@ -478,6 +512,8 @@ module kq_sequencer (
             zero_step <= zero_step_next;
             relocking <= relocking_next;
             decision_last <= bb_early;
+            far_rail <= far_rail_next;
+            passed <= passed_next;
             passes <= passes_next;
             bad_windows <= bad_windows_next;
             osc_en <= osc_en_next;

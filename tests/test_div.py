@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from benches.blocks import div
 from benches.blocks.div import Adler, adler_fit, edge_search, lock_state, phase_fit
 
 INPUT = 4.0e9
@@ -116,3 +117,34 @@ def test_adler_phase_outside_the_range_is_nan():
     assert model.phase(4.0e9, 0.2) == pytest.approx(0.5)
     assert model.phase(4.1e9, 0.2) == pytest.approx(0.5 + math.asin(0.5))
     assert math.isnan(model.phase(4.3e9, 0.2))
+
+
+@pytest.mark.parametrize("last_below, order", [
+    (10, [1, 2, 4, 8, 16, 12, 10, 11]),
+    (3, [1, 2, 4, 3]),
+    (1, [1, 2]),
+    (0, [1, 0]),
+    (31, [1, 2, 4, 8, 16, 24, 28, 30, 31]),
+    (16, [1, 2, 4, 8, 16, 24, 20, 18, 17]),
+])
+def test_search_order_climbs_then_bisects(last_below, order):
+    result, tried = div.search_order(lambda code: code <= last_below)
+    assert result == last_below
+    assert tried == order
+
+
+def test_search_order_all_above_measures_code_zero():
+    assert div.search_order(lambda code: False) == (None, [1, 0])
+
+
+def test_find_trim_takes_the_nearer_code(monkeypatch):
+    frequencies = {code: 1.5e9 + 30e6 * code for code in range(32)}
+    monkeypatch.setattr(div, "free_running", lambda cells, corner, code, folder, stop, step: {"frequency": frequencies[code]})
+    # 2.0 GHz lies between code 16 (1.98 GHz) and 17 (2.01 GHz), nearer 17
+    assert div.find_trim(folder="/tmp/unused")[0] == 17
+    frequencies.update({code: 1.5e9 + 30e6 * code - 12e6 for code in range(32)})
+    # now 16 gives 1.968 GHz and 17 1.998 GHz
+    assert div.find_trim(folder="/tmp/unused")[0] == 17
+    frequencies.update({code: 1.5e9 + 30e6 * code + 6e6 for code in range(32)})
+    # now 16 gives 1.986 GHz and 17 2.016 GHz, nearer 16
+    assert div.find_trim(folder="/tmp/unused")[0] == 16

@@ -4,7 +4,8 @@ from types import SimpleNamespace
 import pytest
 
 from model.plant import Params
-from model.sweeps import drift_for_code, first_lock, held_error, ramp, state_changes, worst, worst_time
+from model.sweeps import (EDGE_CASES, RELOCK_CASES, RELOCK_CODE, drift_for_code, first_lock, held_error, ramp,
+                           relock_cases, state_changes, worst, worst_time)
 
 
 def records(locks, errors, reference=None):
@@ -74,3 +75,22 @@ def test_ramp_moves_the_drift_in_a_line_and_stays_at_its_end():
         assert seen == pytest.approx([start + step, start + 2 * step, start + 3 * step, end, end, end])
     with pytest.raises(ValueError):
         ramp(0.0, 1e6, 0)
+
+
+def test_relock_cases_face_the_nearer_rail():
+    assert relock_cases(RELOCK_CODE) == RELOCK_CASES
+    low, high = relock_cases(84), relock_cases(428)
+    assert low[:len(RELOCK_CASES)] == high[:len(RELOCK_CASES)] == RELOCK_CASES
+    assert low[len(RELOCK_CASES):] == EDGE_CASES
+    assert high[len(RELOCK_CASES)] == pytest.approx((5.0e-9, -64))
+    for (phase, drift), (mirrored_phase, mirrored_drift) in zip(low[len(RELOCK_CASES):], high[len(RELOCK_CASES):]):
+        assert mirrored_phase == pytest.approx(8e-9 - phase) and mirrored_drift == -drift
+
+
+def test_relock_chains_keep_the_needed_code_within_64_lsb():
+    for code in (84, 428):
+        total = 0
+        for _, drift in relock_cases(code):
+            total += drift
+            assert abs(total) <= 64
+        assert total == 0

@@ -185,19 +185,57 @@ def driven(cells=None, corner=spice.CORNERS["tt"], code=16, frequency=4.0e9, fol
     return result
 
 
+def search_order(below, top=31):
+    """The logic's trim search on a predicate below(code), true where the divider runs at or below the target.
+    It climbs through codes 1, 2, 4, 8 and 16 while they are below, bisects between the last code below and the
+    first above, and measures code 0 when code 1 is already above. Returns (last code below or None, codes tried)."""
+    tried = []
+
+    def trial(code):
+        tried.append(code)
+        return below(code)
+
+    result, bit = None, 0
+    while True:
+        code = 1 << bit
+        if not trial(code):
+            break
+        result = code
+        if bit == 4:
+            break
+        bit += 1
+    if result is None:
+        return (0 if trial(0) else None), tried
+    if bit == 4 and result == 16:
+        bit = 3
+    elif bit <= 1:
+        return result, tried
+    else:
+        bit -= 2
+    while True:
+        code = result | 1 << bit
+        if code <= top and trial(code):
+            result = code
+        if bit == 0:
+            return result, tried
+        bit -= 1
+
+
 def find_trim(cells=None, corner=spice.CORNERS["tt"], target=TARGET, folder=None, stop=8e-9, step=5e-12):
-    """The calibration's successive approximation: keep a bit while the divider is still below target,
-    then take the nearer of the last two codes. Five runs. Returns (code, {code: frequency})."""
+    """The calibration's own search with the oscillator stopped (search_order), then the nearer of the last code
+    below the target and the one above it. Returns (code, {code: frequency})."""
     folder = Path(folder or RUNS / f"trim_{corner.name}")
     measured = {}
-    code = 0
-    for bit in range(4, -1, -1):
-        trial = code | 1 << bit
-        measured[trial] = free_running(cells, corner, trial, folder / f"code{trial}", stop, step)["frequency"]
-        if measured[trial] <= target:
-            code = trial
-    candidates = [candidate for candidate in (code, code + 1) if candidate in measured]
-    best = min(candidates, key=lambda candidate: abs(measured[candidate] - target))
+
+    def below(code):
+        measured[code] = free_running(cells, corner, code, folder / f"code{code}", stop, step)["frequency"]
+        return measured[code] <= target
+
+    result, _ = search_order(below)
+    if result is None:
+        return 0, measured
+    candidates = [candidate for candidate in (result, result + 1) if candidate in measured]
+    best = min(candidates, key=lambda candidate: (abs(measured[candidate] - target), candidate))
     return best, measured
 
 
