@@ -339,7 +339,7 @@ A start from a saved mid-oscillation state was tried and dropped, because .ic pu
      - A handoff that also takes up a phase error left at the shift is open.
    * - Loop in the CI run (``signoff run signoff/konquad.toml`` in .ci/run), with the clock path and the divider loads resized after attempt 3: start 26.0 ps, tracking from cycle 23, hold error 6.60 ps, settled drift 5.04 ps (lock_tt_settled missed), power 9.82 mW, 37.2 CPU-minutes.
      - From cycle 30 every decision was late and the code stayed at 153 while the tracking integral climbed at 1/32 LSB a cycle, and the handoff ended only at cycle 39, so the phase was still walking 0.22 ps a cycle when the run ended.
-     - Open. The row stays listed with its three attempts (10.66, 2.78 and 5.04 ps).
+     - The handoff below, with loop attempt 4 there.
    * - The tencycle bench's model agreed with the transistors only within 32 to 44 %.
      - The detector's threshold in the loop (31.1 ps at tt) lies about 5.6 ps later than the bbpd bench's (25.5 ps), one decision near the threshold flipped, and the two records split from there.
      - Both records, and the model's threshold, use the threshold that the transistors' own decisions bracket. They now agree within 2.8 to 2.9 %.
@@ -357,7 +357,41 @@ A start from a saved mid-oscillation state was tried and dropped, because .ic pu
      - Open.
    * - The settle bench's drift was 5.16 ps at ss_hot with the earlier cells, and in the CI run it is 3.57 ps at tt with a hold error of 12.64 ps (lock_settle and lock_settle_settled missed at tt, met at ss_hot and ff_cold). One earlier tt run gave 6.43 ps of hold error.
      - The same mechanism as loop attempt 1: the hold depends on the phase and code error left at the shift.
-     - Open, with the handoff above.
+     - The handoff below. The settle bench now meets both rows at every corner.
+
+Handoff to tracking
+~~~~~~~~~~~~~~~~~~~
+
+The loop and settle misses above had one cause.
+With a step of kp LSB on the code and an integral gain of ki LSB a cycle, a bang-bang loop pulls a phase error in without overshoot only while it stays under about 0.27 kp²/ki ps, because every cycle of equal decisions winds the integral by ki and the phase turns back only once the step outweighs it.
+For dco_prop (0.5 LSB) this is about 2 ps at 1/32 LSB and 0.5 ps at the earlier handoff's 1/8 LSB, while the intermediate gear's 16 LSB steps leave up to about ±10 ps at the shift.
+The settle run at tt in the CI run of release 0.2 shows it: tracking started at +11 ps, the integrator wound 2.5 LSB up over 30 late decisions, and the phase then walked to -12.6 ps.
+kq_handoff now adds a step on the code to the tracking gear's first stretches and halves it with the integral gain (4 LSB and 1/2 LSB, every 16 cycles, 64 cycles in all as before), so each stretch hands the next a phase error within its own reach.
+``python3 scripts/handoff_sketch.py`` is the noiseless phase-domain sketch that chose it.
+Figures are from ``signoff sim signoff/konquad.toml BENCH --corner C`` on the schematic (settle with the behavioural oscillator and dividers).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Attempt
+     - Change
+     - Result and cause
+   * - 1
+     - Integral ramp alone: 1/8 LSB halved every 32 cycles down to 1/32 (every 8 cycles in the loop bench), no step on the code. Release 0.2's CI run.
+     - Settle at tt: hold 12.64 ps, drift 3.57 ps (both missed). Loop at tt: hold 6.60 ps, drift 5.04 ps (drift missed).
+   * - 2
+     - A step of 4 LSB on the code and 1/2 LSB of integral, both halved every 16 cycles until the step is gone and the gain is 1/32. Settle runs 120 cycles at the product's stretch.
+     - Settle: hold 1.83, 2.10 and 0.93 ps and drift 1.07, 1.04 and 0.73 ps at tt, ss_hot and ff_cold (3.0 to 4.0 CPU-minutes a corner), so lock_settle and lock_settle_settled are met everywhere. Model bench at tt: lock 11.54 us, relock 3.61 us, held error 0.71 ps.
+   * - 3
+     - The loop bench (loop attempt 4) with the same schedule at 8-cycle stretches (32 cycles), run for 72 reference cycles.
+     - Start 26.2 ps, tracking from cycle 23, handoff ended at cycle 55, hold error 3.38 ps (lock_tt met), drift 3.90 ps (lock_tt_settled missed), power 9.82 mW, 48.8 CPU-minutes and 47.0 minutes of wall time. The phase sat flat at +3.7 ps through the last stretch (cycles 48 to 55), with code 154 and dco_prop late holding the frequency exactly, and fell to -0.3 ps over the last 16 cycles as the tracking integral moved the code to 155.
+
+Two causes keep lock_tt_settled from being met with margin.
+The detector repeats its last decision within about 4.8 ps of its threshold: its block bench (``python3 benches/blocks/bbpd.py``, tt) places the threshold at 30.28 ps after an early decision and 25.49 ps after a late one, and the loop run shows early decisions at +1.27 and +3.10 ps after a run of early ones.
+The tracking limit cycle then swings across that band at 0.135 to 0.27 ps a cycle, so a 16-cycle window can see more than 3 ps of net change even once settled: the sketch with 3 ps of such memory gives up to 4.9 ps of drift over 16 cycles from the product's handoff, against 2.4 ps with none.
+Second, the bench's 8-cycle stretches leave the last one too short to pull in what the stretch before it left.
+The remedy lies in the detector's memory, whose source (kickback onto its inputs, or the reset of its internal nodes) has not been looked into, so the row stays listed with its four attempts.
 
 Release 0.2: jitter and spur benches
 ------------------------------------
@@ -431,6 +465,9 @@ Release 0.2: model and logic
    * - At ff_cold no cold start locked (model bench): the trim search set cal_fail at its first step.
      - The first binary trial, trim 16, ran the divider at 3.18 GHz (fb_clk about 199 MHz), where the fb_clk toggle aliases against the reference and the count aliases above 2.875 GHz, so the window was void.
      - The trim search climbs through codes 1, 2, 4, 8 and 16 while the divider is below target, bisects between the last two, and takes the nearer code. trim resets to 1. ff_cold locks in 10.76 us (model bench), and the search takes up to 2.9 us at ss_hot.
+   * - The benches' own trim search (benches/blocks/div.py, used by the div, loop, tencycle and model benches and the crossings) still ran the five-step binary order after the logic's search was changed to climb.
+     - The two were written apart.
+     - The bench search now follows the logic's order, climbing from code 1 and measuring code 0 when code 1 is already above the target, with a unit test of the order.
 
 Relock time from held codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -468,10 +505,30 @@ drift up to +-64 LSB at held code 256.
      - The relock acquisition step limited to the integrator's distance from the rail, never below the intermediate step.
      - 3.64 us at tt, 3.88 us at ss_hot and 3.42 us at ff_cold (model bench), relock_time met. A 16 LSB step on every relock gave 4.12 us, and slewing away from a near rail gave 3.94 us at the rail but 4.12 us elsewhere, so both were rejected.
 
-The logic bench holds one more relock case near the bottom rail (held code 84, 64 LSB of drift, return 0.5 ns late after a 32-cycle outage), which takes 4.34 us and is a listed miss of that bench.
-Toward the rail the slew can move the code only about 20 LSB, about 5 ps a cycle, so slewing 1.27 ns takes 2.05 us.
-A return near 4 ns there would take about 6 us.
-The model bench's sweep has few return phases at held codes near the rails, so its relock figures are optimistic there.
+After attempt 6 the logic bench still held one miss near the bottom rail (held code 84, 64 LSB of drift, return 0.5 ns late after a 32-cycle outage, 4.34 us), and with the new handoff the model bench gave 4.24 us at ss_hot for the same kind of case (held code 19, return 1.5 ns, -64 LSB), its slew alone taking 1.46 us.
+Toward a near rail the slew's code clips, about 20 LSB from the code that holds the frequency, so the phase moves about 5 ps a cycle, and a return near 4 ns there would have taken about 6 us.
+The later attempts were judged on a dense sweep outside CI (a scratch script, not kept, around the logic bench's harness with the tt model, returns from 0 to 7.5 ns in 0.5 ns steps, drift of -64, 0 and +64 LSB, 48 cases a held code), on which the relock path of attempt 6 took up to 8.29 us at held code 84 (+64 LSB, 3.0 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Attempt
+     - Change
+     - Result and cause
+   * - 7
+     - A slew still clipped after 16 cycles within (kp_slew + 64) / 2 = 159 LSB of its rail reverses the filter's direction (level ± kp_slew), passes the half-period sign change and ends at the next.
+     - Logic bench clean, model 3.85 us at tt, dense sweep 4.10 us at held code 84 and 3.66 us at 428. The reversed slew reaches only level + 255, as little as 191 LSB from the needed code, and a fast slew of 0.2 us became 1.06 us.
+   * - 8
+     - The same turn after 2 or after 8 cycles.
+     - Dense sweep 3.91 and 3.75 us (2 cycles), 3.57 and 3.59 us (8 cycles) at held codes 84 and 428, but 4.09 us at held code 140 and 4.03 us in a new model case at tt (held code 19, 1.0 ns, -64 LSB).
+   * - 9
+     - The turned slew drives fine_t to the far rail, turning after 8 cycles within 192 LSB of the near rail, where the slowest slew toward the near rail (its distance less 64 LSB over half a period) equals the slowest toward the far one (511 less 64 less that distance over a whole period). No gear shift during a slew, because a window across the half-period point can read as balanced.
+     - Dense sweep 3.49 us at held code 84, 3.62 us at 140, 3.65 us at 188 and 3.50 us at 428. Logic bench 0 of 216 checks failed (the near-rail case 3.28 us, and a new case with a return near the half period at held code 84, 2.62 us, which never locked within 8 us with the RTL of attempt 6). Model bench, now with 16 more relock cases at held codes 84 and 428: relock 3.39, 3.50 and 3.32 us at tt, ss_hot and ff_cold.
+
+The dense sweeps took about 35 CPU-minutes outside CI.
+In about a third of relocks the first acquisition window after the slew still fails its span test while the integrator takes up the drift, which costs 64 cycles (0.51 us) and is most of the remaining spread.
+The sequencer's unit testbench (tests/rtl/tb_sequencer.sv) first hung in the trim search, because lor_event has no reset and stays unknown until lor rises; the watchdog asserts lor in reset, so only the testbench was affected, and it now asserts lor in reset.
 
 
 CPU time of CI

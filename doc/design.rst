@@ -232,7 +232,7 @@ Logic
 -----
 
 The logic (rtl/, top konquad_logic) is synthesisable SystemVerilog clocked at 125 MHz by ref_clk through a clock gate, so it stops and holds every code when the reference stops.
-Yosys maps it to 3420 generic cells with 388 flops and no latches.
+Yosys maps it to 3961 generic cells with 422 flops and no latches.
 
 .. list-table::
    :header-rows: 1
@@ -303,8 +303,8 @@ Relock from held codes
 
 The relock path was changed from the architecture's plan, which missed 4 µs with oscillator drift in the outage (see *Design notes*).
 
-#. Slew: the acquisition gear with no integral gain and a step of kp_slew (255 LSB), limited near a rail to the integrator's distance from it and never below the intermediate step. It ends at the first sign change of bb_early.
-#. Acquisition: half the acquisition step (32 LSB) with an integral gain that starts at 8 LSB for 32 cycles and then drops to 4 LSB, after which the window restarts.
+#. Slew: the acquisition gear with no integral gain and a step of kp_slew (255 LSB). It ends at the first sign change of bb_early. A slew whose code is still clipped at a rail after 8 cycles, with the integrator within 192 LSB of that rail, turns: fine_t is driven to the far rail, the first sign change (the half-period point, where fb_clk's falling edge meets the reference edge) is passed, and the slew ends at the next one, a reference cycle slipped. Clipped at a near rail the slew moves the phase at the level's distance from the rail less the drift, as little as about 20 LSB (5 ps a cycle) over up to half a period, while the far rail gives at least 255 LSB over up to a whole period.
+#. Acquisition: half the acquisition step (32 LSB), limited near a rail to the integrator's distance from it and never below the intermediate step, with an integral gain that starts at 8 LSB for 32 cycles and then drops to 4 LSB, after which the window restarts.
 #. Intermediate: an integral ramp from 1/2 LSB for 16 cycles down to 1/4 LSB, after which the window restarts.
 #. Tracking with the handoff, and lock on two 32-cycle windows with 10 to 22 early decisions.
 

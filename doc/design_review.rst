@@ -151,8 +151,8 @@ A reading of the revised Loop and Logic sections before the logic was built foun
    * - L2
      - Relock from 4 ns spends a failed window across the slew and takes 4.19 µs.
      - serious
-     - The slew ends at the first sign change of bb_early, and the windows start there.
-     - Model bench (relock_time), logic bench relock sweep.
+     - The slew ends at the first sign change of bb_early, and the windows start there. A slew still clipped at a near rail after 8 cycles turns to the far rail, passes the half-period sign change and ends at the next, because toward a near rail the phase can move only about 5 ps a cycle.
+     - Model bench (relock_time, with relock cases at held codes 84 and 428), logic bench relock sweep and its near-rail cases, the sequencer's Icarus testbench.
    * - L3
      - With zero intermediate integral after a drift of 8 LSB no window passes, and the loop sits until the timeout.
      - serious
@@ -201,8 +201,8 @@ The landed loop was read as netlists and waveforms, and its lock was rerun from 
    * - R1
      - The tracking integral removes 1 LSB in 32 cycles and dco_prop covers ±0.5 LSB, so a code error e left at the shift walks the phase by about 4.3 e² ps. The transistor loop met lock_tt (6.9 ps) with its phase still climbing 0.23 ps a cycle at cycle 39, 1.4 LSB from the code that holds the frequency.
      - serious
-     - The tracking gear starts with an integral gain of 1/8 LSB and halves it every 32 cycles down to 1/32 (kq_handoff), and lock waits for the end of that schedule. The transistor loop bench runs the schedule with an 8-cycle stretch and an 8 LSB intermediate step, because a phase error left at the shift overshoots under a larger tracking gain. A handoff that also takes up the phase left at the shift is still open.
-     - Loop bench (lock_tt_settled: 2.78 ps in attempt 3, 5.04 ps in the CI run after the clock path was resized, missed), settle bench (lock_settle_settled: 3.57 ps at tt, missed, 1.28 ps at ss_hot and 1.14 ps at ff_cold), model bench (lock_hold_model, below 1 ps at every corner). Listed in the pending list.
+     - The tracking gear starts with a step of 4 LSB on the code besides dco_prop and an integral gain of 1/2 LSB, and kq_handoff halves both every 16 cycles until the step is gone and the gain is 1/32 (64 cycles), so the phase and the code error left at the shift are both taken up. Lock waits for the end of that schedule. The transistor loop bench runs it with 8-cycle stretches for 72 cycles.
+     - Settle bench (lock_settle 1.83, 2.10 and 0.93 ps and lock_settle_settled 1.07, 1.04 and 0.73 ps at tt, ss_hot and ff_cold, met), model bench (lock_hold_model, below 1 ps at every corner), loop bench (lock_tt 3.38 ps met, lock_tt_settled 3.90 ps missed because the detector repeats its last decision within about 4.8 ps of its threshold, listed in the pending list with four attempts).
    * - R2
      - At a fixed code the phase slope changed over the first 50 to 100 ns of the loop run, so the open-loop run that set the preset measured an oscillator that had not settled.
      - serious
