@@ -18,16 +18,17 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import loop  # noqa: E402
-from benches.blocks import div, osc  # noqa: E402
+from benches.blocks import bbpd, div, osc  # noqa: E402
 from konquad import measure, spice  # noqa: E402
 
 CYCLES = 10
 # The start is placed against the block bench's detector threshold. The loop's own threshold lay about 6 ps
 # later at tt, so the start measured against it is smaller.
 START_ERROR = 11e-12
-# The oscillator's start pulls vbn, and the frequency settles with it over about 15 ns, so the run starts at
-# the first rising edge of count7 in the reference period after 18 ns.
-SETTLE = 18e-9
+# The oscillator's start pulls vbn down by about 4 mV and the tank common mode by about 9 mV at ss_hot. They
+# recover there with a time constant of about 10 ns, against 4 to 5 ns at tt, and the frequency still rises by
+# 0.8 MHz after 23 ns. The run starts at the first rising edge of count7 in the reference period after 36 ns.
+SETTLE = 36e-9
 SPAN = 8e-9
 # a 16-cycle window keeps the loop in the intermediate gear for the whole run
 WINDOW_LOG2 = 4
@@ -36,6 +37,7 @@ MODEL_GAINS = {"ki": (4.0, 0.25, 1 / 32), "kp": (64, 16)}
 # the code reaches the tank through the flop, the thermometer and the varactor drivers within this guard
 GUARD = 0.5e-9
 LEAST_CHANGE = 20e3
+DETECTOR = "xa.xpd"
 
 
 def oscillator_params(runs, band, code, prop_hz, corner):
@@ -62,6 +64,29 @@ def divider_params(params, measured):
     return replace(params, free_running_hz=tuple(float(value) for value in np.interp(np.arange(32), codes, values)))
 
 
+def detector_thresholds(files, corner, folder):
+    """The detector's threshold after a late decision and its hysteresis, on the block bench's own fb driver."""
+    shift = -bbpd.run_calibration(files, corner, folder / "calibration")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        late = pool.submit(bbpd.run_aperture, files, corner, folder / "aperture", shift, bbpd.HISTORY)
+        early = pool.submit(bbpd.run_aperture, files, corner, folder / "aperture_early", shift, -bbpd.HISTORY)
+        late, early = late.result()[0], early.result()[0]
+    return late, early - late
+
+
+def history_threshold(errors, early, hysteresis):
+    """Centre of the detector's two thresholds in a run that starts late. The one after a late decision is
+    bracketed by the decisions that follow a late one, and the one after an early decision lies hysteresis
+    later. Returns (centre, contradicting decisions, bracket width) as measure.decision_threshold does."""
+    early = np.asarray(early)
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < early.size:
+        raise ValueError(f"{early.size} decisions for {errors.size} phase errors")
+    after_late = np.concatenate(([True], early[:-1] == 0))
+    low, contradicting, bracket = measure.decision_threshold(errors[:early.size][after_late], early[after_late])
+    return low + hysteresis / 2, contradicting, bracket
+
+
 def presets(files, corner, folder):
     """Band, fine code, trim and detector threshold from the block runs, and the model fitted to the same runs."""
     cells = [*files, ROOT / "spice" / "dco.spice"]
@@ -70,15 +95,31 @@ def presets(files, corner, folder):
         prop = pool.submit(osc.run, cells, corner, band, code, 1, folder=folder / "osc" / "prop")
         trim, measured = div.find_trim(files, corner, folder=folder / "div")
         prop = prop.result()["freq_hz"]
-    threshold = loop.detector_threshold(files, corner, folder / "bbpd")
+    threshold, hysteresis = detector_thresholds(files, corner, folder / "bbpd")
 
     ends = loop.fine_ends(runs, band, "tencycle")
     params = oscillator_params(runs, band, code, prop, corner)
-    params = replace(divider_params(params, measured), threshold_s=threshold)
+    params = replace(divider_params(params, measured), threshold_s=threshold, hysteresis_s=hysteresis)
     preset = {"variant": "transistor", "window_log2": WINDOW_LOG2, "max_step": 5e-12, "threshold": threshold,
               "band": band, "fine": code, "trim": trim, "lsb": (ends[511] - ends[0]) / 511,
               "plusargs": PLUSARGS}
     return preset, params
+
+
+def late_start(folder):
+    """An include that starts the detector's latch and retime flop late, the state that the model's filter
+    starts from and that a reference edge before the start would leave.
+
+    The operating point leaves the latch at its metastable midpoint, with the reference low, and the retime
+    flop's master resolves that midpoint to either side by corner (early at ss_hot). The filter then steps the
+    code at the first edge on a decision that the detector never took.
+    """
+    conditions = [f"v({DETECTOR}.early)=0", f"v({DETECTOR}.late)={{vdd}}", f"v({DETECTOR}.xretime.net6)={{vdd}}",
+                  f"v({DETECTOR}.xretime.net4)=0", f"v({DETECTOR}.xretime.net5)=0"]
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "late_start.spice"
+    path.write_text(".ic " + " ".join(conditions) + "\n")
+    return path
 
 
 def half_cycle_windows(ref, period):
@@ -133,23 +174,26 @@ def main():
     files = loop.cell_files("transistor")
 
     preset, params = presets(files, corner, folder)
+    files = [*files, late_start(folder)]
     first_edge, open_frequency = loop.first_reference_edge(files, corner, preset, folder, START_ERROR, SETTLE, SPAN, 1)
 
     # The loop deck reads the frequency differently from the block bench, so the code is corrected from the open
-    # run, and a second open run at that code places the reference.
-    correction = round((loop.TARGET - open_frequency) / preset["lsb"])
-    if correction:
-        preset["fine"] = min(511, max(0, preset["fine"] + correction))
-        first_edge, open_frequency = loop.first_reference_edge(files, corner, preset, folder / "corrected", START_ERROR,
-                                                               SETTLE, SPAN, 1)
+    # run. The corrected code scales the open run's edge times by the ratio of the frequencies, which places the
+    # reference to within about a picosecond without a second open run.
+    block_code = preset["fine"]
+    preset["fine"] = min(511, max(0, block_code + round((loop.TARGET - open_frequency) / preset["lsb"])))
+    correction = preset["fine"] - block_code
+    first_edge *= open_frequency / (open_frequency + correction * preset["lsb"])
     stop = first_edge + (CYCLES - 0.5) * loop.REFERENCE_PERIOD + 0.2e-9
     time, vectors = loop.simulate(files, corner, preset, folder / "closed", first_edge, stop, tank=True)
 
-    # The detector's threshold in the loop lies several ps from the block bench's, so both records are taken
-    # against the threshold that the transistors' own decisions bracket, and the model is given it.
+    # The detector's threshold in the loop lies several ps from the block bench's, and the detector repeats its
+    # last decision within its hysteresis. Both records are taken against the centre of its two thresholds,
+    # placed from the transistors' own decisions and the block bench's hysteresis, and the model is given both.
     part = loop.analog("transistor")
     rows = loop.filter_log(folder / "closed" / "filter.log")
-    ref, errors, early, (threshold, contradicting, bracket) = loop.phase_record(time, vectors, rows, part, corner.vdd)
+    ref, errors, early, _ = loop.phase_record(time, vectors, rows, part, corner.vdd)
+    threshold, contradicting, bracket = history_threshold(errors, early, params.hysteresis_s)
     feedback = measure.crossings(time, vectors[f"v({part.feedback})"], corner.vdd / 2, "rise")
     if len(ref) != CYCLES or len(rows) < CYCLES:
         raise SystemExit(f"tencycle: the run held {len(ref)} reference edges and {len(rows)} filter steps, not {CYCLES}")
@@ -182,6 +226,7 @@ def main():
     print(f"model_drift_khz = {drift / 1e3:.1f}")
     print(f"start_error_ps = {errors[0] * 1e12:.3f}")
     print(f"block_threshold_ps = {preset['threshold'] * 1e12:.3f}")
+    print(f"block_hysteresis_ps = {params.hysteresis_s * 1e12:.3f}")
     print(f"static_offset_ps = {threshold * 1e12:.3f}")
     print(f"threshold_bracket_ps = {bracket * 1e12:.3f}")
     print(f"contradicting_decisions = {contradicting}")

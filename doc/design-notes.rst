@@ -352,9 +352,15 @@ A start from a saved mid-oscillation state was tried and dropped, because .ic pu
    * - The tencycle bench did not run at ss_hot with an intermediate version of the clock path. In its open run count7 rose at 10.3 ns and fell at 19.1 ns, about 1.1 ns a count against 0.5 ns, at trim 25.
      - Not found. With the final cells the quad bench's clock path counts correctly at ss_hot at trims 11 and 29 (run outside signoff), and the tencycle bench runs at ss_hot in the CI run.
      - None needed with the final cells.
-   * - The tencycle bench's model and transistors differ by 36.1 % at ss_hot in the CI run (step_agreement missed), against 1.8 % at tt and 2.9 % at ff_cold.
-     - In the first cycle the transistors' phase error moves +2.4 ps where the model's moves -4.8 ps, and the records then stay 5 to 9 ps apart. The cause is not found.
-     - Open.
+   * - The tencycle bench's model and transistors differ by 36.1 % at ss_hot in the CI run (step_agreement missed), against 1.8 % at tt and 2.9 % at ff_cold. In the first cycle the transistors' phase error moves +2.4 ps where the model's moves -4.8 ps.
+     - With the reference held low the operating point leaves the detector's SR latch at its midpoint (0.56 V on both outputs at ss_hot), and the retime flop resolves it to early at ss_hot only, so the filter stepped the code to 300 at the first edge where the model, which starts late, stepped it to 333.
+     - The bench starts the latch and the retime flop late by .ic. ss_hot then gave 36.8 %: the first cycle agreed (+6.84 against +7.45 ps) and the records split later.
+   * - After that, the transistors ran 0.6 to 1.4 ps a cycle ahead of the model at ss_hot.
+     - vbn and the tank's common mode recover from the oscillator's start with a time constant of about 10 ns at ss_hot, and the frequency was still 0.84 MHz short at the 23 ns start, while the model takes its offset from the first half cycle. Centring the start kick on the running common mode did not help.
+     - The run starts after 36 ns, and to pay for it the reference is placed by scaling the first open run's edges to the corrected frequency instead of a second open run (within 0.3 to 0.7 ps of what the second run gave). 14.8 % at ss_hot and 2.1 % at tt, but 37.6 % at ff_cold.
+   * - ff_cold then missed on one decision, early at +2.57 ps after early decisions where the transistors had decided late at +2.45 ps after late ones.
+     - The detector repeats its last decision within its hysteresis (4.8, 6.2 and 3.2 ps at tt, ss_hot and ff_cold on the bbpd block bench), which the model's detector lacked.
+     - The model's detector carries the hysteresis measured by the same bench at the corner, and both records are measured against one threshold from the transistors' decisions after late ones. step_agreement 2.14, 12.25 and 3.11 % at tt, ss_hot and ff_cold (``signoff sim signoff/konquad.toml tencycle --corner C``), 14.5, 13.9 and 16.4 CPU-minutes, above the plan's 14 at tt and ff_cold because of the longer settling. The rest at ss_hot is about 90 kHz of settling still left at 39 ns and about 60 kHz of error in the model's fine slope over 32 codes.
    * - The settle bench's drift was 5.16 ps at ss_hot with the earlier cells, and in the CI run it is 3.57 ps at tt with a hold error of 12.64 ps (lock_settle and lock_settle_settled missed at tt, met at ss_hot and ff_cold). One earlier tt run gave 6.43 ps of hold error.
      - The same mechanism as loop attempt 1: the hold depends on the phase and code error left at the shift.
      - The handoff below. The settle bench now meets both rows at every corner.

@@ -226,7 +226,11 @@ The bench prints the largest phase error over the last 16 cycles (hold_error_ps)
 
 Every corner is held by two shorter runs.
 The settle bench closes the loop around the behavioural oscillator and dividers of spice/behavioural.spice, fitted to the corner's block runs, with the transistor refbuf and bbpd and the RTL filter, started in the intermediate gear with its integral on, at least 40 ps of phase error and several LSB of frequency error, and runs through the handoff.
-The tencycle bench runs ten reference cycles of the whole transistor deck started in lock with about 10 ps of phase error, and the model from the same start with the detector threshold that the transistors' own decisions bracket, and compares count, correction signs and phase.
+The tencycle bench runs ten reference cycles of the whole transistor deck started in lock with about 10 ps of phase error, and the model from the same start, and compares count, correction signs and phase.
+The transistors start 36 ns after the oscillator, because vbn and the tank's common mode recover with a time constant of about 10 ns at ss_hot, and the detector's latch and retime flop start late by initial condition, which is the model's own start.
+With the reference held low the operating point leaves the latch at its midpoint, and the retime flop would resolve it by corner.
+One open run sets the code, and the reference is placed by scaling its edges to the corrected frequency.
+The detector repeats its last decision within a few ps of its threshold (4.8 ps at tt, 6.2 ps at ss_hot and 3.2 ps at ff_cold on the bbpd block bench), so the model's detector carries that hysteresis, and both records are measured against one threshold taken from the transistors' decisions after late ones, moved up by half the hysteresis.
 
 Logic
 -----
@@ -413,7 +417,7 @@ Phase-domain model
 The model (model/) steps once a reference edge.
 Between edges it integrates the oscillator phase from the band, the fine code and bb_prop in the form 1/f² = a - b·band - c·code + d·prop, which follows the switched capacitance.
 The divider runs at half the oscillator while the detuning from its free-running frequency lies within its lock half-range, and free-runs at the free-running frequency of its trim code otherwise, so a divider out of lock shows in the count.
-The divide-by-16 gives count[7:0] and fb_clk from the divider phase, and the detector decides on fb_clk's level at the reference edge less its threshold, with its aperture as decision noise.
+The divide-by-16 gives count[7:0] and fb_clk from the divider phase, and the detector decides on fb_clk's level at the reference edge less its threshold, with its aperture as decision noise and its hysteresis (hysteresis_s, 0 unless a bench sets it) moving the threshold by half its width toward the last decision.
 bb_early is retimed at the falling reference edge, bb_prop follows it, and a code change reaches the tank one cycle after the decision, as built.
 Wherever the logic acts, the model drives the RTL itself through cocotb on Icarus (model/closed_loop.py with konquad_logic, model/filter_loop.py with kq_loop_filter alone).
 

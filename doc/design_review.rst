@@ -206,8 +206,8 @@ The landed loop was read as netlists and waveforms, and its lock was rerun from 
    * - R2
      - At a fixed code the phase slope changed over the first 50 to 100 ns of the loop run, so the open-loop run that set the preset measured an oscillator that had not settled.
      - serious
-     - The node is vbn, which the oscillator's start pulls by about 2.3 mV, now loaded by about 8 pF of divider mirror gates. Its time constant was not shortened, and the loop and tencycle benches read the oscillator after 18 ns. Listed as slow-bias-node.
-     - Loop bench (attempt 3 in the design notes), tencycle bench (step_agreement 2.8 % at tt and 2.9 % at ff_cold).
+     - The node is vbn, which the oscillator's start pulls by about 2.3 mV, now loaded by about 8 pF of divider mirror gates. Its time constant was not shortened. The loop bench reads the oscillator after 18 ns at tt, and the tencycle bench starts after 36 ns, because at ss_hot vbn and the tank's common mode recover with a time constant of about 10 ns. Listed as slow-bias-node.
+     - Loop bench (attempt 3 in the design notes), tencycle bench (starts after 36 ns, step_agreement 2.1, 12.3 and 3.1 % at tt, ss_hot and ff_cold).
    * - R3
      - The divider ran in its static regime, holding lock over the whole 2 to 8 GHz search, so the trim hardly mattered and no Adler fit could be made from search bounds.
      - serious

@@ -46,8 +46,10 @@ class Params:
     lock_center_offset_hz: float = 0.0
     calibrated_trim: int = 17
 
-    # detector
+    # detector, whose threshold lies hysteresis_s / 2 after threshold_s after an early decision and as far before
+    # it after a late one
     threshold_s: float = 28e-12
+    hysteresis_s: float = 0.0
     aperture_s: float = 0.0
     # bb_early as the logic samples it: the StrongARM decision this many reference cycles back, and its sign
     decision_delay_cycles: int = 0
@@ -105,6 +107,7 @@ class Plant:
         self.start_s = 0.0
         self.phase = 0.0
         self.controls = Controls()
+        self.early = 0
         self.locked = False
         self.adler_offset = 0.0
         # (start, stop, phase at start, rate) of each advance, kept for HISTORY_S
@@ -218,11 +221,11 @@ class Plant:
 
     def decide(self, ref_edge_s):
         delay = self.params.decision_delay_cycles * self.params.reference_period_s
-        threshold = ref_edge_s + self.params.threshold_s - delay
+        threshold = ref_edge_s + self.params.threshold_s - delay + self.params.hysteresis_s * (self.early - 0.5)
         if self.params.aperture_s > 0:
             threshold += self.random.normal(0.0, self.params.aperture_s)
-        early = self.fb_level(threshold)
-        return early if self.params.polarity > 0 else 1 - early
+        self.early = self.fb_level(threshold)
+        return self.early if self.params.polarity > 0 else 1 - self.early
 
     def phase_error_s(self, ref_edge_s):
         threshold = ref_edge_s + self.params.threshold_s

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -87,3 +89,79 @@ def test_divider_params_between_measured_trims():
     assert free[9] == 1.85e9 and free[16] == 2.1e9
     assert free[14] == pytest.approx(2.025e9)
     assert free[0] == 1.8e9 and free[31] == 2.1e9
+
+
+
+def subcircuit(text, name):
+    """Device lines of one subcircuit, each split into words."""
+    body = text.lower().split(f".subckt {name} ", 1)[1].split(".ends", 1)[0]
+    return [line.split() for line in body.splitlines()[1:] if line[:1] in ("x", "m")]
+
+
+def input_of(devices, output):
+    gates = {words[2] for words in devices if words[1] == output}
+    assert len(gates) == 1, f"{output} is not driven by one inverter"
+    return gates.pop()
+
+
+def test_late_start_holds_bb_early_low(tmp_path):
+    from konquad import spice
+
+    text = tencycle.late_start(tmp_path).read_text()
+    conditions = dict(re.findall(r"v\(([\w.]+)\)=(\S+)", text))
+    assert text.startswith(".ic ") and len(conditions) == 5
+    analog = (tencycle.ROOT / "spice" / "konquad_analog.spice").read_text()
+    assert tencycle.DETECTOR == "xa.xpd" and re.search(r"^xpd .* bbpd$", analog, re.M)
+
+    # every node is in bbpd or its retime flop
+    detector = subcircuit(spice.cell_netlists(["bbpd"])[0].read_text(), "bbpd")
+    retime = next(words for words in detector if words[0] == "xretime")
+    flop = subcircuit(spice.stdcells().read_text(), retime[-1])
+    for node in conditions:
+        path = node.removeprefix("xa.xpd.").split(".")
+        devices = flop if path[0] == "xretime" else detector
+        assert any(path[-1] in words[1:] for words in devices), node
+
+    # bb_early is the flop's q, two inverters after net5, which starts low
+    assert retime[1] == "bb_early" and input_of(flop, input_of(flop, "q")) == "net5"
+    assert conditions["xa.xpd.xretime.net5"] == "0" and conditions["xa.xpd.early"] == "0"
+
+
+def test_history_threshold_brackets_the_decisions_after_late_ones():
+    # the early decision at +2.6 ps follows early ones, so only the bracket from -3 to +1 ps counts
+    errors = np.array([10, 5, 1, -3, -8, -4, -1, 2.6, 7, 3]) * 1e-12
+    early = [0, 0, 0, 1, 1, 1, 1, 1, 0]
+    centre, contradicting, bracket = tencycle.history_threshold(errors, early, 6e-12)
+    assert centre == pytest.approx(2e-12) and bracket == pytest.approx(4e-12) and contradicting == 0
+    assert tencycle.history_threshold(errors, early, 0.0)[0] == pytest.approx(-1e-12)
+
+
+def test_history_threshold_takes_the_start_as_late():
+    # the late decision at -6 ps follows an early one and is left out
+    errors = np.array([-1, -6, 3, 8]) * 1e-12
+    centre, contradicting, bracket = tencycle.history_threshold(errors, [1, 0, 0], 4e-12)
+    assert centre == pytest.approx(3e-12) and bracket == pytest.approx(4e-12) and contradicting == 0
+
+
+@pytest.mark.parametrize("errors, early", [([10e-12, 5e-12, 1e-12], [0, 0, 0]), ([10e-12, 5e-12], [0, 0, 1]),
+                                           ([10e-12, -5e-12, 1e-12], [0, 2, 1])])
+def test_history_threshold_needs_both_signs_after_late_decisions(errors, early):
+    with pytest.raises(ValueError):
+        tencycle.history_threshold(errors, early, 4e-12)
+
+
+def test_model_detector_repeats_its_last_decision():
+    import math
+
+    from model.plant import Controls, Params, Plant
+
+    params = Params(hysteresis_s=6e-12)
+    plant = Plant(params)
+    plant.advance(100e-9, Controls(coarse=8, fine=round(params.code_for(8, 4e9)), trim=17))
+    rise = plant.time_of(16 * math.ceil((plant.phase_at(60e-9) - 8) / 16) + 8)
+
+    # within 3 ps of the centre the last decision is repeated, from a late start
+    errors = (-4e-12, 2e-12, 4e-12, -2e-12, -4e-12)
+    references = [rise - params.threshold_s - error for error in errors]
+    assert [plant.decide(reference) for reference in references] == [1, 1, 0, 0, 1]
+    assert plant.phase_error_s(references[1]) == pytest.approx(2e-12, abs=1e-15)
