@@ -23,8 +23,10 @@ def simulate(folder, cases=None):
         sys.exit("logic: Icarus Verilog (iverilog, vvp) is not on PATH")
     results = folder / "checks.jsonl"
     results.unlink(missing_ok=True)
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
+    # The runner hands the simulator this process's path. This file's own folder would shadow the model package
+    # with benches/model.py, so the root goes first and the folder is dropped, whatever PYTHONPATH holds.
+    here = Path(__file__).resolve().parent
+    sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != here]
 
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl" / name for name in SOURCES], hdl_toplevel=TOP, build_dir=folder,

@@ -66,9 +66,9 @@ Behaviour
 After reset the logic waits for 64 reference cycles, settles the bias for 1 µs, trims the divider with the
 oscillator off, starts the oscillator, searches the band, checks that the divider follows it, and acquires through
 three gears.
-lock rises after two tracking windows pass, 10.8 to 13.9 µs after reset in the model's cold starts.
+lock rises after two tracking windows pass, 10.8 to 12.4 µs after reset in the model's cold starts.
 A loss of reference asserts lor within 4 fb_clk cycles, drops lock and freezes every code.
-When the reference returns the loop relocks from the held codes within 3.4 to 3.9 µs over the model's sweep, or
+When the reference returns the loop relocks from the held codes within 3.3 to 3.5 µs over the model's sweep, or
 recalibrates if the codes were not held from a completed lock.
 cal_fail is set, and the loop left open, when a calibration ends at an end of its range without reaching the target
 or when the divider's count stops.
@@ -154,14 +154,14 @@ and device noise, never figures of a noiseless run.
    * - lock_time, worst cold start
      - at most 20 µs
      - 12.0
-     - 13.9
+     - 12.4
      - 10.8
      - model, model driving the RTL
    * - relock_time, worst relock from held codes
      - at most 4 µs
-     - 3.64
-     - 3.88
-     - 3.42
+     - 3.39
+     - 3.50
+     - 3.32
      - model, model driving the RTL
    * - lock_hold_model, largest phase error after lock, noiseless
      - at most 10 ps
@@ -169,15 +169,15 @@ and device noise, never figures of a noiseless run.
      - 0.50
      - 0.91
      - model, model driving the RTL
-   * - lock_tt, largest phase error over the last 16 of 40 cycles
+   * - lock_tt, largest phase error over the last 16 of 72 cycles
      - at most 10 ps
-     - 6.60
+     - 3.38
      -  
      -  
      - loop, schematic, whole loop
    * - lock_tt_settled, net drift over those cycles
      - at most 3 ps
-     - 5.04, missed
+     - 3.90, missed
      -  
      -  
      - loop, schematic, whole loop
@@ -195,15 +195,15 @@ and device noise, never figures of a noiseless run.
      - loop, schematic
    * - lock_settle, largest phase error after the handoff
      - at most 10 ps
-     - 12.64, missed
-     - 6.68
-     - 8.45
+     - 1.83
+     - 2.10
+     - 0.93
      - settle, behavioural oscillator and dividers fitted to schematic runs, transistor detector
    * - lock_settle_settled, net drift
      - at most 3 ps
-     - 3.57, missed
-     - 1.28
-     - 1.14
+     - 1.07
+     - 1.04
+     - 0.73
      - settle, as above
    * - lock_count, cycles a reference cycle off 32
      - 0
@@ -219,13 +219,13 @@ and device noise, never figures of a noiseless run.
      - tencycle, schematic, whole loop
    * - step_agreement, model against transistors
      - at most 20 %
-     - 1.8
-     - 36.1, missed
-     - 2.9
+     - 2.1
+     - 12.3
+     - 3.1
      - tencycle, schematic and model
    * - logic_bench, failed checks
      - 0
-     - 1 of 210, missed
+     - 0
      -  
      -  
      - logic, RTL in Icarus around the typical model

@@ -468,6 +468,9 @@ Release 0.2: model and logic
    * - The first .ci/run of this release failed: under the detector fault every model bench run stopped with "No module named 'model.fit'; 'model' is not a package", so the fault caught nothing.
      - signoff runs a fault's copy with the project root already on PYTHONPATH, so benches/model.py skipped its own insert of the root, and its own folder, first on the path, shadowed the model package with the script itself.
      - The script puts the root first and drops its own folder from the path, whatever PYTHONPATH holds. The next .ci/run caught the fault (lock_time 30 us at the run limit).
+   * - The first .ci/run after the logic_bench row was met ended SIGNOFF FAIL: under the logic_slip fault the logic bench stopped with "No module named 'model.fit'; 'model' is not a package", so the fault caught nothing.
+     - The same shadowing as the detector fault's: with the project root already on PYTHONPATH, benches/logic.py did not put the root first, the runner handed the simulator a path with benches/ ahead of it, and benches/model.py shadowed the model package.
+     - benches/logic.py puts the root first and drops its own folder, whatever PYTHONPATH holds. On a patched copy with PYTHONPATH set the bench then fails 5 checks, and 0 on the clean tree.
    * - At ff_cold no cold start locked (model bench): the trim search set cal_fail at its first step.
      - The first binary trial, trim 16, ran the divider at 3.18 GHz (fb_clk about 199 MHz), where the fb_clk toggle aliases against the reference and the count aliases above 2.875 GHz, so the window was void.
      - The trim search climbs through codes 1, 2, 4, 8 and 16 while the divider is below target, bisects between the last two, and takes the nearer code. trim resets to 1. ff_cold locks in 10.76 us (model bench), and the search takes up to 2.9 us at ss_hot.

@@ -53,26 +53,27 @@ the jitter rows are model estimates from simulated sensitivities and device nois
 | ref_spur | at most -40 dBc | -47.7 | -49.4 | -47.1 | spur, schematic driven by the model's sequence |
 | jitter, 10 kHz to 40 MHz at ck0 | at most 1.5 ps (1.2 stretch) | 0.75 | 0.61 | 1.05 | jitter, model estimate |
 | bandwidth, tracking jitter transfer | at most 12.5 MHz | 5.2 | 4.5 | 5.9 | jitter, model |
-| lock_time, worst cold start | at most 20 µs | 12.0 | 13.9 | 10.8 | model, model driving the RTL |
-| relock_time, worst relock from held codes | at most 4 µs | 3.64 | 3.88 | 3.42 | model, model driving the RTL |
+| lock_time, worst cold start | at most 20 µs | 12.0 | 12.4 | 10.8 | model, model driving the RTL |
+| relock_time, worst relock from held codes | at most 4 µs | 3.39 | 3.50 | 3.32 | model, model driving the RTL |
 | lock_hold_model, largest phase error after lock, noiseless | at most 10 ps | 0.71 | 0.50 | 0.91 | model, model driving the RTL |
-| lock_tt, largest phase error over the last 16 of 40 cycles | at most 10 ps | 6.60 | | | loop, schematic, whole loop |
-| lock_tt_settled, net drift over those cycles | at most 3 ps | 5.04, missed | | | loop, schematic, whole loop |
+| lock_tt, largest phase error over the last 16 of 72 cycles | at most 10 ps | 3.38 | | | loop, schematic, whole loop |
+| lock_tt_settled, net drift over those cycles | at most 3 ps | 3.90, missed | | | loop, schematic, whole loop |
 | power, closed loop | at most 90 mW (60 stretch) | 9.82 mW | | | loop, schematic |
 | prop_sign, wrong signs of dco_prop | 0 | 0 (+137.5 kHz from early to late) | | | loop, schematic |
-| lock_settle, largest phase error after the handoff | at most 10 ps | 12.64, missed | 6.68 | 8.45 | settle, behavioural oscillator and dividers fitted to schematic runs, transistor detector |
-| lock_settle_settled, net drift | at most 3 ps | 3.57, missed | 1.28 | 1.14 | settle, as above |
+| lock_settle, largest phase error after the handoff | at most 10 ps | 1.83 | 2.10 | 0.93 | settle, behavioural oscillator and dividers fitted to schematic runs, transistor detector |
+| lock_settle_settled, net drift | at most 3 ps | 1.07 | 1.04 | 0.73 | settle, as above |
 | lock_count, cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | tencycle, schematic, whole loop |
 | lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | tencycle, schematic, whole loop |
-| step_agreement, model against transistors | at most 20 % | 1.8 | 36.1, missed | 2.9 | tencycle, schematic and model |
-| logic_bench, failed checks | 0 | 1 of 210, missed | | | logic, RTL in Icarus around the typical model |
+| step_agreement, model against transistors | at most 20 % | 2.1 | 12.3 | 3.1 | tencycle, schematic and model |
+| logic_bench, failed checks | 0 | 0 | | | logic, RTL in Icarus around the typical model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 | flow_setup, flow_hold, flow_violations | | not built | | | the OpenROAD flow comes in release 1.0 |
 
 The divider runs in its static regime, so it holds lock from the 2.0 GHz bound of the div bench's search upward
-and the low figure is a bound, not an edge (see *Design notes*). The planted faults band_slip (caught by osc_low) and
-detector_slip (caught by lock_time) are caught; logic_slip is caught on a patched copy outside signoff, but the
-logic_bench row already fails by one listed check, so signoff cannot count it.
+and the low figure is a bound, not an edge (see *Design notes*). The three planted faults are caught: band_slip by
+osc_low, detector_slip by lock_time and logic_slip by logic_bench. lock_tt_settled is missed because the detector
+repeats its last decision within about 4.8 ps of its threshold, so the tracking limit cycle swings slowly across
+that band (see *Design notes*, Handoff to tracking).
 
 ## Set-up and use
 
@@ -85,7 +86,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, netlists the cells, builds the RTL, and runs the closed loop on transistors at tt through `signoff sim signoff/konquad.toml loop --corner tt`, printing its cycle-by-cycle phase error and its figures (about 37 minutes, most of it on one core) |
+| `make loop` | installs the Python packages, netlists the cells, builds the RTL, and runs the closed loop on transistors at tt through `signoff sim signoff/konquad.toml loop --corner tt`, printing its cycle-by-cycle phase error and its figures (about 50 minutes, most of it on one core) |
 | `make check` | the same set-up, then the tests (`pytest tests`), then `signoff run` whole on each configuration in `signoff/`, then the pending list. `.ci/run` calls it. |
 
 Other targets: `make netlists`, `make rtl`, `make test`, `make signoff`, and `make crossings` (each block's shortest
