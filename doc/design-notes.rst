@@ -543,6 +543,19 @@ The sequencer's unit testbench (tests/rtl/tb_sequencer.sv) first hung in the tri
 CPU time of CI
 --------------
 
+The second landing of release 0.2 (the handoff, the relock turn near a rail and the tencycle start) ran ``.ci/run`` whole
+on a clean clone of commit 2a52e27, with the shared documents beside it and an empty HOME. It took 193.9 CPU-minutes
+(192.5 user and 1.4 system, bash's times for the shell's children) and 62 minutes of wall time on 8 cores, within the
+200 CPU-minutes, and ended SIGNOFF OPEN with three of three faults caught. The longer loop bench (72 cycles) sets the
+wall time. The benches' own figures, in CPU-minutes at tt, ss_hot and ff_cold: loop 54.2 at tt, tencycle 14.6, 13.5
+and 14.8, spur 5.3, 5.3 and 5.4, settle 3.9, 3.5 and 3.9, jitter 3.8, 3.7 and 3.8, model 3.2, 3.5 and 3.3, logic 1.0.
+The faults took 279 s of wall time. The first .ci/run of this landing, on commit 4b46159, ended SIGNOFF FAIL on the
+logic_slip fault's import error (Release 0.2: model and logic) after 70 minutes, and its benches' own figures ran
+10 to 50 % higher than these while more of them shared the machine (the loop 56.4, the model 3.8 to 4.9), so a sum
+of those figures had put the whole run at about 205 to 210 CPU-minutes before it was measured.
+
+The figures below are from the first landing of release 0.2.
+
 The whole ``.ci/run`` of release 0.2 on a clean clone (with the shared documents beside it and an empty HOME) took
 161.5 CPU-minutes (160.4 user and 1.2 system, the shell's children as bash's times reports them, and the same from
 /usr/bin/time) and 39.1 minutes of wall time on 8 cores, within the 200 CPU-minutes that a 2-core machine allows
