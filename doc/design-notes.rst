@@ -551,7 +551,7 @@ wall time. The benches' own figures, in CPU-minutes at tt, ss_hot and ff_cold: l
 and 14.8, spur 5.3, 5.3 and 5.4, settle 3.9, 3.5 and 3.9, jitter 3.8, 3.7 and 3.8, model 3.2, 3.5 and 3.3, logic 1.0.
 The faults took 279 s of wall time. The first .ci/run of this landing, on commit 4b46159, ended SIGNOFF FAIL on the
 logic_slip fault's import error (Release 0.2: model and logic) after 70 minutes, and its benches' own figures ran
-10 to 50 % higher than these while more of them shared the machine (the loop 56.4, the model 3.8 to 4.9), so a sum
+4 to 50 % higher than these while more of them shared the machine (the loop 56.4, the model 3.8 to 4.9), so a sum
 of those figures had put the whole run at about 205 to 210 CPU-minutes before it was measured.
 
 The figures below are from the first landing of release 0.2.
