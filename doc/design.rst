@@ -212,7 +212,7 @@ kq_handoff therefore starts the tracking gear with a step of 4 LSB on the code b
 Each stage hands the next a phase error within its limit cycle and a code error within its own integral's reach.
 Lock is declared only once this schedule has ended.
 A noiseless phase-domain sketch (``python3 scripts/handoff_sketch.py``, one or two cycles of latency, starts at the shift of up to ±15 ps and ±3 LSB) ends this schedule within 1.8 ps with at most 2.4 ps of drift over the last 16 cycles, where the earlier integral ramp alone (1/8 LSB halving to 1/32 every 32 cycles, no step on the code) left up to 32 ps and 8.9 ps.
-On transistors the settle bench at tt holds 1.83 ps with 1.07 ps of drift after this handoff, against 12.64 and 3.57 ps with the integral ramp alone.
+The settle bench at tt (schematic detector and reference buffer, behavioural oscillator and dividers fitted to schematic runs, in the CI run of this release) holds 1.83 ps with 1.07 ps of drift after this handoff, against 12.64 and 3.57 ps with the integral ramp alone in the CI run of the first landing.
 In the model's cold-start and relock sweeps the largest phase error after lock is below 1 ps at every corner (model bench, held_error_ps).
 
 Closed-loop bench on transistors
@@ -230,7 +230,7 @@ The tencycle bench runs ten reference cycles of the whole transistor deck starte
 The transistors start 36 ns after the oscillator, because vbn and the tank's common mode recover with a time constant of about 10 ns at ss_hot, and the detector's latch and retime flop start late by initial condition, which is the model's own start.
 With the reference held low the operating point leaves the latch at its midpoint, and the retime flop would resolve it by corner.
 One open run sets the code, and the reference is placed by scaling its edges to the corrected frequency.
-The detector repeats its last decision within a few ps of its threshold (4.8 ps at tt, 6.2 ps at ss_hot and 3.2 ps at ff_cold on the bbpd block bench), so the model's detector carries that hysteresis, and both records are measured against one threshold taken from the transistors' decisions after late ones, moved up by half the hysteresis.
+The detector repeats its last decision within a few ps of its threshold (4.8 ps at tt, 6.2 ps at ss_hot and 3.2 ps at ff_cold, schematic, from the bbpd block bench's runs that the tencycle bench makes), so the model's detector carries that hysteresis, and both records are measured against one threshold taken from the transistors' decisions after late ones, moved up by half the hysteresis.
 
 Logic
 -----
