@@ -2,7 +2,7 @@ PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: setup netlists rtl build loop test signoff check crossings clean
+.PHONY: setup netlists rtl layout build loop test signoff check crossings clean
 
 setup:
 	$(PYTHON) scripts/setup.py
@@ -13,7 +13,10 @@ netlists:
 rtl:
 	$(PYTHON) scripts/build_rtl.py
 
-build: netlists rtl
+layout: netlists
+	$(PYTHON) scripts/layout.py
+
+build: netlists rtl layout
 
 loop: setup build
 	$(PYTHON) scripts/loop_tt.py

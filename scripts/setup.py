@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-IMPORTS = {"numpy": "numpy", "scipy": "scipy", "matplotlib": "matplotlib", "pytest": "pytest", "cocotb": "cocotb"}
+IMPORTS = {"numpy": "numpy", "scipy": "scipy", "matplotlib": "matplotlib", "pytest": "pytest", "cocotb": "cocotb",
+           "klayout": "klayout"}
 
 
 def main():
@@ -14,7 +15,7 @@ def main():
     missing = [name for name in wanted if importlib.util.find_spec(IMPORTS.get(name, name)) is None]
     if missing:
         subprocess.run([sys.executable, "-m", "pip", "install", "--quiet", *missing], check=True)
-    for tool in ("ngspice", "xschem", "iverilog", "signoff"):
+    for tool in ("ngspice", "xschem", "magic", "iverilog", "signoff"):
         if subprocess.run(["sh", "-c", f"command -v {tool}"], capture_output=True).returncode != 0:
             sys.exit(f"setup: {tool} is not on PATH")
 
