@@ -28,18 +28,18 @@ C {lab_pin.sym} 760 0 0 0 {name=l14 lab=qp}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=A_eval}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vss}
 T {evaluate pair, gm for 2 ghz} 820 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MA5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MA5 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=in}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=ip}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=A_hold}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=vss}
-T {regenerative pair, under evaluate} 1080 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MA6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {regenerative pair, under evaluate. 1.2 lets the extracted trim reach 2 ghz at ss_hot with 25% to spare} 1080 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MA6 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=ip}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=in}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=A_hold}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vss}
-T {regenerative pair, under evaluate} 1340 40 0 0 0.2 0.2 {}
+T {regenerative pair, under evaluate. 1.2 lets the extracted trim reach 2 ghz at ss_hot with 25% to spare} 1340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MA7 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=ip}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=load}
@@ -76,18 +76,18 @@ C {lab_pin.sym} 1280 200 0 0 {name=l46 lab=in}
 C {lab_pin.sym} 1320 230 0 1 {name=l47 lab=B_eval}
 C {lab_pin.sym} 1320 200 0 1 {name=l48 lab=vss}
 T {evaluate pair, gm for 2 ghz} 1340 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MB5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MB5 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l49 lab=qn}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=qp}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=B_hold}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vss}
-T {regenerative pair, under evaluate} 40 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=MB6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {regenerative pair, under evaluate. 1.2 lets the extracted trim reach 2 ghz at ss_hot with 25% to spare} 40 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=MB6 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 370 0 1 {name=l53 lab=qp}
 C {lab_pin.sym} 240 400 0 0 {name=l54 lab=qn}
 C {lab_pin.sym} 280 430 0 1 {name=l55 lab=B_hold}
 C {lab_pin.sym} 280 400 0 1 {name=l56 lab=vss}
-T {regenerative pair, under evaluate} 300 440 0 0 0.2 0.2 {}
+T {regenerative pair, under evaluate. 1.2 lets the extracted trim reach 2 ghz at ss_hot with 25% to spare} 300 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MB7 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 1 {name=l57 lab=qp}
 C {lab_pin.sym} 500 400 0 0 {name=l58 lab=load}
@@ -136,13 +136,13 @@ C {lab_pin.sym} 1060 600 0 1 {name=l84 lab=vss}
 T {tail bias diode, clock common mode} 1080 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=M4 l=6.5u w=0.5u ng=1 m=80 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 570 0 1 {name=l85 lab=load}
-C {lab_pin.sym} 1280 600 0 0 {name=l86 lab=vbn}
+C {lab_pin.sym} 1280 600 0 0 {name=l86 lab=vbl}
 C {lab_pin.sym} 1320 630 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1320 600 0 1 {name=l88 lab=vss}
 T {80 unit floor, code 0 above 1.15 ghz at ss_hot} 1340 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M5 l=6.5u w=0.5u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l89 lab=load}
-C {lab_pin.sym} -20 800 0 0 {name=l90 lab=vbn}
+C {lab_pin.sym} -20 800 0 0 {name=l90 lab=vbl}
 C {lab_pin.sym} 20 830 0 1 {name=l91 lab=segment0}
 C {lab_pin.sym} 20 800 0 1 {name=l92 lab=vss}
 T {7 units, long for a small unit} 40 840 0 0 0.2 0.2 {}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 280 800 0 1 {name=l96 lab=vss}
 T {segment switch, trim bit direct} 300 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=M7 l=6.5u w=0.5u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 770 0 1 {name=l97 lab=load}
-C {lab_pin.sym} 500 800 0 0 {name=l98 lab=vbn}
+C {lab_pin.sym} 500 800 0 0 {name=l98 lab=vbl}
 C {lab_pin.sym} 540 830 0 1 {name=l99 lab=segment1}
 C {lab_pin.sym} 540 800 0 1 {name=l100 lab=vss}
 T {14 units, long for a small unit} 560 840 0 0 0.2 0.2 {}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 800 800 0 1 {name=l104 lab=vss}
 T {segment switch, trim bit direct} 820 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=M9 l=6.5u w=0.5u ng=1 m=28 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 770 0 1 {name=l105 lab=load}
-C {lab_pin.sym} 1020 800 0 0 {name=l106 lab=vbn}
+C {lab_pin.sym} 1020 800 0 0 {name=l106 lab=vbl}
 C {lab_pin.sym} 1060 830 0 1 {name=l107 lab=segment2}
 C {lab_pin.sym} 1060 800 0 1 {name=l108 lab=vss}
 T {28 units, long for a small unit} 1080 840 0 0 0.2 0.2 {}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 1320 800 0 1 {name=l112 lab=vss}
 T {segment switch, trim bit direct} 1340 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M11 l=6.5u w=0.5u ng=1 m=56 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l113 lab=load}
-C {lab_pin.sym} -20 1000 0 0 {name=l114 lab=vbn}
+C {lab_pin.sym} -20 1000 0 0 {name=l114 lab=vbl}
 C {lab_pin.sym} 20 1030 0 1 {name=l115 lab=segment3}
 C {lab_pin.sym} 20 1000 0 1 {name=l116 lab=vss}
 T {56 units, long for a small unit} 40 1040 0 0 0.2 0.2 {}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 280 1000 0 1 {name=l120 lab=vss}
 T {segment switch, trim bit direct} 300 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=M13 l=6.5u w=0.5u ng=1 m=112 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 970 0 1 {name=l121 lab=load}
-C {lab_pin.sym} 500 1000 0 0 {name=l122 lab=vbn}
+C {lab_pin.sym} 500 1000 0 0 {name=l122 lab=vbl}
 C {lab_pin.sym} 540 1030 0 1 {name=l123 lab=segment4}
 C {lab_pin.sym} 540 1000 0 1 {name=l124 lab=vss}
 T {112 units, long for a small unit} 560 1040 0 0 0.2 0.2 {}
@@ -215,3 +215,15 @@ C {opin.sym} -300 -180 0 0 {name=p12 lab=ip}
 C {opin.sym} -300 -160 0 0 {name=p13 lab=in}
 C {opin.sym} -300 -140 0 0 {name=p14 lab=qp}
 C {opin.sym} -300 -120 0 0 {name=p15 lab=qn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1000 0 0 {name=M15 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1030 0 1 {name=l200 lab=vbl}
+C {lab_pin.sym} 1020 1000 0 0 {name=l201 lab=vbp}
+C {lab_pin.sym} 1060 970 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 1060 1000 0 1 {name=l203 lab=vdd}
+T {copies the bias cell's 50 ua pmos unit} 1080 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=M16 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 970 0 1 {name=l204 lab=vbl}
+C {lab_pin.sym} 1280 1000 0 0 {name=l205 lab=vbl}
+C {lab_pin.sym} 1320 1030 0 1 {name=l206 lab=vss}
+C {lab_pin.sym} 1320 1000 0 1 {name=l207 lab=vss}
+T {local mirror diode as the bias cell's, keeps 8 pf of unit gates off vbn} 1340 1040 0 0 0.2 0.2 {}
