@@ -252,8 +252,7 @@ def path_body(cells):
                   f"xbuf{phase} vdd 0 cmos{phase} ck{phase} phase_buf", f"xload{phase} vdd 0 tclk{phase} tspc_clkload"]
     lines += [f"xlane{phase} vdd 0 ck{phase} lane_sampler" for phase in (0, 90, 180, 270)]
     lines += [f"vref ref_src 0 pulse(0 {{vdd}} {REFERENCE_EDGE - 25e-12:.6e} 50p 50p 3.95n 8n)", "rref ref_src ref_in 50"]
-    for node, farad in (("ip", "8f"), ("in", "8f"), ("qp", "8f"), ("qn", "8f"), ("count7", "15f"), ("ref_buf", "10f"),
-                        ("bb_prop", "6f")):
+    for node, farad in (("count7", "15f"), ("ref_buf", "10f"), ("bb_prop", "6f")):
         lines.append(f"xwire_{node} {node} 0 cparasitic c={farad}")
     return lines
 

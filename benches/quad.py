@@ -25,7 +25,7 @@ VECTORS = [f"v(ck{phase})" for phase in PHASES] + [f"v(cmos{phase})" for phase i
 # The trim that the calibration's search picks at tt without mismatch (div bench). A search in each sample
 # would take a third of the bench's time, and in its static regime the divider holds 2 to 7.5 GHz at this
 # code, so the code sets its current and delay but not whether it holds.
-TRIM = 11
+TRIM = 4
 
 
 def default_cells():
@@ -44,7 +44,6 @@ def deck(cells=None, corner=spice.CORNERS["tt"], code=TRIM, peak=div.DRIVE_PEAK,
     lines += div.trim_sources(code)
     lines += div.drive_sources(INPUT, peak)
     lines.append("xdiv vddd 0 vbn vbp ckp ckn trim0 trim1 trim2 trim3 trim4 ip in qp qn div2_scl")
-    lines += [f"xwire{name} {name} 0 cparasitic c={div.WIRE_FARAD:g}" for name in div.OUTPUTS]
 
     # converters and their clock loads, wired as in konquad_analog
     for phase, (_, plus, minus) in zip(PHASES, div.CONVERTERS):

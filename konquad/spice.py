@@ -34,12 +34,17 @@ CELLS = ("bias_cgm", "dco_core", "dco_coarse", "dco_fine", "dco_prop", "div2_scl
          "tspc_div16", "tspc_clkload", "bbpd", "refbuf")
 
 
+# cells drawn in Magic, simulated from their extracted netlists
+DRAWN = ("div2_scl", "phase_buf")
+
+
 def cell_netlists(names=CELLS):
-    folder = ROOT / "build" / "netlists"
-    missing = [name for name in names if not (folder / f"{name}.spice").is_file()]
+    """Each cell's netlist outside signoff: extracted (make layout) where drawn, else the schematic's."""
+    paths = [ROOT / "build" / ("layout" if name in DRAWN else "netlists") / f"{name}.spice" for name in names]
+    missing = [path.relative_to(ROOT) for path in paths if not path.is_file()]
     if missing:
-        raise SimulationError(f"no netlist for {', '.join(missing)}; run make netlists")
-    return [folder / f"{name}.spice" for name in names]
+        raise SimulationError(f"no netlist {', '.join(map(str, missing))}; run make build")
+    return paths
 
 
 def bench_cells(names):

@@ -31,10 +31,6 @@ xref vdd vss ref_in ref_buf refbuf
 xpd vdd vss ref_buf count7 bb_early bb_prop bbpd
 
 * wire estimates between blocks
-xwire_ip ip vss cparasitic c=8f
-xwire_in in vss cparasitic c=8f
-xwire_qp qp vss cparasitic c=8f
-xwire_qn qn vss cparasitic c=8f
 xwire_fb count7 vss cparasitic c=15f
 xwire_ref ref_buf vss cparasitic c=10f
 xwire_prop bb_prop vss cparasitic c=6f

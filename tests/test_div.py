@@ -139,7 +139,8 @@ def test_search_order_all_above_measures_code_zero():
 
 def test_find_trim_takes_the_nearer_code(monkeypatch):
     frequencies = {code: 1.5e9 + 30e6 * code for code in range(32)}
-    monkeypatch.setattr(div, "free_running", lambda cells, corner, code, folder, stop, step: {"frequency": frequencies[code]})
+    monkeypatch.setattr(div, "free_running",
+                        lambda cells, corner, code, folder, stop, step, loads: {"frequency": frequencies[code]})
     # 2.0 GHz lies between code 16 (1.98 GHz) and 17 (2.01 GHz), nearer 17
     assert div.find_trim(folder="/tmp/unused")[0] == 17
     frequencies.update({code: 1.5e9 + 30e6 * code - 12e6 for code in range(32)})

@@ -45,9 +45,6 @@ SEARCH_STEPS = 5
 CONVERTERS = (("ck0", "ip", "in"), ("ck90", "qp", "qn"), ("ck180", "in", "ip"), ("ck270", "qn", "qp"))
 OUTPUTS = ("ip", "in", "qp", "qn")
 
-# route from the divider to the converters, as estimated in konquad_analog
-WIRE_FARAD = 8e-15
-
 
 def default_cells():
     return spice.bench_cells(["bias_cgm", "div2_scl", "cml2cmos", "tspc_clkload"])
@@ -67,8 +64,9 @@ def drive_sources(frequency, peak, ramp=1e-9):
     return lines
 
 
-def common(cells, corner, code):
-    """Bias, divider, loads and supplies shared by both decks."""
+def common(cells, corner, code, loads=None):
+    """Bias, divider, converters and supplies shared by both decks, with extra deck lines (loads) after them.
+    The drawn divider carries its own route to the converters."""
     cells = list(cells or default_cells())
     lines = [spice.header(corner)] + [f".include {path}" for path in cells]
 
@@ -76,12 +74,11 @@ def common(cells, corner, code):
     lines.append("xbias vdd 0 vdd vbn vbp bias_cgm")
     lines += trim_sources(code)
     lines.append("xdiv vddd 0 vbn vbp ckp ckn trim0 trim1 trim2 trim3 trim4 ip in qp qn div2_scl")
-    lines += [f"xwire{name} {name} 0 cparasitic c={WIRE_FARAD:g}" for name in OUTPUTS]
 
     for name, plus, minus in CONVERTERS:
         lines.append(f"x{name} vddl 0 vbn {plus} {minus} {name} t{name} cml2cmos")
         lines.append(f"xclock{name} vddl 0 t{name} tspc_clkload")
-    return lines
+    return lines + list(loads or [])
 
 
 def finish(lines, corner, stop, step, vectors, output):
@@ -93,9 +90,10 @@ def finish(lines, corner, stop, step, vectors, output):
     return "\n".join(lines) + "\n"
 
 
-def free_running_deck(cells=None, corner=spice.CORNERS["tt"], code=16, stop=8e-9, step=5e-12, output="waves.txt"):
+def free_running_deck(cells=None, corner=spice.CORNERS["tt"], code=16, stop=8e-9, step=5e-12, output="waves.txt",
+                      loads=None):
     """Oscillator stopped: the clock nodes sit on the tank at its common mode."""
-    lines = ["* konquad divider, free-running"] + common(cells, corner, code)
+    lines = ["* konquad divider, free-running"] + common(cells, corner, code, loads)
     lines += ["vcommon tankcm 0 {vdd/2}"]
     for side in ("ckp", "ckn"):
         lines += [f"l{side} {side} tankcm {TANK_HENRY}", f"c{side} {side} tankcm {TANK_FARAD}",
@@ -104,19 +102,19 @@ def free_running_deck(cells=None, corner=spice.CORNERS["tt"], code=16, stop=8e-9
 
 
 def driven_deck(cells=None, corner=spice.CORNERS["tt"], code=16, frequency=4.0e9, peak=DRIVE_PEAK,
-                stop=None, step=None, output="waves.txt"):
+                stop=None, step=None, output="waves.txt", loads=None):
     """Oscillator running: a differential sine behind the tank's resistance, 1 ns amplitude ramp."""
     step = step or 1 / (50 * frequency)
     stop = stop or INPUT_CYCLES / frequency
-    lines = ["* konquad divider, driven"] + common(cells, corner, code) + drive_sources(frequency, peak)
+    lines = ["* konquad divider, driven"] + common(cells, corner, code, loads) + drive_sources(frequency, peak)
     return finish(lines, corner, stop, step, ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(ckp)", "v(ckn)", "i(vdivider)"],
                   output)
 
 
-def free_running(cells=None, corner=spice.CORNERS["tt"], code=16, folder=None, stop=8e-9, step=5e-12):
+def free_running(cells=None, corner=spice.CORNERS["tt"], code=16, folder=None, stop=8e-9, step=5e-12, loads=None):
     """Free-running frequency of I (Hz), its swing and the divider's power. 0 Hz if it does not oscillate."""
     folder = Path(folder or RUNS / f"free_{corner.name}_{code}")
-    spice.run(free_running_deck(cells, corner, code, stop, step), folder)
+    spice.run(free_running_deck(cells, corner, code, stop, step, loads=loads), folder)
     time, node = waves.read(folder / "waves.txt", ["v(ip)", "v(in)", "i(vdivider)"])
     start = stop / 2
     edges = measure.differential_crossings(time, node["v(ip)"], node["v(in)"], "rise")
@@ -160,11 +158,12 @@ def lock_state(edges, input_frequency, start, stop):
     return result
 
 
-def driven(cells=None, corner=spice.CORNERS["tt"], code=16, frequency=4.0e9, folder=None, peak=DRIVE_PEAK):
+def driven(cells=None, corner=spice.CORNERS["tt"], code=16, frequency=4.0e9, folder=None, peak=DRIVE_PEAK,
+           loads=None):
     """Whether I follows the input at half its frequency over the last third of the run, and the I to Q spacing."""
     folder = Path(folder or RUNS / f"driven_{corner.name}_{code}_{frequency / 1e6:.0f}")
     stop = INPUT_CYCLES / frequency
-    spice.run(driven_deck(cells, corner, code, frequency, peak, stop), folder)
+    spice.run(driven_deck(cells, corner, code, frequency, peak, stop, loads=loads), folder)
     time, node = waves.read(folder / "waves.txt", ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(ckp)", "i(vdivider)"])
     start = stop * 2 / 3
     i_edges = measure.differential_crossings(time, node["v(ip)"], node["v(in)"], "rise")
@@ -221,14 +220,15 @@ def search_order(below, top=31):
         bit -= 1
 
 
-def find_trim(cells=None, corner=spice.CORNERS["tt"], target=TARGET, folder=None, stop=8e-9, step=5e-12):
+def find_trim(cells=None, corner=spice.CORNERS["tt"], target=TARGET, folder=None, stop=8e-9, step=5e-12,
+              loads=None):
     """The calibration's own search with the oscillator stopped (search_order), then the nearer of the last code
     below the target and the one above it. Returns (code, {code: frequency})."""
     folder = Path(folder or RUNS / f"trim_{corner.name}")
     measured = {}
 
     def below(code):
-        measured[code] = free_running(cells, corner, code, folder / f"code{code}", stop, step)["frequency"]
+        measured[code] = free_running(cells, corner, code, folder / f"code{code}", stop, step, loads)["frequency"]
         return measured[code] <= target
 
     result, _ = search_order(below)
