@@ -77,14 +77,23 @@ def detector_thresholds(files, corner, folder):
 def history_threshold(errors, early, hysteresis):
     """Centre of the detector's two thresholds in a run that starts late. The one after a late decision is
     bracketed by the decisions that follow a late one, and the one after an early decision lies hysteresis
-    later. Returns (centre, contradicting decisions, bracket width) as measure.decision_threshold does."""
+    later, so a decision that follows an early one narrows that bracket by its error less the hysteresis
+    wherever it falls inside. Returns (centre, contradicting decisions, bracket width) as
+    measure.decision_threshold does, the contradictions and width of the narrowed bracket."""
     early = np.asarray(early)
     errors = np.asarray(errors, dtype=float)
     if errors.size < early.size:
         raise ValueError(f"{early.size} decisions for {errors.size} phase errors")
+    errors = errors[:early.size]
     after_late = np.concatenate(([True], early[:-1] == 0))
-    low, contradicting, bracket = measure.decision_threshold(errors[:early.size][after_late], early[after_late])
-    return low + hysteresis / 2, contradicting, bracket
+    middle, contradicting, bracket = measure.decision_threshold(errors[after_late], early[after_late])
+    low, high = middle - bracket / 2, middle + bracket / 2
+
+    # a late decision after an early one puts the threshold below its shifted error, an early one above
+    for shifted, decision in zip(errors[~after_late] - hysteresis, early[~after_late]):
+        if low < shifted < high:
+            low, high = (shifted, high) if decision else (low, shifted)
+    return (low + high) / 2 + hysteresis / 2, contradicting, high - low
 
 
 def presets(files, corner, folder):

@@ -143,6 +143,21 @@ def test_history_threshold_takes_the_start_as_late():
     assert centre == pytest.approx(3e-12) and bracket == pytest.approx(4e-12) and contradicting == 0
 
 
+def test_history_threshold_narrowed_by_decisions_after_early_ones():
+    # late at +0.96 ps after early ones puts the threshold after a late decision below 0.96 - 3.174 ps
+    errors = np.array([10.55, 5.65, 0.84, -4.02, -9.71, -4.24, 0.96, 5.89, 1.39]) * 1e-12
+    centre, contradicting, bracket = tencycle.history_threshold(errors, [0, 0, 0, 1, 1, 1, 0, 0], 3.174e-12)
+    assert bracket == pytest.approx(1.806e-12) and contradicting == 0
+    assert centre == pytest.approx((-4.02e-12 - 2.214e-12) / 2 + 1.587e-12)
+
+    # early at -1 ps after an early one puts it above -1 - 2 ps
+    errors = np.array([5, 1, -3, -1, 4]) * 1e-12
+    centre, _, bracket = tencycle.history_threshold(errors, [0, 0, 1, 1], 2e-12)
+    assert bracket == pytest.approx(4e-12) and centre == pytest.approx(0.0, abs=1e-18)
+    centre, _, bracket = tencycle.history_threshold(errors, [0, 0, 1, 1], 0.5e-12)
+    assert bracket == pytest.approx(2.5e-12) and centre == pytest.approx(-0.25e-12 + 0.25e-12)
+
+
 @pytest.mark.parametrize("errors, early", [([10e-12, 5e-12, 1e-12], [0, 0, 0]), ([10e-12, 5e-12], [0, 0, 1]),
                                            ([10e-12, -5e-12, 1e-12], [0, 2, 1])])
 def test_history_threshold_needs_both_signs_after_late_decisions(errors, early):

@@ -137,7 +137,7 @@ def run_offsets(cells=None, corner=spice.CORNERS["tt"], folder=RUNS / "offsets",
 
 
 def run_aperture(cells=None, corner=spice.CORNERS["tt"], folder=RUNS / "aperture", shift=0.0, history=HISTORY,
-                 low=-60e-12, high=120e-12, points=8, runs=4):
+                 low=-60e-12, high=120e-12, points=8, runs=3):
     """Threshold offset by multisection: each run tries points offsets inside the bracket, each test cycle
     after a cycle at the given history offset, so the previous decision is fixed."""
     vdd = corner.vdd
