@@ -245,7 +245,25 @@ and device noise, never figures of a noiseless run.
 Power by block at tt, from schematic block benches rather than the loop run: the oscillator core draws about 4 mW
 (osc block bench, release 0.1 cells), the divider 1.1 to 1.2 mW and the four converters with their phase buffers
 4.5 to 4.8 mW (quad bench). The loop run's 9.82 mW holds every block, the lane samplers excluded.
-The area is not given, because no block is drawn yet.
+Area of the drawn cells, from their layouts (``signoff run signoff/divider.toml``, figures CELL.area_um2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Copies
+     - Size
+     - Area
+   * - div2_scl
+     - 1
+     - 58.4 x 85.5 µm
+     - 4993 µm²
+   * - phase_buf
+     - 4
+     - 5.8 x 12.0 µm
+     - 69.6 µm² each, 278 µm² in all
+
+The other blocks are not drawn, and the area of the whole IP is not given yet.
 
 Plots
 -----
@@ -262,7 +280,10 @@ Plots
 
 .. image:: lock_tt.png
 
+.. image:: layout.png
+
 The tuning curves come from the osc bench's runs at each corner (``python3 scripts/plots.py --tuning``), the phase
 noise by source from the jitter bench's method at tt (``python3 scripts/phase_noise_plot.py``, model estimate), the
-divider's lock characteristics from ``python3 scripts/divider_plot.py --corner tt`` (schematic), and the lock
-transient from the release 0.1 closed-loop run (``python3 scripts/plots.py --loop FOLDER``, schematic).
+divider's lock characteristics from ``python3 scripts/divider_plot.py --corner tt`` (release 0.2 schematic, with the 1.5/0.13 regenerative pairs), and the lock
+transient from the release 0.1 closed-loop run (``python3 scripts/plots.py --loop FOLDER``, schematic), and the
+drawn divider (left) and phase buffer (right) from ``python3 scripts/plot_layout.py`` after ``make layout``.

@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each design failure met while building releases 0.1 and 0.2 is recorded here with its cause and its fix, with the
-bring-up of the closed loop and the CPU time of CI. Figures are from schematic simulations, or from the phase-domain
-model where a line says so, at tt unless a line says otherwise, and name the bench that made them.
+Each design failure met while building releases 0.1 to 0.3 is recorded here with its cause and its fix, with the
+bring-up of the closed loop and the CPU time of CI. Figures are from schematic simulations, or from the extracted
+layout or the phase-domain model where a line says so, at tt unless a line says otherwise, and name the bench that made them.
 
 Oscillator
 ----------
@@ -539,6 +539,102 @@ The dense sweeps took about 35 CPU-minutes outside CI.
 In about a third of relocks the first acquisition window after the slew still fails its span test while the integrator takes up the drift, which costs 64 cycles (0.51 us) and is most of the remaining spread.
 The sequencer's unit testbench (tests/rtl/tb_sequencer.sv) first hung in the trim search, because lor_event has no reset and stays unknown until lor rises; the watchdog asserts lor in reset, so only the testbench was affected, and it now asserts lor in reset.
 
+
+Release 0.3: layout of the divider and the phase buffers
+--------------------------------------------------------
+
+div2_scl and phase_buf are drawn by layout/div2_scl.tcl and layout/phase_buf.tcl in batch Magic with the kit's
+device generators, and signed with ``signoff run signoff/divider.toml``. The failures below were met while drawing
+them, each found by the kit's KLayout rules or by signoff's LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Metal2 minimum area (0.144 um2) failed on every gate contact of phase_buf.
+     - The generator places a 0.2 x 0.29 um Metal2 pad at both ends of the gate, and the unused one stands alone.
+     - Each device takes its gate contact on one side only (topc or botc).
+   * - M1.b failed between the gate pads of the two-finger inverters.
+     - The fingers' own gate pads lie 0.08 um apart at the 0.51 um finger pitch.
+     - conn_gates joins them into one pad.
+   * - M2.b failed by 2.5 nm next to the PMOS devices.
+     - The devices were centred by their cell bounds, which take in the well, so the PMOS diffusion sat 65 nm low.
+     - layout/common.tcl places each device by its drain label.
+   * - M2.b failed on the 0.5 um trim mirror units.
+     - The generator's Metal2 gate pad on a 0.5 um device sits 0.105 um from the strips.
+     - viagate 0, and the gates are joined on a Metal1 vbn spine.
+   * - Rppd.c failed on the bias resistors.
+     - The rppd generator's guard ring puts contacts within 0.2 um of the SalBlock.
+     - guard 0. The resistors sit in the substrate tap ring of the core.
+   * - Tap rows overlapped mirror rows, and trim1 and trim4 were shorted.
+     - A row step error in the mirror's loop, and two switches on adjacent rows.
+     - Tap columns at both row ends (LU.b holds), and each switch on a row of its own segment at least 2.5 um from the others.
+   * - The in to qn coupling was 2.1 fF, against 0.1 fF for the other quadrature pairs.
+     - The gate tracks lay in the order qp, qn, in, ip, so in and qn ran side by side.
+     - Tracks in the order in, ip, qp, qn with a 0.8 um gap in the middle, each as long as its mirror partner. Cross coupling is now 0.10 to 0.56 fF.
+   * - A free-running divider run took 16.3 CPU-s on the extracted netlist against 5.1 on the schematic.
+     - Magic extracts one device per finger, 325 in all, 297 of them the trim mirror's units.
+     - scripts/layout.py joins parallel fingers into one device with m (konquad/extracted.py), keeping every capacitor and the junction totals on each net. signoff matches that netlist with the schematic and checks that it holds Magic's capacitance.
+   * - ``signoff extract`` gave the old netlist after the layout changed.
+     - Once a configuration names the project's own extracted netlist, signoff takes that file in place of a fresh extraction.
+     - scripts/layout.py extracts through a configuration of its own in build/layout, which names none.
+   * - Without the 8 fF route estimate on each output, the schematic divider free-ran at 1.966 GHz at trim 0 at tt and 2.261 GHz at ff_cold (divhold bench, schematic), so the trim no longer reached 2.0 GHz from below.
+     - The estimate was most of the divider's output load. The drawn routes put it back: 8.2 to 8.8 fF of wiring on each output.
+     - The schematic is no longer simulated in the loop, and its figures are listed below beside the extracted ones.
+   * - On the extracted layout with the 1.5/0.13 regenerative pairs, trim 31 reached only 2.045 GHz at ss_hot and trim 0 gave 1.146 GHz, under the 1.15 GHz floor of the calibration's count.
+     - At ss_hot the frequency stops rising with tail current, and the regenerative pair holds each latch against its evaluate pair.
+     - Regenerative pairs of 1.2/0.13, redrawn with their drain ends in place. The extracted range now reaches 2.55 GHz at ss_hot and starts at 1.80 GHz at ff_cold, 27 % and 10 % clear of 2.0 GHz, and stays above 1.46 GHz at ss_hot.
+   * - After the oscillator started, its frequency rose by 4 MHz over 36 ns at ss_hot (3914.2 MHz at 4 to 8 ns, 3918.2 MHz at 36 to 40 ns, osc deck with the extracted divider), which made the tencycle bench wait 36 ns before its run.
+     - The trim mirror's 297 units put about 8 pF of gate on vbn, so the start's kick on vbn settled through the bias cell's 50 µA diode with a time constant of about 16 ns.
+     - The mirror takes its gates from a diode of its own in div2_scl (2/0.5, the bias cell's NMOS unit), fed by a copy of the bias cell's PMOS unit on vbp, so the units' gates and their 358 fF of wiring stay off vbn and the trim currents are unchanged. At ss_hot the frequency is now within 0.3 MHz of its final value from 4 ns on. At tt the tank's common mode still moves it by 1.2 MHz between 4 and 16 ns.
+   * - With vbn no longer loaded, the tencycle bench was run with an 18 ns start in place of 36 ns to save CPU time. step_agreement was 5.4, 25.0 and 43.3 % at tt, ss_hot and ff_cold (``signoff sim signoff/konquad.toml tencycle --corner C``), with a drift of -1390, -850 and -358 kHz between the model and the transistors.
+     - Not found. The osc deck settles fast at ss_hot, so the rest of the drift is in the loop deck, perhaps the tank's common mode or the detector's first cycles.
+     - The start stays at 36 ns.
+   * - With the drawn divider the tencycle bench missed step_agreement at ff_cold (44.2 %, against 2.15 % at tt and 13.9 % at ss_hot). At cycle 6 the transistors decided late at +0.96 ps after early decisions, where the model repeated early, and the records split.
+     - The threshold was bracketed only by decisions that follow a late one, 4.9 ps wide at ff_cold, and the model placed the threshold after an early decision 0.6 ps above that error.
+     - Decisions that follow an early one narrow the bracket by their error less the hysteresis (benches/tencycle.py, history_threshold). The bracket is 1.0, 4.0 and 2.1 ps at tt, ss_hot and ff_cold, and step_agreement 3.31, 14.09 and 1.88 % (``signoff sim signoff/konquad.toml tencycle --corner C``, extracted divider and phase buffers). The detector's aperture search now takes three runs of eight points (a bracket of 0.25 ps) in place of four to save CPU time.
+
+Free-running frequency at trim 0 and trim 31 in GHz, and the trim that the calibration's search picks (div bench,
+``signoff sim signoff/konquad.toml div --corner C``, with ``--schematic`` for the schematic rows):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Divider
+     - tt
+     - ss_hot
+     - ff_cold
+   * - schematic with the 8 fF estimates, regenerative pair 1.5 (release 0.2)
+     - 1.391 to 2.456, trim 11
+     - 1.153 to 2.038, trim 29
+     - 1.663 to 3.336, trim 2
+   * - extracted, regenerative pair 1.5 (first drawing)
+     - 1.341 to 2.420
+     - 1.146 to 2.045
+     - 1.565 to 3.224
+   * - schematic without estimates, regenerative pair 1.2
+     - 2.362 to 4.850, trim 0
+     - 2.155 to 3.621, trim 0
+     - not measured: lock held at the 10 GHz search bound
+   * - extracted, regenerative pair 1.2
+     - 1.601 to 3.398, trim 4
+     - 1.462 to 2.552, trim 5
+     - 1.798 to 4.531, trim 1
+   * - extracted, regenerative pair 1.2, mirror on its own diode (release 0.3)
+     - 1.607 to 3.399, trim 4
+     - 1.463 to 2.548, trim 5
+     - 1.805 to 4.530, trim 1
+
+The first drawing's figures come from free-running runs of the extracted netlist with the div bench's own deck. On
+the extracted layout at release 0.3 the divider holds from the 2.0 GHz search bound to 7.38, 6.06 and 7.94 GHz at tt,
+ss_hot and ff_cold. The wider range makes a trim step about 50 to 90 MHz, against 34 MHz before, which the static
+regime tolerates. The quadrature bench on the extracted layout (``signoff sim signoff/konquad.toml quad --corner tt``,
+20 seeds, bench trim 4) gave 1.61 to 9.52 ps, with a divider share of 1.02 to 6.07 ps and a converter share of 1.34
+to 8.34 ps, worse than the 8.15 ps of attempt 3, and quad_error stays pending after its three attempts.
 
 CPU time of CI
 --------------

@@ -10,7 +10,7 @@ A source-coupled-logic divide-by-2, run injection-locked, gives four phases at 2
 The IP is the analog top, konquad_analog, with every block on transistors, and the logic, konquad_logic, in SystemVerilog, which biases, trims, calibrates, acquires, declares lock, watches the reference and relocks.
 Every analog block is an xschem leaf cell, and the two levels above them (dco and konquad_analog) are hand-written SPICE.
 A phase-domain model in NumPy and SciPy, fitted at each corner to block simulations, drives the logic through cocotb to predict lock time, relock time, jitter and bandwidth.
-Release 0.2 is on schematics, and no block is drawn yet.
+Release 0.3 draws the divider (div2_scl) and the phase buffer (phase_buf) in Magic, and every bench simulates their extracted netlists. The other blocks are simulated from their schematics.
 
 ::
 
@@ -77,8 +77,8 @@ The coil and the tank wiring are the only parts of the loop outside the drawn ce
      - L, R, 2 C
    * - div2_scl
      - Two SCL latches with PMOS loads and NMOS clocked tails. The tank drives the tails through cmim with an rppd bias, so the clock common mode is the same with the oscillator running or stopped. trim0..trim4 set the free-running frequency.
-     - Clocked tail 3/0.13, twice the tail bias diode. Evaluate pair 2/0.13 for gm at 2 GHz, regenerative pair 1.5/0.13. Loads 3/0.2 against a 1.5/0.2 load diode, long for matching and short of the start condition's edge. Coupling cmim of 19 fF and 20 kΩ gate bias. Trim current from 0.5/6.5 units of vbn, a floor of 80 units and switched segments of 7, 14, 28, 56 and 112, so that the range brackets 2.0 GHz at every corner with the output routes in place.
-     - 30 MOS, 2 rppd, 2 cmim
+     - Clocked tail 3/0.13, twice the tail bias diode. Evaluate pair 2/0.13 for gm at 2 GHz, regenerative pair 1.2/0.13, weak enough that the extracted trim range reaches 2.0 GHz at ss_hot with 25 % to spare. Loads 3/0.2 against a 1.5/0.2 load diode, long for matching and short of the start condition's edge. Coupling cmim of 19 fF and 20 kΩ gate bias. Trim current from 0.5/6.5 units on a local 2/0.5 diode fed with 50 µA from vbp, a floor of 80 units and switched segments of 7, 14, 28, 56 and 112, so that the range brackets 2.0 GHz at every corner with the output routes in place.
+     - 32 MOS, 2 rppd, 2 cmim
    * - cml2cmos
      - Differential pair and AC-coupled inverters. Four copies (ip/in, qp/qn, in/ip, qn/qp). Each also drives a clock inverter (tclk) with a TSPC clock load.
      - Tail of 12 units (600 µA). 1.1 kΩ rppd loads keep a 0.66 V swing with twice the edge rate. A 75 fF cmim couples into an inverter of 4.5 and 3 at 0.18 µm, self-biased at its trip point through a 0.15/0.5 feedback gate pair. Second inverter 8 and 4, output inverter 9 and 6 with 2 fingers, all wide for threshold matching. Clock inverter 4.5 and 3 with 2 fingers.
@@ -112,8 +112,9 @@ The detector compares fb with its own complement, made by a local inverter whose
 In the detector's aperture run at tt (schematic), the decision threshold lies about 28 ps after the reference edge.
 This is a static phase offset, and the loop takes it up.
 
-div2_scl has a vbp port, which is not used inside the cell.
-Its loads are biased from its own trim current.
+div2_scl biases its trim mirror from a diode of its own, fed from vbp by a copy of the bias cell's PMOS unit, so the
+mirror's 8 pF of unit gates stay off vbn, which sets the oscillator's tail current. Its vbn port is not used inside the
+cell. Its loads are biased from its own trim current.
 
 dco_coarse also holds the fixed 0.85 pF differential cmim, to keep every tank device in a drawn cell.
 
@@ -126,6 +127,45 @@ The majority equals count4 in every legal state.
 Enumeration of the counter's next-state logic over its 240 illegal states gives a worst recovery of 13 clocks.
 
 The SCL divider and its injection locking follow Floyd, "A CMOS Wireless Interconnect System for Multigigahertz Clock Distribution", sections 4.2 and 4.3.
+
+Layout
+------
+
+div2_scl and phase_buf are drawn in Magic by one script each (layout/div2_scl.tcl, layout/phase_buf.tcl), which place
+the kit's generated devices and draw the wiring at fixed coordinates. ``make layout`` runs them in batch Magic, writes
+build/layout/CELL.gds, adds the EXTBlock layer that Magic leaves off the rppd resistors, and extracts each cell
+through ``signoff extract`` (capacitance only). The extracted netlist has one device for each finger, 327 in the divider,
+so the build joins parallel fingers into one device with m (36 devices in the divider) and keeps every wiring capacitor
+(build/layout/CELL.spice). Both signoff/konquad.toml and signoff/divider.toml name that netlist, and signoff checks
+that it matches the schematic and holds Magic's capacitance. Outside signoff, konquad/spice.py takes the same files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 48
+
+   * - Cell
+     - Size
+     - Area
+     - Floor plan
+   * - div2_scl
+     - 58.4 x 85.5 µm
+     - 4993 µm²
+     - The latch core in a column at the left, latch A (I) mirrored into latch B (Q) about the column's centre line, with the coupling capacitors, the bias resistors and the bias devices below it. The trim mirror fills the right: 62 rows of up to five 0.5/6.5 units, each segment's rows interleaved about the middle of the array, with a Metal4 lane for each segment and the switches at the right end. The mirror's own diode and its PMOS feed sit between the core and the array.
+   * - phase_buf
+     - 5.8 x 12.0 µm
+     - 69.6 µm²
+     - Two inverters, NMOS row below and PMOS row above in one well, substrate and well taps under the vss and vdd rails.
+
+The clock enters both latches symmetrically: each coupling capacitor feeds its clock track at the track's middle, 1.7
+µm from each of its two tails. ip, in, qp and qn leave the core on Metal4 to pins on the top edge, about 30 µm each,
+the route to the converters, and each line is as long as its mirror partner. The extracted wiring on each output is
+8.2 to 8.8 fF (to ground and neighbours), the two lines of a mirror pair within 1.6 to 3.4 %, and the clock nodes carry
+3.5 and 3.6 fF. Coupling between the quadrature outputs is 0.10 to 0.56 fF. Of the divider's 600 fF of wiring, the mirror's
+gate net takes 361 fF.
+
+The route estimates that the drawing now covers are gone from the decks: the 8 fF on each divider output in
+konquad_analog, the div, quad and jitter benches. The lane sampler's 10 fF of clock wire stays, because the sampler
+and its route belong to the PHY.
 
 Frequency plan and sign conventions
 -----------------------------------

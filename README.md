@@ -6,9 +6,9 @@ SG13G2 at 1.2 V. An integer-N bang-bang digital PLL locks a 4.000 GHz LC oscilla
 2.0 GHz, hands four 2.000 GHz phases (ck0, ck90, ck180, ck270) to the lanes' quarter-rate samplers, and a TSPC
 divide-by-16 closes the loop. The logic biases the blocks, trims the divider, finds the oscillator's band, acquires
 through three gears, declares lock, watches for loss of lock and of the reference, freezes the codes and relocks
-from them. Release 0.2 has every analog block on transistors (schematic, no block drawn yet), the logic in
-SystemVerilog, and a phase-domain model fitted at each corner that predicts lock time, relock time, jitter and
-bandwidth.
+from them. Release 0.3 has every analog block on transistors, the divider and the phase buffers drawn in Magic and
+simulated from their extracted layouts, the logic in SystemVerilog, and a phase-domain model fitted at each corner
+that predicts lock time, relock time, jitter and bandwidth.
 
 ```
                  +--------------- konquad_logic (ref_clk through a clock gate) ---------------+
@@ -77,22 +77,23 @@ that band (see *Design notes*, Handoff to tracking).
 
 ## Set-up and use
 
-The project needs the machine's own tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem,
-Icarus Verilog 13, Yosys, Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb, and `signoff`, the project's
-sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
+The project needs the machine's own tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic,
+Icarus Verilog 13, Yosys, Python 3 with NumPy, SciPy, Matplotlib, pytest, cocotb and the klayout module, and
+`signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
 that failed is on the pending list, and this release ends `SIGNOFF OPEN`.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, netlists the cells, builds the RTL, and runs the closed loop on transistors at tt through `signoff sim signoff/konquad.toml loop --corner tt`, printing its cycle-by-cycle phase error and its figures (about 50 minutes, most of it on one core) |
+| `make loop` | installs the Python packages, netlists the cells, builds the RTL, draws and extracts the layouts, and runs the closed loop on transistors at tt through `signoff sim signoff/konquad.toml loop --corner tt`, printing its cycle-by-cycle phase error and its figures (about 50 minutes, most of it on one core) |
 | `make check` | the same set-up, then the tests (`pytest tests`), then `signoff run` whole on each configuration in `signoff/`, then the pending list. `.ci/run` calls it. |
 
-Other targets: `make netlists`, `make rtl`, `make test`, `make signoff`, and `make crossings` (each block's shortest
+Other targets: `make netlists`, `make rtl`, `make layout` (draws div2_scl and phase_buf in Magic into
+`build/layout/`, with their extracted netlists), `make test`, `make signoff`, and `make crossings` (each block's shortest
 bench at the crossings of the ranges, outside CI, recorded in `doc/crossings.rst`). One bench at one corner runs with
 `signoff sim signoff/konquad.toml BENCH --corner tt`. Plots are remade by `python3 scripts/plots.py --tuning`,
-`python3 scripts/phase_noise_plot.py` and `python3 scripts/divider_plot.py`.
+`python3 scripts/phase_noise_plot.py`, `python3 scripts/divider_plot.py` and `python3 scripts/plot_layout.py`.
 
 ## Tree
 
@@ -100,11 +101,12 @@ bench at the crossings of the ranges, outside CI, recorded in `doc/crossings.rst
 |---|---|
 | `cells/` | xschem leaf cells (schematic and symbol), with the reason for each size beside the device |
 | `spice/` | the levels above the leaves (`dco.spice` with the coil's pi model, `konquad_analog.spice`) and the behavioural models |
+| `layout/` | the Magic scripts that draw div2_scl and phase_buf, and their shared drawing helpers |
 | `rtl/` | the logic in SystemVerilog, top `konquad_logic` |
 | `model/` | the phase-domain model, its fits to block runs, the cocotb harnesses that close the loop around the RTL, and the noise model |
-| `benches/` | the benches of `signoff/konquad.toml` (osc deck, bands, fine, div, quad, spur, jitter, model, settle, tencycle, loop, logic), block benches in `benches/blocks/`, the lane-sampler load and the co-simulation wrapper |
-| `konquad/` | the ngspice runner and the waveform measurements |
-| `scripts/` | netlisting, RTL build, plots, crossings, set-up and the sign-off driver |
-| `signoff/` | `konquad.toml`, the locked `konquad.limits.toml` and `divider.limits.toml` (included from release 0.3), and `pending` |
+| `benches/` | the benches of `signoff/konquad.toml` (osc deck, bands, fine, div, quad, spur, jitter, model, settle, tencycle, loop, logic) and of `signoff/divider.toml` (divhold), block benches in `benches/blocks/`, the lane-sampler load and the co-simulation wrapper |
+| `konquad/` | the ngspice runner, the waveform measurements and the joining of extracted fingers |
+| `scripts/` | netlisting, RTL build, layout build, plots, crossings, set-up and the sign-off driver |
+| `signoff/` | `konquad.toml` (every block, the loop, the model and the logic) and `divider.toml` (the drawn divider and phase buffers, DRC, LVS and div_hold), the locked `konquad.limits.toml` and `divider.limits.toml`, and `pending` |
 | `tests/` | tests of the measurements, fits, plant and RTL; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `doc/` | design (`design.rst`), datasheet, design review, design notes, crossings, and the plots |
