@@ -593,6 +593,9 @@ them, each found by the kit's KLayout rules or by signoff's LVS.
    * - With vbn no longer loaded, the tencycle bench was run with an 18 ns start in place of 36 ns to save CPU time. step_agreement was 5.4, 25.0 and 43.3 % at tt, ss_hot and ff_cold (``signoff sim signoff/konquad.toml tencycle --corner C``), with a drift of -1390, -850 and -358 kHz between the model and the transistors.
      - Not found. The osc deck settles fast at ss_hot, so the rest of the drift is in the loop deck, perhaps the tank's common mode or the detector's first cycles.
      - The start stays at 36 ns.
+   * - With the drawn divider the settle bench misses lock_settle_settled at ss_hot and ff_cold (3.76 and 3.21 ps of drift over the last 16 cycles, 2.46 ps at tt, in the first release 0.3 CI run), where release 0.2 met it at every corner.
+     - The handoff ends with the phase at +5.4 ps at ss_hot, where the detector keeps deciding late while the tracking integrator winds at 1/32 LSB a cycle, so the phase is still being pulled in when the run ends. It is the slow pull-in of lock_tt_settled, which the changed divider delay and trim reach at these corners too.
+     - Not mended in release 0.3, and listed in signoff/pending. The hold errors (1.47, 3.18 and 2.56 ps) meet lock_settle.
    * - With the drawn divider the tencycle bench missed step_agreement at ff_cold (44.2 %, against 2.15 % at tt and 13.9 % at ss_hot). At cycle 6 the transistors decided late at +0.96 ps after early decisions, where the model repeated early, and the records split.
      - The threshold was bracketed only by decisions that follow a late one, 4.9 ps wide at ff_cold, and the model placed the threshold after an early decision 0.6 ps above that error.
      - Decisions that follow an early one narrow the bracket by their error less the hysteresis (benches/tencycle.py, history_threshold). The bracket is 1.0, 4.0 and 2.1 ps at tt, ss_hot and ff_cold, and step_agreement 3.31, 14.09 and 1.88 % (``signoff sim signoff/konquad.toml tencycle --corner C``, extracted divider and phase buffers). The detector's aperture search now takes three runs of eight points (a bracket of 0.25 ps) in place of four to save CPU time.
