@@ -6,7 +6,8 @@ An integer-N bang-bang digital PLL locks a 4.000 GHz LC oscillator to a 125 MHz 
 injection-locked source-coupled-logic divide-by-2 gives four 2.000 GHz phases to the lanes' quarter-rate samplers.
 Its logic starts the IP from reset: it biases the blocks, trims the divider, finds the band, acquires, declares lock,
 and relocks from held codes after a loss of reference.
-This is release 0.2, on schematics at three corners.
+This is release 0.3 at three corners, with the divider and the phase buffers drawn and simulated from their
+extracted layouts, and the other blocks from their schematics.
 The design is described in *konquad design*, and its failures and fixes in *Design notes*.
 
 Operating conditions
@@ -76,8 +77,10 @@ or when the divider's count stops.
 Results
 -------
 
-Every figure comes from the sign-off run of this release's CI on a clean clone, and says whether it is from the
-schematic or the model.
+Every figure comes from the sign-off runs of this release's CI on a clean clone, and says whether it is from the
+extracted layout, the schematic or the model. A source marked extracted is a bench in which the drawn divider or
+phase buffers are the block under test, and one marked schematic is a bench of other blocks that carries the
+extracted divider as a load.
 ngspice's devices are silent in transient, so the jitter figures are model estimates from simulated sensitivities
 and device noise, never figures of a noiseless run.
 
@@ -93,136 +96,148 @@ and device noise, never figures of a noiseless run.
      - Bench, source
    * - osc_low, lowest frequency (band 0, fine 0)
      - at most 3.90 GHz
-     - 3.700
-     - 3.598
-     - 3.796
+     - 3.704
+     - 3.601
+     - 3.797
      - osc, schematic
    * - osc_high, highest frequency (band 15, fine 511)
      - at least 4.10 GHz
-     - 4.279
-     - 4.189
-     - 4.351
+     - 4.284
+     - 4.193
+     - 4.356
      - osc, schematic
    * - osc_overlap, smallest overlap of adjacent bands
      - at least 30 %
-     - 49.7
-     - 35.5
-     - 60.9
+     - 47.2
+     - 33.9
+     - 59.7
      - bands, schematic
    * - osc_fine_step, largest one-code step
      - at most 250 kHz
-     - 172.5
-     - 144.1
-     - 207.2
+     - 170.0
+     - 142.0
+     - 206.9
      - fine, schematic
    * - fine LSB at 4.0 GHz (plan: 120 to 160 kHz)
      -  
-     - 139.4
-     - 126.4
-     - 155.8
+     - 136.8
+     - 123.9
+     - 153.7
      - fine, schematic
    * - div_lock_low, div_lock_high at the searched trim
      - 3.90 and 4.10 GHz
-     - 2.0 (search bound) to 7.56, trim 11
-     - 2.0 to 6.25, trim 29
-     - 2.0 to 7.75, trim 2
-     - div, schematic
+     - 2.0 (search bound) to 7.38, trim 4
+     - 2.0 to 6.06, trim 5
+     - 2.0 to 7.94, trim 1
+     - div, extracted
+   * - divider free-running range, trim 0 to 31
+     - brackets 2.0 GHz, above 1.15 GHz
+     - 1.607 to 3.399
+     - 1.463 to 2.548
+     - 1.805 to 4.530
+     - div, extracted
+   * - div_hold, inputs of 3.90, 4.00 and 4.10 GHz not held
+     - 0
+     - 0, trim 4
+     - 0, trim 5
+     - 0, trim 1
+     - divhold, extracted divider and phase buffers
    * - quad_error, 20 mismatch seeds, untrimmed
      - at most 3 ps
-     - 0.94 to 8.15, missed
+     - 1.60 to 11.84, missed
      -  
      -  
-     - quad, schematic
+     - quad, extracted divider and phase buffers
    * - ref_spur
      - at most -40 dBc
-     - -47.7
-     - -49.4
-     - -47.1
+     - -46.0
+     - -47.9
+     - -45.4
      - spur, schematic driven by the model's sequence
    * - jitter, 10 kHz to 40 MHz at ck0
      - at most 1.5 ps (1.2 stretch)
-     - 0.75
-     - 0.61
-     - 1.05
+     - 0.70
+     - 0.62
+     - 0.98
      - jitter, model estimate
    * - bandwidth, tracking jitter transfer
      - at most 12.5 MHz
-     - 5.2
-     - 4.5
-     - 5.9
+     - 5.1
+     - 4.2
+     - 6.2
      - jitter, model
    * - lock_time, worst cold start
      - at most 20 µs
-     - 12.0
-     - 12.4
-     - 10.8
+     - 10.3
+     - 11.4
+     - 10.1
      - model, model driving the RTL
    * - relock_time, worst relock from held codes
      - at most 4 µs
-     - 3.39
+     - 3.41
      - 3.50
      - 3.32
      - model, model driving the RTL
    * - lock_hold_model, largest phase error after lock, noiseless
      - at most 10 ps
-     - 0.71
+     - 0.68
      - 0.50
-     - 0.91
+     - 0.90
      - model, model driving the RTL
    * - lock_tt, largest phase error over the last 16 of 72 cycles
      - at most 10 ps
-     - 3.38
+     - 1.02
      -  
      -  
-     - loop, schematic, whole loop
+     - loop, whole loop
    * - lock_tt_settled, net drift over those cycles
      - at most 3 ps
-     - 3.90, missed
+     - 0.68
      -  
      -  
-     - loop, schematic, whole loop
+     - loop, whole loop
    * - power, closed loop
      - at most 90 mW (60 stretch)
-     - 9.82 mW
+     - 9.76 mW
      -  
      -  
-     - loop, schematic
+     - loop, whole loop
    * - prop_sign, wrong signs of dco_prop
      - 0
-     - 0 (+137.5 kHz from early to late)
+     - 0 (+138.4 kHz from early to late)
      -  
      -  
-     - loop, schematic
+     - loop, whole loop
    * - lock_settle, largest phase error after the handoff
      - at most 10 ps
-     - 1.83
-     - 2.10
-     - 0.93
-     - settle, behavioural oscillator and dividers fitted to schematic runs, transistor detector
+     - 1.47
+     - 3.18
+     - 2.56
+     - settle, behavioural oscillator and dividers fitted to block runs, transistor detector
    * - lock_settle_settled, net drift
      - at most 3 ps
-     - 1.07
-     - 1.04
-     - 0.73
+     - 2.46
+     - 3.76, missed
+     - 3.21, missed
      - settle, as above
    * - lock_count, cycles a reference cycle off 32
      - 0
      - 0
      - 0
      - 0
-     - tencycle, schematic, whole loop
+     - tencycle, whole loop
    * - lock_sign, corrections of the wrong sign
      - 0
      - 0
      - 0
      - 0
-     - tencycle, schematic, whole loop
+     - tencycle, whole loop
    * - step_agreement, model against transistors
      - at most 20 %
-     - 2.1
-     - 12.3
-     - 3.1
-     - tencycle, schematic and model
+     - 3.3
+     - 14.1
+     - 1.9
+     - tencycle, whole loop and model
    * - logic_bench, failed checks
      - 0
      - 0

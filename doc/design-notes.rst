@@ -593,6 +593,9 @@ them, each found by the kit's KLayout rules or by signoff's LVS.
    * - With vbn no longer loaded, the tencycle bench was run with an 18 ns start in place of 36 ns to save CPU time. step_agreement was 5.4, 25.0 and 43.3 % at tt, ss_hot and ff_cold (``signoff sim signoff/konquad.toml tencycle --corner C``), with a drift of -1390, -850 and -358 kHz between the model and the transistors.
      - Not found. The osc deck settles fast at ss_hot, so the rest of the drift is in the loop deck, perhaps the tank's common mode or the detector's first cycles.
      - The start stays at 36 ns.
+   * - A signoff sim of the loop bench with the drawn divider, before the aperture search was cut to three runs, gave a hold error of 5.63 ps and 3.62 ps of drift (lock_tt_settled missed). The release 0.3 CI run gave 1.02 and 0.68 ps (met).
+     - The search's threshold moved the start, and the handoff then left the phase near zero instead of at +8 ps. The figure depends on where the handoff leaves the phase, as in loop attempts 1 to 4.
+     - None in release 0.3. The row is met in CI and has left signoff/pending, but it is not robust to the start.
    * - With the drawn divider the settle bench misses lock_settle_settled at ss_hot and ff_cold (3.76 and 3.21 ps of drift over the last 16 cycles, 2.46 ps at tt, in the first release 0.3 CI run), where release 0.2 met it at every corner.
      - The handoff ends with the phase at +5.4 ps at ss_hot, where the detector keeps deciding late while the tracking integrator winds at 1/32 LSB a cycle, so the phase is still being pulled in when the run ends. It is the slow pull-in of lock_tt_settled, which the changed divider delay and trim reach at these corners too.
      - Not mended in release 0.3, and listed in signoff/pending. The hold errors (1.47, 3.18 and 2.56 ps) meet lock_settle.
@@ -641,6 +644,22 @@ to 8.34 ps, worse than the 8.15 ps of attempt 3, and quad_error stays pending af
 
 CPU time of CI
 --------------
+
+The release 0.3 ``.ci/run`` on a clean clone of commit 004b30e (with the shared documents beside it and an empty HOME)
+ran for 81 minutes of wall time and ended SIGNOFF FAIL on konquad.toml for one reason: lock_tt_settled, listed in
+signoff/pending, was met in that run (0.68 ps), and signoff fails a pending row under which nothing fails. The row
+was removed afterwards, and that change has not been through CI. divider.toml ended SIGNOFF PASS, and four of four
+faults were caught (band_slip, detector_slip, logic_slip, and layout_slip by LVS). Because make stopped on the
+failure, .ci/run did not print its CPU times, and it now prints them on any exit. The benches' own figures, in
+CPU-minutes at tt, ss_hot and ff_cold: loop 64.9 at tt, tencycle 18.6, 17.8 and 20.2, spur 7.2, 7.4 and 7.2, jitter
+6.1, 6.7 and 6.7, settle 5.0, 4.7 and 5.0, model 5.1, 5.3 and 4.2, div 3.1, 3.3 and 2.9, logic 1.2, in all about 202.
+With the osc, bands, fine, quad and divhold benches, the faults (276 s of wall time), DRC, LVS, the layout build and
+the tests, the whole run is estimated at about 260 CPU-minutes, over the 200 allowed, and stands in signoff/pending.
+The same logic bench, whose code did not change, took 1.17 CPU-minutes against 0.97 in the release 0.2 CI, and one
+free-running divider run of the same deck took 6.75 CPU-s late in the session against 5.05 early in it, so the machine
+ran 20 to 35 % slower than for the release 0.2 measurement. The extracted netlists add about 2 % to a divider run,
+and the divider configuration adds about 6 CPU-minutes. An earlier run, of commit 9184c2f, was stopped when the settle bench's
+new miss showed, and its benches gave the same figures.
 
 The second landing of release 0.2 (the handoff, the relock turn near a rail and the tencycle start) ran ``.ci/run`` whole
 on a clean clone of commit 2a52e27, with the shared documents beside it and an empty HOME. It took 193.9 CPU-minutes

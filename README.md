@@ -32,55 +32,68 @@ ref_clk -> refbuf -> bbpd: StrongARM, SR latch, retime flop (falling ref edge)  
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/konquad.toml` of `.ci/run` on a clean clone of this release,
-at the corners tt (tt, 1.2 V, 25 °C), ss_hot (ss, 1.14 V, 125 °C, worst-case passives) and ff_cold (ff, 1.26 V,
--40 °C, best-case passives). Figures marked schematic are transistor simulations of the xschem cells with junction
-areas and estimated wire loads (no block is drawn yet, so none comes from an extracted layout). Figures marked model
-come from the phase-domain model, fitted by the same bench at the same corner to block simulations of the
-schematics, driving the RTL. ngspice's devices are silent in transient, so no closed-loop run gives random jitter:
-the jitter rows are model estimates from simulated sensitivities and device noise. Rows marked missed stand in
-`signoff/pending` with their reasons.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of this release (signoff/konquad.toml,
+and signoff/divider.toml for div_hold), at the corners tt (tt, 1.2 V, 25 °C), ss_hot (ss, 1.14 V, 125 °C, worst-case
+passives) and ff_cold (ff, 1.26 V, -40 °C, best-case passives). The divider (div2_scl) and the phase buffers
+(phase_buf) are drawn, and every bench simulates their extracted layouts; the other blocks are transistor simulations
+of the xschem cells with junction areas and estimated wire loads. A source marked extracted is a bench in which the
+drawn cells are the block under test, and one marked schematic is a bench of other blocks that carries the extracted
+divider as a load. Figures marked model come from the phase-domain model, fitted by the same bench at the same corner
+to block simulations, driving the RTL. ngspice's devices are silent in transient, so no closed-loop run gives random
+jitter: the jitter rows are model estimates from simulated sensitivities and device noise. Rows marked missed stand
+in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
-| osc_low, lowest frequency (band 0, fine 0) | at most 3.90 GHz | 3.700 | 3.598 | 3.796 | osc, schematic |
-| osc_high, highest frequency (band 15, fine 511) | at least 4.10 GHz | 4.279 | 4.189 | 4.351 | osc, schematic |
-| osc_overlap, smallest overlap of adjacent bands | at least 30 % | 49.7 | 35.5 | 60.9 | bands, schematic |
-| osc_fine_step, largest one-code step | at most 250 kHz | 172.5 | 144.1 | 207.2 | fine, schematic |
-| fine LSB at 4.0 GHz (plan: 120 to 160 kHz) | | 139.4 | 126.4 | 155.8 | fine, schematic |
-| div_lock_low, div_lock_high at the searched trim | 3.90 and 4.10 GHz | 2.0 (search bound) to 7.56, trim 11 | 2.0 to 6.25, trim 29 | 2.0 to 7.75, trim 2 | div, schematic |
-| quad_error, 20 mismatch seeds, untrimmed | at most 3 ps | 0.94 to 8.15, missed | | | quad, schematic |
-| ref_spur | at most -40 dBc | -47.7 | -49.4 | -47.1 | spur, schematic driven by the model's sequence |
-| jitter, 10 kHz to 40 MHz at ck0 | at most 1.5 ps (1.2 stretch) | 0.75 | 0.61 | 1.05 | jitter, model estimate |
-| bandwidth, tracking jitter transfer | at most 12.5 MHz | 5.2 | 4.5 | 5.9 | jitter, model |
-| lock_time, worst cold start | at most 20 µs | 12.0 | 12.4 | 10.8 | model, model driving the RTL |
-| relock_time, worst relock from held codes | at most 4 µs | 3.39 | 3.50 | 3.32 | model, model driving the RTL |
-| lock_hold_model, largest phase error after lock, noiseless | at most 10 ps | 0.71 | 0.50 | 0.91 | model, model driving the RTL |
-| lock_tt, largest phase error over the last 16 of 72 cycles | at most 10 ps | 3.38 | | | loop, schematic, whole loop |
-| lock_tt_settled, net drift over those cycles | at most 3 ps | 3.90, missed | | | loop, schematic, whole loop |
-| power, closed loop | at most 90 mW (60 stretch) | 9.82 mW | | | loop, schematic |
-| prop_sign, wrong signs of dco_prop | 0 | 0 (+137.5 kHz from early to late) | | | loop, schematic |
-| lock_settle, largest phase error after the handoff | at most 10 ps | 1.83 | 2.10 | 0.93 | settle, behavioural oscillator and dividers fitted to schematic runs, transistor detector |
-| lock_settle_settled, net drift | at most 3 ps | 1.07 | 1.04 | 0.73 | settle, as above |
-| lock_count, cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | tencycle, schematic, whole loop |
-| lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | tencycle, schematic, whole loop |
-| step_agreement, model against transistors | at most 20 % | 2.1 | 12.3 | 3.1 | tencycle, schematic and model |
+| osc_low, lowest frequency (band 0, fine 0) | at most 3.90 GHz | 3.704 | 3.601 | 3.797 | osc, schematic |
+| osc_high, highest frequency (band 15, fine 511) | at least 4.10 GHz | 4.284 | 4.193 | 4.356 | osc, schematic |
+| osc_overlap, smallest overlap of adjacent bands | at least 30 % | 47.2 | 33.9 | 59.7 | bands, schematic |
+| osc_fine_step, largest one-code step | at most 250 kHz | 170.0 | 142.0 | 206.9 | fine, schematic |
+| fine LSB at 4.0 GHz (plan: 120 to 160 kHz) | | 136.8 | 123.9 | 153.7 | fine, schematic |
+| div_lock_low, div_lock_high at the searched trim | 3.90 and 4.10 GHz | 2.0 (search bound) to 7.38, trim 4 | 2.0 to 6.06, trim 5 | 2.0 to 7.94, trim 1 | div, extracted |
+| divider free-running range, trim 0 to 31 | brackets 2.0 GHz, above 1.15 GHz | 1.607 to 3.399 | 1.463 to 2.548 | 1.805 to 4.530 | div, extracted |
+| div_hold, inputs of 3.90, 4.00 and 4.10 GHz not held | 0 | 0, trim 4 | 0, trim 5 | 0, trim 1 | divhold, extracted divider and phase buffers |
+| quad_error, 20 mismatch seeds, untrimmed | at most 3 ps | 1.60 to 11.84, missed | | | quad, extracted divider and phase buffers |
+| ref_spur | at most -40 dBc | -46.0 | -47.9 | -45.4 | spur, schematic driven by the model's sequence |
+| jitter, 10 kHz to 40 MHz at ck0 | at most 1.5 ps (1.2 stretch) | 0.70 | 0.62 | 0.98 | jitter, model estimate |
+| bandwidth, tracking jitter transfer | at most 12.5 MHz | 5.1 | 4.2 | 6.2 | jitter, model |
+| lock_time, worst cold start | at most 20 µs | 10.3 | 11.4 | 10.1 | model, model driving the RTL |
+| relock_time, worst relock from held codes | at most 4 µs | 3.41 | 3.50 | 3.32 | model, model driving the RTL |
+| lock_hold_model, largest phase error after lock, noiseless | at most 10 ps | 0.68 | 0.50 | 0.90 | model, model driving the RTL |
+| lock_tt, largest phase error over the last 16 of 72 cycles | at most 10 ps | 1.02 | | | loop, whole loop |
+| lock_tt_settled, net drift over those cycles | at most 3 ps | 0.68 | | | loop, whole loop |
+| power, closed loop | at most 90 mW (60 stretch) | 9.76 mW | | | loop, whole loop |
+| prop_sign, wrong signs of dco_prop | 0 | 0 (+138.4 kHz from early to late) | | | loop, whole loop |
+| lock_settle, largest phase error after the handoff | at most 10 ps | 1.47 | 3.18 | 2.56 | settle, behavioural oscillator and dividers fitted to block runs, transistor detector |
+| lock_settle_settled, net drift | at most 3 ps | 2.46 | 3.76, missed | 3.21, missed | settle, as above |
+| lock_count, cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | tencycle, whole loop |
+| lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | tencycle, whole loop |
+| step_agreement, model against transistors | at most 20 % | 3.3 | 14.1 | 1.9 | tencycle, whole loop and model |
 | logic_bench, failed checks | 0 | 0 | | | logic, RTL in Icarus around the typical model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 | flow_setup, flow_hold, flow_violations | | not built | | | the OpenROAD flow comes in release 1.0 |
 
 The divider runs in its static regime, so it holds lock from the 2.0 GHz bound of the div bench's search upward
-and the low figure is a bound, not an edge (see *Design notes*). The three planted faults are caught: band_slip by
-osc_low, detector_slip by lock_time and logic_slip by logic_bench. lock_tt_settled is missed because the detector
-repeats its last decision within about 4.8 ps of its threshold, so the tracking limit cycle swings slowly across
-that band (see *Design notes*, Handoff to tracking).
+and the low figure is a bound, not an edge (see *Design notes*). The four planted faults are caught: band_slip by
+osc_low, detector_slip by lock_time, logic_slip by logic_bench, and layout_slip (a via left out of the divider's
+clock_p feed) by LVS. lock_settle_settled is missed at ss_hot and ff_cold because the detector repeats its last
+decision within a few ps of its threshold, so the tracking gear pulls a phase error left by the handoff in slowly
+(see *Design notes*, Handoff to tracking and Release 0.3). lock_tt_settled, missed in release 0.2 for the same
+reason, is met in this run, because here the handoff left the phase near zero. The whole-loop rows (loop, tencycle) simulate every block
+on transistors, with the divider and phase buffers extracted.
+
+The CI run that made these figures ended `SIGNOFF FAIL` on signoff/konquad.toml only because lock_tt_settled
+still stood in signoff/pending although it was met; the row was removed after the run. Its CPU time was not printed,
+and is estimated at about 260 CPU-minutes, over the 200 allowed (see *Design notes*, CPU time of CI).
 
 ## Set-up and use
 
 The project needs the machine's own tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic,
 Icarus Verilog 13, Yosys, Python 3 with NumPy, SciPy, Matplotlib, pytest, cocotb and the klayout module, and
 `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
-that failed is on the pending list, and this release ends `SIGNOFF OPEN`.
+that failed is on the pending list. In this release's CI run signoff/divider.toml ended `SIGNOFF PASS`, and
+signoff/konquad.toml ended `SIGNOFF FAIL` on one stale pending row (lock_tt_settled, met in that run), which was
+removed after the run and has not been through CI since.
 
 Two commands do all the set-up on a fresh machine:
 
