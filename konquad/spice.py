@@ -64,6 +64,14 @@ def pdk_root():
     return Path(root)
 
 
+def kit_file(relative):
+    """A file of the kit under PDK_ROOT, such as a tool's set-up file."""
+    path = pdk_root() / KIT / relative
+    if not path.is_file():
+        raise SimulationError(f"PDK_ROOT holds no {KIT}/{relative}")
+    return path
+
+
 def stdcells():
     return pdk_root() / KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 

@@ -36,14 +36,19 @@ device MA8 sg13_lv_pmos {w 3 l 0.2 nf 1 topc 1 botc 0} -2.945 12.6
 device MB7 sg13_lv_pmos {w 3 l 0.2 nf 1 topc 1 botc 0} 1.545 12.6
 device MB8 sg13_lv_pmos {w 3 l 0.2 nf 1 topc 1 botc 0} 2.945 12.6
 
-# substrate tap under the core vss rail
-rect psd -7.0 0.1 7.0 0.6
-rect psc -6.9 0.2 6.9 0.5
-foreach u {-6.0 5.0} {
-    rect via1 $u 0.2 [expr {$u + 0.4}] 0.5
-    rect metal2 $u 0.2 [expr {$u + 1.0}] 0.5
-    rect via2 [expr {$u + 0.6}] 0.2 [expr {$u + 1.0}] 0.5
+# a tap row across the core, up to its rail through a via pair at each end
+proc tap {diffusion contact half bottom} {
+    rect $diffusion -$half $bottom $half [expr {$bottom + 0.5}]
+    rect $contact [expr {0.1 - $half}] [expr {$bottom + 0.1}] [expr {$half - 0.1}] [expr {$bottom + 0.4}]
+    foreach u {-6.0 5.0} {
+        rect via1 $u [expr {$bottom + 0.1}] [expr {$u + 0.4}] [expr {$bottom + 0.4}]
+        rect metal2 $u [expr {$bottom + 0.1}] [expr {$u + 1.0}] [expr {$bottom + 0.4}]
+        rect via2 [expr {$u + 0.6}] [expr {$bottom + 0.1}] [expr {$u + 1.0}] [expr {$bottom + 0.4}]
+    }
 }
+
+# substrate tap under the core vss rail
+tap psd psc 7.0 0.1
 rect metal3 -7.4 0.0 7.4 0.55
 
 # vss: tail sources
@@ -145,13 +150,7 @@ foreach x {-5.9 -2.945 -1.545 1.545 2.945 5.9} {
 
 # well and its tap under the vdd rail
 rect nwell -7.0 10.6 7.0 16.1
-rect nsd -6.7 15.2 6.7 15.7
-rect nsc -6.6 15.3 6.6 15.6
-foreach u {-6.0 5.0} {
-    rect via1 $u 15.3 [expr {$u + 0.4}] 15.6
-    rect metal2 $u 15.3 [expr {$u + 1.0}] 15.6
-    rect via2 [expr {$u + 0.6}] 15.3 [expr {$u + 1.0}] 15.6
-}
+tap nsd nsc 6.7 15.2
 
 # clock coupling capacitors under the core, fed at the middle of each clock track
 place C1 cap_cmim {w 3.5 l 3.5} -3.2 -3.6

@@ -1,7 +1,6 @@
 """Draw every layout/CELL.tcl in Magic into build/layout/CELL.gds, and extract it into build/layout/CELL.spice
 with its parallel fingers joined, the netlist that the benches simulate."""
 
-import os
 import shutil
 import subprocess
 import sys
@@ -11,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from konquad.extracted import NetlistError, merge_parallel  # noqa: E402
+from konquad.spice import SimulationError, kit_file  # noqa: E402
 
 LAYOUT = ROOT / "layout"
 OUT = ROOT / "build" / "layout"
@@ -33,11 +33,10 @@ EXTBLOCK = (111, 0)
 
 
 def rcfile():
-    root = os.environ.get("PDK_ROOT")
-    path = Path(root or "/nonexistent", "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc")
-    if not path.is_file():
-        sys.exit(f"layout: no Magic rc file for ihp-sg13g2 under PDK_ROOT={root}")
-    return path
+    try:
+        return kit_file("libs.tech/magic/ihp-sg13g2.magicrc")
+    except SimulationError as error:
+        sys.exit(f"layout: {error}")
 
 
 def draw(script, rc):

@@ -7,16 +7,19 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from konquad.spice import SimulationError, kit_file  # noqa: E402
+
 CELLS = ROOT / "cells"
 OUT = ROOT / "build" / "netlists"
 
 
 def rcfile():
-    root = os.environ.get("PDK_ROOT")
-    path = Path(root or "/nonexistent", "ihp-sg13g2/libs.tech/xschem/xschemrc")
-    if not path.is_file():
-        sys.exit(f"netlist: no xschemrc for ihp-sg13g2 under PDK_ROOT={root}")
-    return path
+    try:
+        return kit_file("libs.tech/xschem/xschemrc")
+    except SimulationError as error:
+        sys.exit(f"netlist: {error}")
 
 
 def netlist(schematic, rc):
