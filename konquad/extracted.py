@@ -93,9 +93,8 @@ def merge_parallel(text, models=("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos",
             junctions = {"ad": junctions["ad"] / 2, "pd": junctions["pd"] / 2, "as": junctions["ad"] / 2,
                          "ps": junctions["pd"] / 2}
         words = [name, drain, key[1], source, key[2], key[0]]
-        given = {key_ for member in members for key_ in JUNCTIONS if key_ in member[3]}
-        words += [f"{key_}={value:.6g}" for key_, value in junctions.items() if key_ in given or key_[0] + "s" in given
-                  or key_[0] + "d" in given]
+        if any(key_ in member[3] for member in members for key_ in JUNCTIONS):
+            words += [f"{key_}={value:.6g}" for key_, value in junctions.items()]
         words += [f"{key_}={value}" for key_, value in values.items()]
         words.append(f"m={count:g}")
         merged[index] = " ".join(words)
