@@ -257,10 +257,12 @@ and device noise, never figures of a noiseless run.
      -  
      - the OpenROAD flow comes in release 1.0
 
-Power by block at tt, from schematic block benches rather than the loop run: the oscillator core draws about 4 mW
-(osc block bench, release 0.1 cells), the divider 1.1 to 1.2 mW and the four converters with their phase buffers
-4.5 to 4.8 mW (quad bench). The loop run's 9.82 mW holds every block, the lane samplers excluded.
-Area of the drawn cells, from their layouts (``signoff run signoff/divider.toml``, figures CELL.area_um2):
+Power by block at tt, from block benches rather than the loop run: the oscillator core draws about 4 mW (osc block
+bench, release 0.1 cells, schematic), the divider 1.13 mW (div bench, extracted) and the four converters with their
+phase buffers 4.49 to 4.71 mW over the 20 seeds (quad bench, extracted divider and phase buffers), both in the release
+0.3 CI run. The loop run's 9.76 mW in the same CI run holds every block, the lane samplers excluded.
+Area of the drawn cells, from their layouts (``signoff run signoff/divider.toml`` in the release 0.3 CI run, figures
+CELL.area_um2):
 
 .. list-table::
    :header-rows: 1

@@ -575,7 +575,7 @@ them, each found by the kit's KLayout rules or by signoff's LVS.
    * - The in to qn coupling was 2.1 fF, against 0.1 fF for the other quadrature pairs.
      - The gate tracks lay in the order qp, qn, in, ip, so in and qn ran side by side.
      - Tracks in the order in, ip, qp, qn with a 0.8 um gap in the middle, each as long as its mirror partner. Cross coupling is now 0.10 to 0.56 fF.
-   * - A free-running divider run took 16.3 CPU-s on the extracted netlist against 5.1 on the schematic.
+   * - A free-running divider run took 16.3 CPU-s against 5.1 when the schematic's trim mirror was written as 297 single devices, as Magic extracts it (a scratch run of benches/blocks/div.py's free_running at tt, outside signoff).
      - Magic extracts one device per finger, 325 in all, 297 of them the trim mirror's units.
      - scripts/layout.py joins parallel fingers into one device with m (konquad/extracted.py), keeping every capacitor and the junction totals on each net. signoff matches that netlist with the schematic and checks that it holds Magic's capacitance.
    * - ``signoff extract`` gave the old netlist after the layout changed.
@@ -587,7 +587,7 @@ them, each found by the kit's KLayout rules or by signoff's LVS.
    * - On the extracted layout with the 1.5/0.13 regenerative pairs, trim 31 reached only 2.045 GHz at ss_hot and trim 0 gave 1.146 GHz, under the 1.15 GHz floor of the calibration's count.
      - At ss_hot the frequency stops rising with tail current, and the regenerative pair holds each latch against its evaluate pair.
      - Regenerative pairs of 1.2/0.13, redrawn with their drain ends in place. The extracted range now reaches 2.55 GHz at ss_hot and starts at 1.80 GHz at ff_cold, 27 % and 10 % clear of 2.0 GHz, and stays above 1.46 GHz at ss_hot.
-   * - After the oscillator started, its frequency rose by 4 MHz over 36 ns at ss_hot (3914.2 MHz at 4 to 8 ns, 3918.2 MHz at 36 to 40 ns, osc deck with the extracted divider), which made the tencycle bench wait 36 ns before its run.
+   * - After the oscillator started, its frequency rose by 4 MHz over 36 ns at ss_hot (3914.2 MHz at 4 to 8 ns, 3918.2 MHz at 36 to 40 ns, in a scratch 40 ns run of benches/blocks/osc.py's deck with the extracted divider, outside signoff), which made the tencycle bench wait 36 ns before its run.
      - The trim mirror's 297 units put about 8 pF of gate on vbn, so the start's kick on vbn settled through the bias cell's 50 µA diode with a time constant of about 16 ns.
      - The mirror takes its gates from a diode of its own in div2_scl (2/0.5, the bias cell's NMOS unit), fed by a copy of the bias cell's PMOS unit on vbp, so the units' gates and their 358 fF of wiring stay off vbn and the trim currents are unchanged. At ss_hot the frequency is now within 0.3 MHz of its final value from 4 ns on. At tt the tank's common mode still moves it by 1.2 MHz between 4 and 16 ns.
    * - With vbn no longer loaded, the tencycle bench was run with an 18 ns start in place of 36 ns to save CPU time. step_agreement was 5.4, 25.0 and 43.3 % at tt, ss_hot and ff_cold (``signoff sim signoff/konquad.toml tencycle --corner C``), with a drift of -1390, -850 and -358 kHz between the model and the transistors.
@@ -635,12 +635,14 @@ Free-running frequency at trim 0 and trim 31 in GHz, and the trim that the calib
      - 1.463 to 2.548, trim 5
      - 1.805 to 4.530, trim 1
 
-The first drawing's figures come from free-running runs of the extracted netlist with the div bench's own deck. On
+The first drawing's figures come from scratch runs of benches/blocks/div.py's free_running on its extracted netlist, outside signoff. On
 the extracted layout at release 0.3 the divider holds from the 2.0 GHz search bound to 7.38, 6.06 and 7.94 GHz at tt,
 ss_hot and ff_cold. The wider range makes a trim step about 50 to 90 MHz, against 34 MHz before, which the static
 regime tolerates. The quadrature bench on the extracted layout (``signoff sim signoff/konquad.toml quad --corner tt``,
 20 seeds, bench trim 4) gave 1.61 to 9.52 ps, with a divider share of 1.02 to 6.07 ps and a converter share of 1.34
-to 8.34 ps, worse than the 8.15 ps of attempt 3, and quad_error stays pending after its three attempts.
+to 8.34 ps, worse than the 8.15 ps of attempt 3. With the mirror's own diode added the release 0.3 CI run gave 1.60 to
+11.84 ps over the same 20 seeds, whose draws moved with the two new devices, and quad_error stays pending after its
+three attempts.
 
 CPU time of CI
 --------------

@@ -158,7 +158,7 @@ that it matches the schematic and holds Magic's capacitance. Outside signoff, ko
 
 The clock enters both latches symmetrically: each coupling capacitor feeds its clock track at the track's middle, 1.7
 µm from each of its two tails. ip, in, qp and qn leave the core on Metal4 to pins on the top edge, about 30 µm each,
-the route to the converters, and each line is as long as its mirror partner. The extracted wiring on each output is
+the route to the converters, and each line is as long as its mirror partner. In the extracted netlist of ``make layout`` (build/layout/div2_scl.spice) the wiring on each output is
 8.2 to 8.8 fF (to ground and neighbours), the two lines of a mirror pair within 1.6 to 3.4 %, and the clock nodes carry
 3.5 and 3.6 fF. Coupling between the quadrature outputs is 0.10 to 0.56 fF. Of the divider's 600 fF of wiring, the mirror's
 gate net takes 361 fF.
