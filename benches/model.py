@@ -13,7 +13,7 @@ HERE = Path(__file__).resolve().parent
 sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != HERE]
 
 from konquad import spice  # noqa: E402
-from model.fit import fit  # noqa: E402
+from benches.model_runs import fit  # noqa: E402
 from model.sweeps import COLD_LIMIT_CYCLES, PERIOD, RELOCK_LIMIT_CYCLES, run_sweeps, worst, worst_time  # noqa: E402
 
 

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from model.fit import (OSCILLATOR_POINTS, adler_half_range, bounds_held, detector_timing, divider_table,
-                       fit_oscillator_points, lock_edges, logic_samples, narrow)
+from benches.model_runs import logic_samples
+from model.fit import (OSCILLATOR_POINTS, adler_half_range, bounds_held, detector_timing, divider_figures, divider_table,
+                       fit_oscillator_points, lock_edges, narrow, params_from)
 from model.plant import Params
 
 KNOWN = Params(inverse_square_base=7.4e-20, inverse_square_band=1.2e-21, inverse_square_code=4.3e-24,
@@ -150,3 +151,36 @@ def test_bounds_held_names_each_bound_that_holds():
 def test_bounds_held_needs_a_run_at_each_bound():
     with pytest.raises(ValueError):
         bounds_held({4.0e9: True, 3.6e9: True}, 3.6e9, 4.4e9)
+
+
+def test_divider_figures_centre_and_half_range_from_the_lock_runs():
+    measured = {1: 1.6e9, 2: 1.8e9, 4: 2.05e9, 3: 1.95e9}
+    held = {3.5e9: False, 3.7e9: True, 3.9e9: True, 4.3e9: True, 4.5e9: False}
+    found, lock = divider_figures(measured, 3, held, 3.5e9, 4.5e9)
+    assert lock["lock_low_hz"] == pytest.approx(3.6e9, rel=1e-12)
+    assert lock["lock_high_hz"] == pytest.approx(4.4e9, rel=1e-12)
+    assert found["lock_half_range_hz"] == pytest.approx(0.2e9, rel=1e-12)
+    assert found["lock_center_offset_hz"] == pytest.approx(2.0e9 - 1.95e9, rel=1e-9)
+    assert found["calibrated_trim"] == 3
+    assert lock["bounds_held_hz"] == []
+
+
+def test_divider_figures_fail_on_a_stopped_divider_or_a_missing_bound():
+    held = {3.5e9: True, 4.0e9: True, 4.5e9: True}
+    with pytest.raises(ValueError):
+        divider_figures({1: 1.6e9, 2: 0.0}, 2, held, 3.5e9, 4.5e9)
+    with pytest.raises(ValueError):
+        divider_figures({1: 1.6e9, 2: 2.0e9}, 2, {4.0e9: True, 4.5e9: True}, 3.5e9, 4.5e9)
+
+
+def test_params_from_carries_each_figure_and_needs_the_detector():
+    divider, _ = divider_figures({1: 1.6e9, 2: 2.0e9}, 2, {3.6e9: True, 4.0e9: True, 4.4e9: True}, 3.6e9, 4.4e9)
+    detector = {"threshold_s": 31e-12, "decision_delay_cycles": 1, "polarity": -1, "threshold_bracket_s": 1e-12}
+    params = params_from("ss_hot", known_points(), divider, detector)
+    assert params.corner == "ss_hot"
+    assert (params.threshold_s, params.decision_delay_cycles, params.polarity) == (31e-12, 1, -1)
+    assert params.inverse_square_code == pytest.approx(KNOWN.inverse_square_code, rel=1e-9)
+    assert params.calibrated_trim == 2
+    del detector["polarity"]
+    with pytest.raises(ValueError):
+        params_from("ss_hot", known_points(), divider, detector)
