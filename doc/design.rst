@@ -289,7 +289,7 @@ Yosys maps it to 3961 generic cells with 422 flops and no latches.
    * - kq_clock_gate
      - Two enable flops on the ungated ref_clk, cleared asynchronously by lor, so the gate closes at once and only its opening is synchronised.
    * - kq_count_window
-     - count[7:0] through two-flop synchronisers, the increment mod 16 against 16 a cycle, summed over a window, and a toggle flop on the falling edge of fb_clk that must change at least once every two reference cycles, otherwise the window is void.
+     - count[7:0] through two-flop synchronisers, the increment mod 16 against 16 a cycle, summed over a window, and a toggle flop on the falling edge of fb_clk that must change at least once every two reference cycles, otherwise the window is void. The sampled position (0 to 15, fb_clk high from 8) and whether the sample is a Johnson state go to the sequencer for the end of a relock slew.
    * - kq_loop_filter
      - The integrator, the three gears and the gear-shift test (see Loop).
    * - kq_handoff
@@ -347,7 +347,7 @@ Relock from held codes
 
 The relock path was changed from the architecture's plan, which missed 4 µs with oscillator drift in the outage (see *Design notes*).
 
-#. Slew: the acquisition gear with no integral gain and a step of kp_slew (255 LSB). It ends at the first sign change of bb_early. A slew whose code is still clipped at a rail after 8 cycles, with the integrator within 192 LSB of that rail, turns: fine_t is driven to the far rail, the first sign change (the half-period point, where fb_clk's falling edge meets the reference edge) is passed, and the slew ends at the next one, a reference cycle slipped. Clipped at a near rail the slew moves the phase at the level's distance from the rail less the drift, as little as about 20 LSB (5 ps a cycle) over up to half a period, while the far rail gives at least 255 LSB over up to a whole period.
+#. Slew: the acquisition gear with no integral gain and a step of kp_slew (255 LSB). It ends at a sign change of bb_early at the lock point, where fb_clk's rising edge meets the reference edge. The sign also changes at the half-period point, where fb_clk's falling edge meets the reference edge, and drift in the first cycles of a slew, or a slew that loses against it, can carry the phase over that point first (R13). The sequencer therefore reads the Johnson position of count[7:0], sampled at the same edges, and ends the slew only on a sign change within 4 counts (2 ns) of position 8, where fb_clk rises. A sign change elsewhere, or with a sample that is no Johnson state, is passed, and the slew follows the new sign toward the nearer lock point. A slew whose code is still clipped at a rail after 8 cycles, with the integrator within 192 LSB of that rail, turns: fine_t is driven to the far rail, and the slew passes the half-period point and ends at the lock point a reference cycle slipped. Clipped at a near rail the slew moves the phase at the level's distance from the rail less the drift, as little as about 20 LSB (5 ps a cycle) over up to half a period, while the far rail gives at least 255 LSB over up to a whole period.
 #. Acquisition: half the acquisition step (32 LSB), limited near a rail to the integrator's distance from it and never below the intermediate step, with an integral gain that starts at 8 LSB for 32 cycles and then drops to 4 LSB, after which the window restarts.
 #. Intermediate: an integral ramp from 1/2 LSB for 16 cycles down to 1/4 LSB, after which the window restarts.
 #. Tracking with the handoff, and lock on two 32-cycle windows with 10 to 22 early decisions.

@@ -8,18 +8,24 @@ module kq_count_window (
     input  logic              discard,
 
     output logic signed [9:0] error_total,
-    output logic              void_total
+    output logic              void_total,
+    output logic [3:0]        position,
+    output logic              johnson
 );
 
     // Johnson state to position 0..15
-    logic [7:0] count_seen;
-    logic [3:0] ones, position, position_last;
+    logic [7:0] count_seen, count_low;
+    logic [3:0] ones, position_last;
     logic signed [3:0] error_step;
 
     kq_sync #(.WIDTH(8)) count_sync (.clk, .rst_n, .d(count), .q(count_seen));
 
     assign ones = 4'($countones(count_seen));
     assign position = count_seen[0] ? ones : 4'(5'd16 - 5'(ones));
+
+    // a Johnson state is one run of ones or of zeros from bit 0
+    assign count_low = count_seen[0] ? count_seen : ~count_seen;
+    assign johnson = (count_low & (count_low + 1'b1)) == 8'd0;
 
     // 16 counts a reference cycle wrap to 0, so the step is the error in 2 GHz cycles
     assign error_step = $signed(position - position_last);

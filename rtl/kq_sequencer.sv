@@ -18,6 +18,8 @@ module kq_sequencer (
     input  logic [8:0]        window_span,
     input  logic signed [9:0] count_error,
     input  logic              count_void,
+    input  logic [3:0]        count_position,
+    input  logic              count_johnson,
 
     output logic              count_first,
     output logic              count_last,
@@ -115,7 +117,7 @@ module kq_sequencer (
     logic [2:0] bit_index;
     logic [4:0] result;
     logic signed [9:0] error_low, error_high, error_check;
-    logic kept_any, zero_step, climbing, decision_last, passed;
+    logic kept_any, zero_step, climbing, decision_last;
     logic [1:0] passes, bad_windows;
 
     // next state
@@ -124,7 +126,7 @@ module kq_sequencer (
     logic [9:0] timer_next, relock_timer_next;
     logic [2:0] bit_index_next;
     logic signed [9:0] error_low_next, error_high_next, error_check_next;
-    logic kept_any_next, zero_step_next, climbing_next, relocking_next, osc_en_next, far_rail_next, passed_next;
+    logic kept_any_next, zero_step_next, climbing_next, relocking_next, osc_en_next, far_rail_next;
     logic lol_next, cal_done_next, cal_fail_next, valid_next;
     logic [1:0] passes_next, bad_windows_next;
 
@@ -155,12 +157,24 @@ module kq_sequencer (
     // 64 LSB of drift, over up to half a period. Driven to the far rail it moves at least 511 - 64 LSB less that
     // distance, over up to a whole period, and the two worst cases meet at a distance of 192 LSB. A slew still
     // clipped within that distance after TURN_CYCLES therefore drives the far rail until it ends, while a shorter
-    // one keeps its direction. The first change of decision after the turn is the half-period point and is
-    // passed, and the slew ends at the next one.
+    // one keeps its direction.
     logic clipped, turn;
 
     assign clipped = bb_early ? code == 9'd0 : code == 9'd511;
     assign turn = state == SLEW && !far_rail && timer == 10'(TURN_CYCLES) && clipped && rail_distance < TURN_DISTANCE;
+
+    // lock point of a slew
+    // bb_early also changes where fb_clk falls at the reference edge, half a period from lock. A slew that
+    // starts near there, or that loses against the drift, crosses that point first, and ending the slew there
+    // leaves acquisition up to 4 ns to pull in at its small step. The count sampled at the same edges tells the
+    // two apart (fb_clk is count[7], rising at position 8), so only a change within 4 counts (2 ns) of position 8
+    // ends the slew. A change at the half period is passed, and the slew follows the new sign toward the nearer
+    // lock point. A sample that is no Johnson state is passed too.
+    // The count is a cycle older than the decision, at most 0.3 counts in a slew, and is fresh from the third
+    // gated edge after an outage, the first at which the slew can end.
+    logic at_rise;
+
+    assign at_rise = count_johnson && count_position >= 4'd4 && count_position <= 4'd11;
 
     // search step, keeping the trial when it runs at or below the target
     // The trim search climbs through codes 1, 2, 4, 8 and 16 before it bisects, so it never tries a code
@@ -245,7 +259,6 @@ module kq_sequencer (
         zero_step_next = zero_step;
         relocking_next = relocking;
         far_rail_next = far_rail;
-        passed_next = passed;
         osc_en_next = osc_en;
         lol_next = lol;
         cal_done_next = cal_done;
@@ -267,7 +280,6 @@ module kq_sequencer (
         end else if (lor_event && state != FAIL) begin
             lor_handled = 1'b1;
             far_rail_next = 1'b0;
-            passed_next = 1'b0;
             if (valid) begin
                 state_next = SLEW;
                 relocking_next = 1'b1;
@@ -342,17 +354,13 @@ module kq_sequencer (
                     if (gear >= TRACKING)
                         state_next = TRACK;
 
-                // relock ends its slew at a change of decision, the second after a turn, and takes up the drift
-                // in acquisition
+                // relock ends its slew at a change of decision at the lock point, and takes up the drift in
+                // acquisition
                 SLEW:
-                    if (timer != '0 && bb_early != decision_last) begin
-                        if (far_rail && !passed) begin
-                            passed_next = 1'b1;
-                        end else begin
-                            set_gear = 1'b1;
-                            set_gear_value = ACQUISITION;
-                            state_next = ACQUIRE;
-                        end
+                    if (timer != '0 && bb_early != decision_last && at_rise) begin
+                        set_gear = 1'b1;
+                        set_gear_value = ACQUISITION;
+                        state_next = ACQUIRE;
                     end else if (turn) begin
                         far_rail_next = 1'b1;
                     end
@@ -411,7 +419,6 @@ module kq_sequencer (
         if (state_next != state || restart) begin
             timer_next = '0;
             far_rail_next = 1'b0;
-            passed_next = 1'b0;
             passes_next = '0;
             bad_windows_next = '0;
             case (state_next)
@@ -490,7 +497,6 @@ module kq_sequencer (
             relocking <= 1'b0;
             decision_last <= 1'b0;
             far_rail <= 1'b0;
-            passed <= 1'b0;
             passes <= '0;
             bad_windows <= '0;
             trim <= TRIM_RESET;
@@ -513,7 +519,6 @@ module kq_sequencer (
             relocking <= relocking_next;
             decision_last <= bb_early;
             far_rail <= far_rail_next;
-            passed <= passed_next;
             passes <= passes_next;
             bad_windows <= bad_windows_next;
             osc_en <= osc_en_next;

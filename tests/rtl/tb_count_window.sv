@@ -5,7 +5,9 @@ module tb_count_window;
     logic clk = 1'b0, rst_n = 1'b1, fb_clk, first = 1'b0, discard = 1'b0;
     logic [7:0] count = 8'd0;
     logic signed [9:0] error_total;
-    logic void_total;
+    logic void_total, johnson;
+    logic [3:0] position;
+    logic [7:0] garbled [5] = '{8'h55, 8'h81, 8'h7e, 8'h0a, 8'hef};
 
     kq_count_window dut (.*);
 
@@ -98,6 +100,23 @@ module tb_count_window;
         discard = 1'b0;
         repeat (60) @(negedge clk);
         check(void_total, "discarded window");
+
+        // position of each Johnson state, fb_clk high from 8 on
+        divider_on = 1'b0;
+        for (int step = 0; step < 16; step++) begin
+            count = step <= 8 ? 8'((9'd1 << step) - 1'b1) : 8'(8'hff << (step - 8));
+            repeat (3) @(negedge clk);
+            check(position == 4'(step) && johnson, $sformatf("state %b at position %0d, not %0d", count, step,
+                                                               position));
+            check(fb_clk == (step >= 8), $sformatf("fb_clk at position %0d", step));
+        end
+
+        // patterns that are no Johnson state
+        foreach (garbled[index]) begin
+            count = garbled[index];
+            repeat (3) @(negedge clk);
+            check(!johnson, $sformatf("state %b is not a Johnson state", count));
+        end
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);

@@ -13,6 +13,8 @@ module tb_sequencer;
     logic [8:0] window_span = 9'd0;
     logic signed [9:0] count_error = 10'sd0;
     logic count_void = 1'b0;
+    logic [3:0] count_position = 4'd8;
+    logic count_johnson = 1'b1;
 
     logic count_first, count_last, count_discard, count_ok;
     logic load, set_gear, hold, slewing, far_rail, relocking;
@@ -101,7 +103,16 @@ module tb_sequencer;
         code = applied;
     endtask
 
+    // a change of decision with the count sampled at this position
+    task automatic change_at(input logic [3:0] position);
+        count_position = position;
+        bb_early = !bb_early;
+        tick();
+        count_position = 4'd8;
+    endtask
+
     int cycles;
+    logic [3:0] edges [6] = '{4'd3, 4'd4, 4'd11, 4'd12, 4'd15, 4'd0};
 
     initial begin
         // lor is asserted in reset, as the watchdog drives it
@@ -122,9 +133,11 @@ module tb_sequencer;
         // half-period point: passed with the far rail kept
         bb_early = 1'b0;
         code = 9'd339;
+        count_position = 4'd0;
         #1;
         check(!set_gear, "the half-period point does not end the slew");
         tick();
+        count_position = 4'd8;
         check(state == SLEW && far_rail, "the slew goes on past the half-period point");
         hold_decision(20);
         check(state == SLEW && far_rail, "the far rail holds after the half-period point");
@@ -150,10 +163,8 @@ module tb_sequencer;
         start_slew(1'b1, 8'd191, 9'd0);
         hold_decision(20);
         check(turned_at == 8, "turn with the level 191 from the rail");
-        bb_early = 1'b0;
-        tick();
-        bb_early = 1'b1;
-        tick();
+        change_at(4'd15);
+        change_at(4'd7);
         check(state == ACQUIRE, "the slew 191 from the rail ends at its second change");
         lock_again("relock after the slew 191 from the rail");
 
@@ -184,10 +195,8 @@ module tb_sequencer;
         start_slew(1'b0, 8'd83, 9'd511);
         hold_decision(20);
         check(turned_at == 8 && far_rail, "clipped at the top rail the slew turns");
-        bb_early = 1'b1;
-        tick();
-        bb_early = 1'b0;
-        tick();
+        change_at(4'd1);
+        change_at(4'd8);
         check(state == ACQUIRE, "the top-rail slew ends at its second change");
         lock_again("relock after the top-rail slew");
 
@@ -204,6 +213,48 @@ module tb_sequencer;
         hold_decision(20);
         check(turned_at >= 6 && turned_at <= 8, $sformatf("turned again 8 cycles after the return, not %0d",
                                                           turned_at));
+        change_at(4'd8);
+        check(state == ACQUIRE, "a turned slew ends at a change at the lock point");
+        lock_again("relock after the outage in the slew");
+
+        // the count tells the lock point from the half period
+        start_slew(1'b0, 8'd200, 9'd300);
+        hold_decision(3);
+        change_at(4'd0);
+        check(state == SLEW && slewing, "a change at the half period is passed");
+        hold_decision(3);
+        change_at(4'd8);
+        check(state == ACQUIRE, "the change at the lock point after the half period ends the slew");
+        lock_again("relock after passing the half period");
+
+        start_slew(1'b0, 8'd200, 9'd300);
+        hold_decision(3);
+        change_at(4'd7);
+        check(state == ACQUIRE, "a change at the lock point ends the slew at once");
+        lock_again("relock after a change at the lock point");
+
+        // 2 ns either side of the rising edge
+        foreach (edges[index]) begin
+            start_slew(1'b0, 8'd200, 9'd300);
+            hold_decision(3);
+            change_at(edges[index]);
+            check((state == ACQUIRE) == (edges[index] >= 4'd4 && edges[index] <= 4'd11),
+                  $sformatf("change at position %0d", edges[index]));
+            if (state == SLEW)
+                change_at(4'd8);
+            lock_again($sformatf("relock after position %0d", edges[index]));
+        end
+
+        // an unreadable count never ends the slew
+        start_slew(1'b0, 8'd200, 9'd300);
+        hold_decision(3);
+        count_johnson = 1'b0;
+        change_at(4'd8);
+        check(state == SLEW, "a change with a count that is no Johnson state is passed");
+        count_johnson = 1'b1;
+        change_at(4'd8);
+        check(state == ACQUIRE, "the next change with a Johnson state ends the slew");
+        lock_again("relock after an unreadable count");
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);
