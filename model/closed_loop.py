@@ -74,9 +74,21 @@ def stall(cycle):
 
 
 def level(handle):
-    """0 or 1, or None for an unknown value."""
+    """The signal's unsigned value, or None while any of its bits is unknown."""
+    # The bit string is read first, because building cocotb's per-bit values took half of every cycle.
     value = handle.value
+    text = str(value)
+    if text and not text.strip("01"):
+        return int(text, 2)
     return int(value) if value.is_resolvable else None
+
+
+def drive(handle, value):
+    """Writes the value at once. A scheduled write costs the simulator a read-write wake-up in every time step
+    that has one, and the logic samples its inputs only at clock edges that no write here shares."""
+    from cocotb.handle import Immediate
+
+    handle.value = Immediate(value)
 
 
 def decode_fine(fine_t):
@@ -84,12 +96,13 @@ def decode_fine(fine_t):
     return 16 * bin(fine_t & (1 << 31) - 1).count("1") + bin(fine_t >> 31 & (1 << 15) - 1).count("1")
 
 
-def controls_from(dut, controls):
-    """The plant's controls from the logic's outputs, or None while any of them is unknown."""
-    values = [dut.coarse.value, dut.fine_t.value, dut.trim.value, dut.osc_en.value, dut.bias_en.value]
-    if not all(value.is_resolvable for value in values):
+def controls_from(outputs, controls):
+    """The plant's controls from the logic's outputs (coarse, fine_t, trim, osc_en and bias_en handles), or None
+    while any of them is unknown."""
+    values = [level(handle) for handle in outputs]
+    if None in values:
         return None
-    coarse, fine_t, trim, osc_en, bias_en = (int(value) for value in values)
+    coarse, fine_t, trim, osc_en, bias_en = values
     return replace(controls, coarse=coarse, fine=decode_fine(fine_t), trim=trim, osc_en=bool(osc_en),
                    bias_en=bool(bias_en))
 
@@ -104,6 +117,10 @@ class Harness:
         self.next_edge_s = None
         self.cycle = 0
         self.loop = Loop(plant=plant, dut=dut)
+        # handles looked up once, because every lookup walks the hierarchy again
+        self.outputs = [dut.coarse, dut.fine_t, dut.trim, dut.osc_en, dut.bias_en]
+        self.watched = [dut.sequencer.state, dut.filter.gear, dut.filter.integrator, dut.lock, dut.lol, dut.lor,
+                        dut.cal_done, dut.cal_fail, dut.sequencer.valid, dut.far_rail]
 
     async def wait_until(self, time_s):
         from cocotb.triggers import Timer
@@ -113,11 +130,14 @@ class Harness:
         if delay > 0:
             await Timer(delay, "ps")
 
-    async def advance(self, until_s, extra=()):
-        """Runs the plant to until_s with the present controls and plays its fb_clk transitions and the extra
-        (time_s, callable) actions on the dut in time order."""
-        controls = replace(self.controls, inject=self.controls.inject and self.loop.inject)
-        transitions = self.plant.advance(until_s, controls)
+    def applied(self):
+        if self.loop.inject or not self.controls.inject:
+            return self.controls
+        return replace(self.controls, inject=False)
+
+    async def play(self, transitions, until_s, extra=()):
+        """Plays fb_clk transitions and the extra (time_s, callable) actions on the dut in time order, then
+        waits until until_s."""
         actions = [(time, lambda level=level: self.set_fb(level)) for time, level in transitions]
         actions += list(extra)
         for time, action in sorted(actions, key=lambda item: item[0]):
@@ -125,9 +145,14 @@ class Harness:
             action()
         await self.wait_until(until_s)
 
+    async def advance(self, until_s, extra=()):
+        """Runs the plant to until_s with the present controls and plays its fb_clk transitions and the extra
+        (time_s, callable) actions on the dut in time order."""
+        await self.play(self.plant.advance(until_s, self.applied()), until_s, extra)
+
     def set_fb(self, value):
         if not self.loop.stall:
-            self.dut.fb_clk.value = value
+            drive(self.dut.fb_clk, value)
 
     async def cycle_once(self, edge_s):
         dut, loop, plant = self.dut, self.loop, self.plant
@@ -136,23 +161,27 @@ class Harness:
         reference = self.cycle >= loop.gap_until
         runts = [(edge_s + delay, width) for cycle, delay, width in loop.runts if cycle == self.cycle]
 
-        # count just before the edge, register write held across it
-        await self.advance(edge_s - COUNT_LEAD_S)
+        # count as it stands just before the edge, register write held across it
+        # Both are driven at once, ahead of the fb_clk transitions before the edge, because the logic samples
+        # them only at the edge. That saves a simulator wake-up a cycle.
+        transitions = plant.advance(edge_s - COUNT_LEAD_S, self.applied())
+        count = plant.count()
+        transitions += plant.advance(edge_s, self.applied())
         if not loop.stall:
-            dut.count.value = plant.count()
+            drive(dut.count, count)
         writing = bool(loop.writes)
         if writing:
             address, data = loop.writes.pop(0)
-            dut.reg_addr.value = address
-            dut.reg_wdata.value = data
-            dut.reg_we.value = 1
+            drive(dut.reg_addr, address)
+            drive(dut.reg_wdata, data)
+            drive(dut.reg_we, 1)
 
         # rising edge, then the new codes reach the plant
-        await self.advance(edge_s)
+        await self.play(transitions, edge_s)
         if reference:
-            dut.ref_clk.value = 1
+            drive(dut.ref_clk, 1)
         await self.advance(edge_s + READ_DELAY_S)
-        controls = controls_from(dut, self.controls)
+        controls = controls_from(self.outputs, self.controls)
         unknown = controls is None
         if controls is not None:
             self.controls = controls
@@ -160,17 +189,17 @@ class Harness:
         # falling edge, retime flop drives bb_early and bb_prop
         extra = []
         for start, width in runts:
-            extra.append((start, lambda: setattr(dut.ref_clk, "value", 1)))
-            extra.append((start + width, lambda: setattr(dut.ref_clk, "value", 0)))
+            extra.append((start, lambda: drive(dut.ref_clk, 1)))
+            extra.append((start + width, lambda: drive(dut.ref_clk, 0)))
         await self.advance(edge_s + half, extra)
         decision = None
         if reference:
             decision = plant.decide(edge_s)
-            dut.bb_early.value = decision
+            drive(dut.bb_early, decision)
             self.controls = replace(self.controls, prop=decision)
-            dut.ref_clk.value = 0
+            drive(dut.ref_clk, 0)
         if writing:
-            dut.reg_we.value = 0
+            drive(dut.reg_we, 0)
 
         try:
             error = plant.phase_error_s(edge_s)
@@ -179,15 +208,14 @@ class Harness:
         return self.record(edge_s, error, decision, unknown, reference)
 
     def record(self, edge_s, error, decision, unknown, reference):
-        dut = self.dut
-        state = level(dut.sequencer.state)
+        state, gear, integrator, lock, lol, lor, cal_done, cal_fail, valid, far_rail = (level(handle)
+                                                                                      for handle in self.watched)
         return {
             "cycle": self.cycle, "time": edge_s, "phase_error_s": error, "decision": decision,
             "code": self.controls.fine, "coarse": self.controls.coarse, "trim": self.controls.trim,
             "osc_en": self.controls.osc_en, "bias_en": self.controls.bias_en,
-            "gear": level(dut.filter.gear), "integrator": level(dut.filter.integrator),
-            "lock": level(dut.lock), "lol": level(dut.lol), "lor": level(dut.lor),
-            "cal_done": level(dut.cal_done), "cal_fail": level(dut.cal_fail), "valid": level(dut.sequencer.valid),
+            "gear": gear, "integrator": integrator, "lock": lock, "lol": lol, "lor": lor,
+            "cal_done": cal_done, "cal_fail": cal_fail, "valid": valid, "far_rail": far_rail,
             "state": STATES[state] if state is not None and state < len(STATES) else None,
             "reference": reference, "unknown": unknown,
         }

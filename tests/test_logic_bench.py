@@ -2,8 +2,11 @@ from pathlib import Path
 
 import pytest
 
+from cocotb.types import Logic, LogicArray
+
 from benches.logic import figures, read_checks
-from model.closed_loop import decode_fine
+from model.closed_loop import controls_from, decode_fine, level
+from model.plant import Controls
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -49,3 +52,30 @@ def test_decode_fine_weights():
     assert decode_fine(1) == 16
     assert decode_fine(1 << 31) == 1
     assert decode_fine((1 << 46) - 1) == 511
+
+
+class Handle:
+    def __init__(self, text):
+        self.value = Logic(text) if len(text) == 1 else LogicArray(text)
+
+
+def test_level_of_known_values():
+    assert level(Handle("0101")) == 5
+    assert level(Handle("1010")) == 10
+    assert level(Handle("1")) == 1 and level(Handle("0")) == 0
+    # weak levels resolve as cocotb resolves them
+    assert level(Handle("0H01")) == 5 and level(Handle("0L01")) == 1
+
+
+@pytest.mark.parametrize("text", ["01X1", "ZZZZ", "X", "Z", "U1"])
+def test_level_of_unknown_values(text):
+    assert level(Handle(text)) is None
+
+
+def test_controls_from_outputs():
+    outputs = [Handle("1000"), Handle(f"{thermometer(300):046b}"), Handle("10001"), Handle("1"), Handle("0")]
+    found = controls_from(outputs, Controls(prop=1))
+    assert (found.coarse, found.fine, found.trim, found.osc_en, found.bias_en, found.prop) == (8, 300, 17, True,
+                                                                                               False, 1)
+    outputs[1] = Handle("X" + f"{thermometer(300):046b}"[1:])
+    assert controls_from(outputs, Controls()) is None
