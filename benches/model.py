@@ -28,6 +28,10 @@ def describe(case):
             words.append(f"band {case['lock_band']} code {case['lock_code']}")
         if "held_code" in case:
             words.append(f"held code {case['held_code']}")
+    if case.get("slew_end_error_s") is not None:
+        words.append(f"slew ended {case['slew_end_error_s'] * 1e12:.0f} ps from lock")
+    if case.get("half_period_crossings"):
+        words.append(f"{case['half_period_crossings']} half-period crossings in the slew")
     path = ", ".join(f"{state}/{gear} at {time:.2f}" for time, state, gear in case.get("states", []))
     return "# " + "; ".join(words) + (f" ({path} us)" if path else "")
 
@@ -70,6 +74,12 @@ def main():
     relock_time, relock_missing = worst_time(relock, "relock_time_s", RELOCK_LIMIT_CYCLES * PERIOD)
     print(f"lock_time_us = {lock_time * 1e6:.4g}")
     print(f"relock_time_us = {relock_time * 1e6:.4g}")
+    slowest, _ = worst(relock, "relock_time_s")
+    if slowest is not None and "phase_s" in slowest:
+        print(f"# slowest relock {slowest['name']}: return {slowest['phase_s'] * 1e9:.2f} ns, drift "
+              f"{slowest['drift_lsb']:+d} LSB, held code {slowest['held_code']}")
+    crossed = sum(1 for case in relock if case.get("half_period_crossings"))
+    print(f"# {crossed} of {len(relock)} relock slews crossed the half period without a turn to the far rail")
     held, _ = worst(cases, "held_error_s")
     if held is not None:
         print(f"held_error_ps = {held['held_error_s'] * 1e12:.4g}")

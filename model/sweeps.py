@@ -26,6 +26,12 @@ EDGE_CODES = (84, 428)
 # the code the loop needs toward the bottom rail, and each chain's drifts add up to at most 64 LSB either way.
 EDGE_CASES = ((3.0e-9, 64), (1.0e-9, -64), (2.0e-9, -64), (5.0e-9, 64), (6.0e-9, 0), (4.0e-9, 32), (7.0e-9, -32),
               (2.5e-9, 0))
+# Returns around the half period in 0.25 ns steps, where the detector's sign also changes, with drift toward the
+# rail from the held code and away from it, from the chain's code and from 64 or 40 LSB nearer the rail. The
+# magnitude alternates from step to step.
+HALF_PERIOD_PHASES = tuple(3.0e-9 + 0.25e-9 * step for step in range(9))
+HALF_PERIOD_CASES = tuple((phase_s, sign * (64 if step % 2 == 0 else 40))
+                          for step, phase_s in enumerate(HALF_PERIOD_PHASES) for sign in (1, -1, -1, 1))
 RAMP_CYCLES_PER_LSB = 64
 COLD_LIMIT_CYCLES = 3750
 RELOCK_LIMIT_CYCLES = 2500
@@ -49,6 +55,31 @@ def held_error(records, from_s, until_s=math.inf):
     if not errors or not all(math.isfinite(error) for error in errors):
         raise ValueError(f"no finite phase error between {from_s:g} s and {until_s:g} s")
     return max(errors)
+
+
+def slew_ends(records):
+    """|Phase error| at each end of a relock slew, on the first record that has left it."""
+    ends = []
+    for before, after in zip(records, records[1:]):
+        if before["state"] == "slew" and after["state"] != "slew":
+            if not math.isfinite(after["phase_error_s"]):
+                raise ValueError(f"no finite phase error where the slew ended at {after['time']:g} s")
+            ends.append(abs(after["phase_error_s"]))
+    return ends
+
+
+def half_period_crossings(records, beyond_s=3e-9):
+    """Changes of the phase error's sign within a slew from beyond beyond_s on one side to beyond it on the
+    other, where the phase passes half a period from lock. A slew turned to the far rail passes that point by
+    design and is not counted."""
+    crossings = 0
+    for before, after in zip(records, records[1:]):
+        if before["state"] == after["state"] == "slew" and not (before["far_rail"] or after["far_rail"]):
+            first, second = before["phase_error_s"], after["phase_error_s"]
+            if not (math.isfinite(first) and math.isfinite(second)):
+                raise ValueError(f"no finite phase error in the slew at {after['time']:g} s")
+            crossings += abs(first) > beyond_s and abs(second) > beyond_s and first * second < 0
+    return crossings
 
 
 def state_changes(records, from_s=0.0):
@@ -92,12 +123,13 @@ def lsb_hz(params, band=8, code=256):
 
 
 def relock_cases(code):
-    """Relock cases of the chain at this held code: the common ones, then EDGE_CASES facing its nearer rail."""
+    """Relock cases of the chain at this held code: the common ones, then EDGE_CASES and HALF_PERIOD_CASES facing
+    its nearer rail."""
     if code == RELOCK_CODE:
         return RELOCK_CASES
     if code < RELOCK_CODE:
-        return RELOCK_CASES + EDGE_CASES
-    return RELOCK_CASES + tuple((PERIOD - phase_s, -drift_lsb) for phase_s, drift_lsb in EDGE_CASES)
+        return RELOCK_CASES + EDGE_CASES + HALF_PERIOD_CASES
+    return RELOCK_CASES + tuple((PERIOD - phase_s, -drift_lsb) for phase_s, drift_lsb in EDGE_CASES + HALF_PERIOD_CASES)
 
 
 def ramp(start_hz, end_hz, cycles):
@@ -172,8 +204,6 @@ async def move_held_code(dut, plant, params, band, code):
 async def relock_chain(dut, params, seed, code=RELOCK_CODE):
     """One cold start, then each relock case in turn from the lock that the one before left. A chain at
     another code drifts the held code there first."""
-    from model import closed_loop
-
     suffix = "" if code == RELOCK_CODE else f"_code{code}"
     first, plant, records = await cold_start(dut, params, "relock_start" + suffix,
                                              drift_for_code(params, RELOCK_CODE), seed)
@@ -187,32 +217,42 @@ async def relock_chain(dut, params, seed, code=RELOCK_CODE):
                           "states": state_changes(moved, moved[0]["time"])})
             return cases
         first["held_code"] = moved[-1]["code"]
-    lsb = lsb_hz(params)
     for phase_s, drift_lsb in relock_cases(code):
-        name = f"relock{suffix}_{1e9 * phase_s:.1f}ns_{drift_lsb:+d}lsb"
-        held = plant.drift_hz
-        final = held + drift_lsb * lsb
-        # The harness keeps the reference on its 8 ns grid, so the return phase is made by an oscillator
-        # offset held through the outage that moves the divider by phase_s / 8 ns of a feedback period.
-        shift = 16 * phase_s / PERIOD
-        during = held + 2 * shift / (OUTAGE_CYCLES * PERIOD)
-        events = [closed_loop.gap(0, OUTAGE_CYCLES), closed_loop.drift(0, during),
-                  closed_loop.drift(OUTAGE_CYCLES, final)]
-        records = await closed_loop.run(dut, plant, OUTAGE_CYCLES + 1, events=events)
-        returned = records[-1]["time"]
-        held_code = records[0]["code"]
-        locked = await until_lock(dut, plant, returned, RELOCK_LIMIT_CYCLES + OUTAGE_CYCLES + 1, records)
-        case = {"name": name, "phase_s": phase_s, "drift_lsb": drift_lsb, "held_code": held_code,
-                "return_s": returned, "lock_s": locked, "relock_time_s": None, "held_error_s": None}
-        if locked is not None:
-            records += await closed_loop.run(dut, plant, HOLD_CYCLES)
-            case["relock_time_s"] = locked - returned
-            case["held_error_s"] = held_error(records, locked)
-        case["states"] = state_changes(records, returned - PERIOD)
+        case, _ = await relock(dut, plant, f"relock{suffix}_{1e9 * phase_s:.2f}ns_{drift_lsb:+d}lsb", phase_s,
+                               drift_lsb)
         cases.append(case)
-        if locked is None:
+        if case["lock_s"] is None:
             break
     return cases
+
+
+async def relock(dut, plant, name, phase_s, drift_lsb):
+    """An outage after which the divider has moved phase_s of a reference period ahead and the oscillator has
+    drifted by drift_lsb, then the relock and HOLD_CYCLES of hold. Returns the case and its records."""
+    from model import closed_loop
+
+    held = plant.drift_hz
+    # The harness keeps the reference on its 8 ns grid, so the return phase is made by an oscillator
+    # offset held through the outage that moves the divider by phase_s / 8 ns of a feedback period.
+    shift = 16 * phase_s / PERIOD
+    during = held + 2 * shift / (OUTAGE_CYCLES * PERIOD)
+    events = [closed_loop.gap(0, OUTAGE_CYCLES), closed_loop.drift(0, during),
+              closed_loop.drift(OUTAGE_CYCLES, held + drift_lsb * lsb_hz(plant.params))]
+    records = await closed_loop.run(dut, plant, OUTAGE_CYCLES + 1, events=events)
+    returned = records[-1]["time"]
+    held_code = records[0]["code"]
+    locked = await until_lock(dut, plant, returned, RELOCK_LIMIT_CYCLES + OUTAGE_CYCLES + 1, records)
+    case = {"name": name, "phase_s": phase_s, "drift_lsb": drift_lsb, "held_code": held_code,
+            "return_s": returned, "lock_s": locked, "relock_time_s": None, "held_error_s": None}
+    if locked is not None:
+        records += await closed_loop.run(dut, plant, HOLD_CYCLES)
+        case["relock_time_s"] = locked - returned
+        case["held_error_s"] = held_error(records, locked)
+    ends = slew_ends(records)
+    case["slew_end_error_s"] = max(ends) if ends else None
+    case["half_period_crossings"] = half_period_crossings(records)
+    case["states"] = state_changes(records, returned - PERIOD)
+    return case, records
 
 
 async def sweep(dut, setup):

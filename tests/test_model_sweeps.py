@@ -4,8 +4,9 @@ from types import SimpleNamespace
 import pytest
 
 from model.plant import Params
-from model.sweeps import (EDGE_CASES, RELOCK_CASES, RELOCK_CODE, drift_for_code, first_lock, held_error, ramp,
-                           relock_cases, state_changes, worst, worst_time)
+from model.sweeps import (EDGE_CASES, HALF_PERIOD_CASES, HALF_PERIOD_PHASES, PERIOD, RELOCK_CASES, RELOCK_CODE,
+                           drift_for_code, first_lock, half_period_crossings, held_error, ramp, relock_cases,
+                           slew_ends, state_changes, worst, worst_time)
 
 
 def records(locks, errors, reference=None):
@@ -81,7 +82,7 @@ def test_relock_cases_face_the_nearer_rail():
     assert relock_cases(RELOCK_CODE) == RELOCK_CASES
     low, high = relock_cases(84), relock_cases(428)
     assert low[:len(RELOCK_CASES)] == high[:len(RELOCK_CASES)] == RELOCK_CASES
-    assert low[len(RELOCK_CASES):] == EDGE_CASES
+    assert low[len(RELOCK_CASES):] == EDGE_CASES + HALF_PERIOD_CASES
     assert high[len(RELOCK_CASES)] == pytest.approx((5.0e-9, -64))
     for (phase, drift), (mirrored_phase, mirrored_drift) in zip(low[len(RELOCK_CASES):], high[len(RELOCK_CASES):]):
         assert mirrored_phase == pytest.approx(8e-9 - phase) and mirrored_drift == -drift
@@ -94,3 +95,81 @@ def test_relock_chains_keep_the_needed_code_within_64_lsb():
             total += drift
             assert abs(total) <= 64
         assert total == 0
+
+
+def test_relock_phases_cover_the_period():
+    for code in (RELOCK_CODE, 84, 428):
+        phases = sorted({round(phase * 1e12) for phase, _ in relock_cases(code)})
+        gaps = [later - earlier for earlier, later in zip(phases, phases[1:])] + [phases[0] + 8000 - phases[-1]]
+        assert max(gaps) <= 1000
+    for code in (84, 428):
+        phases = sorted({round(phase * 1e12) for phase, _ in relock_cases(code)})
+        middle = [phase for phase in phases if 3000 <= phase <= 5000]
+        assert middle[0] == 3000 and middle[-1] == 5000
+        assert max(later - earlier for earlier, later in zip(middle, middle[1:])) <= 250
+        assert max(abs(phase - 4000) for phase in phases) >= 3500
+
+
+def test_half_period_cases_drift_toward_and_away_from_each_rail():
+    assert len(HALF_PERIOD_PHASES) == 9
+    for code, toward in ((84, 1), (428, -1)):
+        cases = relock_cases(code)[len(RELOCK_CASES) + len(EDGE_CASES):]
+        assert len(cases) == 4 * len(HALF_PERIOD_PHASES)
+        held = 0
+        for index, phase in enumerate(HALF_PERIOD_PHASES):
+            group = cases[4 * index:4 * index + 4]
+            assert all(found == pytest.approx(phase if toward > 0 else PERIOD - phase) for found, _ in group)
+            drifts = [drift for _, drift in group]
+            assert max(abs(drift) for drift in drifts) <= 64
+            # toward the rail from the chain's code, away from nearer the rail, away from the chain's code and
+            # toward it again from further off
+            assert [toward * drift > 0 for drift in drifts] == [True, False, False, True]
+            offsets = []
+            for drift in drifts:
+                offsets.append(held)
+                held += drift
+            assert offsets[0] == 0 and toward * offsets[1] > 0 and offsets[2] == 0 and toward * offsets[3] < 0
+
+
+def slew(errors, states=None, far_rail=None):
+    states = states or ["slew"] * len(errors)
+    far_rail = far_rail or [0] * len(errors)
+    return [{"time": 8e-9 * index, "state": state, "phase_error_s": error, "far_rail": turned}
+            for index, (state, error, turned) in enumerate(zip(states, errors, far_rail))]
+
+
+def test_slew_ends_at_the_record_after_the_slew():
+    found = slew([3.9e-9, 3.0e-9, 2.0e-9, -120e-12, 40e-12], ["locked", "slew", "slew", "acquire", "acquire"])
+    assert slew_ends(found) == pytest.approx([120e-12])
+    two = slew([0.0, 3.9e-9, 50e-12, 0.0, 2e-9, -300e-12],
+               ["locked", "slew", "acquire", "track", "slew", "acquire"])
+    assert slew_ends(two) == pytest.approx([50e-12, 300e-12])
+    assert slew_ends(two[3:] + two[:3]) == pytest.approx([300e-12, 50e-12])
+    assert slew_ends(slew([1e-9, 1e-9], ["locked", "track"])) == []
+
+
+def test_slew_end_without_a_phase_error_fails():
+    with pytest.raises(ValueError):
+        slew_ends(slew([1e-9, math.nan], ["slew", "acquire"]))
+    with pytest.raises(KeyError):
+        slew_ends([{"state": "slew", "time": 0.0}, {"state": "acquire", "time": 8e-9}])
+
+
+def test_half_period_crossings():
+    # over the half period and back, in both directions
+    assert half_period_crossings(slew([3.99e-9, -3.99e-9, 3.95e-9])) == 2
+    assert half_period_crossings(slew([-3.99e-9, 3.98e-9])) == 1
+    # through the lock point, or between beyond and within 3 ns, is no crossing
+    assert half_period_crossings(slew([100e-12, -50e-12, 2.9e-9, -3.5e-9])) == 0
+    assert half_period_crossings(slew([3.5e-9, -3.5e-9]), beyond_s=3.6e-9) == 0
+    # only within the slew, and not once it drives the far rail
+    assert half_period_crossings(slew([3.99e-9, -3.99e-9, 3.99e-9], ["locked", "slew", "acquire"])) == 0
+    assert half_period_crossings(slew([3.0e-9, 3.99e-9, -3.99e-9, 3.9e-9, -3.9e-9], far_rail=[0, 0, 1, 1, 0])) == 0
+    assert half_period_crossings(slew([3.99e-9, -3.99e-9, -3.9e-9, 3.9e-9], far_rail=[0, 0, 1, 1])) == 1
+
+
+def test_half_period_crossing_without_a_phase_error_fails():
+    with pytest.raises(ValueError):
+        half_period_crossings(slew([3.99e-9, math.nan]))
+    with pytest.raises(KeyError):
+        half_period_crossings([{"state": "slew", "phase_error_s": 3.99e-9}] * 2)
