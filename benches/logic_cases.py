@@ -12,7 +12,7 @@ from cocotb.utils import get_sim_time
 
 from model.closed_loop import PERIOD_S, drift, drop_injection, gap, run, shift_reference, stall, write
 from model.plant import Params, Plant
-from model.sweeps import move_held_code
+from model.sweeps import held_error, move_held_code, relock, slew_ends
 
 RESULTS = os.environ.get("KONQUAD_LOGIC_RESULTS", "logic_results.jsonl")
 SEED = 1
@@ -278,6 +278,77 @@ async def relock_near_rail_half_period(dut):
     if locked_at is not None:
         error = largest_error(await run(dut, plant, 64))
         check(case, "held phase error under 10 ps", error < HELD_ERROR_S, f"{error * 1e12:.2f} ps")
+
+
+# Held code 84 again, with the return made as in the model bench's relock chains, 4.1 ns late with 40 LSB of
+# drift away from the rail (R13). Then returns from 4.1 ns on in 5 ps steps, each away from the rail and back,
+# until the drift has carried a slew over the half period in its first cycles, where the change of decision
+# must not end the slew. That window is about 10 ps wide and moves with the phase left at each lock, so the
+# series stops by count, a few returns after the first crossing.
+CROSSING_STEPS = 40
+CROSSING_AFTER = 3
+
+
+@cocotb.test()
+async def relock_near_rail_crossing(dut):
+    case = "relock near the bottom rail, crossing the half period"
+    plant, locked = await locked_plant(dut, case)
+    if not locked:
+        return
+    band = (await run(dut, plant, 1))[0]["coarse"]
+    moved, kept = await move_held_code(dut, plant, plant.params, band, 84)
+    check(case, "lock held while the code drifts to 84", kept and abs(moved[-1]["code"] - 84) <= 2,
+          f"code {moved[-1]['code']}")
+    if not kept:
+        return
+
+    name = "return 4.1 ns, drift -40 LSB"
+    found, records = await relock(dut, plant, name, 4.1e-9, -40)
+    relocked_from_held = all(record["state"] not in ("coarse", "bias", "trim", "wait_reference")
+                             for record in records)
+    spent = found["relock_time_s"]
+    check(case, f"{name}: relocks from the held codes before the relock timeout",
+          spent is not None and relocked_from_held, f"states {found['states']}")
+    check(case, f"{name}: relocks within 4 us of the return", spent is not None and spent <= RELOCK_BUDGET_S,
+          f"{spent * 1e6:.2f} us" if spent is not None else "no lock")
+    ends = slew_ends(records)
+    check(case, f"{name}: the slew ends within 1 ns of the lock point", len(ends) == 1 and ends[0] < 1e-9,
+          ", ".join(f"{end * 1e12:.0f} ps" for end in ends) or "no end")
+    if spent is not None:
+        error = held_error(records, found["lock_s"])
+        check(case, f"{name}: held phase error under 10 ps", error < HELD_ERROR_S, f"{error * 1e12:.2f} ps")
+    else:
+        return
+
+    # the series, back toward the rail first
+    series, left = [], CROSSING_AFTER
+    for step in range(CROSSING_STEPS):
+        phase_s = 4.1e-9 + 5e-12 * step
+        for drift_lsb in (40, -40):
+            found, records = await relock(dut, plant, f"{phase_s * 1e9:.3f} ns, {drift_lsb:+d} LSB", phase_s,
+                                          drift_lsb)
+            found["slew_ends_s"] = slew_ends(records)
+            series.append(found)
+            if found["relock_time_s"] is None:
+                break
+        crossed = [found["name"] for found in series if found["half_period_crossings"]]
+        if found["relock_time_s"] is None:
+            break
+        if crossed:
+            left -= 1
+            if not left:
+                break
+    name = f"{len(series)} returns from 4.1 ns"
+    slowest = max(series, key=lambda found: found["relock_time_s"] or math.inf)
+    check(case, f"{name}: every return relocks within 4 us",
+          all(found["relock_time_s"] is not None and found["relock_time_s"] <= RELOCK_BUDGET_S for found in series),
+          f"slowest {slowest['name']}: " + (f"{slowest['relock_time_s'] * 1e6:.2f} us" if slowest["relock_time_s"]
+                                            else "no lock"))
+    missed = [found["name"] for found in series if len(found["slew_ends_s"]) != 1 or found["slew_ends_s"][0] >= 1e-9]
+    check(case, f"{name}: every slew ends within 1 ns of the lock point", not missed, ", ".join(missed))
+    check(case, f"{name}: the drift carries a slew over the half period", crossed, ", ".join(crossed) or "none")
+    worst_held = max((found["held_error_s"] for found in series if found["held_error_s"] is not None), default=math.inf)
+    check(case, f"{name}: held phase error under 10 ps", worst_held < HELD_ERROR_S, f"{worst_held * 1e12:.2f} ps")
 
 
 # a reference gap inside each calibration step (DR8)
