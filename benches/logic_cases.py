@@ -12,7 +12,8 @@ from cocotb.utils import get_sim_time
 
 from model.closed_loop import PERIOD_S, drift, drop_injection, gap, run, shift_reference, stall, write
 from model.plant import Params, Plant
-from model.sweeps import held_error, move_held_code, relock, slew_ends
+from model.sweeps import (CROSSING_TRIES, aim_crossing, held_error, move_held_code, relock, slew_ends,
+                          slew_start)
 
 RESULTS = os.environ.get("KONQUAD_LOGIC_RESULTS", "logic_results.jsonl")
 SEED = 1
@@ -281,14 +282,9 @@ async def relock_near_rail_half_period(dut):
 
 
 # Held code 84 again, with the return made as in the model bench's relock chains, 4.1 ns late with 40 LSB of
-# drift away from the rail (R13). Then returns from 4.1 ns on in 5 ps steps, each away from the rail and back,
-# until the drift has carried a slew over the half period in its first cycles, where the change of decision
-# must not end the slew. That window is about 10 ps wide and moves with the phase left at each lock, so the
-# series stops by count, a few returns after the first crossing.
-CROSSING_STEPS = 40
-CROSSING_AFTER = 3
-
-
+# drift away from the rail (R13). Then returns away from the rail and back, each aimed from the last one's slew
+# so that the drift carries the phase over the half period in the slew's first cycle, where the change of
+# decision must not end the slew.
 @cocotb.test()
 async def relock_near_rail_crossing(dut):
     case = "relock near the bottom rail, crossing the half period"
@@ -314,31 +310,31 @@ async def relock_near_rail_crossing(dut):
     ends = slew_ends(records)
     check(case, f"{name}: the slew ends within 1 ns of the lock point", len(ends) == 1 and ends[0] < 1e-9,
           ", ".join(f"{end * 1e12:.0f} ps" for end in ends) or "no end")
-    if spent is not None:
-        error = held_error(records, found["lock_s"])
-        check(case, f"{name}: held phase error under 10 ps", error < HELD_ERROR_S, f"{error * 1e12:.2f} ps")
-    else:
+    if spent is None:
         return
+    error = held_error(records, found["lock_s"])
+    check(case, f"{name}: held phase error under 10 ps", error < HELD_ERROR_S, f"{error * 1e12:.2f} ps")
 
-    # the series, back toward the rail first
-    series, left = [], CROSSING_AFTER
-    for step in range(CROSSING_STEPS):
-        phase_s = 4.1e-9 + 5e-12 * step
+    # aimed returns, back toward the rail first
+    phases = {40: 3.9e-9, -40: 4.1e-9}
+    start = slew_start(records)
+    if start is not None:
+        phases[-40] = aim_crossing(4.1e-9, start, -40, LSB_HZ)
+    series = []
+    for attempt in range(CROSSING_TRIES):
         for drift_lsb in (40, -40):
-            found, records = await relock(dut, plant, f"{phase_s * 1e9:.3f} ns, {drift_lsb:+d} LSB", phase_s,
-                                          drift_lsb)
+            found, records = await relock(dut, plant, f"{phases[drift_lsb] * 1e9:.3f} ns, {drift_lsb:+d} LSB",
+                                          phases[drift_lsb], drift_lsb)
             found["slew_ends_s"] = slew_ends(records)
             series.append(found)
             if found["relock_time_s"] is None:
                 break
-        crossed = [found["name"] for found in series if found["half_period_crossings"]]
-        if found["relock_time_s"] is None:
+            start = slew_start(records)
+            if start is not None:
+                phases[drift_lsb] = aim_crossing(phases[drift_lsb], start, drift_lsb, LSB_HZ)
+        if series[-1]["relock_time_s"] is None:
             break
-        if crossed:
-            left -= 1
-            if not left:
-                break
-    name = f"{len(series)} returns from 4.1 ns"
+    name = f"{len(series)} aimed returns"
     slowest = max(series, key=lambda found: found["relock_time_s"] or math.inf)
     check(case, f"{name}: every return relocks within 4 us",
           all(found["relock_time_s"] is not None and found["relock_time_s"] <= RELOCK_BUDGET_S for found in series),
@@ -346,6 +342,7 @@ async def relock_near_rail_crossing(dut):
                                             else "no lock"))
     missed = [found["name"] for found in series if len(found["slew_ends_s"]) != 1 or found["slew_ends_s"][0] >= 1e-9]
     check(case, f"{name}: every slew ends within 1 ns of the lock point", not missed, ", ".join(missed))
+    crossed = [found["name"] for found in series if found["half_period_crossings"]]
     check(case, f"{name}: the drift carries a slew over the half period", crossed, ", ".join(crossed) or "none")
     worst_held = max((found["held_error_s"] for found in series if found["held_error_s"] is not None), default=math.inf)
     check(case, f"{name}: held phase error under 10 ps", worst_held < HELD_ERROR_S, f"{worst_held * 1e12:.2f} ps")

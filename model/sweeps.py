@@ -32,6 +32,12 @@ EDGE_CASES = ((3.0e-9, 64), (1.0e-9, -64), (2.0e-9, -64), (5.0e-9, 64), (6.0e-9,
 HALF_PERIOD_PHASES = tuple(3.0e-9 + 0.25e-9 * step for step in range(9))
 HALF_PERIOD_CASES = tuple((phase_s, sign * (64 if step % 2 == 0 else 40))
                           for step, phase_s in enumerate(HALF_PERIOD_PHASES) for sign in (1, -1, -1, 1))
+# Aimed returns of the chains at held codes 84 and 428, away from the rail and back, each aimed from the last
+# one's slew so that the drift carries the phase over the half period in the slew's first cycle. That window is
+# one cycle of drift wide, about 10 ps, and no fixed grid of returns finds it at every corner.
+CROSSING_DRIFT_LSB = 40
+CROSSING_TRIES = 4
+OSCILLATOR_HZ = 4.0e9
 RAMP_CYCLES_PER_LSB = 64
 COLD_LIMIT_CYCLES = 3750
 RELOCK_LIMIT_CYCLES = 2500
@@ -80,6 +86,30 @@ def half_period_crossings(records, beyond_s=3e-9):
                 raise ValueError(f"no finite phase error in the slew at {after['time']:g} s")
             crossings += abs(first) > beyond_s and abs(second) > beyond_s and first * second < 0
     return crossings
+
+
+def slew_start(records):
+    """Phase error at the first record of the first slew, or None without a slew."""
+    for record in records:
+        if record["state"] == "slew":
+            if not math.isfinite(record["phase_error_s"]):
+                raise ValueError(f"no finite phase error where the slew started at {record['time']:g} s")
+            return record["phase_error_s"]
+    return None
+
+
+def aim_crossing(phase_s, start_s, drift_lsb, lsb):
+    """Return phase for the next relock with this drift, from the last one's return phase and the phase error at
+    its slew's start. The aim is half a cycle of drift short of the half period, on the side that the drift moves
+    the error away from. The start error moves back by as much as the return phase moves on."""
+    if not (math.isfinite(phase_s) and math.isfinite(start_s)):
+        raise ValueError(f"return phase {phase_s!r} or start error {start_s!r} is not a number")
+    if drift_lsb == 0 or not lsb > 0:
+        raise ValueError(f"a drift of {drift_lsb} LSB of {lsb} Hz carries no phase")
+    travel = abs(drift_lsb) * lsb / OSCILLATOR_HZ * PERIOD
+    aim = (PERIOD - travel) / 2 * (1 if drift_lsb < 0 else -1)
+    step = (start_s - aim + PERIOD / 2) % PERIOD - PERIOD / 2
+    return (phase_s + step) % PERIOD
 
 
 def state_changes(records, from_s=0.0):
@@ -222,7 +252,24 @@ async def relock_chain(dut, params, seed, code=RELOCK_CODE):
                                drift_lsb)
         cases.append(case)
         if case["lock_s"] is None:
-            break
+            return cases
+    if code == RELOCK_CODE:
+        return cases
+
+    # aimed returns, away from the rail first
+    away = -CROSSING_DRIFT_LSB if code < RELOCK_CODE else CROSSING_DRIFT_LSB
+    phases = {drift_lsb: PERIOD / 2 + (0.1e-9 if drift_lsb < 0 else -0.1e-9) for drift_lsb in (away, -away)}
+    for attempt in range(CROSSING_TRIES):
+        for drift_lsb in (away, -away):
+            phase_s = phases[drift_lsb]
+            case, records = await relock(dut, plant, f"relock{suffix}_aimed{attempt}_{1e9 * phase_s:.3f}ns_"
+                                         f"{drift_lsb:+d}lsb", phase_s, drift_lsb)
+            cases.append(case)
+            if case["lock_s"] is None:
+                return cases
+            start = slew_start(records)
+            if start is not None:
+                phases[drift_lsb] = aim_crossing(phase_s, start, drift_lsb, lsb_hz(params))
     return cases
 
 

@@ -5,8 +5,8 @@ import pytest
 
 from model.plant import Params
 from model.sweeps import (EDGE_CASES, HALF_PERIOD_CASES, HALF_PERIOD_PHASES, PERIOD, RELOCK_CASES, RELOCK_CODE,
-                           drift_for_code, first_lock, half_period_crossings, held_error, ramp, relock_cases,
-                           slew_ends, state_changes, worst, worst_time)
+                           aim_crossing, drift_for_code, first_lock, half_period_crossings, held_error, ramp,
+                           relock_cases, slew_ends, slew_start, state_changes, worst, worst_time)
 
 
 def records(locks, errors, reference=None):
@@ -173,3 +173,48 @@ def test_half_period_crossing_without_a_phase_error_fails():
         half_period_crossings(slew([3.99e-9, math.nan]))
     with pytest.raises(KeyError):
         half_period_crossings([{"state": "slew", "phase_error_s": 3.99e-9}] * 2)
+
+
+def test_slew_start_is_the_first_slew_record():
+    found = slew([3.9e-9, 3.95e-9, -3.99e-9, 100e-12, 2e-9, 10e-12], ["locked", "slew", "slew", "acquire", "slew",
+                                                                      "acquire"])
+    assert slew_start(found) == pytest.approx(3.95e-9)
+    assert slew_start(found[3:] + found[:3]) == pytest.approx(2e-9)
+    assert slew_start(slew([1e-9, 2e-9], ["locked", "track"])) is None
+    with pytest.raises(ValueError):
+        slew_start(slew([math.nan], ["slew"]))
+    with pytest.raises(KeyError):
+        slew_start([{"state": "slew", "time": 0.0}])
+
+
+LSB = 135e3
+TRAVEL = 40 * LSB / 4e9 * 8e-9
+
+
+def test_aim_crossing_known_answers():
+    # drift away from the bottom rail moves the error up to the half period: 34.6 ps short, so 34.6 ps earlier
+    aim = (8e-9 - TRAVEL) / 2
+    assert aim == pytest.approx(3.9946e-9)
+    assert aim_crossing(4.1e-9, 3.96e-9, -40, LSB) == pytest.approx(4.1e-9 - (aim - 3.96e-9))
+    # already over it before the slew, so later
+    assert aim_crossing(4.1e-9, -3.99e-9, -40, LSB) == pytest.approx(4.1e-9 + (8e-9 - 3.99e-9 - aim))
+    # the mirror with drift the other way
+    assert aim_crossing(3.9e-9, -3.96e-9, 40, LSB) == pytest.approx(3.9e-9 + (aim - 3.96e-9))
+    assert aim_crossing(3.9e-9, 3.99e-9, 40, LSB) == pytest.approx(3.9e-9 - (8e-9 - 3.99e-9 - aim))
+
+
+def test_aim_crossing_holds_at_its_aim_and_wraps():
+    for drift in (40, 64, -40, -64):
+        aim = (8e-9 - abs(drift) * LSB / 4e9 * 8e-9) / 2 * (1 if drift < 0 else -1)
+        assert aim_crossing(4.0e-9, aim, drift, LSB) == pytest.approx(4.0e-9)
+    assert aim_crossing(4.0e-9, 3.99e-9, -64, LSB) != pytest.approx(aim_crossing(4.0e-9, 3.99e-9, -40, LSB))
+    # past the end of the period and before its start
+    assert aim_crossing(7.99e-9, -3.99e-9, -40, LSB) == pytest.approx(7.99e-9 + (8e-9 - 3.99e-9 - 3.9946e-9) - 8e-9)
+    assert aim_crossing(0.01e-9, 3.99e-9, 40, LSB) == pytest.approx(0.01e-9 - (8e-9 - 3.99e-9 - 3.9946e-9) + 8e-9)
+
+
+@pytest.mark.parametrize("arguments", [(math.nan, 3.9e-9, -40, LSB), (4e-9, math.nan, -40, LSB),
+                                       (4e-9, 3.9e-9, 0, LSB), (4e-9, 3.9e-9, -40, 0.0)])
+def test_aim_crossing_refuses_bad_input(arguments):
+    with pytest.raises(ValueError):
+        aim_crossing(*arguments)
