@@ -26,12 +26,12 @@ EDGE_CODES = (84, 428)
 # the code the loop needs toward the bottom rail, and each chain's drifts add up to at most 64 LSB either way.
 EDGE_CASES = ((3.0e-9, 64), (1.0e-9, -64), (2.0e-9, -64), (5.0e-9, 64), (6.0e-9, 0), (4.0e-9, 32), (7.0e-9, -32),
               (2.5e-9, 0))
-# Returns around the half period in 0.25 ns steps, where the detector's sign also changes, with drift toward the
-# rail from the held code and away from it, from the chain's code and from 64 or 40 LSB nearer the rail. The
-# magnitude alternates from step to step.
+# Returns from 3 to 5 ns in 0.25 ns steps, around the half period where the detector's sign also changes. Each
+# has a drift toward the rail and one away from it, 64 and 40 LSB at alternate steps. Every other pair of steps
+# drifts away first, so that the chain's code and codes on either side of it are held.
 HALF_PERIOD_PHASES = tuple(3.0e-9 + 0.25e-9 * step for step in range(9))
-HALF_PERIOD_CASES = tuple((phase_s, sign * (64 if step % 2 == 0 else 40))
-                          for step, phase_s in enumerate(HALF_PERIOD_PHASES) for sign in (1, -1, -1, 1))
+HALF_PERIOD_CASES = tuple((phase_s, sign * (1 if step % 4 < 2 else -1) * (64 if step % 2 == 0 else 40))
+                          for step, phase_s in enumerate(HALF_PERIOD_PHASES) for sign in (1, -1))
 # Aimed returns of the chains at held codes 84 and 428, away from the rail and back, each aimed from the last
 # one's slew so that the drift carries the phase over the half period in the slew's first cycle. That window is
 # one cycle of drift wide, about 10 ps, and no fixed grid of returns finds it at every corner.
@@ -159,7 +159,8 @@ def relock_cases(code):
         return RELOCK_CASES
     if code < RELOCK_CODE:
         return RELOCK_CASES + EDGE_CASES + HALF_PERIOD_CASES
-    return RELOCK_CASES + tuple((PERIOD - phase_s, -drift_lsb) for phase_s, drift_lsb in EDGE_CASES + HALF_PERIOD_CASES)
+    facing = EDGE_CASES + HALF_PERIOD_CASES
+    return RELOCK_CASES + tuple((PERIOD - phase_s, -drift_lsb) for phase_s, drift_lsb in facing)
 
 
 def ramp(start_hz, end_hz, cycles):
@@ -257,6 +258,8 @@ async def relock_chain(dut, params, seed, code=RELOCK_CODE):
         return cases
 
     # aimed returns, away from the rail first
+    # The first aims lie 0.1 ns past the half period, about what 40 LSB of drift moves the phase while the
+    # clock gate opens.
     away = -CROSSING_DRIFT_LSB if code < RELOCK_CODE else CROSSING_DRIFT_LSB
     phases = {drift_lsb: PERIOD / 2 + (0.1e-9 if drift_lsb < 0 else -0.1e-9) for drift_lsb in (away, -away)}
     for attempt in range(CROSSING_TRIES):
@@ -275,7 +278,8 @@ async def relock_chain(dut, params, seed, code=RELOCK_CODE):
 
 async def relock(dut, plant, name, phase_s, drift_lsb):
     """An outage after which the divider has moved phase_s of a reference period ahead and the oscillator has
-    drifted by drift_lsb, then the relock and HOLD_CYCLES of hold. Returns the case and its records."""
+    drifted by drift_lsb (LSB at code 256), then the relock and HOLD_CYCLES of hold. Returns the case and its
+    records."""
     from model import closed_loop
 
     held = plant.drift_hz

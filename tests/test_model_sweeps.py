@@ -114,21 +114,19 @@ def test_half_period_cases_drift_toward_and_away_from_each_rail():
     assert len(HALF_PERIOD_PHASES) == 9
     for code, toward in ((84, 1), (428, -1)):
         cases = relock_cases(code)[len(RELOCK_CASES) + len(EDGE_CASES):]
-        assert len(cases) == 4 * len(HALF_PERIOD_PHASES)
-        held = 0
+        assert len(cases) == 2 * len(HALF_PERIOD_PHASES)
+        held, seen = 0, set()
         for index, phase in enumerate(HALF_PERIOD_PHASES):
-            group = cases[4 * index:4 * index + 4]
-            assert all(found == pytest.approx(phase if toward > 0 else PERIOD - phase) for found, _ in group)
-            drifts = [drift for _, drift in group]
-            assert max(abs(drift) for drift in drifts) <= 64
-            # toward the rail from the chain's code, away from nearer the rail, away from the chain's code and
-            # toward it again from further off
-            assert [toward * drift > 0 for drift in drifts] == [True, False, False, True]
-            offsets = []
+            pair = cases[2 * index:2 * index + 2]
+            assert all(found == pytest.approx(phase if toward > 0 else PERIOD - phase) for found, _ in pair)
+            drifts = [drift for _, drift in pair]
+            assert [abs(drift) for drift in drifts] == ([64, 64] if index % 2 == 0 else [40, 40])
+            assert drifts[0] == -drifts[1]
             for drift in drifts:
-                offsets.append(held)
+                # toward or away from the rail, from the chain's code or from the code one drift off
+                seen.add((toward * drift > 0, (held > 0) - (held < 0)))
                 held += drift
-            assert offsets[0] == 0 and toward * offsets[1] > 0 and offsets[2] == 0 and toward * offsets[3] < 0
+        assert seen == {(True, 0), (False, toward), (False, 0), (True, -toward)}
 
 
 def slew(errors, states=None, far_rail=None):
