@@ -126,11 +126,30 @@ def run(deck, folder, name="run", timeout_cycles=None):
         _spiceinit(folder)
         environment["SPICE_USERINIT_DIR"] = str(folder)
     environment["PDK"] = KIT
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+
+    # the run's own CPU time, from wait4, goes beside the log for the benches' cost figures
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    (folder / f"{name}.cpu").write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
+    log = log_path.read_text(errors="replace")
     bad = [match.group(0) for match in ERROR.finditer(log)]
-    if done.returncode != 0 or bad:
-        line = next((text for text in log.splitlines() if ERROR.search(text)), f"exit code {done.returncode}")
+    if process.returncode != 0 or bad:
+        line = next((text for text in log.splitlines() if ERROR.search(text)), f"exit code {process.returncode}")
         raise SimulationError(f"ngspice run {folder / name}.sp failed: {line.strip()}")
     return log
+
+
+def cpu_seconds(folder):
+    """CPU seconds of every ngspice run under folder, from the .cpu files that run writes."""
+    total = 0.0
+    for path in sorted(Path(folder).rglob("*.cpu")):
+        text = path.read_text().strip()
+        try:
+            total += float(text)
+        except ValueError:
+            raise SimulationError(f"{path}: unreadable CPU time {text!r}") from None
+    return total
