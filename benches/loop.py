@@ -272,26 +272,28 @@ def fine_ends(runs, band, bench):
     return ends
 
 
+def corrected_code(preset, frequency):
+    """Fine code nearest the target from an open run at preset["fine"], and the frequency expected there."""
+    fine = min(511, max(0, preset["fine"] + round((TARGET - frequency) / preset["lsb"])))
+    return fine, frequency + (fine - preset["fine"]) * preset["lsb"]
+
+
 def first_reference_edge(files, corner, preset, folder, start_error=START_ERROR, settle=SETTLE, span=REFERENCE_PERIOD,
-                         attempts=3):
-    """start_error behind the detector's threshold at the first feedback edge within span after settle, from the
-    same deck with the reference held low until just after that edge. Where the tank misses the target by more
-    than half an LSB, the fine code is corrected and the open run repeated, because the loop's time steps read
-    the frequency differently from the block bench's. With attempts = 1 the code is kept."""
+                         correct=True):
+    """start_error behind the detector's threshold at the first feedback edge within span after settle, from one
+    open run of the same deck with the reference held low until just after that edge. Returns the reference's
+    first edge and the open run's frequency.
+
+    The loop's time steps read the frequency differently from the block bench's, so with correct set the
+    transistor loop's fine code is moved to the target from the open run. The feedback edge then comes earlier or
+    later by the ratio of the frequencies, which places the reference within about a picosecond of a second open
+    run at the new code."""
     part = analog(preset["variant"], preset.get("tuning"))
     stop = settle + span + 1.5e-9
     probe = settle + span + 0.6e-9
-    for attempt in range(attempts):
-        time, vectors = simulate(files, corner, preset, folder / f"open{attempt}", probe, stop, tank=True)
-        tank = measure.differential_crossings(time, vectors[f"v({part.tank[0]})"], vectors[f"v({part.tank[1]})"], "rise")
-        frequency = measure.frequency(tank[(tank > settle) & (tank < probe)])
-        correction = round((TARGET - frequency) / preset["lsb"])
-        if correction == 0 or preset["variant"] != "transistor" or attempts == 1:
-            break
-        if attempt == attempts - 1:
-            raise SystemExit(f"loop: the open-loop frequency was still {correction:+d} LSB off after {attempts} runs; "
-                             f"see {folder}")
-        preset["fine"] = min(511, max(0, preset["fine"] + correction))
+    time, vectors = simulate(files, corner, preset, folder / "open", probe, stop, tank=True)
+    tank = measure.differential_crossings(time, vectors[f"v({part.tank[0]})"], vectors[f"v({part.tank[1]})"], "rise")
+    frequency = measure.frequency(tank[(tank > settle) & (tank < probe)])
 
     # the error is taken at the detector's reference input, which lags the source by the reference buffer
     fb = measure.crossings(time, vectors[f"v({part.feedback})"], corner.vdd / 2, "rise")
@@ -300,8 +302,12 @@ def first_reference_edge(files, corner, preset, folder, start_error=START_ERROR,
     if after.size == 0 or ref.size == 0:
         raise SystemExit(f"loop: no feedback edge after {settle * 1e9:.1f} ns, or no reference edge, in the open run; "
                          f"see {folder}")
+    edge = float(after[0])
+    if correct and preset["variant"] == "transistor":
+        preset["fine"], expected = corrected_code(preset, frequency)
+        edge *= frequency / expected
     buffer_delay = ref[0] - probe
-    return float(after[0] - preset["threshold"] - start_error - buffer_delay), frequency
+    return edge - preset["threshold"] - start_error - buffer_delay, frequency
 
 
 def main():
@@ -318,6 +324,7 @@ def main():
     files = cell_files(arguments.variant)
 
     preset = presets(files, corner, arguments.variant, folder)
+    block_code = preset["fine"]
     first_edge, open_frequency = first_reference_edge(files, corner, preset, folder)
     stop = first_edge + (arguments.cycles - 0.5) * REFERENCE_PERIOD + 0.2e-9
     time, vectors = simulate(files, corner, preset, folder / "closed", first_edge, stop)
@@ -343,6 +350,7 @@ def main():
     print(f"fine_code = {preset['fine']}")
     print(f"trim = {preset['trim']}")
     print(f"open_loop_mhz = {open_frequency / 1e6:.4f}")
+    print(f"code_correction = {preset['fine'] - block_code}")
     print(f"start_error_ps = {start_error * 1e12:.3f}")
     print(f"static_offset_ps = {threshold * 1e12:.3f}")
     print(f"threshold_bracket_ps = {bracket * 1e12:.3f}")
@@ -353,6 +361,8 @@ def main():
         print(f"handoff_end_cycle = {handoff_end(tracking, preset)}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
     print(f"cpu_minutes = {used / 60:.2f}")
+    print(f"open_cpu_minutes = {spice.cpu_seconds(folder / 'open') / 60:.2f}")
+    print(f"closed_cpu_minutes = {spice.cpu_seconds(folder / 'closed') / 60:.2f}")
     print(f"wall_minutes = {(clock.time() - began) / 60:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
     if abs(start_error) < LEAST_START_ERROR:

@@ -149,6 +149,7 @@ def main():
     print(f"tracking_from_cycle = {tracking if tracking is not None else -1}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    print(f"closed_cpu_minutes = {spice.cpu_seconds(folder / 'closed') / 60:.2f}")
 
     if abs(start_error) < LEAST_START_ERROR:
         raise SystemExit(f"settle: the start error was {start_error * 1e12:.1f} ps, under {LEAST_START_ERROR * 1e12:.0f} ps")

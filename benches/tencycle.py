@@ -184,15 +184,9 @@ def main():
 
     preset, params = presets(files, corner, folder)
     files = [*files, late_start(folder)]
-    first_edge, open_frequency = loop.first_reference_edge(files, corner, preset, folder, START_ERROR, SETTLE, SPAN, 1)
-
-    # The loop deck reads the frequency differently from the block bench, so the code is corrected from the open
-    # run. The corrected code scales the open run's edge times by the ratio of the frequencies, which places the
-    # reference to within about a picosecond without a second open run.
     block_code = preset["fine"]
-    preset["fine"] = min(511, max(0, block_code + round((loop.TARGET - open_frequency) / preset["lsb"])))
+    first_edge, open_frequency = loop.first_reference_edge(files, corner, preset, folder, START_ERROR, SETTLE, SPAN)
     correction = preset["fine"] - block_code
-    first_edge *= open_frequency / (open_frequency + correction * preset["lsb"])
     stop = first_edge + (CYCLES - 0.5) * loop.REFERENCE_PERIOD + 0.2e-9
     time, vectors = loop.simulate(files, corner, preset, folder / "closed", first_edge, stop, tank=True)
 
