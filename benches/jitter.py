@@ -84,7 +84,7 @@ def oscillator_deck(cells, corner, band, code, charge, period, stop):
     lines += [f".include {path}" for path in cells]
     lines += ["Vdco vdd_dco 0 {vdd}", "Vbias vdd_bias 0 {vdd}", "Vload vdd_load 0 {vdd}",
               "Xbias vdd_bias 0 vdd_bias vbn vbp bias_cgm",
-              f"Xdco vdd_dco 0 vbn vdd_dco {' '.join(coarse + fine)} 0 outp outn dco",
+              f"Xdco vdd_dco 0 vbp vdd_dco {' '.join(coarse + fine)} 0 outp outn dco",
               "Xdiv vdd_load 0 vbn vbp outp outn 0 0 0 0 vdd_load ip in qp qn div2_scl",
               "Xload_ip ip 0 cparasitic c=5f", "Xload_in in 0 cparasitic c=5f",
               "Xload_qp qp 0 cparasitic c=5f", "Xload_qn qn 0 cparasitic c=5f"]
@@ -151,7 +151,7 @@ def held_noise_deck(cells, corner, band, code, voltages, carrier):
     lines += [f".include {path}" for path in cells]
     lines += ["Vdco vdd_dco 0 {vdd}", "Vbias vdd_bias 0 {vdd}", "Vload vdd_load 0 {vdd}",
               "Xbias vdd_bias 0 vdd_bias vbn vbp bias_cgm",
-              f"Xdco vdd_dco 0 vbn vdd_dco {' '.join(coarse + fine)} 0 outp outn dco",
+              f"Xdco vdd_dco 0 vbp vdd_dco {' '.join(coarse + fine)} 0 outp outn dco",
               "Xdiv vdd_load 0 vbn vbp outp outn 0 0 0 0 vdd_load ip in qp qn div2_scl",
               "Xload_ip ip 0 cparasitic c=5f", "Xload_in in 0 cparasitic c=5f",
               "Xload_qp qp 0 cparasitic c=5f", "Xload_qn qn 0 cparasitic c=5f"]

@@ -14,7 +14,7 @@ Vcode code 0 {high*vdd}
 Xbias vdd_bias 0 vdd_bias vbn vbp bias_cgm
 
 * oscillator, bb_prop low
-Xdco vdd_dco 0 vbn vdd_dco code code code code
+Xdco vdd_dco 0 vbp vdd_dco code code code code
 + code code code code code code code code code code code code code code code code
 + code code code code code code code code code code code code code code code code
 + code code code code code code code code code code code code code code

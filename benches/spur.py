@@ -117,7 +117,7 @@ def deck(cells, corner, band, base, codes, decisions, common_mode, folder):
     lines = [f"* spur bench, band {band}, fine code {base}, tracking sequence", spice.header(corner)]
     lines += [f".include {path}" for path in cells]
     lines += ["vdd vdd 0 {vdd}", "vground vss 0 0", "xbias vdd 0 vdd vbn vbp bias_cgm",
-              f"xdco vdd 0 vbn vdd {' '.join(coarse + fine)} bb_prop outp outn dco",
+              f"xdco vdd 0 vbp vdd {' '.join(coarse + fine)} bb_prop outp outn dco",
               "xdiv vdd 0 vbn vbp outp outn 0 0 0 0 vdd ip in qp qn div2_scl",
               "xload_ip ip 0 cparasitic c=5f", "xload_in in 0 cparasitic c=5f",
               "xload_qp qp 0 cparasitic c=5f", "xload_qn qn 0 cparasitic c=5f"]

@@ -14,9 +14,9 @@ T {vdd} -55 -6 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
 L 4 -100 20 -60 20 {}
 T {vss} -55 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=vbn dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=vbp dir=in}
 L 4 -100 40 -60 40 {}
-T {vbn} -55 34 0 0 0.2 0.2 {}
+T {vbp} -55 34 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=en dir=in}
 L 4 -100 60 -60 60 {}
 T {en} -55 54 0 0 0.2 0.2 {}

@@ -9,10 +9,10 @@ Cshunt_p p 0 40f
 Cshunt_n n 0 40f
 .ends coil_pi
 
-.subckt dco vdd vss vbn en c0 c1 c2 c3
+.subckt dco vdd vss vbp en c0 c1 c2 c3
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45
 + bb_prop outp outn
-Xcore vdd vss vbn en outp outn dco_core
+Xcore vdd vss vbp en outp outn dco_core
 Xcoarse vdd vss outp outn c0 c1 c2 c3 dco_coarse
 Xfine vdd vss outp outn
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45

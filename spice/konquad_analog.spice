@@ -5,7 +5,7 @@
 + bb_early count0 count1 count2 count3 count4 count5 count6 count7 ck0 ck90 ck180 ck270
 
 xbias vdd vss bias_en vbn vbp bias_cgm
-xosc vdd vss vbn osc_en c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 bb_prop tankp tankn dco
+xosc vdd vss vbp osc_en c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 bb_prop tankp tankn dco
 
 * divider on the tank, I and Q to the converters
 xdiv vdd vss vbn vbp tankp tankn trim0 trim1 trim2 trim3 trim4 ip in qp qn div2_scl

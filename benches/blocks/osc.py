@@ -57,7 +57,7 @@ def deck(cells=None, corner=spice.CORNERS["tt"], band=8, code=256, prop=0, settl
 
     # oscillator with static codes
     controls = " ".join(coarse + fine)
-    lines.append(f"Xdco vdd_dco 0 vbn vdd_dco {controls} {level[prop]} outp outn dco")
+    lines.append(f"Xdco vdd_dco 0 vbp vdd_dco {controls} {level[prop]} outp outn dco")
 
     # divider as the tank load, trim at mid code
     lines += ["Xdiv vdd_load 0 vbn vbp outp outn 0 0 0 0 vdd_load ip in qp qn div2_scl",

@@ -36,7 +36,7 @@ def deck(cells, corner, early, band=8, code=256):
 .include "{ROOT / 'spice' / 'dco.spice'}"
 vdd vdd 0 {{vdd}}
 xbias vdd 0 vdd vbn vbp bias_cgm
-xdco vdd 0 vbn vdd {controls} bb_prop tankp tankn dco
+xdco vdd 0 vbp vdd {controls} bb_prop tankp tankn dco
 
 * divider on the tank at mid trim
 xdiv vdd 0 vbn vbp tankp tankn 0 0 0 0 vdd ip in qp qn div2_scl
