@@ -22,9 +22,9 @@ from konquad import measure, spice, waves  # noqa: E402
 
 REFERENCE_PERIOD = 8e-9
 TARGET = 32 / REFERENCE_PERIOD
-# The oscillator's start pulls vbn by about 2 mV, and the frequency settles with it over about 15 ns (R2 in
-# the design notes), so the open-loop frequency is read, and the reference starts, after 18 ns.
-SETTLE = 18e-9
+# With the tail gate on its own diode the frequency is within about 0.12 MHz (1 LSB) of its final value 12 ns
+# after the start at every corner, so the open-loop frequency is read, and the reference starts, from there.
+SETTLE = 12e-9
 PRESET_TIME = 0.52e-9
 START_ERROR = 24e-12
 LEAST_START_ERROR = 20e-12

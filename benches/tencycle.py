@@ -25,10 +25,10 @@ CYCLES = 10
 # The start is placed against the block bench's detector threshold. The loop's own threshold lay about 6 ps
 # later at tt, so the start measured against it is smaller.
 START_ERROR = 11e-12
-# The oscillator's start pulls vbn down by about 4 mV and the tank common mode by about 9 mV at ss_hot. They
-# recover there with a time constant of about 10 ns, against 4 to 5 ns at tt, and the frequency still rises by
-# 0.8 MHz after 23 ns. The run starts at the first rising edge of count7 in the reference period after 36 ns.
-SETTLE = 36e-9
+# The model takes the frequency of the first half cycle as the run's own. From 16 ns the oscillator moves by at
+# most about 70 kHz more, as the bias loop recovers from the converters' start, so the run starts at the first
+# rising edge of count7 in the reference period after 16 ns.
+SETTLE = 16e-9
 SPAN = 8e-9
 # a 16-cycle window keeps the loop in the intermediate gear for the whole run
 WINDOW_LOG2 = 4
