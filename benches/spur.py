@@ -27,11 +27,11 @@ MODEL_CYCLES = 768
 
 PERIOD = 8e-9
 FIRST_EDGE = 2e-9
-CYCLES = 18
+CYCLES = 17
 
-# the window leaves out the detector's first decision and the oscillator's start, whose frequency settles with
-# its common mode over about 30 ns at ss_hot and would otherwise show as a low sideband
-WINDOW_START = 2
+# The window of 15 reference periods leaves out the detector's first decision and the oscillator's start. With
+# the tail gate on its own diode the frequency is within about 0.15 MHz of its final value from 10 ns.
+WINDOW_START = 1
 STEP = 5e-12
 CODE_DELAY = 100e-12
 EDGE = 30e-12

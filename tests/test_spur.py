@@ -41,3 +41,11 @@ def test_sidebands_reject_garbled_records():
         noise.sidebands(times[::-1], phase)
     with pytest.raises(ValueError):
         noise.sidebands(times[:8], phase[:8])
+
+
+def test_window_after_the_start():
+    from benches import spur
+
+    edges = spur.FIRST_EDGE + spur.PERIOD * np.arange(spur.CYCLES)
+    assert edges[-1] - edges[spur.WINDOW_START] == pytest.approx(15 * spur.PERIOD)
+    assert edges[spur.WINDOW_START] >= 10e-9 and spur.WINDOW_START >= 1
