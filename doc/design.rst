@@ -52,9 +52,9 @@ The coil and the tank wiring are the only parts of the loop outside the drawn ce
      - Unit diodes of 50 µA, NMOS 2/0.5 and PMOS 5/0.5. Four NMOS units with a 0.5/4.8 rppd set the gm. A weak 0.3/6 pull-up (about 3 µA) kicks vbp at start and is cleared once vbn is up. When disabled, vbn is pulled to vss and vbp to vdd.
      - 12 MOS, 1 rppd
    * - dco_core
-     - NMOS and PMOS cross-coupled pairs with an NMOS tail mirrored from vbn. osc_en passes vbn to the tail gate.
-     - NMOS pair 80/0.13 x 32, wide for tail headroom and start-up gm. PMOS pair twice as wide for mobility. Tail of 84 units (4.2 mA). A 1 pF cmim on the tail shorts the second harmonic.
-     - 9 MOS, 1 cmim
+     - NMOS and PMOS cross-coupled pairs with an NMOS tail mirrored from a diode of its own, fed from vbp. osc_en low pulls the tail gate to vss.
+     - NMOS pair 80/0.13 x 32, wide for tail headroom and start-up gm. PMOS pair twice as wide for mobility. Tail of 84 units (4.2 mA) on a diode of two bias NMOS units fed by two copies of the bias PMOS unit (100 µA). A 1 pF cmim on the tail shorts the second harmonic.
+     - 10 MOS, 1 cmim
    * - dco_coarse
      - 4-bit binary-weighted switched cmim bank (c0..c3), differential, and the fixed tank capacitance.
      - 66 fF cmim unit a side, 1, 2, 4 and 8 units, small enough that the fine span overlaps adjacent bands by 30 % at ss_hot. NMOS switch 20/0.13 x 8 a unit, on-state Q near 35. The switch nodes are biased through 20 kΩ rppd from the control so that the off state has low loss. Fixed 0.85 pF cmim across the tank, which keeps band 0 below 3.90 GHz with slow transistors and best-case passives.
@@ -113,8 +113,13 @@ In the detector's aperture run at tt (schematic), the decision threshold lies ab
 This is a static phase offset, and the loop takes it up.
 
 div2_scl biases its trim mirror from a diode of its own, fed from vbp by a copy of the bias cell's PMOS unit, so the
-mirror's 8 pF of unit gates stay off vbn, which sets the oscillator's tail current. Its vbn port is not used inside the
-cell. Its loads are biased from its own trim current.
+mirror's 8 pF of unit gates stay off vbn. Its vbn port is not used inside the cell. Its loads are biased from its own
+trim current.
+
+dco_core takes its tail gate from a diode of its own in the same way. The tail's drain swings into triode at twice the
+oscillator frequency, so the gate charge of its 84 units changes as the tank starts. On vbn, inside the bias cell's
+loop, that charge took 14 ns at tt and about 20 ns at ss_hot to restore, and the frequency followed at about 0.6 MHz a
+mV for tens of ns. On its own diode of two units it settles in about 2 ns.
 
 dco_coarse also holds the fixed 0.85 pF differential cmim, to keep every tank device in a drawn cell.
 
@@ -260,14 +265,14 @@ Closed-loop bench on transistors
 
 The window is 64 cycles by default.
 The closed-loop bench (benches/loop.py) runs the whole transistor deck at tt for 72 reference cycles and sets bench values of registers that the product leaves at their defaults: 8-cycle windows, an intermediate gear of 8 LSB with no integral gain (the relock path from codes that already hold the frequency), and a handoff stretch of 8 cycles (32 cycles in all).
-The code is preset from the bench's own open-loop run, which reads the oscillator after 18 ns, because vbn settles over tens of ns after the oscillator starts (see *Design notes*).
+The code is preset from the bench's own open-loop run, which reads the oscillator after 12 ns, when it is within about 1 LSB of its final frequency. The reference is placed by scaling that run's feedback edge to the corrected frequency, so one open run serves.
 The first reference edge is placed 24 ps from the detector's threshold, and the run fails unless the start error is at least 20 ps and the filter is in tracking for the last 16 of its cycles.
 The bench prints the largest phase error over the last 16 cycles (hold_error_ps) and the net change over them (settled_drift_ps).
 
 Every corner is held by two shorter runs.
 The settle bench closes the loop around the behavioural oscillator and dividers of spice/behavioural.spice, fitted to the corner's block runs, with the transistor refbuf and bbpd and the RTL filter, started in the intermediate gear with its integral on, at least 40 ps of phase error and several LSB of frequency error, and runs through the handoff.
 The tencycle bench runs ten reference cycles of the whole transistor deck started in lock with about 10 ps of phase error, and the model from the same start, and compares count, correction signs and phase.
-The transistors start 36 ns after the oscillator, because vbn and the tank's common mode recover with a time constant of about 10 ns at ss_hot, and the detector's latch and retime flop start late by initial condition, which is the model's own start.
+The transistors start 16 ns after the oscillator, when it is within about 70 kHz of its final frequency, and the detector's latch and retime flop start late by initial condition, which is the model's own start.
 With the reference held low the operating point leaves the latch at its midpoint, and the retime flop would resolve it by corner.
 One open run sets the code, and the reference is placed by scaling its edges to the corrected frequency.
 The detector repeats its last decision within a few ps of its threshold (4.8 ps at tt, 6.2 ps at ss_hot and 3.2 ps at ff_cold, schematic, from the bbpd block bench's runs that the tencycle bench makes), so the model's detector carries that hysteresis, and both records are measured against one threshold taken from the transistors' decisions after late ones, moved up by half the hysteresis.
