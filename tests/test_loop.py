@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from benches import loop
@@ -57,13 +59,14 @@ def test_first_reference_edge_follows_the_corrected_code(monkeypatch, tmp_path):
     assert again["fine"] == 300
     assert abs(edge - truth) < 0.5e-12
 
-    # uncorrected, the edge lies 10 LSB of phase later; the feedback edge is the chain's delay after 96 cycles
+    # uncorrected, the edge lies 10 LSB of phase later; the feedback edge is the first after the settling
     kept = dict(preset, fine=290)
     monkeypatch.setattr(loop, "simulate", open_run(frequency(290)))
     late, _ = loop.first_reference_edge([], CORNERS["tt"], kept, tmp_path, correct=False)
     assert kept["fine"] == 290
     assert late - edge == pytest.approx(truth * 10 * lsb / 4e9, rel=0.05)
-    assert truth + threshold + loop.START_ERROR + 40e-12 == pytest.approx(0.3e-9 + 3 * 32 / 4e9, abs=0.5e-12)
+    first = 0.3e-9 + math.ceil((loop.SETTLE - 0.3e-9) / 8e-9) * 8e-9
+    assert truth + threshold + loop.START_ERROR + 40e-12 == pytest.approx(first, abs=0.5e-12)
 
 
 def test_first_reference_edge_needs_a_feedback_edge(monkeypatch, tmp_path):
