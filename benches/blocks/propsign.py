@@ -15,6 +15,7 @@ RUNS = Path("/tmp/konquad-run/propsign")
 REFERENCE_PERIOD = 8e-9
 FIRST_EDGE = 2e-9
 WINDOW = (FIRST_EDGE + REFERENCE_PERIOD / 2 + 1.5e-9, FIRST_EDGE + 1.5 * REFERENCE_PERIOD + 2e-9)
+STEP = 5e-12
 
 # a change smaller than this is within the two runs' numerical spread, so it counts as no correction
 RESOLUTION_HZ = 20e3
@@ -53,14 +54,16 @@ rfb fb_src fb 50
 xref vdd 0 ref_in ref_buf refbuf
 xpd vdd 0 ref_buf fb bb_early bb_prop bbpd
 
+* Every step is held at 5 ps, as in the osc bench, so the early and late runs see the same integration error and
+* their difference resolves a few kHz; a 2 ps step cost 2.5 times as much for the same step within 2 %.
 .ic v(tankp)={{vdd/2 + 0.3}} v(tankn)={{vdd/2 - 0.3}}
-.option method=trap
+.option method=trap trtol=1000
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(tankp) v(tankn) v(bb_prop)
-tran 1p {WINDOW[1] + 0.1e-9:.6e} 0 2p
+tran {STEP:g} {WINDOW[1] + 0.1e-9:.6e} 0 {STEP:g}
 wrdata tank.txt v(tankp) v(tankn) v(bb_prop)
 .endc
 """
@@ -81,6 +84,11 @@ def run(cells=None, corner=spice.CORNERS["tt"], folder=RUNS):
     cells = cells or default_cells()
     with ThreadPoolExecutor(max_workers=2) as pool:
         early, late = pool.map(lambda side: frequency(cells, corner, side, folder), (True, False))
+    return judge(early, late)
+
+
+def judge(early, late):
+    """Figures from the (frequency, lowest bb_prop, highest bb_prop) of the early and the late run."""
     step = late[0] - early[0]
     return {"prop_step_khz": step / 1e3, "prop_wrong_sign": int(step < RESOLUTION_HZ),
             "prop_early_level_v": early[1], "prop_late_level_v": late[2]}
