@@ -105,19 +105,20 @@ def run_many(points, cells=None, corner=spice.CORNERS["tt"], folder=None, **opti
         return list(pool.map(one, points))
 
 
-def find_code(cells=None, corner=spice.CORNERS["tt"], target=4.0e9, folder=None):
-    """Band and fine code nearest the target. Returns (band, code, freq_hz, runs)."""
+def find_code(cells=None, corner=spice.CORNERS["tt"], target=4.0e9, folder=None, **options):
+    """Band and fine code nearest the target. Returns (band, code, freq_hz, runs). options (settle, measure) go to
+    every run."""
     runs = []
 
     # 1/f^2 is close to linear in the switched capacitance, so in band and in fine code
-    ends = run_many([(0, 256, 0), (BANDS - 1, 256, 0)], cells, corner, folder)
+    ends = run_many([(0, 256, 0), (BANDS - 1, 256, 0)], cells, corner, folder, **options)
     runs += ends
     inverse = [1 / point["freq_hz"] ** 2 for point in ends]
     per_band = (inverse[0] - inverse[1]) / (BANDS - 1)
     band = int(np.clip(round((inverse[0] - 1 / target ** 2) / per_band), 0, BANDS - 1))
 
     # fine slope in the chosen band
-    low, high = run_many([(band, 0, 0), (band, FINE_MAX, 0)], cells, corner, folder)
+    low, high = run_many([(band, 0, 0), (band, FINE_MAX, 0)], cells, corner, folder, **options)
     runs += [low, high]
     per_code = (1 / low["freq_hz"] ** 2 - 1 / high["freq_hz"] ** 2) / FINE_MAX
     neighbour = None
@@ -127,18 +128,18 @@ def find_code(cells=None, corner=spice.CORNERS["tt"], target=4.0e9, folder=None)
         neighbour = band + 1
     if neighbour is not None:
         band = neighbour
-        low, high = run_many([(band, 0, 0), (band, FINE_MAX, 0)], cells, corner, folder)
+        low, high = run_many([(band, 0, 0), (band, FINE_MAX, 0)], cells, corner, folder, **options)
         runs += [low, high]
         per_code = (1 / low["freq_hz"] ** 2 - 1 / high["freq_hz"] ** 2) / FINE_MAX
     code = int(np.clip(round((1 / low["freq_hz"] ** 2 - 1 / target ** 2) / per_code), 0, FINE_MAX))
 
     # check run, then one correction from the local slope
-    check = run_many([(band, code, 0)], cells, corner, folder)[0]
+    check = run_many([(band, code, 0)], cells, corner, folder, **options)[0]
     runs.append(check)
     step = int(round((1 / check["freq_hz"] ** 2 - 1 / target ** 2) / per_code))
     if step:
         code = int(np.clip(code + step, 0, FINE_MAX))
-        check = run_many([(band, code, 0)], cells, corner, folder)[0]
+        check = run_many([(band, code, 0)], cells, corner, folder, **options)[0]
         runs.append(check)
     return band, code, check["freq_hz"], runs
 
