@@ -399,13 +399,13 @@ def oscillator_gains(cells, corner, band, code, folder):
 
 def worst_fraction(params, folder):
     """Integrator fraction with the largest noiseless limit-cycle jitter, over a few fractions."""
-    from model.filter_loop import run_filter_loop
+    from model.filter_loop import run_filter_loops
 
+    runs = [{"params": noise.at_fraction(params, 8, MODEL_CODE, fraction, TARGET), "cycles": FRACTION_CYCLES,
+             "code": MODEL_CODE, "gear": 2, "start_error_s": 0.0, "integrator": MODEL_CODE + fraction, "coarse": 8}
+            for fraction in FRACTIONS]
     spread = {}
-    for fraction in FRACTIONS:
-        moved = noise.at_fraction(params, 8, MODEL_CODE, fraction, TARGET)
-        records = run_filter_loop(moved, FRACTION_CYCLES, MODEL_CODE, 2, 0.0, integrator=MODEL_CODE + fraction,
-                                  coarse=8, folder=folder / f"fraction{fraction:.4f}")
+    for fraction, records in zip(FRACTIONS, run_filter_loops(runs, folder)):
         errors = np.array([record["phase_error_s"] for record in records[FRACTION_CYCLES // 2:]])
         spread[fraction] = float(np.std(errors))
     return max(spread, key=spread.get), spread

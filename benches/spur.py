@@ -46,16 +46,16 @@ def model_sequence(frequency, lsb, prop, folder):
     """Noiseless tracking at each integrator fraction, with the oscillator's own LSB and bb_prop step. Returns the
     worst fraction, its model sideband over the whole record and over the chosen window (dBc), and the window's
     codes and decisions."""
-    from model.filter_loop import run_filter_loop
+    from model.filter_loop import run_filter_loops
     from model.plant import Params
 
     gains = Params(corner="spur", inverse_square_code=2 * lsb / frequency ** 3,
                    inverse_square_prop=2 * prop / frequency ** 3)
+    runs = [{"params": noise.at_fraction(gains, 8, MODEL_CODE, fraction, jitter.TARGET),
+             "cycles": MODEL_SETTLE + MODEL_CYCLES, "code": MODEL_CODE, "gear": 2, "start_error_s": 0.0,
+             "integrator": MODEL_CODE + fraction, "coarse": 8} for fraction in FRACTIONS]
     worst = None
-    for fraction in FRACTIONS:
-        params = noise.at_fraction(gains, 8, MODEL_CODE, fraction, jitter.TARGET)
-        records = run_filter_loop(params, MODEL_SETTLE + MODEL_CYCLES, MODEL_CODE, 2, 0.0,
-                                  integrator=MODEL_CODE + fraction, coarse=8, folder=folder / f"fraction{fraction:.4f}")
+    for fraction, records in zip(FRACTIONS, run_filter_loops(runs, folder)):
         records = records[MODEL_SETTLE:]
         errors = np.array([record["phase_error_s"] for record in records])
         times = PERIOD * np.arange(errors.size)

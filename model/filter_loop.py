@@ -62,28 +62,27 @@ def run_filter_loop(params, cycles, code, gear, start_error_s, integrator=None, 
     """Per-cycle records of the closed loop from a loaded code and gear with the feedback edge start_error_s
     after the detector threshold. noise holds Params fields to override (oscillator_jitter_s, aperture_s) and
     reference_jitter_s. ports sets further filter inputs by name."""
+    folder = Path(folder or tempfile.mkdtemp(prefix="filter_loop_", dir=os.environ.get("SIGNOFF_DIR")))
+    arguments = {"params": params, "cycles": cycles, "code": code, "gear": gear, "start_error_s": start_error_s,
+                 "integrator": integrator, "ki": ki, "kp": kp, "window_log2": window_log2, "noise": noise,
+                 "seed": seed, "coarse": coarse, "trim": trim, "drift_hz": drift_hz, "ports": ports}
+    return run_filter_loops([arguments], folder)[0]
+
+
+def run_filter_loops(runs, folder):
+    """The records of several closed loops, each a dict of run_filter_loop's arguments but folder, in one
+    simulator session. The filter is reset before each, so each gives what a session of its own gives, and
+    the simulator's start-up, about 2 s, is paid once."""
     from cocotb_tools.runner import get_results
 
-    if cycles < 1 or not 0 <= code <= 511 or gear not in (0, 1, 2):
-        raise ValueError(f"bad start: {cycles} cycles, code {code}, gear {gear}")
-    unknown = set(ports or {}) - set(filter_inputs())
-    if unknown:
-        raise ValueError(f"kq_loop_filter has no input {', '.join(sorted(unknown))}")
-    folder = Path(folder or tempfile.mkdtemp(prefix="filter_loop_", dir=os.environ.get("SIGNOFF_DIR")))
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    noise = dict(noise or {})
-    reference_jitter = noise.pop("reference_jitter_s", 0.0)
-    params = replace(params, **noise)
-    if trim is None:
-        trim = nearest_trim(params, params.frequency(coarse, code, 0) + drift_hz)
-
-    setup = {"params": asdict(params), "cycles": cycles, "code": code, "gear": gear,
-             "start_error_s": start_error_s, "integrator": integrator, "ki": list(ki), "kp": list(kp),
-             "window_log2": window_log2, "reference_jitter_s": reference_jitter, "seed": seed,
-             "coarse": coarse, "trim": trim, "drift_hz": drift_hz, "ports": dict(ports or {}),
-             "output": str(folder / "records.json")}
-    (folder / "setup.json").write_text(json.dumps(setup))
-    (folder / "records.json").unlink(missing_ok=True)
+    setups = [loop_setup(folder / f"records{index}.json", **arguments) for index, arguments in enumerate(runs)]
+    if not setups:
+        raise ValueError("no closed loop to run")
+    (folder / "setup.json").write_text(json.dumps(setups))
+    for setup in setups:
+        Path(setup["output"]).unlink(missing_ok=True)
 
     # the runner hands its own sys.path to the simulator's Python
     if str(ROOT) not in sys.path:
@@ -92,12 +91,35 @@ def run_filter_loop(params, cycles, code, gear, start_error_s, integrator=None, 
     results = runner.test(test_module="model.filter_loop", hdl_toplevel=TOP, build_dir=folder, test_dir=folder,
                           extra_env={SETUP: str(folder / "setup.json")}, log_file=folder / "test.log")
     tests, failures = get_results(results)
-    if tests != 1 or failures or not (folder / "records.json").is_file():
+    if tests != 1 or failures or not all(Path(setup["output"]).is_file() for setup in setups):
         raise RuntimeError(f"filter loop run in {folder} failed, see test.log")
-    records = json.loads((folder / "records.json").read_text())
-    if len(records) != cycles:
-        raise RuntimeError(f"filter loop run in {folder} gave {len(records)} of {cycles} cycles")
-    return records
+    found = []
+    for setup in setups:
+        records = json.loads(Path(setup["output"]).read_text())
+        if len(records) != setup["cycles"]:
+            raise RuntimeError(f"filter loop run in {folder} gave {len(records)} of {setup['cycles']} cycles")
+        found.append(records)
+    return found
+
+
+def loop_setup(output, params, cycles, code, gear, start_error_s, integrator=None, ki=KI, kp=KP, window_log2=6,
+               noise=None, seed=1, coarse=8, trim=None, drift_hz=0.0, ports=None):
+    """The harness's setup of one closed loop, its records going to output."""
+    if cycles < 1 or not 0 <= code <= 511 or gear not in (0, 1, 2):
+        raise ValueError(f"bad start: {cycles} cycles, code {code}, gear {gear}")
+    unknown = set(ports or {}) - set(filter_inputs())
+    if unknown:
+        raise ValueError(f"kq_loop_filter has no input {', '.join(sorted(unknown))}")
+    noise = dict(noise or {})
+    reference_jitter = noise.pop("reference_jitter_s", 0.0)
+    params = replace(params, **noise)
+    if trim is None:
+        trim = nearest_trim(params, params.frequency(coarse, code, 0) + drift_hz)
+    return {"params": asdict(params), "cycles": cycles, "code": code, "gear": gear,
+            "start_error_s": start_error_s, "integrator": integrator, "ki": list(ki), "kp": list(kp),
+            "window_log2": window_log2, "reference_jitter_s": reference_jitter, "seed": seed,
+            "coarse": coarse, "trim": trim, "drift_hz": drift_hz, "ports": dict(ports or {}),
+            "output": str(output)}
 
 
 def start_plant(params, controls, seed, drift_hz, error_s):
@@ -184,8 +206,8 @@ try:
 
     @cocotb.test()
     async def filter_loop(dut):
-        setup = json.loads(Path(os.environ[SETUP]).read_text())
-        records = await close_loop(dut, setup)
-        Path(setup["output"]).write_text(json.dumps(records))
+        for setup in json.loads(Path(os.environ[SETUP]).read_text()):
+            records = await close_loop(dut, setup)
+            Path(setup["output"]).write_text(json.dumps(records))
 except ImportError:
     pass

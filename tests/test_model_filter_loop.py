@@ -28,3 +28,26 @@ def test_integrator_start_keeps_its_fraction(tmp_path):
     # 327.4 is held as 327 + 13/32, and the first decision moves it by the tracking gain
     assert abs(found[0]["integrator"] - 327.40625) == pytest.approx(1 / 32)
     assert found[0]["gear"] == 2 and found[0]["code"] == 327
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_session_gives_each_run_its_own_records(tmp_path, order):
+    from model.filter_loop import run_filter_loops
+
+    runs = [{"params": Params(), "cycles": 40, "code": 327, "gear": 1, "start_error_s": 20e-12},
+            {"params": Params(), "cycles": 24, "code": 300, "gear": 2, "start_error_s": -6e-12, "integrator": 300.4,
+             "window_log2": 3}][::order]
+    alone = [run_filter_loop(folder=tmp_path / f"alone{index}", **run) for index, run in enumerate(runs)]
+    together = run_filter_loops(runs, tmp_path / "together")
+    assert together == alone
+    assert [len(records) for records in together] == [run["cycles"] for run in runs]
+    assert together[0] != together[1][:len(together[0])]
+
+
+def test_one_session_needs_a_run(tmp_path):
+    from model.filter_loop import run_filter_loops
+
+    with pytest.raises(ValueError):
+        run_filter_loops([], tmp_path)
+    with pytest.raises(ValueError):
+        run_filter_loops([{"params": Params(), "cycles": 0, "code": 327, "gear": 1, "start_error_s": 0.0}], tmp_path)
