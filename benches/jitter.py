@@ -84,7 +84,7 @@ def oscillator_deck(cells, corner, band, code, charge, period, stop):
     lines += [f".include {path}" for path in cells]
     lines += ["Vdco vdd_dco 0 {vdd}", "Vbias vdd_bias 0 {vdd}", "Vload vdd_load 0 {vdd}",
               "Xbias vdd_bias 0 vdd_bias vbn vbp bias_cgm",
-              f"Xdco vdd_dco 0 vbn vdd_dco {' '.join(coarse + fine)} 0 outp outn dco",
+              f"Xdco vdd_dco 0 vbp vdd_dco {' '.join(coarse + fine)} 0 outp outn dco",
               "Xdiv vdd_load 0 vbn vbp outp outn 0 0 0 0 vdd_load ip in qp qn div2_scl",
               "Xload_ip ip 0 cparasitic c=5f", "Xload_in in 0 cparasitic c=5f",
               "Xload_qp qp 0 cparasitic c=5f", "Xload_qn qn 0 cparasitic c=5f"]
@@ -151,7 +151,7 @@ def held_noise_deck(cells, corner, band, code, voltages, carrier):
     lines += [f".include {path}" for path in cells]
     lines += ["Vdco vdd_dco 0 {vdd}", "Vbias vdd_bias 0 {vdd}", "Vload vdd_load 0 {vdd}",
               "Xbias vdd_bias 0 vdd_bias vbn vbp bias_cgm",
-              f"Xdco vdd_dco 0 vbn vdd_dco {' '.join(coarse + fine)} 0 outp outn dco",
+              f"Xdco vdd_dco 0 vbp vdd_dco {' '.join(coarse + fine)} 0 outp outn dco",
               "Xdiv vdd_load 0 vbn vbp outp outn 0 0 0 0 vdd_load ip in qp qn div2_scl",
               "Xload_ip ip 0 cparasitic c=5f", "Xload_in in 0 cparasitic c=5f",
               "Xload_qp qp 0 cparasitic c=5f", "Xload_qn qn 0 cparasitic c=5f"]
@@ -399,13 +399,13 @@ def oscillator_gains(cells, corner, band, code, folder):
 
 def worst_fraction(params, folder):
     """Integrator fraction with the largest noiseless limit-cycle jitter, over a few fractions."""
-    from model.filter_loop import run_filter_loop
+    from model.filter_loop import run_filter_loops
 
+    runs = [{"params": noise.at_fraction(params, 8, MODEL_CODE, fraction, TARGET), "cycles": FRACTION_CYCLES,
+             "code": MODEL_CODE, "gear": 2, "start_error_s": 0.0, "integrator": MODEL_CODE + fraction, "coarse": 8}
+            for fraction in FRACTIONS]
     spread = {}
-    for fraction in FRACTIONS:
-        moved = noise.at_fraction(params, 8, MODEL_CODE, fraction, TARGET)
-        records = run_filter_loop(moved, FRACTION_CYCLES, MODEL_CODE, 2, 0.0, integrator=MODEL_CODE + fraction,
-                                  coarse=8, folder=folder / f"fraction{fraction:.4f}")
+    for fraction, records in zip(FRACTIONS, run_filter_loops(runs, folder)):
         errors = np.array([record["phase_error_s"] for record in records[FRACTION_CYCLES // 2:]])
         spread[fraction] = float(np.std(errors))
     return max(spread, key=spread.get), spread

@@ -27,11 +27,11 @@ MODEL_CYCLES = 768
 
 PERIOD = 8e-9
 FIRST_EDGE = 2e-9
-CYCLES = 18
+CYCLES = 17
 
-# the window leaves out the detector's first decision and the oscillator's start, whose frequency settles with
-# its common mode over about 30 ns at ss_hot and would otherwise show as a low sideband
-WINDOW_START = 2
+# The window of 15 reference periods leaves out the detector's first decision and the oscillator's start. With
+# the tail gate on its own diode the frequency is within about 0.15 MHz of its final value from 10 ns.
+WINDOW_START = 1
 STEP = 5e-12
 CODE_DELAY = 100e-12
 EDGE = 30e-12
@@ -46,16 +46,16 @@ def model_sequence(frequency, lsb, prop, folder):
     """Noiseless tracking at each integrator fraction, with the oscillator's own LSB and bb_prop step. Returns the
     worst fraction, its model sideband over the whole record and over the chosen window (dBc), and the window's
     codes and decisions."""
-    from model.filter_loop import run_filter_loop
+    from model.filter_loop import run_filter_loops
     from model.plant import Params
 
     gains = Params(corner="spur", inverse_square_code=2 * lsb / frequency ** 3,
                    inverse_square_prop=2 * prop / frequency ** 3)
+    runs = [{"params": noise.at_fraction(gains, 8, MODEL_CODE, fraction, jitter.TARGET),
+             "cycles": MODEL_SETTLE + MODEL_CYCLES, "code": MODEL_CODE, "gear": 2, "start_error_s": 0.0,
+             "integrator": MODEL_CODE + fraction, "coarse": 8} for fraction in FRACTIONS]
     worst = None
-    for fraction in FRACTIONS:
-        params = noise.at_fraction(gains, 8, MODEL_CODE, fraction, jitter.TARGET)
-        records = run_filter_loop(params, MODEL_SETTLE + MODEL_CYCLES, MODEL_CODE, 2, 0.0,
-                                  integrator=MODEL_CODE + fraction, coarse=8, folder=folder / f"fraction{fraction:.4f}")
+    for fraction, records in zip(FRACTIONS, run_filter_loops(runs, folder)):
         records = records[MODEL_SETTLE:]
         errors = np.array([record["phase_error_s"] for record in records])
         times = PERIOD * np.arange(errors.size)
@@ -117,7 +117,7 @@ def deck(cells, corner, band, base, codes, decisions, common_mode, folder):
     lines = [f"* spur bench, band {band}, fine code {base}, tracking sequence", spice.header(corner)]
     lines += [f".include {path}" for path in cells]
     lines += ["vdd vdd 0 {vdd}", "vground vss 0 0", "xbias vdd 0 vdd vbn vbp bias_cgm",
-              f"xdco vdd 0 vbn vdd {' '.join(coarse + fine)} bb_prop outp outn dco",
+              f"xdco vdd 0 vbp vdd {' '.join(coarse + fine)} bb_prop outp outn dco",
               "xdiv vdd 0 vbn vbp outp outn 0 0 0 0 vdd ip in qp qn div2_scl",
               "xload_ip ip 0 cparasitic c=5f", "xload_in in 0 cparasitic c=5f",
               "xload_qp qp 0 cparasitic c=5f", "xload_qn qn 0 cparasitic c=5f"]
