@@ -102,7 +102,7 @@ C {lab_pin.sym} 1820 300 0 0 {name=l60 lab=vdd}
 T {precharge clears internal memory} 1740 350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=MPS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 330 0 0 {name=l61 lab=early}
-C {lab_pin.sym} 2080 300 0 0 {name=l62 lab=early_n}
+C {lab_pin.sym} 2080 300 0 0 {name=l62 lab=set_early_n}
 C {lab_pin.sym} 2120 270 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 2120 300 0 0 {name=l64 lab=vdd}
 T {sr latch, mirrored halves} 2040 350 0 0 0.25 0.25 {}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 20 600 0 0 {name=l68 lab=vdd}
 T {sr latch, mirrored halves} -60 650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MNS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l69 lab=early}
-C {lab_pin.sym} 280 600 0 0 {name=l70 lab=early_n}
+C {lab_pin.sym} 280 600 0 0 {name=l70 lab=set_early_n}
 C {lab_pin.sym} 320 630 0 0 {name=l71 lab=s1}
 C {lab_pin.sym} 320 600 0 0 {name=l72 lab=vss}
 T {sr latch, mirrored halves} 240 650 0 0 0.25 0.25 {}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 620 600 0 0 {name=l76 lab=vss}
 T {sr latch, mirrored halves} 540 650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=MPR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 630 0 0 {name=l77 lab=late}
-C {lab_pin.sym} 880 600 0 0 {name=l78 lab=late_n}
+C {lab_pin.sym} 880 600 0 0 {name=l78 lab=set_late_n}
 C {lab_pin.sym} 920 570 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 920 600 0 0 {name=l80 lab=vdd}
 T {sr latch, mirrored halves} 840 650 0 0 0.25 0.25 {}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1220 600 0 0 {name=l84 lab=vdd}
 T {sr latch, mirrored halves} 1140 650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MNR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l85 lab=late}
-C {lab_pin.sym} 1480 600 0 0 {name=l86 lab=late_n}
+C {lab_pin.sym} 1480 600 0 0 {name=l86 lab=set_late_n}
 C {lab_pin.sym} 1520 630 0 0 {name=l87 lab=r1}
 C {lab_pin.sym} 1520 600 0 0 {name=l88 lab=vss}
 T {sr latch, mirrored halves} 1440 650 0 0 0.25 0.25 {}
@@ -167,3 +167,51 @@ C {lab_pin.sym} 280 900 0 0 {name=l103 lab=bb_early_n}
 C {lab_pin.sym} 320 930 0 0 {name=l104 lab=vss}
 C {lab_pin.sym} 320 900 0 0 {name=l105 lab=vss}
 T {drives one varactor pair} 240 950 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MPBF1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 870 0 0 {name=l106 lab=vdd}
+C {lab_pin.sym} 580 900 0 0 {name=l107 lab=early_n}
+C {lab_pin.sym} 620 930 0 0 {name=l108 lab=early_pulse}
+C {lab_pin.sym} 620 900 0 0 {name=l109 lab=vdd}
+T {latch buffer, light and equal load, trips at 0.62 to 0.68 V} 540 950 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=MNBF1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 870 0 0 {name=l110 lab=early_pulse}
+C {lab_pin.sym} 880 900 0 0 {name=l111 lab=early_n}
+C {lab_pin.sym} 920 930 0 0 {name=l112 lab=vss}
+C {lab_pin.sym} 920 900 0 0 {name=l113 lab=vss}
+T {latch buffer, light and equal load, trips at 0.62 to 0.68 V} 840 950 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MPBR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 0 {name=l114 lab=vdd}
+C {lab_pin.sym} 1180 900 0 0 {name=l115 lab=late_n}
+C {lab_pin.sym} 1220 930 0 0 {name=l116 lab=late_pulse}
+C {lab_pin.sym} 1220 900 0 0 {name=l117 lab=vdd}
+T {latch buffer, light and equal load, trips at 0.62 to 0.68 V} 1140 950 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=MNBR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 870 0 0 {name=l118 lab=late_pulse}
+C {lab_pin.sym} 1480 900 0 0 {name=l119 lab=late_n}
+C {lab_pin.sym} 1520 930 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} 1520 900 0 0 {name=l121 lab=vss}
+T {latch buffer, light and equal load, trips at 0.62 to 0.68 V} 1440 950 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 900 0 0 {name=MPBF2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 870 0 0 {name=l122 lab=vdd}
+C {lab_pin.sym} 1780 900 0 0 {name=l123 lab=early_pulse}
+C {lab_pin.sym} 1820 930 0 0 {name=l124 lab=set_early_n}
+C {lab_pin.sym} 1820 900 0 0 {name=l125 lab=vdd}
+T {latch buffer, drives one latch input} 1740 950 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=MNBF2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 870 0 0 {name=l126 lab=set_early_n}
+C {lab_pin.sym} 2080 900 0 0 {name=l127 lab=early_pulse}
+C {lab_pin.sym} 2120 930 0 0 {name=l128 lab=vss}
+C {lab_pin.sym} 2120 900 0 0 {name=l129 lab=vss}
+T {latch buffer, drives one latch input} 2040 950 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPBR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l130 lab=vdd}
+C {lab_pin.sym} -20 1200 0 0 {name=l131 lab=late_pulse}
+C {lab_pin.sym} 20 1230 0 0 {name=l132 lab=set_late_n}
+C {lab_pin.sym} 20 1200 0 0 {name=l133 lab=vdd}
+T {latch buffer, drives one latch input} -60 1250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MNBR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 0 {name=l134 lab=set_late_n}
+C {lab_pin.sym} 280 1200 0 0 {name=l135 lab=late_pulse}
+C {lab_pin.sym} 320 1230 0 0 {name=l136 lab=vss}
+C {lab_pin.sym} 320 1200 0 0 {name=l137 lab=vss}
+T {latch buffer, drives one latch input} 240 1250 0 0 0.25 0.25 {}
