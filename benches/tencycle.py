@@ -64,14 +64,25 @@ def divider_params(params, measured):
     return replace(params, free_running_hz=tuple(float(value) for value in np.interp(np.arange(32), codes, values)))
 
 
+def detector_memory(after_late, after_early):
+    """The threshold after a late decision less the one after an early decision, negative when the detector
+    repeats its last decision, and the model's hysteresis, which is its opposite clamped at zero because a
+    memory below the aperture search's bracket can fit either sign."""
+    if not (np.isfinite(after_late) and np.isfinite(after_early)):
+        raise ValueError(f"detector thresholds {after_late} and {after_early} are not both numbers")
+    memory = float(after_late - after_early)
+    return memory, max(0.0, -memory)
+
+
 def detector_thresholds(files, corner, folder):
-    """The detector's threshold after a late decision and its hysteresis, on the block bench's own fb driver."""
+    """The detector's threshold after a late decision, its memory and the model's hysteresis, on the block
+    bench's own fb driver."""
     shift = -bbpd.run_calibration(files, corner, folder / "calibration")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         late = pool.submit(bbpd.run_aperture, files, corner, folder / "aperture", shift, bbpd.HISTORY)
         early = pool.submit(bbpd.run_aperture, files, corner, folder / "aperture_early", shift, -bbpd.HISTORY)
         late, early = late.result()[0], early.result()[0]
-    return late, early - late
+    return (late, *detector_memory(late, early))
 
 
 def history_threshold(errors, early, hysteresis):
@@ -104,14 +115,14 @@ def presets(files, corner, folder):
         prop = pool.submit(osc.run, cells, corner, band, code, 1, folder=folder / "osc" / "prop")
         trim, measured = div.find_trim(files, corner, folder=folder / "div")
         prop = prop.result()["freq_hz"]
-    threshold, hysteresis = detector_thresholds(files, corner, folder / "bbpd")
+    threshold, memory, hysteresis = detector_thresholds(files, corner, folder / "bbpd")
 
     ends = loop.fine_ends(runs, band, "tencycle")
     params = oscillator_params(runs, band, code, prop, corner)
     params = replace(divider_params(params, measured), threshold_s=threshold, hysteresis_s=hysteresis)
     preset = {"variant": "transistor", "window_log2": WINDOW_LOG2, "max_step": 5e-12, "threshold": threshold,
               "band": band, "fine": code, "trim": trim, "lsb": (ends[511] - ends[0]) / 511,
-              "plusargs": PLUSARGS}
+              "plusargs": PLUSARGS, "detector_memory": memory}
     return preset, params
 
 
@@ -236,6 +247,7 @@ def main():
     print(f"start_error_ps = {errors[0] * 1e12:.3f}")
     print(f"block_threshold_ps = {preset['threshold'] * 1e12:.3f}")
     print(f"block_hysteresis_ps = {params.hysteresis_s * 1e12:.3f}")
+    print(f"detector_memory_ps = {preset['detector_memory'] * 1e12:.3f}")
     print(f"static_offset_ps = {threshold * 1e12:.3f}")
     print(f"threshold_bracket_ps = {bracket * 1e12:.3f}")
     print(f"contradicting_decisions = {contradicting}")

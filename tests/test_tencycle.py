@@ -91,7 +91,6 @@ def test_divider_params_between_measured_trims():
     assert free[0] == 1.8e9 and free[31] == 2.1e9
 
 
-
 def subcircuit(text, name):
     """Device lines of one subcircuit, each split into words."""
     body = text.lower().split(f".subckt {name} ", 1)[1].split(".ends", 1)[0]
@@ -125,6 +124,23 @@ def test_late_start_holds_bb_early_low(tmp_path):
     # bb_early is the flop's q, two inverters after net5, which starts low
     assert retime[1] == "bb_early" and input_of(flop, input_of(flop, "q")) == "net5"
     assert conditions["xa.xpd.xretime.net5"] == "0" and conditions["xa.xpd.early"] == "0"
+
+
+def test_detector_memory_of_a_detector_that_repeats_its_decision():
+    # later threshold after an early decision, so early wins again
+    memory, hysteresis = tencycle.detector_memory(24.98e-12, 30.14e-12)
+    assert memory == pytest.approx(-5.16e-12) and hysteresis == pytest.approx(5.16e-12)
+
+
+def test_detector_memory_of_the_opposite_sign_clamps_the_hysteresis():
+    memory, hysteresis = tencycle.detector_memory(29.11e-12, 28.81e-12)
+    assert memory == pytest.approx(0.30e-12) and hysteresis == 0.0
+
+
+@pytest.mark.parametrize("late, early", [(float("nan"), 28e-12), (28e-12, float("inf")), (None, 28e-12)])
+def test_detector_memory_needs_two_thresholds(late, early):
+    with pytest.raises((ValueError, TypeError)):
+        tencycle.detector_memory(late, early)
 
 
 def test_history_threshold_brackets_the_decisions_after_late_ones():
