@@ -104,13 +104,20 @@ The coil and the tank wiring are the only parts of the loop outside the drawn ce
      - Inverters 2 and 1 as a light load on the pin, then 6 and 3 for a fast edge into the StrongARM tail.
      - 4 MOS
    * - bbpd
-     - StrongARM latch clocked by ref_buf, an SR latch, a retime flop on the falling ref_buf edge, and an inverter that drives bb_prop.
-     - Tail 6/0.13 for a fast start. Input pair 1/0.13 for small kickback on fb. Regenerative pairs NMOS 1.5 and PMOS 1. Precharge while ref_buf is low clears the internal nodes. Retime flop sg13g2_dfrbp_1 with its reset held off. bb_prop inverter 0.6 and 0.3.
-     - 24 MOS, 1 kit flop
+     - StrongARM latch clocked by ref_buf, an inverter pair on each output, an SR latch, a retime flop on the falling ref_buf edge, and an inverter that drives bb_prop.
+     - Tail 6/0.13 for a fast start. Input pair 1/0.13 for small kickback on fb. Regenerative pairs NMOS 1.5 and PMOS 1. Precharge while ref_buf is low clears the internal nodes. First buffer inverters NMOS 0.3 and PMOS 1 (trip point 0.62 to 0.68 V), second ones 0.5 and 1. Retime flop sg13g2_dfrbp_1 with its reset held off. bb_prop inverter 0.6 and 0.3.
+     - 32 MOS, 1 kit flop
 
 The detector compares fb with its own complement, made by a local inverter whose trip point sits near vdd/2, rather than with a reference level from an rppd divider.
-In the detector's aperture run at tt (schematic), the decision threshold lies about 28 ps after the reference edge.
+In the detector's aperture run at tt (schematic), the decision threshold lies about 30.5 ps after the reference edge.
 This is a static phase offset, and the loop takes it up.
+
+The SR latch is driven through an inverter pair on each StrongARM output, because a NAND latch driven straight from them loads the side that lost the last decision with more gate capacitance, and the comparator then repeats its decisions.
+Both outputs are precharged high at every rising edge, so each first inverter is in the same state at every decision whatever the latch holds.
+The threshold after a late decision less the one after an early decision (detector_memory_ps, from the bbpd block bench's aperture runs) is -0.09, -0.22 and +0.49 ps at tt, ss_hot and ff_cold (schematic), against -5.16, -6.16 and -2.92 ps with the latch driven directly.
+The first inverters trip high because near the threshold the StrongARM does not regenerate cleanly.
+The side that leads at the edge pulls its output to about 0.5 V, then fb crosses and that side's input device turns off, so its output stalls there while the other output falls slowly.
+The decision can then reverse within the cycle, up to the falling edge for fb within about 0.1 ps of the threshold at ss_hot, and the retime flop takes whichever decision the latch holds at that edge.
 
 div2_scl biases its trim mirror from a diode of its own, fed from vbp by a copy of the bias cell's PMOS unit, so the
 mirror's 8 pF of unit gates stay off vbn, which sets the oscillator's tail current. Its vbn port is not used inside the
@@ -270,7 +277,8 @@ The tencycle bench runs ten reference cycles of the whole transistor deck starte
 The transistors start 36 ns after the oscillator, because vbn and the tank's common mode recover with a time constant of about 10 ns at ss_hot, and the detector's latch and retime flop start late by initial condition, which is the model's own start.
 With the reference held low the operating point leaves the latch at its midpoint, and the retime flop would resolve it by corner.
 One open run sets the code, and the reference is placed by scaling its edges to the corrected frequency.
-The detector repeats its last decision within a few ps of its threshold (4.8 ps at tt, 6.2 ps at ss_hot and 3.2 ps at ff_cold, schematic, from the bbpd block bench's runs that the tencycle bench makes), so the model's detector carries that hysteresis, and both records are measured against one threshold taken from the transistors' decisions after late ones, moved up by half the hysteresis.
+The tencycle bench makes the bbpd block bench's two aperture runs and prints their difference (detector_memory_ps, at most 1 ps either way).
+The model's detector carries the same memory as a hysteresis, clamped at zero because a memory below the search's bracket can fit either sign, and both records are measured against one threshold taken from the transistors' decisions after late ones, moved up by half the hysteresis.
 
 Logic
 -----
