@@ -249,7 +249,8 @@ def presets(files, corner, variant, folder):
         return found | behavioural_code() | {"trim": div.find_trim(files, corner, folder=folder / "div")[0]}
 
     # two ngspice runs at a time: the code search and the sign pair run two of their own
-    band, fine, _, runs = osc.find_code([*files, ROOT / "spice" / "dco.spice"], corner, folder=folder / "osc")
+    band, fine, _, runs = osc.find_code([*files, ROOT / "spice" / "dco.spice"], corner, folder=folder / "osc",
+                                        **osc.SHORT)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         trim = pool.submit(div.find_trim, files, corner, folder=folder / "div")
         threshold = pool.submit(detector_threshold, files, corner, folder / "bbpd")

@@ -14,12 +14,6 @@ from model import fit as plant_fit
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The fit takes differences and ratios of runs on one time grid, so 2 + 2 ns oscillator runs serve, as in the
-# settle bench. The absolute frequency moves by up to 2.6 MHz against 4 + 4 ns runs, which the sweeps' drifts
-# take up, because each case sets its lock code against the fitted oscillator.
-OSCILLATOR_SETTLE = 2e-9
-OSCILLATOR_MEASURE = 2e-9
-
 # lock range searched from twice the free-running frequency, where any drive holds, out to this span
 LOCK_SPAN = 0.4e9
 LOCK_STEPS = 2
@@ -85,8 +79,8 @@ def detector_figures(cells, corner, folder):
 
 def oscillator_points(cells, corner, folder):
     cells = None if cells is None else list(cells) + [ROOT / "spice" / "dco.spice"]
-    runs = osc.run_many(plant_fit.OSCILLATOR_POINTS, cells, corner, folder, settle=OSCILLATOR_SETTLE,
-                        measure=OSCILLATOR_MEASURE)
+    # short runs: each case sets its lock code against the fitted oscillator, so its absolute error drops out
+    runs = osc.run_many(plant_fit.OSCILLATOR_POINTS, cells, corner, folder, **osc.SHORT)
     return {point: run["freq_hz"] for point, run in zip(plant_fit.OSCILLATOR_POINTS, runs)}
 
 

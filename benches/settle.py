@@ -32,19 +32,14 @@ FREQUENCY_ERROR_LSB = -4
 PLUSARGS = {"kp_mid": 16, "ki_mid": 8, "hand_log2": 4}
 CHAIN_CYCLES = 28
 JOHNSON_ONES = 5
-# The fit takes differences of runs on one time grid, so short oscillator runs serve. Against 4 + 4 ns runs,
-# 2 + 2 ns gave the fine and proportional steps within 1 % and the band step within 0.2 % at tt and ss_hot; the
-# absolute frequency moved by up to 2.6 MHz, which the code pinned to the measured frequency takes up.
-SEARCH_SETTLE = 2e-9
-SEARCH_MEASURE = 2e-9
 
 
 def fit_oscillator(files, corner, folder):
     """dco_behav's parameters from the oscillator bench: band step, fine slope and the proportional step,
     pinned to the frequency measured at the chosen code. The delay chain runs beside the proportional step."""
     cells = [*files, ROOT / "spice" / "dco.spice"]
-    short = {"settle": SEARCH_SETTLE, "measure": SEARCH_MEASURE}
-    band, code, frequency, runs = osc.find_code(cells, corner, folder=folder / "search", **short)
+    # the code is pinned to the frequency measured at it, which takes up the short runs' absolute error
+    band, code, frequency, runs = osc.find_code(cells, corner, folder=folder / "search", **osc.SHORT)
     ends = loop.fine_ends(runs, band, "settle")
     middle = {run["deck"]: run["freq_hz"] for run in runs if run["deck"].endswith("_c256_p0")}
     low, high = middle.get(f"{corner.name}_b0_c256_p0"), middle.get(f"{corner.name}_b15_c256_p0")
@@ -52,7 +47,7 @@ def fit_oscillator(files, corner, folder):
         raise SystemExit("settle: the oscillator search ran no band ends")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         chain = pool.submit(chain_delay, files, corner, folder / "chain")
-        prop = osc.run(cells, corner, band, code, prop=1, folder=folder / "prop", **short)["freq_hz"]
+        prop = osc.run(cells, corner, band, code, prop=1, folder=folder / "prop", **osc.SHORT)["freq_hz"]
         delays = chain.result()
 
     fine_step = (ends[511] - ends[0]) / 511

@@ -110,9 +110,9 @@ def history_threshold(errors, early, hysteresis):
 def presets(files, corner, folder):
     """Band, fine code, trim and detector threshold from the block runs, and the model fitted to the same runs."""
     cells = [*files, ROOT / "spice" / "dco.spice"]
-    band, code, _, runs = osc.find_code(cells, corner, folder=folder / "osc")
+    band, code, _, runs = osc.find_code(cells, corner, folder=folder / "osc", **osc.SHORT)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        prop = pool.submit(osc.run, cells, corner, band, code, 1, folder=folder / "osc" / "prop")
+        prop = pool.submit(osc.run, cells, corner, band, code, 1, folder=folder / "osc" / "prop", **osc.SHORT)
         trim, measured = div.find_trim(files, corner, folder=folder / "div")
         prop = prop.result()["freq_hz"]
     threshold, memory, hysteresis = detector_thresholds(files, corner, folder / "bbpd")

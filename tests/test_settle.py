@@ -42,7 +42,7 @@ def test_fit_runs_every_oscillator_run_short(monkeypatch, tmp_path):
     fake_runs(monkeypatch, calls)
     settle.fit_oscillator([], CORNERS["tt"], tmp_path)
     assert len(calls) == 2
-    assert all(call == {"settle": settle.SEARCH_SETTLE, "measure": settle.SEARCH_MEASURE} for call in calls)
+    assert all(call == {"settle": 2e-9, "measure": 2e-9} for call in calls)
 
 
 def test_fit_needs_the_band_ends(monkeypatch, tmp_path):

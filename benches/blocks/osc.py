@@ -23,6 +23,10 @@ STEP = 5e-12
 SETTLE = 4e-9
 MEASURE = 4e-9
 PARALLEL = 2
+# A search or a fit takes differences and ratios of runs on one time grid, so 2 + 2 ns runs serve. Against
+# 4 + 4 ns runs they gave the fine and proportional steps within 1 % and the band step within 0.2 % at tt and
+# ss_hot. The absolute frequency moves by up to 2.6 MHz, which the loop benches correct from their open run.
+SHORT = {"settle": 2e-9, "measure": 2e-9}
 
 
 def default_cells():
