@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met while building releases 0.1 to 0.3 is recorded here with its cause and its fix, with the
+Each design failure met while building releases 0.1 to 0.3 and mending the faults of the release 0.3 review is recorded here with its cause and its fix, with the
 bring-up of the closed loop and the CPU time of CI. Figures are from schematic simulations, or from the extracted
 layout or the phase-domain model where a line says so, at tt unless a line says otherwise, and name the bench that made them.
 
@@ -397,7 +397,7 @@ Two causes keep lock_tt_settled from being met with margin.
 The detector repeats its last decision within about 4.8 ps of its threshold: its block bench (``python3 benches/blocks/bbpd.py``, tt) places the threshold at 30.28 ps after an early decision and 25.49 ps after a late one, and the loop run shows early decisions at +1.27 and +3.10 ps after a run of early ones.
 The tracking limit cycle then swings across that band at 0.135 to 0.27 ps a cycle, so a 16-cycle window can see more than 3 ps of net change even once settled: the sketch with 3 ps of such memory gives up to 4.9 ps of drift over 16 cycles from the product's handoff, against 2.4 ps with none.
 Second, the bench's 8-cycle stretches leave the last one too short to pull in what the stretch before it left.
-The remedy lies in the detector's memory, whose source (kickback onto its inputs, or the reset of its internal nodes) has not been looked into, so the row stays listed with its four attempts.
+The remedy lies in the detector's memory. Its source, the SR latch's state-dependent load on the StrongARM, was found and removed in the review of release 0.3 (The detector's memory, below), and the row has been met since.
 
 Release 0.2: jitter and spur benches
 ------------------------------------
@@ -643,6 +643,178 @@ regime tolerates. The quadrature bench on the extracted layout (``signoff sim si
 to 8.34 ps, worse than the 8.15 ps of attempt 3. With the mirror's own diode added the release 0.3 CI run gave 1.60 to
 11.84 ps over the same 20 seeds, whose draws moved with the two new devices, and quad_error stays pending after its
 three attempts.
+
+The detector's memory
+---------------------
+
+The bbpd block bench (``python3 benches/blocks/bbpd.py``) places the threshold twice, once with every test cycle
+after an early decision and once after a late one. In release 0.3 the two lay several ps apart, because the NAND
+SR latch loaded the StrongARM's outputs early_n and late_n by a gate capacitance that depends on the state it
+holds: the stacked NMOS whose lower device is on presents its whole channel, so the side that lost the last
+decision was the heavier one and the same decision won again. Each output now drives an inverter pair, and the
+second inverter drives the latch. Both StrongARM outputs are precharged high before every rising reference edge,
+so the first inverters are in the same state at every decision whatever the latch holds.
+
+The first inverter (0.3/0.13 NMOS, 1/0.13 PMOS) is a light load, 1.3 um of gate against the NAND input's 1.0 um,
+and trips high (0.645, 0.617 and 0.680 V at tt, ss_hot and ff_cold). Near the threshold the winning output stalls
+at 0.34 to 0.55 V while the loser dips no lower than 0.79 V, and a high trip point lies between the two. A first
+try with 0.3/0.3 (trip point 0.58 V at tt) sat at its trip point on a stalled 0.50 V output, and set_late_n took
+about 400 ps to fall, so it was not used. The second inverter (0.5 and 1) drives one NAND input. The detector draws
+1.4 to 1.8 uW more.
+
+The thresholds below are fb's offset from the reference edge, in ps, at which the decision changes, from the block
+bench at each corner (release 0.3 cell, then the buffered cell), with the search brackets in parentheses. Memory is the threshold after a late decision
+less the one after an early decision, the figure of the detector_memory row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - After early, release 0.3
+     - After late, release 0.3
+     - After early, buffered
+     - After late, buffered
+   * - tt
+     - 30.14 (0.93)
+     - 24.98 (1.04), memory -5.16
+     - 30.59 (0.11)
+     - 30.50 (0.18), memory -0.09
+   * - ss_hot
+     - 43.05 (0.74)
+     - 36.89 (0.17), memory -6.16
+     - 43.71 (0.22)
+     - 43.49 (1.04), memory -0.22
+   * - ff_cold
+     - 21.78 (0.63)
+     - 18.86 (1.12), memory -2.92
+     - 21.67 (0.97)
+     - 22.16 (0.23), memory +0.49
+
+The tencycle bench prints the same figure from the two aperture searches that it already runs
+(detector_memory_ps), and the model's detector takes the opposite of the memory clamped at zero as its
+hysteresis, because a memory smaller than the search's bracket can come out with either sign.
+With the buffered cell, ``signoff sim signoff/konquad.toml BENCH --corner C`` gave lock_settle 0.757, 0.835 and
+0.827 ps and lock_settle_settled 0.329, 0.327 and 0.018 ps at tt, ss_hot and ff_cold (3.76 and 3.21 ps at ss_hot
+and ff_cold before), tencycle memory -0.093, -0.217 and +0.489 ps with step_agreement 0.73, 10.22 and 1.59 %, and
+the loop at tt lock_tt 0.478 ps and lock_tt_settled 0.072 ps, all on the oscillator of release 0.3.
+
+The bench's settling figure (settle_ps, bb_early after the falling reference edge) did not move: 348, 491 and
+238 ps at tt, ss_hot and ff_cold. A probe of the latch outputs against the retime flop's clock showed a property
+of the StrongARM that the buffers do not change. Far from the threshold the latch settles 250 to 360 ps after the
+rising edge. Near it the side that leads at the edge pulls its output to about 0.5 V, fb then crosses, that side's
+input device turns off and its output stalls, and the other side regenerates slowly, so the latch first takes
+late and then reverses to early up to 4 ns later. At ss_hot the reversal came 1.3 ns after the edge 2 ps before
+the threshold and 116 ps before the flop's clock 0.1 ps before it, and at tt no later than 258 ps before the
+clock. The landed cell did the same, and its memory was this reversal's timing moved by the latch's load. The
+threshold is therefore where the reversal meets the flop's clock, and within about 0.1 ps of it the retime flop
+resolves a decision that arrives late. The rate of such decisions and the flop's resolution time were not
+measured, and the item stands in signoff/pending.
+
+Relock across the period
+------------------------
+
+The relock slew ended at the first change of bb_early. The detector's sign also changes at the half period, where
+the loop is unstable, and at ss_hot in the model bench's relock chain at held code 84 a return at 4.12 ns with
+-40 LSB of drift crossed it two cycles into the slew: the slew ended 3.96 ns from lock and acquisition took 3.84 us
+(5.36 us in all, reproduced by a scratch chain that stepped the return by 0.02 ns, outside the bench). The drift
+carries the phase over the half period within the slew's first cycles of latency, so the case lies in a window only
+about 10 ps of return phase wide, which moves by about 20 ps with the phase left at each lock, and the bench's
+0.5 to 1 ns grid never met it.
+
+kq_count_window now gives the sampled Johnson position (0 to 15) and whether the sample is a Johnson state at all.
+fb_clk is count[7] and rises at position 8, so a change of decision ends the slew only at positions 4 to 11, within
+2 ns of fb_clk's rising edge. Elsewhere, or on a sample that is no Johnson state, the change is passed and the slew
+follows the new sign toward the nearer lock point, which also turns a slew that loses against the drift. The count
+is one cycle older than the decision, at most 0.3 counts in a slew. The far-rail turn after 8 cycles is kept, and
+its flag that passed the first change after the turn is gone.
+
+The model bench's relock chains at held codes 84 and 428 gained returns from 3 to 5 ns in 0.25 ns steps, each with
+one drift toward the rail and one away (64 LSB at whole and half ns, 40 LSB between), and each chain ends with four
+returns aimed at the half period from each side, placed from the last slew's starting phase error, because a fixed
+grid almost never meets the crossing window. Each relock records where its slew ended and how often it crossed the
+half period. No earlier case was dropped. The logic bench gained the case relock_near_rail_crossing: the chain at
+held code 84, the return at 4.1 ns with -40 LSB, then eight aimed returns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Run
+     - Change
+     - Result
+   * - 0
+     - Release 0.3 RTL, scratch chains near the half period in 10 ps steps (outside the bench, about 12 CPU-minutes
+       with the runs below).
+     - Every case that crossed the half period missed relock_time: worst 5.36 us at ff_cold (held code 84, ±56 LSB),
+       4.85 us at ff_cold (428, ±64 LSB), 4.85 us at tt (84, ±56 LSB) and 4.34 us at ss_hot (84, ±40 LSB).
+   * - 1
+     - The slew ends only at a change near fb_clk's rising edge; the same scratch chains.
+     - Worst 3.18 to 3.54 us over the same chains, with 2 or 3 crossings in each, and every slew ended within 324 ps
+       of lock. The failing case gave 2.968 us, its slew 0.70 us long and ending 95 ps from lock. Over the whole
+       period in 0.25 ns steps with ±64 LSB, 128 cases a chain, the worst was 3.504, 3.648 and 3.408 us at tt,
+       ss_hot and ff_cold.
+   * - 2
+     - The sweep above with four drifts at every step (137 cases).
+     - relock_time met, but the bench took 5.40, 5.25 and 4.97 CPU-minutes, so the grid was halved to one drift
+       each way.
+   * - 3
+     - The sweep as built, 101 cases (``signoff sim signoff/konquad.toml model --corner C``).
+     - relock_time 3.408, 3.496 and 3.32 us, lock_time 10.25, 10.89 and 10.11 us, held error 0.71, 0.58 and
+       0.87 ps at tt, ss_hot and ff_cold, with 7, 8 and 7 of 92 relock slews crossing the half period. The
+       logic bench passed 226 of 226 checks, and the same case on the release 0.3 RTL gave 4.85 us.
+
+The model bench's time was mostly its block fits, about 3.5 CPU-minutes a corner. The sweep drives the RTL in
+Icarus through cocotb, and half of each cycle's Python time went into cocotb's per-bit values. The harness now
+reads each signal's bit string, writes at once, and drives the count and register inputs with fb_clk's pre-edge
+transitions, which took a cycle from 0.84 to about 0.5 ms with identical records, so 101 cases cost what 49 did.
+The fit's oscillator points now run on 2 + 2 ns (4.16 CPU-minutes at ss_hot against 4.52). Verilator was tried
+and dropped, because its build took 35 CPU-s and its two-state start-up kept a cold start from locking.
+
+The start-up drift
+------------------
+
+The loop benches' oscillator drifted for tens of ns after its start, so tencycle waited 36 ns and the loop 18 ns.
+Open runs of the loop deck with 36 nodes saved (110 ns, scratch, outside signoff) found the node. At ss_hot the tank
+ran at 3998.31 MHz at 4 to 10 ns, 3999.05 at 16 to 22 and 3999.53 at 100 ns, while the clock path's delay from the
+tank to count7 was steady within 0.2 ps from 12 ns at every corner. A start at the running amplitude (±0.05 V about
+the settled common mode, where the release 0.3 start of ±0.3 V puts 239 mA in the coil) showed the drift plainly,
+3.5 MHz at tt, with vbn starting 6 mV high and decaying with a time constant of 14 ns at tt and 22 ns at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Diagnostic run (tt, scratch)
+     - Result
+     - Reading
+   * - vbn and vbp held by ideal sources
+     - The drift was gone: 3998.46 MHz from 8 ns, within 30 kHz to 40 ns.
+     - The bias cell carries it.
+   * - The four converters' tails on their own ideal bias
+     - The drift stayed (3993.7 MHz at 4 to 8 ns, 3998.24 at 36 to 40).
+     - Not the converters.
+   * - The oscillator's tail mirror alone on an ideal bias
+     - The drift was gone, as with both held.
+     - The oscillator's own tail.
+
+Cause. dco_core's tail mirror, 84 units of 2/0.5, took its gate from vbn. Its drain swings into triode at twice
+the oscillator frequency, so the gate charge of the 84 units changes as the tank starts, and vbn had to supply it
+from inside bias_cgm's constant-gm loop, whose time constant is about 14 ns at tt and 20 to 22 ns at ss_hot. The
+oscillator follows vbn at about 0.6 MHz a mV. The release 0.3 kick happened to cancel most of the shift at tt and
+ff_cold but not at ss_hot. The tank's common mode, the coarse bank's off branches, the divider's coupling and the
+detector's first cycles were ruled out by the same runs.
+
+Cure. The tail gate has a diode of its own, two bias NMOS units, fed by two copies of the bias PMOS unit on vbp,
+so the dco takes vbp in place of vbn. With one unit the gate settled with a time constant of about 3 ns, and with
+two about 1.5 ns, within 60 kHz at 8 ns at every corner. An enable switch in the feed dropped 0.12 to 0.5 V and
+starved the diode, so it was left out, and a pull-down holds the gate low while the oscillator is disabled. The
+loop deck then stays within 33 kHz of its final frequency from 8 ns at ss_hot, and within 120 and 100 kHz from
+12 ns at tt and ff_cold, the rest coming from the converters' start, which still moves vbn by about 1 mV (R9). The
+two copies draw 100 uA (the loop's power went from 9.76 to 9.87 mW). osc, bands and fine still meet their rows at
+every corner, and the band_slip fault still raises osc_low above 3.90 GHz. The loop bench now starts after 12 ns
+and tencycle after 16 ns, and tencycle's step_agreement came to 2.86, 3.81 and 1.63 % at tt, ss_hot and ff_cold,
+where an 18 ns start had given 25.0 % at ss_hot and 43.3 % at ff_cold in release 0.3.
 
 CPU time of CI
 --------------

@@ -474,7 +474,7 @@ The divide-by-16 gives count[7:0] and fb_clk from the divider phase, and the det
 bb_early is retimed at the falling reference edge, bb_prop follows it, and a code change reaches the tank one cycle after the decision, as built.
 Wherever the logic acts, the model drives the RTL itself through cocotb on Icarus (model/closed_loop.py with konquad_logic, model/filter_loop.py with kq_loop_filter alone).
 
-Every parameter is fitted by the bench that uses it, at its own corner, from block runs through the corner's models and netlists (model/fit.py): the band and fine ends and the proportional step from the osc bench's runs, the divider's free-running table from its trim search and its lock range from driven runs, and the detector's threshold, latency and sign from the bbpd bench's runs.
+Every parameter is fitted by the bench that uses it, at its own corner, from block runs through the corner's models and netlists. The bench runs the blocks (benches/model_runs.py for the model bench) and hands their figures to model/fit.py, which imports no bench: the band and fine ends and the proportional step from the osc bench's runs, the divider's free-running table from its trim search and its lock range from driven runs, and the detector's threshold, latency and sign from the bbpd bench's runs.
 In the static regime the divider holds lock at both bounds of the driven search, so the fitted half-range is only a lower bound (fit_lock_bounds_held in the bench's output).
 
 Jitter and reference spur

@@ -151,7 +151,7 @@ A reading of the revised Loop and Logic sections before the logic was built foun
    * - L2
      - Relock from 4 ns spends a failed window across the slew and takes 4.19 µs.
      - serious
-     - The slew ends at the first sign change of bb_early, and the windows start there. A slew still clipped at a near rail after 8 cycles turns to the far rail, passes the half-period sign change and ends at the next, because toward a near rail the phase can move only about 5 ps a cycle.
+     - The slew ends at the first sign change of bb_early, and the windows start there. A slew still clipped at a near rail after 8 cycles turns to the far rail, because toward a near rail the phase can move only about 5 ps a cycle. Since R13 a sign change ends the slew only where the sampled count places fb_clk's rising edge within 2 ns of the reference edge, so the half-period change is passed wherever it comes.
      - Model bench (relock_time, with relock cases at held codes 84 and 428), logic bench relock sweep and its near-rail cases, the sequencer's Icarus testbench.
    * - L3
      - With zero intermediate integral after a drift of 8 LSB no window passes, and the loop sits until the timeout.
@@ -206,7 +206,7 @@ The landed loop was read as netlists and waveforms, and its lock was rerun from 
    * - R2
      - At a fixed code the phase slope changed over the first 50 to 100 ns of the loop run, so the open-loop run that set the preset measured an oscillator that had not settled.
      - serious
-     - The node is vbn, which the oscillator's start pulls by about 2.3 mV, now loaded by about 8 pF of divider mirror gates. Its time constant was not shortened. The loop bench reads the oscillator after 18 ns at tt, and the tencycle bench starts after 36 ns, because at ss_hot vbn and the tank's common mode recover with a time constant of about 10 ns. Listed as slow-bias-node.
+     - The node is vbn, which the oscillator's start pulls by about 2.3 mV, now loaded by about 8 pF of divider mirror gates. Its time constant was not shortened. The loop bench reads the oscillator after 18 ns at tt, and the tencycle bench starts after 36 ns, because at ss_hot vbn and the tank's common mode recover with a time constant of about 10 ns. Listed as slow-bias-node. The cause was found in the review of release 0.3 (R10): dco_core's tail mirror moved vbn inside the bias loop, and the tail now has a diode of its own, so the loop bench starts after 12 ns and tencycle after 16 ns.
      - Loop bench (attempt 3 in the design notes), tencycle bench (starts after 36 ns, step_agreement 2.1, 12.3 and 3.1 % at tt, ss_hot and ff_cold).
    * - R3
      - The divider ran in its static regime, holding lock over the whole 2 to 8 GHz search, so the trim hardly mattered and no Adler fit could be made from search bounds.
@@ -218,3 +218,69 @@ The landed loop was read as netlists and waveforms, and its lock was rerun from 
      - minor
      - The whole .ci/run is measured (CPU time of every child) and recorded in the design notes: 161.5 CPU-minutes and 39.1 minutes of wall time for release 0.2, faults included.
      - .ci/run, design notes.
+
+Review of release 0.3
+---------------------
+
+The landed release was read as netlists and waveforms, and ``.ci/run`` was rerun on a clean clone. The model's relock sweep and the loop were rerun with cases that the benches do not use, ``make crossings`` was rerun on the release's cells, and the jitter bench's oscillator estimate was recomputed from its saved runs. R6 to R9 and R11 concern the clock path's matching, which is redesigned in the next piece of work, and they stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R5
+     - The detector repeats its last decision. On the bbpd block bench the threshold after a late decision lay 5.16 ps before the threshold after an early one at tt (6.16 ps at ss_hot, 2.92 ps at ff_cold), because the NAND SR latch loads early_n and late_n by a gate capacitance that depends on the state it holds. The tracking limit cycle moves the phase only 0.14 to 0.28 ps a cycle, so lock_settle_settled, met at every corner in release 0.2, was missed at ss_hot (3.76 ps) and ff_cold (3.21 ps), and lock_tt_settled was missed (3.62 ps) in a loop run whose handoff left the phase at +8 ps.
+     - serious
+     - Each StrongARM output drives an equal inverter pair, and the pair drives the latch, so the StrongARM sees the same load whatever the latch holds. The memory is now -0.09, -0.22 and +0.49 ps at tt, ss_hot and ff_cold. The project row detector_memory holds it within ±1 ps at every corner, the model's hysteresis is the measured one clamped at zero, and a row met in an earlier release fails CI when it is missed instead of returning to the pending list.
+     - tencycle bench (detector_memory, from the two aperture searches it already runs), settle bench (lock_settle_settled at every corner), loop bench (lock_tt_settled).
+   * - R6
+     - quad_error is 11.84 ps, the worst of the 20 fixed seeds on the extracted divider and phase buffers at tt, with a converter share of up to 9.84 ps and a divider share of up to 6.04 ps, while the IP takes 9.8 mW of its 90 mW. Uniform scaling by k divides each seed's error by the square root of k, so 2.5 ps would need k of about 22 and about 100 mW.
+     - serious
+     - The converter is redesigned to stay differential until full swing, and each stage then takes the gate area that its measured share needs, within 55 mW of analog power. Open until the clock path is redesigned, and listed in signoff/pending.
+     - quad bench (quad_error), and a 20-seed run at ss_hot outside CI.
+   * - R7
+     - The clock path has systematic errors at the crossings: 3.79 ps before any mismatch at ss_cold_low and a ck0 duty of 35.0 % at ss_hot_bcs (45.3 % at ff_hot_low) with the release 0.3 cells. The recorded crossings predate the drawn divider.
+     - serious
+     - The converter must hold its threshold and duty at every corner and crossing, with at most 0.5 ps of systematic error, and the crossings are rerun with the extracted divider. Open until the clock path is redesigned.
+     - ``make crossings``, recorded in doc/crossings.rst.
+   * - R8
+     - Scaling the divider's clocked tails and coupling capacitors by k adds about 9(k - 1) fF a side to the tank, and at the ff_cold_wcs crossing the top of the range has only about 65 fF a side of margin, so k of 22 would miss 4.10 GHz.
+     - serious
+     - The divider's clock-input capacitance is budgeted and the fixed tank capacitor comes down by as much. Open until the clock path is redesigned.
+     - osc, bands and fine benches, and the crossings with opposite passives.
+   * - R9
+     - The converter tails hang on vbn, and scaled by 10 to 20 they would add 4 to 8 pF to it, the load that slowed vbn in release 0.2.
+     - serious
+     - The converter tails take their gates from a diode of their own. Open until the clock path is redesigned. The oscillator's tail has had its own diode since this review (R10), and the converters' start still moves vbn by about 1 mV.
+     - osc bench start-up, tencycle bench.
+   * - R10
+     - CI was over its budget: about 260 CPU-minutes on the machine of the release 0.3 run, the loop bench 64.9 of them at 10 minutes fixed and 0.75 a cycle, and the same code cost 1.7 times as much CPU there as on the review's machine. tencycle waited 36 ns for a start-up drift whose cause was never found.
+     - serious
+     - Each bench's fixed and per-cycle cost is measured and recorded in the design notes. The start-up drift came from dco_core's tail mirror, whose gate charge moved vbn inside the bias cell's constant-gm loop, and the tail now has a diode of its own fed from vbp, so the loop bench starts after 12 ns and tencycle after 16 ns. The loop places its reference from one open run, the proportional-sign pair and every oscillator search run on fixed short steps, and the spur and jitter benches run their model scans in one session. The loop keeps its 72 cycles and 8-cycle handoff stretches, and no row is run less widely.
+     - ``.ci/run``'s own CPU times, scaled by the speed of the machine, in the design notes.
+   * - R11
+     - A divider whose currents grow faster than its fixed route loads runs faster at every trim, so at k of 6.1 trim 0 would run at about 2.2 GHz at tt and 2.47 GHz at ff_cold and the trim search would set cal_fail.
+     - minor
+     - The trim range is centred on 2.0 GHz again at every corner, with code 0 above 1.15 GHz at ss_hot. Open until the clock path is redesigned.
+     - div bench at every corner.
+   * - R12
+     - model/fit.py imported the benches and ran block simulations itself, so the model depended on the benches it should only be fitted from.
+     - minor
+     - The block runs moved to benches/model_runs.py, which hands their figures to model/fit.py. The model package no longer imports a bench.
+     - Structure; tests/test_fit.py.
+   * - R13
+     - Relock from held codes was slow for returns near the half period. At ss_hot, in the relock chain at held code 84, a return at 4.1 ns with -40 LSB of drift ended the slew after 2.5 cycles at the unstable crossing, acquisition took 3.84 µs, and lock came 5.36 µs after the return. With returns between 3.7 and 4.3 ns and drifts of up to 56 LSB the worst was 7.92 µs at tt and 7.41 µs at ff_cold. The sweep never returned within 0.5 ns of 4 ns but once.
+     - serious
+     - A sign change of bb_early ends the slew only where the count sampled at the same reference edges places fb_clk's rising edge within 2 ns (4 counts) of the reference edge. A change at the half period is passed, and the slew follows the new sign toward the nearer lock point. The relock sweep returns from 3 to 5 ns in 0.25 ns steps at held codes near both rails, with drift toward and away from each, and ends each rail's chain with returns aimed at the half period.
+     - model bench (relock_time at every corner), the logic bench's relock_near_rail_crossing case, the sequencer's Icarus testbench.
+   * - R14
+     - The oscillator's 1 MHz phase noise is -94.3 dBc/Hz at tt with a 1/f³ corner of 341 MHz, about 25 dB above a Leeson estimate, because the flicker of bias_cgm reaches the tail unfiltered through the 84:1 mirror.
+     - minor
+     - The tail bias is to be filtered below about 50 kHz, with a bypass while the oscillator starts. For a later release, since jitter is met. The tail's own diode of R10 halved the mirror ratio, and the jitter bench gives -95.3 dBc/Hz and a corner of 266 MHz at tt.
+     - jitter bench (rj_ps, osc_pn_1mhz_dbc).
+
