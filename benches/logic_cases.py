@@ -220,19 +220,25 @@ async def relock_sweep(dut):
                 await until(dut, plant, lambda record: record["lock"] == 1, COLD_START_CYCLES)
 
 
+async def locked_at_code(dut, case, code):
+    """A locked plant whose held code has drifted to code, or None where lock failed or was lost on the way."""
+    plant, locked = await locked_plant(dut, case)
+    if not locked:
+        return None
+    band = (await run(dut, plant, 1))[0]["coarse"]
+    moved, kept = await move_held_code(dut, plant, plant.params, band, code)
+    check(case, f"lock held while the code drifts to {code}", kept and abs(moved[-1]["code"] - code) <= 2,
+          f"code {moved[-1]['code']}")
+    return plant if kept else None
+
+
 # relock from a held code near the bottom rail, where the code the loop needs lies within the acquisition
 # step of the rail (L1)
 @cocotb.test()
 async def relock_near_rail(dut):
     case = "relock near the bottom rail"
-    plant, locked = await locked_plant(dut, case)
-    if not locked:
-        return
-    band = (await run(dut, plant, 1))[0]["coarse"]
-    moved, kept = await move_held_code(dut, plant, plant.params, band, 84)
-    check(case, "lock held while the code drifts to 84", kept and abs(moved[-1]["code"] - 84) <= 2,
-          f"code {moved[-1]['code']}")
-    if not kept:
+    plant = await locked_at_code(dut, case, 84)
+    if plant is None:
         return
 
     outage, records, locked_at = await outage_and_return(dut, plant, 32, 0.5e-9, 64 * LSB_HZ)
@@ -255,14 +261,8 @@ async def relock_near_rail(dut):
 @cocotb.test()
 async def relock_near_rail_half_period(dut):
     case = "relock near the bottom rail, return near the half period"
-    plant, locked = await locked_plant(dut, case)
-    if not locked:
-        return
-    band = (await run(dut, plant, 1))[0]["coarse"]
-    moved, kept = await move_held_code(dut, plant, plant.params, band, 84)
-    check(case, "lock held while the code drifts to 84", kept and abs(moved[-1]["code"] - 84) <= 2,
-          f"code {moved[-1]['code']}")
-    if not kept:
+    plant = await locked_at_code(dut, case, 84)
+    if plant is None:
         return
 
     outage, records, locked_at = await outage_and_return(dut, plant, 32, 3.0e-9, 64 * LSB_HZ)
@@ -288,14 +288,8 @@ async def relock_near_rail_half_period(dut):
 @cocotb.test()
 async def relock_near_rail_crossing(dut):
     case = "relock near the bottom rail, crossing the half period"
-    plant, locked = await locked_plant(dut, case)
-    if not locked:
-        return
-    band = (await run(dut, plant, 1))[0]["coarse"]
-    moved, kept = await move_held_code(dut, plant, plant.params, band, 84)
-    check(case, "lock held while the code drifts to 84", kept and abs(moved[-1]["code"] - 84) <= 2,
-          f"code {moved[-1]['code']}")
-    if not kept:
+    plant = await locked_at_code(dut, case, 84)
+    if plant is None:
         return
 
     name = "return 4.1 ns, drift -40 LSB"
