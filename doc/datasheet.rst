@@ -7,7 +7,8 @@ injection-locked source-coupled-logic divide-by-2 gives four 2.000 GHz phases to
 Its logic starts the IP from reset: it biases the blocks, trims the divider, finds the band, acquires, declares lock,
 and relocks from held codes after a loss of reference.
 This is release 0.3 at three corners, with the divider and the phase buffers drawn and simulated from their
-extracted layouts, and the other blocks from their schematics.
+extracted layouts, and the other blocks from their schematics, and with the detector, relock and oscillator bias
+fixes of the release's review.
 The design is described in *konquad design*, and its failures and fixes in *Design notes*.
 
 Operating conditions
@@ -67,17 +68,20 @@ Behaviour
 After reset the logic waits for 64 reference cycles, settles the bias for 1 µs, trims the divider with the
 oscillator off, starts the oscillator, searches the band, checks that the divider follows it, and acquires through
 three gears.
-lock rises after two tracking windows pass, 10.8 to 12.4 µs after reset in the model's cold starts.
+lock rises after two tracking windows pass, 8.6 to 11.4 µs after reset in the model's cold starts over the three
+corners.
 A loss of reference asserts lor within 4 fb_clk cycles, drops lock and freezes every code.
-When the reference returns the loop relocks from the held codes within 3.3 to 3.5 µs over the model's sweep, or
-recalibrates if the codes were not held from a completed lock.
+When the reference returns the loop relocks from the held codes in 2.3 to 3.5 µs over the model's sweep (92 returns
+a corner, across the whole reference period, at held codes near both rails and with up to 64 LSB of drift toward and
+away from them), or recalibrates if the codes were not held from a completed lock. A relock slew ends only where the
+sampled count places fb_clk's rising edge near the reference edge, so a return near the half period costs no more.
 cal_fail is set, and the loop left open, when a calibration ends at an end of its range without reaching the target
 or when the divider's count stops.
 
 Results
 -------
 
-Every figure comes from the sign-off runs of this release's CI on a clean clone, and says whether it is from the
+Every figure comes from the sign-off runs of ``.ci/run`` on a clean clone of commit d732270, and says whether it is from the
 extracted layout, the schematic or the model. A source marked extracted is a bench in which the drawn divider or
 phase buffers are the block under test, and one marked schematic is a bench of other blocks that carries the
 extracted divider as a load.
@@ -96,33 +100,33 @@ and device noise, never figures of a noiseless run.
      - Bench, source
    * - osc_low, lowest frequency (band 0, fine 0)
      - at most 3.90 GHz
-     - 3.704
+     - 3.703
      - 3.601
-     - 3.797
+     - 3.796
      - osc, schematic
    * - osc_high, highest frequency (band 15, fine 511)
      - at least 4.10 GHz
-     - 4.284
-     - 4.193
-     - 4.356
+     - 4.281
+     - 4.192
+     - 4.351
      - osc, schematic
    * - osc_overlap, smallest overlap of adjacent bands
      - at least 30 %
-     - 47.2
-     - 33.9
-     - 59.7
+     - 48.0
+     - 34.3
+     - 60.4
      - bands, schematic
    * - osc_fine_step, largest one-code step
      - at most 250 kHz
-     - 170.0
-     - 142.0
-     - 206.9
+     - 170.4
+     - 142.4
+     - 210.9
      - fine, schematic
    * - fine LSB at 4.0 GHz (plan: 120 to 160 kHz)
      -  
-     - 136.8
+     - 137.4
      - 123.9
-     - 153.7
+     - 152.4
      - fine, schematic
    * - div_lock_low, div_lock_high at the searched trim
      - 3.90 and 4.10 GHz
@@ -150,75 +154,75 @@ and device noise, never figures of a noiseless run.
      - quad, extracted divider and phase buffers
    * - ref_spur
      - at most -40 dBc
+     - -47.0
+     - -48.4
      - -46.0
-     - -47.9
-     - -45.4
      - spur, schematic driven by the model's sequence
    * - jitter, 10 kHz to 40 MHz at ck0
      - at most 1.5 ps (1.2 stretch)
-     - 0.70
-     - 0.62
-     - 0.98
+     - 0.67
+     - 0.60
+     - 0.89
      - jitter, model estimate
    * - bandwidth, tracking jitter transfer
      - at most 12.5 MHz
      - 5.1
      - 4.2
-     - 6.2
+     - 5.9
      - jitter, model
    * - lock_time, worst cold start
      - at most 20 µs
-     - 10.3
-     - 11.4
-     - 10.1
+     - 10.25
+     - 11.40
+     - 10.11
      - model, model driving the RTL
    * - relock_time, worst relock from held codes
      - at most 4 µs
-     - 3.41
+     - 3.40
      - 3.50
      - 3.32
      - model, model driving the RTL
    * - lock_hold_model, largest phase error after lock, noiseless
      - at most 10 ps
-     - 0.68
-     - 0.50
+     - 0.71
+     - 0.60
      - 0.90
      - model, model driving the RTL
    * - lock_tt, largest phase error over the last 16 of 72 cycles
      - at most 10 ps
-     - 1.02
+     - 0.16
      -  
      -  
      - loop, whole loop
    * - lock_tt_settled, net drift over those cycles
      - at most 3 ps
-     - 0.68
+     - 0.04
      -  
      -  
      - loop, whole loop
    * - power, closed loop
      - at most 90 mW (60 stretch)
-     - 9.76 mW
+     - 9.89 mW
      -  
      -  
      - loop, whole loop
    * - prop_sign, wrong signs of dco_prop
      - 0
-     - 0 (+138.4 kHz from early to late)
+     - 0 (+135.8 kHz from early to late)
      -  
      -  
      - loop, whole loop
    * - lock_settle, largest phase error after the handoff
      - at most 10 ps
-     - 1.47
-     - 3.18
-     - 2.56
+     - 0.54
+     - 0.82
+     - 0.73
      - settle, behavioural oscillator and dividers fitted to block runs, transistor detector
    * - lock_settle_settled, net drift
      - at most 3 ps
-     - 2.46
-     - 3.76, missed
-     - 3.21, missed
+     - 0.56
+     - 0.18
+     - 0.24
      - settle, as above
    * - lock_count, cycles a reference cycle off 32
      - 0
@@ -234,13 +238,19 @@ and device noise, never figures of a noiseless run.
      - tencycle, whole loop
    * - step_agreement, model against transistors
      - at most 20 %
-     - 3.3
-     - 14.1
-     - 1.9
+     - 1.48
+     - 3.21
+     - 1.25
      - tencycle, whole loop and model
+   * - detector_memory, threshold after a late decision less after an early one (project row)
+     - within ±1 ps
+     - -0.09
+     - -0.22
+     - +0.49
+     - tencycle, the detector's aperture searches on its block deck
    * - logic_bench, failed checks
      - 0
-     - 0
+     - 0 of 226
      -  
      -  
      - logic, RTL in Icarus around the typical model
@@ -258,9 +268,10 @@ and device noise, never figures of a noiseless run.
      - the OpenROAD flow comes in release 1.0
 
 Power by block at tt, from block benches rather than the loop run: the oscillator core draws about 4 mW (osc block
-bench, release 0.1 cells, schematic), the divider 1.13 mW (div bench, extracted) and the four converters with their
-phase buffers 4.49 to 4.71 mW over the 20 seeds (quad bench, extracted divider and phase buffers), both in the release
-0.3 CI run. The loop run's 9.76 mW in the same CI run holds every block, the lane samplers excluded.
+bench, release 0.1 cells, schematic) and its tail's own bias diode 0.12 mW more, the divider 1.13 mW (div bench,
+extracted) and the four converters with their phase buffers 4.49 to 4.71 mW over the 20 seeds (quad bench, extracted
+divider and phase buffers), in the CI run above. The loop run's 9.89 mW in the same CI run holds every block, the
+lane samplers excluded.
 Area of the drawn cells, from their layouts (``signoff run signoff/divider.toml`` in the release 0.3 CI run, figures
 CELL.area_um2):
 
@@ -299,10 +310,11 @@ Plots
 
 .. image:: layout.png
 
-The tuning curves come from the osc bench's runs at each corner (``python3 scripts/plots.py --tuning``), the phase
+The tuning curves come from the osc bench's runs at each corner (``python3 scripts/plots.py --tuning``, rerun with
+the oscillator's own tail diode), the phase
 noise by source from the jitter bench's method at tt (``python3 scripts/phase_noise_plot.py``, model estimate), and
 the divider's lock characteristics from ``python3 scripts/divider_plot.py --corner tt`` (release 0.2 schematic, with
-the 1.5/0.13 regenerative pairs). The lock transient comes from the loop bench at tt in the release 0.3 CI run
+the 1.5/0.13 regenerative pairs). The lock transient comes from the loop bench at tt in the CI run above
 (``signoff run signoff/konquad.toml``, then ``python3 scripts/plots.py --loop FOLDER``), with the divider and phase
 buffers extracted and the other blocks schematic. The layout plot shows the drawn divider (left)
 and phase buffer (right), from ``python3 scripts/plot_layout.py`` after ``make layout``.

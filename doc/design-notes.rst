@@ -819,6 +819,108 @@ where an 18 ns start had given 25.0 % at ss_hot and 43.3 % at ff_cold in release
 CPU time of CI
 --------------
 
+The ``.ci/run`` of commit d732270, on a clean clone with nothing beside it and an empty HOME, took 197.7
+CPU-minutes (196.1 user and 1.6 system, bash's times for the shell's children) and 56 minutes of wall time on 8
+cores. It ended SIGNOFF PASS on signoff/divider.toml and SIGNOFF OPEN on signoff/konquad.toml, with every failed item
+on the pending list and four of four faults caught. The loop bench, CI's longest serial path, took 43.5 CPU-minutes
+and set the wall time.
+
+The budget is 160 CPU-minutes at the speed of the machine of the release 0.3 review, whose ring of inverter stages
+(the speed reference beside the plan) took 17.0 CPU-s. On the machine of this run the same ring read 31.38 CPU-s in
+the morning and 22.65 and 24.55 CPU-s just after the run, so its speed moved by almost 40 % within the day. Scaled
+by 17.0 over those readings the run is 107 to 148 CPU-minutes at the review machine's speed, within the 160 allowed
+even at the fastest reading, and the loop bench 24 to 33. The per-bench budgets of the plan are set at the speed of
+the slower release 0.3 machine, about 1.7 times the review machine's.
+
+Each bench's cost in this CI run, in CPU-minutes on this machine, split into a fixed part (block runs, open runs and
+the settling before the first reference edge) and the part a simulated reference cycle takes. The figures come from
+the CPU time that konquad/spice.py records beside each ngspice run's log and from the benches' own cpu_minutes, and
+the closed runs are split by simulated time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 16 20 20
+
+   * - Bench
+     - Fixed part, tt
+     - A reference cycle
+     - Total at tt, ss_hot, ff_cold
+     - Budget a corner (release 0.3)
+   * - loop
+     - 6.7: oscillator search 1.04, divider trim 0.48, detector threshold 1.10, sign pair 1.29, one open run 2.03,
+       12 ns before the first edge 0.77
+     - 0.51 (72 cycles)
+     - 43.5 at tt
+     - 60 at tt (64.9)
+   * - tencycle
+     - 6.9: search 1.12, trim 0.48, detector's two aperture searches 1.77, open run 2.00, 16 ns before the first
+       edge about 1.5
+     - about 0.56 (10 cycles)
+     - 12.5, 11.6, 12.2
+     - 12 (17.8 to 20.2)
+   * - spur
+     - 0.8 and the model's scan in one session
+     - 0.33 of the tank run (15 periods judged)
+     - 6.2, 5.7, 6.0
+     - 5 (7.2 to 7.4)
+   * - jitter
+     - all of it: kicked pair 2.64, path 0.94, gains 0.45, probe 0.19, held noise 0.11, model runs
+     - the noisy tracking run, 0.3 ms a cycle
+     - 4.6, 4.9, 4.8
+     - 5 (6.1 to 6.7)
+   * - settle
+     - 1.45: search 0.96 and prop 0.18 on 2 + 2 ns runs, delay chain 0.24, open 0.07
+     - 0.019 (120 cycles)
+     - 3.7, 3.6, 4.2
+     - 4 (4.7 to 5.0)
+   * - model
+     - the fit, 2.6
+     - the sweep, about 0.5 ms a cycle (about 122,000 cycles)
+     - 3.4, 3.6, 3.0
+     - 5 (4.2 to 5.3)
+   * - logic
+     - all of it
+     -
+     - 0.9 once
+     - 1.5 (1.2)
+
+The osc deck, bands, fine, div, quad and divhold benches print no CPU figure of their own, and their signoff sim
+runs while this work was done gave about 0.6, 3.0 to 3.4, 2.3 to 2.7, 3, 5.4 and 2 CPU-minutes a corner. The
+konquad faults took 203 s of wall time (band_slip reruns the osc deck at three corners, detector_slip the model
+bench at three corners, logic_slip the logic bench), and the layout fault 11 s.
+
+The cuts that paid for the loop and the faults, against the release 0.3 structure priced on this machine:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Cut
+     - Saved, CPU-minutes here
+   * - The start-up drift cured in dco_core (The start-up drift, above), so the loop starts after 12 ns in place of
+       18 and tencycle after 16 in place of 36
+     - about 1.5 at tt in the loop, 3.2 to 4.2 a corner in tencycle
+   * - One open run in the loop, with the reference placed by scaling the first run's feedback edge to the
+       corrected code, as tencycle already did, through one shared function
+     - about 2.9
+   * - The loop's proportional-sign pair on a fixed 5 ps step, as the osc bench, in place of a 2 ps limit
+       (135.6 against 137.5 kHz at tt, the sign and size held)
+     - about 2.4
+   * - Every oscillator search and fit on 2 + 2 ns runs (osc.SHORT): loop, tencycle, settle and the model fit,
+       within 1 % on the fine and proportional steps
+     - about 1 a corner in tencycle and settle, 0.8 in the loop, 0.4 in the model
+   * - The spur bench's window of 15 periods starts one edge earlier, and the spur and jitter benches run their
+       model scans of 8 fractions in one simulator session
+     - about 0.6 a corner in spur, 0.3 in jitter
+   * - The model harness reads signals as bit strings and writes at once, about 0.5 ms a cycle against 0.84
+     - pays for the relock sweep's 92 returns a corner, which cost what 49 did
+
+No row is run less widely: the loop keeps its 72 cycles and 8-cycle handoff stretches, and every corner, seed,
+judged window and sweep case stays. Machines and loads differ: the same deck cost up to a third more CPU while
+several benches shared the machine, so savings were priced within one run.
+
+The figures below are from earlier releases.
+
 The release 0.3 ``.ci/run`` on a clean clone of commit 004b30e (with the shared documents beside it and an empty HOME)
 ran for 81 minutes of wall time and ended SIGNOFF FAIL on konquad.toml for one reason: lock_tt_settled, listed in
 signoff/pending, was met in that run (0.68 ps), and signoff fails a pending row under which nothing fails. The row

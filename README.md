@@ -8,7 +8,10 @@ divide-by-16 closes the loop. The logic biases the blocks, trims the divider, fi
 through three gears, declares lock, watches for loss of lock and of the reference, freezes the codes and relocks
 from them. Release 0.3 has every analog block on transistors, the divider and the phase buffers drawn in Magic and
 simulated from their extracted layouts, the logic in SystemVerilog, and a phase-domain model fitted at each corner
-that predicts lock time, relock time, jitter and bandwidth.
+that predicts lock time, relock time, jitter and bandwidth. Its review has since been answered in part: the
+detector's latch no longer loads the StrongARM by its state, so the detector has no memory, a relock slew ends only
+at the lock point wherever the reference returns, and the oscillator's tail has a bias diode of its own, so the
+loop settles within a few ns of its start and CI runs within its CPU budget.
 
 ```
                  +--------------- konquad_logic (ref_clk through a clock gate) ---------------+
@@ -32,7 +35,7 @@ ref_clk -> refbuf -> bbpd: StrongARM, SR latch, retime flop (falling ref edge)  
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of this release (signoff/konquad.toml,
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit d732270 (signoff/konquad.toml,
 and signoff/divider.toml for div_hold), at the corners tt (tt, 1.2 V, 25 °C), ss_hot (ss, 1.14 V, 125 °C, worst-case
 passives) and ff_cold (ff, 1.26 V, -40 °C, best-case passives). The divider (div2_scl) and the phase buffers
 (phase_buf) are drawn, and every bench simulates their extracted layouts; the other blocks are transistor simulations
@@ -45,55 +48,54 @@ in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
-| osc_low, lowest frequency (band 0, fine 0) | at most 3.90 GHz | 3.704 | 3.601 | 3.797 | osc, schematic |
-| osc_high, highest frequency (band 15, fine 511) | at least 4.10 GHz | 4.284 | 4.193 | 4.356 | osc, schematic |
-| osc_overlap, smallest overlap of adjacent bands | at least 30 % | 47.2 | 33.9 | 59.7 | bands, schematic |
-| osc_fine_step, largest one-code step | at most 250 kHz | 170.0 | 142.0 | 206.9 | fine, schematic |
-| fine LSB at 4.0 GHz (plan: 120 to 160 kHz) | | 136.8 | 123.9 | 153.7 | fine, schematic |
+| osc_low, lowest frequency (band 0, fine 0) | at most 3.90 GHz | 3.703 | 3.601 | 3.796 | osc, schematic |
+| osc_high, highest frequency (band 15, fine 511) | at least 4.10 GHz | 4.281 | 4.192 | 4.351 | osc, schematic |
+| osc_overlap, smallest overlap of adjacent bands | at least 30 % | 48.0 | 34.3 | 60.4 | bands, schematic |
+| osc_fine_step, largest one-code step | at most 250 kHz | 170.4 | 142.4 | 210.9 | fine, schematic |
+| fine LSB at 4.0 GHz (plan: 120 to 160 kHz) | | 137.4 | 123.9 | 152.4 | fine, schematic |
 | div_lock_low, div_lock_high at the searched trim | 3.90 and 4.10 GHz | 2.0 (search bound) to 7.38, trim 4 | 2.0 to 6.06, trim 5 | 2.0 to 7.94, trim 1 | div, extracted |
 | divider free-running range, trim 0 to 31 | brackets 2.0 GHz, above 1.15 GHz | 1.607 to 3.399 | 1.463 to 2.548 | 1.805 to 4.530 | div, extracted |
 | div_hold, inputs of 3.90, 4.00 and 4.10 GHz not held | 0 | 0, trim 4 | 0, trim 5 | 0, trim 1 | divhold, extracted divider and phase buffers |
 | quad_error, 20 mismatch seeds, untrimmed | at most 3 ps | 1.60 to 11.84, missed | | | quad, extracted divider and phase buffers |
-| ref_spur | at most -40 dBc | -46.0 | -47.9 | -45.4 | spur, schematic driven by the model's sequence |
-| jitter, 10 kHz to 40 MHz at ck0 | at most 1.5 ps (1.2 stretch) | 0.70 | 0.62 | 0.98 | jitter, model estimate |
-| bandwidth, tracking jitter transfer | at most 12.5 MHz | 5.1 | 4.2 | 6.2 | jitter, model |
-| lock_time, worst cold start | at most 20 µs | 10.3 | 11.4 | 10.1 | model, model driving the RTL |
-| relock_time, worst relock from held codes | at most 4 µs | 3.41 | 3.50 | 3.32 | model, model driving the RTL |
-| lock_hold_model, largest phase error after lock, noiseless | at most 10 ps | 0.68 | 0.50 | 0.90 | model, model driving the RTL |
-| lock_tt, largest phase error over the last 16 of 72 cycles | at most 10 ps | 1.02 | | | loop, whole loop |
-| lock_tt_settled, net drift over those cycles | at most 3 ps | 0.68 | | | loop, whole loop |
-| power, closed loop | at most 90 mW (60 stretch) | 9.76 mW | | | loop, whole loop |
-| prop_sign, wrong signs of dco_prop | 0 | 0 (+138.4 kHz from early to late) | | | loop, whole loop |
-| lock_settle, largest phase error after the handoff | at most 10 ps | 1.47 | 3.18 | 2.56 | settle, behavioural oscillator and dividers fitted to block runs, transistor detector |
-| lock_settle_settled, net drift | at most 3 ps | 2.46 | 3.76, missed | 3.21, missed | settle, as above |
+| ref_spur | at most -40 dBc | -47.0 | -48.4 | -46.0 | spur, schematic driven by the model's sequence |
+| jitter, 10 kHz to 40 MHz at ck0 | at most 1.5 ps (1.2 stretch) | 0.67 | 0.60 | 0.89 | jitter, model estimate |
+| bandwidth, tracking jitter transfer | at most 12.5 MHz | 5.1 | 4.2 | 5.9 | jitter, model |
+| lock_time, worst cold start | at most 20 µs | 10.25 | 11.40 | 10.11 | model, model driving the RTL |
+| relock_time, worst relock from held codes, 92 returns across the period | at most 4 µs | 3.40 | 3.50 | 3.32 | model, model driving the RTL |
+| lock_hold_model, largest phase error after lock, noiseless | at most 10 ps | 0.71 | 0.60 | 0.90 | model, model driving the RTL |
+| lock_tt, largest phase error over the last 16 of 72 cycles | at most 10 ps | 0.16 | | | loop, whole loop |
+| lock_tt_settled, net drift over those cycles | at most 3 ps | 0.04 | | | loop, whole loop |
+| power, closed loop | at most 90 mW (60 stretch) | 9.89 mW | | | loop, whole loop |
+| prop_sign, wrong signs of dco_prop | 0 | 0 (+135.8 kHz from early to late) | | | loop, whole loop |
+| lock_settle, largest phase error after the handoff | at most 10 ps | 0.54 | 0.82 | 0.73 | settle, behavioural oscillator and dividers fitted to block runs, transistor detector |
+| lock_settle_settled, net drift | at most 3 ps | 0.56 | 0.18 | 0.24 | settle, as above |
 | lock_count, cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | tencycle, whole loop |
 | lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | tencycle, whole loop |
-| step_agreement, model against transistors | at most 20 % | 3.3 | 14.1 | 1.9 | tencycle, whole loop and model |
-| logic_bench, failed checks | 0 | 0 | | | logic, RTL in Icarus around the typical model |
+| step_agreement, model against transistors | at most 20 % | 1.48 | 3.21 | 1.25 | tencycle, whole loop and model |
+| detector_memory, threshold after a late decision less after an early one (project row) | within ±1 ps | -0.09 | -0.22 | +0.49 | tencycle, detector's aperture searches |
+| logic_bench, failed checks | 0 | 0 of 226 | | | logic, RTL in Icarus around the typical model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 | flow_setup, flow_hold, flow_violations | | not built | | | the OpenROAD flow comes in release 1.0 |
 
 The divider runs in its static regime, so it holds lock from the 2.0 GHz bound of the div bench's search upward
 and the low figure is a bound, not an edge (see *Design notes*). The four planted faults are caught: band_slip by
 osc_low, detector_slip by lock_time, logic_slip by logic_bench, and layout_slip (a via left out of the divider's
-clock_p feed) by LVS. lock_settle_settled is missed at ss_hot and ff_cold because the detector repeats its last
-decision within a few ps of its threshold, so the tracking gear pulls a phase error left by the handoff in slowly
-(see *Design notes*, Handoff to tracking and Release 0.3). lock_tt_settled, missed in release 0.2 for the same
-reason, is met in this run, because here the handoff left the phase near zero. The whole-loop rows (loop, tencycle) simulate every block
-on transistors, with the divider and phase buffers extracted.
+clock_p feed) by LVS. The whole-loop rows (loop, tencycle) simulate every block on transistors, with the divider and
+phase buffers extracted. signoff/konquad.toml ended `SIGNOFF OPEN`, every failed item standing in signoff/pending
+(quad_error and the three flow rows), and signoff/divider.toml ended `SIGNOFF PASS`.
 
-The CI run that made these figures ended `SIGNOFF FAIL` on signoff/konquad.toml only because lock_tt_settled
-still stood in signoff/pending although it was met; the row was removed after the run. Its CPU time was not printed,
-and is estimated at about 260 CPU-minutes, over the 200 allowed (see *Design notes*, CPU time of CI).
+The run took 197.7 CPU-minutes (196.1 user and 1.6 system, bash's times for the shell's children) and 56 minutes of
+wall time on 8 cores. The machine's speed ring read 22.65 and 24.55 CPU-s just after the run and 31.38 earlier in the
+day, against 17.0 on the machine that sets the budget, so the run is 107 to 148 CPU-minutes at that machine's speed,
+within the 160 allowed (see *Design notes*, CPU time of CI).
 
 ## Set-up and use
 
 The project needs the machine's own tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic,
 Icarus Verilog 13, Yosys, Python 3 with NumPy, SciPy, Matplotlib, pytest, cocotb and the klayout module, and
 `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
-that failed is on the pending list. In this release's CI run signoff/divider.toml ended `SIGNOFF PASS`, and
-signoff/konquad.toml ended `SIGNOFF FAIL` on one stale pending row (lock_tt_settled, met in that run), which was
-removed after the run and has not been through CI since.
+that failed is on the pending list. In the CI run of the results above signoff/divider.toml ended `SIGNOFF PASS`, and
+signoff/konquad.toml ended `SIGNOFF OPEN`, so konquad is not signed off.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -117,7 +119,7 @@ bench at the crossings of the ranges, outside CI, recorded in `doc/crossings.rst
 | `layout/` | the Magic scripts that draw div2_scl and phase_buf, and their shared drawing helpers |
 | `rtl/` | the logic in SystemVerilog, top `konquad_logic` |
 | `model/` | the phase-domain model, its fits to block runs, the cocotb harnesses that close the loop around the RTL, and the noise model |
-| `benches/` | the benches of `signoff/konquad.toml` (osc deck, bands, fine, div, quad, spur, jitter, model, settle, tencycle, loop, logic) and of `signoff/divider.toml` (divhold), block benches in `benches/blocks/`, the lane-sampler load and the co-simulation wrapper |
+| `benches/` | the benches of `signoff/konquad.toml` (osc deck, bands, fine, div, quad, spur, jitter, model with its block runs in `model_runs.py`, settle, tencycle, loop, logic) and of `signoff/divider.toml` (divhold), block benches in `benches/blocks/`, the lane-sampler load and the co-simulation wrapper |
 | `konquad/` | the ngspice runner, the waveform measurements and the joining of extracted fingers |
 | `scripts/` | netlisting, RTL build, layout build, plots, crossings, set-up and the sign-off driver |
 | `signoff/` | `konquad.toml` (every block, the loop, the model and the logic) and `divider.toml` (the drawn divider and phase buffers, DRC, LVS and div_hold), the locked `konquad.limits.toml` and `divider.limits.toml`, and `pending` |
