@@ -64,16 +64,6 @@ def divider_params(params, measured):
     return replace(params, free_running_hz=tuple(float(value) for value in np.interp(np.arange(32), codes, values)))
 
 
-def detector_memory(after_late, after_early):
-    """The threshold after a late decision less the one after an early decision, negative when the detector
-    repeats its last decision, and the model's hysteresis, which is its opposite clamped at zero because a
-    memory below the aperture search's bracket can fit either sign."""
-    if not (np.isfinite(after_late) and np.isfinite(after_early)):
-        raise ValueError(f"detector thresholds {after_late} and {after_early} are not both numbers")
-    memory = float(after_late - after_early)
-    return memory, max(0.0, -memory)
-
-
 def detector_thresholds(files, corner, folder):
     """The detector's threshold after a late decision, its memory and the model's hysteresis, on the block
     bench's own fb driver."""
@@ -82,7 +72,7 @@ def detector_thresholds(files, corner, folder):
         late = pool.submit(bbpd.run_aperture, files, corner, folder / "aperture", shift, bbpd.HISTORY)
         early = pool.submit(bbpd.run_aperture, files, corner, folder / "aperture_early", shift, -bbpd.HISTORY)
         late, early = late.result()[0], early.result()[0]
-    return (late, *detector_memory(late, early))
+    return (late, *bbpd.detector_memory(late, early))
 
 
 def history_threshold(errors, early, hysteresis):

@@ -907,7 +907,9 @@ The cuts that paid for the loop and the faults, against the release 0.3 structur
        (135.6 against 137.5 kHz at tt, the sign and size held)
      - about 2.4
    * - Every oscillator search and fit on 2 + 2 ns runs (osc.SHORT): loop, tencycle, settle and the model fit,
-       within 1 % on the fine and proportional steps
+       within 1 % on the fine and proportional steps at tt and ss_hot (not compared at ff_cold). The absolute
+       frequency moves by 0.6 to 4.7 MHz, most at ff_cold, so the loop and tencycle benches' code correction
+       from their open run grew to -17, -7 and -39 LSB at tt, ss_hot and ff_cold
      - about 1 a corner in tencycle and settle, 0.8 in the loop, 0.4 in the model
    * - The spur bench's window of 15 periods starts one edge earlier, and the spur and jitter benches run their
        model scans of 8 fractions in one simulator session

@@ -281,6 +281,6 @@ The landed release was read as netlists and waveforms, and ``.ci/run`` was rerun
    * - R14
      - The oscillator's 1 MHz phase noise is -94.3 dBc/Hz at tt with a 1/f³ corner of 341 MHz, about 25 dB above a Leeson estimate, because the flicker of bias_cgm reaches the tail unfiltered through the 84:1 mirror.
      - minor
-     - The tail bias is to be filtered below about 50 kHz, with a bypass while the oscillator starts. For a later release, since jitter is met. The tail's own diode of R10 halved the mirror ratio, and the jitter bench gives -95.3 dBc/Hz and a corner of 266 MHz at tt.
+     - The tail bias is to be filtered below about 50 kHz, with a bypass while the oscillator starts. For a later release, since jitter is met. The tail's own diode of R10 halved the mirror ratio, and the jitter bench gives -95.3 dBc/Hz and a corner of 266 MHz at tt (schematic, CI run of commit d732270).
      - jitter bench (rj_ps, osc_pn_1mhz_dbc).
 

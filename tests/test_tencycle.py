@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import tencycle
+from benches.blocks import bbpd
 
 PERIOD = 8e-9
 LSB = 140e3
@@ -128,19 +129,19 @@ def test_late_start_holds_bb_early_low(tmp_path):
 
 def test_detector_memory_of_a_detector_that_repeats_its_decision():
     # later threshold after an early decision, so early wins again
-    memory, hysteresis = tencycle.detector_memory(24.98e-12, 30.14e-12)
+    memory, hysteresis = bbpd.detector_memory(24.98e-12, 30.14e-12)
     assert memory == pytest.approx(-5.16e-12) and hysteresis == pytest.approx(5.16e-12)
 
 
 def test_detector_memory_of_the_opposite_sign_clamps_the_hysteresis():
-    memory, hysteresis = tencycle.detector_memory(29.11e-12, 28.81e-12)
+    memory, hysteresis = bbpd.detector_memory(29.11e-12, 28.81e-12)
     assert memory == pytest.approx(0.30e-12) and hysteresis == 0.0
 
 
 @pytest.mark.parametrize("late, early", [(float("nan"), 28e-12), (28e-12, float("inf")), (None, 28e-12)])
 def test_detector_memory_needs_two_thresholds(late, early):
     with pytest.raises((ValueError, TypeError)):
-        tencycle.detector_memory(late, early)
+        bbpd.detector_memory(late, early)
 
 
 def test_history_threshold_brackets_the_decisions_after_late_ones():

@@ -162,6 +162,16 @@ def run_aperture(cells=None, corner=spice.CORNERS["tt"], folder=RUNS / "aperture
     return 0.5 * (low + high), high - low
 
 
+def detector_memory(after_late, after_early):
+    """The threshold after a late decision less the one after an early decision, negative when the detector
+    repeats its last decision, and the model's hysteresis, which is its opposite clamped at zero because a
+    memory below the aperture search's bracket can fit either sign."""
+    if not (np.isfinite(after_late) and np.isfinite(after_early)):
+        raise ValueError(f"detector thresholds {after_late} and {after_early} are not both numbers")
+    memory = float(after_late - after_early)
+    return memory, max(0.0, -memory)
+
+
 def main():
     corner = spice.corner_from_environment("tt")
     shift = -run_calibration(None, corner)
@@ -174,7 +184,8 @@ def main():
             results[f"aperture_{name}_ps"] = 1e12 * centre
             results[f"aperture_{name}_bracket_ps"] = 1e12 * width
     results["aperture_ps"] = 0.5 * (results["aperture_after_early_ps"] + results["aperture_after_late_ps"])
-    results["hysteresis_ps"] = results["aperture_after_late_ps"] - results["aperture_after_early_ps"]
+    memory, _ = detector_memory(results["aperture_after_late_ps"], results["aperture_after_early_ps"])
+    results["memory_ps"] = memory
     results.update(run_offsets(None, corner, shift=shift))
     for name, value in results.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

@@ -25,7 +25,8 @@ MEASURE = 4e-9
 PARALLEL = 2
 # A search or a fit takes differences and ratios of runs on one time grid, so 2 + 2 ns runs serve. Against
 # 4 + 4 ns runs they gave the fine and proportional steps within 1 % and the band step within 0.2 % at tt and
-# ss_hot. The absolute frequency moves by up to 2.6 MHz, which the loop benches correct from their open run.
+# ss_hot. The absolute frequency moves by 0.6 to 4.7 MHz (most at ff_cold), which the loop benches correct from
+# their open run and the settle bench and the model fit take up by pinning or drift.
 SHORT = {"settle": 2e-9, "measure": 2e-9}
 
 
