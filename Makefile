@@ -2,7 +2,7 @@ PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: setup netlists rtl layout build loop test signoff check crossings clean
+.PHONY: setup netlists rtl layout build loop test signoff check crossings quad-shares quad-ss-hot clean
 
 setup:
 	$(PYTHON) scripts/setup.py
@@ -32,6 +32,14 @@ check: test signoff
 # outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst
 crossings: setup build
 	$(PYTHON) scripts/crossings.py
+
+# outside CI: the quad bench with mismatch in one stage at a time, 20 seeds at tt
+quad-shares: setup build
+	$(PYTHON) scripts/quad_shares.py --corner tt --seeds 20 -j 4
+
+# outside CI: quad_error over the same 20 seeds at ss_hot, on the extracted layout
+quad-ss-hot: setup build
+	signoff sim signoff/konquad.toml quad --corner ss_hot --samples 20 -j 4 --out build/signoff/quad_ss_hot
 
 clean:
 	rm -rf build

@@ -26,14 +26,15 @@ VECTORS = [f"v(ck{phase})" for phase in PHASES] + [f"v(cmos{phase})" for phase i
 # would take a third of the bench's time, and in its static regime the divider holds 2 to 7.5 GHz at this
 # code, so the code sets its current and delay but not whether it holds.
 TRIM = 4
+LANES = ROOT / "benches/lane_sampler.spice"
 
 
 def default_cells():
     return spice.bench_cells(["bias_cgm", "div2_scl", "cml2cmos", "tspc_div16", "tspc_clkload", "phase_buf"])
 
 
-def deck(cells=None, corner=spice.CORNERS["tt"], code=TRIM, peak=div.DRIVE_PEAK, output="waves.txt"):
-    cells = [str(path) for path in (cells or default_cells())] + [str(ROOT / "benches/lane_sampler.spice")]
+def deck(cells=None, corner=spice.CORNERS["tt"], code=TRIM, peak=div.DRIVE_PEAK, output="waves.txt", lanes=LANES):
+    cells = [str(path) for path in (cells or default_cells())] + [str(lanes)]
     stop = SETTLE + MEASURED_CYCLES * PERIOD
     step = 1 / (50 * INPUT)
 
@@ -89,9 +90,9 @@ def quadrature_error(rises, period):
     return spacings, error
 
 
-def run(cells=None, corner=spice.CORNERS["tt"], code=TRIM, folder=None):
+def run(cells=None, corner=spice.CORNERS["tt"], code=TRIM, folder=None, lanes=LANES):
     folder = Path(folder or div.RUNS.parent / "quad" / corner.name)
-    spice.run(deck(cells, corner, code), folder)
+    spice.run(deck(cells, corner, code, lanes=lanes), folder)
     time, node = waves.read(folder / "waves.txt", VECTORS)
     stop = time[-1]
     rises = {}
