@@ -87,12 +87,18 @@ def mismatch_header(corner, seed):
     return "\n".join(lines) + "\n"
 
 
+def cell_paths(schematic):
+    if not schematic:
+        return quad.default_cells()
+    return [ROOT / "build/netlists" / path.name for path in quad.default_cells()]
+
+
 def one_run(job):
-    name, group, seed, corner, folder = job
+    name, group, seed, corner, folder, schematic = job
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(mismatch_header(corner, seed))
     cells = folder / "cells.spice"
-    cells.write_text("".join(without_mismatch(path.read_text(), group) for path in quad.default_cells()))
+    cells.write_text("".join(without_mismatch(path.read_text(), group) for path in cell_paths(schematic)))
     lanes = folder / "lane_sampler.spice"
     lanes.write_text(without_mismatch(quad.LANES.read_text(), group))
     os.environ["SIGNOFF_HEADER"] = str(folder / "header.spice")
@@ -107,6 +113,7 @@ def main():
     parser.add_argument("--groups", nargs="+", default=list(STAGES))
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, default=RUNS)
+    parser.add_argument("--schematic", action="store_true", help="drawn cells from their schematics")
     arguments = parser.parse_args()
     if arguments.seeds < 1 or arguments.jobs < 1:
         parser.error("--seeds and --jobs must be at least 1")
@@ -114,7 +121,7 @@ def main():
     groups = {text: parse_group(text) for text in arguments.groups}
 
     jobs = [(text, group, seed, corner, arguments.out / corner.name / text.replace(":", "_").replace(",", "_") /
-             f"seed{seed}") for text, group in groups.items() for seed in range(1, arguments.seeds + 1)]
+             f"seed{seed}", arguments.schematic) for text, group in groups.items() for seed in range(1, arguments.seeds + 1)]
     with multiprocessing.get_context("fork").Pool(arguments.jobs) as pool:
         results = pool.map(one_run, jobs, chunksize=1)
 
@@ -126,7 +133,8 @@ def main():
         for name, seed, found in results:
             writer.writerow([name, seed] + [f"{1e12 * found[key]:.4f}" for key in
                                             ("quad_error", "divider_quad_error", "converter_quad_error")])
-    print(f"# corner {corner.name}, seeds 1 to {arguments.seeds}, each group alone with mismatch, table {table}")
+    view = "schematic" if arguments.schematic else "extracted divider and phase buffers"
+    print(f"# corner {corner.name}, {view}, seeds 1 to {arguments.seeds}, each group alone with mismatch, table {table}")
     for name in groups:
         errors = np.array([1e12 * found["quad_error"] for group, _, found in results if group == name])
         worst = int(np.argmax(errors))
