@@ -1,7 +1,65 @@
-# one shape in latch A (I, x < 0) and its mirror image in latch B (Q, x > 0)
-proc both {layer u1 y1 u2 y2} {
-    rect $layer [expr {-$u2}] $y1 [expr {-$u1}] $y2
-    rect $layer $u1 $y1 $u2 $y2
+# device sizes: kit device, width of one finger and length in um, fingers
+# MA4, MA6 and MA8 take the sizes of MA3, MA5 and MA7, and each MB device those of its MA partner
+set sizes {
+    MA1 sg13_lv_nmos 3 0.13 1
+    MA2 sg13_lv_nmos 3 0.13 1
+    MA3 sg13_lv_nmos 2 0.13 1
+    MA5 sg13_lv_nmos 1.2 0.13 1
+    MA7 sg13_lv_pmos 3 0.2 1
+    M1 sg13_lv_pmos 1.5 0.2 1
+    M2 sg13_lv_pmos 1.5 0.2 1
+    M3 sg13_lv_nmos 1.5 0.13 1
+    M15 sg13_lv_pmos 5 0.5 1
+    M16 sg13_lv_nmos 2 0.5 1
+}
+set capacitor {3.5 3.5}
+set resistor {0.5 38}
+set unit {0.5 6.5}
+set switch {1 0.13}
+set segments {M4 80 M13 112 M11 56 M9 28 M7 14 M5 7}
+
+foreach {name type w l nf} $sizes {
+    dict set size $name [list $type $w $l $nf]
+}
+
+proc sized {name} {
+    set key [string map {MA4 MA3 MA6 MA5 MA8 MA7} [string map {MB MA} $name]]
+    return [dict get $::size $key]
+}
+
+proc span {name} {
+    lassign [sized $name] type w l nf
+    expr {$nf * ($l + 0.38)}
+}
+
+proc width {name} {
+    lindex [sized $name] 1
+}
+
+# a device of the table centred on (x, y), drains on the even contacts counted from the left (from the
+# right when flipped), gates joined on a bar below an nmos and above a pmos unless turned
+proc mos {name x y {flip 0} {turn 0}} {
+    lassign [sized $name] type w l nf
+    set gates [expr {($type eq "sg13_lv_pmos") != $turn ? "topc 1 botc 0" : "topc 0 botc 1"}]
+    set parameters "w $w l $l nf $nf $gates"
+    if {$nf > 1} {
+        append parameters " conn_gates 1"
+    }
+    device $name $type $parameters $x $y
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
+    set ::drains($name) {}
+    set ::sources($name) {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set offset [expr {($k - $nf / 2.0) * ($l + 0.38)}]
+        lappend ::[expr {$k % 2 ? "sources" : "drains"}]($name) [format %.3f [expr {$flip ? $x - $offset : $x + $offset}]]
+    }
+    set ::centre($name) $x
+    set ::low($name) [expr {$y - $w / 2.0}]
+    set ::high($name) [expr {$y + $w / 2.0}]
 }
 
 # a kit cell centred on (x, y)
@@ -14,148 +72,230 @@ proc place {name type parameters x y} {
     select clear
 }
 
-# tails, gates down to the clock tracks
-device MA1 sg13_lv_nmos {w 3 l 0.13 nf 1 topc 0 botc 1} -2.4 3.4
-device MA2 sg13_lv_nmos {w 3 l 0.13 nf 1 topc 0 botc 1} -1.0 3.4
-device MB2 sg13_lv_nmos {w 3 l 0.13 nf 1 topc 0 botc 1} 1.0 3.4
-device MB1 sg13_lv_nmos {w 3 l 0.13 nf 1 topc 0 botc 1} 2.4 3.4
+# a cut 0.2 wide and 0.3 tall centred on x
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 0.3}]
+}
 
-# evaluate and regenerative pairs, drain ends aligned
-device MA4 sg13_lv_nmos {w 2 l 0.13 nf 1 topc 0 botc 1} -1.0 8.6
-device MA3 sg13_lv_nmos {w 2 l 0.13 nf 1 topc 0 botc 1} -2.4 8.6
-device MA6 sg13_lv_nmos {w 1.2 l 0.13 nf 1 topc 0 botc 1} -3.8 8.5
-device MA5 sg13_lv_nmos {w 1.2 l 0.13 nf 1 topc 0 botc 1} -5.2 8.5
-device MB4 sg13_lv_nmos {w 2 l 0.13 nf 1 topc 0 botc 1} 1.0 8.6
-device MB3 sg13_lv_nmos {w 2 l 0.13 nf 1 topc 0 botc 1} 2.4 8.6
-device MB6 sg13_lv_nmos {w 1.2 l 0.13 nf 1 topc 0 botc 1} 3.8 8.5
-device MB5 sg13_lv_nmos {w 1.2 l 0.13 nf 1 topc 0 botc 1} 5.2 8.5
+# a metal2 column at x, as a contact column is lengthened
+proc column {x y1 y2} {
+    rect metal2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+}
 
-# loads, drains in line with the evaluate drains
-device MA7 sg13_lv_pmos {w 3 l 0.2 nf 1 topc 1 botc 0} -1.545 12.6
-device MA8 sg13_lv_pmos {w 3 l 0.2 nf 1 topc 1 botc 0} -2.945 12.6
-device MB7 sg13_lv_pmos {w 3 l 0.2 nf 1 topc 1 botc 0} 1.545 12.6
-device MB8 sg13_lv_pmos {w 3 l 0.2 nf 1 topc 1 botc 0} 2.945 12.6
-
-# a tap row across the core, up to its rail through a via pair at each end
-proc tap {diffusion contact half bottom} {
-    rect $diffusion -$half $bottom $half [expr {$bottom + 0.5}]
-    rect $contact [expr {0.1 - $half}] [expr {$bottom + 0.1}] [expr {$half - 0.1}] [expr {$bottom + 0.4}]
-    foreach u {-6.0 5.0} {
-        rect via1 $u [expr {$bottom + 0.1}] [expr {$u + 0.4}] [expr {$bottom + 0.4}]
-        rect metal2 $u [expr {$bottom + 0.1}] [expr {$u + 1.0}] [expr {$bottom + 0.4}]
-        rect via2 [expr {$u + 0.6}] [expr {$bottom + 0.1}] [expr {$u + 1.0}] [expr {$bottom + 0.4}]
+# a metal3 strap at y over x1 to x2, dropping through via2 onto the columns at xs
+proc strap {y x1 x2 xs} {
+    set all [concat $x1 $x2 $xs]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$all] - 0.1}] $y [expr {[tcl::mathfunc::max {*}$all] + 0.1}] [expr {$y + 0.3}]
+    foreach x $xs {
+        cut via2 $x $y
     }
 }
 
-# substrate tap under the core vss rail
-tap psd psc 7.0 0.1
-rect metal3 -7.4 0.0 7.4 0.55
-
-# vss: tail sources
-rect metal3 -3.3 2.2 3.3 2.5
-both via2 0.645 2.2 0.845 2.5
-both via2 2.555 2.2 2.755 2.5
-both metal3 3.0 0.5 3.3 2.5
-
-# clock tracks
-rect metal3 -2.5 0.95 1.1 1.25
-rect metal3 -1.1 1.5 2.5 1.8
-rect metal2 -2.5 0.95 -2.3 1.825
-rect via2 -2.5 0.95 -2.3 1.25
-rect metal2 0.9 0.95 1.1 1.825
-rect via2 0.9 0.95 1.1 1.25
-rect metal2 -1.1 1.05 -0.9 1.825
-rect via2 -1.1 1.5 -0.9 1.8
-rect metal2 2.3 1.05 2.5 1.825
-rect via2 2.3 1.5 2.5 1.8
-
-# tail drains up to the pair sources
-both metal3 0.5 4.0 1.355 4.3
-both via2 1.155 4.0 1.355 4.3
-both via3 0.5 4.0 0.7 4.3
-both metal3 1.6 4.0 2.245 4.3
-both via2 2.045 4.0 2.245 4.3
-both via3 1.6 4.0 1.8 4.3
-both metal4 0.5 4.0 0.7 8.7
-both metal4 1.6 4.0 1.8 8.1
-
-# pair sources
-both metal3 0.645 7.8 2.245 8.1
-both via2 0.645 7.8 0.845 8.1
-both via2 2.045 7.8 2.245 8.1
-both via3 1.6 7.8 1.8 8.1
-both metal3 0.5 8.4 5.045 8.7
-both via2 3.445 8.4 3.645 8.7
-both via2 4.845 8.4 5.045 8.7
-both via3 0.5 8.4 0.7 8.7
-
-# gate tracks in, ip, qp, qn from the bottom
-# The in and qp tracks run on past their last tap at the outer end, so each track is as long as its
-# mirror partner (ip and qp, in and qn) while ip and qp overlap as little as possible.
-rect metal3 -6.4 5.0 1.1 5.3
-rect metal3 -5.3 5.55 2.5 5.85
-rect metal3 -1.1 6.65 6.7 6.95
-rect metal3 -2.5 7.2 5.0 7.5
-foreach {x y} {-5.2 5.55 2.4 5.55 -3.8 5.0 1.0 5.0 -2.4 7.2 3.8 7.2 -1.0 6.65 5.2 6.65} {
-    set bottom [expr {min($y, 6.8)}]
-    set pad [expr {abs($x) > 3 ? 7.825 : 7.525}]
-    rect metal2 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $pad
-    rect via2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {min($y + 0.3, 7.5)}]
+# a metal4 line at x from y1 to y2, with via3 down at each of ys
+proc riser {x y1 y2 ys} {
+    rect metal4 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    foreach y $ys {
+        cut via3 $x $y
+    }
 }
 
-# drains: evaluate and load drains in line, regenerative drains over the output tracks
-both metal2 1.155 9.4 1.355 11.3
-both metal2 2.555 9.4 2.755 11.3
-both metal2 3.955 8.9 4.155 10
-both metal2 5.355 8.9 5.555 10.55
-both metal3 1.155 9.7 4.155 10
-both metal3 2.555 10.25 5.555 10.55
-both via2 1.155 9.7 1.355 10
-both via2 3.955 9.7 4.155 10
-both via2 2.555 10.25 2.755 10.55
-both via2 5.355 10.25 5.555 10.55
+# horizontal plan: latch A centred on xa, latch B its mirror image, each symmetric about its own centre
+set gap 0.9
+set eval [expr {[span MA3] / 2 + $gap / 2}]
+set regen [expr {$eval + [span MA3] / 2 + $gap + [span MA5] / 2}]
+set loadx [expr {[span MA7] / 2 + $gap / 2}]
+set tails [expr {[span MA1] + $gap + [span MA2]}]
+set half [expr {max($regen + [span MA5] / 2, $loadx + [span MA7] / 2, $tails / 2)}]
+set xb [expr {1.0 + $half}]
+set xa [expr {-$xb}]
+lassign $capacitor cw cl
+set xc [expr {$cw / 2 + 1.45}]
+set track [expr {$xb + $regen + 0.6}]
+set ends [expr {2 * $xb + 1.0 + [span M1] / 2}]
+set outer [expr {$ends + [span M1] / 2 + 0.7}]
+set spine [expr {max($track + 0.6, $xb + $half + 0.4, $outer + 0.6, $xc + 3.9)}]
 
-# outputs ip, in, qp, qn, each line starting as low as its mirror partner
-foreach {x y start} {-3.7 5.55 5.55 -5.0 5.0 5.0 3.5 6.65 5.55 4.8 7.2 5.0} {
-    rect metal4 $x $start [expr {$x + 0.2}] 37.0
-    rect via3 $x $y [expr {$x + 0.2}] [expr {$y + 0.3}]
+# tails, bottoms level
+set bottom 1.9
+if {min([width MA1], [width MA2]) < 1.75} {
+    error "tails narrower than the three straps across them"
 }
-both via3 3.5 9.7 3.7 10
-both via3 4.8 10.25 5.0 10.55
+foreach {a x} [list MA1 [expr {$xa - ($gap + [span MA2]) / 2}] MA2 [expr {$xa + ($gap + [span MA1]) / 2}]] {
+    set y [expr {$bottom + [width $a] / 2.0}]
+    mos $a $x $y
+    mos [string map {MA MB} $a] [expr {-$x}] $y 1
+}
+
+# clock tracks below the tails
+set reach [expr {$xb + $tails / 2 + 0.3}]
+rect metal3 -$reach 0.95 $reach 1.25
+rect metal3 -$reach 1.5 $reach 1.8
+foreach {name y} {MA1 0.95 MB2 0.95 MA2 1.5 MB1 1.5} {
+    column $centre($name) 0.95 [expr {$low($name) - 0.075}]
+    cut via2 $centre($name) $y
+}
+
+# tail straps: sources to vss, hold and evaluate drains each to its own
+strap [expr {$bottom + 0.2}] -$spine $spine [concat $sources(MA1) $sources(MA2) $sources(MB1) $sources(MB2)]
+foreach {latch side} [list A $xa B $xb] {
+    strap [expr {$bottom + 0.75}] [expr {$side - $regen}] [expr {$side + $regen}] $drains(M${latch}2)
+    strap [expr {$bottom + 1.3}] $side $side $drains(M${latch}1)
+}
+
+# gate tracks between vss shields, two shields between the I and Q tracks so that only the
+# complementary tracks see each other past a shield
+set band [expr {$bottom + max([width MA1], [width MA2]) + 0.5}]
+set y $band
+foreach net {- in - ip - - qp - qn -} {
+    if {$net eq "-"} {
+        rect metal3 -$spine $y $spine [expr {$y + 0.3}]
+    } else {
+        rect metal3 -$track $y $track [expr {$y + 0.3}]
+        dict set tracks $net $y
+    }
+    set y [expr {$y + 0.6}]
+}
+set bandtop [expr {$y - 0.3}]
+
+# evaluate pairs inside, regenerative pairs outside, bottoms level so the gate bars line up
+set pairs [expr {$bandtop + 0.6}]
+if {min([width MA3], [width MA5]) < 1.15} {
+    error "pairs narrower than the two source straps across them"
+}
+foreach {a b x flip} [list MA3 MA4 $eval 0 MA5 MA6 $regen 1] {
+    set y [expr {$pairs + [width $a] / 2.0}]
+    mos $a [expr {$xa - $x}] $y $flip
+    mos $b [expr {$xa + $x}] $y [expr {!$flip}]
+    mos [string map {MA MB} $a] [expr {$xb + $x}] $y [expr {!$flip}]
+    mos [string map {MA MB} $b] [expr {$xb - $x}] $y $flip
+}
+set pairtop [expr {$pairs + max([width MA3], [width MA5])}]
+
+# pair sources, and the tail drains up to them across the band
+foreach {latch side} [list A $xa B $xb] {
+    strap [expr {$pairs + 0.15}] $side $side [concat $sources(M${latch}3) $sources(M${latch}4)]
+    strap [expr {$pairs + 0.7}] [expr {$side - $regen}] [expr {$side + $regen}] \
+        [concat $sources(M${latch}5) $sources(M${latch}6)]
+    riser $side [expr {$bottom + 1.3}] [expr {$pairs + 0.45}] [list [expr {$bottom + 1.3}] [expr {$pairs + 0.15}]]
+    foreach x [list [expr {$side - $regen}] [expr {$side + $regen}]] {
+        riser $x [expr {$bottom + 0.75}] [expr {$pairs + 1.0}] [list [expr {$bottom + 0.75}] [expr {$pairs + 0.7}]]
+    }
+}
+
+# pair gates down through the whole band, so that each gate net crosses every other track once a gate
+foreach {name net} {MA3 qn MA4 qp MA5 ip MA6 in MB3 ip MB4 in MB5 qp MB6 qn} {
+    column $centre($name) $band [expr {$low($name) - 0.075}]
+    cut via2 $centre($name) [dict get $tracks $net]
+}
+
+# metal2 shields between the latches and at their outer edges, so that each latch sees the same on both
+# sides and neither couples across to the other
+foreach x [list [expr {2 * $xa}] 0 [expr {2 * $xb}]] {
+    set y [expr {$pairtop + 1.0 + 0.5 + max([width MA7], [width M1], [width M2]) + 0.3}]
+    column $x $band $y
+    rect metal1 [expr {$x - 0.15}] [expr {$band - 0.1}] [expr {$x + 0.15}] $y
+    cut via1 $x $band
+    cut via2 $x $band
+    rect metal3 [expr {$x - 0.15}] [expr {$pairtop}] [expr {$x + 0.15}] [expr {$pairtop + 1.3}]
+    cut via2 $x [expr {$pairtop + 1.0}]
+}
+
+# loads in one well above the pairs, the bias diode M1 and the tail bias source M2 at the row ends
+set well [expr {$pairtop + 1.0}]
+set loads [expr {$well + 0.5}]
+set y [expr {$loads + [width MA7] / 2.0}]
+mos MA8 [expr {$xa - $loadx}] $y
+mos MA7 [expr {$xa + $loadx}] $y 1
+mos MB7 [expr {$xb - $loadx}] $y
+mos MB8 [expr {$xb + $loadx}] $y 1
+mos M1 -$ends [expr {$loads + [width M1] / 2.0}]
+mos M2 $ends [expr {$loads + [width M2] / 2.0}] 1
+set loadtop [expr {$loads + max([width MA7], [width M1], [width M2])}]
+
+# outputs: pair drains up and load drains down to one strap each, and a line from the band to the pins
+set drainstrap [expr {$pairtop + 0.4}]
+set well [expr {max($well, $drainstrap + 0.6)}]
+set vddstrap [expr {$loads + 0.9}]
+set loadtrack [expr {$loadtop + 0.6}]
+set rail [expr {$loadtrack + 0.9}]
+set top [expr {$loadtrack + 0.15 + 1.3 * (round((35.8 - $loadtrack - 0.15) / 1.3 - 0.5) + 0.5)}]
+set pin [expr {$rail + 2.0}]
+foreach {net devices line} [list in {MA3 MA5 MA8} [expr {$xa - $eval}] ip {MA4 MA6 MA7} [expr {$xa + $eval}] \
+        qp {MB4 MB6 MB7} [expr {$xb - $eval}] qn {MB3 MB5 MB8} [expr {$xb + $eval}]] {
+    set xs {}
+    foreach name $devices {
+        foreach x $drains($name) {
+            if {[string match *\[78\] $name]} {
+                column $x $drainstrap [expr {$low($name) + 0.3}]
+            } else {
+                column $x [expr {$high($name) - 0.3}] [expr {$drainstrap + 0.3}]
+            }
+            lappend xs $x
+        }
+    }
+    strap $drainstrap $line $line $xs
+    riser $line $band $pin [list [dict get $tracks $net] $drainstrap]
+    pin $net metal4 [expr {$line - 0.1}] [expr {$pin - 0.4}] [expr {$line + 0.1}] $pin
+}
+
+# shields beside the output lines above the drains, on the vdd rail
+foreach side [list $xa $xb] {
+    foreach x [list [expr {$side - 2 * $eval}] $side [expr {$side + 2 * $eval}]] {
+        riser $x [expr {$drainstrap + 0.7}] [expr {$pin - 0.5}] [list [expr {$rail + 0.2}]]
+    }
+}
 
 # vdd: load sources
-rect metal3 -6.4 12.05 6.4 12.35
-both via2 1.735 12.05 1.935 12.35
-both via2 3.135 12.05 3.335 12.35
-both via2 6.19 12.05 6.39 12.35
-both metal4 2.2 12.05 2.4 15.8
-both via3 2.2 12.05 2.4 12.35
-both via3 2.2 15.2 2.4 15.5
+strap $vddstrap -$outer $outer [concat $sources(MA7) $sources(MA8) $sources(MB7) $sources(MB8) $sources(M1) $sources(M2)]
 
-# bias diode and tail bias source at the row ends, gates on load
-device M1 sg13_lv_pmos {w 1.5 l 0.2 nf 1 topc 1 botc 0} -5.9 12.6
-device M2 sg13_lv_pmos {w 1.5 l 0.2 nf 1 topc 1 botc 0} 5.9 12.6
-rect metal3 -7.0 12.65 -5.51 12.95
-rect via2 -5.71 12.65 -5.51 12.95
-rect metal3 -7.0 12.65 -6.7 14.5
-rect metal3 5.51 12.65 7.9 12.95
-rect via2 5.51 12.65 5.71 12.95
-rect via3 7.6 12.65 7.9 12.95
-
-# load gates
-foreach x {-5.9 -2.945 -1.545 1.545 2.945 5.9} {
-    rect metal2 [expr {$x - 0.1}] [expr {abs($x) > 5 ? 13.5 : 14.2}] [expr {$x + 0.1}] 14.9
-    rect via2 [expr {$x - 0.1}] 14.2 [expr {$x + 0.1}] 14.5
+# load gates and the diode's drain up to the load track
+foreach name {M1 MA8 MA7 MB7 MB8 M2} {
+    column $centre($name) [expr {$high($name) + 0.075}] [expr {$loadtrack + 0.3}]
+    cut via2 $centre($name) $loadtrack
+}
+foreach x $drains(M1) {
+    column $x [expr {$high(M1) - 0.3}] [expr {$loadtrack + 0.3}]
+    rect metal2 [expr {min($x, $centre(M1)) - 0.1}] [expr {$high(M1) + 0.075}] [expr {max($x, $centre(M1)) + 0.1}] \
+        [expr {$loadtrack + 0.3}]
 }
 
-# well and its tap under the vdd rail
-rect nwell -7.0 10.6 7.0 16.1
-tap nsd nsc 6.7 15.2
+# vdd rail over the well tap, joined to the source strap at both ends
+rect nwell [expr {-$spine - 0.4}] $well [expr {$spine + 0.4}] [expr {$rail + 1.0}]
+rect nsd -$spine [expr {$rail + 0.1}] $spine [expr {$rail + 0.6}]
+rect nsc [expr {0.1 - $spine}] [expr {$rail + 0.2}] [expr {$spine - 0.1}] [expr {$rail + 0.5}]
+foreach u [list [expr {0.2 - $spine}] [expr {$spine - 1.2}]] {
+    rect via1 $u [expr {$rail + 0.2}] [expr {$u + 0.4}] [expr {$rail + 0.5}]
+    rect metal2 $u [expr {$rail + 0.2}] [expr {$u + 1.0}] [expr {$rail + 0.5}]
+    rect via2 [expr {$u + 0.6}] [expr {$rail + 0.2}] [expr {$u + 1.0}] [expr {$rail + 0.5}]
+}
+foreach x [list -$outer $outer] {
+    riser $x $vddstrap [expr {$rail + 0.7}] [list $vddstrap [expr {$rail + 0.2}]]
+}
 
-# clock coupling capacitors under the core, fed at the middle of each clock track
-place C1 cap_cmim {w 3.5 l 3.5} -3.2 -3.6
-place C2 cap_cmim {w 3.5 l 3.5} 3.2 -3.6
-rect metal4 -0.8 -1.7 -0.6 1.8
+# tail bias from the drain of M2 round the core on metal4, with a vss copy on the other side
+set bias [expr {$spine + 0.9}]
+strap [expr {$loads + 0.2}] $bias $bias $drains(M2)
+set inside [expr {$xc + 3.25}]
+riser $bias 0.9 [expr {$loads + 0.5}] [list [expr {$loads + 0.2}]]
+rect metal4 [expr {$inside - 0.15}] 0.9 [expr {$bias + 0.1}] 1.2
+riser -$bias 0.0 [expr {$loads + 0.5}] [list 0.1]
+rect metal3 [expr {-$bias - 0.1}] 0.0 [expr {-$spine}] 0.55
+
+# substrate tap under the vss rail, and the rail down both sides to the bottom
+rect psd -$spine 0.1 $spine 0.6
+rect psc [expr {0.1 - $spine}] 0.2 [expr {$spine - 0.1}] 0.5
+foreach u [list [expr {0.2 - $spine}] [expr {$spine - 1.2}]] {
+    rect via1 $u 0.2 [expr {$u + 0.4}] 0.5
+    rect metal2 $u 0.2 [expr {$u + 1.0}] 0.5
+    rect via2 [expr {$u + 0.6}] 0.2 [expr {$u + 1.0}] 0.5
+}
+rect metal3 [expr {-$spine - 0.4}] 0.0 [expr {$spine + 0.4}] 0.55
+
+# clock coupling capacitors under the core, fed near the middle of each clock track
+set capbottom [expr {-1.85 - $cl}]
+place C1 cap_cmim "w $cw l $cl" -$xc [expr {-1.85 - $cl / 2}]
+place C2 cap_cmim "w $cw l $cl" $xc [expr {-1.85 - $cl / 2}]
+rect metal4 -0.8 -1.7 -0.6 1.25
 rect metal4 -1.3 -1.7 -0.6 -1.4
 rect via4 -1.3 -1.7 -1.1 -1.4
 rect via3 -0.8 0.95 -0.6 1.25
@@ -163,75 +303,82 @@ rect metal4 0.6 -1.7 0.8 1.8
 rect metal4 0.6 -1.7 1.3 -1.4
 rect via4 1.1 -1.7 1.3 -1.4
 rect via3 0.6 1.5 0.8 1.8
+pin ckp metal6 [expr {0.2 - $xc - $cw / 2}] [expr {$capbottom + 0.2}] [expr {-$xc + $cw / 2 - 0.2}] -2.05
+pin ckn metal6 [expr {$xc - $cw / 2 + 0.2}] [expr {$capbottom + 0.2}] [expr {$xc + $cw / 2 - 0.2}] -2.05
 
 # bias resistors below their capacitors
 # guard 0 because the generator's guard ring puts contacts within 0.2 um of the SalBlock (Rppd.c)
-place R1 rppd {w 0.5 l 38 bar 0 guard 0} -3.2 -26.28
-place R2 rppd {w 0.5 l 38 bar 0 guard 0} 3.2 -26.28
-both metal2 3.02 -7.4 3.38 -6.85
-both via2 3.1 -7.15 3.3 -6.85
-both metal3 3.1 -7.15 3.3 -6.1
-both via3 3.1 -6.5 3.3 -6.2
-both metal4 3.1 -6.5 3.3 -5.6
-both via4 3.1 -5.9 3.3 -5.6
+lassign $resistor rw rl
+set resistors [expr {$capbottom - 1.93 - $rl / 2}]
+set resistorbottom [expr {$resistors - $rl / 2}]
+place R1 rppd "w $rw l $rl bar 0 guard 0" -$xc $resistors
+place R2 rppd "w $rw l $rl bar 0 guard 0" $xc $resistors
+foreach x [list -$xc $xc] {
+    rect metal2 [expr {$x - 0.18}] [expr {$capbottom - 2.05}] [expr {$x + 0.18}] [expr {$capbottom - 1.5}]
+    cut via2 $x [expr {$capbottom - 1.8}]
+    rect metal3 [expr {$x - 0.1}] [expr {$capbottom - 1.8}] [expr {$x + 0.1}] [expr {$capbottom - 0.75}]
+    cut via3 $x [expr {$capbottom - 1.15}]
+    rect metal4 [expr {$x - 0.1}] [expr {$capbottom - 1.15}] [expr {$x + 0.1}] [expr {$capbottom - 0.25}]
+    cut via4 $x [expr {$capbottom - 0.55}]
+    rect metal2 [expr {$x - 0.18}] [expr {$resistorbottom - 0.62}] [expr {$x + 0.18}] [expr {$resistorbottom - 0.05}]
+    cut via2 $x [expr {$resistorbottom - 0.57}]
+}
 
-# tail bias: resistor ends, the source M2 and the diode M3
-device M3 sg13_lv_nmos {w 1.5 l 0.13 nf 1 topc 1 botc 0} 5.2 -8.0
-both metal2 3.02 -45.9 3.38 -45.33
-both via2 3.1 -45.85 3.3 -45.55
-rect metal3 -3.3 -45.85 6.75 -45.55
-rect metal4 6.45 -45.85 6.75 1.2
-rect metal4 6.45 0.9 7.9 1.2
-rect metal4 7.6 0.9 7.9 12.95
-rect via3 6.45 -45.85 6.75 -45.55
-rect metal2 5.1 -7.175 5.3 -6.4
-rect via2 5.1 -6.85 5.3 -6.55
-rect via2 5.355 -7.7 5.555 -7.4
-rect metal3 5.1 -6.85 6.75 -6.55
-rect metal3 5.355 -7.7 6.75 -7.4
-rect metal3 6.45 -7.7 6.75 -6.55
-rect via3 6.45 -7.7 6.75 -7.4
+# tail bias: resistor ends, the diode M3 and the metal4 down from M2
+set y [expr {$capbottom - 2.65}]
+mos M3 [expr {$xc + 2.0}] $y 0 1
+set x [lindex $drains(M3) 0]
+rect metal3 [expr {-$xc - 0.1}] [expr {$resistorbottom - 0.57}] [expr {$inside + 0.15}] [expr {$resistorbottom - 0.27}]
+riser $inside [expr {$resistorbottom - 0.57}] 1.2 [list [expr {$resistorbottom - 0.57}]]
+column $centre(M3) [expr {$high(M3) + 0.075}] [expr {$high(M3) + 0.85}]
+cut via2 $centre(M3) [expr {$high(M3) + 0.5}]
+cut via2 $x [expr {$high(M3) - 0.6}]
+rect metal3 [expr {$centre(M3) - 0.1}] [expr {$high(M3) + 0.5}] [expr {$inside + 0.15}] [expr {$high(M3) + 0.8}]
+rect metal3 [expr {$x - 0.1}] [expr {$high(M3) - 0.6}] [expr {$inside + 0.15}] [expr {$high(M3) - 0.3}]
+rect metal3 [expr {$inside - 0.15}] [expr {$high(M3) - 0.6}] [expr {$inside + 0.15}] [expr {$high(M3) + 0.8}]
+cut via3 $inside [expr {$high(M3) - 0.6}]
 
 # vss: diode source, side straps to the bottom rail
-rect metal2 4.845 -9.75 5.045 -8.5
-rect via2 4.845 -9.75 5.045 -9.45
-rect metal3 4.845 -9.75 7.4 -9.45
-rect metal3 -7.4 -48.5 -7.0 0.55
-rect metal3 7.0 -48.5 7.4 0.55
-
-# clock inputs on the top plates
-pin ckp metal6 -4.75 -5.15 -1.65 -2.05
-pin ckn metal6 1.65 -5.15 4.75 -2.05
+set floor [expr {$resistorbottom - 3.22}]
+set x [lindex $sources(M3) 0]
+column $x [expr {$low(M3) - 0.5}] [expr {$low(M3) + 0.3}]
+cut via2 $x [expr {$low(M3) - 0.5}]
+rect metal3 [expr {$x - 0.1}] [expr {$low(M3) - 0.5}] [expr {$spine + 0.4}] [expr {$low(M3) - 0.2}]
+rect metal3 [expr {-$spine - 0.4}] $floor -$spine [expr {$bandtop}]
+rect metal3 $spine $floor [expr {$spine + 0.4}] $bandtop
 
 # trim mirror, rows on one strip grid beside the core
 # viagate 0 keeps each gate on Metal1, because the kit's Metal2 gate pad on a 0.5 um device sits
 # 0.105 um from the strips (M2.b). Rows of five units leave no unit more than 20 um from a tap
-# column (LU.b). The top row at y = 35.8 puts a row gap at y = 14.35, where the load track crosses.
-set pitch 6.88
-set left 9.5
-set width 5
-set right [expr {$left + $width * $pitch}]
-set switches 49.0
-set strap 50.0
-set edge 51.0
-set lanes {M13 45.6 M11 46.2 M9 46.8 M7 47.4 M5 48.0}
+# column (LU.b). The top row is set so that a row gap falls where the load track crosses.
+lassign $unit uw ul
+set pitch [expr {$ul + 0.38}]
+set left [expr {$spine + 5.0}]
+set columns 5
+set right [expr {$left + $columns * $pitch}]
+set switches [expr {$right + 5.1}]
+set strap [expr {$right + 6.1}]
+set edge [expr {$right + 7.1}]
+set lanes {}
+foreach segment {M13 M11 M9 M7 M5} offset {1.7 2.3 2.9 3.5 4.1} {
+    lappend lanes $segment [expr {$right + $offset}]
+}
 
 # segments interleaved, each row at the middle of its share of the column
 set rows {}
-foreach {segment count} {M4 80 M13 112 M11 56 M9 28 M7 14 M5 7} {
-    set total [expr {($count + $width - 1) / $width}]
+foreach {segment count} $segments {
+    set total [expr {($count + $columns - 1) / $columns}]
     for {set index 0} {$index < $total} {incr index} {
-        set nf [expr {min($count - $index * $width, $width)}]
+        set nf [expr {min($count - $index * $columns, $columns)}]
         lappend rows [list [expr {($index + 0.5) / $total}] $segment $nf]
     }
 }
-set top 35.8
 set y $top
 foreach row [lsort -real -index 0 $rows] {
     lassign $row position segment nf
     dict lappend rowsof $segment $y
     device ${segment}_[llength [dict get $rowsof $segment]] sg13_lv_nmos \
-        "w 0.5 l 6.5 nf $nf topc 1 botc 0 conn_gates 1 viagate 0" [expr {$left + $nf * $pitch / 2.0}] $y
+        "w $uw l $ul nf $nf topc 1 botc 0 conn_gates 1 viagate 0" [expr {$left + $nf * $pitch / 2.0}] $y
     rect metal1 [expr {$left - 1.3}] [expr {$y + 0.365}] $left [expr {$y + 0.575}]
 
     # sources lengthened to the Metal2 minimum area
@@ -249,33 +396,33 @@ foreach row [lsort -real -index 0 $rows] {
     }
     set y [expr {$y - 1.3}]
 }
-set bottom [expr {$y + 0.8}]
+set rowbottom [expr {$y + 0.8}]
 
 # tap columns at both ends of the rows
 foreach x [list [expr {$left - 1.7}] [expr {$right + 0.9}]] {
-    rect psd [expr {$x - 0.25}] -48.4 [expr {$x + 0.25}] [expr {$top + 0.5}]
-    rect psc [expr {$x - 0.15}] -48.3 [expr {$x + 0.15}] [expr {$top + 0.4}]
-    rect metal1 [expr {$x - 0.18}] -48.32 [expr {$x + 0.18}] [expr {$top + 0.42}]
-    rect via1 [expr {$x - 0.15}] -48.3 [expr {$x + 0.15}] -47.9
-    rect metal2 [expr {$x - 0.15}] -48.3 [expr {$x + 0.75}] -47.9
-    rect via2 [expr {$x + 0.35}] -48.3 [expr {$x + 0.75}] -47.9
+    rect psd [expr {$x - 0.25}] [expr {$floor + 0.1}] [expr {$x + 0.25}] [expr {$top + 0.5}]
+    rect psc [expr {$x - 0.15}] [expr {$floor + 0.2}] [expr {$x + 0.15}] [expr {$top + 0.4}]
+    rect metal1 [expr {$x - 0.18}] [expr {$floor + 0.18}] [expr {$x + 0.18}] [expr {$top + 0.42}]
+    rect via1 [expr {$x - 0.15}] [expr {$floor + 0.2}] [expr {$x + 0.15}] [expr {$floor + 0.6}]
+    rect metal2 [expr {$x - 0.15}] [expr {$floor + 0.2}] [expr {$x + 0.75}] [expr {$floor + 0.6}]
+    rect via2 [expr {$x + 0.35}] [expr {$floor + 0.2}] [expr {$x + 0.75}] [expr {$floor + 0.6}]
 }
 
-# vbn on the gates, load on the drains
-rect metal1 [expr {$left - 1.3}] $bottom [expr {$left - 1.0}] [expr {$top + 0.575}]
-rect metal3 -7.0 14.2 [expr {$left + 4 * $pitch + 0.1}] 14.5
-for {set k 0} {$k <= $width} {incr k 2} {
+# mirror gates on their own spine, load track on the drains
+rect metal1 [expr {$left - 1.3}] $rowbottom [expr {$left - 1.0}] [expr {$top + 0.575}]
+rect metal3 [expr {-$outer}] $loadtrack [expr {$left + 4 * $pitch + 0.1}] [expr {$loadtrack + 0.3}]
+for {set k 0} {$k <= $columns} {incr k 2} {
     set x [expr {$left + $k * $pitch}]
-    rect metal2 [expr {$x - 0.1}] [expr {$bottom + 0.5}] [expr {$x + 0.1}] [expr {$top + 0.22}]
-    rect via2 [expr {$x - 0.1}] 14.2 [expr {$x + 0.1}] 14.5
+    rect metal2 [expr {$x - 0.1}] [expr {$rowbottom + 0.5}] [expr {$x + 0.1}] [expr {$top + 0.22}]
+    rect via2 [expr {$x - 0.1}] $loadtrack [expr {$x + 0.1}] [expr {$loadtrack + 0.3}]
 }
 
 # segment straps and their switches, each switch on a row of its segment and clear of the others
 set taken {}
-foreach {segment switch trim} {M13 M14 trim4 M11 M12 trim3 M9 M10 trim2 M7 M8 trim1 M5 M6 trim0} {
+foreach {segment name trim} {M13 M14 trim4 M11 M12 trim3 M9 M10 trim2 M7 M8 trim1 M5 M6 trim0} {
     set ys [dict get $rowsof $segment]
     set lane [dict get $lanes $segment]
-    rect metal4 $lane [expr {$bottom + 0.5}] [expr {$lane + 0.3}] [expr {$top + 0.15}]
+    rect metal4 $lane [expr {$rowbottom + 0.5}] [expr {$lane + 0.3}] [expr {$top + 0.15}]
     set middle [expr {([llength $ys] - 1) / 2}]
     foreach y [concat [lrange $ys $middle end] [lrange $ys 0 [expr {$middle - 1}]]] {
         set clear 1
@@ -285,7 +432,8 @@ foreach {segment switch trim} {M13 M14 trim4 M11 M12 trim3 M9 M10 trim2 M7 M8 tr
         if {$clear} break
     }
     lappend taken $y
-    device $switch sg13_lv_nmos {w 1 l 0.13 nf 1 topc 1 botc 0} $switches $y
+    lassign $switch sw sl
+    device $name sg13_lv_nmos "w $sw l $sl nf 1 topc 1 botc 0" $switches $y
     rect via2 [expr {$switches - 0.355}] [expr {$y - 0.15}] [expr {$switches - 0.155}] [expr {$y + 0.15}]
     rect metal3 $lane [expr {$y - 0.15}] [expr {$switches - 0.155}] [expr {$y + 0.15}]
     rect via2 [expr {$switches + 0.155}] [expr {$y - 0.15}] [expr {$switches + 0.355}] [expr {$y + 0.15}]
@@ -294,37 +442,36 @@ foreach {segment switch trim} {M13 M14 trim4 M11 M12 trim3 M9 M10 trim2 M7 M8 tr
     pin $trim metal2 [expr {$edge - 0.4}] [expr {$y + 0.575}] $edge [expr {$y + 0.865}]
 }
 
-# mirror diode fed from vbp, so the units' 8 pF of gates stay off vbn
-device M15 sg13_lv_pmos {w 5 l 0.5 nf 1 topc 1 botc 0} 0.5 20.0
-device M16 sg13_lv_nmos {w 2 l 0.5 nf 1 topc 1 botc 0} 6.0 30.0
-rect nwell -1.0 16.0 2.0 23.3
-rect metal2 0.84 15.3 1.04 17.7
-rect via2 0.84 15.3 1.04 15.6
-rect via2 -0.04 21.5 0.16 21.8
-rect metal3 -0.04 21.5 5.66 21.8
-rect metal3 5.46 21.5 5.66 29.6
-rect via2 5.46 29.3 5.66 29.6
-rect metal2 5.46 30.8 5.66 31.365
-rect metal2 5.46 31.075 6.14 31.85
-rect metal2 5.9 31.55 8.5 31.85
-rect via1 8.2 31.55 8.5 31.85
-rect metal1 6.36 29.5 7.7 29.8
-rect metal2 0.4 22.575 0.6 23.4
-rect via2 0.4 22.575 0.6 22.865
-rect metal3 0.4 22.575 0.6 35.6
-rect metal3 -7.0 35.3 0.6 35.6
-rect metal3 -7.0 35.3 -6.4 36.4
+# mirror diode M16 fed by M15 from vbp, so the units' gates stay off vbn
+set x [expr {$spine + 1.6}]
+set y [expr {$rail + 1.5 + [width M15] / 2.0}]
+mos M15 $x $y
+rect nwell $spine $rail [expr {$x + 1.0}] [expr {$high(M15) + 0.5}]
+rect metal3 $spine $rail [expr {$sources(M15) + 0.2}] [expr {$rail + 0.7}]
+column $sources(M15) [expr {$rail + 0.2}] [expr {$low(M15) + 0.3}]
+cut via2 $sources(M15) [expr {$rail + 0.2}]
+column $x [expr {$high(M15) + 0.075}] [expr {$high(M15) + 0.9}]
+cut via2 $x [expr {$high(M15) + 0.3}]
+pin vbp metal3 [expr {$x - 0.1}] [expr {$high(M15) + 0.3}] [expr {$x + 0.9}] [expr {$high(M15) + 0.6}]
+mos M16 $x [expr {$high(M15) + 1.7 + [width M16] / 2.0}]
+cut via2 $drains(M15) [expr {$high(M15) - 0.6}]
+cut via2 $drains(M16) [expr {$low(M16) + 0.2}]
+rect metal3 [expr {$drains(M15) - 0.1}] [expr {$high(M15) - 0.6}] [expr {$drains(M15) + 0.1}] [expr {$low(M16) + 0.5}]
+rect metal2 [expr {$drains(M16) - 0.1}] [expr {$low(M16) - 0.365}] [expr {$x + 0.1}] [expr {$low(M16) + 0.3}]
+column $drains(M16) [expr {$high(M16) - 0.3}] [expr {$high(M16) + 0.4}]
+cut via2 $drains(M16) [expr {$high(M16) + 0.1}]
+rect metal3 [expr {$drains(M16) - 0.1}] [expr {$high(M16) + 0.1}] [expr {$left - 1.0}] [expr {$high(M16) + 0.4}]
+rect via2 [expr {$left - 1.3}] [expr {$high(M16) + 0.1}] [expr {$left - 1.0}] [expr {$high(M16) + 0.4}]
+rect metal2 [expr {$left - 1.3}] [expr {$high(M16) - 0.1}] [expr {$left - 1.0}] [expr {$high(M16) + 0.4}]
+rect via1 [expr {$left - 1.3}] [expr {$high(M16) + 0.1}] [expr {$left - 1.0}] [expr {$high(M16) + 0.4}]
+rect metal1 $sources(M16) [expr {$high(M16) - 1.0}] [expr {$left - 1.7}] [expr {$high(M16) - 0.7}]
 
 # rails and the remaining ports
-rect metal3 $strap -48.5 [expr {$strap + 0.4}] [expr {$top + 0.15}]
-pin vss metal3 -7.4 -48.5 [expr {$strap + 0.4}] -47.8
-pin vdd metal3 -7.4 15.1 7.0 15.8
+rect metal3 $strap $floor [expr {$strap + 0.4}] [expr {$top + 0.15}]
+pin vss metal3 [expr {-$spine - 0.4}] $floor [expr {$strap + 0.4}] [expr {$floor + 0.7}]
+pin vdd metal3 [expr {-$spine - 0.4}] $rail [expr {$spine + 0.4}] [expr {$rail + 0.7}]
 # vbn reaches no device, because the mirror takes its gates from its own diode
 set x [expr {$left - 1.3}]
-rect metal2 $x 36.0 [expr {$x + 0.3}] 37.0
-rect via2 $x 36.6 [expr {$x + 0.3}] 36.9
-pin vbn metal3 $x 36.5 [expr {$x + 0.3}] 37.0
-pin vbp metal3 -7.0 36.4 -6.4 37.0
-foreach {name x} {ip -3.7 in -5.0 qp 3.5 qn 4.8} {
-    pin $name metal4 $x 36.6 [expr {$x + 0.2}] 37.0
-}
+rect metal2 $x [expr {$top + 0.2}] [expr {$x + 0.3}] [expr {$top + 1.2}]
+rect via2 $x [expr {$top + 0.8}] [expr {$x + 0.3}] [expr {$top + 1.1}]
+pin vbn metal3 $x [expr {$top + 0.7}] [expr {$x + 0.3}] [expr {$top + 1.2}]
