@@ -36,30 +36,10 @@ proc width {name} {
     lindex [sized $name] 1
 }
 
-# a device of the table centred on (x, y), drains on the even contacts counted from the left (from the
-# right when flipped), gates joined on a bar below an nmos and above a pmos unless turned
+# a device of the table, its gates below an nmos and above a pmos unless turned
 proc mos {name x y {flip 0} {turn 0}} {
     lassign [sized $name] type w l nf
-    set gates [expr {($type eq "sg13_lv_pmos") != $turn ? "topc 1 botc 0" : "topc 0 botc 1"}]
-    set parameters "w $w l $l nf $nf $gates"
-    if {$nf > 1} {
-        append parameters " conn_gates 1"
-    }
-    device $name $type $parameters $x $y
-    if {$flip} {
-        select cell $name
-        sideways
-        select clear
-    }
-    set ::drains($name) {}
-    set ::sources($name) {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        set offset [expr {($k - $nf / 2.0) * ($l + 0.38)}]
-        lappend ::[expr {$k % 2 ? "sources" : "drains"}]($name) [format %.3f [expr {$flip ? $x - $offset : $x + $offset}]]
-    }
-    set ::centre($name) $x
-    set ::low($name) [expr {$y - $w / 2.0}]
-    set ::high($name) [expr {$y + $w / 2.0}]
+    transistor $name $type $w $l $nf $x $y [expr {($type eq "sg13_lv_pmos") != $turn ? "above" : "below"}] $flip
 }
 
 # a kit cell centred on (x, y)
@@ -70,33 +50,6 @@ proc place {name type parameters x y} {
     lassign [box values] x1 y1 x2 y2
     move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
     select clear
-}
-
-# a cut 0.2 wide and 0.3 tall centred on x
-proc cut {layer x y} {
-    rect $layer [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 0.3}]
-}
-
-# a metal2 column at x, as a contact column is lengthened
-proc column {x y1 y2} {
-    rect metal2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
-}
-
-# a metal3 strap at y over x1 to x2, dropping through via2 onto the columns at xs
-proc strap {y x1 x2 xs} {
-    set all [concat $x1 $x2 $xs]
-    rect metal3 [expr {[tcl::mathfunc::min {*}$all] - 0.1}] $y [expr {[tcl::mathfunc::max {*}$all] + 0.1}] [expr {$y + 0.3}]
-    foreach x $xs {
-        cut via2 $x $y
-    }
-}
-
-# a metal4 line at x from y1 to y2, with via3 down at each of ys
-proc riser {x y1 y2 ys} {
-    rect metal4 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-    foreach y $ys {
-        cut via3 $x $y
-    }
 }
 
 # horizontal plan: latch A centred on xa, latch B its mirror image, each symmetric about its own centre

@@ -1,58 +1,88 @@
-# two inverters, nmos row below, pmos row above in one well
+# device sizes: kit device, width of one finger and length in um, fingers
+set sizes {
+    MP1 sg13_lv_pmos 4 0.2 2
+    MN1 sg13_lv_nmos 5 0.13 4
+    MP2 sg13_lv_pmos 6 0.2 8
+    MN2 sg13_lv_nmos 2 0.13 2
+}
+foreach {name type w l nf} $sizes {
+    dict set size $name [list $type $w $l $nf]
+}
 
-device mn1 sg13_lv_nmos {w 3 l 0.13 nf 1 topc 1 botc 0} 1.5 2.8
-device mn2 sg13_lv_nmos {w 3 l 0.13 nf 2 topc 1 botc 0 conn_gates 1} 3.6 2.8
-device mp1 sg13_lv_pmos {w 4.5 l 0.13 nf 1 topc 0 botc 1} 1.5 8.0
-device mp2 sg13_lv_pmos {w 5 l 0.13 nf 2 topc 0 botc 1 conn_gates 1} 3.6 8.0
+proc span {name} {
+    lassign [dict get $::size $name] type w l nf
+    expr {$nf * ($l + 0.38)}
+}
+
+# a metal2 column from the gate bar of one device to that of the other, widened over the pads on either
+# side of the middle contact so that no notch is left between them
+proc gates {lower upper} {
+    set x $::centre($lower)
+    column $x [expr {$::high($lower) + 0.075}] [expr {$::low($upper) - 0.075}]
+    foreach {name y} [list $lower [expr {$::high($lower) + 0.075}] $upper [expr {$::low($upper) - 0.365}]] {
+        set half [expr {([lindex [dict get $::size $name] 2] + 0.38) / 2 + 0.1}]
+        rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + 0.29}]
+    }
+}
+
+# two inverters side by side, nmos row below with its tops level, pmos row above with its bottoms level,
+# gates facing the gap between the rows
+set first [expr {0.6 + max([span MN1], [span MP1]) / 2}]
+set second [expr {$first + max([span MN1], [span MP1]) / 2 + 1.1 + max([span MN2], [span MP2]) / 2}]
+set right [expr {$second + max([span MN2], [span MP2]) / 2 + 0.9}]
+set ntop [expr {1.2 + max([lindex [dict get $size MN1] 1], [lindex [dict get $size MN2] 1])}]
+set pbottom [expr {$ntop + 2.0}]
+foreach {name x} [list MN1 $first MN2 $second] {
+    lassign [dict get $size $name] type w l nf
+    transistor $name $type $w $l $nf $x [expr {$ntop - $w / 2.0}] above
+}
+foreach {name x} [list MP1 $first MP2 $second] {
+    lassign [dict get $size $name] type w l nf
+    transistor $name $type $w $l $nf $x [expr {$pbottom + $w / 2.0}] below
+}
+set ptop [expr {$pbottom + max([lindex [dict get $size MP1] 1], [lindex [dict get $size MP2] 1])}]
+set rail [expr {$ptop + 0.5}]
 
 # substrate tap under the vss rail
-rect psd 0.3 0.05 5.5 0.55
-rect psc 0.4 0.15 5.4 0.45
-rect via1 4.0 0.15 4.4 0.45
-rect metal2 4.0 0.15 5.0 0.45
-rect via2 4.6 0.15 5.0 0.45
+rect psd 0.3 0.05 [expr {$right - 0.3}] 0.55
+rect psc 0.4 0.15 [expr {$right - 0.4}] 0.45
+rect via1 [expr {$right - 1.8}] 0.15 [expr {$right - 1.4}] 0.45
+rect metal2 [expr {$right - 1.8}] 0.15 [expr {$right - 0.8}] 0.45
+rect via2 [expr {$right - 1.2}] 0.15 [expr {$right - 0.8}] 0.45
 
 # well and its tap under the vdd rail
-rect nwell 0 5.0 5.8 12.0
-rect nsd 0.3 11.25 5.5 11.75
-rect nsc 0.4 11.35 5.4 11.65
-rect via1 1.0 11.35 1.4 11.65
-rect metal2 1.0 11.35 2.0 11.65
-rect via2 1.6 11.35 2.0 11.65
+rect nwell 0 [expr {$pbottom - 0.8}] $right [expr {$rail + 0.9}]
+rect nsd 0.3 [expr {$rail + 0.05}] [expr {$right - 0.3}] [expr {$rail + 0.55}]
+rect nsc 0.4 [expr {$rail + 0.15}] [expr {$right - 0.4}] [expr {$rail + 0.45}]
+rect via1 1.0 [expr {$rail + 0.15}] 1.4 [expr {$rail + 0.45}]
+rect metal2 1.0 [expr {$rail + 0.15}] 2.0 [expr {$rail + 0.45}]
+rect via2 1.6 [expr {$rail + 0.15}] 2.0 [expr {$rail + 0.45}]
 
-# vss: sources of mn1 and mn2
-rect metal3 0.3 1.8 3.7 2.2
-rect via2 1.655 1.8 1.855 2.2
-rect via2 3.5 1.8 3.7 2.2
-rect metal3 0.3 0.0 0.7 2.2
+# sources to the rails at the left edge
+strap [expr {$ntop - 1.8}] 0.15 0.15 [concat $sources(MN1) $sources(MN2)]
+rect metal3 0.0 0.0 0.3 [expr {$ntop - 1.5}]
+strap [expr {$pbottom + 1.5}] 0.15 0.15 [concat $sources(MP1) $sources(MP2)]
+rect metal3 0.0 [expr {$pbottom + 1.5}] 0.3 [expr {$rail + 0.6}]
 
-# vdd: sources of mp1 and mp2
-rect metal3 1.655 9.0 5.5 9.4
-rect via2 1.655 9.0 1.855 9.4
-rect via2 3.5 9.0 3.7 9.4
-rect metal3 5.1 9.0 5.5 11.8
+# in: first inverter's gates
+gates MN1 MP1
 
-# in: gates of the first inverter
-rect metal2 1.4 4.375 1.6 5.675
+# mid: first inverter's drains, up the gap to the second inverter's gates
+set bend [expr {$first + max([span MN1], [span MP1]) / 2 + 0.35}]
+strap [expr {$ntop - 1.0}] $bend $bend $drains(MN1)
+strap [expr {$pbottom + 0.5}] $bend $bend $drains(MP1)
+rect metal3 [expr {$bend - 0.15}] [expr {$ntop - 1.0}] [expr {$bend + 0.15}] [expr {$pbottom + 0.8}]
+rect metal3 [expr {$bend - 0.15}] [expr {$ntop + 0.8}] [expr {$second + 0.1}] [expr {$ntop + 1.1}]
+gates MN2 MP2
+cut via2 $second [expr {$ntop + 0.8}]
 
-# mid: drains of the first inverter to the gates of the second
-rect via2 1.145 3.3 1.345 3.7
-rect via2 1.145 6.3 1.345 6.7
-rect metal3 1.145 3.3 1.345 6.7
-rect metal2 3.245 4.42 3.955 5.38
-rect via2 3.5 4.75 3.7 5.05
-rect metal3 1.145 4.75 3.7 5.05
+# out: second inverter's drains joined at the right edge
+set edge [expr {$right - 0.5}]
+strap [expr {$ntop - 1.0}] $edge $edge $drains(MN2)
+strap [expr {$pbottom + 0.5}] $edge $edge $drains(MP2)
+rect metal3 [expr {$edge - 0.15}] [expr {$ntop - 1.0}] [expr {$edge + 0.15}] [expr {$pbottom + 0.8}]
 
-# out: drains of the second inverter
-rect metal3 2.99 2.9 4.8 3.3
-rect via2 2.99 2.9 3.19 3.3
-rect via2 4.01 2.9 4.21 3.3
-rect metal3 2.99 7.0 4.8 7.4
-rect via2 2.99 7.0 3.19 7.4
-rect via2 4.01 7.0 4.21 7.4
-rect metal3 4.4 2.9 4.8 7.4
-
-pin vss metal3 0 0 5.8 0.6
-pin vdd metal3 0 11.2 5.8 11.8
-pin in metal2 1.4 4.9 1.6 5.1
-pin out metal3 4.4 5.0 4.8 5.4
+pin vss metal3 0 0 $right 0.6
+pin vdd metal3 0 $rail $right [expr {$rail + 0.6}]
+pin in metal2 [expr {$first - 0.1}] [expr {$ntop + 0.8}] [expr {$first + 0.1}] [expr {$ntop + 1.0}]
+pin out metal3 [expr {$edge - 0.15}] [expr {$ntop + 0.8}] [expr {$edge + 0.15}] [expr {$ntop + 1.2}]
