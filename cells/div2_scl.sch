@@ -9,105 +9,105 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=A_eval}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clock_p}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {clocked tail, 2x the tail bias diode} 40 40 0 0 0.2 0.2 {}
+T {clocked tail, 24x the tail bias diode. 0.16 long against the dl spread, 66 ff a side at the clock input} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MA2 l=0.16u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=A_hold}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=clock_n}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
-T {clocked tail, 2x the tail bias diode} 300 40 0 0 0.2 0.2 {}
+T {clocked tail, 24x the tail bias diode. 0.16 long against the dl spread, 66 ff a side at the clock input} 300 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MA3 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=in}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=qn}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=A_eval}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
-T {evaluate pair, gm for 2 ghz} 560 40 0 0 0.2 0.2 {}
+T {evaluate pair, gm for 2 ghz into two 25 ff converter pins} 560 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MA4 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=ip}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=qp}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=A_eval}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vss}
-T {evaluate pair, gm for 2 ghz} 820 40 0 0 0.2 0.2 {}
+T {evaluate pair, gm for 2 ghz into two 25 ff converter pins} 820 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MA5 l=0.13u w=6.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=in}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=ip}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=A_hold}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=vss}
-T {regenerative pair, under evaluate. 1.2 lets the extracted trim reach 2 ghz at ss_hot with 25% to spare} 1080 40 0 0 0.2 0.2 {}
+T {regenerative pair, 0.66 of evaluate. a 0.2 long pair held so hard that code 0 stopped} 1080 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MA6 l=0.13u w=6.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=ip}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=in}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=A_hold}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vss}
-T {regenerative pair, under evaluate. 1.2 lets the extracted trim reach 2 ghz at ss_hot with 25% to spare} 1340 40 0 0 0.2 0.2 {}
+T {regenerative pair, 0.66 of evaluate. a 0.2 long pair held so hard that code 0 stopped} 1340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MA7 l=0.25u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=ip}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=load}
 C {lab_pin.sym} 20 170 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vdd}
-T {load, 2x the load diode, weak enough that the ring starts over mismatch. 0.2 long for matching, longer cuts the free-running range} 40 240 0 0 0.2 0.2 {}
+T {load, 12x the load diode. 0.25 long against the dl spread, wider or longer loads pull the top of the trim under 2 ghz at ss_hot} 40 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=MA8 l=0.25u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 230 0 1 {name=l29 lab=in}
 C {lab_pin.sym} 240 200 0 0 {name=l30 lab=load}
 C {lab_pin.sym} 280 170 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 280 200 0 1 {name=l32 lab=vdd}
-T {load, 2x the load diode, weak enough that the ring starts over mismatch. 0.2 long for matching, longer cuts the free-running range} 300 240 0 0 0.2 0.2 {}
+T {load, 12x the load diode. 0.25 long against the dl spread, wider or longer loads pull the top of the trim under 2 ghz at ss_hot} 300 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MB1 l=0.16u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l33 lab=B_eval}
 C {lab_pin.sym} 500 200 0 0 {name=l34 lab=clock_n}
 C {lab_pin.sym} 540 230 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l36 lab=vss}
-T {clocked tail, 2x the tail bias diode} 560 240 0 0 0.2 0.2 {}
+T {clocked tail, 24x the tail bias diode. 0.16 long against the dl spread, 66 ff a side at the clock input} 560 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MB2 l=0.16u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 170 0 1 {name=l37 lab=B_hold}
 C {lab_pin.sym} 760 200 0 0 {name=l38 lab=clock_p}
 C {lab_pin.sym} 800 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 800 200 0 1 {name=l40 lab=vss}
-T {clocked tail, 2x the tail bias diode} 820 240 0 0 0.2 0.2 {}
+T {clocked tail, 24x the tail bias diode. 0.16 long against the dl spread, 66 ff a side at the clock input} 820 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MB3 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l41 lab=qn}
 C {lab_pin.sym} 1020 200 0 0 {name=l42 lab=ip}
 C {lab_pin.sym} 1060 230 0 1 {name=l43 lab=B_eval}
 C {lab_pin.sym} 1060 200 0 1 {name=l44 lab=vss}
-T {evaluate pair, gm for 2 ghz} 1080 240 0 0 0.2 0.2 {}
+T {evaluate pair, gm for 2 ghz into two 25 ff converter pins} 1080 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MB4 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 1 {name=l45 lab=qp}
 C {lab_pin.sym} 1280 200 0 0 {name=l46 lab=in}
 C {lab_pin.sym} 1320 230 0 1 {name=l47 lab=B_eval}
 C {lab_pin.sym} 1320 200 0 1 {name=l48 lab=vss}
-T {evaluate pair, gm for 2 ghz} 1340 240 0 0 0.2 0.2 {}
+T {evaluate pair, gm for 2 ghz into two 25 ff converter pins} 1340 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MB5 l=0.13u w=6.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l49 lab=qn}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=qp}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=B_hold}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vss}
-T {regenerative pair, under evaluate. 1.2 lets the extracted trim reach 2 ghz at ss_hot with 25% to spare} 40 440 0 0 0.2 0.2 {}
+T {regenerative pair, 0.66 of evaluate. a 0.2 long pair held so hard that code 0 stopped} 40 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=MB6 l=0.13u w=6.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 370 0 1 {name=l53 lab=qp}
 C {lab_pin.sym} 240 400 0 0 {name=l54 lab=qn}
 C {lab_pin.sym} 280 430 0 1 {name=l55 lab=B_hold}
 C {lab_pin.sym} 280 400 0 1 {name=l56 lab=vss}
-T {regenerative pair, under evaluate. 1.2 lets the extracted trim reach 2 ghz at ss_hot with 25% to spare} 300 440 0 0 0.2 0.2 {}
+T {regenerative pair, 0.66 of evaluate. a 0.2 long pair held so hard that code 0 stopped} 300 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MB7 l=0.25u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 1 {name=l57 lab=qp}
 C {lab_pin.sym} 500 400 0 0 {name=l58 lab=load}
 C {lab_pin.sym} 540 370 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 540 400 0 1 {name=l60 lab=vdd}
-T {load, 2x the load diode, weak enough that the ring starts over mismatch. 0.2 long for matching, longer cuts the free-running range} 560 440 0 0 0.2 0.2 {}
+T {load, 12x the load diode. 0.25 long against the dl spread, wider or longer loads pull the top of the trim under 2 ghz at ss_hot} 560 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 400 0 0 {name=MB8 l=0.25u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 430 0 1 {name=l61 lab=qn}
 C {lab_pin.sym} 760 400 0 0 {name=l62 lab=load}
 C {lab_pin.sym} 800 370 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 800 400 0 1 {name=l64 lab=vdd}
-T {load, 2x the load diode, weak enough that the ring starts over mismatch. 0.2 long for matching, longer cuts the free-running range} 820 440 0 0 0.2 0.2 {}
+T {load, 12x the load diode. 0.25 long against the dl spread, wider or longer loads pull the top of the trim under 2 ghz at ss_hot} 820 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 400 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 370 0 1 {name=l65 lab=ckp}
 C {lab_pin.sym} 1040 430 0 1 {name=l66 lab=clock_p}
-T {19 ff, 0.6 of the tank swing} 1080 440 0 0 0.2 0.2 {}
+T {about 155 ff, 0.57 of the tank swing at the tail gates} 1080 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 400 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 1 {name=l67 lab=ckn}
 C {lab_pin.sym} 1300 430 0 1 {name=l68 lab=clock_n}
-T {19 ff, 0.6 of the tank swing} 1340 440 0 0 0.2 0.2 {}
+T {about 155 ff, 0.57 of the tank swing at the tail gates} 1340 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 1 {name=l69 lab=tail_bias}
 C {lab_pin.sym} 0 630 0 1 {name=l70 lab=clock_p}
@@ -133,19 +133,19 @@ C {lab_pin.sym} 1060 570 0 1 {name=l81 lab=tail_bias}
 C {lab_pin.sym} 1020 600 0 0 {name=l82 lab=tail_bias}
 C {lab_pin.sym} 1060 630 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1060 600 0 1 {name=l84 lab=vss}
-T {tail bias diode, clock common mode} 1080 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=M4 l=6.5u w=0.5u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
+T {tail bias diode, clock common mode, same length as the tails} 1080 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=M4 l=6.5u w=0.5u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 570 0 1 {name=l85 lab=load}
 C {lab_pin.sym} 1280 600 0 0 {name=l86 lab=vbl}
 C {lab_pin.sym} 1320 630 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1320 600 0 1 {name=l88 lab=vss}
-T {80 unit floor, code 0 above 1.15 ghz at ss_hot} 1340 640 0 0 0.2 0.2 {}
+T {36 unit floor, code 0 above 1.15 ghz at ss_hot} 1340 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M5 l=6.5u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l89 lab=load}
 C {lab_pin.sym} -20 800 0 0 {name=l90 lab=vbl}
 C {lab_pin.sym} 20 830 0 1 {name=l91 lab=segment0}
 C {lab_pin.sym} 20 800 0 1 {name=l92 lab=vss}
-T {7 units, long for a small unit} 40 840 0 0 0.2 0.2 {}
+T {8 units, long for a small unit} 40 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 770 0 1 {name=l93 lab=segment0}
 C {lab_pin.sym} 240 800 0 0 {name=l94 lab=trim0}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 540 770 0 1 {name=l97 lab=load}
 C {lab_pin.sym} 500 800 0 0 {name=l98 lab=vbl}
 C {lab_pin.sym} 540 830 0 1 {name=l99 lab=segment1}
 C {lab_pin.sym} 540 800 0 1 {name=l100 lab=vss}
-T {14 units, long for a small unit} 560 840 0 0 0.2 0.2 {}
+T {16 units, long for a small unit} 560 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 800 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 770 0 1 {name=l101 lab=segment1}
 C {lab_pin.sym} 760 800 0 0 {name=l102 lab=trim1}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 1060 770 0 1 {name=l105 lab=load}
 C {lab_pin.sym} 1020 800 0 0 {name=l106 lab=vbl}
 C {lab_pin.sym} 1060 830 0 1 {name=l107 lab=segment2}
 C {lab_pin.sym} 1060 800 0 1 {name=l108 lab=vss}
-T {28 units, long for a small unit} 1080 840 0 0 0.2 0.2 {}
+T {32 units, long for a small unit} 1080 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 770 0 1 {name=l109 lab=segment2}
 C {lab_pin.sym} 1280 800 0 0 {name=l110 lab=trim2}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 20 970 0 1 {name=l113 lab=load}
 C {lab_pin.sym} -20 1000 0 0 {name=l114 lab=vbl}
 C {lab_pin.sym} 20 1030 0 1 {name=l115 lab=segment3}
 C {lab_pin.sym} 20 1000 0 1 {name=l116 lab=vss}
-T {56 units, long for a small unit} 40 1040 0 0 0.2 0.2 {}
+T {64 units, long for a small unit} 40 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1000 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 970 0 1 {name=l117 lab=segment3}
 C {lab_pin.sym} 240 1000 0 0 {name=l118 lab=trim3}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 540 970 0 1 {name=l121 lab=load}
 C {lab_pin.sym} 500 1000 0 0 {name=l122 lab=vbl}
 C {lab_pin.sym} 540 1030 0 1 {name=l123 lab=segment4}
 C {lab_pin.sym} 540 1000 0 1 {name=l124 lab=vss}
-T {112 units, long for a small unit} 560 1040 0 0 0.2 0.2 {}
+T {128 units, long for a small unit} 560 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1000 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 970 0 1 {name=l125 lab=segment4}
 C {lab_pin.sym} 760 1000 0 0 {name=l126 lab=trim4}
