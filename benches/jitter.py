@@ -208,7 +208,7 @@ DRIVE_OHMS = 125.0
 TRIM_NETS = tuple("vdd" if PATH_TRIM >> bit & 1 else "0" for bit in range(5))
 INSTANCES = {
     "xdiv": ("div2_scl", ("vdd", "0", "vbn", "vbp", "tankp", "tankn", *TRIM_NETS, "ip", "in", "qp", "qn")),
-    "xck0": ("cml2cmos", ("vdd", "0", "vbn", "ip", "in", "cmos0", "tclk0")),
+    "xck0": ("cml2cmos", ("vdd", "0", "vbp", "ip", "in", "cmos0", "tclk0")),
     "xbuf0": ("phase_buf", ("vdd", "0", "cmos0", "ck0")),
     "xtspc": ("tspc_div16", ("vdd", "0", "tclk0", *(f"count{bit}" for bit in range(8)))),
     "xref": ("refbuf", ("vdd", "0", "ref_in", "ref_buf")),
@@ -221,9 +221,9 @@ SUPPLIES = {"vdd", "0", "vbn", "vbp"}
 STAGES = (
     ("divider", "xdiv", "ip", ("xdiv.a_eval", "xdiv.a_hold", "xdiv.load", "xdiv.clock_p", "xdiv.clock_n"), 2e9, "ck0"),
     ("converter pair", "xck0", "xck0.drain_p", ("xck0.tail", "xck0.drain_n"), 2e9, "ck0"),
-    ("converter stage 1", "xck0", "xck0.stage1", ("xck0.coupled",), 2e9, "ck0"),
-    ("converter stage 2", "xck0", "xck0.stage2", ("xck0.stage1",), 2e9, "ck0"),
-    ("converter output", "xck0", "cmos0", ("xck0.stage2",), 2e9, "ck0"),
+    ("converter second pair", "xck0", "xck0.amp", ("xck0.drain_p", "xck0.drain_n"), 2e9, "ck0"),
+    ("converter inverter", "xck0", "xck0.stage1", ("xck0.amp",), 2e9, "ck0"),
+    ("converter output", "xck0", "cmos0", ("xck0.stage1",), 2e9, "ck0"),
     ("phase_buf first", "xbuf0", "xbuf0.mid", (), 2e9, "ck0"),
     ("phase_buf output", "xbuf0", "ck0", ("xbuf0.mid",), 2e9, "ck0"),
     ("tspc clock", "xck0", "tclk0", (), 125e6, "fb"),
@@ -248,7 +248,7 @@ def path_body(cells):
         lines.append(f"r{side} src{side} {side} {DRIVE_OHMS}")
     lines += [f"{instance} {' '.join(ports)} {cell}" for instance, (cell, ports) in INSTANCES.items()]
     for phase, (plus, minus) in zip((90, 180, 270), (("qp", "qn"), ("in", "ip"), ("qn", "qp"))):
-        lines += [f"xck{phase} vdd 0 vbn {plus} {minus} cmos{phase} tclk{phase} cml2cmos",
+        lines += [f"xck{phase} vdd 0 vbp {plus} {minus} cmos{phase} tclk{phase} cml2cmos",
                   f"xbuf{phase} vdd 0 cmos{phase} ck{phase} phase_buf", f"xload{phase} vdd 0 tclk{phase} tspc_clkload"]
     lines += [f"xlane{phase} vdd 0 ck{phase} lane_sampler" for phase in (0, 90, 180, 270)]
     lines += [f"vref ref_src 0 pulse(0 {{vdd}} {REFERENCE_EDGE - 25e-12:.6e} 50p 50p 3.95n 8n)", "rref ref_src ref_in 50"]

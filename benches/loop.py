@@ -85,7 +85,7 @@ def analog(variant, tuning=None):
     else:
         lines += ["xbias vdd 0 bias_en vbn vbp bias_cgm", f"xdiv vdd 0 vbn vbp tankp tankn {TRIM} ip in qp qn div2_scl"]
         for name, (plus, minus) in zip(PHASES, [("ip", "in"), ("qp", "qn"), ("in", "ip"), ("qn", "qp")]):
-            lines += [f"xc{name} vdd 0 vbn {plus} {minus} cmos_{name} tclk_{name} cml2cmos",
+            lines += [f"xc{name} vdd 0 vbp {plus} {minus} cmos_{name} tclk_{name} cml2cmos",
                       f"xb{name} vdd 0 cmos_{name} {name} phase_buf"]
         lines += [f"xtspc vdd 0 tclk_ck0 {COUNT} tspc_div16"]
         lines += [f"xload_{name} vdd 0 tclk_{name} tspc_clkload" for name in PHASES[1:]]

@@ -48,7 +48,7 @@ def deck(cells=None, corner=spice.CORNERS["tt"], code=TRIM, peak=div.DRIVE_PEAK,
 
     # converters and their clock loads, wired as in konquad_analog
     for phase, (_, plus, minus) in zip(PHASES, div.CONVERTERS):
-        lines.append(f"xck{phase} vddp 0 vbn {plus} {minus} cmos{phase} tclk{phase} cml2cmos")
+        lines.append(f"xck{phase} vddp 0 vbp {plus} {minus} cmos{phase} tclk{phase} cml2cmos")
         lines.append(f"xbuf{phase} vddp 0 cmos{phase} ck{phase} phase_buf")
         lines.append(f"xlane{phase} vddl 0 ck{phase} lane_sampler")
         if phase:

@@ -9,10 +9,10 @@ xosc vdd vss vbp osc_en c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f1
 
 * divider on the tank, I and Q to the converters
 xdiv vdd vss vbn vbp tankp tankn trim0 trim1 trim2 trim3 trim4 ip in qp qn div2_scl
-xck0 vdd vss vbn ip in cmos0 tclk0 cml2cmos
-xck90 vdd vss vbn qp qn cmos90 tclk90 cml2cmos
-xck180 vdd vss vbn in ip cmos180 tclk180 cml2cmos
-xck270 vdd vss vbn qn qp cmos270 tclk270 cml2cmos
+xck0 vdd vss vbp ip in cmos0 tclk0 cml2cmos
+xck90 vdd vss vbp qp qn cmos90 tclk90 cml2cmos
+xck180 vdd vss vbp in ip cmos180 tclk180 cml2cmos
+xck270 vdd vss vbp qn qp cmos270 tclk270 cml2cmos
 
 * lane clocks
 xbuf0 vdd vss cmos0 ck0 phase_buf

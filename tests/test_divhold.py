@@ -84,5 +84,5 @@ def test_loads_drop_the_wire_estimate():
     assert sum(line.endswith(" lane_sampler") for line in lines) == 4
     # each buffer takes its converter's output
     for name, _, _ in divhold.div.CONVERTERS:
-        assert f"x{name} vddl 0 vbn" in "\n".join(lines)
+        assert f"x{name} vddl 0 vbp" in "\n".join(lines)
         assert f"xbuf{name} vddb 0 {name} lane{name} phase_buf" in lines

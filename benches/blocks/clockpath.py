@@ -37,8 +37,8 @@ def deck(cells=None, corner=spice.CORNERS["tt"], common_mode=0.9, swing=0.45, so
     # supplies, split for power
     lines += ["vconv vddc 0 {vdd}", "vbuf vddb 0 {vdd}", "vload vddl 0 {vdd}", "vground vss 0 0"]
 
-    # vbn as bias_cgm gives it
-    lines += ["ibias vddl vbn 50u", "xbias vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1"]
+    # vbp as bias_cgm gives it
+    lines += ["ibias vbp vss 50u", "xbias vbp vbp vddl vddl sg13_lv_pmos w=5u l=0.5u ng=1"]
 
     # divider outputs through their load resistance and 30 um of route
     # the amplitude grows over the first cycles, as a starting divider's does, so that every
@@ -53,7 +53,7 @@ def deck(cells=None, corner=spice.CORNERS["tt"], common_mode=0.9, swing=0.45, so
     # four paths, each with the tspc clock load on its clock inverter
     for phase in PHASES:
         opposite = (phase + 180) % 360
-        lines.append(f"xconv{phase} vddc vss vbn p{phase} p{opposite} c{phase} t{phase} cml2cmos")
+        lines.append(f"xconv{phase} vddc vss vbp p{phase} p{opposite} c{phase} t{phase} cml2cmos")
         lines.append(f"xtclk{phase} vddl vss t{phase} tspc_clkload")
         lines.append(f"xbuf{phase} vddb vss c{phase} ck{phase} phase_buf")
         lines.append(f"xlane{phase} vddl vss ck{phase} lane_sampler")

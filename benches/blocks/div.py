@@ -76,7 +76,7 @@ def common(cells, corner, code, loads=None):
     lines.append("xdiv vddd 0 vbn vbp ckp ckn trim0 trim1 trim2 trim3 trim4 ip in qp qn div2_scl")
 
     for name, plus, minus in CONVERTERS:
-        lines.append(f"x{name} vddl 0 vbn {plus} {minus} {name} t{name} cml2cmos")
+        lines.append(f"x{name} vddl 0 vbp {plus} {minus} {name} t{name} cml2cmos")
         lines.append(f"xclock{name} vddl 0 t{name} tspc_clkload")
     return lines + list(loads or [])
 
