@@ -29,8 +29,11 @@ TRIM = 4
 LANES = ROOT / "benches/lane_sampler.spice"
 
 
+CELLS = ["bias_cgm", "div2_scl", "cml2cmos", "tspc_div16", "tspc_clkload", "phase_buf"]
+
+
 def default_cells():
-    return spice.bench_cells(["bias_cgm", "div2_scl", "cml2cmos", "tspc_div16", "tspc_clkload", "phase_buf"])
+    return spice.bench_cells(CELLS)
 
 
 def deck(cells=None, corner=spice.CORNERS["tt"], code=TRIM, peak=div.DRIVE_PEAK, output="waves.txt", lanes=LANES):

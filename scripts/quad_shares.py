@@ -90,7 +90,11 @@ def mismatch_header(corner, seed):
 def cell_paths(schematic):
     if not schematic:
         return quad.default_cells()
-    return [ROOT / "build/netlists" / path.name for path in quad.default_cells()]
+    paths = [ROOT / "build/netlists" / f"{name}.spice" for name in quad.CELLS]
+    missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
+    if missing:
+        raise spice.SimulationError(f"no netlist {', '.join(missing)}; run make netlists")
+    return paths
 
 
 def one_run(job):
