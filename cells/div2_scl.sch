@@ -103,11 +103,11 @@ T {load, 12x the load diode. 0.25 long against the dl spread, wider or longer lo
 C {sg13g2_pr/cap_cmim.sym} 1040 400 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 370 0 1 {name=l65 lab=ckp}
 C {lab_pin.sym} 1040 430 0 1 {name=l66 lab=clock_p}
-T {about 155 ff, 0.57 of the tank swing at the tail gates} 1080 440 0 0 0.2 0.2 {}
+T {152 ff, 0.57 of the tank swing at the tail gates} 1080 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 400 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 1 {name=l67 lab=ckn}
 C {lab_pin.sym} 1300 430 0 1 {name=l68 lab=clock_n}
-T {about 155 ff, 0.57 of the tank swing at the tail gates} 1340 440 0 0 0.2 0.2 {}
+T {152 ff, 0.57 of the tank swing at the tail gates} 1340 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 1 {name=l69 lab=tail_bias}
 C {lab_pin.sym} 0 630 0 1 {name=l70 lab=clock_p}
