@@ -16,7 +16,9 @@ from konquad import measure, spice, waves  # noqa: E402
 INPUT = 4.0e9
 PERIOD = 2 / INPUT
 PHASES = (0, 90, 180, 270)
-SETTLE = 5e-9
+# The divider's start kicks the trim mirror's gate node (vbl, some 8 pF behind its diode), and the divider's
+# delay follows it for several ns at trim 0, so the edges are taken from 12 ns.
+SETTLE = 12e-9
 MEASURED_CYCLES = 6
 BITS = 8
 VECTORS = [f"v(ck{phase})" for phase in PHASES] + [f"v(cmos{phase})" for phase in PHASES] + \

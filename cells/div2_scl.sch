@@ -108,14 +108,14 @@ C {sg13g2_pr/cap_cmim.sym} 1300 400 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 
 C {lab_pin.sym} 1300 370 0 1 {name=l67 lab=ckn}
 C {lab_pin.sym} 1300 430 0 1 {name=l68 lab=clock_n}
 T {152 ff, 0.57 of the tank swing at the tail gates} 1340 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1 w=0.5u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 1 {name=l69 lab=tail_bias}
 C {lab_pin.sym} 0 630 0 1 {name=l70 lab=clock_p}
-T {20k gate bias, corner near 30 mhz with the coupling cap} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 600 0 0 {name=R2 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2.2k gate bias, corner near 0.3 ghz with the coupling cap so the tail bias settles in about 0.6 ns} 40 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 600 0 0 {name=R2 w=0.5u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 570 0 1 {name=l71 lab=tail_bias}
 C {lab_pin.sym} 260 630 0 1 {name=l72 lab=clock_n}
-T {20k gate bias, corner near 30 mhz with the coupling cap} 300 640 0 0 0.2 0.2 {}
+T {2.2k gate bias, corner near 0.3 ghz with the coupling cap so the tail bias settles in about 0.6 ns} 300 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=M1 l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 630 0 1 {name=l73 lab=load}
 C {lab_pin.sym} 500 600 0 0 {name=l74 lab=load}
