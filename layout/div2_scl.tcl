@@ -1,22 +1,22 @@
 # device sizes: kit device, width of one finger and length in um, fingers
 # MA4, MA6 and MA8 take the sizes of MA3, MA5 and MA7, and each MB device those of its MA partner
 set sizes {
-    MA1 sg13_lv_nmos 3 0.13 1
-    MA2 sg13_lv_nmos 3 0.13 1
-    MA3 sg13_lv_nmos 2 0.13 1
-    MA5 sg13_lv_nmos 1.2 0.13 1
-    MA7 sg13_lv_pmos 3 0.2 1
-    M1 sg13_lv_pmos 1.5 0.2 1
-    M2 sg13_lv_pmos 1.5 0.2 1
-    M3 sg13_lv_nmos 1.5 0.13 1
+    MA1 sg13_lv_nmos 6 0.16 4
+    MA2 sg13_lv_nmos 6 0.16 4
+    MA3 sg13_lv_nmos 2.5 0.13 4
+    MA5 sg13_lv_nmos 1.65 0.13 4
+    MA7 sg13_lv_pmos 4.5 0.25 4
+    M1 sg13_lv_pmos 1.5 0.25 1
+    M2 sg13_lv_pmos 1.5 0.25 1
+    M3 sg13_lv_nmos 1 0.16 1
     M15 sg13_lv_pmos 5 0.5 1
     M16 sg13_lv_nmos 2 0.5 1
 }
-set capacitor {3.5 3.5}
+set capacitor {10 10}
 set resistor {0.5 38}
 set unit {0.5 6.5}
 set switch {1 0.13}
-set segments {M4 80 M13 112 M11 56 M9 28 M7 14 M5 7}
+set segments {M4 36 M13 128 M11 64 M9 32 M7 16 M5 8}
 
 foreach {name type w l nf} $sizes {
     dict set size $name [list $type $w $l $nf]
@@ -40,6 +40,18 @@ proc width {name} {
 proc mos {name x y {flip 0} {turn 0}} {
     lassign [sized $name] type w l nf
     transistor $name $type $w $l $nf $x $y [expr {($type eq "sg13_lv_pmos") != $turn ? "above" : "below"}] $flip
+}
+
+# a metal2 column from a device's gate bar to y, widened over the pads beside the middle contact so that
+# no notch is left between them
+proc gate {name y} {
+    lassign [sized $name] type w l nf
+    set x $::centre($name)
+    set below [expr {$y < $::low($name)}]
+    set pad [expr {$below ? $::low($name) - 0.365 : $::high($name) + 0.075}]
+    column $x $y [expr {$below ? $pad + 0.29 : $pad}]
+    set half [expr {$nf > 1 ? ($l + 0.38) / 2 + 0.1 : 0.1}]
+    rect metal2 [expr {$x - $half}] $pad [expr {$x + $half}] [expr {$pad + 0.29}]
 }
 
 # a kit cell centred on (x, y)
@@ -66,10 +78,10 @@ set xc [expr {$cw / 2 + 1.45}]
 set track [expr {$xb + $regen + 0.6}]
 set ends [expr {2 * $xb + 1.0 + [span M1] / 2}]
 set outer [expr {$ends + [span M1] / 2 + 0.7}]
-set spine [expr {max($track + 0.6, $xb + $half + 0.4, $outer + 0.6, $xc + 3.9)}]
+set spine [expr {max($track + 0.6, $xb + $half + 0.4, $outer + 0.6, $xc + $cw / 2 + 1.95)}]
 
 # tails, bottoms level
-set bottom 1.9
+set bottom 3.55
 if {min([width MA1], [width MA2]) < 1.75} {
     error "tails narrower than the three straps across them"
 }
@@ -79,12 +91,15 @@ foreach {a x} [list MA1 [expr {$xa - ($gap + [span MA2]) / 2}] MA2 [expr {$xa + 
     mos [string map {MA MB} $a] [expr {-$x}] $y 1
 }
 
-# clock tracks below the tails
+# clock tracks below the tails, each between two vss shields at the same spacing, because with one
+# track nearer the tails clock_n carried 0.7 fF more than clock_p
 set reach [expr {$xb + $tails / 2 + 0.3}]
-rect metal3 -$reach 0.95 $reach 1.25
-rect metal3 -$reach 1.5 $reach 1.8
-foreach {name y} {MA1 0.95 MB2 0.95 MA2 1.5 MB1 1.5} {
-    column $centre($name) 0.95 [expr {$low($name) - 0.075}]
+rect metal3 -$reach 0.9 $reach 1.2
+rect metal3 -$reach 2.2 $reach 2.5
+rect metal3 -$spine 1.55 $spine 1.85
+rect metal3 -$spine 2.85 $spine 3.15
+foreach {name y} {MA1 0.9 MB2 0.9 MA2 2.2 MB1 2.2} {
+    gate $name 0.9
     cut via2 $centre($name) $y
 }
 
@@ -137,7 +152,7 @@ foreach {latch side} [list A $xa B $xb] {
 
 # pair gates down through the whole band, so that each gate net crosses every other track once a gate
 foreach {name net} {MA3 qn MA4 qp MA5 ip MA6 in MB3 ip MB4 in MB5 qp MB6 qn} {
-    column $centre($name) $band [expr {$low($name) - 0.075}]
+    gate $name $band
     cut via2 $centre($name) [dict get $tracks $net]
 }
 
@@ -165,29 +180,32 @@ mos M1 -$ends [expr {$loads + [width M1] / 2.0}]
 mos M2 $ends [expr {$loads + [width M2] / 2.0}] 1
 set loadtop [expr {$loads + max([width MA7], [width M1], [width M2])}]
 
-# outputs: pair drains up and load drains down to one strap each, and a line from the band to the pins
+# outputs: pair drains up and load drains down to a strap each, and a line from the band to the pins
+# through both straps
 set drainstrap [expr {$pairtop + 0.4}]
-set well [expr {max($well, $drainstrap + 0.6)}]
+set loadstrap [expr {$drainstrap + 0.6}]
+set well [expr {max($well, $loadstrap + 0.3)}]
 set vddstrap [expr {$loads + 0.9}]
 set loadtrack [expr {$loadtop + 0.6}]
 set rail [expr {$loadtrack + 0.9}]
-set top [expr {$loadtrack + 0.15 + 1.3 * (round((35.8 - $loadtrack - 0.15) / 1.3 - 0.5) + 0.5)}]
+set top [expr {$loadtrack + 0.15 + 1.3 * (round((max(35.8, $rail + 11.5) - $loadtrack - 0.15) / 1.3 - 0.5) + 0.5)}]
 set pin [expr {$rail + 2.0}]
 foreach {net devices line} [list in {MA3 MA5 MA8} [expr {$xa - $eval}] ip {MA4 MA6 MA7} [expr {$xa + $eval}] \
         qp {MB4 MB6 MB7} [expr {$xb - $eval}] qn {MB3 MB5 MB8} [expr {$xb + $eval}]] {
     set xs {}
-    foreach name $devices {
+    foreach name [lrange $devices 0 1] {
         foreach x $drains($name) {
-            if {[string match *\[78\] $name]} {
-                column $x $drainstrap [expr {$low($name) + 0.3}]
-            } else {
-                column $x [expr {$high($name) - 0.3}] [expr {$drainstrap + 0.3}]
-            }
+            column $x [expr {$high($name) - 0.3}] [expr {$drainstrap + 0.3}]
             lappend xs $x
         }
     }
     strap $drainstrap $line $line $xs
-    riser $line $band $pin [list [dict get $tracks $net] $drainstrap]
+    set name [lindex $devices 2]
+    foreach x $drains($name) {
+        column $x $loadstrap [expr {$low($name) + 0.3}]
+    }
+    strap $loadstrap $line $line $drains($name)
+    riser $line $band $pin [list [dict get $tracks $net] $drainstrap $loadstrap]
     pin $net metal4 [expr {$line - 0.1}] [expr {$pin - 0.4}] [expr {$line + 0.1}] $pin
 }
 
@@ -203,7 +221,7 @@ strap $vddstrap -$outer $outer [concat $sources(MA7) $sources(MA8) $sources(MB7)
 
 # load gates and the diode's drain up to the load track
 foreach name {M1 MA8 MA7 MB7 MB8 M2} {
-    column $centre($name) [expr {$high($name) + 0.075}] [expr {$loadtrack + 0.3}]
+    gate $name [expr {$loadtrack + 0.3}]
     cut via2 $centre($name) $loadtrack
 }
 foreach x $drains(M1) {
@@ -228,7 +246,7 @@ foreach x [list -$outer $outer] {
 # tail bias from the drain of M2 round the core on metal4, with a vss copy on the other side
 set bias [expr {$spine + 0.9}]
 strap [expr {$loads + 0.2}] $bias $bias $drains(M2)
-set inside [expr {$xc + 3.25}]
+set inside [expr {$xc + $cw / 2 + 1.2}]
 riser $bias 0.9 [expr {$loads + 0.5}] [list [expr {$loads + 0.2}]]
 rect metal4 [expr {$inside - 0.15}] 0.9 [expr {$bias + 0.1}] 1.2
 riser -$bias 0.0 [expr {$loads + 0.5}] [list 0.1]
@@ -248,14 +266,14 @@ rect metal3 [expr {-$spine - 0.4}] 0.0 [expr {$spine + 0.4}] 0.55
 set capbottom [expr {-1.85 - $cl}]
 place C1 cap_cmim "w $cw l $cl" -$xc [expr {-1.85 - $cl / 2}]
 place C2 cap_cmim "w $cw l $cl" $xc [expr {-1.85 - $cl / 2}]
-rect metal4 -0.8 -1.7 -0.6 1.25
+rect metal4 -0.8 -1.7 -0.6 2.5
 rect metal4 -1.3 -1.7 -0.6 -1.4
 rect via4 -1.3 -1.7 -1.1 -1.4
-rect via3 -0.8 0.95 -0.6 1.25
-rect metal4 0.6 -1.7 0.8 1.8
+rect via3 -0.8 0.9 -0.6 1.2
+rect metal4 0.6 -1.7 0.8 2.5
 rect metal4 0.6 -1.7 1.3 -1.4
 rect via4 1.1 -1.7 1.3 -1.4
-rect via3 0.6 1.5 0.8 1.8
+rect via3 0.6 2.2 0.8 2.5
 pin ckp metal6 [expr {0.2 - $xc - $cw / 2}] [expr {$capbottom + 0.2}] [expr {-$xc + $cw / 2 - 0.2}] -2.05
 pin ckn metal6 [expr {$xc - $cw / 2 + 0.2}] [expr {$capbottom + 0.2}] [expr {$xc + $cw / 2 - 0.2}] -2.05
 
@@ -277,26 +295,27 @@ foreach x [list -$xc $xc] {
     cut via2 $x [expr {$resistorbottom - 0.57}]
 }
 
-# tail bias: resistor ends, the diode M3 and the metal4 down from M2
-set y [expr {$capbottom - 2.65}]
-mos M3 [expr {$xc + 2.0}] $y 0 1
-set x [lindex $drains(M3) 0]
-rect metal3 [expr {-$xc - 0.1}] [expr {$resistorbottom - 0.57}] [expr {$inside + 0.15}] [expr {$resistorbottom - 0.27}]
-riser $inside [expr {$resistorbottom - 0.57}] 1.2 [list [expr {$resistorbottom - 0.57}]]
-column $centre(M3) [expr {$high(M3) + 0.075}] [expr {$high(M3) + 0.85}]
-cut via2 $centre(M3) [expr {$high(M3) + 0.5}]
-cut via2 $x [expr {$high(M3) - 0.6}]
-rect metal3 [expr {$centre(M3) - 0.1}] [expr {$high(M3) + 0.5}] [expr {$inside + 0.15}] [expr {$high(M3) + 0.8}]
-rect metal3 [expr {$x - 0.1}] [expr {$high(M3) - 0.6}] [expr {$inside + 0.15}] [expr {$high(M3) - 0.3}]
-rect metal3 [expr {$inside - 0.15}] [expr {$high(M3) - 0.6}] [expr {$inside + 0.15}] [expr {$high(M3) + 0.8}]
-cut via3 $inside [expr {$high(M3) - 0.6}]
-
-# vss: diode source, side straps to the bottom rail
+# tail bias: the diode M3 between the resistors, their lower ends, and the metal4 up to M2
 set floor [expr {$resistorbottom - 3.22}]
-set x [lindex $sources(M3) 0]
-column $x [expr {$low(M3) - 0.5}] [expr {$low(M3) + 0.3}]
-cut via2 $x [expr {$low(M3) - 0.5}]
-rect metal3 [expr {$x - 0.1}] [expr {$low(M3) - 0.5}] [expr {$spine + 0.4}] [expr {$low(M3) - 0.2}]
+mos M3 0 [expr {$capbottom - 2.65}]
+set x [lindex $drains(M3) 0]
+column $x [expr {$low(M3) - 0.6}] [expr {$low(M3) + 0.3}]
+rect metal2 [expr {$x - 0.1}] [expr {$low(M3) - 0.6}] [expr {$centre(M3) + 0.1}] [expr {$low(M3) - 0.075}]
+cut via2 $x [expr {$low(M3) - 0.6}]
+rect metal3 [expr {$x - 0.15}] [expr {$low(M3) - 0.6}] [expr {$x + 0.15}] [expr {$low(M3) - 0.1}]
+riser $x [expr {$resistorbottom - 0.57}] [expr {$low(M3) - 0.3}] [list [expr {$resistorbottom - 0.57}] [expr {$low(M3) - 0.6}]]
+rect metal3 [expr {-$inside - 0.15}] [expr {$resistorbottom - 0.57}] [expr {$inside + 0.15}] [expr {$resistorbottom - 0.27}]
+riser $inside [expr {$resistorbottom - 0.57}] 1.2 [list [expr {$resistorbottom - 0.57}]]
+riser -$inside [expr {$resistorbottom - 0.57}] 1.2 {}
+rect metal4 [expr {-$bias - 0.1}] 0.9 [expr {0.15 - $inside}] 1.2
+
+# vss: diode source down between the resistors, side straps to the bottom rail
+set x [expr {$sources(M3) + 0.6}]
+cut via2 $sources(M3) [expr {$low(M3) + 0.35}]
+rect metal3 [expr {$sources(M3) - 0.1}] [expr {$low(M3) + 0.35}] [expr {$x + 0.1}] [expr {$low(M3) + 0.65}]
+cut via2 $x [expr {$low(M3) + 0.35}]
+column $x [expr {$floor + 0.1}] [expr {$low(M3) + 0.65}]
+cut via2 $x [expr {$floor + 0.2}]
 rect metal3 [expr {-$spine - 0.4}] $floor -$spine [expr {$bandtop}]
 rect metal3 $spine $floor [expr {$spine + 0.4}] $bandtop
 
