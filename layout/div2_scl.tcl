@@ -54,6 +54,18 @@ proc gate {name y} {
     rect metal2 [expr {$x - $half}] $pad [expr {$x + $half}] [expr {$pad + 0.29}]
 }
 
+# floating poly stripes beyond the outer contacts of a row, so that the end fingers are etched as the
+# inner ones; 0.22 um from the last contact keeps them 0.07 um off the diffusion (Gat.c)
+proc dummies {first last} {
+    foreach name [list $first $last] side {-1 1} {
+        lassign [sized $name] type w l nf
+        set contacts [concat $::drains($name) $::sources($name)]
+        set edge [expr {$side < 0 ? [tcl::mathfunc::min {*}$contacts] : [tcl::mathfunc::max {*}$contacts]}]
+        set x [expr {$edge + $side * (0.22 + $l / 2)}]
+        rect poly [expr {$x - $l / 2}] [expr {$::low($name) - 0.18}] [expr {$x + $l / 2}] [expr {$::high($name) + 0.18}]
+    }
+}
+
 # a kit cell centred on (x, y)
 proc place {name type parameters x y} {
     box 0 0 0 0
@@ -90,6 +102,9 @@ foreach {a x} [list MA1 [expr {$xa - ($gap + [span MA2]) / 2}] MA2 [expr {$xa + 
     mos $a $x $y
     mos [string map {MA MB} $a] [expr {-$x}] $y 1
 }
+
+dummies MA1 MA2
+dummies MB2 MB1
 
 # clock tracks below the tails, each between two vss shields at the same spacing, because with one
 # track nearer the tails clock_n carried 0.7 fF more than clock_p
@@ -138,6 +153,8 @@ foreach {a b x flip} [list MA3 MA4 $eval 0 MA5 MA6 $regen 1] {
     mos [string map {MA MB} $b] [expr {$xb - $x}] $y $flip
 }
 set pairtop [expr {$pairs + max([width MA3], [width MA5])}]
+dummies MA5 MA6
+dummies MB6 MB5
 
 # pair sources, and the tail drains up to them across the band
 foreach {latch side} [list A $xa B $xb] {
@@ -176,6 +193,8 @@ mos MA8 [expr {$xa - $loadx}] $y
 mos MA7 [expr {$xa + $loadx}] $y 1
 mos MB7 [expr {$xb - $loadx}] $y
 mos MB8 [expr {$xb + $loadx}] $y 1
+dummies MA8 MA7
+dummies MB7 MB8
 mos M1 -$ends [expr {$loads + [width M1] / 2.0}]
 mos M2 $ends [expr {$loads + [width M2] / 2.0}] 1
 set loadtop [expr {$loads + max([width MA7], [width M1], [width M2])}]
