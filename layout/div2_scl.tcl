@@ -13,10 +13,11 @@ set sizes {
     M16 sg13_lv_nmos 2 0.5 1
 }
 set capacitor {10 10}
-set resistor {0.5 38}
+set resistor {0.5 4}
 set unit {0.5 6.5}
 set switch {1 0.13}
 set segments {M4 36 M13 128 M11 64 M9 32 M7 16 M5 8}
+set columns 5
 
 foreach {name type w l nf} $sizes {
     dict set size $name [list $type $w $l $nf]
@@ -315,7 +316,11 @@ foreach x [list -$xc $xc] {
 }
 
 # tail bias: the diode M3 between the resistors, their lower ends, and the metal4 up to M2
-set floor [expr {$resistorbottom - 3.22}]
+set rows 0
+foreach {segment count} $segments {
+    incr rows [expr {($count + $columns - 1) / $columns}]
+}
+set floor [expr {min($resistorbottom - 3.22, $top - 1.3 * $rows - 1.0)}]
 mos M3 0 [expr {$capbottom - 2.65}]
 set x [lindex $drains(M3) 0]
 column $x [expr {$low(M3) - 0.6}] [expr {$low(M3) + 0.3}]
@@ -345,7 +350,6 @@ rect metal3 $spine $floor [expr {$spine + 0.4}] $bandtop
 lassign $unit uw ul
 set pitch [expr {$ul + 0.38}]
 set left [expr {$spine + 5.0}]
-set columns 5
 set right [expr {$left + $columns * $pitch}]
 set switches [expr {$right + 5.1}]
 set strap [expr {$right + 6.1}]
