@@ -221,9 +221,9 @@ SUPPLIES = {"vdd", "0", "vbn", "vbp"}
 STAGES = (
     ("divider", "xdiv", "ip", ("xdiv.a_eval", "xdiv.a_hold", "xdiv.load", "xdiv.clock_p", "xdiv.clock_n"), 2e9, "ck0"),
     ("converter pair", "xck0", "xck0.drain_p", ("xck0.tail", "xck0.drain_n"), 2e9, "ck0"),
-    ("converter second pair", "xck0", "xck0.amp", ("xck0.drain_p", "xck0.drain_n"), 2e9, "ck0"),
-    ("converter inverter", "xck0", "xck0.stage1", ("xck0.amp",), 2e9, "ck0"),
-    ("converter output", "xck0", "cmos0", ("xck0.stage1",), 2e9, "ck0"),
+    ("converter stage 1", "xck0", "xck0.stage1", ("xck0.coupled",), 2e9, "ck0"),
+    ("converter stage 2", "xck0", "xck0.stage2", ("xck0.stage1",), 2e9, "ck0"),
+    ("converter output", "xck0", "cmos0", ("xck0.stage2",), 2e9, "ck0"),
     ("phase_buf first", "xbuf0", "xbuf0.mid", (), 2e9, "ck0"),
     ("phase_buf output", "xbuf0", "ck0", ("xbuf0.mid",), 2e9, "ck0"),
     ("tspc clock", "xck0", "tclk0", (), 125e6, "fb"),

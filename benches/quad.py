@@ -95,16 +95,30 @@ def quadrature_error(rises, period):
     return spacings, error
 
 
+def duties(rises, falls):
+    """Each phase's duty cycle as a fraction, and the one farthest from a half."""
+    found = {}
+    for phase in PHASES:
+        if phase not in rises or phase not in falls:
+            raise ValueError(f"no edges for phase {phase}")
+        found[phase] = measure.duty_cycle(np.asarray(rises[phase], dtype=float), np.asarray(falls[phase], dtype=float))
+    worst = max(found.values(), key=lambda duty: abs(duty - 0.5))
+    return found, worst
+
+
 def run(cells=None, corner=spice.CORNERS["tt"], code=TRIM, folder=None, lanes=LANES):
     folder = Path(folder or div.RUNS.parent / "quad" / corner.name)
     spice.run(deck(cells, corner, code, lanes=lanes), folder)
     time, node = waves.read(folder / "waves.txt", VECTORS)
     stop = time[-1]
-    rises = {}
+    rises, falls = {}, {}
     for phase in PHASES:
         edges = measure.crossings(time, node[f"v(ck{phase})"], corner.vdd / 2, "rise")
         rises[phase] = edges[edges >= SETTLE]
+        edges = measure.crossings(time, node[f"v(ck{phase})"], corner.vdd / 2, "fall")
+        falls[phase] = edges[edges >= SETTLE]
     spacings, error = quadrature_error(rises, PERIOD)
+    duty, worst_duty = duties(rises, falls)
 
     # the same spacings at the divider's and the converters' outputs, to tell the stages apart
     outputs, converted = {}, {}
@@ -123,7 +137,7 @@ def run(cells=None, corner=spice.CORNERS["tt"], code=TRIM, folder=None, lanes=LA
     # from the all-zero state count7 rises after eight clocks
     if measure.crossings(time, node["v(count7)"], corner.vdd / 2, "rise").size < 1:
         raise spice.SimulationError("tspc_div16 does not count")
-    return {"spacings": spacings, "quad_error": error, "divider_quad_error": divider_error,
+    return {"spacings": spacings, "quad_error": error, "duty": duty, "worst_duty": worst_duty, "divider_quad_error": divider_error,
             "converter_quad_error": converter_error,
             "divider_power": measure.average_power(time, node["i(vdivider)"], corner.vdd, SETTLE, stop),
             "path_power": measure.average_power(time, node["i(vpath)"], corner.vdd, SETTLE, stop)}
@@ -138,6 +152,8 @@ def main():
     for (phase, following), spacing in found["spacings"].items():
         print(f"spacing_{phase}_{following}_ps = {1e12 * spacing:.4f}")
     print(f"quad_error_ps = {1e12 * found['quad_error']:.4f}")
+    for phase, duty in found["duty"].items():
+        print(f"duty_ck{phase}_pct = {100 * duty:.2f}")
     print(f"divider_quad_error_ps = {1e12 * found['divider_quad_error']:.4f}")
     print(f"converter_quad_error_ps = {1e12 * found['converter_quad_error']:.4f}")
     print(f"divider_power_mw = {1e3 * found['divider_power']:.4g}")

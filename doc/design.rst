@@ -80,9 +80,9 @@ The coil and the tank wiring are the only parts of the loop outside the drawn ce
      - Clocked tail 3/0.13, twice the tail bias diode. Evaluate pair 2/0.13 for gm at 2 GHz, regenerative pair 1.2/0.13, weak enough that the extracted trim range reaches 2.0 GHz at ss_hot with 25 % to spare. Loads 3/0.2 against a 1.5/0.2 load diode, long for matching and short of the start condition's edge. Coupling cmim of 19 fF and 20 kΩ gate bias. Trim current from 0.5/6.5 units on a local 2/0.5 diode fed with 50 µA from vbp, a floor of 80 units and switched segments of 7, 14, 28, 56 and 112, so that the range brackets 2.0 GHz at every corner with the output routes in place.
      - 32 MOS, 2 rppd, 2 cmim
    * - cml2cmos
-     - Resistor-loaded differential pair, then a second NMOS pair into a PMOS mirror, so the signal stays differential up to the mirror's output (amp), which swings close to the rails. One inverter and the output inverter follow. Four copies (ip/in, qp/qn, in/ip, qn/qp). Each also drives a clock inverter (tclk) with a TSPC clock load. Both tails mirror a 2/0.5 diode of the cell's own, fed by one 50 µA bias PMOS unit on vbp.
-     - Input pair 2/0.13 on 12 tail units (600 µA) with 1.1 kΩ rppd loads (0.66 V swing near vdd). The input pair is kept small because the drawn divider's edge slows with its gate load. Second pair 6/0.13 on 16 units (800 µA), mirror 24/0.13 with 2 fingers. The inverter (8 and 2) trips high to centre the duty cycle. Output inverter 9 and 6 and clock inverter 4.5 and 3, both with 2 fingers.
-     - 16 MOS, 2 rppd
+     - Differential pair and AC-coupled inverters. Four copies (ip/in, qp/qn, in/ip, qn/qp). Each also drives a clock inverter (tclk) with a TSPC clock load. The tail mirrors a 2/0.5 diode of the cell's own, fed by one 50 µA bias PMOS unit on vbp, so the tails' gate area stays off vbn.
+     - Tail of 12 units (600 µA). 1.1 kΩ rppd loads keep a 0.66 V swing with twice the edge rate. A 75 fF cmim couples into an inverter of 4.5 and 3 at 0.18 µm, self-biased at its trip point through a 0.15/0.5 feedback gate pair. Second inverter 8 and 4, output inverter 9 and 6 with 2 fingers, all wide for threshold matching. Clock inverter 4.5 and 3 with 2 fingers.
+     - 15 MOS, 2 rppd, 1 cmim
    * - phase_buf
      - Tapered inverter chain to one lane sampler and its wire. Four copies.
      - Inverters 4.5 and 3, then 10 and 6 with 2 fingers for equal edges at the sampler and for matching.

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import quad  # noqa: E402
 from benches.blocks import bbpd, clockpath, div, osc, tspc  # noqa: E402
 from konquad import spice  # noqa: E402
 
@@ -63,7 +64,15 @@ def clock_path(corner, folder):
     return {key: found[key] for key in ("quad_error_ps", "duty_ck0_pct", "delay_ck0_ps")}
 
 
-BLOCKS = {"oscillator": oscillator, "divider": divider, "detector": detector, "tspc": chain, "clockpath": clock_path}
+def quadrature(corner, folder):
+    found = quad.run(None, corner, folder=folder / "quad")
+    result = {"quad_error_ps": 1e12 * found["quad_error"], "divider_quad_error_ps": 1e12 * found["divider_quad_error"]}
+    result.update({f"duty_ck{phase}_pct": 100 * duty for phase, duty in found["duty"].items()})
+    return result
+
+
+BLOCKS = {"oscillator": oscillator, "divider": divider, "detector": detector, "tspc": chain, "clockpath": clock_path,
+          "quad": quadrature}
 
 
 def job(corner, block):

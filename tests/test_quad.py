@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.quad import PHASES, quadrature_error
+from benches.quad import PHASES, duties, quadrature_error
 
 PERIOD = 500e-12
 
@@ -52,3 +52,33 @@ def test_garbled_edges_fail(change):
         rises[180] = np.delete(rises[180], 4)
     with pytest.raises(ValueError):
         quadrature_error(rises, PERIOD)
+
+
+def falls_after(rises, high):
+    return {phase: np.asarray(times) + high.get(phase, PERIOD / 2) for phase, times in rises.items()}
+
+
+def test_duty_of_each_phase():
+    rises = edges({})
+    found, worst = duties(rises, falls_after(rises, {90: 0.3 * PERIOD}))
+    assert found[90] == pytest.approx(0.3)
+    assert found[0] == pytest.approx(0.5)
+    assert worst == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("high, worst", [({0: 0.45 * PERIOD, 180: 0.58 * PERIOD}, 0.58),
+                                         ({0: 0.58 * PERIOD, 180: 0.45 * PERIOD}, 0.58),
+                                         ({90: 0.44 * PERIOD, 270: 0.53 * PERIOD}, 0.44)])
+def test_the_duty_farthest_from_half_in_either_order(high, worst):
+    rises = edges({})
+    assert duties(rises, falls_after(rises, high))[1] == pytest.approx(worst)
+
+
+def test_missing_falls_fail():
+    rises = edges({})
+    falls = falls_after(rises, {})
+    del falls[270]
+    with pytest.raises(ValueError):
+        duties(rises, falls)
+    with pytest.raises(ValueError):
+        duties(rises, {phase: np.array([]) for phase in PHASES})
