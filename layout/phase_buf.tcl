@@ -1,9 +1,9 @@
 # device sizes: kit device, width of one finger and length in um, fingers
 set sizes {
-    MP1 sg13_lv_pmos 4 0.2 2
+    MP1 sg13_lv_pmos 4 0.13 4
     MN1 sg13_lv_nmos 5 0.13 4
-    MP2 sg13_lv_pmos 6 0.2 8
-    MN2 sg13_lv_nmos 2 0.13 2
+    MP2 sg13_lv_pmos 4 0.2 8
+    MN2 sg13_lv_nmos 4 0.13 4
 }
 foreach {name type w l nf} $sizes {
     dict set size $name [list $type $w $l $nf]
