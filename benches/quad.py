@@ -24,10 +24,10 @@ BITS = 8
 VECTORS = [f"v(ck{phase})" for phase in PHASES] + [f"v(cmos{phase})" for phase in PHASES] + \
     [f"v({name})" for name in ("ip", "in", "qp", "qn")] + ["v(count7)", "i(vdivider)", "i(vpath)"]
 
-# The trim that the calibration's search picks at tt without mismatch (div bench, schematic). A search in each
-# sample would take a third of the bench's time, and in its static regime the divider holds 2 to 5.5 GHz at
-# this code, so the code sets its current and delay but not whether it holds.
-TRIM = 0
+# The trim that the calibration's search picks at tt without mismatch (div bench, drawn divider). A search in
+# each sample would take a third of the bench's time, and in its static regime the divider holds 2 to 5.9 GHz
+# at this code, so the code sets its current and delay but not whether it holds.
+TRIM = 1
 LANES = ROOT / "benches/lane_sampler.spice"
 
 
@@ -148,7 +148,9 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", div.RUNS.parent / "quad")) / "runs"
     found = run(default_cells(), corner, TRIM, folder / "quad")
 
-    print(f"# corner {corner.name}, seed {os.environ.get('SIGNOFF_SEED', 'none')}, schematic, trim {TRIM}")
+    view = "cells as signoff gives them" if os.environ.get("SIGNOFF_NETLIST") else \
+        "divider and phase buffers extracted (make layout), the other cells schematic"
+    print(f"# corner {corner.name}, seed {os.environ.get('SIGNOFF_SEED', 'none')}, {view}, trim {TRIM}")
     for (phase, following), spacing in found["spacings"].items():
         print(f"spacing_{phase}_{following}_ps = {1e12 * spacing:.4f}")
     print(f"quad_error_ps = {1e12 * found['quad_error']:.4f}")
