@@ -816,6 +816,211 @@ every corner, and the band_slip fault still raises osc_low above 3.90 GHz. The l
 and tencycle after 16 ns, and tencycle's step_agreement came to 2.86, 3.81 and 1.63 % at tt, ss_hot and ff_cold,
 where an 18 ns start had given 25.0 % at ss_hot and 43.3 % at ff_cold in release 0.3.
 
+The clock path for matching
+---------------------------
+
+In release 0.3 quad_error was 11.84 ps, the worst of the 20 fixed seeds at tt on the extracted divider and phase
+buffers. The clock path was redesigned stage by stage from measured shares. ``make quad-shares``
+(``python3 scripts/quad_shares.py``) runs the quad bench over the 20 seeds with the mismatch of one group of devices
+left on and every other kit device given mm_ok=0. The draws of a seed then stay those of the whole run only while the
+device count is unchanged, so the shares rank the stages and are not exact parts of a total.
+
+Shares before the redesign
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+quad_error in ps over the 20 seeds at tt, each group alone (worst, median and rms), on the release 0.3 cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Divider and phase buffers extracted
+     - All schematic
+   * - all
+     - 11.84 (seed 1), 4.16, 5.61
+     - 7.59 (seed 12), 4.52, 4.77
+   * - div2_scl
+     - 5.42, 3.75, 3.81
+     - 4.02, 2.20, 2.46
+   * - cml2cmos
+     - 6.96, 3.65, 4.16
+     - 7.89, 3.56, 4.23
+   * - phase_buf
+     - 3.90, 1.55, 2.05
+     - 2.57, 1.27, 1.54
+   * - lane_sampler
+     - 1.64, 1.58, 1.58
+     - 0.09, 0.04, 0.05
+
+Without any mismatch the extracted path gave 1.58 ps (1.12 ps already at the divider's outputs) and the schematic
+path 0.02 ps, so the drawn divider carried a systematic error that sat inside every extracted figure.
+
+Seed 1
+~~~~~~
+
+The converter of release 0.3 decides on one single-ended waveform, drain_p, and not on the differential crossing.
+The divider gave 13.4 V/ns of differential slope at its crossing, but drain_p reached only 4.6 to 5.1 V/ns, the
+coupled node 3.8 to 4.4 V/ns at the first inverter's trip point, and stage1 never reached full swing (0.16 to
+1.08 V at 6 to 7 V/ns). Three thresholds therefore each saw 4 to 7 V/ns, where 10 mV is 1.5 to 2.5 ps. In seed 1
+the Q outputs of the divider had unequal low levels (qp 0.370 V, qn 0.348 V). Their differential crossing did not
+move, but drain_p's own crossing moved by +4.6 ps on its rise and -3.0 ps on its fall, and cmos90 came 4.4 ps
+early. ck180 moved a further 6.7 ps once the bias cell's mismatch was added, because stage1's partial swing
+follows the drain swing that bias_cgm sets. The shares did not add: seed 1 gave 3.8 ps with the converter's
+mismatch alone, 5.2 ps with the divider's added and 9.8 ps at the converters' outputs with all of it.
+
+The divider
+~~~~~~~~~~~
+
+By device group on schematic the loads (1.76 ps rms), clocked tails (1.69) and regenerative pairs (1.30) carried the
+divider's share, the evaluate pairs 0.28 and the capacitors, resistors and trim mirror almost nothing. The topology
+is kept and the devices are larger and longer: clocked tails 24/0.16 on 152 fF coupling capacitors, evaluate pairs
+10/0.13, regenerative pairs 6.6/0.13, loads 18/0.25 at twelve times their diode. Longer loads matched better (with 24/0.4
+loads the divider gave 0.99 ps rms) but held the trim's top under 2.0 GHz at ss_hot, and a 0.2 um regenerative pair stopped the ring at
+code 0. More current did not help, because with the free-running frequency held near 2 GHz the edge rate is set by
+the frequency and the swing. rppd loads were not used, since the kit gives rppd 1.5 % of mismatch an instance
+whatever its area. The outputs now swing about 0.05 to 1.13 V a side around 0.6 V (0.34 to 1.17 V before), and
+the divider alone gives 1.32 ps rms on the extracted layout (3.81 before) against a budget of 0.8 ps.
+
+The clocked tails load the tank through their coupling capacitors with 66.0 fF a side at 4 GHz (8.4 fF before), so
+dco_coarse's fixed capacitor went from 846 to 817 fF (23.7 to 23.29 um), which takes out the 28.8 fF that the
+extra 57.6 fF a side is across the tank. The clock gate bias went from 20 to 2.2 kOhm, because with the larger
+capacitors 20 kOhm gave the tail bias a 5.4 ns time constant.
+
+.. list-table:: Oscillator with the resized divider (schematic, signoff sim and the oscillator part of scripts/crossings.py, before the gate bias change)
+   :header-rows: 1
+
+   * - Corner
+     - Lowest (GHz)
+     - Highest (GHz)
+     - Overlap
+     - Fine step
+   * - tt
+     - 3.7048
+     - 4.2858
+     - 48.0 %
+     - 173 kHz
+   * - ss_hot
+     - 3.6043
+     - 4.1989
+     - 34.7 %
+     - 144 kHz
+   * - ff_cold
+     - 3.7950
+     - 4.3498
+     - 60.3 %
+     - 212 kHz
+   * - ss_hot_bcs
+     - 3.8693
+     - 4.4621
+     -
+     - 176 kHz
+   * - ff_cold_wcs
+     - 3.5742
+     - 4.1475
+     -
+     - 165 kHz
+
+The trim floor was set for converter pins of 25 fF, and the converter that was kept loads each pin with about
+4 fF, so the divider ran fast: code 0 gave 2.009 GHz at tt and 2.252 GHz at ff_cold, where no code reaches 2.0 GHz.
+A floor of 16 units took code 0 to 0.957 GHz at ss_hot, under the 1.15 GHz floor. A floor of 26 units gives code 0
+at 1.391, 1.535 and 1.714 GHz at ss_hot, tt and ff_cold, with 2.0 GHz at codes 3, 1 and 1 and the top code at
+3.04, 4.07 and 5.51 GHz (``signoff sim signoff/konquad.toml div``, drawn divider). 2.0 GHz sits near the bottom
+of the range at every corner, because the range from ss_hot to ff_cold at one code is wider than the margin at
+either end allows, and the static regime holds lock from 2.0 to 5.9 GHz and more at the code found.
+
+The divider's start kicks the trim mirror's gate node (vbl, about 8 pF of long-channel gates behind a 2/0.5
+diode). In a driven run at tt the edge phase moved 1.7 ps between 3 and 12 ns and 0.2 ps over the next 28 ns, so
+the quad bench takes its edges from 12 ns. A wider diode would shorten this and was not tried.
+
+The drawing
+~~~~~~~~~~~
+
+The release 0.3 drawing loaded ip, in, qp and qn with 8.50, 8.58, 8.24 and 8.80 fF of wire (1.14, 1.99, 1.10 and
+1.36 fF of it to vss), and the couplings between the phases were unequal (ip-qp 0.562 fF, qn-ip 0.147, qp-in 0.099,
+in-qn 0.098), because the pair row was not mirrored within each latch, ip's gate track ran beside qp's, and the bias
+routes passed only some of the outputs. Each latch is now mirrored about its own centre and latch B is the mirror
+image of latch A. The gate tracks run between vss shields, two shields lie between the I and Q tracks, every gate
+riser and output crosses the whole track band, and shields run beside the outputs, between the latches and at
+their outer edges. The outputs carry 24.68, 24.70, 24.68 and 24.72 fF, clock_p and clock_n 13.38 and 13.37 fF,
+and the couplings match within 0.02 fF. Without mismatch the divider's error at its outputs fell from 1.12 to
+0.034 ps and the error at the samplers from 1.58 to 0.03 ps. Floating poly lies beyond each row's end contacts.
+The sizes sit in one table at the top of layout/div2_scl.tcl, and the trim floor is a count there.
+
+The phase buffer
+~~~~~~~~~~~~~~~~
+
+The sampler's edge is ck rising, made by MN1 pulling mid down and MP2 pulling ck up, and these two carried the
+buffer's share (1.14 and 1.10 ps rms alone). A first resize for matching (MN1 20/0.13, MP2 48/0.2, with MP1 8/0.2
+and MN2 4/0.13 weak) gave 0.49 ps rms on schematic but a falling ck edge 207 ps after the converter's, so ck ran at
+79 to 94 % duty across the corners, which leaves a lane sampler about 100 ps to precharge. The buffer is now MP1
+16/0.13, MN1 20/0.13, MP2 32/0.2 and MN2 16/0.13, with ck at 52.1 to 54.1 % for a 50 % input at tt, ss_hot,
+ff_cold and the five crossings (rise and fall delays 35.5 to 66.6 and 46.1 to 87.0 ps), 0.57 mW a buffer, 62 fF at
+its input. Its share rose to 0.92 ps rms on schematic. Splitting MN1 and MP2 into two instances each, so each half
+draws its own length spread, gave 0.66 ps in a schematic run and was not drawn.
+
+The converter
+~~~~~~~~~~~~~
+
+Two rounds of converter design did not beat the converter of release 0.3. The first kept the input pair and took its
+output differentially into a second NMOS pair and a PMOS mirror, then one inverter (the two-pair converter). Against
+the release 0.3 divider it gave 5.56 ps rms alone against 4.16, with a clock path bench systematic error of 0.011 ps
+or less and 46.6 to 51.6 % duty at every corner and crossing. Against the resized divider it gave 7.38 ps rms. The
+resized divider's outputs cross at about 0.27 V, well below the middle of their swing, because the tail pulls the
+falling side down at 15.7 V/ns while the load lifts the rising side at 8.3 V/ns, and an NMOS pair over a tail is near
+cut-off there. The second round tried a PMOS input pair on its own tail, a tail-less PMOS pair into an NMOS mirror,
+longer channels throughout and inverter pairs tied by cross-coupled inverters, and each was worse or failed. In every
+variant the edge took 170 to 240 ps from the input crossing to the converter's output, and the error behaved as each
+stage's drive mismatch (the length spread alone is 1.5 % at 0.13 um) times that stage's delay, near 6 ps rms.
+
+The converter kept is therefore the AC-coupled converter of release 0.3, with its tail moved off vbn onto a
+2/0.5 diode of its own fed by one 50 uA PMOS unit on vbp. On schematic over the 20 seeds it gives 4.20 ps rms alone
+with the resized divider, against 7.38 for the two-pair converter. Without mismatch the path gives 0.03 ps on the
+drawn divider at tt, with ck at 51.1 % duty.
+
+Attempts of the redesign
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+quad_error over the 20 seeds at tt on the extracted divider and phase buffers (``signoff sim
+signoff/konquad.toml quad --corner tt --samples 20``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Divider resized and redrawn symmetric, phase buffer resized for its rising edge, release 0.3 converter.
+     - 0.71 to 7.02 ps, 14 of 20 seeds over 3 ps, converter share 0.69 to 6.63 ps. The phase buffer ran ck at 79 % duty.
+   * - 2
+     - The two-pair converter (first round), on the release 0.3 divider and drawing.
+     - 1.32 to 13.11 ps, 17 of 20 over 3 ps. On the resized divider, schematic, 12.72 ps worst (shares script).
+   * - 3
+     - Release 0.3 converter on a diode of its own, phase buffer rebalanced to 51 % duty, trim floor of 36 units.
+     - 1.44 to 8.89 ps, 16 of 20 over 3 ps, divider share 0.40 to 2.32 ps, converter share 1.64 to 7.04 ps.
+
+quad_error is still missed and stays in signoff/pending. The budget needs the converter near 0.8 ps rms, and every
+converter tried sits at 4 to 7 ps because its conversion takes 170 to 240 ps. A conversion of about 35 ps from the
+divider's crossing, which at 2 GHz takes a converter drawn from a faster input stage than any tried here, is the
+next design step. A per-phase trim would also meet it, but the row is judged untrimmed.
+
+Power by block at tt
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Release 0.3
+     - Now
+   * - div2_scl (div bench, trim 1)
+     - 1.1 mW
+     - 2.7 mW
+   * - four cml2cmos and four phase_buf (quad bench)
+     - 4.6 mW
+     - 6.5 mW, of it 0.57 mW a buffer
+
 CPU time of CI
 --------------
 

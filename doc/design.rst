@@ -77,7 +77,7 @@ The coil and the tank wiring are the only parts of the loop outside the drawn ce
      - L, R, 2 C
    * - div2_scl
      - Two SCL latches with PMOS loads and NMOS clocked tails. The tank drives the tails through cmim with an rppd bias, so the clock common mode is the same with the oscillator running or stopped. trim0..trim4 set the free-running frequency.
-     - Clocked tail 3/0.13, twice the tail bias diode. Evaluate pair 2/0.13 for gm at 2 GHz, regenerative pair 1.2/0.13, weak enough that the extracted trim range reaches 2.0 GHz at ss_hot with 25 % to spare. Loads 3/0.2 against a 1.5/0.2 load diode, long for matching and short of the start condition's edge. Coupling cmim of 19 fF and 20 kΩ gate bias. Trim current from 0.5/6.5 units on a local 2/0.5 diode fed with 50 µA from vbp, a floor of 80 units and switched segments of 7, 14, 28, 56 and 112, so that the range brackets 2.0 GHz at every corner with the output routes in place.
+     - Clocked tail 24/0.16, 24 times the tail bias diode, sized and lengthened against its share of the quadrature error. Evaluate pair 10/0.13, regenerative pair 6.6/0.13. Loads 18/0.25 at twelve times a 1.5/0.25 load diode, the longest that keeps the trim's top above 2.0 GHz at ss_hot. Coupling cmim of 152 fF (10 x 10 um), 0.57 of the tank swing at the tail gates, with 2.2 kΩ gate bias. Trim current from 0.5/6.5 units on a local 2/0.5 diode fed with 50 µA from vbp, a floor of 26 units and switched segments of 8, 16, 32, 64 and 128, so that code 0 lies between 1.15 GHz at ss_hot and 2.0 GHz at ff_cold.
      - 32 MOS, 2 rppd, 2 cmim
    * - cml2cmos
      - Differential pair and AC-coupled inverters. Four copies (ip/in, qp/qn, in/ip, qn/qp). Each also drives a clock inverter (tclk) with a TSPC clock load. The tail mirrors a 2/0.5 diode of the cell's own, fed by one 50 µA bias PMOS unit on vbp, so the tails' gate area stays off vbn.
@@ -85,7 +85,7 @@ The coil and the tank wiring are the only parts of the loop outside the drawn ce
      - 15 MOS, 2 rppd, 1 cmim
    * - phase_buf
      - Tapered inverter chain to one lane sampler and its wire. Four copies.
-     - Inverters 4.5 and 3, then 10 and 6 with 2 fingers for equal edges at the sampler and for matching.
+     - MN1 20/0.13 and MP2 32/0.2 make the sampler's rising edge and are sized for its matching, MP2 long because the PMOS length spread moves its threshold at 0.13 µm. MP1 16/0.13 and MN2 16/0.13 make the falling edge about as fast, for 52 to 54 % duty at every corner and crossing.
      - 4 MOS
    * - tspc_dff
      - Positive-edge TSPC flop with a static output inverter.

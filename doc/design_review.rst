@@ -222,7 +222,7 @@ The landed loop was read as netlists and waveforms, and its lock was rerun from 
 Review of release 0.3
 ---------------------
 
-The landed release was read as netlists and waveforms, and ``.ci/run`` was rerun on a clean clone. The model's relock sweep and the loop were rerun with cases that the benches do not use, ``make crossings`` was rerun on the release's cells, and the jitter bench's oscillator estimate was recomputed from its saved runs. R6 to R9 and R11 concern the clock path's matching, which is redesigned in the next piece of work, and they stay open until then.
+The landed release was read as netlists and waveforms, and ``.ci/run`` was rerun on a clean clone. The model's relock sweep and the loop were rerun with cases that the benches do not use, ``make crossings`` was rerun on the release's cells, and the jitter bench's oscillator estimate was recomputed from its saved runs. R6 to R9 and R11 concern the clock path's matching. The clock path was redesigned after the review (design notes, the clock path for matching), and R6 stays open.
 
 .. list-table::
    :header-rows: 1
@@ -241,22 +241,22 @@ The landed release was read as netlists and waveforms, and ``.ci/run`` was rerun
    * - R6
      - quad_error is 11.84 ps, the worst of the 20 fixed seeds on the extracted divider and phase buffers at tt, with a converter share of up to 9.84 ps and a divider share of up to 6.04 ps, while the IP takes 9.8 mW of its 90 mW. Uniform scaling by k divides each seed's error by the square root of k, so 2.5 ps would need k of about 22 and about 100 mW.
      - serious
-     - The converter is redesigned to stay differential until full swing, and each stage then takes the gate area that its measured share needs, within 55 mW of analog power. Open until the clock path is redesigned, and listed in signoff/pending.
+     - The divider was resized from its measured shares and redrawn symmetric, which took the systematic error from 1.58 to 0.03 ps and the divider's share from 3.81 to 1.32 ps rms. Two rounds of converter design, one staying differential up to a mirror and ten further variants, were each worse than the release 0.3 converter, because every one takes 170 to 240 ps to convert and its stages turn drive mismatch into delay over that time. quad_error is 1.44 to 8.89 ps before CI (signoff sim) and stays in signoff/pending with the analysis. Open.
      - quad bench (quad_error), and a 20-seed run at ss_hot outside CI.
    * - R7
      - The clock path has systematic errors at the crossings: 3.79 ps before any mismatch at ss_cold_low and a ck0 duty of 35.0 % at ss_hot_bcs (45.3 % at ff_hot_low) with the release 0.3 cells. The recorded crossings predate the drawn divider.
      - serious
-     - The converter must hold its threshold and duty at every corner and crossing, with at most 0.5 ps of systematic error, and the crossings are rerun with the extracted divider. Open until the clock path is redesigned.
+     - The crossings now run the quad bench on the drawn divider and phase buffers without mismatch, and record its error and each phase's duty (doc/crossings.rst). The phase buffer, whose first resize ran ck at 79 to 94 % duty, was rebalanced to 52 to 54 % for a 50 % input at every corner and crossing.
      - ``make crossings``, recorded in doc/crossings.rst.
    * - R8
      - Scaling the divider's clocked tails and coupling capacitors by k adds about 9(k - 1) fF a side to the tank, and at the ff_cold_wcs crossing the top of the range has only about 65 fF a side of margin, so k of 22 would miss 4.10 GHz.
      - serious
-     - The divider's clock-input capacitance is budgeted and the fixed tank capacitor comes down by as much. Open until the clock path is redesigned.
+     - The divider's clock input is 66.0 fF a side at 4 GHz against a budget of 80 fF, and dco_coarse's fixed capacitor came down from 846 to 817 fF, which takes out the added 57.6 fF a side across the tank. osc, bands and fine are met at every corner, and the osc bench at ss_hot_bcs and ff_cold_wcs gives 3.869 to 4.462 and 3.574 to 4.148 GHz (schematic).
      - osc, bands and fine benches, and the crossings with opposite passives.
    * - R9
      - The converter tails hang on vbn, and scaled by 10 to 20 they would add 4 to 8 pF to it, the load that slowed vbn in release 0.2.
      - serious
-     - The converter tails take their gates from a diode of their own. Open until the clock path is redesigned. The oscillator's tail has had its own diode since this review (R10), and the converters' start still moves vbn by about 1 mV.
+     - The converter's tail takes its gate from a 2/0.5 diode of the cell's own, fed by one 50 µA PMOS unit on vbp, so no converter gate hangs on vbn.
      - osc bench start-up, tencycle bench.
    * - R10
      - CI was over its budget: about 260 CPU-minutes on the machine of the release 0.3 run, the loop bench 64.9 of them at 10 minutes fixed and 0.75 a cycle, and the same code cost 1.7 times as much CPU there as on the review's machine. tencycle waited 36 ns for a start-up drift whose cause was never found.
@@ -266,7 +266,7 @@ The landed release was read as netlists and waveforms, and ``.ci/run`` was rerun
    * - R11
      - A divider whose currents grow faster than its fixed route loads runs faster at every trim, so at k of 6.1 trim 0 would run at about 2.2 GHz at tt and 2.47 GHz at ff_cold and the trim search would set cal_fail.
      - minor
-     - The trim range is centred on 2.0 GHz again at every corner, with code 0 above 1.15 GHz at ss_hot. Open until the clock path is redesigned.
+     - The trim floor is 26 units, so code 0 runs at 1.391, 1.535 and 1.714 GHz at ss_hot, tt and ff_cold and the search finds 2.0 GHz at codes 3, 1 and 1 (drawn divider). The range from ss_hot to ff_cold at one code is wider than the margins at its ends allow, so 2.0 GHz lies near the bottom of the range at every corner rather than at its middle.
      - div bench at every corner.
    * - R12
      - model/fit.py imported the benches and ran block simulations itself, so the model depended on the benches it should only be fitted from.
