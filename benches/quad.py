@@ -16,16 +16,18 @@ from konquad import measure, spice, waves  # noqa: E402
 INPUT = 4.0e9
 PERIOD = 2 / INPUT
 PHASES = (0, 90, 180, 270)
-SETTLE = 5e-9
+# The divider's start kicks the trim mirror's gate node (vbl, some 8 pF behind its diode), and the divider's
+# delay follows it for several ns at trim 0, so the edges are taken from 12 ns.
+SETTLE = 12e-9
 MEASURED_CYCLES = 6
 BITS = 8
 VECTORS = [f"v(ck{phase})" for phase in PHASES] + [f"v(cmos{phase})" for phase in PHASES] + \
     [f"v({name})" for name in ("ip", "in", "qp", "qn")] + ["v(count7)", "i(vdivider)", "i(vpath)"]
 
-# The trim that the calibration's search picks at tt without mismatch (div bench). A search in each sample
-# would take a third of the bench's time, and in its static regime the divider holds 2 to 7.5 GHz at this
-# code, so the code sets its current and delay but not whether it holds.
-TRIM = 4
+# The trim that the calibration's search picks at tt without mismatch (div bench, drawn divider). A search in
+# each sample would take a third of the bench's time, and in its static regime the divider holds 2 to 5.9 GHz
+# at this code, so the code sets its current and delay but not whether it holds.
+TRIM = 1
 LANES = ROOT / "benches/lane_sampler.spice"
 
 
@@ -51,7 +53,7 @@ def deck(cells=None, corner=spice.CORNERS["tt"], code=TRIM, peak=div.DRIVE_PEAK,
 
     # converters and their clock loads, wired as in konquad_analog
     for phase, (_, plus, minus) in zip(PHASES, div.CONVERTERS):
-        lines.append(f"xck{phase} vddp 0 vbn {plus} {minus} cmos{phase} tclk{phase} cml2cmos")
+        lines.append(f"xck{phase} vddp 0 vbp {plus} {minus} cmos{phase} tclk{phase} cml2cmos")
         lines.append(f"xbuf{phase} vddp 0 cmos{phase} ck{phase} phase_buf")
         lines.append(f"xlane{phase} vddl 0 ck{phase} lane_sampler")
         if phase:
@@ -93,16 +95,30 @@ def quadrature_error(rises, period):
     return spacings, error
 
 
+def duties(rises, falls):
+    """Each phase's duty cycle as a fraction, and the one farthest from a half."""
+    found = {}
+    for phase in PHASES:
+        if phase not in rises or phase not in falls:
+            raise ValueError(f"no edges for phase {phase}")
+        found[phase] = measure.duty_cycle(np.asarray(rises[phase], dtype=float), np.asarray(falls[phase], dtype=float))
+    worst = max(found.values(), key=lambda duty: abs(duty - 0.5))
+    return found, worst
+
+
 def run(cells=None, corner=spice.CORNERS["tt"], code=TRIM, folder=None, lanes=LANES):
     folder = Path(folder or div.RUNS.parent / "quad" / corner.name)
     spice.run(deck(cells, corner, code, lanes=lanes), folder)
     time, node = waves.read(folder / "waves.txt", VECTORS)
     stop = time[-1]
-    rises = {}
+    rises, falls = {}, {}
     for phase in PHASES:
         edges = measure.crossings(time, node[f"v(ck{phase})"], corner.vdd / 2, "rise")
         rises[phase] = edges[edges >= SETTLE]
+        edges = measure.crossings(time, node[f"v(ck{phase})"], corner.vdd / 2, "fall")
+        falls[phase] = edges[edges >= SETTLE]
     spacings, error = quadrature_error(rises, PERIOD)
+    duty, worst_duty = duties(rises, falls)
 
     # the same spacings at the divider's and the converters' outputs, to tell the stages apart
     outputs, converted = {}, {}
@@ -121,7 +137,7 @@ def run(cells=None, corner=spice.CORNERS["tt"], code=TRIM, folder=None, lanes=LA
     # from the all-zero state count7 rises after eight clocks
     if measure.crossings(time, node["v(count7)"], corner.vdd / 2, "rise").size < 1:
         raise spice.SimulationError("tspc_div16 does not count")
-    return {"spacings": spacings, "quad_error": error, "divider_quad_error": divider_error,
+    return {"spacings": spacings, "quad_error": error, "duty": duty, "worst_duty": worst_duty, "divider_quad_error": divider_error,
             "converter_quad_error": converter_error,
             "divider_power": measure.average_power(time, node["i(vdivider)"], corner.vdd, SETTLE, stop),
             "path_power": measure.average_power(time, node["i(vpath)"], corner.vdd, SETTLE, stop)}
@@ -132,10 +148,14 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", div.RUNS.parent / "quad")) / "runs"
     found = run(default_cells(), corner, TRIM, folder / "quad")
 
-    print(f"# corner {corner.name}, seed {os.environ.get('SIGNOFF_SEED', 'none')}, schematic, trim {TRIM}")
+    view = "cells as signoff gives them" if os.environ.get("SIGNOFF_NETLIST") else \
+        "divider and phase buffers extracted (make layout), the other cells schematic"
+    print(f"# corner {corner.name}, seed {os.environ.get('SIGNOFF_SEED', 'none')}, {view}, trim {TRIM}")
     for (phase, following), spacing in found["spacings"].items():
         print(f"spacing_{phase}_{following}_ps = {1e12 * spacing:.4f}")
     print(f"quad_error_ps = {1e12 * found['quad_error']:.4f}")
+    for phase, duty in found["duty"].items():
+        print(f"duty_ck{phase}_pct = {100 * duty:.2f}")
     print(f"divider_quad_error_ps = {1e12 * found['divider_quad_error']:.4f}")
     print(f"converter_quad_error_ps = {1e12 * found['converter_quad_error']:.4f}")
     print(f"divider_power_mw = {1e3 * found['divider_power']:.4g}")

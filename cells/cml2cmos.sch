@@ -4,12 +4,24 @@ K {}
 V {}
 S {}
 E {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MB l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=lb1 lab=vdd}
+C {lab_pin.sym} -20 -400 0 0 {name=lb2 lab=vbp}
+C {lab_pin.sym} 20 -370 0 1 {name=lb3 lab=bias}
+C {lab_pin.sym} 20 -400 0 1 {name=lb4 lab=vdd}
+T {bias pmos unit on vbp, 50 ua} 40 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -400 0 0 {name=MD l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -430 0 1 {name=lb5 lab=bias}
+C {lab_pin.sym} 240 -400 0 0 {name=lb6 lab=bias}
+C {lab_pin.sym} 280 -370 0 1 {name=lb7 lab=vss}
+C {lab_pin.sym} 280 -400 0 1 {name=lb8 lab=vss}
+T {own tail diode, one tail unit, keeps the tail gates off vbn} 300 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MT l=0.5u w=2u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {600 ua tail, 12 units of vbn, for the halved load} 40 40 0 0 0.2 0.2 {}
+T {600 ua tail, 12 units of the own diode, for the halved load} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=drain_p}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=inp}
@@ -96,7 +108,7 @@ C {lab_pin.sym} 800 600 0 1 {name=l58 lab=vss}
 T {clock inverter, tspc clock load} 820 640 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -180 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -160 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 -140 0 0 {name=p3 lab=vbn}
+C {ipin.sym} -300 -140 0 0 {name=p3 lab=vbp}
 C {ipin.sym} -300 -120 0 0 {name=p4 lab=inp}
 C {ipin.sym} -300 -100 0 0 {name=p5 lab=inn}
 C {opin.sym} -300 -80 0 0 {name=p6 lab=out}
