@@ -4,6 +4,30 @@ K {}
 V {}
 S {}
 E {}
+C {sg13g2_pr/cap_cmim.sym} 0 -800 0 0 {name=CI1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -830 0 1 {name=lc1 lab=inp}
+C {lab_pin.sym} 0 -770 0 1 {name=lc2 lab=gate_p}
+T {75 ff, sets the pair's common mode apart from the divider's 0.6 v, where the tail starves at ss and -40 c} 40 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 -800 0 0 {name=CI2 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 -830 0 1 {name=lc3 lab=inn}
+C {lab_pin.sym} 260 -770 0 1 {name=lc4 lab=gate_n}
+T {75 ff, as ci1} 300 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 -800 0 0 {name=RG1 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 -830 0 1 {name=lc5 lab=input_bias}
+C {lab_pin.sym} 520 -770 0 1 {name=lc6 lab=gate_p}
+T {20 kohm gate bias, corner 0.1 ghz} 560 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 -800 0 0 {name=RG2 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 -830 0 1 {name=lc7 lab=input_bias}
+C {lab_pin.sym} 780 -770 0 1 {name=lc8 lab=gate_n}
+T {20 kohm gate bias, as rg1} 820 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=RB1 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -630 0 1 {name=lc9 lab=vdd}
+C {lab_pin.sym} 0 -570 0 1 {name=lc10 lab=input_bias}
+T {upper leg of the input bias, 0.7 of vdd} 40 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 -600 0 0 {name=RB2 w=0.5u l=70u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 -630 0 1 {name=lc11 lab=input_bias}
+C {lab_pin.sym} 260 -570 0 1 {name=lc12 lab=vss}
+T {lower leg, about 20 ua} 300 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MB l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=lb1 lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=lb2 lab=vbp}
@@ -24,13 +48,13 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {600 ua tail, 12 units of the own diode, for the halved load} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=drain_p}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=inp}
+C {lab_pin.sym} 240 0 0 0 {name=l6 lab=gate_p}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
 T {pair, steers the whole tail} 300 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=drain_n}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=inn}
+C {lab_pin.sym} 500 0 0 0 {name=l10 lab=gate_n}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
 T {pair, steers the whole tail} 560 40 0 0 0.2 0.2 {}
