@@ -974,8 +974,16 @@ stage's drive mismatch (the length spread alone is 1.5 % at 0.13 um) times that 
 
 The converter kept is therefore the AC-coupled converter of release 0.3, with its tail moved off vbn onto a
 2/0.5 diode of its own fed by one 50 uA PMOS unit on vbp. On schematic over the 20 seeds it gives 4.20 ps rms alone
-with the resized divider, against 7.38 for the two-pair converter. Without mismatch the path gives 0.03 ps on the
-drawn divider at tt, with ck at 51.1 % duty.
+with the resized divider, against 7.38 for the two-pair converter.
+
+Run at the crossings on the drawn divider, that converter stopped at ss_cold_low: cmos0 swung only from 0 to
+0.68 V and ck stayed low. The divider's outputs cross near 0.3 V, where the input pair's source falls to about
+0 V and the tail leaves saturation, and at ss and -40 °C the pair no longer switched. The same starved tail gave a
+20-seed ss_hot run of 3.94 to 25.77 ps, all 20 over 3 ps. The inputs now reach the pair through 75 fF cmim onto a
+bias of 0.7 of vdd (rppd divider, 20 kOhm to each gate, 100 MHz corner), so the pair decides at the differential
+crossing with its tail in saturation. Without mismatch the path on the drawn divider then gives 0.019 to 0.110 ps of
+quadrature error and 48.8 to 54.7 % duty at ck over tt, ss_hot, ff_cold and the five crossings, the largest at
+ss_cold_low (quad bench, scratch runs of ``quad.run`` at each corner).
 
 Attempts of the redesign
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -998,7 +1006,13 @@ signoff/konquad.toml quad --corner tt --samples 20``).
      - 1.32 to 13.11 ps, 17 of 20 over 3 ps. On the resized divider, schematic, 12.72 ps worst (shares script).
    * - 3
      - Release 0.3 converter on a diode of its own, phase buffer rebalanced to 51 % duty, trim floor of 36 units.
-     - 1.44 to 8.89 ps, 16 of 20 over 3 ps, divider share 0.40 to 2.32 ps, converter share 1.64 to 7.04 ps.
+     - 1.44 to 8.89 ps, 16 of 20 over 3 ps, divider share 0.40 to 2.32 ps, converter share 1.64 to 7.04 ps. At
+       ss_hot 3.94 to 25.77 ps, and the converter stopped at ss_cold_low.
+   * - 3b
+     - As 3, with the converter's inputs AC-coupled onto 0.7 of vdd and a trim floor of 26 units (bench trim 1).
+     - 1.51 to 7.92 ps at tt, 15 of 20 over 3 ps, divider share 0.60 to 3.09 ps, converter share 1.26 to 6.80 ps,
+       ck0 duty 49.8 to 51.6 %. At ss_hot (``make quad-ss-hot``) 1.15 to 10.08 ps, 15 of 20 over 3 ps, divider share
+       0.86 to 4.28 ps, converter share 1.51 to 8.37 ps, ck0 duty 50.5 to 53.1 %.
 
 quad_error is still missed and stays in signoff/pending. The budget needs the converter near 0.8 ps rms, and every
 converter tried sits at 4 to 7 ps because its conversion takes 170 to 240 ps. A conversion of about 35 ps from the

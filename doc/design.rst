@@ -80,9 +80,9 @@ The coil and the tank wiring are the only parts of the loop outside the drawn ce
      - Clocked tail 24/0.16, 24 times the tail bias diode, sized and lengthened against its share of the quadrature error. Evaluate pair 10/0.13, regenerative pair 6.6/0.13. Loads 18/0.25 at twelve times a 1.5/0.25 load diode, the longest that keeps the trim's top above 2.0 GHz at ss_hot. Coupling cmim of 152 fF (10 x 10 um), 0.57 of the tank swing at the tail gates, with 2.2 kΩ gate bias. Trim current from 0.5/6.5 units on a local 2/0.5 diode fed with 50 µA from vbp, a floor of 26 units and switched segments of 8, 16, 32, 64 and 128, so that code 0 lies between 1.15 GHz at ss_hot and 2.0 GHz at ff_cold.
      - 32 MOS, 2 rppd, 2 cmim
    * - cml2cmos
-     - Differential pair and AC-coupled inverters. Four copies (ip/in, qp/qn, in/ip, qn/qp). Each also drives a clock inverter (tclk) with a TSPC clock load. The tail mirrors a 2/0.5 diode of the cell's own, fed by one 50 µA bias PMOS unit on vbp, so the tails' gate area stays off vbn.
-     - Tail of 12 units (600 µA). 1.1 kΩ rppd loads keep a 0.66 V swing with twice the edge rate. A 75 fF cmim couples into an inverter of 4.5 and 3 at 0.18 µm, self-biased at its trip point through a 0.15/0.5 feedback gate pair. Second inverter 8 and 4, output inverter 9 and 6 with 2 fingers, all wide for threshold matching. Clock inverter 4.5 and 3 with 2 fingers.
-     - 15 MOS, 2 rppd, 1 cmim
+     - Differential pair and AC-coupled inverters. The inputs reach the pair through cmim onto a bias of 0.7 of vdd, because the divider's outputs cross near 0.3 V, where the pair's tail would leave saturation. Four copies (ip/in, qp/qn, in/ip, qn/qp). Each also drives a clock inverter (tclk) with a TSPC clock load. The tail mirrors a 2/0.5 diode of the cell's own, fed by one 50 µA bias PMOS unit on vbp, so the tails' gate area stays off vbn.
+     - Input cmim of 75 fF with 20 kΩ gate bias (100 MHz corner) from an rppd divider drawing about 20 µA. Tail of 12 units (600 µA). 1.1 kΩ rppd loads keep a 0.66 V swing with twice the edge rate. A 75 fF cmim couples into an inverter of 4.5 and 3 at 0.18 µm, self-biased at its trip point through a 0.15/0.5 feedback gate pair. Second inverter 8 and 4, output inverter 9 and 6 with 2 fingers, all wide for threshold matching. Clock inverter 4.5 and 3 with 2 fingers.
+     - 15 MOS, 6 rppd, 3 cmim
    * - phase_buf
      - Tapered inverter chain to one lane sampler and its wire. Four copies.
      - MN1 20/0.13 and MP2 32/0.2 make the sampler's rising edge and are sized for its matching, MP2 long because the PMOS length spread moves its threshold at 0.13 µm. MP1 16/0.13 and MN2 16/0.13 make the falling edge about as fast, for 52 to 54 % duty at every corner and crossing.
