@@ -6,12 +6,12 @@ transistors with cold, high supply and best-case passives (ff_cold).
 The crossings are the combinations of the specification's ranges that these two corners leave out: slow
 transistors in the cold, fast transistors in the heat at low supply, and passives that move against the
 transistors.
-Each block's shortest bench was run once at every crossing on the schematic, outside CI, by ``make crossings``
-(``python3 scripts/crossings.py``), with two ngspice runs at a time.
-The figures below are from the second such run, made with the cells of release 0.2 as they stand, which took about
-14 minutes of wall time on a machine shared with other runs (its CPU time was not recorded). The first run, made
-before the divider and the clock path were resized, took 16 CPU-minutes and 9 minutes of wall time.
-It writes its figures to ``/tmp/konquad-run/crossings/crossings.csv``.
+Each block's shortest bench was run once at every crossing, outside CI, by ``make crossings``
+(``python3 scripts/crossings.py``), with two ngspice runs at a time. The divider and the phase buffers are their
+extracted layouts, the other cells their schematics.
+The figures below are from the run made with the clock path redesigned for matching (the divider and phase
+buffers resized and redrawn, the converter's inputs AC-coupled), which took 20.4 CPU-minutes and about 17 minutes of
+wall time beside a CI run. It writes its figures to ``/tmp/konquad-run/crossings/crossings.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -73,9 +73,13 @@ block bench gives it.
      - ``tspc.run_sequence``, 40 clocks at 2 GHz from a legal state
      - no sequence error
    * - Clock path
-     - ``clockpath.run``, four converters, phase buffers and lane samplers from a quadrature source at 0.9 V
-       common mode and 0.45 V swing, no mismatch
-     - quadrature error well inside 3 ps, which must also hold the mismatch share
+     - ``clockpath.run``, four converters, phase buffers and lane samplers from an ideal quadrature source at
+       0.9 V common mode and 0.45 V swing (the levels of the release 0.3 divider), no mismatch
+     - quadrature error well inside 3 ps
+   * - Quadrature
+     - ``quad.run``, the drawn divider driven at 4.0 GHz through the tank's impedance, the converters, TSPC
+       loads, phase buffers and lane samplers, no mismatch, bench trim 1
+     - quadrature error at most 0.5 ps, duty 45 to 55 % at every ck
 
 Results
 -------
@@ -91,31 +95,29 @@ Oscillator
      - Band 15, fine 511 (GHz)
      - Step from 510 to 511 (kHz)
    * - ss_cold_low
-     - 3.604
-     - 4.194
-     - 134
+     - 3.627
+     - 4.228
+     - 120
    * - ss_cold_high
-     - 3.613
-     - 4.194
-     - 130
+     - 3.626
+     - 4.218
+     - 124
    * - ff_hot_low
-     - 3.776
-     - 4.358
-     - 246
+     - 3.778
+     - 4.360
+     - 230
    * - ss_hot_bcs
-     - 3.866
-     - 4.458
-     - 177
+     - 3.871
+     - 4.464
+     - 176
    * - ff_cold_wcs
-     - 3.573
-     - 4.146
-     - 161
+     - 3.576
+     - 4.153
+     - 164
 
-The first run of the crossings, with the fixed tank capacitor at 0.81 pF, gave 3.900 GHz at band 0 in
-ss_hot_bcs, which meets the 3.90 GHz limit by 0.1 MHz.
-The fixed capacitor was raised to 0.85 pF, which lowers the range by 34 to 57 MHz and leaves 34 MHz of margin
-at ss_hot_bcs and 46 MHz at ff_cold_wcs.
-The table holds the run after that change.
+The fixed tank capacitor is 817 fF, 29 fF less than before, because the resized divider loads the tank with
+57.6 fF a side more. The least margin is 29 MHz below 3.90 GHz at ss_hot_bcs and 53 MHz above 4.10 GHz at
+ff_cold_wcs.
 
 Divider
 ~~~~~~~
@@ -129,86 +131,118 @@ Divider
      - Slowest code searched (GHz)
      - Lock at 4.0 GHz
    * - ss_cold_low
-     - 9
-     - 1.975
-     - 1.487
+     - 3
+     - 2.105
+     - 1.569
      - held
    * - ss_cold_high
-     - 10
-     - 2.015
-     - 1.371
+     - 2
+     - 1.874
+     - 1.601
      - held
    * - ff_hot_low
-     - 6
-     - 1.980
-     - 1.666
+     - 0
+     - 1.876
+     - 1.876
      - held
    * - ss_hot_bcs
-     - 21
-     - 1.995
-     - 1.390
+     - 2
+     - 1.950
+     - 1.772
      - held
    * - ff_cold_wcs
-     - 8
-     - 1.998
-     - 1.373
+     - 2
+     - 2.075
+     - 1.776
      - held
 
-Detector, TSPC chain and clock path
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ff_hot_low code 0 runs at 1.876 GHz and the search keeps it. The divider holds 4.0 GHz at that code.
+
+Detector and TSPC chain
+~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Detector aperture (ps)
+     - Aperture bracket (ps)
      - TSPC sequence errors
      - fb_clk duty (%)
-     - Quadrature error (ps)
-     - ck0 duty (%)
    * - ss_cold_low
-     - 36.0
+     - 44.1
+     - 0.31
      - 0
      - 50.6
-     - 3.88
-     - 48.5
    * - ss_cold_high
-     - 27.2
+     - 32.9
+     - 0.07
      - 0
      - 50.5
-     - 0.09
-     - 51.3
    * - ff_hot_low
-     - 26.2
+     - 31.1
+     - 0.26
      - 0
      - 50.4
-     - 0.01
-     - 45.5
    * - ss_hot_bcs
-     - 36.1
+     - 42.7
+     - 0.32
      - 0
      - 50.6
-     - 1.81
-     - 34.7
    * - ff_cold_wcs
-     - 18.7
+     - 22.6
+     - 0.17
      - 0
      - 50.3
-     - 0.01
+
+fb_clk ran at 125.0 MHz at every crossing.
+
+Clock path and quadrature
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Quadrature error, quad bench (ps)
+     - Divider's share (ps)
+     - ck duty, quad bench (%)
+     - Quadrature error, clock path bench (ps)
+     - ck0 duty, clock path bench (%)
+   * - ss_cold_low
+     - 0.110
+     - 0.037
+     - 54.6 to 54.7
+     - ck does not toggle
+     - -
+   * - ss_cold_high
+     - 0.034
+     - 0.048
+     - 54.0 to 54.1
+     - 0.210
      - 51.4
+   * - ff_hot_low
+     - 0.029
+     - 0.018
+     - 48.8 to 48.8
+     - 0.077
+     - 41.5
+   * - ss_hot_bcs
+     - 0.047
+     - 0.038
+     - 50.9 to 50.9
+     - ck does not toggle
+     - -
+   * - ff_cold_wcs
+     - 0.037
+     - 0.048
+     - 50.1 to 50.1
+     - 0.007
+     - 51.5
 
-Every aperture search converged to a bracket under 0.3 ps, and fb_clk ran at 125.0 MHz at every crossing.
-
-Misses
-------
-
-The following case misses and is open:
-
-* Clock path at ss_cold_low. The quadrature error is 3.88 ps against the 3 ps limit, with ck0 at 48.5 % duty,
-  before any mismatch. At ss_hot_bcs the error is 1.81 ps and ck0's duty 34.7 %, which leaves less than the 1.5 ps
-  that the mismatch share needs.
-
-In the first run, with the earlier cells and the earlier five-step trim search, the clock path gave 8.47 ps at
-ss_cold_low, and at ff_hot_low every trial of the trim search ran above 2.0 GHz, so the calibration would have set
-cal_fail. The resized divider is trimmable at every crossing (trim 6 at 1.98 GHz at ff_hot_low), and its slowest
-searched code stays above 1.37 GHz, clear of the 1.15 GHz below which the count can alias.
+The quad bench meets 0.5 ps and 45 to 55 % at every crossing. The clock path bench's ideal source still has the
+levels of the release 0.3 divider, 0.45 V of swing that reaches the converters as about 0.36 V a side. The
+converter's inputs are now AC-coupled onto a bias of 0.7 of vdd, and with that small a swing ck does not toggle at
+ss_cold_low and ss_hot_bcs, and ck0 runs at 41.5 % at ff_hot_low. The drawn divider gives about 1 V a side at every
+corner (div bench), so the quad bench is the one that judges the clock path here. These two misses stay listed
+in signoff/pending under crossings.

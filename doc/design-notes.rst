@@ -983,7 +983,10 @@ Run at the crossings on the drawn divider, that converter stopped at ss_cold_low
 bias of 0.7 of vdd (rppd divider, 20 kOhm to each gate, 100 MHz corner), so the pair decides at the differential
 crossing with its tail in saturation. Without mismatch the path on the drawn divider then gives 0.019 to 0.110 ps of
 quadrature error and 48.8 to 54.7 % duty at ck over tt, ss_hot, ff_cold and the five crossings, the largest at
-ss_cold_low (quad bench, scratch runs of ``quad.run`` at each corner).
+ss_cold_low (quad bench, scratch runs of ``quad.run`` at each corner). ``make crossings`` gave the same figures at the crossings
+(doc/crossings.rst). Its clock path bench, whose ideal source still has the release 0.3 divider's 0.45 V swing,
+leaves ck stopped at ss_cold_low and ss_hot_bcs, because the AC-coupled pair needs more than the 0.36 V a side that
+the source gives there, and that miss is listed in signoff/pending.
 
 Attempts of the redesign
 ~~~~~~~~~~~~~~~~~~~~~~~~
