@@ -200,7 +200,8 @@ def held_noise(cells, corner, band, code, voltages, carrier, folder):
 PATH_STEP = 2e-12
 PATH_STOP = 7.0e-9
 REFERENCE_EDGE = 3e-9
-PATH_TRIM = 16
+# a code the divider follows at 4 GHz at every corner (settle bench, quad bench)
+PATH_TRIM = 1
 DRIVE_PEAK = 0.4
 DRIVE_OHMS = 125.0
 

@@ -30,8 +30,12 @@ FREQUENCY_ERROR_LSB = -4
 # The intermediate gear keeps its integral gain of 1/4 LSB, and the handoff its 16-cycle stretches (64 cycles
 # in all), as on a cold start.
 PLUSARGS = {"kp_mid": 16, "ki_mid": 8, "hand_log2": 4}
-CHAIN_CYCLES = 28
+# the divider's start kicks its trim mirror's gate, and its period still moves by 1e-3 after 3.5 ns at trim 1
+CHAIN_CYCLES = 56
 JOHNSON_ONES = 5
+# The chain's divider runs at a code it follows at 4 GHz at every corner: the trim search picks it at tt and
+# ff_cold, and ss_hot holds 4 GHz there (quad bench). Code 16 free-runs near 4 GHz at ff_cold.
+CHAIN_TRIM = 1
 
 
 def fit_oscillator(files, corner, folder):
@@ -78,7 +82,7 @@ def chain_deck(files, corner, trim):
     return "\n".join(lines) + "\n"
 
 
-def chain_delay(files, corner, folder, trim=16):
+def chain_delay(files, corner, folder, trim=CHAIN_TRIM):
     """Delays from the tank's rising crossing through the divider to ck0's converter clock, and from that clock
     to count7, in s. The divider must follow the drive at half its frequency."""
     spice.run(chain_deck(files, corner, trim), folder, "chain")

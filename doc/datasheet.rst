@@ -100,80 +100,80 @@ and device noise, never figures of a noiseless run.
      - Bench, source
    * - osc_low, lowest frequency (band 0, fine 0)
      - at most 3.90 GHz
-     - 3.703
-     - 3.601
-     - 3.796
+     - 3.706
+     - 3.606
+     - 3.798
      - osc, schematic
    * - osc_high, highest frequency (band 15, fine 511)
      - at least 4.10 GHz
-     - 4.281
-     - 4.192
-     - 4.351
+     - 4.288
+     - 4.201
+     - 4.355
      - osc, schematic
    * - osc_overlap, smallest overlap of adjacent bands
      - at least 30 %
-     - 48.0
+     - 47.9
      - 34.3
-     - 60.4
+     - 60.3
      - bands, schematic
    * - osc_fine_step, largest one-code step
      - at most 250 kHz
-     - 170.4
-     - 142.4
-     - 210.9
+     - 171.7
+     - 143.9
+     - 204.0
      - fine, schematic
    * - fine LSB at 4.0 GHz (plan: 120 to 160 kHz)
      -  
      - 137.4
-     - 123.9
-     - 152.4
+     - 123.8
+     - 153.0
      - fine, schematic
    * - div_lock_low, div_lock_high at the searched trim
      - 3.90 and 4.10 GHz
-     - 2.0 (search bound) to 7.38, trim 4
-     - 2.0 to 6.06, trim 5
-     - 2.0 to 7.94, trim 1
+     - 2.0 (search bound) to 6.06, trim 1
+     - 2.0 to 6.06, trim 3
+     - 2.0 to 6.63, trim 1
      - div, extracted
    * - divider free-running range, trim 0 to 31
      - brackets 2.0 GHz, above 1.15 GHz
-     - 1.607 to 3.399
-     - 1.463 to 2.548
-     - 1.805 to 4.530
+     - 1.526 to 4.073
+     - 1.400 to 3.106
+     - 1.695 to 5.467
      - div, extracted
    * - div_hold, inputs of 3.90, 4.00 and 4.10 GHz not held
      - 0
-     - 0, trim 4
-     - 0, trim 5
+     - 0, trim 1
+     - 0, trim 3
      - 0, trim 1
      - divhold, extracted divider and phase buffers
    * - quad_error, 20 mismatch seeds, untrimmed
      - at most 3 ps
-     - 1.60 to 11.84, missed
+     - 1.51 to 7.92, missed (15 of 20 over 3 ps)
      -  
      -  
      - quad, extracted divider and phase buffers
    * - ref_spur
      - at most -40 dBc
-     - -47.0
-     - -48.4
-     - -46.0
+     - -47.3
+     - -48.1
+     - -46.2
      - spur, schematic driven by the model's sequence
    * - jitter, 10 kHz to 40 MHz at ck0
      - at most 1.5 ps (1.2 stretch)
-     - 0.67
-     - 0.60
-     - 0.89
+     - 0.65
+     - 0.59
+     - 0.88
      - jitter, model estimate
    * - bandwidth, tracking jitter transfer
      - at most 12.5 MHz
-     - 5.1
+     - 5.2
      - 4.2
-     - 5.9
+     - 6.0
      - jitter, model
    * - lock_time, worst cold start
      - at most 20 µs
-     - 10.25
-     - 11.40
+     - 9.60
+     - 11.27
      - 10.11
      - model, model driving the RTL
    * - relock_time, worst relock from held codes
@@ -184,9 +184,9 @@ and device noise, never figures of a noiseless run.
      - model, model driving the RTL
    * - lock_hold_model, largest phase error after lock, noiseless
      - at most 10 ps
-     - 0.71
-     - 0.60
-     - 0.90
+     - 0.75
+     - 0.61
+     - 0.92
      - model, model driving the RTL
    * - lock_tt, largest phase error over the last 16 of 72 cycles
      - at most 10 ps
@@ -238,9 +238,9 @@ and device noise, never figures of a noiseless run.
      - tencycle, whole loop
    * - step_agreement, model against transistors
      - at most 20 %
-     - 1.48
-     - 3.21
-     - 1.25
+     - 3.26
+     - 4.85
+     - 3.64
      - tencycle, whole loop and model
    * - detector_memory, threshold after a late decision less after an early one (project row)
      - within ±1 ps
@@ -268,12 +268,12 @@ and device noise, never figures of a noiseless run.
      - the OpenROAD flow comes in release 1.0
 
 Power by block at tt, from block benches rather than the loop run: the oscillator core draws about 4 mW (osc block
-bench, release 0.1 cells, schematic) and its tail's own bias diode 0.12 mW more, the divider 1.13 mW (div bench,
-extracted) and the four converters with their phase buffers 4.49 to 4.71 mW over the 20 seeds (quad bench, extracted
-divider and phase buffers), in the CI run above. The loop run's 9.89 mW in the same CI run holds every block, the
-lane samplers excluded.
-Area of the drawn cells, from their layouts (``signoff run signoff/divider.toml`` in the release 0.3 CI run, figures
-CELL.area_um2):
+bench, release 0.1 cells, schematic) and its tail's own bias diode 0.12 mW more, the divider 2.77 mW at trim 1 (div
+bench, extracted) and the four converters with their phase buffers 7.41 to 7.59 mW over the 20 seeds (quad bench,
+extracted divider and phase buffers, 0.57 mW of it a buffer), in the CI run above. The loop run's LOOPPOWER mW in the
+same CI run holds every block, the lane samplers excluded.
+Area of the drawn cells, from their layouts (``signoff run signoff/divider.toml`` in the CI run above, figures
+CELL.area_um2). Most of the divider's area is its trim mirror of 0.5/6.5 µm units.
 
 .. list-table::
    :header-rows: 1
@@ -284,12 +284,12 @@ CELL.area_um2):
      - Area
    * - div2_scl
      - 1
-     - 58.4 x 85.5 µm
-     - 4993 µm²
+     - 79.1 x 77.6 µm
+     - 6137 µm²
    * - phase_buf
      - 4
-     - 5.8 x 12.0 µm
-     - 69.6 µm² each, 278 µm² in all
+     - 9.3 x 13.6 µm
+     - 126.2 µm² each, 505 µm² in all
 
 The other blocks are not drawn, and the area of the whole IP is not given yet.
 

@@ -1022,6 +1022,18 @@ converter tried sits at 4 to 7 ps because its conversion takes 170 to 240 ps. A 
 divider's crossing, which at 2 GHz takes a converter drawn from a faster input stage than any tried here, is the
 next design step. A per-phase trim would also meet it, but the row is judged untrimmed.
 
+Benches at a fixed trim
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of commit a648d97 failed the settle bench at ff_cold: its clock-chain run drives the transistor divider
+at 4 GHz at code 16, which was a mid code in release 0.3 and now free-runs near 4 GHz at ff_cold, so the divider
+no longer divided. The chain now runs at code 1, which the trim search picks at tt and ff_cold and which holds
+4 GHz at ss_hot (quad bench). At code 1 the divider's start, through its trim mirror's gate, still moved its period
+by about 1e-3 after 3.5 ns at tt, so the chain run is 56 input cycles long instead of 28 and its frequency check is
+unchanged. The jitter bench's clock-path run moved from code 16 to code 1 for the same reason; at ff_cold it gave
+rj of 0.89 ps at either code (``signoff sim signoff/konquad.toml jitter``). The oscillator, spur and
+proportional-sign decks keep code 16, where the divider is only the tank's load.
+
 Power by block at tt
 ~~~~~~~~~~~~~~~~~~~~
 

@@ -48,21 +48,21 @@ in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
-| osc_low, lowest frequency (band 0, fine 0) | at most 3.90 GHz | 3.703 | 3.601 | 3.796 | osc, schematic |
-| osc_high, highest frequency (band 15, fine 511) | at least 4.10 GHz | 4.281 | 4.192 | 4.351 | osc, schematic |
-| osc_overlap, smallest overlap of adjacent bands | at least 30 % | 48.0 | 34.3 | 60.4 | bands, schematic |
-| osc_fine_step, largest one-code step | at most 250 kHz | 170.4 | 142.4 | 210.9 | fine, schematic |
-| fine LSB at 4.0 GHz (plan: 120 to 160 kHz) | | 137.4 | 123.9 | 152.4 | fine, schematic |
-| div_lock_low, div_lock_high at the searched trim | 3.90 and 4.10 GHz | 2.0 (search bound) to 7.38, trim 4 | 2.0 to 6.06, trim 5 | 2.0 to 7.94, trim 1 | div, extracted |
-| divider free-running range, trim 0 to 31 | brackets 2.0 GHz, above 1.15 GHz | 1.607 to 3.399 | 1.463 to 2.548 | 1.805 to 4.530 | div, extracted |
-| div_hold, inputs of 3.90, 4.00 and 4.10 GHz not held | 0 | 0, trim 4 | 0, trim 5 | 0, trim 1 | divhold, extracted divider and phase buffers |
-| quad_error, 20 mismatch seeds, untrimmed | at most 3 ps | 1.60 to 11.84, missed | | | quad, extracted divider and phase buffers |
-| ref_spur | at most -40 dBc | -47.0 | -48.4 | -46.0 | spur, schematic driven by the model's sequence |
-| jitter, 10 kHz to 40 MHz at ck0 | at most 1.5 ps (1.2 stretch) | 0.67 | 0.60 | 0.89 | jitter, model estimate |
-| bandwidth, tracking jitter transfer | at most 12.5 MHz | 5.1 | 4.2 | 5.9 | jitter, model |
-| lock_time, worst cold start | at most 20 µs | 10.25 | 11.40 | 10.11 | model, model driving the RTL |
+| osc_low, lowest frequency (band 0, fine 0) | at most 3.90 GHz | 3.706 | 3.606 | 3.798 | osc, schematic |
+| osc_high, highest frequency (band 15, fine 511) | at least 4.10 GHz | 4.288 | 4.201 | 4.355 | osc, schematic |
+| osc_overlap, smallest overlap of adjacent bands | at least 30 % | 47.9 | 34.3 | 60.3 | bands, schematic |
+| osc_fine_step, largest one-code step | at most 250 kHz | 171.7 | 143.9 | 204.0 | fine, schematic |
+| fine LSB at 4.0 GHz (plan: 120 to 160 kHz) | | 137.4 | 123.8 | 153.0 | fine, schematic |
+| div_lock_low, div_lock_high at the searched trim | 3.90 and 4.10 GHz | 2.0 (search bound) to 6.06, trim 1 | 2.0 to 6.06, trim 3 | 2.0 to 6.63, trim 1 | div, extracted |
+| divider free-running range, trim 0 to 31 | brackets 2.0 GHz, above 1.15 GHz | 1.526 to 4.073 | 1.400 to 3.106 | 1.695 to 5.467 | div, extracted |
+| div_hold, inputs of 3.90, 4.00 and 4.10 GHz not held | 0 | 0, trim 1 | 0, trim 3 | 0, trim 1 | divhold, extracted divider and phase buffers |
+| quad_error, 20 mismatch seeds, untrimmed | at most 3 ps | 1.51 to 7.92, missed (15 of 20 over 3 ps) | | | quad, extracted divider and phase buffers |
+| ref_spur | at most -40 dBc | -47.3 | -48.1 | -46.2 | spur, schematic driven by the model's sequence |
+| jitter, 10 kHz to 40 MHz at ck0 | at most 1.5 ps (1.2 stretch) | 0.65 | 0.59 | 0.88 | jitter, model estimate |
+| bandwidth, tracking jitter transfer | at most 12.5 MHz | 5.2 | 4.2 | 6.0 | jitter, model |
+| lock_time, worst cold start | at most 20 µs | 9.60 | 11.27 | 10.11 | model, model driving the RTL |
 | relock_time, worst relock from held codes, 92 returns across the period | at most 4 µs | 3.40 | 3.50 | 3.32 | model, model driving the RTL |
-| lock_hold_model, largest phase error after lock, noiseless | at most 10 ps | 0.71 | 0.60 | 0.90 | model, model driving the RTL |
+| lock_hold_model, largest phase error after lock, noiseless | at most 10 ps | 0.75 | 0.61 | 0.92 | model, model driving the RTL |
 | lock_tt, largest phase error over the last 16 of 72 cycles | at most 10 ps | 0.16 | | | loop, whole loop |
 | lock_tt_settled, net drift over those cycles | at most 3 ps | 0.04 | | | loop, whole loop |
 | power, closed loop | at most 90 mW (60 stretch) | 9.89 mW | | | loop, whole loop |
@@ -71,7 +71,7 @@ in `signoff/pending` with their reasons.
 | lock_settle_settled, net drift | at most 3 ps | 0.56 | 0.18 | 0.24 | settle, as above |
 | lock_count, cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | tencycle, whole loop |
 | lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | tencycle, whole loop |
-| step_agreement, model against transistors | at most 20 % | 1.48 | 3.21 | 1.25 | tencycle, whole loop and model |
+| step_agreement, model against transistors | at most 20 % | 3.26 | 4.85 | 3.64 | tencycle, whole loop and model |
 | detector_memory, threshold after a late decision less after an early one (project row) | within ±1 ps | -0.09 | -0.22 | +0.49 | tencycle, detector's aperture searches |
 | logic_bench, failed checks | 0 | 0 of 226 | | | logic, RTL in Icarus around the typical model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
