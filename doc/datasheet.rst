@@ -8,7 +8,8 @@ Its logic starts the IP from reset: it biases the blocks, trims the divider, fin
 and relocks from held codes after a loss of reference.
 This is release 0.3 at three corners, with the divider and the phase buffers drawn and simulated from their
 extracted layouts, and the other blocks from their schematics, and with the detector, relock and oscillator bias
-fixes of the release's review.
+fixes of the release's review, and with the clock path (divider, converters and phase buffers) redesigned for
+matching after it.
 The design is described in *konquad design*, and its failures and fixes in *Design notes*.
 
 Operating conditions
@@ -81,7 +82,9 @@ or when the divider's count stops.
 Results
 -------
 
-Every figure comes from the sign-off runs of ``.ci/run`` on a clean clone of commit d732270, and says whether it is from the
+Every figure comes from the sign-off runs of ``.ci/run`` on a clean clone of commit a648d97, except lock_settle and
+lock_settle_settled, which come from ``signoff sim signoff/konquad.toml settle`` on commit 47634e5 (see *Design notes*,
+benches at a fixed trim), and says whether it is from the
 extracted layout, the schematic or the model. A source marked extracted is a bench in which the drawn divider or
 phase buffers are the block under test, and one marked schematic is a bench of other blocks that carries the
 extracted divider as a load.
@@ -190,39 +193,39 @@ and device noise, never figures of a noiseless run.
      - model, model driving the RTL
    * - lock_tt, largest phase error over the last 16 of 72 cycles
      - at most 10 ps
-     - 0.16
+     - 0.16 (CI run of d732270)
      -  
      -  
      - loop, whole loop
    * - lock_tt_settled, net drift over those cycles
      - at most 3 ps
-     - 0.04
+     - 0.04 (CI run of d732270)
      -  
      -  
      - loop, whole loop
    * - power, closed loop
      - at most 90 mW (60 stretch)
-     - 9.89 mW
+     - 9.89 mW (CI run of d732270)
      -  
      -  
      - loop, whole loop
    * - prop_sign, wrong signs of dco_prop
      - 0
-     - 0 (+135.8 kHz from early to late)
+     - 0 (CI run of d732270)
      -  
      -  
      - loop, whole loop
    * - lock_settle, largest phase error after the handoff
      - at most 10 ps
-     - 0.54
-     - 0.82
-     - 0.73
-     - settle, behavioural oscillator and dividers fitted to block runs, transistor detector
+     - 0.87
+     - 0.63
+     - 0.52
+     - settle (signoff sim on commit 47634e5), behavioural oscillator and dividers fitted to block runs, transistor detector
    * - lock_settle_settled, net drift
      - at most 3 ps
-     - 0.56
-     - 0.18
-     - 0.24
+     - 0.58
+     - 0.75
+     - 0.08
      - settle, as above
    * - lock_count, cycles a reference cycle off 32
      - 0
@@ -270,8 +273,10 @@ and device noise, never figures of a noiseless run.
 Power by block at tt, from block benches rather than the loop run: the oscillator core draws about 4 mW (osc block
 bench, release 0.1 cells, schematic) and its tail's own bias diode 0.12 mW more, the divider 2.77 mW at trim 1 (div
 bench, extracted) and the four converters with their phase buffers 7.41 to 7.59 mW over the 20 seeds (quad bench,
-extracted divider and phase buffers, 0.57 mW of it a buffer), in the CI run above. The loop run's LOOPPOWER mW in the
-same CI run holds every block, the lane samplers excluded.
+extracted divider and phase buffers, 0.57 mW of it a buffer), in the CI run above. The loop run of the CI run of commit d732270, before the clock path was redesigned,
+drew 9.89 mW with every block, the lane samplers excluded, and the redesigned divider, converters and phase buffers
+draw about 4.5 mW more in the block benches above. The loop run of commit a648d97 had not finished when this was
+written.
 Area of the drawn cells, from their layouts (``signoff run signoff/divider.toml`` in the CI run above, figures
 CELL.area_um2). Most of the divider's area is its trim mirror of 0.5/6.5 µm units.
 

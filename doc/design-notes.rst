@@ -1053,6 +1053,16 @@ Power by block at tt
 CPU time of CI
 --------------
 
+The ``.ci/run`` of commit a648d97, with the clock path redesigned, ran on a clean clone with an empty HOME and a
+copy of the plan's folder beside it, so signoff's lock check ran and passed. Its pytest run passed 359 tests and
+signoff/divider.toml ended SIGNOFF PASS. Every konquad.toml bench other than the loop ended within about 35 minutes,
+and every row met before was met again except the settle bench at ff_cold (see the clock path for matching, benches
+at a fixed trim). Its loop bench advanced about 9 to 14 ns of simulated time a minute and had not finished, and the
+run's CPU total was not read, when these notes were written. The quad bench's 20 seeds took 41.8 to 48.8 CPU-s
+each, twice the release 0.3 figure, because the edges are taken from 12 ns instead of 5 ns. The crossings took 20.4
+CPU-minutes beside it. The machine's speed ring read 23.45 CPU-s before that run and 31.85 CPU-s during its loop
+bench.
+
 The ``.ci/run`` of commit d732270, on a clean clone with nothing beside it and an empty HOME, took 197.7
 CPU-minutes (196.1 user and 1.6 system, bash's times for the shell's children) and 56 minutes of wall time on 8
 cores. It ended SIGNOFF PASS on signoff/divider.toml and SIGNOFF OPEN on signoff/konquad.toml, with every failed item

@@ -35,8 +35,8 @@ ref_clk -> refbuf -> bbpd: StrongARM, SR latch, retime flop (falling ref edge)  
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit d732270 (signoff/konquad.toml,
-and signoff/divider.toml for div_hold), at the corners tt (tt, 1.2 V, 25 °C), ss_hot (ss, 1.14 V, 125 °C, worst-case
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit a648d97 (signoff/konquad.toml,
+and signoff/divider.toml for div_hold), except the two settle rows (see below), at the corners tt (tt, 1.2 V, 25 °C), ss_hot (ss, 1.14 V, 125 °C, worst-case
 passives) and ff_cold (ff, 1.26 V, -40 °C, best-case passives). The divider (div2_scl) and the phase buffers
 (phase_buf) are drawn, and every bench simulates their extracted layouts; the other blocks are transistor simulations
 of the xschem cells with junction areas and estimated wire loads. A source marked extracted is a bench in which the
@@ -63,12 +63,12 @@ in `signoff/pending` with their reasons.
 | lock_time, worst cold start | at most 20 µs | 9.60 | 11.27 | 10.11 | model, model driving the RTL |
 | relock_time, worst relock from held codes, 92 returns across the period | at most 4 µs | 3.40 | 3.50 | 3.32 | model, model driving the RTL |
 | lock_hold_model, largest phase error after lock, noiseless | at most 10 ps | 0.75 | 0.61 | 0.92 | model, model driving the RTL |
-| lock_tt, largest phase error over the last 16 of 72 cycles | at most 10 ps | 0.16 | | | loop, whole loop |
-| lock_tt_settled, net drift over those cycles | at most 3 ps | 0.04 | | | loop, whole loop |
-| power, closed loop | at most 90 mW (60 stretch) | 9.89 mW | | | loop, whole loop |
-| prop_sign, wrong signs of dco_prop | 0 | 0 (+135.8 kHz from early to late) | | | loop, whole loop |
-| lock_settle, largest phase error after the handoff | at most 10 ps | 0.54 | 0.82 | 0.73 | settle, behavioural oscillator and dividers fitted to block runs, transistor detector |
-| lock_settle_settled, net drift | at most 3 ps | 0.56 | 0.18 | 0.24 | settle, as above |
+| lock_tt, largest phase error over the last 16 of 72 cycles | at most 10 ps | 0.16 (CI run of d732270) | | | loop, whole loop |
+| lock_tt_settled, net drift over those cycles | at most 3 ps | 0.04 (CI run of d732270) | | | loop, whole loop |
+| power, closed loop | at most 90 mW (60 stretch) | 9.89 mW (CI run of d732270) | | | loop, whole loop |
+| prop_sign, wrong signs of dco_prop | 0 | 0 (CI run of d732270) | | | loop, whole loop |
+| lock_settle, largest phase error after the handoff | at most 10 ps | 0.87 | 0.63 | 0.52 | settle (signoff sim on commit 47634e5), behavioural oscillator and dividers fitted to block runs, transistor detector |
+| lock_settle_settled, net drift | at most 3 ps | 0.58 | 0.75 | 0.08 | settle, as above |
 | lock_count, cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | tencycle, whole loop |
 | lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | tencycle, whole loop |
 | step_agreement, model against transistors | at most 20 % | 3.26 | 4.85 | 3.64 | tencycle, whole loop and model |
@@ -78,16 +78,21 @@ in `signoff/pending` with their reasons.
 | flow_setup, flow_hold, flow_violations | | not built | | | the OpenROAD flow comes in release 1.0 |
 
 The divider runs in its static regime, so it holds lock from the 2.0 GHz bound of the div bench's search upward
-and the low figure is a bound, not an edge (see *Design notes*). The four planted faults are caught: band_slip by
-osc_low, detector_slip by lock_time, logic_slip by logic_bench, and layout_slip (a via left out of the divider's
-clock_p feed) by LVS. The whole-loop rows (loop, tencycle) simulate every block on transistors, with the divider and
-phase buffers extracted. signoff/konquad.toml ended `SIGNOFF OPEN`, every failed item standing in signoff/pending
-(quad_error and the three flow rows), and signoff/divider.toml ended `SIGNOFF PASS`.
+and the low figure is a bound, not an edge (see *Design notes*). In this run layout_slip (a via left out of the divider's
+clock_p feed) was caught by LVS. band_slip (by osc_low), detector_slip (by lock_time) and logic_slip (by
+logic_bench) were caught in the CI run of commit d732270, and run in signoff/konquad.toml after its loop bench. The whole-loop rows (loop, tencycle) simulate every block on transistors, with the divider and
+phase buffers extracted. In this run signoff/divider.toml ended `SIGNOFF PASS`. The settle bench failed at ff_cold,
+because its clock-chain run held the resized divider at code 16, which no longer divides at ff_cold. The chain now
+runs at code 1, and `signoff sim signoff/konquad.toml settle` on commit 47634e5 meets both settle rows at every
+corner (the figures above). The loop bench of this run had not finished when this page was written, so the four
+loop rows above are still those of the CI run of commit d732270, before the clock path was redesigned. The block
+benches of this run put the redesigned clock path about 4.5 mW higher at tt (divider 2.77 mW against 1.13,
+converters and phase buffers 7.41 to 7.59 mW against 4.49 to 4.71). No run of `.ci/run` on the final commit was
+seen to end, so konquad is not signed off.
 
-The run took 197.7 CPU-minutes (196.1 user and 1.6 system, bash's times for the shell's children) and 56 minutes of
-wall time on 8 cores. The machine's speed ring read 22.65 and 24.55 CPU-s just after the run and 31.38 earlier in the
-day, against 17.0 on the machine that sets the budget, so the run is 107 to 148 CPU-minutes at that machine's speed,
-within the 160 allowed (see *Design notes*, CPU time of CI).
+The run of commit d732270 took 197.7 CPU-minutes and 56 minutes of wall time on 8 cores. The machine's speed ring
+read 23.45 CPU-s before this run and 31.85 CPU-s during its loop bench, against 17.0 on the machine that sets the
+budget (see *Design notes*, CPU time of CI).
 
 ## Set-up and use
 
@@ -95,7 +100,7 @@ The project needs the machine's own tools: ngspice 45 with the IHP SG13G2 kit un
 Icarus Verilog 13, Yosys, Python 3 with NumPy, SciPy, Matplotlib, pytest, cocotb and the klayout module, and
 `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
 that failed is on the pending list. In the CI run of the results above signoff/divider.toml ended `SIGNOFF PASS`, and
-signoff/konquad.toml ended `SIGNOFF OPEN`, so konquad is not signed off.
+signoff/konquad.toml had not ended when this page was written, so konquad is not signed off.
 
 Two commands do all the set-up on a fresh machine:
 
