@@ -193,25 +193,25 @@ and device noise, never figures of a noiseless run.
      - model, model driving the RTL
    * - lock_tt, largest phase error over the last 16 of 72 cycles
      - at most 10 ps
-     - 0.16 (CI run of d732270)
+     - 0.55
      -  
      -  
      - loop, whole loop
    * - lock_tt_settled, net drift over those cycles
      - at most 3 ps
-     - 0.04 (CI run of d732270)
+     - 0.30
      -  
      -  
      - loop, whole loop
    * - power, closed loop
      - at most 90 mW (60 stretch)
-     - 9.89 mW (CI run of d732270)
+     - 14.47 mW
      -  
      -  
      - loop, whole loop
    * - prop_sign, wrong signs of dco_prop
      - 0
-     - 0 (CI run of d732270)
+     - 0
      -  
      -  
      - loop, whole loop
@@ -273,10 +273,8 @@ and device noise, never figures of a noiseless run.
 Power by block at tt, from block benches rather than the loop run: the oscillator core draws about 4 mW (osc block
 bench, release 0.1 cells, schematic) and its tail's own bias diode 0.12 mW more, the divider 2.77 mW at trim 1 (div
 bench, extracted) and the four converters with their phase buffers 7.41 to 7.59 mW over the 20 seeds (quad bench,
-extracted divider and phase buffers, 0.57 mW of it a buffer), in the CI run above. The loop run of the CI run of commit d732270, before the clock path was redesigned,
-drew 9.89 mW with every block, the lane samplers excluded, and the redesigned divider, converters and phase buffers
-draw about 4.5 mW more in the block benches above. The loop run of commit a648d97 had not finished when this was
-written.
+extracted divider and phase buffers, 0.57 mW of it a buffer), in the CI run above. The loop run of the same CI run drew 14.47 mW with every block, the lane samplers excluded,
+against 9.89 mW before the clock path was redesigned.
 Area of the drawn cells, from their layouts (``signoff run signoff/divider.toml`` in the CI run above, figures
 CELL.area_um2). Most of the divider's area is its trim mirror of 0.5/6.5 µm units.
 

@@ -1057,8 +1057,8 @@ The ``.ci/run`` of commit a648d97, with the clock path redesigned, ran on a clea
 copy of the plan's folder beside it, so signoff's lock check ran and passed. Its pytest run passed 359 tests and
 signoff/divider.toml ended SIGNOFF PASS. Every konquad.toml bench other than the loop ended within about 35 minutes,
 and every row met before was met again except the settle bench at ff_cold (see the clock path for matching, benches
-at a fixed trim). Its loop bench advanced about 9 to 14 ns of simulated time a minute and had not finished, and the
-run's CPU total was not read, when these notes were written. The quad bench's 20 seeds took 41.8 to 48.8 CPU-s
+at a fixed trim). Its loop bench took 63.8 CPU-minutes (lock_tt 0.55 ps, lock_tt_settled 0.30 ps, 14.47 mW, no wrong
+proportional sign), and the run's CPU total was not read when these notes were written. The quad bench's 20 seeds took 41.8 to 48.8 CPU-s
 each, twice the release 0.3 figure, because the edges are taken from 12 ns instead of 5 ns. The crossings took 20.4
 CPU-minutes beside it. The machine's speed ring read 23.45 CPU-s before that run and 31.85 CPU-s during its loop
 bench.

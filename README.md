@@ -63,10 +63,10 @@ in `signoff/pending` with their reasons.
 | lock_time, worst cold start | at most 20 µs | 9.60 | 11.27 | 10.11 | model, model driving the RTL |
 | relock_time, worst relock from held codes, 92 returns across the period | at most 4 µs | 3.40 | 3.50 | 3.32 | model, model driving the RTL |
 | lock_hold_model, largest phase error after lock, noiseless | at most 10 ps | 0.75 | 0.61 | 0.92 | model, model driving the RTL |
-| lock_tt, largest phase error over the last 16 of 72 cycles | at most 10 ps | 0.16 (CI run of d732270) | | | loop, whole loop |
-| lock_tt_settled, net drift over those cycles | at most 3 ps | 0.04 (CI run of d732270) | | | loop, whole loop |
-| power, closed loop | at most 90 mW (60 stretch) | 9.89 mW (CI run of d732270) | | | loop, whole loop |
-| prop_sign, wrong signs of dco_prop | 0 | 0 (CI run of d732270) | | | loop, whole loop |
+| lock_tt, largest phase error over the last 16 of 72 cycles | at most 10 ps | 0.55 | | | loop, whole loop |
+| lock_tt_settled, net drift over those cycles | at most 3 ps | 0.30 | | | loop, whole loop |
+| power, closed loop | at most 90 mW (60 stretch) | 14.47 mW | | | loop, whole loop |
+| prop_sign, wrong signs of dco_prop | 0 | 0 | | | loop, whole loop |
 | lock_settle, largest phase error after the handoff | at most 10 ps | 0.87 | 0.63 | 0.52 | settle (signoff sim on commit 47634e5), behavioural oscillator and dividers fitted to block runs, transistor detector |
 | lock_settle_settled, net drift | at most 3 ps | 0.58 | 0.75 | 0.08 | settle, as above |
 | lock_count, cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | tencycle, whole loop |
@@ -84,10 +84,8 @@ logic_bench) were caught in the CI run of commit d732270, and run in signoff/kon
 phase buffers extracted. In this run signoff/divider.toml ended `SIGNOFF PASS`. The settle bench failed at ff_cold,
 because its clock-chain run held the resized divider at code 16, which no longer divides at ff_cold. The chain now
 runs at code 1, and `signoff sim signoff/konquad.toml settle` on commit 47634e5 meets both settle rows at every
-corner (the figures above). The loop bench of this run had not finished when this page was written, so the four
-loop rows above are still those of the CI run of commit d732270, before the clock path was redesigned. The block
-benches of this run put the redesigned clock path about 4.5 mW higher at tt (divider 2.77 mW against 1.13,
-converters and phase buffers 7.41 to 7.59 mW against 4.49 to 4.71). No run of `.ci/run` on the final commit was
+corner (the figures above). The loop bench of this run gave the four loop rows above in 63.8 CPU-minutes, with the redesigned clock path drawing
+about 4.6 mW more than in the run of commit d732270 (9.89 mW). No run of `.ci/run` on the final commit was
 seen to end, so konquad is not signed off.
 
 The run of commit d732270 took 197.7 CPU-minutes and 56 minutes of wall time on 8 cores. The machine's speed ring
@@ -100,7 +98,7 @@ The project needs the machine's own tools: ngspice 45 with the IHP SG13G2 kit un
 Icarus Verilog 13, Yosys, Python 3 with NumPy, SciPy, Matplotlib, pytest, cocotb and the klayout module, and
 `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
 that failed is on the pending list. In the CI run of the results above signoff/divider.toml ended `SIGNOFF PASS`, and
-signoff/konquad.toml had not ended when this page was written, so konquad is not signed off.
+signoff/konquad.toml failed on the settle bench at ff_cold, fixed after the run, so konquad is not signed off.
 
 Two commands do all the set-up on a fresh machine:
 
