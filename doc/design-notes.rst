@@ -1058,7 +1058,11 @@ copy of the plan's folder beside it, so signoff's lock check ran and passed. Its
 signoff/divider.toml ended SIGNOFF PASS. Every konquad.toml bench other than the loop ended within about 35 minutes,
 and every row met before was met again except the settle bench at ff_cold (see the clock path for matching, benches
 at a fixed trim). Its loop bench took 63.8 CPU-minutes (lock_tt 0.55 ps, lock_tt_settled 0.30 ps, 14.47 mW, no wrong
-proportional sign), and the run's CPU total was not read when these notes were written. The quad bench's 20 seeds took 41.8 to 48.8 CPU-s
+proportional sign), and the whole run took 252.6 CPU-minutes (250.5 user and 2.1 system) and 83 minutes of wall time. It
+ended SIGNOFF FAIL on signoff/konquad.toml on the settle bench at ff_cold alone, with four of four faults caught.
+Scaled by the speed ring (23.45 and 31.85 CPU-s that afternoon) the run is 135 to 183 CPU-minutes at the review
+machine's speed, so it may be over the 160 allowed. The loop bench (63.8 CPU-minutes) and the quad bench's later
+edge window account for most of the growth. The quad bench's 20 seeds took 41.8 to 48.8 CPU-s
 each, twice the release 0.3 figure, because the edges are taken from 12 ns instead of 5 ns. The crossings took 20.4
 CPU-minutes beside it. The machine's speed ring read 23.45 CPU-s before that run and 31.85 CPU-s during its loop
 bench.
