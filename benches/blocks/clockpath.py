@@ -22,8 +22,7 @@ def default_cells():
     return spice.bench_cells(["cml2cmos", "phase_buf", "tspc_clkload"])
 
 
-# the drawn divider's outputs at tt (quad bench): 0.05 to 1.13 V a side
-def deck(cells=None, corner=spice.CORNERS["tt"], common_mode=0.59, swing=1.08, source_ohms=2000.0,
+def deck(cells=None, corner=spice.CORNERS["tt"], common_mode=0.9, swing=0.45, source_ohms=2000.0,
          settle_cycles=6, cycles=4, ramp_cycles=2, step=2e-12, output="waves.txt"):
     """swing is peak to peak on each side at the source. Mismatch-free: the header holds no mismatch cards."""
     cells = list(cells or default_cells())
