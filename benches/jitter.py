@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.blocks import osc  # noqa: E402
+from benches.blocks import div, osc  # noqa: E402
 from konquad import measure, spice, waves  # noqa: E402
 from model import noise  # noqa: E402
 
@@ -200,8 +200,7 @@ def held_noise(cells, corner, band, code, voltages, carrier, folder):
 PATH_STEP = 2e-12
 PATH_STOP = 7.0e-9
 REFERENCE_EDGE = 3e-9
-# a code the divider follows at 4 GHz at every corner (settle bench, quad bench)
-PATH_TRIM = 1
+PATH_TRIM = div.FIXED_TRIM
 DRIVE_PEAK = 0.4
 DRIVE_OHMS = 125.0
 

@@ -24,10 +24,8 @@ BITS = 8
 VECTORS = [f"v(ck{phase})" for phase in PHASES] + [f"v(cmos{phase})" for phase in PHASES] + \
     [f"v({name})" for name in ("ip", "in", "qp", "qn")] + ["v(count7)", "i(vdivider)", "i(vpath)"]
 
-# The trim that the calibration's search picks at tt without mismatch (div bench, drawn divider). A search in
-# each sample would take a third of the bench's time, and in its static regime the divider holds 2 to 5.9 GHz
-# at this code, so the code sets its current and delay but not whether it holds.
-TRIM = 1
+# a search in each sample would take a third of the bench's time
+TRIM = div.FIXED_TRIM
 LANES = ROOT / "benches/lane_sampler.spice"
 
 

@@ -33,9 +33,7 @@ PLUSARGS = {"kp_mid": 16, "ki_mid": 8, "hand_log2": 4}
 # the divider's start kicks its trim mirror's gate, and its period still moves by 1e-3 after 3.5 ns at trim 1
 CHAIN_CYCLES = 56
 JOHNSON_ONES = 5
-# The chain's divider runs at a code it follows at 4 GHz at every corner: the trim search picks it at tt and
-# ff_cold, and ss_hot holds 4 GHz there (quad bench). Code 16 free-runs near 4 GHz at ff_cold.
-CHAIN_TRIM = 1
+CHAIN_TRIM = div.FIXED_TRIM
 
 
 def fit_oscillator(files, corner, folder):

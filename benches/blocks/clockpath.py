@@ -14,6 +14,10 @@ from konquad import measure, spice, waves  # noqa: E402
 FREQUENCY = 2.0e9
 PHASES = (0, 90, 180, 270)
 RUNS = Path(tempfile.gettempdir()) / "konquad-run"
+# the drawn divider's outputs at tt (quad bench): 0.09 to 1.12 V a side, about 1 mA a side into its loads
+COMMON_MODE = 0.6
+SWING = 1.0
+SOURCE_OHMS = 1000.0
 NODES = [f"p{phase}" for phase in PHASES] + [f"ck{phase}" for phase in PHASES] + ["iconv", "ibuf"]
 VECTORS = [f"v(p{phase})" for phase in PHASES] + [f"v(ck{phase})" for phase in PHASES] + ["i(vconv)", "i(vbuf)"]
 
@@ -22,7 +26,7 @@ def default_cells():
     return spice.bench_cells(["cml2cmos", "phase_buf", "tspc_clkload"])
 
 
-def deck(cells=None, corner=spice.CORNERS["tt"], common_mode=0.9, swing=0.45, source_ohms=2000.0,
+def deck(cells=None, corner=spice.CORNERS["tt"], common_mode=COMMON_MODE, swing=SWING, source_ohms=SOURCE_OHMS,
          settle_cycles=6, cycles=4, ramp_cycles=2, step=2e-12, output="waves.txt"):
     """swing is peak to peak on each side at the source. Mismatch-free: the header holds no mismatch cards."""
     cells = list(cells or default_cells())
@@ -113,7 +117,7 @@ def figures(table, vdd, start):
     return result
 
 
-def run(cells=None, corner=spice.CORNERS["tt"], common_mode=0.9, swing=0.45, folder=None, **options):
+def run(cells=None, corner=spice.CORNERS["tt"], common_mode=COMMON_MODE, swing=SWING, folder=None, **options):
     folder = Path(folder or RUNS / "clockpath" / f"{corner.name}_cm{int(1e3 * common_mode)}_sw{int(1e3 * swing)}")
     settle = options.get("settle_cycles", 6)
     spice.run(deck(cells, corner, common_mode, swing, **options), folder)
@@ -124,7 +128,7 @@ def run(cells=None, corner=spice.CORNERS["tt"], common_mode=0.9, swing=0.45, fol
 
 def main():
     corner = spice.corner_from_environment()
-    for common_mode, swing in ((0.9, 0.3), (0.9, 0.45), (0.9, 0.6)):
+    for common_mode, swing in ((COMMON_MODE, 0.7), (COMMON_MODE, SWING), (COMMON_MODE, 1.1)):
         found = run(corner=corner, common_mode=common_mode, swing=swing)
         print(f"corner = {corner.name}")
         print(f"source_common_mode_v = {common_mode}")
