@@ -73,8 +73,9 @@ block bench gives it.
      - ``tspc.run_sequence``, 40 clocks at 2 GHz from a legal state
      - no sequence error
    * - Clock path
-     - ``clockpath.run``, four converters, phase buffers and lane samplers from an ideal quadrature source at
-       0.9 V common mode and 0.45 V swing (the levels of the release 0.3 divider), no mismatch
+     - ``clockpath.run``, four converters, phase buffers and lane samplers with bias_cgm, from an ideal
+       quadrature sine through 1 kΩ at 0.6 V common mode and 1.0 V swing a side (the drawn divider's levels at
+       tt), edges taken from 12 ns, no mismatch
      - quadrature error well inside 3 ps
    * - Quadrature
      - ``quad.run``, the drawn divider driven at 4.0 GHz through the tank's impedance, the converters, TSPC
@@ -213,36 +214,37 @@ Clock path and quadrature
      - 0.110
      - 0.037
      - 54.6 to 54.7
-     - ck does not toggle
-     - -
+     - 0.009
+     - 53.9
    * - ss_cold_high
      - 0.034
      - 0.048
      - 54.0 to 54.1
-     - 0.210
-     - 51.4
+     - 0.001
+     - 55.4
    * - ff_hot_low
      - 0.029
      - 0.018
      - 48.8 to 48.8
-     - 0.077
-     - 41.5
+     - 0.006
+     - 49.9
    * - ss_hot_bcs
      - 0.047
      - 0.038
      - 50.9 to 50.9
-     - ck does not toggle
-     - -
+     - 0.005
+     - 50.6
    * - ff_cold_wcs
      - 0.037
      - 0.048
      - 50.1 to 50.1
-     - 0.007
-     - 51.5
+     - 0.003
+     - 52.6
 
-The quad bench meets 0.5 ps and 45 to 55 % at every crossing. The clock path bench's ideal source still has the
-levels of the release 0.3 divider, 0.45 V of swing that reaches the converters as about 0.36 V a side. The
-converter's inputs are now AC-coupled onto a bias of 0.7 of vdd, and with that small a swing ck does not toggle at
-ss_cold_low and ss_hot_bcs, and ck0 runs at 41.5 % at ff_hot_low. The drawn divider gives about 1 V a side at every
-corner (div bench), so the quad bench is the one that judges the clock path here. These two misses stay listed
-in signoff/pending under crossings.
+The quad bench meets 0.5 ps and 45 to 55 % at every crossing. The clock path bench's source now has the drawn
+divider's levels (it had the release 0.3 divider's 0.45 V of swing, with which ck stopped at ss_cold_low and
+ss_hot_bcs), and its converters take their bias from bias_cgm as in the IP. Its edges are taken from 12 ns, because
+the converters' AC-coupled inputs settle slowly at ss_cold_low (1.06 ps of spacing error measured from 3 ns, 0.07 ps
+from 6 ns, 0.01 ps from 12 ns). It then gives at most 0.009 ps at every crossing. Its ck0 duty of 55.4 % at
+ss_cold_high is a sine's, against 54.1 % from the drawn divider in the quad bench. The clock path bench's rerun took
+3.6 CPU-minutes (``python3 scripts/crossings.py --block clockpath``).

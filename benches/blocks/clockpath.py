@@ -18,16 +18,19 @@ RUNS = Path(tempfile.gettempdir()) / "konquad-run"
 COMMON_MODE = 0.6
 SWING = 1.0
 SOURCE_OHMS = 1000.0
+# The converters' coupled inputs settle slowly at ss_cold_low: spacing error 1.06 ps measured from 3 ns, 0.07 ps
+# from 6 ns and 0.01 ps from 12 ns.
+SETTLE_CYCLES = 24
 NODES = [f"p{phase}" for phase in PHASES] + [f"ck{phase}" for phase in PHASES] + ["iconv", "ibuf"]
 VECTORS = [f"v(p{phase})" for phase in PHASES] + [f"v(ck{phase})" for phase in PHASES] + ["i(vconv)", "i(vbuf)"]
 
 
 def default_cells():
-    return spice.bench_cells(["cml2cmos", "phase_buf", "tspc_clkload"])
+    return spice.bench_cells(["bias_cgm", "cml2cmos", "phase_buf", "tspc_clkload"])
 
 
 def deck(cells=None, corner=spice.CORNERS["tt"], common_mode=COMMON_MODE, swing=SWING, source_ohms=SOURCE_OHMS,
-         settle_cycles=6, cycles=4, ramp_cycles=2, step=2e-12, output="waves.txt"):
+         settle_cycles=SETTLE_CYCLES, cycles=4, ramp_cycles=2, step=2e-12, output="waves.txt"):
     """swing is peak to peak on each side at the source. Mismatch-free: the header holds no mismatch cards."""
     cells = list(cells or default_cells())
     sampler = str(ROOT / "benches/lane_sampler.spice")
@@ -41,8 +44,7 @@ def deck(cells=None, corner=spice.CORNERS["tt"], common_mode=COMMON_MODE, swing=
     # supplies, split for power
     lines += ["vconv vddc 0 {vdd}", "vbuf vddb 0 {vdd}", "vload vddl 0 {vdd}", "vground vss 0 0"]
 
-    # vbp as bias_cgm gives it
-    lines += ["ibias vbp vss 50u", "xbias vbp vbp vddl vddl sg13_lv_pmos w=5u l=0.5u ng=1"]
+    lines.append("xbias vddl vss vddl vbn vbp bias_cgm")
 
     # divider outputs through their load resistance and 30 um of route
     # the amplitude grows over the first cycles, as a starting divider's does, so that every
@@ -119,7 +121,7 @@ def figures(table, vdd, start):
 
 def run(cells=None, corner=spice.CORNERS["tt"], common_mode=COMMON_MODE, swing=SWING, folder=None, **options):
     folder = Path(folder or RUNS / "clockpath" / f"{corner.name}_cm{int(1e3 * common_mode)}_sw{int(1e3 * swing)}")
-    settle = options.get("settle_cycles", 6)
+    settle = options.get("settle_cycles", SETTLE_CYCLES)
     spice.run(deck(cells, corner, common_mode, swing, **options), folder)
     time, vectors = waves.read(folder / "waves.txt", VECTORS)
     table = np.column_stack([time] + [vectors[name] for name in VECTORS])
