@@ -16,8 +16,9 @@ from konquad import measure, spice, waves  # noqa: E402
 INPUT = 4.0e9
 PERIOD = 2 / INPUT
 PHASES = (0, 90, 180, 270)
-# The divider's start kicks the trim mirror's gate node (vbl, some 8 pF behind its diode), and the divider's
-# delay follows it for several ns at trim 0, so the edges are taken from 12 ns.
+# The operating point is solved with the divider's outputs held near vdd, and once they are released the
+# converters' AC-coupled input gates take several ns to recover. Without mismatch the four spacings come within
+# 0.1 ps of their values at 40 ns by 8, 11 and 7 ns at tt, ss_hot and ff_cold, so the edges are taken from 12 ns.
 SETTLE = 12e-9
 MEASURED_CYCLES = 6
 BITS = 8
