@@ -928,9 +928,18 @@ at 1.391, 1.535 and 1.714 GHz at ss_hot, tt and ff_cold, with 2.0 GHz at codes 3
 of the range at every corner, because the range from ss_hot to ff_cold at one code is wider than the margin at
 either end allows, and the static regime holds lock from 2.0 to 5.9 GHz and more at the code found.
 
-The divider's start kicks the trim mirror's gate node (vbl, about 8 pF of long-channel gates behind a 2/0.5
-diode). In a driven run at tt the edge phase moved 1.7 ps between 3 and 12 ns and 0.2 ps over the next 28 ns, so
-the quad bench takes its edges from 12 ns. A wider diode would shorten this and was not tried.
+The quad bench takes its edges from 12 ns. Its operating point is solved with the divider's outputs held near
+vdd, while running they average about 0.6 V, so their release at the start kicks the converters' AC-coupled input
+gates (0.36 V at 0.8 ns against 0.84 V settled at tt, recovering with about 3.3 ns) and the divider's own bias
+nodes (its load gate 18 mV, the trim mirror's gate vbl 4 mV and the tail bias 9 mV low). Without mismatch the
+four spacings come within 0.1 ps of their values at 40 ns by 8, 11 and 7 ns at tt, ss_hot and ff_cold. The trim
+mirror's gate was first taken for the cause, because it carries about 8 pF behind a 2/0.5 diode. Its diode and
+feed scaled 4 and 8 times (0.35 mA more at 8 times, vbl's level unchanged) shortened vbl's recovery from 1.9 to
+about 0.8 ns at tt but made the divider's edge phase settle later (within 0.2 ps by 22.8 and 23.3 ns against
+17.8 ns), because vbl's slow recovery had partly cancelled a slower drift of the other sign, so the diode was
+kept. With the outputs started at their running levels the divider's edge phase settles within 0.2 ps by 1.4 to
+6.3 ns and the samplers' edges by 8.5 to 9.7 ns, held by the converters' input bias (hand runs of the quad deck to
+40 ns, outside signoff).
 
 The drawing
 ~~~~~~~~~~~
@@ -984,9 +993,13 @@ bias of 0.7 of vdd (rppd divider, 20 kOhm to each gate, 100 MHz corner), so the 
 crossing with its tail in saturation. Without mismatch the path on the drawn divider then gives 0.019 to 0.110 ps of
 quadrature error and 48.8 to 54.7 % duty at ck over tt, ss_hot, ff_cold and the five crossings, the largest at
 ss_cold_low (quad bench, scratch runs of ``quad.run`` at each corner). ``make crossings`` gave the same figures at the crossings
-(doc/crossings.rst). Its clock path bench, whose ideal source still has the release 0.3 divider's 0.45 V swing,
-leaves ck stopped at ss_cold_low and ss_hot_bcs, because the AC-coupled pair needs more than the 0.36 V a side that
-the source gives there, and that miss is listed in signoff/pending.
+(doc/crossings.rst). Its clock path bench, whose ideal source still had the release 0.3 divider's 0.45 V swing,
+left ck stopped at ss_cold_low and ss_hot_bcs, because the AC-coupled pair needs more than the 0.36 V a side that
+the source gave there. The bench's source now has the drawn divider's levels (0.6 V common mode, 1.0 V a side
+through 1 kOhm) and its converters take their bias from bias_cgm. Its edges are taken from 12 ns, because the
+coupled inputs settle slowly at ss_cold_low (1.06 ps of spacing error measured from 3 ns, 0.01 ps from 12 ns). It
+then gives at most 0.009 ps and 49.9 to 55.4 % ck0 duty at the five crossings (``python3 scripts/crossings.py
+--block clockpath``).
 
 Attempts of the redesign
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1028,11 +1041,11 @@ Benches at a fixed trim
 The CI run of commit a648d97 failed the settle bench at ff_cold: its clock-chain run drives the transistor divider
 at 4 GHz at code 16, which was a mid code in release 0.3 and now free-runs near 4 GHz at ff_cold, so the divider
 no longer divided. The chain now runs at code 1, which the trim search picks at tt and ff_cold and which holds
-4 GHz at ss_hot (quad bench). At code 1 the divider's start, through its trim mirror's gate, still moved its period
-by about 1e-3 after 3.5 ns at tt, so the chain run is 56 input cycles long instead of 28 and its frequency check is
+4 GHz at ss_hot (quad bench). At code 1 the divider's start still moved its period by about 1e-3 after 3.5 ns at tt, so the chain run is 56 input cycles long instead of 28 and its frequency check is
 unchanged. The jitter bench's clock-path run moved from code 16 to code 1 for the same reason; at ff_cold it gave
 rj of 0.89 ps at either code (``signoff sim signoff/konquad.toml jitter``). The oscillator, spur and
-proportional-sign decks keep code 16, where the divider is only the tank's load.
+proportional-sign decks keep code 16, where the divider is only the tank's load. The quad, settle and jitter
+benches take the code from one constant of the divider bench (``div.FIXED_TRIM``).
 
 Power by block at tt
 ~~~~~~~~~~~~~~~~~~~~
