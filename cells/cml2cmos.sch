@@ -12,22 +12,22 @@ C {sg13g2_pr/cap_cmim.sym} 260 -800 0 0 {name=CI2 model=cap_cmim w=7u l=7u m=1 s
 C {lab_pin.sym} 260 -830 0 1 {name=lc3 lab=inn}
 C {lab_pin.sym} 260 -770 0 1 {name=lc4 lab=gate_n}
 T {75 ff, as ci1} 300 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 -800 0 0 {name=RG1 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 -800 0 0 {name=RG1 w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -830 0 1 {name=lc5 lab=input_bias}
 C {lab_pin.sym} 520 -770 0 1 {name=lc6 lab=gate_p}
-T {20 kohm gate bias, corner 0.1 ghz} 560 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 -800 0 0 {name=RG2 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5 kohm gate bias, corner 0.43 ghz, 2 % loss at 2 ghz. 20 kohm left the gates recovering from the start for about 3 ns} 560 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 -800 0 0 {name=RG2 w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -830 0 1 {name=lc7 lab=input_bias}
 C {lab_pin.sym} 780 -770 0 1 {name=lc8 lab=gate_n}
-T {20 kohm gate bias, as rg1} 820 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=RB1 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5 kohm gate bias, as rg1} 820 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=RB1 w=0.5u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -630 0 1 {name=lc9 lab=vdd}
 C {lab_pin.sym} 0 -570 0 1 {name=lc10 lab=input_bias}
-T {upper leg of the input bias, 0.7 of vdd} 40 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 -600 0 0 {name=RB2 w=0.5u l=70u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {upper leg of the input bias, 0.7 of vdd. 2.8 kohm at input_bias, well under rg, so the kick at the start does not linger there} 40 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 -600 0 0 {name=RB2 w=0.5u l=17.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -630 0 1 {name=lc11 lab=input_bias}
 C {lab_pin.sym} 260 -570 0 1 {name=lc12 lab=vss}
-T {lower leg, about 20 ua} 300 -560 0 0 0.2 0.2 {}
+T {lower leg, about 90 ua. 17.8 um rather than 17.5 um makes up for the end resistance} 300 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MB l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=lb1 lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=lb2 lab=vbp}
