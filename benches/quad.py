@@ -16,10 +16,10 @@ from konquad import measure, spice, waves  # noqa: E402
 INPUT = 4.0e9
 PERIOD = 2 / INPUT
 PHASES = (0, 90, 180, 270)
-# The operating point is solved with the divider's outputs held near vdd, and once they are released the
-# converters' AC-coupled input gates take several ns to recover. Without mismatch the four spacings come within
-# 0.1 ps of their values at 40 ns by 8, 11 and 7 ns at tt, ss_hot and ff_cold, so the edges are taken from 12 ns.
-SETTLE = 12e-9
+# The operating point is solved with the divider's outputs held near vdd, and their release at the start kicks
+# the converters' AC-coupled input gates. Without mismatch the four spacings come within 0.1 ps of their values
+# at 40 ns by 5, 6 and 4 ns at tt, ss_hot and ff_cold, so the edges are taken from 6 ns.
+SETTLE = 6e-9
 MEASURED_CYCLES = 6
 BITS = 8
 VECTORS = [f"v(ck{phase})" for phase in PHASES] + [f"v(cmos{phase})" for phase in PHASES] + \
