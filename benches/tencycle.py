@@ -25,10 +25,10 @@ CYCLES = 10
 # The start is placed against the block bench's detector threshold. The loop's own threshold lay about 6 ps
 # later at tt, so the start measured against it is smaller.
 START_ERROR = 11e-12
-# The model takes the frequency of the first half cycle as the run's own. From 16 ns the oscillator moves by at
-# most about 70 kHz more, as the bias loop recovers from the converters' start, so the run starts at the first
-# rising edge of count7 in the reference period after 16 ns.
-SETTLE = 16e-9
+# The model takes the frequency of the first half cycle as the run's own. From 8 ns the tank moves by at most
+# 58 kHz more and the tank to count7 delay by 0.04 ps, so the run starts at the first rising edge of count7
+# after 8 ns, which comes at 11.7 to 12.5 ns.
+SETTLE = 8e-9
 SPAN = 8e-9
 # a 16-cycle window keeps the loop in the intermediate gear for the whole run
 WINDOW_LOG2 = 4
