@@ -25,9 +25,10 @@ CYCLES = 10
 # The start is placed against the block bench's detector threshold. The loop's own threshold lay about 6 ps
 # later at tt, so the start measured against it is smaller.
 START_ERROR = 11e-12
-# The model takes the frequency of the first half cycle as the run's own. From 16 ns the oscillator moves by at
-# most about 70 kHz more, as the bias loop recovers from the converters' start, so the run starts at the first
-# rising edge of count7 in the reference period after 16 ns.
+# The model takes the frequency of the first half cycle as the run's own, and the run starts at the first rising
+# edge of count7 after 16 ns. From 16 ns the oscillator stays within 50 kHz of its frequency at 36 to 40 ns at
+# every corner. The converters' AC-coupled inputs settle more slowly, so at ss_hot the delay from the tank to
+# count7 still falls by 0.27 ps after that edge, and by 2.0 ps after the edge one reference period sooner.
 SETTLE = 16e-9
 SPAN = 8e-9
 # a 16-cycle window keeps the loop in the intermediate gear for the whole run
