@@ -211,40 +211,42 @@ Clock path and quadrature
      - Quadrature error, clock path bench (ps)
      - ck0 duty, clock path bench (%)
    * - ss_cold_low
-     - 0.110
-     - 0.037
-     - 54.6 to 54.7
-     - 0.009
-     - 53.9
-   * - ss_cold_high
-     - 0.034
-     - 0.048
-     - 54.0 to 54.1
-     - 0.001
-     - 55.4
-   * - ff_hot_low
-     - 0.029
-     - 0.018
-     - 48.8 to 48.8
+     - 0.036
+     - 0.051
+     - 52.7 to 52.7
      - 0.006
-     - 49.9
+     - 49.7
+   * - ss_cold_high
+     - 0.049
+     - 0.058
+     - 53.8 to 53.8
+     - 0.004
+     - 54.9
+   * - ff_hot_low
+     - 0.033
+     - 0.021
+     - 49.0 to 49.0
+     - 0.010
+     - 49.5
    * - ss_hot_bcs
-     - 0.047
-     - 0.038
-     - 50.9 to 50.9
-     - 0.005
-     - 50.6
+     - 0.054
+     - 0.042
+     - 49.1 to 49.1
+     - 0.002
+     - 46.7
    * - ff_cold_wcs
-     - 0.037
-     - 0.048
-     - 50.1 to 50.1
-     - 0.003
-     - 52.6
+     - 0.038
+     - 0.064
+     - 50.8 to 50.8
+     - 0.002
+     - 52.7
 
-The quad bench meets 0.5 ps and 45 to 55 % at every crossing. The clock path bench's source now has the drawn
+The quad bench meets 0.5 ps and 45 to 55 % at every crossing. The clock path bench's source has the drawn
 divider's levels (it had the release 0.3 divider's 0.45 V of swing, with which ck stopped at ss_cold_low and
-ss_hot_bcs), and its converters take their bias from bias_cgm as in the IP. Its edges are taken from 12 ns, because
-the converters' AC-coupled inputs settle slowly at ss_cold_low (1.06 ps of spacing error measured from 3 ns, 0.07 ps
-from 6 ns, 0.01 ps from 12 ns). It then gives at most 0.009 ps at every crossing. Its ck0 duty of 55.4 % at
-ss_cold_high is a sine's, against 54.1 % from the drawn divider in the quad bench. The clock path bench's rerun took
-3.6 CPU-minutes (``python3 scripts/crossings.py --block clockpath``).
+ss_hot_bcs), and its converters take their bias from bias_cgm as in the IP. Its edges are taken from 12 ns. It
+gives at most 0.010 ps at every crossing, and its ck0 duty of 46.7 to 54.9 % is a sine's, against 49.0 to 53.8 %
+from the drawn divider in the quad bench. The table is from the run made after the converters' input bias was
+shortened to 5 kOhm a gate (design notes, the quad bench's start), ``python3 scripts/crossings.py --block
+clockpath --block quad``, which took 3.2 CPU-minutes of ngspice time. Before that change the same two blocks gave
+0.029 to 0.110 ps and 48.8 to 54.7 % in the quad bench and at most 0.009 ps and 49.9 to 55.4 % in the clock path
+bench. The other blocks' tables are from the whole run above.

@@ -928,18 +928,27 @@ at 1.391, 1.535 and 1.714 GHz at ss_hot, tt and ff_cold, with 2.0 GHz at codes 3
 of the range at every corner, because the range from ss_hot to ff_cold at one code is wider than the margin at
 either end allows, and the static regime holds lock from 2.0 to 5.9 GHz and more at the code found.
 
-The quad bench takes its edges from 12 ns. Its operating point is solved with the divider's outputs held near
-vdd, while running they average about 0.6 V, so their release at the start kicks the converters' AC-coupled input
-gates (0.36 V at 0.8 ns against 0.84 V settled at tt, recovering with about 3.3 ns) and the divider's own bias
-nodes (its load gate 18 mV, the trim mirror's gate vbl 4 mV and the tail bias 9 mV low). Without mismatch the
-four spacings come within 0.1 ps of their values at 40 ns by 8, 11 and 7 ns at tt, ss_hot and ff_cold. The trim
-mirror's gate was first taken for the cause, because it carries about 8 pF behind a 2/0.5 diode. Its diode and
-feed scaled 4 and 8 times (0.35 mA more at 8 times, vbl's level unchanged) shortened vbl's recovery from 1.9 to
-about 0.8 ns at tt but made the divider's edge phase settle later (within 0.2 ps by 22.8 and 23.3 ns against
-17.8 ns), because vbl's slow recovery had partly cancelled a slower drift of the other sign, so the diode was
-kept. With the outputs started at their running levels the divider's edge phase settles within 0.2 ps by 1.4 to
-6.3 ns and the samplers' edges by 8.5 to 9.7 ns, held by the converters' input bias (hand runs of the quad deck to
-40 ns, outside signoff).
+The quad bench takes its edges from 6 ns, and took them from 12 ns before the converters' input bias was
+shortened. Its operating point is solved with the divider's outputs held near vdd, while running they average about
+0.6 V, so their release at the start kicks the converters' AC-coupled input gates and the divider's own bias nodes
+(its load gate 18 mV, the trim mirror's gate vbl 4 mV and the tail bias 9 mV low). With each gate biased through
+20 kOhm (rppd 0.5/38) from a divider of 0.5/30 over 0.5/70, the gates fell to 0.36 V at 0.8 ns against 0.84 V
+settled at tt and recovered with about 3.3 ns, and without mismatch the four spacings came within 0.1 ps of their
+values at 40 ns by 8, 11 and 7 ns at tt, ss_hot and ff_cold. The trim mirror's gate was first taken for the cause,
+because it carries about 8 pF behind a 2/0.5 diode. Its diode and feed scaled 4 and 8 times (0.35 mA more at 8
+times, vbl's level unchanged) shortened vbl's recovery from 1.9 to about 0.8 ns at tt but made the divider's edge
+phase settle later (within 0.2 ps by 22.8 and 23.3 ns against 17.8 ns), because vbl's slow recovery had partly
+cancelled a slower drift of the other sign, so the diode was kept. With the outputs started at their running levels
+the divider's edge phase settles within 0.2 ps by 1.4 to 6.3 ns and the samplers' edges by 8.5 to 9.7 ns, held by
+the converters' input bias (hand runs of the quad deck to 40 ns, outside signoff). Each gate resistor is now 5 kOhm
+(0.5/9.5, a 0.43 GHz corner with the 75 fF coupling capacitor, 2 % of loss at 2 GHz) and the bias divider 0.5/7.5
+over 0.5/17.8 (2.8 kOhm at the bias node, 90 uA a converter in place of 20), so the spacings come within 0.1 ps by
+5, 6 and 4 ns at tt, ss_hot and ff_cold and the edges are taken from 6 ns. The tencycle bench's start moved with it
+from 16 to 8 ns: from 8 ns the tank moves by at most 58 kHz more and the delay from the tank to count7 by 0.04 ps,
+and its first count7 edge comes at 11.7 to 12.5 ns (hand runs outside signoff). With the shorter bias the 20 seeds
+at tt gave quad_error 1.47 to 7.96 ps (``signoff sim signoff/konquad.toml quad --corner tt``, extracted divider and
+phase buffers), against 1.51 to 7.92 before, and tencycle's step_agreement 2.61, 2.98 and 2.10 % at tt, ss_hot and
+ff_cold (``signoff sim signoff/konquad.toml tencycle --corner C``), detector_memory -0.09, -0.22 and 0.49 ps.
 
 The drawing
 ~~~~~~~~~~~
@@ -989,7 +998,8 @@ Run at the crossings on the drawn divider, that converter stopped at ss_cold_low
 0.68 V and ck stayed low. The divider's outputs cross near 0.3 V, where the input pair's source falls to about
 0 V and the tail leaves saturation, and at ss and -40 °C the pair no longer switched. The same starved tail gave a
 20-seed ss_hot run of 3.94 to 25.77 ps, all 20 over 3 ps. The inputs now reach the pair through 75 fF cmim onto a
-bias of 0.7 of vdd (rppd divider, 20 kOhm to each gate, 100 MHz corner), so the pair decides at the differential
+bias of 0.7 of vdd (rppd divider, 20 kOhm to each gate, 100 MHz corner, later 5 kOhm as the quad bench's start
+above tells), so the pair decides at the differential
 crossing with its tail in saturation. Without mismatch the path on the drawn divider then gives 0.019 to 0.110 ps of
 quadrature error and 48.8 to 54.7 % duty at ck over tt, ss_hot, ff_cold and the five crossings, the largest at
 ss_cold_low (quad bench, scratch runs of ``quad.run`` at each corner). ``make crossings`` gave the same figures at the crossings
@@ -998,8 +1008,9 @@ left ck stopped at ss_cold_low and ss_hot_bcs, because the AC-coupled pair needs
 the source gave there. The bench's source now has the drawn divider's levels (0.6 V common mode, 1.0 V a side
 through 1 kOhm) and its converters take their bias from bias_cgm. Its edges are taken from 12 ns, because the
 coupled inputs settle slowly at ss_cold_low (1.06 ps of spacing error measured from 3 ns, 0.01 ps from 12 ns). It
-then gives at most 0.009 ps and 49.9 to 55.4 % ck0 duty at the five crossings (``python3 scripts/crossings.py
---block clockpath``).
+then gave at most 0.009 ps and 49.9 to 55.4 % ck0 duty at the five crossings (``python3 scripts/crossings.py
+--block clockpath``), and with the converters' input bias at 5 kOhm at most 0.010 ps and 46.7 to 54.9 %, while the
+quad bench on the drawn divider gave 0.033 to 0.054 ps and 49.0 to 53.8 % there (doc/crossings.rst).
 
 Attempts of the redesign
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -81,7 +81,7 @@ The coil and the tank wiring are the only parts of the loop outside the drawn ce
      - 32 MOS, 2 rppd, 2 cmim
    * - cml2cmos
      - Differential pair and AC-coupled inverters. The inputs reach the pair through cmim onto a bias of 0.7 of vdd, because the divider's outputs cross near 0.3 V, where the pair's tail would leave saturation. Four copies (ip/in, qp/qn, in/ip, qn/qp). Each also drives a clock inverter (tclk) with a TSPC clock load. The tail mirrors a 2/0.5 diode of the cell's own, fed by one 50 µA bias PMOS unit on vbp, so the tails' gate area stays off vbn.
-     - Input cmim of 75 fF with 20 kΩ gate bias (100 MHz corner) from an rppd divider drawing about 20 µA. Tail of 12 units (600 µA). 1.1 kΩ rppd loads keep a 0.66 V swing with twice the edge rate. A 75 fF cmim couples into an inverter of 4.5 and 3 at 0.18 µm, self-biased at its trip point through a 0.15/0.5 feedback gate pair. Second inverter 8 and 4, output inverter 9 and 6 with 2 fingers, all wide for threshold matching. Clock inverter 4.5 and 3 with 2 fingers.
+     - Input cmim of 75 fF with 5 kΩ gate bias (0.43 GHz corner, so the gates recover from the start in about 1 ns) from an rppd divider drawing about 90 µA. Tail of 12 units (600 µA). 1.1 kΩ rppd loads keep a 0.66 V swing with twice the edge rate. A 75 fF cmim couples into an inverter of 4.5 and 3 at 0.18 µm, self-biased at its trip point through a 0.15/0.5 feedback gate pair. Second inverter 8 and 4, output inverter 9 and 6 with 2 fingers, all wide for threshold matching. Clock inverter 4.5 and 3 with 2 fingers.
      - 15 MOS, 6 rppd, 3 cmim
    * - phase_buf
      - Tapered inverter chain to one lane sampler and its wire. Four copies.

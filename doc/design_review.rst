@@ -246,7 +246,7 @@ The landed release was read as netlists and waveforms, and ``.ci/run`` was rerun
    * - R7
      - The clock path has systematic errors at the crossings: 3.79 ps before any mismatch at ss_cold_low and a ck0 duty of 35.0 % at ss_hot_bcs (45.3 % at ff_hot_low) with the release 0.3 cells. The recorded crossings predate the drawn divider.
      - serious
-     - The crossings now run the quad bench on the drawn divider and phase buffers without mismatch, and record its error and each phase's duty (doc/crossings.rst). The phase buffer, whose first resize ran ck at 79 to 94 % duty, was rebalanced to 52 to 54 % for a 50 % input at every corner and crossing. The converter stopped at ss_cold_low on the resized divider, whose outputs cross near 0.3 V, and its inputs are now AC-coupled onto 0.7 of vdd. The quad bench without mismatch then gives 0.019 to 0.110 ps and 48.8 to 54.7 % duty at tt, ss_hot, ff_cold and the five crossings.
+     - The crossings now run the quad bench on the drawn divider and phase buffers without mismatch, and record its error and each phase's duty (doc/crossings.rst). The phase buffer, whose first resize ran ck at 79 to 94 % duty, was rebalanced to 52 to 54 % for a 50 % input at every corner and crossing. The converter stopped at ss_cold_low on the resized divider, whose outputs cross near 0.3 V, and its inputs are now AC-coupled onto 0.7 of vdd. The converters' input bias was later shortened to 5 kOhm a gate so that it recovers from the start in about 1 ns. At the five crossings the quad bench without mismatch then gives 0.033 to 0.054 ps and 49.0 to 53.8 % duty, and the clock path bench, whose ideal source now has the drawn divider's levels and whose converters take their bias from bias_cgm, gives at most 0.010 ps (``python3 scripts/crossings.py --block clockpath --block quad``). Closed.
      - ``make crossings``, recorded in doc/crossings.rst.
    * - R8
      - Scaling the divider's clocked tails and coupling capacitors by k adds about 9(k - 1) fF a side to the tank, and at the ff_cold_wcs crossing the top of the range has only about 65 fF a side of margin, so k of 22 would miss 4.10 GHz.
