@@ -14,7 +14,8 @@ from model import fit as plant_fit
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# lock range searched from twice the free-running frequency, where any drive holds, out to this span
+# lock range searched from twice the free-running frequency, where any drive holds, out to this span or to the
+# oscillator's range, whichever reaches further
 LOCK_SPAN = 0.4e9
 LOCK_STEPS = 2
 
@@ -84,14 +85,27 @@ def oscillator_points(cells, corner, folder):
     return {point: run["freq_hz"] for point, run in zip(plant_fit.OSCILLATOR_POINTS, runs)}
 
 
-def divider_runs(cells, corner, folder):
+def lock_search_bounds(center, tuning):
+    """Input frequencies that the lock search runs out to: LOCK_SPAN about center, widened to the oscillator's
+    whole fitted range, which the model's band search drives the divider across. A search that stopped short of
+    it put 4.0 GHz outside the model's lock range at ff_cold, where the divider free-ran at 2.213 GHz at its
+    trim and held from 2 to 7.75 GHz (div bench)."""
+    tuning = [float(value) for value in tuning]
+    if not tuning or not all(np.isfinite(tuning)) or min(tuning) <= 0:
+        raise ValueError(f"no oscillator range in {tuning}")
+    if not center > 0:
+        raise ValueError(f"no centre for the lock search: {center}")
+    return min(center - LOCK_SPAN, min(tuning)), max(center + LOCK_SPAN, max(tuning))
+
+
+def divider_runs(cells, corner, folder, tuning):
     """The calibration's trim, the free-running frequencies that its search ran, and the lock runs about
-    twice the one at that trim."""
+    twice the one at that trim, out to the oscillator's range (tuning, its fitted frequencies in Hz)."""
     trim, measured = div.find_trim(cells, corner, folder=folder / "trim")
     center = 2 * measured[trim]
     if not center > 0:
         raise spice.SimulationError(f"the divider does not run at its calibrated trim {trim}")
-    low, high = center - LOCK_SPAN, center + LOCK_SPAN
+    low, high = lock_search_bounds(center, tuning)
     _, _, runs = div.lock_range(cells, corner, trim, center=center, low=low, high=high, steps=LOCK_STEPS,
                                 folder=folder / "lock")
     return trim, measured, {frequency: run["locked"] for frequency, run in runs.items()}, low, high
@@ -115,7 +129,7 @@ def fit(corner, cells, folder):
     folder = Path(folder)
     points = oscillator_points(cells, corner, folder / "osc")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        divider_job = pool.submit(divider_runs, cells, corner, folder / "div")
+        divider_job = pool.submit(divider_runs, cells, corner, folder / "div", list(points.values()))
         detector_job = pool.submit(detector_figures, cells, corner, folder / "bbpd")
         trim, measured, held, low, high = divider_job.result()
         detector = detector_job.result()

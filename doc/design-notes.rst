@@ -1058,6 +1058,21 @@ rj of 0.89 ps at either code (``signoff sim signoff/konquad.toml jitter``). The 
 proportional-sign decks keep code 16, where the divider is only the tank's load. The quad, settle and jitter
 benches take the code from one constant of the divider bench (``div.FIXED_TRIM``).
 
+The model's lock search
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of commit 4e3fe2a (converters' input bias at 5 kOhm) failed the model bench at ff_cold: no cold start
+or relock locked (lock_time 30 us and relock_time 20 us, the run's limits), and the detector_slip fault could then
+catch nothing. The shorter gate bias takes more of the converter's input gate out of the divider's load, so at
+ff_cold the divider free-ran at 2.213 GHz at its trim (div bench), some 40 MHz higher than before. The model's fit
+searched the divider's lock range only 0.4 GHz either side of twice that, from 4.027 to 4.827 GHz, and took that
+search's bounds for the lock range, so the model's divider let go below 4.027 GHz and the band search failed. The
+transistor divider holds from 2 to 7.75 GHz there. The search now reaches at least the oscillator's whole fitted
+range, which the model's band search drives the divider across (benches/model_runs.py, lock_search_bounds, with
+tests). ``signoff sim signoff/konquad.toml model --corner C`` then gave lock_time 10.11 us at tt, ss_hot and
+ff_cold, relock_time 3.40, 3.50 and 3.32 us and lock_hold_model 0.71, 0.57 and 0.91 ps. At ss_hot the search widened
+too (3.606 against 3.798 GHz), and at tt it is unchanged.
+
 Power by block at tt
 ~~~~~~~~~~~~~~~~~~~~
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.model_runs import logic_samples
+from benches.model_runs import lock_search_bounds, logic_samples
 from model.fit import (OSCILLATOR_POINTS, adler_half_range, bounds_held, detector_timing, divider_figures, divider_table,
                        fit_oscillator_points, lock_edges, narrow, params_from)
 from model.plant import Params
@@ -184,3 +184,22 @@ def test_params_from_carries_each_figure_and_needs_the_detector():
     del detector["polarity"]
     with pytest.raises(ValueError):
         params_from("ss_hot", known_points(), divider, detector)
+
+
+def test_lock_search_reaches_the_oscillator_range():
+    # ff_cold of the CI run that failed: twice 2.2134 GHz, oscillator 3.7924 to 4.3517 GHz
+    low, high = lock_search_bounds(4.4268e9, [3.7924e9, 4.1e9, 4.3517e9])
+    assert low == pytest.approx(3.7924e9) and high == pytest.approx(4.8268e9)
+    # a centre below the range widens the top instead, in either order of the points
+    low, high = lock_search_bounds(3.5e9, [4.5e9, 3.9e9])
+    assert low == pytest.approx(3.1e9) and high == pytest.approx(4.5e9)
+    # a range inside the span leaves the span
+    low, high = lock_search_bounds(4.0e9, [3.7e9, 4.29e9])
+    assert low == pytest.approx(3.6e9) and high == pytest.approx(4.4e9)
+
+
+@pytest.mark.parametrize("center, tuning", [(4.0e9, []), (4.0e9, [float("nan"), 4.0e9]), (4.0e9, [0.0, 4.2e9]),
+                                            (0.0, [3.8e9, 4.2e9])])
+def test_lock_search_refuses_a_bad_range(center, tuning):
+    with pytest.raises(ValueError):
+        lock_search_bounds(center, tuning)
