@@ -82,9 +82,7 @@ or when the divider's count stops.
 Results
 -------
 
-Every figure comes from the sign-off runs of ``.ci/run`` on a clean clone of commit a648d97, except lock_settle and
-lock_settle_settled, which come from ``signoff sim signoff/konquad.toml settle`` on commit 47634e5 (see *Design notes*,
-benches at a fixed trim), and says whether it is from the
+Every figure comes from the sign-off runs of ``.ci/run`` on a clean clone of commit 1c38de4, and says whether it is from the
 extracted layout, the schematic or the model. A source marked extracted is a bench in which the drawn divider or
 phase buffers are the block under test, and one marked schematic is a bench of other blocks that carries the
 extracted divider as a load.
@@ -133,25 +131,25 @@ and device noise, never figures of a noiseless run.
      - fine, schematic
    * - div_lock_low, div_lock_high at the searched trim
      - 3.90 and 4.10 GHz
-     - 2.0 (search bound) to 6.06, trim 1
-     - 2.0 to 6.06, trim 3
-     - 2.0 to 6.63, trim 1
+     - 2.0 (search bound) to 7.00, trim 1
+     - 2.0 to 6.63, trim 2
+     - 2.0 to 7.75, trim 1
      - div, extracted
    * - divider free-running range, trim 0 to 31
      - brackets 2.0 GHz, above 1.15 GHz
-     - 1.526 to 4.073
-     - 1.400 to 3.106
-     - 1.695 to 5.467
+     - 1.620 to 4.695
+     - 1.572 to 3.827
+     - 1.755 to 6.096
      - div, extracted
    * - div_hold, inputs of 3.90, 4.00 and 4.10 GHz not held
      - 0
      - 0, trim 1
-     - 0, trim 3
+     - 0, trim 2
      - 0, trim 1
      - divhold, extracted divider and phase buffers
    * - quad_error, 20 mismatch seeds, untrimmed
      - at most 3 ps
-     - 1.51 to 7.92, missed (15 of 20 over 3 ps)
+     - 1.47 to 7.96, missed (15 of 20 over 3 ps)
      -  
      -  
      - quad, extracted divider and phase buffers
@@ -165,7 +163,7 @@ and device noise, never figures of a noiseless run.
      - at most 1.5 ps (1.2 stretch)
      - 0.65
      - 0.59
-     - 0.88
+     - 0.89
      - jitter, model estimate
    * - bandwidth, tracking jitter transfer
      - at most 12.5 MHz
@@ -175,8 +173,8 @@ and device noise, never figures of a noiseless run.
      - jitter, model
    * - lock_time, worst cold start
      - at most 20 µs
-     - 9.60
-     - 11.27
+     - 10.11
+     - 10.11
      - 10.11
      - model, model driving the RTL
    * - relock_time, worst relock from held codes
@@ -187,25 +185,25 @@ and device noise, never figures of a noiseless run.
      - model, model driving the RTL
    * - lock_hold_model, largest phase error after lock, noiseless
      - at most 10 ps
-     - 0.75
-     - 0.61
-     - 0.92
+     - 0.71
+     - 0.57
+     - 0.91
      - model, model driving the RTL
    * - lock_tt, largest phase error over the last 16 of 72 cycles
      - at most 10 ps
-     - 0.55
+     - 0.62
      -  
      -  
      - loop, whole loop
    * - lock_tt_settled, net drift over those cycles
      - at most 3 ps
-     - 0.30
+     - 0.12
      -  
      -  
      - loop, whole loop
    * - power, closed loop
      - at most 90 mW (60 stretch)
-     - 14.47 mW
+     - 14.85 mW
      -  
      -  
      - loop, whole loop
@@ -217,15 +215,15 @@ and device noise, never figures of a noiseless run.
      - loop, whole loop
    * - lock_settle, largest phase error after the handoff
      - at most 10 ps
-     - 0.87
-     - 0.63
-     - 0.52
-     - settle (signoff sim on commit 47634e5), behavioural oscillator and dividers fitted to block runs, transistor detector
+     - 0.73
+     - 0.60
+     - 0.32
+     - settle, behavioural oscillator and dividers fitted to block runs, transistor detector
    * - lock_settle_settled, net drift
      - at most 3 ps
-     - 0.58
-     - 0.75
-     - 0.08
+     - 0.46
+     - 0.10
+     - 0.16
      - settle, as above
    * - lock_count, cycles a reference cycle off 32
      - 0
@@ -241,9 +239,9 @@ and device noise, never figures of a noiseless run.
      - tencycle, whole loop
    * - step_agreement, model against transistors
      - at most 20 %
-     - 3.26
-     - 4.85
-     - 3.64
+     - 2.61
+     - 2.98
+     - 2.10
      - tencycle, whole loop and model
    * - detector_memory, threshold after a late decision less after an early one (project row)
      - within ±1 ps
@@ -271,10 +269,10 @@ and device noise, never figures of a noiseless run.
      - the OpenROAD flow comes in release 1.0
 
 Power by block at tt, from block benches rather than the loop run: the oscillator core draws about 4 mW (osc block
-bench, release 0.1 cells, schematic) and its tail's own bias diode 0.12 mW more, the divider 2.77 mW at trim 1 (div
-bench, extracted) and the four converters with their phase buffers 7.41 to 7.59 mW over the 20 seeds (quad bench,
-extracted divider and phase buffers, 0.57 mW of it a buffer), in the CI run above. The loop run of the same CI run drew 14.47 mW with every block, the lane samplers excluded,
-against 9.89 mW before the clock path was redesigned.
+bench, release 0.1 cells, schematic) and its tail's own bias diode 0.12 mW more, the divider 2.85 mW at trim 1 (div
+bench, extracted) and the four converters with their phase buffers 7.78 to 7.95 mW over the 20 seeds (quad bench,
+extracted divider and phase buffers, 0.57 mW of it a buffer), in the CI run above. The loop run of the same CI run
+drew 14.85 mW with every block, the lane samplers excluded, against 9.89 mW before the clock path was redesigned.
 Area of the drawn cells, from their layouts (``signoff run signoff/divider.toml`` in the CI run above, figures
 CELL.area_um2). Most of the divider's area is its trim mirror of 0.5/6.5 µm units.
 

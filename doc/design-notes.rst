@@ -1040,6 +1040,13 @@ signoff/konquad.toml quad --corner tt --samples 20``).
      - 1.51 to 7.92 ps at tt, 15 of 20 over 3 ps, divider share 0.60 to 3.09 ps, converter share 1.26 to 6.80 ps,
        ck0 duty 49.8 to 51.6 %. At ss_hot (``make quad-ss-hot``) 1.15 to 10.08 ps, 15 of 20 over 3 ps, divider share
        0.86 to 4.28 ps, converter share 1.51 to 8.37 ps, ck0 duty 50.5 to 53.1 %.
+   * - 3c
+     - As 3b, with the converters' input bias at 5 kOhm a gate (the quad bench's start, above), made for the start
+       and not as an attempt at the error.
+     - 1.47 to 7.96 ps at tt, 15 of 20 over 3 ps, divider share 0.64 to 3.77 ps, converter share 1.58 to 7.38 ps,
+       ck0 duty 50.0 to 51.8 % (CI run of commit 1c38de4). At ss_hot (``make quad-ss-hot`` after that run) 1.96 to
+       10.85 ps, 17 of 20 over 3 ps, divider share 1.15 to 4.96 ps, converter share 1.70 to 9.07 ps, ck0 duty 49.3
+       to 52.2 %.
 
 quad_error is still missed and stays in signoff/pending. The budget needs the converter near 0.8 ps rms, and every
 converter tried sits at 4 to 7 ps because its conversion takes 170 to 240 ps. A conversion of about 35 ps from the
@@ -1089,8 +1096,36 @@ Power by block at tt
      - 4.6 mW
      - 6.5 mW, of it 0.57 mW a buffer
 
+The div2_scl figure is from the div bench of its time; the CI run of commit 1c38de4 gave 2.85 mW at trim 1. The
+converters' input bias at 5 kOhm draws about 70 uA more a converter, 0.34 mW for the four, and in the same CI run the
+quad bench gave 7.78 to 7.95 mW for the four converters and phase buffers over its 20 seeds.
+
 CPU time of CI
 --------------
+
+The ``.ci/run`` of commit 1c38de4 ran on a clean clone with an empty HOME and a copy of the plan's folder beside
+it, so signoff's lock check ran and passed. It exited 0: 364 tests passed, signoff/divider.toml ended SIGNOFF PASS,
+and signoff/konquad.toml SIGNOFF OPEN, with 24 of its 28 items met and the four that failed (quad_error and the three
+flow rows) on the pending list, and three of three faults caught there (band_slip, detector_slip, logic_slip; the
+layout fault is caught by divider.toml's LVS). It took 87.9 CPU-minutes (87.1 user and 0.8 system, bash's times for
+the shell's children) and 29 minutes of wall time on 8 cores. The speed ring read 13.93 CPU-s just before the run
+and 12.84 and 12.41 CPU-s just after it (16.35, 20.44 and 18.19 CPU-s earlier that evening), so scaled by 17.0 over
+the readings around it the run is 107 to 120 CPU-minutes at the review machine's speed, within the 160 allowed, and
+the loop bench's 24.1 CPU-minutes are 29 to 33, within its 60. On a machine 1.7 times slower than the review's the
+run would take 182 to 204 CPU-minutes, about 91 to 102 minutes on 2 cores, under the 120-minute limit. The ngspice time of each bench in this run, from
+the CPU time that konquad/spice.py records beside each run: loop 24.2, tencycle 16.9 (5.1, 5.1 and 6.7 by the
+bench's own count), spur 6.7, jitter 6.2, settle 4.6, bands 4.4, model 3.7, div 3.3, fine 3.2, quad 2.8 (20 seeds
+at 8.4 CPU-s), divhold 2.4 and the faults' runs 3.3.
+
+Against the run of commit a648d97 (252.6 CPU-minutes) the same code is about two and a half times cheaper, most of
+it the machine: its ring read 23.45 to 31.85 CPU-s during that run. The two cuts of this release are the quad bench's
+edges from 6 ns in place of 12 and tencycle's start after 8 ns in place of 16, both from the converters' shorter
+input bias (the quad bench's start, above); the quad bench's 20 seeds took 11.5 to 16.3 CPU-s each in a
+``signoff sim`` run of the same evening, against 41.8 to 48.8 in the a648d97 run.
+
+The earlier CI run of this release, of commit 4e3fe2a, took 95.6 CPU-minutes and 28 minutes of wall time and
+ended SIGNOFF FAIL on the model bench at ff_cold (the model's lock search, above), which also left the
+detector_slip fault with nothing to catch; signoff/divider.toml ended SIGNOFF PASS.
 
 The ``.ci/run`` of commit a648d97, with the clock path redesigned, ran on a clean clone with an empty HOME and a
 copy of the plan's folder beside it, so signoff's lock check ran and passed. Its pytest run passed 359 tests and

@@ -241,7 +241,7 @@ The landed release was read as netlists and waveforms, and ``.ci/run`` was rerun
    * - R6
      - quad_error is 11.84 ps, the worst of the 20 fixed seeds on the extracted divider and phase buffers at tt, with a converter share of up to 9.84 ps and a divider share of up to 6.04 ps, while the IP takes 9.8 mW of its 90 mW. Uniform scaling by k divides each seed's error by the square root of k, so 2.5 ps would need k of about 22 and about 100 mW.
      - serious
-     - The divider was resized from its measured shares and redrawn symmetric, which took the systematic error from 1.58 to 0.03 ps and the divider's share from 3.81 to 1.32 ps rms. Two rounds of converter design, one staying differential up to a mirror and ten further variants, were each worse than the release 0.3 converter, because every one takes 170 to 240 ps to convert and its stages turn drive mismatch into delay over that time. quad_error is 1.51 to 7.92 ps at tt and 1.15 to 10.08 ps at ss_hot before CI (signoff sim), and stays in signoff/pending with the analysis. Open.
+     - The divider was resized from its measured shares and redrawn symmetric, which took the systematic error from 1.58 to 0.03 ps and the divider's share from 3.81 to 1.32 ps rms. Two rounds of converter design, one staying differential up to a mirror and ten further variants, were each worse than the release 0.3 converter, because every one takes 170 to 240 ps to convert and its stages turn drive mismatch into delay over that time. quad_error is 1.47 to 7.96 ps at tt (CI run of commit 1c38de4) and 1.96 to 10.85 ps at ss_hot (``make quad-ss-hot``), and stays in signoff/pending with the analysis. Open.
      - quad bench (quad_error), and a 20-seed run at ss_hot outside CI.
    * - R7
      - The clock path has systematic errors at the crossings: 3.79 ps before any mismatch at ss_cold_low and a ck0 duty of 35.0 % at ss_hot_bcs (45.3 % at ff_hot_low) with the release 0.3 cells. The recorded crossings predate the drawn divider.

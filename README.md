@@ -11,7 +11,10 @@ simulated from their extracted layouts, the logic in SystemVerilog, and a phase-
 that predicts lock time, relock time, jitter and bandwidth. Its review has since been answered in part: the
 detector's latch no longer loads the StrongARM by its state, so the detector has no memory, a relock slew ends only
 at the lock point wherever the reference returns, and the oscillator's tail has a bias diode of its own, so the
-loop settles within a few ns of its start and CI runs within its CPU budget.
+loop settles within a few ns of its start and CI runs within its CPU budget. The clock path was then redesigned for
+matching: the divider and phase buffers resized and redrawn symmetric, and the converters' inputs AC-coupled. The
+worst of the 20 mismatch seeds fell from 11.84 to 7.96 ps, still over the 3 ps allowed (see *Design notes*, the
+clock path for matching).
 
 ```
                  +--------------- konquad_logic (ref_clk through a clock gate) ---------------+
@@ -35,8 +38,8 @@ ref_clk -> refbuf -> bbpd: StrongARM, SR latch, retime flop (falling ref edge)  
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit a648d97 (signoff/konquad.toml,
-and signoff/divider.toml for div_hold), except the two settle rows (see below), at the corners tt (tt, 1.2 V, 25 °C), ss_hot (ss, 1.14 V, 125 °C, worst-case
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 1c38de4 (signoff/konquad.toml,
+and signoff/divider.toml for div_hold), at the corners tt (tt, 1.2 V, 25 °C), ss_hot (ss, 1.14 V, 125 °C, worst-case
 passives) and ff_cold (ff, 1.26 V, -40 °C, best-case passives). The divider (div2_scl) and the phase buffers
 (phase_buf) are drawn, and every bench simulates their extracted layouts; the other blocks are transistor simulations
 of the xschem cells with junction areas and estimated wire loads. A source marked extracted is a bench in which the
@@ -53,25 +56,25 @@ in `signoff/pending` with their reasons.
 | osc_overlap, smallest overlap of adjacent bands | at least 30 % | 47.9 | 34.3 | 60.3 | bands, schematic |
 | osc_fine_step, largest one-code step | at most 250 kHz | 171.7 | 143.9 | 204.0 | fine, schematic |
 | fine LSB at 4.0 GHz (plan: 120 to 160 kHz) | | 137.4 | 123.8 | 153.0 | fine, schematic |
-| div_lock_low, div_lock_high at the searched trim | 3.90 and 4.10 GHz | 2.0 (search bound) to 6.06, trim 1 | 2.0 to 6.06, trim 3 | 2.0 to 6.63, trim 1 | div, extracted |
-| divider free-running range, trim 0 to 31 | brackets 2.0 GHz, above 1.15 GHz | 1.526 to 4.073 | 1.400 to 3.106 | 1.695 to 5.467 | div, extracted |
-| div_hold, inputs of 3.90, 4.00 and 4.10 GHz not held | 0 | 0, trim 1 | 0, trim 3 | 0, trim 1 | divhold, extracted divider and phase buffers |
-| quad_error, 20 mismatch seeds, untrimmed | at most 3 ps | 1.51 to 7.92, missed (15 of 20 over 3 ps) | | | quad, extracted divider and phase buffers |
+| div_lock_low, div_lock_high at the searched trim | 3.90 and 4.10 GHz | 2.0 (search bound) to 7.00, trim 1 | 2.0 to 6.63, trim 2 | 2.0 to 7.75, trim 1 | div, extracted |
+| divider free-running range, trim 0 to 31 | brackets 2.0 GHz, above 1.15 GHz | 1.620 to 4.695 | 1.572 to 3.827 | 1.755 to 6.096 | div, extracted |
+| div_hold, inputs of 3.90, 4.00 and 4.10 GHz not held | 0 | 0, trim 1 | 0, trim 2 | 0, trim 1 | divhold, extracted divider and phase buffers |
+| quad_error, 20 mismatch seeds, untrimmed | at most 3 ps | 1.47 to 7.96, missed (15 of 20 over 3 ps) | | | quad, extracted divider and phase buffers |
 | ref_spur | at most -40 dBc | -47.3 | -48.1 | -46.2 | spur, schematic driven by the model's sequence |
-| jitter, 10 kHz to 40 MHz at ck0 | at most 1.5 ps (1.2 stretch) | 0.65 | 0.59 | 0.88 | jitter, model estimate |
+| jitter, 10 kHz to 40 MHz at ck0 | at most 1.5 ps (1.2 stretch) | 0.65 | 0.59 | 0.89 | jitter, model estimate |
 | bandwidth, tracking jitter transfer | at most 12.5 MHz | 5.2 | 4.2 | 6.0 | jitter, model |
-| lock_time, worst cold start | at most 20 µs | 9.60 | 11.27 | 10.11 | model, model driving the RTL |
+| lock_time, worst cold start | at most 20 µs | 10.11 | 10.11 | 10.11 | model, model driving the RTL |
 | relock_time, worst relock from held codes, 92 returns across the period | at most 4 µs | 3.40 | 3.50 | 3.32 | model, model driving the RTL |
-| lock_hold_model, largest phase error after lock, noiseless | at most 10 ps | 0.75 | 0.61 | 0.92 | model, model driving the RTL |
-| lock_tt, largest phase error over the last 16 of 72 cycles | at most 10 ps | 0.55 | | | loop, whole loop |
-| lock_tt_settled, net drift over those cycles | at most 3 ps | 0.30 | | | loop, whole loop |
-| power, closed loop | at most 90 mW (60 stretch) | 14.47 mW | | | loop, whole loop |
+| lock_hold_model, largest phase error after lock, noiseless | at most 10 ps | 0.71 | 0.57 | 0.91 | model, model driving the RTL |
+| lock_tt, largest phase error over the last 16 of 72 cycles | at most 10 ps | 0.62 | | | loop, whole loop |
+| lock_tt_settled, net drift over those cycles | at most 3 ps | 0.12 | | | loop, whole loop |
+| power, closed loop | at most 90 mW (60 stretch) | 14.85 mW | | | loop, whole loop |
 | prop_sign, wrong signs of dco_prop | 0 | 0 | | | loop, whole loop |
-| lock_settle, largest phase error after the handoff | at most 10 ps | 0.87 | 0.63 | 0.52 | settle (signoff sim on commit 47634e5), behavioural oscillator and dividers fitted to block runs, transistor detector |
-| lock_settle_settled, net drift | at most 3 ps | 0.58 | 0.75 | 0.08 | settle, as above |
+| lock_settle, largest phase error after the handoff | at most 10 ps | 0.73 | 0.60 | 0.32 | settle, behavioural oscillator and dividers fitted to block runs, transistor detector |
+| lock_settle_settled, net drift | at most 3 ps | 0.46 | 0.10 | 0.16 | settle, as above |
 | lock_count, cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | tencycle, whole loop |
 | lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | tencycle, whole loop |
-| step_agreement, model against transistors | at most 20 % | 3.26 | 4.85 | 3.64 | tencycle, whole loop and model |
+| step_agreement, model against transistors | at most 20 % | 2.61 | 2.98 | 2.10 | tencycle, whole loop and model |
 | detector_memory, threshold after a late decision less after an early one (project row) | within ±1 ps | -0.09 | -0.22 | +0.49 | tencycle, detector's aperture searches |
 | logic_bench, failed checks | 0 | 0 of 226 | | | logic, RTL in Icarus around the typical model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
@@ -81,24 +84,23 @@ The divider runs in its static regime, so it holds lock from the 2.0 GHz bound o
 and the low figure is a bound, not an edge (see *Design notes*). The four planted faults were caught in this run: band_slip by
 osc_low, detector_slip by lock_time, logic_slip by logic_bench, and layout_slip (a via left out of the divider's
 clock_p feed) by LVS. The whole-loop rows (loop, tencycle) simulate every block on transistors, with the divider and
-phase buffers extracted. In this run signoff/divider.toml ended `SIGNOFF PASS`. The settle bench failed at ff_cold,
-because its clock-chain run held the resized divider at code 16, which no longer divides at ff_cold. The chain now
-runs at code 1, and `signoff sim signoff/konquad.toml settle` on commit 47634e5 meets both settle rows at every
-corner (the figures above). The loop bench of this run gave the four loop rows above in 63.8 CPU-minutes, with the redesigned clock path drawing
-about 4.6 mW more than in the run of commit d732270 (9.89 mW). No run of `.ci/run` on the final commit was
-seen to end, so konquad is not signed off.
+phase buffers extracted. In this run signoff/divider.toml ended `SIGNOFF PASS` and signoff/konquad.toml `SIGNOFF OPEN`:
+every item that failed (quad_error and the three flow rows) stands in `signoff/pending`, so konquad is not signed off.
+The loop bench gave the four loop rows above in 24.1 CPU-minutes, with the redesigned clock path drawing about 5 mW more
+than in the run of commit d732270 (9.89 mW).
 
-This run took 252.6 CPU-minutes and 83 minutes of wall time on 8 cores, 135 to 183 at the budget machine's speed, so it may be over the 160 allowed. The machine's speed ring
-read 23.45 CPU-s before this run and 31.85 CPU-s during its loop bench, against 17.0 on the machine that sets the
-budget (see *Design notes*, CPU time of CI).
+This run took 87.9 CPU-minutes (87.1 user and 0.8 system) and 29 minutes of wall time on 8 cores. The machine's speed ring
+read 13.93 CPU-s just before it and 12.84 and 12.41 CPU-s just after, against 17.0 on the machine that sets the budget,
+so the run is 107 to 120 CPU-minutes at that machine's speed, within the 160 allowed (see *Design notes*, CPU time
+of CI).
 
 ## Set-up and use
 
 The project needs the machine's own tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic,
 Icarus Verilog 13, Yosys, Python 3 with NumPy, SciPy, Matplotlib, pytest, cocotb and the klayout module, and
 `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
-that failed is on the pending list. In the CI run of the results above signoff/divider.toml ended `SIGNOFF PASS`, and
-signoff/konquad.toml failed on the settle bench at ff_cold, fixed after the run, so konquad is not signed off.
+that failed is on the pending list. In the CI run of the results above signoff/divider.toml ended `SIGNOFF PASS` and
+signoff/konquad.toml `SIGNOFF OPEN`, so konquad is not signed off.
 
 Two commands do all the set-up on a fresh machine:
 
