@@ -277,6 +277,12 @@ and holds lock from the 2.0 GHz search bound to 6.25 to 7.9 GHz. A weaker inject
 failed the quadrature row by a wide margin under mismatch (above), so the static regime is kept and the trim only
 centres the divider's own frequency near 2.0 GHz.
 
+The same script on the resized divider's schematic (run on commit 1c38de4, about 4 minutes of wall time with 6 workers)
+gives twice the free-running frequency 3.241, 4.079 and 6.964 GHz at trims 0, 1 and 7, and the dips at 3.189,
+4.089 and 6.964 GHz. At trim 1, 3.96 and 4.20 GHz are held with 49 and 63 mV of differential drive, and the
+output phase follows the arcsine with a half-range of 336 MHz at 0.137 V, so the tank's 0.8 V keeps the divider in
+its static regime.
+
 Quadrature spacing over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
