@@ -243,7 +243,9 @@ Clock path and quadrature
 
 The quad bench meets 0.5 ps and 45 to 55 % at every crossing. The clock path bench's source has the drawn
 divider's levels (it had the release 0.3 divider's 0.45 V of swing, with which ck stopped at ss_cold_low and
-ss_hot_bcs), and its converters take their bias from bias_cgm as in the IP. Its edges are taken from 12 ns. It
+ss_hot_bcs), and its converters take their bias from bias_cgm as in the IP. Its edges are taken from 12 ns, because its source's amplitude ramp and the coupled
+inputs still settle slowly at ss_cold_low (3.83 ps of spacing error measured from 3 ns, 0.15 ps from 6 ns, 0.006 ps
+from 12 ns, scratch runs of ``clockpath.run`` outside signoff, extracted phase buffers). It
 gives at most 0.010 ps at every crossing, and its ck0 duty of 46.7 to 54.9 % is a sine's, against 49.0 to 53.8 %
 from the drawn divider in the quad bench. The table is from the run made after the converters' input bias was
 shortened to 5 kOhm a gate (design notes, the quad bench's start), ``python3 scripts/crossings.py --block

@@ -314,8 +314,8 @@ Plots
 The tuning curves come from the osc bench's runs at each corner (``python3 scripts/plots.py --tuning``, rerun with
 the oscillator's own tail diode), the phase
 noise by source from the jitter bench's method at tt (``python3 scripts/phase_noise_plot.py``, model estimate), and
-the divider's lock characteristics from ``python3 scripts/divider_plot.py --corner tt`` (schematic of the resized
-divider, with the converters' input bias at 5 kOhm, run on commit 1c38de4). The lock transient comes from the loop bench at tt in the CI run above
+the divider's lock characteristics from ``python3 scripts/divider_plot.py --corner tt`` (extracted layout of the
+resized divider, with the converters' input bias at 5 kOhm, run on commit 1c38de4). The lock transient comes from the loop bench at tt in the CI run above
 (``signoff run signoff/konquad.toml``, then ``python3 scripts/plots.py --loop FOLDER``), with the divider and phase
 buffers extracted and the other blocks schematic. The layout plot shows the drawn divider (left)
 and phase buffer (right), from ``python3 scripts/plot_layout.py`` after ``make layout``.

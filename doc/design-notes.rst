@@ -277,7 +277,7 @@ and holds lock from the 2.0 GHz search bound to 6.25 to 7.9 GHz. A weaker inject
 failed the quadrature row by a wide margin under mismatch (above), so the static regime is kept and the trim only
 centres the divider's own frequency near 2.0 GHz.
 
-The same script on the resized divider's schematic (run on commit 1c38de4, about 4 minutes of wall time with 6 workers)
+The same script on the resized divider's extracted layout (run on commit 1c38de4, about 4 minutes of wall time with 6 workers)
 gives twice the free-running frequency 3.241, 4.079 and 6.964 GHz at trims 0, 1 and 7, and the dips at 3.189,
 4.089 and 6.964 GHz. At trim 1, 3.96 and 4.20 GHz are held with 49 and 63 mV of differential drive, and the
 output phase follows the arcsine with a half-range of 336 MHz at 0.137 V, so the tank's 0.8 V keeps the divider in
@@ -932,7 +932,11 @@ A floor of 16 units took code 0 to 0.957 GHz at ss_hot, under the 1.15 GHz floor
 at 1.391, 1.535 and 1.714 GHz at ss_hot, tt and ff_cold, with 2.0 GHz at codes 3, 1 and 1 and the top code at
 3.04, 4.07 and 5.51 GHz (``signoff sim signoff/konquad.toml div``, drawn divider). 2.0 GHz sits near the bottom
 of the range at every corner, because the range from ss_hot to ff_cold at one code is wider than the margin at
-either end allows, and the static regime holds lock from 2.0 to 5.9 GHz and more at the code found.
+either end allows, and the static regime holds lock from 2.0 to 5.9 GHz and more at the code found. With the
+converters' input bias at 5 kOhm (the quad bench's start, below) the converters' input gates load the divider's
+outputs less, and the CI run of commit 1c38de4 gives code 0 at 1.572, 1.620 and 1.755 GHz, the top code at 3.83, 4.70
+and 6.10 GHz and 2.0 GHz at codes 2, 1 and 1 (div bench, extracted); the divider holds lock from the 2.0 GHz bound to
+6.63 to 7.75 GHz at the code found.
 
 The quad bench takes its edges from 6 ns, and took them from 12 ns before the converters' input bias was
 shortened. Its operating point is solved with the divider's outputs held near vdd, while running they average about
@@ -946,12 +950,14 @@ times, vbl's level unchanged) shortened vbl's recovery from 1.9 to about 0.8 ns 
 phase settle later (within 0.2 ps by 22.8 and 23.3 ns against 17.8 ns), because vbl's slow recovery had partly
 cancelled a slower drift of the other sign, so the diode was kept. With the outputs started at their running levels
 the divider's edge phase settles within 0.2 ps by 1.4 to 6.3 ns and the samplers' edges by 8.5 to 9.7 ns, held by
-the converters' input bias (hand runs of the quad deck to 40 ns, outside signoff). Each gate resistor is now 5 kOhm
+the converters' input bias (hand runs of the quad deck to 40 ns, outside signoff, extracted divider and phase
+buffers). Each gate resistor is now 5 kOhm
 (0.5/9.5, a 0.43 GHz corner with the 75 fF coupling capacitor, 2 % of loss at 2 GHz) and the bias divider 0.5/7.5
 over 0.5/17.8 (2.8 kOhm at the bias node, 90 uA a converter in place of 20), so the spacings come within 0.1 ps by
 5, 6 and 4 ns at tt, ss_hot and ff_cold and the edges are taken from 6 ns. The tencycle bench's start moved with it
 from 16 to 8 ns: from 8 ns the tank moves by at most 58 kHz more and the delay from the tank to count7 by 0.04 ps,
-and its first count7 edge comes at 11.7 to 12.5 ns (hand runs outside signoff). With the shorter bias the 20 seeds
+and its first count7 edge comes at 11.7 to 12.5 ns (hand runs outside signoff, extracted divider and phase
+buffers). With the shorter bias the 20 seeds
 at tt gave quad_error 1.47 to 7.96 ps (``signoff sim signoff/konquad.toml quad --corner tt``, extracted divider and
 phase buffers), against 1.51 to 7.92 before, and tencycle's step_agreement 2.61, 2.98 and 2.10 % at tt, ss_hot and
 ff_cold (``signoff sim signoff/konquad.toml tencycle --corner C``), detector_memory -0.09, -0.22 and 0.49 ps.

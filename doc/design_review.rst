@@ -266,7 +266,7 @@ The landed release was read as netlists and waveforms, and ``.ci/run`` was rerun
    * - R11
      - A divider whose currents grow faster than its fixed route loads runs faster at every trim, so at k of 6.1 trim 0 would run at about 2.2 GHz at tt and 2.47 GHz at ff_cold and the trim search would set cal_fail.
      - minor
-     - The trim floor is 26 units, so code 0 runs at 1.391, 1.535 and 1.714 GHz at ss_hot, tt and ff_cold and the search finds 2.0 GHz at codes 3, 1 and 1 (drawn divider). The range from ss_hot to ff_cold at one code is wider than the margins at its ends allow, so 2.0 GHz lies near the bottom of the range at every corner rather than at its middle.
+     - The trim floor is 26 units, so code 0 runs at 1.391, 1.535 and 1.714 GHz at ss_hot, tt and ff_cold and the search finds 2.0 GHz at codes 3, 1 and 1 (drawn divider). With the converters' input bias at 5 kOhm, which loads the divider's outputs less, the CI run of commit 1c38de4 gives code 0 at 1.572, 1.620 and 1.755 GHz and codes 2, 1 and 1 (div bench, extracted). The range from ss_hot to ff_cold at one code is wider than the margins at its ends allow, so 2.0 GHz lies near the bottom of the range at every corner rather than at its middle.
      - div bench at every corner.
    * - R12
      - model/fit.py imported the benches and ran block simulations itself, so the model depended on the benches it should only be fitted from.

@@ -18,8 +18,8 @@ RUNS = Path(tempfile.gettempdir()) / "konquad-run"
 COMMON_MODE = 0.6
 SWING = 1.0
 SOURCE_OHMS = 1000.0
-# The converters' coupled inputs settle slowly at ss_cold_low: spacing error 1.06 ps measured from 3 ns, 0.07 ps
-# from 6 ns and 0.01 ps from 12 ns.
+# The source's amplitude ramp and the converters' coupled inputs settle slowly at ss_cold_low: spacing error
+# 3.83 ps measured from 3 ns, 0.15 ps from 6 ns, 0.006 ps from 12 ns and 0.005 ps from 24 ns.
 SETTLE_CYCLES = 24
 NODES = [f"p{phase}" for phase in PHASES] + [f"ck{phase}" for phase in PHASES] + ["iconv", "ibuf"]
 VECTORS = [f"v(p{phase})" for phase in PHASES] + [f"v(ck{phase})" for phase in PHASES] + ["i(vconv)", "i(vbuf)"]

@@ -42,7 +42,7 @@ SEARCH_HIGH = 10.0e9
 SEARCH_STEPS = 5
 
 # A code that the divider follows at 4 GHz at every corner, for benches that drive it without the calibration's
-# search. The search picks it at tt and ff_cold, and at ss_hot, where it picks 3, the divider still holds 4 GHz at
+# search. The search picks it at tt and ff_cold, and at ss_hot, where it picks 2, the divider still holds 4 GHz at
 # code 1 (quad bench). Code 16 free-runs near 4 GHz at ff_cold.
 FIXED_TRIM = 1
 

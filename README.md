@@ -13,8 +13,8 @@ detector's latch no longer loads the StrongARM by its state, so the detector has
 at the lock point wherever the reference returns, and the oscillator's tail has a bias diode of its own, so the
 loop settles within a few ns of its start and CI runs within its CPU budget. The clock path was then redesigned for
 matching: the divider and phase buffers resized and redrawn symmetric, and the converters' inputs AC-coupled. The
-worst of the 20 mismatch seeds fell from 11.84 to 7.96 ps, still over the 3 ps allowed (see *Design notes*, the
-clock path for matching).
+worst of the 20 mismatch seeds at tt fell from 11.84 to 7.96 ps (quad bench, extracted divider and phase buffers, CI
+run of commit 1c38de4), still over the 3 ps allowed (see *Design notes*, the clock path for matching).
 
 ```
                  +--------------- konquad_logic (ref_clk through a clock gate) ---------------+
@@ -106,7 +106,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, netlists the cells, builds the RTL, draws and extracts the layouts, and runs the closed loop on transistors at tt through `signoff sim signoff/konquad.toml loop --corner tt`, printing its cycle-by-cycle phase error and its figures (about 50 minutes, most of it on one core) |
+| `make loop` | installs the Python packages, netlists the cells, builds the RTL, draws and extracts the layouts, and runs the closed loop on transistors at tt through `signoff sim signoff/konquad.toml loop --corner tt`, printing its cycle-by-cycle phase error and its figures (its loop bench took 24 CPU-minutes and 25 minutes of wall time in the CI run of commit 1c38de4, most of it on one core) |
 | `make check` | the same set-up, then the tests (`pytest tests`), then `signoff run` whole on each configuration in `signoff/`, then the pending list. `.ci/run` calls it. |
 
 Other targets: `make netlists`, `make rtl`, `make layout` (draws div2_scl and phase_buf in Magic into
