@@ -2,7 +2,7 @@ PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: setup netlists rtl layout build loop test signoff check flow crossings quad-shares quad-ss-hot area power \
+.PHONY: setup netlists rtl layout build loop test signoff check flow crossings quad-shares quad-ss-hot quad-budget area power \
 	detector-resolution clean
 
 setup:
@@ -45,6 +45,18 @@ quad-shares: setup build
 # outside CI: quad_error over the same 20 seeds at ss_hot, on the extracted layout
 quad-ss-hot: setup build
 	signoff sim signoff/konquad.toml quad --corner ss_hot --samples 20 -j 4 --out build/signoff/quad_ss_hot
+
+# outside CI: the quad bench's sensitivity to each device's length and threshold at tt and ss_hot, checked against
+# 50 seeds at each corner, in build/quad_budget
+QUAD_BUDGET = build/quad_budget
+quad-budget: setup build
+	status=0; for corner in tt ss_hot; do \
+	  $(PYTHON) scripts/quad_budget.py --corner $$corner -j 4 --out $(QUAD_BUDGET) || status=1; \
+	  signoff sim signoff/konquad.toml quad --corner $$corner --samples 50 -j 4 --out $(QUAD_BUDGET)/seeds_$$corner \
+	    || status=1; \
+	  $(PYTHON) scripts/quad_budget.py --corner $$corner --out $(QUAD_BUDGET) --check $(QUAD_BUDGET)/seeds_$$corner \
+	    || status=1; \
+	done; exit $$status
 
 # outside CI: area by block, the logic's from the flow's figures (make area LOGIC=FILE)
 area: setup build

@@ -103,9 +103,11 @@ def duties(rises, falls):
     return found, worst
 
 
-def run(cells=None, corner=spice.CORNERS["tt"], code=div.FIXED_TRIM, folder=None, lanes=LANES):
+def run(cells=None, corner=spice.CORNERS["tt"], code=div.FIXED_TRIM, folder=None, lanes=LANES, edit=None):
+    """The quad bench's figures. edit, where given, takes the deck's text and returns the text that is run."""
     folder = Path(folder or div.RUNS.parent / "quad" / corner.name)
-    spice.run(deck(cells, corner, code, lanes=lanes), folder)
+    text = deck(cells, corner, code, lanes=lanes)
+    spice.run(edit(text) if edit else text, folder)
     time, node = waves.read(folder / "waves.txt", VECTORS)
     stop = time[-1]
     rises, falls = {}, {}
@@ -124,8 +126,8 @@ def run(cells=None, corner=spice.CORNERS["tt"], code=div.FIXED_TRIM, folder=None
         outputs[phase] = edges[edges >= SETTLE - PERIOD]
         edges = measure.crossings(time, node[f"v(cmos{phase})"], corner.vdd / 2, "rise")
         converted[phase] = edges[edges >= SETTLE - PERIOD]
-    _, divider_error = quadrature_error(outputs, PERIOD)
-    _, converter_error = quadrature_error(converted, PERIOD)
+    divider_spacings, divider_error = quadrature_error(outputs, PERIOD)
+    converter_spacings, converter_error = quadrature_error(converted, PERIOD)
 
     # ck0 must follow the input at 2 GHz, and the chain must count
     frequency = measure.frequency(rises[0])
@@ -135,7 +137,8 @@ def run(cells=None, corner=spice.CORNERS["tt"], code=div.FIXED_TRIM, folder=None
     if measure.crossings(time, node["v(count7)"], corner.vdd / 2, "rise").size < 1:
         raise spice.SimulationError("tspc_div16 does not count")
     return {"spacings": spacings, "quad_error": error, "duty": duty, "worst_duty": worst_duty, "divider_quad_error": divider_error,
-            "converter_quad_error": converter_error,
+            "converter_quad_error": converter_error, "divider_spacings": divider_spacings,
+            "converter_spacings": converter_spacings,
             "divider_power": measure.average_power(time, node["i(vdivider)"], corner.vdd, SETTLE, stop),
             "path_power": measure.average_power(time, node["i(vpath)"], corner.vdd, SETTLE, stop)}
 
