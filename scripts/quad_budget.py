@@ -28,6 +28,7 @@ LENGTH_STEP = 2e-9
 THRESHOLD_SIGMA = {"sg13_lv_nmos": 3.9e-3, "sg13_lv_pmos": 2.2e-3}
 CAPACITANCE_SIGMA = 0.01
 MOS = set(THRESHOLD_SIGMA)
+RESISTORS = {"rppd", "rhigh", "rsil"}
 
 # top instances of the quad deck whose devices are tabled, and the stage each belongs to
 STAGES = {"div2_scl": "divider", "bias_cgm": "bias", "cml2cmos": "converter", "phase_buf": "phase buffer",
@@ -157,15 +158,15 @@ def top_instances(deck):
 
 
 def resistor_figures(corner, sizes, folder, copies=300):
-    """Nominal resistance and relative mismatch sigma of each rppd size (w, l, b), from one run of many copies."""
+    """Relative mismatch sigma of each resistor size (model, w, l, b), from one run of many copies."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(quad_shares.mismatch_header(corner, 1))
-    lines = ["* rppd mismatch", f".include {folder / 'header.spice'}"]
+    lines = ["* resistor mismatch", f".include {folder / 'header.spice'}"]
     probes = []
-    for number, (width, length, bend) in enumerate(sizes):
+    for number, (model, width, length, bend) in enumerate(sizes):
         for copy in range(copies):
             node = f"r{number}_{copy}"
-            lines += [f"i{node} 0 {node} 1u", f"x{node} {node} 0 0 rppd w={width:.6g} l={length:.6g} b={bend:g}"]
+            lines += [f"i{node} 0 {node} 1u", f"x{node} {node} 0 0 {model} w={width:.6g} l={length:.6g} b={bend:g}"]
             probes.append(f"v({node})")
     lines += [".control", "op", "set wr_vecnames", f"wrdata {folder / 'op.txt'} {' '.join(probes)}", "quit",
               ".endc", ".end"]
@@ -181,11 +182,12 @@ def resistor_figures(corner, sizes, folder, copies=300):
 
 
 def nominal_resistance(corner, sizes, folder):
-    """Resistance of each rppd size at the corner without mismatch."""
+    """Resistance of each resistor size at the corner without mismatch."""
     folder.mkdir(parents=True, exist_ok=True)
-    lines = ["* rppd nominal", spice.header(corner)]
-    for number, (width, length, bend) in enumerate(sizes):
-        lines += [f"ir{number} 0 r{number} 1u", f"xr{number} r{number} 0 0 rppd w={width:.6g} l={length:.6g} b={bend:g}"]
+    lines = ["* resistor nominal", spice.header(corner)]
+    for number, (model, width, length, bend) in enumerate(sizes):
+        lines += [f"ir{number} 0 r{number} 1u",
+                  f"xr{number} r{number} 0 0 {model} w={width:.6g} l={length:.6g} b={bend:g}"]
     lines += [".control", "op", "set wr_vecnames",
               f"wrdata {folder / 'op.txt'} {' '.join(f'v(r{number})' for number in range(len(sizes)))}", "quit",
               ".endc", ".end"]
@@ -196,7 +198,7 @@ def nominal_resistance(corner, sizes, folder):
 
 
 def resistor_size(device):
-    return device.parameters["w"], device.parameters["l"], device.parameters.get("b", 0.0)
+    return device.model, device.parameters["w"], device.parameters["l"], device.parameters.get("b", 0.0)
 
 
 @dataclass
@@ -223,7 +225,7 @@ def cases(deck, netlists, resistors):
                 found.append(Case(instance, cell, device.name, schematic, device.model, "length", LENGTH_STEP, "2 nm"))
                 found.append(Case(instance, cell, device.name, schematic, device.model, "threshold", sigma,
                                   f"{1e3 * sigma:.3g} mV"))
-            elif device.model == "rppd":
+            elif device.model in RESISTORS:
                 resistance, relative = resistors[resistor_size(device)]
                 found.append(Case(instance, cell, device.name, schematic, device.model, "resistance",
                                   relative * resistance, f"{100 * relative:.3g} %"))
@@ -263,20 +265,14 @@ def edited(deck, netlists, case):
 
 
 def netlist_paths(schematic, replaced):
-    paths = quad_shares.cell_paths(schematic)
-    named = {path.stem: path for path in paths}
-    for name, path in replaced.items():
-        if name not in named:
-            raise ValueError(f"{name} is not a cell of the quad bench")
-        named[name] = path
-    return [named[path.stem] for path in paths]
+    return quad_shares.cell_paths(schematic, replaced)
 
 
 def one_run(job):
-    key, case, paths, corner, folder, netlists, options = job
+    key, case, paths, corner, folder, netlists, options, code = job
     try:
-        found = quad.run(paths, corner, folder=folder, edit=lambda text: with_options(edited(text, netlists, case),
-                                                                                         options))
+        found = quad.run(paths, corner, code=code, folder=folder,
+                         edit=lambda text: with_options(edited(text, netlists, case), options))
     except (spice.SimulationError, ValueError) as error:
         return key, None, str(error)
     return key, {level: found[name] for level, name in zip(LEVELS, ("spacings", "divider_spacings",
@@ -295,17 +291,17 @@ def table(arguments, corner):
     deck = quad.deck(paths, corner)
     out = arguments.out / corner.name
     sizes = sorted({resistor_size(device) for instance, cell in top_instances(deck)
-                    for device in kit_devices(cell, netlists[cell]) if device.model == "rppd"})
-    spread = resistor_figures(corner, sizes, out / "rppd_mismatch")
-    nominal = nominal_resistance(corner, sizes, out / "rppd_nominal")
+                    for device in kit_devices(cell, netlists[cell]) if device.model in RESISTORS})
+    spread = resistor_figures(corner, sizes, out / "resistor_mismatch")
+    nominal = nominal_resistance(corner, sizes, out / "resistor_nominal")
     resistors = {size: (nominal[size], spread[size][1]) for size in sizes}
     todo = cases(deck, netlists, resistors)
     if arguments.only:
         todo = [case for case in todo if any(re.fullmatch(pattern, f"{case.instance}.{case.schematic}")
                                              for pattern in arguments.only)]
-    jobs = [("nominal", None, paths, corner, out / "nominal", netlists, arguments.options)]
+    jobs = [("nominal", None, paths, corner, out / "nominal", netlists, arguments.options, arguments.code)]
     jobs += [(number, case, paths, corner, out / f"{case.instance}_{case.device}_{case.term}", netlists,
-              arguments.options) for number, case in enumerate(todo)]
+              arguments.options, arguments.code) for number, case in enumerate(todo)]
     with multiprocessing.get_context("fork").Pool(arguments.jobs) as pool:
         results = {key: (found, error) for key, found, error in pool.imap_unordered(one_run, jobs)}
     base, error = results["nominal"]
@@ -362,6 +358,23 @@ def root_sum_squares(rows, level="ck"):
     return np.sqrt(np.sum(shifts(rows, level) ** 2, axis=0))
 
 
+def path_of(row):
+    """The phase whose path a row's instance belongs to, or None for the divider and bias that all paths share."""
+    match = re.fullmatch(r"x(?:ck|buf|lane|load)(\d+)", row["instance"])
+    return int(match.group(1)) if match else None
+
+
+def predicted_sigma(rows):
+    """Spacing sigma per spacing. Where only ck0's path is tabled, the other three paths are taken alike."""
+    shared = [row for row in rows if path_of(row) is None]
+    paths = {path_of(row) for row in rows} - {None}
+    variance = root_sum_squares(shared) ** 2 if shared else np.zeros(4)
+    if paths == {0}:
+        own = shifts([row for row in rows if path_of(row) == 0])[:, 3]
+        return np.sqrt(variance + 2 * np.sum(own ** 2))
+    return root_sum_squares(rows)
+
+
 def summary(rows):
     for level in LEVELS:
         print(f"{level:10s} root sum of squares, ps: " +
@@ -370,6 +383,10 @@ def summary(rows):
         for name in sorted({row[key] for row in rows}):
             part = [row for row in rows if row[key] == name]
             print(f"  {key} {name:14s} " + " ".join(f"{value:6.3f}" for value in root_sum_squares(part)))
+    if {path_of(row) for row in rows} - {None} == {0}:
+        own = shifts([row for row in rows if path_of(row) == 0])[:, 3]
+        print(f"ck0's path alone {np.sqrt(np.sum(own ** 2)):.3f} ps; spacing sigma with four such paths " +
+              " ".join(f"{value:.3f}" for value in predicted_sigma(rows)) + " ps")
     moved = shifts(rows)
     share = np.sqrt(np.sum(moved ** 2, axis=1))
     print("largest rows (ps, the four spacings):")
@@ -418,6 +435,7 @@ def main():
                         help="a cell's netlist in place of the built one")
     parser.add_argument("--only", nargs="+", help="instance.device patterns (regular expressions)")
     parser.add_argument("--options", default="", help="ngspice options added to the deck's")
+    parser.add_argument("--code", type=int, default=quad.div.FIXED_TRIM, help="the divider's trim code")
     parser.add_argument("--check", type=Path, metavar="FOLDER", help="compare the table with a signoff sim run")
     parser.add_argument("--summary", action="store_true", help="print the table already written")
     arguments = parser.parse_args()

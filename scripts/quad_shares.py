@@ -24,6 +24,9 @@ from konquad import spice  # noqa: E402
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil", "rhigh", "cap_cmim"}
 STAGES = ("all", "div2_scl", "cml2cmos", "phase_buf", "lane_sampler", "tspc_div16+tspc_clkload")
 RUNS = Path("/tmp/konquad-run/quad_shares")
+SPACINGS = ((0, 90), (90, 180), (180, 270), (270, 0))
+FIGURES = ("quad_error", "divider_quad_error", "converter_quad_error") + \
+    tuple(f"spacing_{first}_{second}" for first, second in SPACINGS)
 
 
 def parse_group(text):
@@ -87,27 +90,38 @@ def mismatch_header(corner, seed):
     return "\n".join(lines) + "\n"
 
 
-def cell_paths(schematic):
+def cell_paths(schematic, replaced=None):
+    """The quad bench's cell netlists, with any of them replaced by {cell: path}."""
     if not schematic:
-        return quad.default_cells()
-    paths = [ROOT / "build/netlists" / f"{name}.spice" for name in quad.CELLS]
-    missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
-    if missing:
-        raise spice.SimulationError(f"no netlist {', '.join(missing)}; run make netlists")
-    return paths
+        paths = quad.default_cells()
+    else:
+        paths = [ROOT / "build/netlists" / f"{name}.spice" for name in quad.CELLS]
+        missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
+        if missing:
+            raise spice.SimulationError(f"no netlist {', '.join(missing)}; run make netlists")
+    named = {path.stem: Path(path) for path in paths}
+    for name, path in (replaced or {}).items():
+        if name not in named:
+            raise ValueError(f"{name} is not a cell of the quad bench")
+        if not Path(path).is_file():
+            raise ValueError(f"no netlist {path}")
+        named[name] = Path(path).resolve()
+    return list(named.values())
 
 
 def one_run(job):
-    name, group, seed, corner, folder, schematic = job
+    name, group, seed, corner, folder, paths, code = job
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(mismatch_header(corner, seed))
     cells = folder / "cells.spice"
-    cells.write_text("".join(without_mismatch(path.read_text(), group) for path in cell_paths(schematic)))
+    cells.write_text("".join(without_mismatch(path.read_text(), group) for path in paths))
     lanes = folder / "lane_sampler.spice"
     lanes.write_text(without_mismatch(quad.LANES.read_text(), group))
     os.environ["SIGNOFF_HEADER"] = str(folder / "header.spice")
-    found = quad.run([cells], corner, folder=folder / "quad", lanes=lanes)
-    return name, seed, {key: found[key] for key in ("quad_error", "divider_quad_error", "converter_quad_error")}
+    found = quad.run([cells], corner, code=code, folder=folder / "quad", lanes=lanes)
+    figures = {key: found[key] for key in ("quad_error", "divider_quad_error", "converter_quad_error")}
+    figures.update({f"spacing_{first}_{second}": found["spacings"][(first, second)] for first, second in SPACINGS})
+    return name, seed, figures
 
 
 def main():
@@ -118,14 +132,20 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, default=RUNS)
     parser.add_argument("--schematic", action="store_true", help="drawn cells from their schematics")
+    parser.add_argument("--cell", action="append", default=[], metavar="NAME=PATH",
+                        help="a cell's netlist in place of the built one")
+    parser.add_argument("--code", type=int, default=quad.div.FIXED_TRIM, help="the divider's trim code")
     arguments = parser.parse_args()
     if arguments.seeds < 1 or arguments.jobs < 1:
         parser.error("--seeds and --jobs must be at least 1")
     corner = spice.CORNERS[arguments.corner]
     groups = {text: parse_group(text) for text in arguments.groups}
+    if any("=" not in item for item in arguments.cell):
+        parser.error("--cell takes NAME=PATH")
+    paths = cell_paths(arguments.schematic, dict(item.split("=", 1) for item in arguments.cell))
 
     jobs = [(text, group, seed, corner, arguments.out / corner.name / text.replace(":", "_").replace(",", "_") /
-             f"seed{seed}", arguments.schematic) for text, group in groups.items() for seed in range(1, arguments.seeds + 1)]
+             f"seed{seed}", paths, arguments.code) for text, group in groups.items() for seed in range(1, arguments.seeds + 1)]
     with multiprocessing.get_context("fork").Pool(arguments.jobs) as pool:
         results = pool.map(one_run, jobs, chunksize=1)
 
@@ -133,10 +153,9 @@ def main():
     table = arguments.out / f"shares_{corner.name}.csv"
     with open(table, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["group", "seed", "quad_error_ps", "divider_quad_error_ps", "converter_quad_error_ps"])
+        writer.writerow(["group", "seed"] + [f"{key}_ps" for key in FIGURES])
         for name, seed, found in results:
-            writer.writerow([name, seed] + [f"{1e12 * found[key]:.4f}" for key in
-                                            ("quad_error", "divider_quad_error", "converter_quad_error")])
+            writer.writerow([name, seed] + [f"{1e12 * found[key]:.4f}" for key in FIGURES])
     view = "schematic" if arguments.schematic else "extracted divider and phase buffers"
     print(f"# corner {corner.name}, {view}, seeds 1 to {arguments.seeds}, each group alone with mismatch, table {table}")
     for name in groups:
@@ -144,6 +163,9 @@ def main():
         worst = int(np.argmax(errors))
         print(f"{name:40s} worst {errors[worst]:6.2f} ps (seed {worst + 1})  median {np.median(errors):5.2f}  "
               f"rms {np.sqrt(np.mean(errors ** 2)):5.2f}")
+        spread = [np.std([1e12 * found[f"spacing_{first}_{second}"] for group, _, found in results if group == name],
+                         ddof=1) if arguments.seeds > 1 else float("nan") for first, second in SPACINGS]
+        print(f"{'':40s} spacing sigma " + " ".join(f"{value:5.2f}" for value in spread) + " ps")
 
 
 if __name__ == "__main__":

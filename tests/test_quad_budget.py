@@ -76,7 +76,7 @@ def test_threshold_sigma_falls_with_area(monkeypatch):
     found, lines = devices()
     cases = quad_budget.cases(DECK.replace(" conv", " cml2cmos"),
                               {"cml2cmos": lines, "bias_cgm": [".subckt bias_cgm a", ".ends"]},
-                              {(1e-6, 4.1e-6, 0.0): (1000.0, 0.01)})
+                              {("rppd", 1e-6, 4.1e-6, 0.0): (1000.0, 0.01)})
     by_name = {(case.device, case.term): case for case in cases if case.instance == "xck0"}
     assert by_name[("XM1", "threshold")].size == pytest.approx(3.9e-3 / np.sqrt(2 * 0.13))
     assert by_name[("XM2", "threshold")].size == pytest.approx(2.2e-3 / np.sqrt(4 * 8 * 0.2))
@@ -156,3 +156,15 @@ def test_samples_missing_or_garbled_fail(tmp_path):
     log.write_text(log.read_text().replace("spacing_90_180_ps = 123", "spacing_90_180_ps = nan?"))
     with pytest.raises(ValueError):
         quad_budget.sample_spacings(tmp_path / "run")
+
+
+def test_one_tabled_path_stands_for_four(tmp_path):
+    write_table(tmp_path / "table.csv", [(1, 0, 0, 0), (0, 0, 0, 0)])
+    rows = quad_budget.read_table(tmp_path / "table.csv")
+    rows[0]["instance"], rows[1]["instance"] = "xdiv", "xck0"
+    # the divider moves 0-90 by 1 ps and ck0's path by 2 ps, which enters two spacings of four paths
+    for spacing in ("0_90", "270_0"):
+        rows[1][f"ck_{spacing}_ps"] = "-2" if spacing == "0_90" else "2"
+    assert quad_budget.predicted_sigma(rows) == pytest.approx(np.sqrt([1 + 8, 8, 8, 8]))
+    rows.append(dict(rows[1], instance="xck90"))
+    assert quad_budget.predicted_sigma(rows) == pytest.approx(quad_budget.root_sum_squares(rows))

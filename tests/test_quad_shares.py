@@ -48,3 +48,14 @@ def test_header_has_the_seed_and_mismatch_sections():
     header = quad_shares.mismatch_header(quad_shares.spice.CORNERS["ss_hot"], 7)
     assert ".option seed=7" in header and "mos_ss_mismatch" in header and "res_wcs_mismatch" in header
     assert ".temp 125" in header
+
+
+def test_a_cell_netlist_replaced(tmp_path):
+    path = tmp_path / "cml2cmos.spice"
+    path.write_text(".subckt cml2cmos a\n.ends\n")
+    paths = quad_shares.cell_paths(False, {"cml2cmos": path})
+    assert path.resolve() in paths and len(paths) == len(quad_shares.quad.CELLS)
+    with pytest.raises(ValueError):
+        quad_shares.cell_paths(False, {"cml2cmos_other": path})
+    with pytest.raises(ValueError):
+        quad_shares.cell_paths(False, {"cml2cmos": tmp_path / "missing.spice"})

@@ -172,7 +172,9 @@ recorded in the design notes: `make flow` (the logic through the stock OpenROAD 
 bench runs it), `make area LOGIC=FILE` (area by block, the logic's from a file of the flow bench's figures),
 `make power` (supply power by block at tt), `make detector-resolution` (bb_early's settling near the detector's
 threshold at three corners), `make crossings` (each block's shortest bench at the crossings of the ranges, recorded in
-`doc/crossings.rst`), `make quad-shares` and `make quad-ss-hot`. One bench at one corner runs with
+`doc/crossings.rst`), `make quad-shares`, `make quad-ss-hot` and `make quad-budget` (the quad bench's sensitivity
+to each device's length and threshold at tt and ss_hot, checked against 50 seeds at each corner, about 130
+CPU-minutes). One bench at one corner runs with
 `signoff sim signoff/konquad.toml BENCH --corner tt`. Plots are remade by `python3 scripts/plots.py --tuning`,
 `python3 scripts/plots.py --loop FOLDER`, `python3 scripts/phase_noise_plot.py`, `python3 scripts/divider_plot.py`
 and `python3 scripts/plot_layout.py`.
