@@ -1261,7 +1261,8 @@ signoff/konquad.toml quad --corner tt --samples 20``).
 quad_error is still missed and stays in signoff/pending. The budget needs the converter near 0.8 ps rms, and every
 converter tried sits at 4 to 7 ps because its conversion takes 170 to 240 ps. A conversion of about 35 ps from the
 divider's crossing, which at 2 GHz takes a converter drawn from a faster input stage than any tried here, is the
-next design step. A per-phase trim would also meet it, but the row is judged untrimmed.
+next design step. A per-phase trim would also meet it, but the row is judged untrimmed. The quadrature budget below measures
+the path device by device and shows that the conversion's speed alone does not reach the row.
 
 Benches at a fixed trim
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1309,6 +1310,396 @@ Power by block at tt
 The div2_scl figure is from the div bench of its time; the CI run of commit 1c38de4 gave 2.85 mW at trim 1. The
 converters' input bias at 5 kOhm draws about 70 uA more a converter, 0.34 mW for the four, and in the same CI run the
 quad bench gave 7.78 to 7.95 mW for the four converters and phase buffers over its 20 seeds.
+
+The quadrature budget
+---------------------
+
+The clock path's matching is budgeted from a sensitivity table. ``make quad-budget`` (scripts/quad_budget.py) runs
+the quad bench on the kit's corner without mismatch, once for every kit device of the divider, the bias, the four
+converters, the four phase buffers, the lane samplers and the clock loads, with one term moved at a time in a copy of
+that device's cell used by that instance alone:
+
+- the gate length 2 nm longer;
+- the threshold moved by its sigma, 3.9 mV for NMOS and 2.2 mV for PMOS over the square root of m W L in um², by a
+  DC source in series with the gate, in the direction that weakens the device;
+- an rppd or rhigh resistor moved by its own mismatch sigma, by an ideal resistor in series, the sigma taken from one
+  mismatch run of 300 copies of each size at the corner (0.67 to 1.02 % for the path's rppd sizes at tt);
+- a cap_cmim capacitor widened by its sigma, 1 % over the square root of W L in um².
+
+Each run gives the change of the four spacings at ck, at the divider's outputs and at the converters' outputs. A
+device counts once however many fingers or copies it has, as in the extracted netlist, where the divider's and phase
+buffer's fingers are joined. The mobility and width spreads are not tabled, because the review's runs saw nothing of
+them and the table's agreement below leaves them no room. tspc_div16's own devices are not tabled. It hangs on
+tclk0, which its converter buffers apart from ck0.
+
+The target then runs the quad bench over 50 seeds at the same corner with every mismatch term on (``signoff sim
+signoff/konquad.toml quad --samples 50``) and compares the table's root sum of squares per spacing with the seeds'
+sigma. A run of the table takes 381 runs of the bench, 62 CPU-minutes at tt and 53 at ss_hot, and the whole target
+about 130.
+
+Agreement with the seeds
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table and the 50-seed runs below were made on the code of commit f71c5ac with the cells of ``make build``
+(divider and phase buffers extracted, the rest schematic), as ``make quad-budget`` runs them, with five jobs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Table, root sum of squares
+     - 50 seeds, sigma
+     - Ratio
+     - quad_error over the 50 seeds
+   * - tt
+     - 3.156 to 3.163 ps
+     - 2.973 to 3.569 ps
+     - 0.88 to 1.06
+     - 1.47 to 10.24 ps, 36 over 3 ps
+   * - ss_hot
+     - 3.886 to 3.900 ps
+     - 3.506 to 3.891 ps
+     - 1.00 to 1.11
+     - 0.61 to 11.75 ps, 40 over 3 ps
+
+Every spacing agrees within 12 %, inside the 25 % that the budget asks, and within what 50 seeds can resolve (a
+sigma from 50 draws is itself uncertain by about 10 %). The devices act independently and linearly at one sigma,
+and the length and threshold terms hold the variance, so the table is used as it stands.
+
+Where the spread comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt the table's spacing sigma is made of the converters 3.01 ps, the divider 0.77 ps, the phase buffers 0.57 ps,
+the lane samplers and clock loads 0.015 ps and the bias 0.005 ps (2.25 ps from the length terms, 2.13 ps from the
+threshold terms, 0.60 ps from resistors and 0.02 ps from capacitors). At ss_hot the same parts are 3.56, 1.36, 0.78,
+0.019 and 0.005 ps. One path's own share, the shift of ck0's rising edge, by stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage (devices)
+     - tt, length
+     - tt, threshold
+     - tt, R and C
+     - ss_hot, all terms
+   * - converter input bias (XCI1, XCI2, XRG1, XRG2, XRB1, XRB2)
+     - 0
+     - 0
+     - 0.30 ps
+     - 0.34 ps
+   * - converter tail (XMB, XMD, XMT)
+     - 0.08
+     - 0.51
+     - 0
+     - 0.26
+   * - converter pair (XM1, XM2)
+     - 0.04
+     - 0.80
+     - 0
+     - 0.93
+   * - pair loads (XR1, XR2)
+     - 0
+     - 0
+     - 0.30
+     - 0.37
+   * - coupling and feedback (XC1, XMF1, XMF2)
+     - 0.04
+     - 0.15
+     - 0.00
+     - 0.14
+   * - first inverter (XMP1, XMN1)
+     - 0.85
+     - 0.80
+     - 0
+     - 1.31
+   * - second inverter (XMP2, XMN2)
+     - 0.47
+     - 0.69
+     - 0
+     - 1.34
+   * - output inverter (XMP3, XMN3)
+     - 1.15
+     - 0.20
+     - 0
+     - 1.30
+   * - phase buffer input (XMP1, XMN1)
+     - 0.23
+     - 0.18
+     - 0
+     - 0.41
+   * - phase buffer output (XMP2, XMN2)
+     - 0.27
+     - 0.04
+     - 0
+     - 0.37
+   * - one path in all
+     - 1.55
+     - 1.45
+     - 0.42
+     - 2.58
+
+The largest single rows are the output inverter's PMOS length (1.14 ps), the first inverter's PMOS length (0.85 ps),
+the pair's XM1 threshold (0.80 ps), the second inverter's NMOS threshold (0.69 ps) and the tail diode's threshold
+(0.47 ps). Every PMOS-set rising edge at 0.13 um moves with its device's length both through its drive, whose
+current changes by 2.2 to 2.4 % for 2 nm, and through its gate, whose capacitance changes by 1.5 % and loads the
+stage before. An NMOS-set edge at full gate drive hardly moves with length, and its share is its threshold's.
+
+The divider's share at ck by device group, at tt and ss_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - tt, length
+     - tt, threshold
+     - ss_hot, length
+     - ss_hot, threshold
+   * - loads (XMA7, XMA8, XMB7, XMB8, 18/0.25)
+     - 0.51 ps
+     - 0.31 ps
+     - 0.89 ps
+     - 0.48 ps
+   * - evaluating pairs (XMA3, XMA4, XMB3, XMB4)
+     - 0.14
+     - 0.38
+     - 0.17
+     - 0.74
+   * - holding pairs (XMA5, XMA6, XMB5, XMB6)
+     - 0.06
+     - 0.21
+     - 0.02
+     - 0.42
+   * - clocked tails (XMA1, XMA2, XMB1, XMB2)
+     - 0.05
+     - 0.18
+     - 0.08
+     - 0.28
+   * - trim, bias, tail bias resistors and coupling capacitors
+     - 0.01 in all
+     -
+     - 0.01 in all
+     -
+   * - divider in all
+     - 0.53
+     - 0.56
+     - 0.91
+     - 1.01
+
+At the divider's own outputs its share is larger (1.28 ps at tt, 1.74 ps at ss_hot), because the spacing there is
+read at the differential crossing, which a converter does not see as such.
+
+The budget by stage
+~~~~~~~~~~~~~~~~~~~
+
+At tt the worst of the 20 seeds is to be at most 2.5 ps, which needs a spacing sigma of about 0.95 ps. The divider
+takes 0.77 ps of it, so the converter and phase buffer of each path may take sqrt((0.95² - 0.77²) / 2) = 0.39 ps.
+The release path takes 2.16 ps, 5.5 times as much, and its phase buffer alone takes 0.40 ps. At ss_hot the aim of
+3 ps needs about 1.15 ps, and the divider alone takes 1.36 ps.
+
+The threshold terms fall with area, so a larger divider or converter can buy them down at the cost of power and of
+the load on the tank and on the divider's outputs. The length terms do not fall with area, and a longer channel does
+not shrink them in a self-loaded stage (design review, R17), nor can the divider take longer loads (R18). The
+divider's length terms alone are 0.53 ps at tt and 0.91 ps at ss_hot, which would leave at most
+sqrt((0.95² - 0.53²) / 2) = 0.56 ps a path at tt for the converter and phase buffer even with every threshold in
+the clock path bought down to nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, tt
+     - Release path (extracted divider and buffers)
+     - Allowed
+     - Length terms alone
+   * - divider, spacing sigma at ck
+     - 0.77 ps
+     - first
+     - 0.53 ps
+   * - converter and phase buffer, a path
+     - 2.16 ps (converter 2.13, phase buffer 0.40)
+     - 0.39 ps
+     - 1.55 ps
+   * - spacing sigma
+     - 3.16 ps
+     - 0.95 ps
+     - 2.25 ps
+
+Candidate paths
+~~~~~~~~~~~~~~~
+
+The candidates aim at few PMOS-set edges and a fast last edge. The divider's output swings 0.94 V at a slope of
+6.3 V/ns at tt, which can drive a CMOS inverter once it is AC-coupled to the inverter's trip point, so the pair, its
+tail, loads and input bias and the second inverter of the release converter can all go. Candidate A keeps the
+release converter's input capacitor and its transmission-gate feedback and follows it with one inverter, so ck0's
+rising edge is set by two PMOS and two NMOS edges, in place of three PMOS and three NMOS edges after the pair. The
+candidates are SPICE subcircuits in spice/budget, with a cml2cmos or phase_buf of the release's ports. Each was
+tabled on schematic at tt for ck0's path alone (``python3 scripts/quad_budget.py --schematic --cell cml2cmos=FILE
+--cell phase_buf=FILE --only 'xck0\..*' 'xbuf0\..*'``), and its spacing sigma predicted with the other three paths
+taken alike and with the divider's rows of the nearest candidate tabled with them. Each was then run over the 20
+fixed seeds on schematic with every mismatch term on (``python3 scripts/quad_shares.py --schematic --groups all
+--cell ...``). A candidate's converter loads only its inp, so each divider output drives one converter input in
+place of two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 9 9 9 13 18
+
+   * - Candidate
+     - Change
+     - One path, table
+     - Its length terms
+     - Spacing sigma, predicted
+     - 20 seeds, spacing sigma (rms)
+     - 20 seeds, quad_error worst and median, seeds over 3 ps; ck0 duty; four converters and buffers
+   * - release path, schematic
+     - none
+     - 2.28 ps
+     - 1.63 ps
+     - 3.31 ps
+     - 2.87 to 3.91 (3.35) ps
+     - 9.39 and 4.13 ps, 16; 51.1 %; 7.61 mW
+   * - A
+     - pair, its tail, loads and bias and the second inverter removed, as above
+     - 1.77
+     - 1.37
+     - 2.59
+     - 2.52 to 3.73 (3.09)
+     - 9.07 and 4.38, 15; 48.0 %; 4.42 mW
+   * - B
+     - A with both inverters twice as wide
+     - 1.51
+     - 1.15
+     - 2.23
+     - 1.91 to 2.89 (2.37)
+     - 7.95 and 2.93, 10; 47.7 %; 4.90 mW
+   * - B, pbA
+     - phase buffer input halved, output PMOS 24/0.13
+     - 1.44
+     - 1.07
+     - 2.15
+     - 1.90 to 2.73 (2.28)
+     - 7.65 and 2.89, 7; 49.1 %; 3.80 mW
+   * - C1, pbA
+     - first NMOS 8 um
+     - 1.18
+     - 0.93
+     - 1.80
+     - 1.73 to 2.05 (1.93)
+     - 6.56 and 2.27, 4; 51.7 %; 3.84 mW
+   * - C2, pbA
+     - C1 with the output inverter at two thirds
+     - 1.24
+     - 0.99
+     - 1.88
+     - 1.76 to 2.11 (1.93)
+     - 6.66 and 2.25, 4; 50.2 %; 3.56 mW
+   * - C3, pbA
+     - C1 with the first PMOS at 4 um
+     - 1.21
+     - 0.96
+     - 1.84
+     - 1.79 to 2.09 (1.94)
+     - 6.55 and 2.28, 6; 56.3 %; 3.81 mW
+   * - C4, pbA
+     - C1 with the first NMOS and the output inverter 1.5 times as wide
+     - 1.14
+     - 0.92
+     - 1.77
+     - 1.70 to 2.28 (1.99)
+     - 6.97 and 2.46, 6; 55.5 %; 4.29 mW
+   * - C1, pbB
+     - pbA's input with the release output stage (32/0.2)
+     - 1.30
+     - 1.02
+     - 1.96
+     - 1.71 to 2.07 (1.91)
+     - 6.72 and 2.16, 5; 54.0 %; 4.44 mW
+   * - C1, pbD
+     - pbA with a smaller input stage (6 and 7 um)
+     - 1.29
+     - 1.00
+     - 1.95
+     - 1.71 to 2.07 (1.94)
+     - 6.64 and 2.16, 4; 52.5 %; 3.68 mW
+   * - D1, pbC
+     - C1 with a 0.5/6 um rhigh feedback resistor, buffer input balanced for duty
+     - 1.38
+     - 1.12
+     - 2.07
+     - 2.18 to 2.37 (2.27)
+     - 5.06 and 3.10, 10; 51.4 %; 4.44 mW
+   * - D2, pbC
+     - D1 with the first NMOS at 16 um
+     - 1.33
+     - 1.13
+     - 2.01
+     - 2.19 to 2.30 (2.26)
+     - 5.20 and 3.13, 11; 55.0 %; 4.53 mW
+   * - E, pbA
+     - one self-biased inverter (12 and 12 um) from the divider to the buffer, the path inverted
+     - 1.23
+     - 1.15
+     - 1.87
+     - not measured: at seed 13 the divider free-ran at 1.63 GHz and did not follow 4 GHz at trim 1
+     - 63.5 % (nominal); 3.09 mW
+   * - C4, pbA, div2_scl_pairs
+     - the divider's evaluating and holding pairs twice as wide, at trim 4 (it does not follow 4 GHz at trim 1)
+     - 1.27
+     - 1.01
+     - 1.94
+     - 1.79 to 2.44 (2.14)
+     - 7.44 and 2.62, 6; 55.6 %; 4.30 mW, and the divider 3.65 mW against 2.55
+
+The divider's rows were tabled with the release converter, B with pbA, C1 with pbA, C4 with pbA and C4 with pbA on
+div2_scl_pairs, and each prediction takes those of the nearest tabled candidate (0.68 to 0.74 ps). The 20 seeds
+ran 0 to 19 % above the prediction (a sigma from 20 draws is uncertain by about 16 %), and the prediction ranks the
+candidates as the seeds do within that.
+
+The first inverter's threshold term is the divider's slope turning its NMOS's threshold into time, and it falls with
+the NMOS's area (C1 and C4) until its gate loads the divider. A high-ohmic poly feedback resistor (D1, D2) in place
+of the transmission gate adds its own mismatch (3.3 % for 0.5/6 um) and loses more than the gate's threshold terms.
+A smaller phase buffer input (D) slows the buffer's output, and the release buffer's 0.2 um output PMOS (pbB, pbC)
+gains nothing on pbA's 0.13 um one once the converter's output inverter is faster.
+
+The floor of this topology
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No candidate meets the budget. The best by the table, C4 with pbA, takes 1.14 ps a path and 0.73 ps of divider,
+1.77 ps of spacing sigma against 0.95, and the best over the 20 seeds, the C1 family, 1.91 to 1.94 ps with a worst
+seed of 6.56 ps (4 of 20 over 3 ps), against the release path's 3.35 ps and 9.39 ps on schematic.
+
+The length terms set a floor above the row. In C4 with pbA they are 0.92 ps a path: the output inverter's PMOS
+(0.70 ps), the first inverter's PMOS (0.43 ps), the phase buffer's output PMOS (0.33 ps) and the output inverter's
+NMOS (0.16 ps). The divider's are 0.48 ps of spacing sigma, 0.44 ps of it from its four load PMOS. Together they
+give sqrt(0.48² + 2 × 0.92²) = 1.39 ps of spacing sigma with every threshold, resistor and capacitor term of the
+clock path taken to nothing, 1.46 times the 0.95 ps that 2.5 ps needs. The worst of 20 seeds would then have a median
+of about 3.6 ps, over the row's 3 ps, at tt alone. At ss_hot the divider's length terms alone are 0.91 ps, against
+the 1.15 ps that the aim of 3 ps there allows.
+
+The terms that set it can't be moved within the topology:
+
+- The converter's first inverter is driven by the divider's sine at 6.3 V/ns and may load the divider's outputs only
+  a little. Its NMOS threshold falls with area, but its PMOS's length moves the falling edge through the PMOS's
+  opposing current and its gate's capacitance. The first edge after the input that a PMOS sets is the worst of all:
+  E, whose one inverter's rising output is that edge, takes 1.07 ps from its PMOS's length alone, and with its larger
+  input the divider did not follow 4 GHz at seed 13.
+- The output inverter's PMOS moves through its drive and through its gate's capacitance on the first inverter's
+  slow output. One and a half times its width (C4 against C1) moved its term from 0.74 to 0.70 ps and the first
+  inverter's PMOS from 0.40 to 0.43 ps, and two thirds of it (C2) moved the path up.
+- The phase buffer's output PMOS drives the lane sampler's fixed load. At 24/0.13 (pbA) its term is 0.33 ps and at
+  the release's 32/0.2 0.26 ps, with the release stage's slower input stage taking more than that back (pbB).
+- The divider's loads can't take a longer channel (design review, R18), and wider pairs do not lower its share:
+  with its evaluating and holding pairs twice as wide (div2_scl_pairs) it follows 4 GHz only from trim 4, its
+  threshold terms fall from 0.55 to 0.47 ps, its length terms rise from 0.48 to 0.57 ps, and the path's rise from
+  0.92 to 1.01 ps, so the spacing sigma grew from 1.77 to 1.94 ps predicted and 2.14 ps over the seeds.
+
+quad_error is therefore out of reach for this topology: an SCL divider's 2 GHz outputs converted to CMOS by
+AC-coupled inverters and buffered in two stages into the lane samplers, on the kit's 2 nm length spread. It stays in
+signoff/pending with its figure of 7.96 ps on the extracted layout, and the best candidate path on schematic, C1
+with pbA, gives 6.56 ps over the same 20 seeds. A rebuild to this budget can take the spacing sigma from 3.3 to
+about 1.8 ps and the clock path's power from 7.6 to about 4 mW, and the row then needs either a per-phase trim of
+the static error (the quadrature calibration of the specification's verification section) or a path whose rising
+edges are not each set by one PMOS at the kit's shortest length.
+
 
 Release 1.0: the logic through the flow
 ---------------------------------------

@@ -288,7 +288,7 @@ The landed release was read as netlists and waveforms, and ``.ci/run`` was rerun
 Review after the clock-path redesign
 ------------------------------------
 
-The landed tree of the clock-path redesign was read as netlists and waveforms, and ``.ci/run`` was rerun on a clean clone. The quad bench's 20 seeds were rerun with one kind of the kit's mismatch switched off at a time, and 50 seeds at tt gave quad_error 1.47 to 10.24 ps with spacing sigmas of 2.97 to 3.57 ps, so the fixed 20 seeds' 7.96 ps is not the tail. The model's relock sweep was rerun with three sets of return phases and drifts that the bench does not use, the loop was rerun from start errors of +40 and -43.5 ps, and the detector's memory was measured at the five crossings, all of which held. R15 to R18 concern the clock path's matching and stay open for the budget of the clock path, which follows release 1.0. R19 to R21 were answered in release 1.0.
+The landed tree of the clock-path redesign was read as netlists and waveforms, and ``.ci/run`` was rerun on a clean clone. The quad bench's 20 seeds were rerun with one kind of the kit's mismatch switched off at a time, and 50 seeds at tt gave quad_error 1.47 to 10.24 ps with spacing sigmas of 2.97 to 3.57 ps, so the fixed 20 seeds' 7.96 ps is not the tail. The model's relock sweep was rerun with three sets of return phases and drifts that the bench does not use, the loop was rerun from start errors of +40 and -43.5 ps, and the detector's memory was measured at the five crossings, all of which held. R15 to R18 concern the clock path's matching. The budget of the clock path that they call for was made after release 1.0 (design notes, the quadrature budget), and it shows quad_error out of reach for this topology, so they stay open for the rebuild of the clock path. R19 to R21 were answered in release 1.0.
 
 .. list-table::
    :header-rows: 1
@@ -302,23 +302,23 @@ The landed tree of the clock-path redesign was read as netlists and waveforms, a
    * - R15
      - The kit's gate-length spread sets the quadrature error. It is sigma 2 nm a transistor instance, and neither width, fingers nor multiplier average it. Over the 20 fixed seeds at tt the spacing sigma was 3.29 ps with every mismatch term on, 2.84 ps with the length spread alone and 2.36 ps with every term but it (worst seeds 7.96, 7.51 and 5.76 ps). The budget of R6 scaled area, which lowers only the threshold term, so three attempts that spent area moved the worst seed from 11.84 to 7.96 ps and no further.
      - serious
-     - The clock path is to be budgeted from a sensitivity table of measured edge shifts, one device and one mismatch term at a time, checked against a 50-seed run, with the divider's share first, or recorded as out of reach for this topology if the fastest path that the table allows can't meet what remains. Open: the table is not built in release 1.0, and quad_error stays in signoff/pending.
-     - quad bench (quad_error, 20 seeds at tt in CI) and ``make quad-ss-hot``. The sensitivity table does not exist yet.
+     - The sensitivity table (``make quad-budget``) moves every kit device of the quad bench's path by 2 nm of length and by its threshold sigma, one at a time. Its root sum of squares agrees with 50 seeds within 12 % at tt (3.16 against 2.97 to 3.57 ps) and ss_hot (3.89 against 3.51 to 3.89 ps). The divider takes 0.77 ps of the 0.95 ps spacing sigma at tt, which leaves 0.39 ps a path, and the release path takes 2.16 ps. Candidate converters and phase buffers brought one path to 1.14 ps on schematic and the 20 seeds' spacing sigma from 3.35 to 1.91 ps, but their length terms alone, with the divider's, give 1.39 ps, so the row is out of reach for this topology. Open: quad_error stays in signoff/pending for the rebuild of the clock path, with its analysis.
+     - ``make quad-budget`` on commit f71c5ac (the table and 50 seeds at tt and ss_hot), the candidates' tables and 20-seed runs (design notes, the quadrature budget), the quad bench in CI and ``make quad-ss-hot``.
    * - R16
      - The plan took the worst of 20 seeds as 2.4 sigma of one draw. With four independent paths the worst spacing of 20 seeds has a median of 2.6 sigma (2.1 to 3.2 from the 10th to the 90th percentile), and the same seeds ran 1.36 times larger at ss_hot (10.85 ps) than at tt. A spacing sigma of 1.0 ps at tt leaves the worst of 20 over 2.5 ps in 60 % of designs and about 3.4 ps at ss_hot.
      - serious
-     - 2.5 ps at tt needs a spacing sigma of about 0.95 ps (0.67 ps a path). The table is to be made at tt and ss_hot, and ss_hot aimed under 3 ps. Open with R15.
-     - quad bench at tt, ``make quad-ss-hot``. The table at both corners does not exist yet.
+     - 2.5 ps at tt needs a spacing sigma of about 0.95 ps (0.67 ps a path), and the aim of 3 ps at ss_hot about 1.15 ps. The table was made at both corners. At ss_hot the divider alone takes 1.36 ps, 0.91 ps of it from its length terms. Open with R15.
+     - ``make quad-budget`` at tt and ss_hot on commit f71c5ac, the quad bench at tt and ``make quad-ss-hot``.
    * - R17
      - Longer channels do not shrink the length term of a self-loaded stage. In a fanout-2 inverter chain at tt the rise took 38.3 ps at 0.13 µm and a PMOS 2 nm longer moved it 0.64 ps, and at 0.26 µm with widths doubled it took 103.9 ps and moved 0.61 ps. A PMOS's current moves 2.2 to 2.4 % for 2 nm at 0.13 µm, an NMOS's 2.0 % at Vgs 0.6 V and -0.3 % at 1.2 V, so s = 2 nm / L holds for neither.
      - serious
-     - The plan's long edge-setting devices are dropped in favour of few PMOS-set edges, NMOS-set edges at full gate drive and a fast last edge into the sampler's fixed load, each stage budgeted from its measured shift. Open with R15.
-     - The sensitivity table, not built yet.
+     - The plan's long edge-setting devices are dropped in favour of few PMOS-set edges, NMOS-set edges at full gate drive and a fast last edge into the sampler's fixed load, each stage budgeted from its measured shift. The table shows every PMOS-set edge at 0.13 µm moving through its drive and through its gate's capacitance on the stage before, and NMOS edges at full drive moving by their threshold alone. Candidates with two PMOS-set edges in place of three cut a path's length terms from 1.63 to 0.92 ps on schematic, and no candidate went lower. Open with R15.
+     - The table and the candidates' tables (design notes, the quadrature budget).
    * - R18
      - The divider can't take long pairs or loads. Its loads (18/0.25) already move 0.6 %, and at 0.5 µm their current falls from 254 to 145 µA at equal width. 24/0.4 loads held the trim's top under 2.0 GHz at ss_hot, and a 0.2 µm regenerative pair stopped the ring at code 0. Alone it gives 0.64 to 3.77 ps at its outputs. A scratch run with the clocked tails at 9.75/0.26 gave 2.20 ps rms at the divider's outputs against 2.16 over 16 seeds, and 4 of 20 seeds no longer followed 4 GHz at trim 1.
      - serious
-     - The divider's share is to be budgeted from the table before the converters and phase buffers get theirs. A longer tail needs a larger coupling capacitor. Open with R15.
-     - div, osc and quad benches at every corner and the crossings. The table is not built yet.
+     - The table gives the divider's share at ck by device: at tt its loads' length 0.51 ps and threshold 0.31 ps, its evaluating pairs' threshold 0.38 ps, its holding pairs' 0.21 ps and its clocked tails' 0.18 ps, so the tails are not its main share. With both pairs twice as wide it follows 4 GHz only from trim 4, and its share moved from 0.73 to 0.74 ps, its length terms rising as its threshold terms fell. A longer tail needs a larger coupling capacitor. Open with R15.
+     - The table at tt and ss_hot, and the div2_scl_pairs candidate's table and 20 seeds (design notes, the quadrature budget); div, osc and quad benches at every corner and the crossings.
    * - R19
      - The CI budget of 160 CPU-minutes at the reference speed does not fit the worst case that the plan names: 2 cores for 120 minutes on a machine 1.7 times slower than the reference allow 141. The landed run was 119 to 136 CPU-minutes at the reference speed before the flow, whose cost was never measured.
      - minor
