@@ -171,14 +171,32 @@ def resistor_figures(corner, sizes, folder, copies=300):
     lines += [".control", "op", "set wr_vecnames", f"wrdata {folder / 'op.txt'} {' '.join(probes)}", "quit",
               ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder)
-    rows = (folder / "op.txt").read_text().split("\n")
-    names, numbers = rows[0].split(), [float(word) for word in rows[1].split()]
-    voltage = dict(zip(names, numbers))
-    figures = {}
-    for number, size in enumerate(sizes):
-        resistance = np.array([voltage[f"v(r{number}_{copy})"] for copy in range(copies)]) / 1e-6
-        figures[size] = (float(np.mean(resistance)), float(np.std(resistance, ddof=1) / np.mean(resistance)))
-    return figures
+    voltage = operating_point(folder / "op.txt")
+    return {size: spread([voltage[f"v(r{number}_{copy})"] / 1e-6 for copy in range(copies)])
+            for number, size in enumerate(sizes)}
+
+
+def operating_point(path):
+    """{vector: value} from an operating point that wrdata wrote with its vector names."""
+    rows = Path(path).read_text().split("\n") if Path(path).is_file() else []
+    if len(rows) < 2:
+        raise ValueError(f"{path} holds no operating point")
+    names = rows[0].split()
+    try:
+        numbers = [float(word) for word in rows[1].split()]
+    except ValueError:
+        raise ValueError(f"{path} has a value that is not a number") from None
+    if len(names) != len(numbers) or not names:
+        raise ValueError(f"{path} has {len(names)} names and {len(numbers)} values")
+    return dict(zip(names, numbers))
+
+
+def spread(resistances):
+    """Mean and relative sigma of resistances of one size."""
+    values = np.asarray(resistances, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("a resistor's spread needs two or more positive resistances")
+    return float(np.mean(values)), float(np.std(values, ddof=1) / np.mean(values))
 
 
 def nominal_resistance(corner, sizes, folder):
@@ -192,8 +210,7 @@ def nominal_resistance(corner, sizes, folder):
               f"wrdata {folder / 'op.txt'} {' '.join(f'v(r{number})' for number in range(len(sizes)))}", "quit",
               ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder)
-    rows = (folder / "op.txt").read_text().split("\n")
-    voltage = dict(zip(rows[0].split(), (float(word) for word in rows[1].split())))
+    voltage = operating_point(folder / "op.txt")
     return {size: voltage[f"v(r{number})"] / 1e-6 for number, size in enumerate(sizes)}
 
 

@@ -168,3 +168,31 @@ def test_one_tabled_path_stands_for_four(tmp_path):
     assert quad_budget.predicted_sigma(rows) == pytest.approx(np.sqrt([1 + 8, 8, 8, 8]))
     rows.append(dict(rows[1], instance="xck90"))
     assert quad_budget.predicted_sigma(rows) == pytest.approx(quad_budget.root_sum_squares(rows))
+
+
+def test_resistor_spread_from_an_operating_point(tmp_path):
+    (tmp_path / "op.txt").write_text("v(r0_0) v(r0_1) v(r0_2)\n 9.9e-04 1.0e-03 1.01e-03\n")
+    voltage = quad_budget.operating_point(tmp_path / "op.txt")
+    mean, sigma = quad_budget.spread([voltage[f"v(r0_{copy})"] / 1e-6 for copy in range(3)])
+    assert mean == pytest.approx(1000.0) and sigma == pytest.approx(0.01)
+
+
+def test_operating_point_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(ValueError):
+        quad_budget.operating_point(tmp_path / "op.txt")
+    (tmp_path / "op.txt").write_text("v(a) v(b)\n 1.0 nan?\n")
+    with pytest.raises(ValueError):
+        quad_budget.operating_point(tmp_path / "op.txt")
+    (tmp_path / "op.txt").write_text("v(a) v(b)\n 1.0\n")
+    with pytest.raises(ValueError):
+        quad_budget.operating_point(tmp_path / "op.txt")
+    with pytest.raises(ValueError):
+        quad_budget.spread([1000.0])
+    with pytest.raises(ValueError):
+        quad_budget.spread([1000.0, -5.0])
+
+
+def test_check_fails_on_the_first_spacing_as_on_the_last(tmp_path):
+    write_table(tmp_path / "table.csv", [(2, 2, 2, 2)])
+    write_samples(tmp_path / "run", [(124, 123, 123, 123), (126, 127, 127, 127)])
+    assert quad_budget.check(tmp_path / "table.csv", tmp_path / "run") == 1
