@@ -435,7 +435,10 @@ noise, never figures of a noiseless run.
 
 The divider runs in its static regime, so it holds lock from the 2.0 GHz bound of the div bench's search upward and
 the low figure is a bound, not an edge (see *Design notes*). quad_error is the one row not met. It stands in the
-pending list with the three attempts of the clock-path redesign, and its best figure is given above.
+pending list with the three attempts of the clock-path redesign, and its best figure is given above. A sensitivity
+table of the clock path, device by device, shows it out of reach for this topology, because the 2 nm length spread
+of the kit's PMOS devices that set the rising edges leaves about 1.4 ps of spacing sigma against the 0.95 ps that
+the row needs (*Design notes*, the quadrature budget, schematic).
 
 The flow rows are judged on the routed logic at the flow's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners
 with a 5 % derate, ref_clk at 8 ns and fb_clk at 2.6 ns, and are written in the tt column. bb_early is budgeted

@@ -14,7 +14,10 @@ ihp-sg13g2 platform, and a phase-domain model fitted at each corner that predict
 bandwidth. The datasheet (`doc/datasheet.rst`) is its reference manual: pins, registers, behaviour, every row at
 three corners, power and area by block. One row is not met. The worst quadrature error of 20 mismatch seeds at tt is
 7.96 ps against 3 ps allowed (quad bench, extracted divider and phase buffers, CI run of commit 231166f), after
-the three attempts of the clock-path redesign recorded in *Design notes*, so konquad is not signed off.
+the three attempts of the clock-path redesign recorded in *Design notes*, so konquad is not signed off. A
+sensitivity table of the clock path (`make quad-budget`, schematic and extracted) shows the row out of reach for
+this topology: the kit's 2 nm length spread on the PMOS devices that set the rising edges leaves about 1.4 ps of
+spacing sigma against the 0.95 ps that the row needs.
 
 ```
                  +--------------- konquad_logic (ref_clk through a clock gate) ---------------+
