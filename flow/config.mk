@@ -31,6 +31,11 @@ export FASTROUTE_TCL = $(KONQUAD_FLOW)/fastroute.tcl
 # The global-route estimate lies about 0.7 ns below the extracted result, so no repair follows global routing.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# The tree's root nets are routed without the default rule of double spacing. With it, ref_clk and fb_clk leave
+# their pins too close to the ring's via stacks, and detailed routing spent four extra passes of 80 CPU-s each on
+# the two spacing violations that this left.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+    -sink_clustering_size $(CTS_CLUSTER_SIZE) -apply_ndr none
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(KONQUAD_FLOW)/post_cts.tcl
 export SETUP_SLACK_MARGIN = 0.3
