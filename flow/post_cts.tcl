@@ -6,9 +6,12 @@ repair_timing_helper
 detailed_placement
 
 # A second pass repairs what legalising the first pass's buffers moved, and takes out buffers that the first left
-# on paths that are now critical.
+# on paths that are now critical. It repairs only the worst path at each step (the later -repair_tns 0 overrides
+# the helper's 100). Legalising leaves the worst path about 0.04 ns below zero, and the count synchroniser's input
+# path stays at 0.19 ns in the estimate whatever is done, so a pass over every path below the margin spent about
+# 100 CPU-s on paths that already had positive slack.
 estimate_parasitics -placement
-repair_timing_helper
+repair_timing_helper -repair_tns 0
 
 # The repair can stack buffers, one an iteration and with no gain, on the side branch of a critical net, and
 # legalising spreads such a chain out along a path that then fails. Repair buffers that are another's only load
