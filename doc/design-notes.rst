@@ -1429,16 +1429,28 @@ The design configuration is flow/config.mk, the constraints flow/konquad_logic.s
        violations instead of 2,498 and took a third of the CPU.
    * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
      - 8, the Liberty's fanout limit, and 100 µm.
+   * - CTS_ARGS
+     - The stock arguments with -apply_ndr none, so that the tree's root nets are routed at normal spacing. With the
+       default rule of double spacing, the wires that leave the ref_clk and fb_clk pins came too close to the via
+       stacks between the supply ring and the rails, and detailed routing spent four extra passes on the two
+       violations (The flow's CPU).
    * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
      - 1, and flow/post_cts.tcl: the clock tree is marked built, the SDC is read again from a path of its own
        (KONQUAD_SDC) so that the port budgets count from the tree's mean arrival, and timing is repaired and the
-       placement legalised twice. The second pass repairs what legalising the first one's buffers moved.
+       placement legalised twice. The second pass repairs what legalising the first one's buffers moved, and
+       works on the worst path only (-repair_tns 0). The count synchroniser's input paths keep 0.19 ns in the
+       estimate, below the margin, whatever the repair does, so the worst slack can't rise above that, and a
+       second pass over every path below the margin cost about 100 CPU-s.
    * - SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN
      - 0.3 ns and 0.05 ns. The repair after the tree aims 0.3 ns above zero, because the extracted result lies
        about 0.15 ns below its estimate.
    * - SKIP_INCREMENTAL_REPAIR
      - 1. The global-route estimate read 0.7 ns below the extracted result on this design, and repairing against
        it cost over 10 CPU-minutes without reaching zero.
+   * - DETAILED_ROUTE_ARGS
+     - The stock arguments with -no_pin_access, so that detailed routing takes the pin access that global routing
+       computed (about 80 CPU-s). No cell is added between the two, because the incremental repair is skipped and
+       no antenna diode has been needed.
    * - FILL_CELLS
      - sg13g2_fill_1 and sg13g2_fill_2, no decap cells.
    * - PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES
@@ -1494,6 +1506,9 @@ corner alone. The figures below keep that pessimism.
 Results
 ~~~~~~~
 
+The figures are from the flow bench at commit 3854005
+(``signoff sim signoff/konquad.toml flow --out build/signoff/flow``), routed netlist with extracted wiring.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
@@ -1502,32 +1517,145 @@ Results
      - Slow
      - Fast
    * - Worst setup slack
-     - 0.1531 ns
-     - 0.3785 ns
+     - 0.0897 ns
+     - 0.3781 ns
    * - Worst setup slack from bb_early
-     - 0.9706 ns
-     - 1.492 ns
+     - 0.9683 ns
+     - 1.495 ns
    * - Worst hold slack
-     - 0.185 ns
-     - 0.0749 ns
+     - 0.1849 ns
+     - 0.0751 ns
 
-Detailed routing left no violation and the flow found no antenna violation. The logic is 6,184 cells (fill
-excluded) of 80,270 µm², on a core of 158,700 µm² (50.6 % used) in a die of 189,400 µm². The files in flow/ are
+Detailed routing left no violation and the flow found no antenna violation. The logic is 6,158 cells (fill
+excluded) of 79,870 µm², on a core of 158,700 µm² (50.3 % used) in a die of 189,400 µm². The files in flow/ are
 run.py, config.mk, konquad_logic.sdc and the hooks that ORFS sources by name (make_tracks.tcl, fastroute.tcl,
 post_cts.tcl, final.tcl). The power session's script is written by run.py into the run folder.
 
-The run took 20.45 CPU-minutes on one thread. Clock tree synthesis with its two repairs took 274 CPU-s, global
-routing 102 CPU-s and detailed routing 742 CPU-s, and the rest about 100 CPU-s, the logic bench's activity run
-included. The stage before the last choice took 12.95 CPU-minutes (457 CPU-s of detailed routing), so the choices
-cost about 7.5 CPU-minutes of the CI run.
+The bench took 11.7 CPU-minutes on one thread, with the speed ring at 13.54 CPU-s before it and 13.37 CPU-s after.
+Clock tree synthesis with its two repairs took 173 CPU-s, global routing 95 CPU-s (75 of them pin access) and
+detailed routing 329 CPU-s, and the rest about 105 CPU-s, the logic bench's activity run included. Before the
+changes that The flow's CPU describes, the bench took 20.45 CPU-minutes (274 CPU-s in the tree, 102 in global and 742 in
+detailed routing), and the stage before the last choice 12.95 CPU-minutes (457 CPU-s of detailed routing), so the
+choices had cost about 7.5 CPU-minutes.
 
 The logic draws 7.04 mW at 1.2 V and 25 °C with the typical Liberty on the final database and its extracted
 wiring, at the switching activity of the logic bench's cold start at a middle lock code, from its first lock to the
-end of its 128 held cycles (1.03 µs). The activity annotates 955 of the netlist's 20,716 pins, every register's
+end of its 128 held cycles (1.03 µs). The activity annotates 955 of the netlist's 20,664 pins, every register's
 output and every port, and OpenSTA carries it through the combinational cells. The clock tree takes 3.35 mW of it
 and the registers 3.07 mW, most of both the cells' internal power at each clock edge, against 0.62 mW for the
 combinational cells. That is over the 1.5 mW that the architecture budgets for the logic, because every register
 is clocked at 125 MHz in lock. Clock gating of the calibration's registers in lock was not tried.
+
+The flow's CPU
+~~~~~~~~~~~~~~
+
+The flow bench first took 20.3 CPU-minutes of the CI run of commit 231166f, and most of it went to detailed routing.
+Its first four passes took it from 1,040 violations to 2, both Metal3 spacing between the via stacks that join the
+supply ring to the rails (1.36 µm from the die's edge) and the wires that leave the ref_clk and fb_clk pins. Those
+two nets are roots of the clock tree, which routes its roots with double spacing (0.42 µm) by default. The
+violations stayed through passes 5 to 18, and passes 5, 11, 16 and 19 (the stubborn-tile passes) took 73 to 84
+CPU-s each on them. Pin access ran twice, about 80 CPU-s in global and again in detailed routing, and the second
+timing repair after the tree took about 110 CPU-s, most of it on paths between the count synchroniser's fixed
+0.19 ns and the 0.3 ns margin.
+
+Each trial was one run of ``flow/run.py`` on one thread, with the settings of commit 74cffa6 changed on make's
+command line, and its CPU is that of the whole run (activity and power included). The machine was shared with
+other work during the trials (load average 4 to 8), so their CPU can be about 10 % high. Every trial left no
+routing or antenna violation, and the logic drew 7.04 mW in each but flow5 (7.12 mW).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 26 8 14 14 14 14 10
+
+   * - Run
+     - Change
+     - CPU-min
+     - Tree, global, detailed route, CPU-s
+     - Setup slack, slow and fast, ns
+     - Hold slack, slow and fast, ns
+     - bb_early setup slack, slow and fast, ns
+     - Cells, cell area
+   * - flow0
+     - none
+     - 21.67
+     - 272, 116, 808
+     - 0.1531, 0.3785
+     - 0.1850, 0.0749
+     - 0.9706, 1.492
+     - 6,184, 80,265 µm²
+   * - flow1
+     - the tree's roots at normal spacing (CTS_ARGS with -apply_ndr none)
+     - 15.44
+     - 295, 100, 429
+     - 0.1208, 0.3785
+     - 0.1850, 0.0749
+     - 0.9838, 1.504
+     - 6,184, 80,265 µm²
+   * - flow2
+     - flow1, and detailed routing with -no_pin_access
+     - 14.09
+     - 284, 100, 354
+     - 0.1208, 0.3785
+     - 0.1850, 0.0749
+     - 0.9838, 1.504
+     - 6,184, 80,265 µm²
+   * - flow3
+     - flow1, and PLACE_DENSITY 0.50
+     - 15.81
+     - 340, 117, 367
+     - 0.1736, 0.3827
+     - 0.2659, 0.1097
+     - 0.9206, 1.481
+     - 6,278, 82,225 µm²
+   * - flow4
+     - flow2, and TNS_END_PERCENT 50 for both repairs
+     - 13.43
+     - 244, 108, 337
+     - 0.0980, 0.3785
+     - 0.1850, 0.0749
+     - 0.9877, 1.506
+     - 6,186, 80,267 µm²
+   * - flow5
+     - flow2, and MAX_ROUTING_LAYER Metal4
+     - 20.97
+     - 724, 102, 304
+     - -0.0492, 0.3776
+     - 0.2721, 0.1149
+     - 1.032, 1.516
+     - 6,346, 82,579 µm²
+   * - flow6
+     - flow2, and the second repair with -repair_tns 0
+     - 12.29
+     - 182, 108, 329
+     - 0.0897, 0.3781
+     - 0.1849, 0.0751
+     - 0.9683, 1.495
+     - 6,158, 79,872 µm²
+   * - flow7
+     - flow2, and the second repair with -repair_tns 50
+     - 14.05
+     - 287, 105, 330
+     - 0.1208, 0.3785
+     - 0.1850, 0.0749
+     - 0.9838, 1.504
+     - 6,184, 80,265 µm²
+
+flow0 gave the figures of the CI run. At normal spacing on the roots (flow1) detailed routing ended after its
+fourth pass (1,031, 173, 153 and 0 violations), and the worst setup slack at the slow corner fell by 0.032 ns,
+because the roots' wiring changed the clock arrivals. Taking the pin access of global routing (flow2) gave the same
+passes and the same figures. A lower placement density (flow3) saved 55 CPU-s of detailed routing but cost more in
+the tree's repair and added 94 cells. Routing on Metal2 to Metal4 alone (flow5) more than doubled the repair and
+missed setup. Repairing the worse half of the failing endpoints in both repairs (flow4) saved about 40 CPU-s at
+0.023 ns of slack, and doing so in the second repair alone (flow7) changed nothing. The second repair on the worst path alone (flow6) took 9 CPU-s
+instead of about 110, because legalising the first repair's buffers leaves the worst path only 0.04 ns below zero.
+
+flow6's settings were kept (commits 932f59e, a20a27b and 3854005), because they took the least CPU and met every
+flow row, with 0.090 ns of setup slack and 26 cells fewer. The bench at commit 3854005 gave the same figures as
+flow6 in 11.7 CPU-minutes (Results). Runs of the tree's step alone on flow2's placement took 270 CPU-s as it was
+(build/ctsC), 245 CPU-s with TNS_END_PERCENT 50 (ctsA) and 259 CPU-s with SKIP_LAST_GASP (ctsB), so the last
+gasp of the repair was left on. Tracks of 0.48 µm in y on Metal1 made pin access see 317 unique cells instead of 88
+and take longer, and were not tried further. The trials' folders are build/flow0 to build/flow7 and build/ctsA to
+build/ctsC of the worktree they ran in.
 
 Release 1.0: area and power by block
 ------------------------------------
@@ -1671,6 +1799,11 @@ made below would save about 7 more, each at a change to a row's figures. The CI 
 budget (107 to 128 CPU-minutes at the reference speed), so the flow bench's growth broke it, and it was not mended
 before landing. The commit that records these figures, after the CI run, changes only documents, the lock plot and
 the pending list's project rows, and CI was not rerun on it.
+
+The flow bench was later brought down to 11.7 CPU-minutes at commit 3854005 (The flow's CPU), with the speed ring
+at 13.37 to 13.54 CPU-s, which is 14.7 to 14.9 CPU-minutes at the reference speed against 27.2 to 27.3 in this run.
+The whole run should therefore come to about 135 to 136 CPU-minutes at the reference speed, within the 140, but CI
+has not been run again to confirm it, so ci-budget stays in the pending list.
 
 Release 1.0: where the benches' CPU goes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
