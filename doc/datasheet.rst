@@ -415,10 +415,10 @@ noise, never figures of a noiseless run.
      - logic, RTL in Icarus
    * - flow_setup, worst setup slack, slow and fast corners, ns
      - at least 0
-     - 0.153
+     - 0.090
      -  
      -  
-     - flow, routed netlist with extracted wiring
+     - flow, routed netlist with extracted wiring (flow bench at commit 3854005)
    * - flow_hold, worst hold slack, slow and fast corners, ns
      - at least 0
      - 0.075
@@ -505,8 +505,8 @@ The drawn cells are measured from their layouts, and every other analog block is
 devices with a placement factor calibrated on the drawn cells. The coil is an estimate from its inductance of
 1.0 nH, taken as a symmetric octagonal spiral of two turns on TopMetal2 (15 µm wide, 2.1 µm apart, 186.2 µm outer
 diameter), with the kit's 30 µm keep-out around it, in which no other block is placed. The logic's area is the core of
-the OpenROAD flow's floorplan, 50.6 % of it filled by 6,184 cells of 80,270 µm² (flow bench of the
-CI run of commit 231166f). The table is from ``python3 scripts/area.py --logic FILE`` (what ``make area LOGIC=FILE`` runs) at commit
+the OpenROAD flow's floorplan, 50.3 % of it filled by 6,158 cells of 79,870 µm² (flow bench at
+commit 3854005). The table is from ``python3 scripts/area.py --logic FILE`` (what ``make area LOGIC=FILE`` runs) at commit
 231166f, with the flow bench's figures in FILE.
 
 .. list-table::
@@ -611,7 +611,7 @@ CI run of commit 231166f). The table is from ``python3 scripts/area.py --logic F
 
 
 The analog blocks take 87,434 µm², and the oscillator with its coil 76,000 µm² of that, the coil alone 60,600 µm².
-The logic's core is the largest block. Its floorplan utilisation of 45 % (50.6 % after the timing repairs) was chosen in the flow because a trial at 70 % closed
+The logic's core is the largest block. Its floorplan utilisation of 45 % (50.3 % after the timing repairs) was chosen in the flow because a trial at 70 % closed
 timing worse at the slow corner and took longer to route (*Design notes*, the logic through the flow). The sum is of
 the blocks and leaves out the routing between them and the supply rails. With a placement factor of 2.0 or 3.0 for
 every estimated analog block in place of the calibrated ones, the analog sum would be 82,100 or 89,500 µm².

@@ -289,7 +289,7 @@ Logic
 -----
 
 The logic (rtl/, top konquad_logic) is synthesisable SystemVerilog clocked at 125 MHz by ref_clk through a clock gate, so it stops and holds every code when the reference stops.
-The stock OpenROAD flow of the kit's ihp-sg13g2 platform (flow/) maps it to 6,184 cells of 80,270 µm² on a core of 158,700 µm², timed at its slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners with a 5 % derate (see *Design notes*, the logic through the flow). Every register that bb_early steers takes it through one 2:1 choice (kq_choice), the last logic before its D input, between next states formed with the decision fixed, because bb_early can settle up to 2.33 ns after the falling reference edge.
+The stock OpenROAD flow of the kit's ihp-sg13g2 platform (flow/) maps it to 6,158 cells of 79,870 µm² on a core of 158,700 µm² (flow bench at commit 3854005), timed at its slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners with a 5 % derate (see *Design notes*, the logic through the flow). Every register that bb_early steers takes it through one 2:1 choice (kq_choice), the last logic before its D input, between next states formed with the decision fixed, because bb_early can settle up to 2.33 ns after the falling reference edge.
 
 .. list-table::
    :header-rows: 1

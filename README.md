@@ -78,7 +78,7 @@ stands in `signoff/pending` with its reason.
 | detector_memory, threshold after a late decision less after an early one, ps (project row) | within ±1 ps | -0.093 | -0.273 | +0.118 | tencycle, the detector's aperture searches, schematic |
 | logic_bench, failed checks | 0 | 0 |  |  | logic, RTL in Icarus around the typical model |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic, RTL in Icarus |
-| flow_setup, worst setup slack, slow and fast corners, ns | at least 0 | 0.153 |  |  | flow, routed netlist with extracted wiring |
+| flow_setup, worst setup slack, slow and fast corners, ns | at least 0 | 0.090 |  |  | flow, routed netlist with extracted wiring, flow bench at commit 3854005 |
 | flow_hold, worst hold slack, slow and fast corners, ns | at least 0 | 0.075 |  |  | flow, routed netlist with extracted wiring |
 | flow_violations, routing and antenna violations | 0 | 0 |  |  | flow, detailed routing |
 
@@ -93,6 +93,8 @@ This run took 110.4 CPU-minutes (109.4 user and 1.0 system) and 30 minutes of wa
 20.3 CPU-minutes of it on one thread. The machine's speed ring read 12.63 CPU-s just before it and 12.70 CPU-s just
 after, against 17.0 on the machine that sets the budget, so the run is 148 to 149 CPU-minutes at that machine's
 speed, over the 140 allowed. The miss stands in `signoff/pending` (row ci-budget), and *Design notes* (CPU time of CI) gives where the CPU goes.
+The flow bench has since been brought down to 11.7 CPU-minutes at commit 3854005 (speed ring 13.37 to 13.54 CPU-s),
+so a whole run should come to about 135 to 136 CPU-minutes at the reference speed, but CI has not been run again.
 
 ## Set-up and use
 
