@@ -1403,7 +1403,7 @@ report from the final database). A decision that settles 2.33 ns after the falli
 The choices cost cells and routing. The second timing repair after the tree left chains of repair buffers, each the
 only load of the one before, on side branches of critical nets, and legalising spread them along the failing path
 (worst setup -0.18 ns at the slow corner). flow/post_cts.tcl takes out chains longer than three after the second
-repair, and the worst setup slack became +0.153 ns.
+repair, and the worst setup slack became +0.153 ns (0.090 ns after the changes of The flow's CPU).
 
 The flow
 ~~~~~~~~
