@@ -31,6 +31,11 @@ export FASTROUTE_TCL = $(KONQUAD_FLOW)/fastroute.tcl
 # The global-route estimate lies about 0.7 ns below the extracted result, so no repair follows global routing.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# The tree's root nets are routed without the default rule of double spacing. With it, ref_clk and fb_clk leave
+# their pins too close to the ring's via stacks, and detailed routing spent four extra passes of 80 CPU-s each on
+# the two spacing violations that this left.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+    -sink_clustering_size $(CTS_CLUSTER_SIZE) -apply_ndr none
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(KONQUAD_FLOW)/post_cts.tcl
 export SETUP_SLACK_MARGIN = 0.3
@@ -38,6 +43,11 @@ export HOLD_SLACK_MARGIN = 0.05
 export SKIP_INCREMENTAL_REPAIR = 1
 
 # routing and final report
+# Detailed routing takes the pin access that global routing computed, which saves a second run of about 80 CPU-s.
+# That holds while no cell is added after global routing: the incremental repair is skipped, and no antenna diode
+# has been needed.
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 \
+    -no_pin_access
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export POST_FINAL_REPORT_TCL = $(KONQUAD_FLOW)/final.tcl
 export PWR_NETS_VOLTAGES =
