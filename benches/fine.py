@@ -30,7 +30,8 @@ class Runs:
 
     def get(self, points):
         new = sorted({point for point in points if point not in self.frequencies})
-        results = osc.run_many([(band, code, 0) for band, code in new], self.cells, self.corner, self.folder)
+        results = osc.run_many([(band, code, 0) for band, code in new], self.cells, self.corner, self.folder,
+                               settle=osc.SHORT["settle"])
         for point, result in zip(new, results):
             if result["cycles"] < LEAST_CYCLES:
                 raise spice.SimulationError(f"band {point[0]} at fine code {point[1]} oscillated for too few cycles")

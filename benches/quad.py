@@ -18,9 +18,11 @@ PERIOD = 2 / INPUT
 PHASES = (0, 90, 180, 270)
 # The operating point is solved with the divider's outputs held near vdd, and their release at the start kicks
 # the converters' AC-coupled input gates. Without mismatch the four spacings come within 0.1 ps of their values
-# at 40 ns by 5, 6 and 4 ns at tt, ss_hot and ff_cold, so the edges are taken from 6 ns.
+# at 40 ns by 5, 6 and 4 ns at tt, ss_hot and ff_cold, so the edges are taken from those times, and from 6 ns at
+# any other corner.
+SETTLES = {"tt": 5e-9, "ss_hot": 6e-9, "ff_cold": 4e-9}
 SETTLE = 6e-9
-MEASURED_CYCLES = 6
+MEASURED_CYCLES = 4
 BITS = 8
 VECTORS = [f"v(ck{phase})" for phase in PHASES] + [f"v(cmos{phase})" for phase in PHASES] + \
     [f"v({name})" for name in ("ip", "in", "qp", "qn")] + ["v(count7)", "i(vdivider)", "i(vpath)"]
@@ -37,7 +39,7 @@ def default_cells():
 
 def deck(cells=None, corner=spice.CORNERS["tt"], code=div.FIXED_TRIM, peak=div.DRIVE_PEAK, output="waves.txt", lanes=LANES):
     cells = [str(path) for path in (cells or default_cells())] + [str(lanes)]
-    stop = SETTLE + MEASURED_CYCLES * PERIOD
+    stop = SETTLES.get(corner.name, SETTLE) + MEASURED_CYCLES * PERIOD
     step = 1 / (50 * INPUT)
 
     lines = ["* konquad quadrature at the lane samplers", spice.header(corner)]
@@ -107,15 +109,16 @@ def run(cells=None, corner=spice.CORNERS["tt"], code=div.FIXED_TRIM, folder=None
     """The quad bench's figures. edit, where given, takes the deck's text and returns the text that is run."""
     folder = Path(folder or div.RUNS.parent / "quad" / corner.name)
     text = deck(cells, corner, code, lanes=lanes)
+    settle = SETTLES.get(corner.name, SETTLE)
     spice.run(edit(text) if edit else text, folder)
     time, node = waves.read(folder / "waves.txt", VECTORS)
     stop = time[-1]
     rises, falls = {}, {}
     for phase in PHASES:
         edges = measure.crossings(time, node[f"v(ck{phase})"], corner.vdd / 2, "rise")
-        rises[phase] = edges[edges >= SETTLE]
+        rises[phase] = edges[edges >= settle]
         edges = measure.crossings(time, node[f"v(ck{phase})"], corner.vdd / 2, "fall")
-        falls[phase] = edges[edges >= SETTLE]
+        falls[phase] = edges[edges >= settle]
     spacings, error = quadrature_error(rises, PERIOD)
     duty, worst_duty = duties(rises, falls)
 
@@ -123,9 +126,9 @@ def run(cells=None, corner=spice.CORNERS["tt"], code=div.FIXED_TRIM, folder=None
     outputs, converted = {}, {}
     for phase, (_, plus, minus) in zip(PHASES, div.CONVERTERS):
         edges = measure.differential_crossings(time, node[f"v({plus})"], node[f"v({minus})"], "rise")
-        outputs[phase] = edges[edges >= SETTLE - PERIOD]
+        outputs[phase] = edges[edges >= settle - PERIOD]
         edges = measure.crossings(time, node[f"v(cmos{phase})"], corner.vdd / 2, "rise")
-        converted[phase] = edges[edges >= SETTLE - PERIOD]
+        converted[phase] = edges[edges >= settle - PERIOD]
     divider_spacings, divider_error = quadrature_error(outputs, PERIOD)
     converter_spacings, converter_error = quadrature_error(converted, PERIOD)
 
@@ -139,8 +142,8 @@ def run(cells=None, corner=spice.CORNERS["tt"], code=div.FIXED_TRIM, folder=None
     return {"spacings": spacings, "quad_error": error, "duty": duty, "worst_duty": worst_duty, "divider_quad_error": divider_error,
             "converter_quad_error": converter_error, "divider_spacings": divider_spacings,
             "converter_spacings": converter_spacings,
-            "divider_power": measure.average_power(time, node["i(vdivider)"], corner.vdd, SETTLE, stop),
-            "path_power": measure.average_power(time, node["i(vpath)"], corner.vdd, SETTLE, stop)}
+            "divider_power": measure.average_power(time, node["i(vdivider)"], corner.vdd, settle, stop),
+            "path_power": measure.average_power(time, node["i(vpath)"], corner.vdd, settle, stop)}
 
 
 def main():
