@@ -2193,8 +2193,8 @@ the pending list's project rows, and CI was not rerun on it.
 
 The flow bench was later brought down to 11.7 CPU-minutes at commit 3854005 (The flow's CPU), with the speed ring
 at 13.37 to 13.54 CPU-s, which is 14.7 to 14.9 CPU-minutes at the reference speed against 27.2 to 27.3 in this run.
-The whole run should therefore come to about 135 to 136 CPU-minutes at the reference speed, within the 140, but CI
-has not been run again to confirm it, so ci-budget stays in the pending list.
+The CI run of commit 6f2b2e9 measured the whole run at 140.4 to 142.9 CPU-minutes at the reference speed, and the
+budget was met after two more cuts (The budget mended).
 
 Release 1.0: where the benches' CPU goes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2368,6 +2368,48 @@ Cuts that were weighed and not made, because they change a closed run's start or
        idle
      - about 3 (one search's CPU fell from 32 to 20 CPU-s)
      - the calibration's driver delay by 0.4 to 0.7 ps and the threshold by 0.07 to 0.3 ps at tt
+
+The budget mended
+~~~~~~~~~~~~~~~~~
+
+The ``.ci/run`` of commit 6f2b2e9, with the flow's cuts (The flow's CPU) and the quadrature budget's scripts, ran on
+a clean clone with an empty HOME and a copy of the plan's folder beside it, with no other work on the machine. It
+ended green in 28 minutes and took 105.0 CPU-minutes (104.0 user and 1.0 system). The flow bench took 11.97
+CPU-minutes of it against 20.3 before, but the loop bench took 23.15 against 21.2, and the speed ring read 12.71
+CPU-s before the run and 12.49 and 12.61 after it, so the run was 140.4 to 142.9 CPU-minutes at the reference speed,
+still over the 140 allowed. Two more cuts were made, each run once at tt with ``signoff sim``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Cut
+     - Figures before (CI run of 6f2b2e9) and after
+     - CPU at tt
+   * - The fine bench's runs settle 2 ns, as its searches do, and still measure 4 ns. On 2 + 2 ns runs band 0 at
+       code 0 gave fewer than the bench's 12 cycles, so the measured time stays.
+     - osc_fine_step 171.664 and 171.604 kHz
+     - 69.7 and 46.4 CPU-s
+   * - The quad bench takes its edges from 5 ns at tt, where its spacings settle to 0.1 ps without mismatch, over four
+       cycles in place of six
+     - quad_error 1.47 to 7.96 ps and 1.46 to 7.95 ps over the 20 seeds, 15 over 3 ps in both
+     - 3.21 (under CI's load) and 2.27 CPU-minutes
+
+A longer time-step limit in the detector's runs was tried again and not kept. Tencycle at tt gave detector_memory_ps
+of -0.109, -0.093, +0.164 and +0.167 ps and block_threshold_ps of 30.650, 30.496, 30.828 and 30.810 ps with limits of
+10, 20, 30 and 50 ps, so the figures hold to 0.02 ps down to 20 ps and move by 0.26 ps above it, a quarter of the
+row's allowance. The limit stays 20 ps.
+
+The ``.ci/run`` of commit 227d2fb, with both cuts, ran the same way and ended green in 25 minutes: 539 tests
+passed, signoff/divider.toml ended SIGNOFF PASS, signoff/konquad.toml SIGNOFF OPEN with 27 of 28 rows met and
+quad_error on the pending list, and the four planted faults were caught. It took 90.9 CPU-minutes (89.9 user and 0.9
+system). The speed ring read 12.68 CPU-s just before it and 12.57 and 12.51 CPU-s just after, so the run is 121.8 to
+123.5 CPU-minutes at the reference speed, within the 140 allowed, and ci-budget left the pending list. Every bench
+took less than in the run of 6f2b2e9, the cut ones by about what was priced (fine 2.39 against 3.46 CPU-minutes,
+quad 2.29 against 3.21) and the others by 5 to 30 % with the same decks (loop 20.77 against 23.15, tencycle 14.11
+against 16.85, spur 6.53 against 9.21, flow 10.75 against 11.97), so the two runs also differ by the machine's
+speed under load, which the ring read idle does not see. On a machine 1.7 times slower than the reference the run
+would take about 210 CPU-minutes, 105 minutes on 2 cores, under the 120-minute limit.
 
 Earlier releases
 ~~~~~~~~~~~~~~~~

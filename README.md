@@ -92,12 +92,12 @@ the low figure is a bound, not an edge (see *Design notes*). The four planted fa
 bench, and the logic 7.04 mW from the flow's power analysis) and area by block (246,134 µm² in all, of it
 158,700 µm² the logic's core).
 
-This run took 110.4 CPU-minutes (109.4 user and 1.0 system) and 30 minutes of wall time on 8 cores, the flow bench
-20.3 CPU-minutes of it on one thread. The machine's speed ring read 12.63 CPU-s just before it and 12.70 CPU-s just
-after, against 17.0 on the machine that sets the budget, so the run is 148 to 149 CPU-minutes at that machine's
-speed, over the 140 allowed. The miss stands in `signoff/pending` (row ci-budget), and *Design notes* (CPU time of CI) gives where the CPU goes.
-The flow bench has since been brought down to 11.7 CPU-minutes at commit 3854005 (speed ring 13.37 to 13.54 CPU-s),
-so a whole run should come to about 135 to 136 CPU-minutes at the reference speed, but CI has not been run again.
+That run took 110.4 CPU-minutes, 148 to 149 at the reference speed, over the 140 allowed. The flow bench and two
+other benches were then cut (*Design notes*, The budget mended), and the `.ci/run` of commit 227d2fb on a clean clone
+ended green in 25 minutes of wall time on 8 cores with 90.9 CPU-minutes (89.9 user and 0.9 system). The speed ring
+read 12.68 CPU-s before it and 12.51 to 12.57 CPU-s after, against 17.0 on the machine that sets the budget, so the run
+is 121.8 to 123.5 CPU-minutes at the reference speed, within the 140. That run gave the same verdicts, and quad_error
+1.46 to 7.95 ps over the 20 seeds, because the quad bench now takes its edges over four cycles from 5 ns.
 
 ## Set-up and use
 
