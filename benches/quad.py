@@ -22,6 +22,8 @@ PHASES = (0, 90, 180, 270)
 # any other corner.
 SETTLES = {"tt": 5e-9, "ss_hot": 6e-9, "ff_cold": 4e-9}
 SETTLE = 6e-9
+# each phase's rising edge to the next phase's
+SPACINGS = tuple(zip(PHASES, PHASES[1:] + PHASES[:1]))
 MEASURED_CYCLES = 4
 BITS = 8
 VECTORS = [f"v(ck{phase})" for phase in PHASES] + [f"v(cmos{phase})" for phase in PHASES] + \
@@ -39,7 +41,7 @@ def default_cells():
 
 def deck(cells=None, corner=spice.CORNERS["tt"], code=div.FIXED_TRIM, peak=div.DRIVE_PEAK, output="waves.txt", lanes=LANES):
     cells = [str(path) for path in (cells or default_cells())] + [str(lanes)]
-    stop = SETTLES.get(corner.name, SETTLE) + MEASURED_CYCLES * PERIOD
+    stop = settle_time(corner) + MEASURED_CYCLES * PERIOD
     step = 1 / (50 * INPUT)
 
     lines = ["* konquad quadrature at the lane samplers", spice.header(corner)]
@@ -72,6 +74,10 @@ def deck(cells=None, corner=spice.CORNERS["tt"], code=div.FIXED_TRIM, peak=div.D
     return "\n".join(lines) + "\n"
 
 
+def settle_time(corner):
+    return SETTLES.get(corner.name, SETTLE)
+
+
 def quadrature_error(rises, period):
     """Spacings from each phase's rising edges to the next phase's, and the largest error from a quarter period.
 
@@ -81,8 +87,7 @@ def quadrature_error(rises, period):
     if missing:
         raise ValueError(f"no edges for phase {missing[0]}")
     spacings = {}
-    for number, phase in enumerate(PHASES):
-        following = PHASES[(number + 1) % 4]
+    for phase, following in SPACINGS:
         first, second = (np.asarray(rises[key], dtype=float) for key in (phase, following))
         if first.size < 2 or second.size < 2 or not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
             raise ValueError(f"ck{phase} and ck{following} need two or more finite edges each")
@@ -109,7 +114,7 @@ def run(cells=None, corner=spice.CORNERS["tt"], code=div.FIXED_TRIM, folder=None
     """The quad bench's figures. edit, where given, takes the deck's text and returns the text that is run."""
     folder = Path(folder or div.RUNS.parent / "quad" / corner.name)
     text = deck(cells, corner, code, lanes=lanes)
-    settle = SETTLES.get(corner.name, SETTLE)
+    settle = settle_time(corner)
     spice.run(edit(text) if edit else text, folder)
     time, node = waves.read(folder / "waves.txt", VECTORS)
     stop = time[-1]

@@ -33,7 +33,7 @@ RESISTORS = {"rppd", "rhigh", "rsil"}
 # top instances of the quad deck whose devices are tabled, and the stage each belongs to
 STAGES = {"div2_scl": "divider", "bias_cgm": "bias", "cml2cmos": "converter", "phase_buf": "phase buffer",
           "lane_sampler": "lane load", "tspc_clkload": "lane load"}
-SPACINGS = ((0, 90), (90, 180), (180, 270), (270, 0))
+SPACINGS = quad.SPACINGS
 LEVELS = ("ck", "divider", "converter")
 RUNS = Path("/tmp/konquad-run/quad_budget")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -157,11 +157,11 @@ def top_instances(deck):
     return found
 
 
-def resistor_figures(corner, sizes, folder, copies=300):
-    """Relative mismatch sigma of each resistor size (model, w, l, b), from one run of many copies."""
+def resistances(header, sizes, folder, copies=1):
+    """Resistances of copies of each resistor size (model, w, l, b) in one operating point under header."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(quad_shares.mismatch_header(corner, 1))
-    lines = ["* resistor mismatch", f".include {folder / 'header.spice'}"]
+    (folder / "header.spice").write_text(header)
+    lines = ["* resistors", f".include {folder / 'header.spice'}"]
     probes = []
     for number, (model, width, length, bend) in enumerate(sizes):
         for copy in range(copies):
@@ -172,8 +172,18 @@ def resistor_figures(corner, sizes, folder, copies=300):
               ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder)
     voltage = operating_point(folder / "op.txt")
-    return {size: spread([voltage[f"v(r{number}_{copy})"] / 1e-6 for copy in range(copies)])
+    return {size: [voltage[f"v(r{number}_{copy})"] / 1e-6 for copy in range(copies)]
             for number, size in enumerate(sizes)}
+
+
+def resistor_figures(corner, sizes, folder, copies=300):
+    """Each resistor size's resistance at the corner without mismatch, and its relative mismatch sigma from one
+    run of many copies with mismatch."""
+    if not sizes:
+        return {}
+    nominal = resistances(spice.header(corner), sizes, folder / "nominal")
+    spreads = resistances(quad_shares.mismatch_header(corner, 1), sizes, folder / "mismatch", copies)
+    return {size: (nominal[size][0], spread(spreads[size])[1]) for size in sizes}
 
 
 def operating_point(path):
@@ -197,21 +207,6 @@ def spread(resistances):
     if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise ValueError("a resistor's spread needs two or more positive resistances")
     return float(np.mean(values)), float(np.std(values, ddof=1) / np.mean(values))
-
-
-def nominal_resistance(corner, sizes, folder):
-    """Resistance of each resistor size at the corner without mismatch."""
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = ["* resistor nominal", spice.header(corner)]
-    for number, (model, width, length, bend) in enumerate(sizes):
-        lines += [f"ir{number} 0 r{number} 1u",
-                  f"xr{number} r{number} 0 0 {model} w={width:.6g} l={length:.6g} b={bend:g}"]
-    lines += [".control", "op", "set wr_vecnames",
-              f"wrdata {folder / 'op.txt'} {' '.join(f'v(r{number})' for number in range(len(sizes)))}", "quit",
-              ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", folder)
-    voltage = operating_point(folder / "op.txt")
-    return {size: voltage[f"v(r{number})"] / 1e-6 for number, size in enumerate(sizes)}
 
 
 def resistor_size(device):
@@ -281,44 +276,32 @@ def edited(deck, netlists, case):
     return "\n".join(out[:last + 1] + lines + out[last + 1:]) + "\n"
 
 
-def netlist_paths(schematic, replaced):
-    return quad_shares.cell_paths(schematic, replaced)
-
-
 def one_run(job):
-    key, case, paths, corner, folder, netlists, options, code = job
+    key, case, paths, corner, folder, netlists, code = job
     try:
-        found = quad.run(paths, corner, code=code, folder=folder,
-                         edit=lambda text: with_options(edited(text, netlists, case), options))
+        found = quad.run(paths, corner, code=code, folder=folder, edit=lambda text: edited(text, netlists, case))
     except (spice.SimulationError, ValueError) as error:
         return key, None, str(error)
     return key, {level: found[name] for level, name in zip(LEVELS, ("spacings", "divider_spacings",
                                                                      "converter_spacings"))}, None
 
 
-def with_options(deck, options):
-    return deck.replace(".option method=trap", f".option method=trap {options}") if options else deck
-
-
 def table(arguments, corner):
     replaced = dict(item.split("=", 1) for item in arguments.cell)
-    paths = netlist_paths(arguments.schematic, {name: Path(path) for name, path in replaced.items()})
+    paths = quad_shares.cell_paths(arguments.schematic, {name: Path(path) for name, path in replaced.items()})
     text = "".join(path.read_text() for path in paths) + quad.LANES.read_text()
     netlists = subcircuits(text)
     deck = quad.deck(paths, corner)
     out = arguments.out / corner.name
     sizes = sorted({resistor_size(device) for instance, cell in top_instances(deck)
                     for device in kit_devices(cell, netlists[cell]) if device.model in RESISTORS})
-    spread = resistor_figures(corner, sizes, out / "resistor_mismatch")
-    nominal = nominal_resistance(corner, sizes, out / "resistor_nominal")
-    resistors = {size: (nominal[size], spread[size][1]) for size in sizes}
-    todo = cases(deck, netlists, resistors)
+    todo = cases(deck, netlists, resistor_figures(corner, sizes, out / "resistors"))
     if arguments.only:
         todo = [case for case in todo if any(re.fullmatch(pattern, f"{case.instance}.{case.schematic}")
                                              for pattern in arguments.only)]
-    jobs = [("nominal", None, paths, corner, out / "nominal", netlists, arguments.options, arguments.code)]
+    jobs = [("nominal", None, paths, corner, out / "nominal", netlists, arguments.code)]
     jobs += [(number, case, paths, corner, out / f"{case.instance}_{case.device}_{case.term}", netlists,
-              arguments.options, arguments.code) for number, case in enumerate(todo)]
+              arguments.code) for number, case in enumerate(todo)]
     with multiprocessing.get_context("fork").Pool(arguments.jobs) as pool:
         results = {key: (found, error) for key, found, error in pool.imap_unordered(one_run, jobs)}
     base, error = results["nominal"]
@@ -451,7 +434,6 @@ def main():
     parser.add_argument("--cell", action="append", default=[], metavar="NAME=PATH",
                         help="a cell's netlist in place of the built one")
     parser.add_argument("--only", nargs="+", help="instance.device patterns (regular expressions)")
-    parser.add_argument("--options", default="", help="ngspice options added to the deck's")
     parser.add_argument("--code", type=int, default=quad.div.FIXED_TRIM, help="the divider's trim code")
     parser.add_argument("--check", type=Path, metavar="FOLDER", help="compare the table with a signoff sim run")
     parser.add_argument("--summary", action="store_true", help="print the table already written")

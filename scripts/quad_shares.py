@@ -24,9 +24,8 @@ from konquad import spice  # noqa: E402
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil", "rhigh", "cap_cmim"}
 STAGES = ("all", "div2_scl", "cml2cmos", "phase_buf", "lane_sampler", "tspc_div16+tspc_clkload")
 RUNS = Path("/tmp/konquad-run/quad_shares")
-SPACINGS = ((0, 90), (90, 180), (180, 270), (270, 0))
 FIGURES = ("quad_error", "divider_quad_error", "converter_quad_error") + \
-    tuple(f"spacing_{first}_{second}" for first, second in SPACINGS)
+    tuple(f"spacing_{first}_{second}" for first, second in quad.SPACINGS)
 
 
 def parse_group(text):
@@ -120,7 +119,7 @@ def one_run(job):
     os.environ["SIGNOFF_HEADER"] = str(folder / "header.spice")
     found = quad.run([cells], corner, code=code, folder=folder / "quad", lanes=lanes)
     figures = {key: found[key] for key in ("quad_error", "divider_quad_error", "converter_quad_error")}
-    figures.update({f"spacing_{first}_{second}": found["spacings"][(first, second)] for first, second in SPACINGS})
+    figures.update({f"spacing_{first}_{second}": found["spacings"][(first, second)] for first, second in quad.SPACINGS})
     return name, seed, figures
 
 
@@ -164,7 +163,7 @@ def main():
         print(f"{name:40s} worst {errors[worst]:6.2f} ps (seed {worst + 1})  median {np.median(errors):5.2f}  "
               f"rms {np.sqrt(np.mean(errors ** 2)):5.2f}")
         spread = [np.std([1e12 * found[f"spacing_{first}_{second}"] for group, _, found in results if group == name],
-                         ddof=1) if arguments.seeds > 1 else float("nan") for first, second in SPACINGS]
+                         ddof=1) if arguments.seeds > 1 else float("nan") for first, second in quad.SPACINGS]
         print(f"{'':40s} spacing sigma " + " ".join(f"{value:5.2f}" for value in spread) + " ps")
 
 
