@@ -1537,7 +1537,10 @@ tabled on schematic at tt for ck0's path alone (``python3 scripts/quad_budget.py
 taken alike and with the divider's rows of the nearest candidate tabled with them. Each was then run over the 20
 fixed seeds on schematic with every mismatch term on (``python3 scripts/quad_shares.py --schematic --groups all
 --cell ...``). A candidate's converter loads only its inp, so each divider output drives one converter input in
-place of two.
+place of two. These runs were made with the scripts and candidate netlists as committed in 3ae41e3, whose quad bench
+took its edges from 6 ns over six cycles. The bench takes them from 5 ns over four cycles at tt since commit 227d2fb
+(CPU time of CI, The budget mended), which moves a row of the table by a few per cent (xck0's XR1 from 0.298 to
+0.307 ps).
 
 .. list-table::
    :header-rows: 1
@@ -1659,6 +1662,19 @@ the NMOS's area (C1 and C4) until its gate loads the divider. A high-ohmic poly 
 of the transmission gate adds its own mismatch (3.3 % for 0.5/6 um) and loses more than the gate's threshold terms.
 A smaller phase buffer input (D) slows the buffer's output, and the release buffer's 0.2 um output PMOS (pbB, pbC)
 gains nothing on pbA's 0.13 um one once the converter's output inverter is faster.
+
+Failures met while budgeting:
+
+- A feedback of 0.15/2 um transmission gates (C candidates' first version) or of a 0.5/20 um rhigh resistor (D's
+  first version) gave the AC coupling a time constant of several ns with the 7/7 um input capacitor, so the first
+  inverter's bias had not settled by 6 ns and ck0 read 2.007 to 2.008 GHz, which the bench takes as not locked. The
+  transmission gates stayed at 0.5 um and the resistor was drawn 6 um long.
+- E's larger first inverter loads the divider's outputs more, and at seed 13 the divider free-ran at 1.63 GHz at trim
+  1. E is recorded as failing its 20-seed run.
+- The divider with twice-wide pairs did not follow 4 GHz at trim 1 in any of the 20 seeds (1.10 to 1.31 GHz), so its
+  runs use trim 4, which the scripts take as --code.
+- A candidate netlist named by a relative path was not found, because ngspice runs in its own folder. cell_paths
+  resolves the path.
 
 The floor of this topology
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -15,7 +15,8 @@ bandwidth. The datasheet (`doc/datasheet.rst`) is its reference manual: pins, re
 three corners, power and area by block. One row is not met. The worst quadrature error of 20 mismatch seeds at tt is
 7.96 ps against 3 ps allowed (quad bench, extracted divider and phase buffers, CI run of commit 231166f), after
 the three attempts of the clock-path redesign recorded in *Design notes*, so konquad is not signed off. A
-sensitivity table of the clock path (`make quad-budget`, schematic and extracted) shows the row out of reach for
+sensitivity table of the clock path (`make quad-budget` on commit f71c5ac, extracted divider and phase buffers, and
+candidate paths on schematic) shows the row out of reach for
 this topology: the kit's 2 nm length spread on the PMOS devices that set the rising edges leaves about 1.4 ps of
 spacing sigma against the 0.95 ps that the row needs.
 
@@ -97,7 +98,8 @@ other benches were then cut (*Design notes*, The budget mended), and the `.ci/ru
 ended green in 25 minutes of wall time on 8 cores with 90.9 CPU-minutes (89.9 user and 0.9 system). The speed ring
 read 12.68 CPU-s before it and 12.51 to 12.57 CPU-s after, against 17.0 on the machine that sets the budget, so the run
 is 121.8 to 123.5 CPU-minutes at the reference speed, within the 140. That run gave the same verdicts, and quad_error
-1.46 to 7.95 ps over the 20 seeds, because the quad bench now takes its edges over four cycles from 5 ns.
+1.46 to 7.95 ps over the 20 seeds (extracted divider and phase buffers), because the quad bench now takes its edges
+over four cycles from 5 ns.
 
 ## Set-up and use
 
