@@ -19,6 +19,7 @@ CROSSINGS = {
     "ss_cold_low": Corner("ss_cold_low", "ss", 1.14, -40, "wcs", "wcs", "wcs"),
     "ss_cold_high": Corner("ss_cold_high", "ss", 1.26, -40, "wcs", "wcs", "wcs"),
     "ff_hot_low": Corner("ff_hot_low", "ff", 1.14, 125, "bcs", "bcs", "bcs"),
+    "ff_hot_high": Corner("ff_hot_high", "ff", 1.26, 125, "bcs", "bcs", "bcs"),
     "ss_hot_bcs": Corner("ss_hot_bcs", "ss", 1.14, 125, "bcs", "bcs", "bcs"),
     "ff_cold_wcs": Corner("ff_cold_wcs", "ff", 1.26, -40, "wcs", "wcs", "wcs"),
 }
@@ -38,14 +39,31 @@ def oscillator(corner, folder):
 
 
 def divider(corner, folder):
-    code, measured = div.find_trim(None, corner, folder=folder / "trim")
+    failed = 0
+    try:
+        code, measured = div.find_trim(None, corner, folder=folder / "trim")
+    except div.SearchFailed as failure:
+        print(f"{corner.name} divider: {failure}")
+        code, measured, failed = failure.code, failure.measured, 1
     driven = div.driven(None, corner, code, 4.0e9, folder / "driven")
     return {
         "div_trim": code,
+        "div_cal_fail": failed,
         "div_free_ghz": measured[code] / 1e9,
         "div_slowest_searched_ghz": min(measured.values()) / 1e9,
         "div_locked_4ghz": int(driven["locked"]),
     }
+
+
+def divider_misses(figures):
+    """The divider's row: the trim search ends without cal_fail, and the divider holds 4.0 GHz at its code."""
+    misses = []
+    if figures["div_cal_fail"]:
+        misses.append(f"the trim search sets cal_fail at code {figures['div_trim']:.0f}, which runs at "
+                      f"{figures['div_free_ghz']:.4g} GHz")
+    if not figures["div_locked_4ghz"]:
+        misses.append(f"the divider does not hold 4.0 GHz at code {figures['div_trim']:.0f}")
+    return misses
 
 
 def detector(corner, folder):
@@ -73,6 +91,7 @@ def quadrature(corner, folder):
 
 BLOCKS = {"oscillator": oscillator, "divider": divider, "detector": detector, "tspc": chain, "clockpath": clock_path,
           "quad": quadrature}
+ROWS = {"divider": divider_misses}
 
 
 def job(corner, block):
@@ -97,6 +116,8 @@ def main():
         results = list(pool.map(lambda pair: job(*pair), [(corner, block) for corner in corners for block in blocks]))
 
     arguments.table.parent.mkdir(parents=True, exist_ok=True)
+    missed = {(name, block): ROWS[block](figures) for name, block, figures, error in results
+              if block in ROWS and not error}
     with open(arguments.table, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["crossing", "block", "figure", "value", "error"])
@@ -105,12 +126,19 @@ def main():
                 writer.writerow([name, block, figure, f"{value:.6g}", ""])
             if error:
                 writer.writerow([name, block, "", "", error])
+            for miss in missed.get((name, block), []):
+                writer.writerow([name, block, "miss", "", miss])
     for name, block, figures, error in results:
         shown = ", ".join(f"{figure} = {value:.4g}" for figure, value in figures.items())
         print(f"{name} {block}: {shown or 'failed: ' + error}")
+        for miss in missed.get((name, block), []):
+            print(f"{name} {block}: missed, {miss}")
     failed = [f"{name} {block}" for name, block, _, error in results if error]
     if failed:
         sys.exit(f"crossings: no result for {', '.join(failed)}")
+    missing = [f"{name} {block}" for (name, block), misses in missed.items() if misses]
+    if missing:
+        sys.exit(f"crossings: missed at {', '.join(missing)}")
 
 
 if __name__ == "__main__":

@@ -171,3 +171,49 @@ def test_trim_search_and_trim_ends_run_one_deck():
     search = inspect.signature(div.find_trim).parameters
     free = inspect.signature(div.free_running).parameters
     assert all(search[name].default == free[name].default for name in ("stop", "step", "loads"))
+
+
+def test_search_result_takes_the_nearer_code_around_the_target():
+    assert div.search_result(2, {1: 1.6e9, 2: 1.95e9, 4: 2.4e9, 3: 2.1e9}) == 2
+    assert div.search_result(2, {1: 1.6e9, 2: 1.85e9, 4: 2.4e9, 3: 2.1e9}) == 3
+
+
+def test_search_result_keeps_code_zero_below_or_within_one_count():
+    assert div.search_result(0, {1: 2.3e9, 0: 1.99e9}) == 0
+    assert div.search_result(None, {1: 2.3e9, 0: 2.0039e9}) == 0
+
+
+def test_search_result_fails_with_code_zero_above_the_target():
+    # 2.061 GHz at code 0 is 16.49 counts a cycle, over the 16 + 1/32 that the logic takes as reached
+    with pytest.raises(div.SearchFailed, match="code 0 runs at 2.061 GHz") as failure:
+        div.search_result(None, {1: 2.45e9, 0: 2.061e9})
+    assert failure.value.code == 0
+    assert failure.value.measured == {1: 2.45e9, 0: 2.061e9}
+    with pytest.raises(div.SearchFailed):
+        div.search_result(None, {1: 2.45e9, 0: 2.0041e9})
+
+
+def test_search_result_fails_with_the_top_code_short():
+    measured = {code: 1.6e9 + 0.388e9 * code / 31 for code in (1, 2, 4, 8, 16, 24, 28, 30, 31)}
+    with pytest.raises(div.SearchFailed, match="code 31") as failure:
+        div.search_result(31, measured)
+    assert failure.value.code == 31
+    measured[31] = 1.998e9
+    assert div.search_result(31, measured) == 31
+
+
+@pytest.mark.parametrize("frequency", [0.0, 0.95e9, 3.05e9])
+def test_search_result_fails_where_the_count_cannot_read(frequency):
+    with pytest.raises(div.SearchFailed, match="outside the 1 to 3 GHz"):
+        div.search_result(2, {1: 1.5e9, 2: frequency, 4: 2.5e9, 3: 2.2e9})
+
+
+def test_find_trim_fails_as_the_logic_does(monkeypatch):
+    frequencies = {code: 2.061e9 + 0.4e9 * code for code in range(32)}
+    monkeypatch.setattr(div, "free_running",
+                        lambda cells, corner, code, folder, stop, step, loads: {"frequency": frequencies[code]})
+    with pytest.raises(div.SearchFailed) as failure:
+        div.find_trim(folder="/tmp/unused")
+    assert sorted(failure.value.measured) == [0, 1]
+    frequencies[0] = 1.6e9
+    assert div.find_trim(folder="/tmp/unused") == (0, {1: 2.461e9, 0: 1.6e9})

@@ -46,6 +46,11 @@ SEARCH_STEPS = 5
 # code 1 (quad bench). Code 16 free-runs near 4 GHz at ff_cold.
 FIXED_TRIM = 1
 
+# The logic's search counts over a 32-cycle window, 512 counts at the target. One count off is reached, and the
+# count's increment mod 16 reads the frequency unambiguously only within 1 GHz of the target.
+REACHED = TARGET / 512
+COUNT_LOW, COUNT_HIGH = TARGET - 1.0e9, TARGET + 1.0e9
+
 # converter inputs as the IP wires them
 CONVERTERS = (("ck0", "ip", "in"), ("ck90", "qp", "qn"), ("ck180", "in", "ip"), ("ck270", "qn", "qp"))
 OUTPUTS = ("ip", "in", "qp", "qn")
@@ -225,10 +230,39 @@ def search_order(below, top=31):
         bit -= 1
 
 
+class SearchFailed(RuntimeError):
+    """The trim search ends where the logic's sets cal_fail. code is the code that it is left at."""
+
+    def __init__(self, message, code, measured):
+        super().__init__(message)
+        self.code = code
+        self.measured = measured
+
+
+def search_result(result, measured, target=TARGET):
+    """The logic's end of the trim search on search_order's result and the frequencies that it ran. Returns the
+    nearer of the last code below the target and the one above it, or raises SearchFailed: a code that ran outside
+    the count's range, code 0 still above the target, or the top code still below it."""
+    for code, frequency in measured.items():
+        if not COUNT_LOW <= frequency <= COUNT_HIGH:
+            raise SearchFailed(f"trim search: code {code} runs at {frequency / 1e9:.4g} GHz, outside the "
+                               f"{COUNT_LOW / 1e9:g} to {COUNT_HIGH / 1e9:g} GHz that the count reads", code, measured)
+    if result is None:
+        if measured[0] > target + REACHED:
+            raise SearchFailed(f"trim search: code 0 runs at {measured[0] / 1e9:.4g} GHz, above the "
+                               f"{target / 1e9:g} GHz target, so the logic sets cal_fail", 0, measured)
+        return 0
+    if result == 31 and measured[31] < target - REACHED:
+        raise SearchFailed(f"trim search: code 31 runs at {measured[31] / 1e9:.4g} GHz, below the "
+                           f"{target / 1e9:g} GHz target, so the logic sets cal_fail", 31, measured)
+    candidates = [candidate for candidate in (result, result + 1) if candidate in measured]
+    return min(candidates, key=lambda candidate: (abs(measured[candidate] - target), candidate))
+
+
 def find_trim(cells=None, corner=spice.CORNERS["tt"], target=TARGET, folder=None, stop=8e-9, step=5e-12,
               loads=None):
-    """The calibration's own search with the oscillator stopped (search_order), then the nearer of the last code
-    below the target and the one above it. Returns (code, {code: frequency})."""
+    """The calibration's own search with the oscillator stopped (search_order), ended as the logic ends it
+    (search_result). Returns (code, {code: frequency})."""
     folder = Path(folder or RUNS / f"trim_{corner.name}")
     measured = {}
 
@@ -237,11 +271,7 @@ def find_trim(cells=None, corner=spice.CORNERS["tt"], target=TARGET, folder=None
         return measured[code] <= target
 
     result, _ = search_order(below)
-    if result is None:
-        return 0, measured
-    candidates = [candidate for candidate in (result, result + 1) if candidate in measured]
-    best = min(candidates, key=lambda candidate: (abs(measured[candidate] - target), candidate))
-    return best, measured
+    return search_result(result, measured, target), measured
 
 
 def trim_ends(measured, free, ends=(0, 31)):
@@ -399,7 +429,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", RUNS)) / "runs"
     cells = default_cells()
     print(f"# corner {corner.name}, schematic, outputs loaded by cml2cmos and their clock loads")
-    code, measured = find_trim(cells, corner, folder=folder / "trim")
+    try:
+        code, measured = find_trim(cells, corner, folder=folder / "trim")
+    except SearchFailed as failure:
+        sys.exit(f"div: {failure}")
     print(f"trim = {code}")
     print(f"free_ghz = {measured[code] / 1e9:.4g}")
 
