@@ -134,12 +134,12 @@ C {lab_pin.sym} 1020 600 0 0 {name=l82 lab=tail_bias}
 C {lab_pin.sym} 1060 630 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1060 600 0 1 {name=l84 lab=vss}
 T {tail bias diode, clock common mode, same length as the tails} 1080 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=M4 l=6.5u w=0.5u ng=1 m=26 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=M4 l=6.5u w=0.5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 570 0 1 {name=l85 lab=load}
 C {lab_pin.sym} 1280 600 0 0 {name=l86 lab=vbl}
 C {lab_pin.sym} 1320 630 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1320 600 0 1 {name=l88 lab=vss}
-T {26 unit floor, code 0 about 1.15 times above 1.15 ghz at ss_hot and below 2.0 ghz at ff_cold} 1340 640 0 0 0.2 0.2 {}
+T {20 unit floor, code 0 under 2.0 ghz at ff, 1.26 v, 125 c, and code 1 over 1.15 ghz at ss, 1.14 v, -40 c} 1340 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M5 l=6.5u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l89 lab=load}
 C {lab_pin.sym} -20 800 0 0 {name=l90 lab=vbl}

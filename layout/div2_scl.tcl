@@ -16,7 +16,7 @@ set capacitor {10 10}
 set resistor {0.5 4}
 set unit {0.5 6.5}
 set switch {1 0.13}
-set segments {M4 26 M13 128 M11 64 M9 32 M7 16 M5 8}
+set segments {M4 20 M13 128 M11 64 M9 32 M7 16 M5 8}
 set columns 5
 
 foreach {name type w l nf} $sizes {

@@ -22,7 +22,6 @@ Over the 20 seeds at tt on the extracted divider and phase buffers (``signoff si
 --corner tt --samples 20``) quad_error was 0.71 to 7.02 ps, 14 of 20 seeds over 3 ps. The divider's systematic
 error fell from 1.58 to 0.03 ps and its share from 3.81 to 1.32 ps rms. The converter's share was 0.69 to 6.63 ps
 and set the worst seeds. The resized phase buffer ran ck at 79 to 94 % duty across the corners, which leaves a lane
-sampler about 100 ps to precharge, so it was not kept: the buffer became MP1 16/0.13, MN1 20/0.13, MP2 32/0.2 and
-MN2 16/0.13 (52.1 to 54.1 % duty).
+sampler about 100 ps to precharge, so it was rebalanced in the third attempt.
 
 The row was missed, and the converter's share was found to set it (*Design notes*, the clock path for matching).
