@@ -30,7 +30,8 @@ FREQUENCY_ERROR_LSB = -4
 # The intermediate gear keeps its integral gain of 1/4 LSB, and the handoff its 16-cycle stretches (64 cycles
 # in all), as on a cold start.
 PLUSARGS = {"kp_mid": 16, "ki_mid": 8, "hand_log2": 4}
-# the divider's bias nodes recover from its start, and its period still moves by 1e-3 after 3.5 ns at trim 1
+# the divider's bias nodes recover from its start, and its period still moves by 2e-4 after 3.5 ns and by 5e-5
+# after 7 ns at the fixed trim
 CHAIN_CYCLES = 56
 JOHNSON_ONES = 5
 

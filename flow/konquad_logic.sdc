@@ -3,7 +3,7 @@ source /opt/signoff/sdc.tcl
 # clocks
 create_clock -name ref_clk -period 8.0 [get_ports ref_clk]
 
-# Trims 0 to 31 run the divider from 1.57 to 6.10 GHz, so forced codes can take fb_clk to 381 MHz.
+# Trim 31 runs the divider at 6.05 GHz at ff_cold, so forced codes can take fb_clk to 378 MHz.
 create_clock -name fb_clk -period 2.6 [get_ports fb_clk]
 
 # The gated clock leaves kq_clock_gate's AND gate. Traced as ref_clk through the gate, it would take its late

@@ -436,7 +436,7 @@ def main():
     print(f"trim = {code}")
     print(f"free_ghz = {measured[code] / 1e9:.4g}")
 
-    # ends of the trim range, which must bracket 2.0 GHz and stay above 1.15 GHz
+    # ends of the trim range, which must bracket 2.0 GHz
     ends = trim_ends(measured, lambda end: free_running(cells, corner, end, folder / f"end{end}")["frequency"])
     print(f"free_ghz_trim0 = {ends[0] / 1e9:.4g}")
     print(f"free_ghz_trim31 = {ends[31] / 1e9:.4g}")
