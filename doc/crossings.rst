@@ -4,14 +4,14 @@ Crossings
 The corners in CI pair slow transistors with heat, low supply and worst-case passives (ss_hot), and fast
 transistors with cold, high supply and best-case passives (ff_cold).
 The crossings are the combinations of the specification's ranges that these two corners leave out: slow
-transistors in the cold, fast transistors in the heat at low supply, and passives that move against the
+transistors in the cold, fast transistors in the heat at low and at high supply, and passives that move against the
 transistors.
 Each block's shortest bench was run once at every crossing, outside CI, by ``make crossings``
 (``python3 scripts/crossings.py``), with two ngspice runs at a time. The divider and the phase buffers are their
 extracted layouts, the other cells their schematics.
-The figures below are from the run made with the clock path redesigned for matching (the divider and phase
-buffers resized and redrawn, the converter's inputs AC-coupled), which took 20.4 CPU-minutes and about 17 minutes of
-wall time beside a CI run. It writes its figures to ``/tmp/konquad-run/crossings/crossings.csv``.
+The figures below are from the run of commit fc0da33 (the divider's trim floor at 20 units), which took 8.0
+CPU-minutes and 4.1 minutes of wall time. It writes its figures to ``/tmp/konquad-run/crossings/crossings.csv``,
+judges the divider's row, and exits with an error when that row is missed at any crossing.
 
 .. list-table::
    :header-rows: 1
@@ -34,6 +34,11 @@ wall time beside a CI run. It writes its figures to ``/tmp/konquad-run/crossings
    * - ff_hot_low
      - ff
      - 1.14 V
+     - 125 °C
+     - bcs
+   * - ff_hot_high
+     - ff
+     - 1.26 V
      - 125 °C
      - bcs
    * - ss_hot_bcs
@@ -65,7 +70,9 @@ block bench gives it.
    * - Divider
      - ``div.find_trim``, the calibration's own search (climbing from code 1, then bisecting) with the oscillator stopped, then ``div.driven`` at
        4.0 GHz at the trim found
-     - the search lands next to 2.0 GHz inside its range, and the divider holds lock at 4.0 GHz
+     - the search ends as the logic's does without cal_fail (code 0 not above 2.0 GHz by more than one count,
+       code 31 not below it, every code that it runs within the count's 1 to 3 GHz), and the divider holds lock at
+       4.0 GHz at the code found
    * - Detector
      - ``bbpd.run_calibration`` and ``bbpd.run_aperture`` (four runs)
      - the aperture search converges
@@ -79,7 +86,7 @@ block bench gives it.
      - quadrature error well inside 3 ps
    * - Quadrature
      - ``quad.run``, the drawn divider driven at 4.0 GHz through the tank's impedance, the converters, TSPC
-       loads, phase buffers and lane samplers, no mismatch, bench trim 1
+       loads, phase buffers and lane samplers, no mismatch, bench trim 2
      - quadrature error at most 0.5 ps, duty 45 to 55 % at every ck
 
 Results
@@ -107,18 +114,22 @@ Oscillator
      - 3.778
      - 4.360
      - 230
+   * - ff_hot_high
+     - 3.749
+     - 4.324
+     - 238
    * - ss_hot_bcs
      - 3.871
      - 4.464
      - 176
    * - ff_cold_wcs
      - 3.576
-     - 4.153
-     - 164
+     - 4.154
+     - 165
 
-The fixed tank capacitor is 817 fF, 29 fF less than before, because the resized divider loads the tank with
-57.6 fF a side more. The least margin is 29 MHz below 3.90 GHz at ss_hot_bcs and 53 MHz above 4.10 GHz at
-ff_cold_wcs.
+The fixed tank capacitor is 817 fF, 29 fF less than before the divider was resized, because the resized divider loads
+the tank with 57.6 fF a side more. The least margin is 29 MHz below 3.90 GHz at ss_hot_bcs and 54 MHz above
+4.10 GHz at ff_cold_wcs.
 
 Divider
 ~~~~~~~
@@ -133,31 +144,39 @@ Divider
      - Lock at 4.0 GHz
    * - ss_cold_low
      - 3
-     - 2.105
-     - 1.569
+     - 2.122
+     - 1.421
      - held
    * - ss_cold_high
-     - 2
-     - 1.874
-     - 1.601
+     - 3
+     - 2.087
+     - 1.410
      - held
    * - ff_hot_low
-     - 0
-     - 1.876
-     - 1.876
+     - 1
+     - 2.146
+     - 1.673
+     - held
+   * - ff_hot_high
+     - 1
+     - 2.247
+     - 1.741
      - held
    * - ss_hot_bcs
      - 2
-     - 1.950
-     - 1.772
+     - 2.057
+     - 1.780
      - held
    * - ff_cold_wcs
      - 2
-     - 2.075
-     - 1.776
+     - 1.939
+     - 1.600
      - held
 
-At ff_hot_low code 0 runs at 1.876 GHz and the search keeps it. The divider holds 4.0 GHz at that code.
+The search lands on one of the two codes around 2.0 GHz at every crossing, and never sets cal_fail. Code 0 is
+measured only where code 1 already runs above the target, at ff_hot_low (1.673 GHz) and ff_hot_high (1.741 GHz).
+Elsewhere the slowest code searched is code 1, where the search starts, at 1.410 to 1.780 GHz, above the 1.15 GHz
+that the count needs.
 
 Detector and TSPC chain
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -185,6 +204,11 @@ Detector and TSPC chain
      - 0.26
      - 0
      - 50.4
+   * - ff_hot_high
+     - 26.8
+     - 0.11
+     - 0
+     - 50.3
    * - ss_hot_bcs
      - 42.7
      - 0.32
@@ -211,44 +235,45 @@ Clock path and quadrature
      - Quadrature error, clock path bench (ps)
      - ck0 duty, clock path bench (%)
    * - ss_cold_low
-     - 0.036
      - 0.051
-     - 52.7 to 52.7
+     - 0.054
+     - 52.8 to 52.9
      - 0.006
      - 49.7
    * - ss_cold_high
-     - 0.049
-     - 0.058
-     - 53.8 to 53.8
+     - 0.051
+     - 0.063
+     - 53.9 to 53.9
      - 0.004
      - 54.9
    * - ff_hot_low
-     - 0.033
-     - 0.021
-     - 49.0 to 49.0
+     - 0.036
+     - 0.023
+     - 49.0 to 49.1
      - 0.010
      - 49.5
+   * - ff_hot_high
+     - 0.032
+     - 0.027
+     - 48.9 to 48.9
+     - 0.009
+     - 49.9
    * - ss_hot_bcs
-     - 0.054
-     - 0.042
-     - 49.1 to 49.1
+     - 0.057
+     - 0.043
+     - 49.2 to 49.2
      - 0.002
      - 46.7
    * - ff_cold_wcs
-     - 0.038
-     - 0.064
+     - 0.039
+     - 0.070
      - 50.8 to 50.8
      - 0.002
      - 52.7
 
 The quad bench meets 0.5 ps and 45 to 55 % at every crossing. The clock path bench's source has the drawn
-divider's levels (it had the release 0.3 divider's 0.45 V of swing, with which ck stopped at ss_cold_low and
-ss_hot_bcs), and its converters take their bias from bias_cgm as in the IP. Its edges are taken from 12 ns, because its source's amplitude ramp and the coupled
-inputs still settle slowly at ss_cold_low (3.83 ps of spacing error measured from 3 ns, 0.15 ps from 6 ns, 0.006 ps
-from 12 ns, scratch runs of ``clockpath.run`` outside signoff, extracted phase buffers). It
-gives at most 0.010 ps at every crossing, and its ck0 duty of 46.7 to 54.9 % is a sine's, against 49.0 to 53.8 %
-from the drawn divider in the quad bench. The table is from the run made after the converters' input bias was
-shortened to 5 kOhm a gate (design notes, the quad bench's start), ``python3 scripts/crossings.py --block
-clockpath --block quad``, which took 3.2 CPU-minutes of ngspice time. Before that change the same two blocks gave
-0.029 to 0.110 ps and 48.8 to 54.7 % in the quad bench and at most 0.009 ps and 49.9 to 55.4 % in the clock path
-bench. The other blocks' tables are from the whole run above.
+divider's levels (0.6 V common mode and 1.0 V a side through 1 kOhm), and its converters take their bias from
+bias_cgm as in the IP. Its edges are taken from 12 ns, because its source's amplitude ramp and the coupled inputs
+still settle slowly at ss_cold_low (3.83 ps of spacing error measured from 3 ns, 0.15 ps from 6 ns, 0.006 ps from
+12 ns, scratch runs of ``clockpath.run`` outside signoff, extracted phase buffers). Its ck0 duty of 46.7 to 54.9 %
+is a sine's, against 48.9 to 53.9 % from the drawn divider in the quad bench.

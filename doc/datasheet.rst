@@ -211,8 +211,8 @@ Lock
 The loop acquires through three gears, each leaving on a 64-cycle window with 3/8 to 5/8 early decisions and at most
 24 LSB of integrator span, and the handoff to tracking halves its step and gain every 16 cycles. lock rises after two
 tracking windows with 20 to 44 early decisions, the integrator within ±8 LSB and the count error within ±1.
-lock rises 8.58 to 10.11 µs at tt, 9.09 to 10.11 µs at ss_hot and 8.57 to 10.11 µs at ff_cold after reset, over
-the model bench's six cold starts a corner (model driving the RTL, CI run of commit 231166f).
+lock rises 8.58 to 10.62 µs at tt, 9.73 to 11.26 µs at ss_hot and 8.58 to 10.11 µs at ff_cold after reset, over
+the model bench's six cold starts a corner (model driving the RTL, CI run of commit 0cd7c99).
 
 Loss of lock
 ~~~~~~~~~~~~
@@ -231,15 +231,15 @@ Before the first lock the sequencer then restarts at bias settle. After a lock i
 with a large step on the code that ends where fb_clk's rising edge meets the reference edge, then acquisition,
 intermediate and tracking with shorter ramps and 32-cycle lock windows. A relock that has not reached tracking
 within 8 µs restarts the coarse search.
-The loop relocks 2.34 to 3.40 µs at tt, 2.35 to 3.50 µs at ss_hot and 2.34 to 3.32 µs at ff_cold after the
+The loop relocks 2.34 to 3.39 µs at tt, 2.36 to 3.50 µs at ss_hot and 2.34 to 3.32 µs at ff_cold after the
 reference returns, over the model bench's 92 returns a corner across the whole reference period, at held codes near
 both rails and with up to 64 LSB of drift toward and away from them (model driving the RTL, CI run of commit
-231166f).
+0cd7c99).
 
 Results
 -------
 
-Every figure comes from the sign-off runs of ``.ci/run`` on a clean clone of commit 231166f
+Every figure comes from the sign-off runs of ``.ci/run`` on a clean clone of commit 0cd7c99
 (``signoff run signoff/konquad.toml`` and, for div_hold, ``signoff run signoff/divider.toml``), and says whether it is
 from the extracted layout, the schematic or the model. A source marked extracted is a bench in which the drawn
 divider or phase buffers are the block under test, and one marked schematic is a bench of other blocks that carries
@@ -277,9 +277,9 @@ noise, never figures of a noiseless run.
      - bands, schematic
    * - osc_fine_step, largest one-code step, kHz
      - at most 250 kHz
-     - 171.7
-     - 143.9
-     - 204.0
+     - 171.2
+     - 143.7
+     - 208.1
      - fine, schematic
    * - div_lock_low, lowest input held at the searched trim, GHz
      - at most 3.90 GHz
@@ -289,9 +289,9 @@ noise, never figures of a noiseless run.
      - div, extracted
    * - div_lock_high, highest input held at the searched trim, GHz
      - at least 4.10 GHz
-     - 7.00
-     - 6.62
-     - 7.75
+     - 7.19
+     - 6.06
+     - 6.81
      - div, extracted
    * - div_hold, inputs of 3.90, 4.00 and 4.10 GHz not held
      - 0
@@ -301,7 +301,7 @@ noise, never figures of a noiseless run.
      - divhold, extracted divider and phase buffers
    * - quad_error, 20 mismatch seeds, untrimmed, ps
      - at most 3 ps
-     - 1.47 to 7.96, missed (15 of 20 over 3 ps)
+     - 1.43 to 8.31, missed (15 of 20 over 3 ps)
      -  
      -  
      - quad, extracted divider and phase buffers
@@ -325,37 +325,37 @@ noise, never figures of a noiseless run.
      - jitter, model
    * - lock_time, worst cold start, µs
      - at most 20 µs
-     - 10.11
-     - 10.11
+     - 10.62
+     - 11.26
      - 10.11
      - model, model driving the RTL
    * - relock_time, worst relock from held codes, µs
      - at most 4 µs
-     - 3.40
+     - 3.39
      - 3.50
      - 3.32
      - model, model driving the RTL
    * - lock_hold_model, largest phase error after lock, noiseless, ps
      - at most 10 ps
      - 0.71
-     - 0.57
-     - 0.91
+     - 0.61
+     - 0.90
      - model, model driving the RTL
    * - lock_tt, largest phase error over the last 16 of 72 cycles, ps
      - at most 10 ps
-     - 0.53
+     - 0.58
      -  
      -  
      - loop, whole loop, schematic
    * - lock_tt_settled, net drift over those cycles, ps
      - at most 3 ps
-     - 0.22
+     - 0.31
      -  
      -  
      - loop, whole loop, schematic
    * - power, closed loop, analog, mW
      - at most 90 mW (60 stretch)
-     - 14.84
+     - 14.90
      -  
      -  
      - loop, whole loop, schematic
@@ -367,15 +367,15 @@ noise, never figures of a noiseless run.
      - loop, whole loop, schematic
    * - lock_settle, largest phase error after the handoff, ps
      - at most 10 ps
-     - 0.73
-     - 0.60
-     - 0.32
+     - 0.62
+     - 0.68
+     - 0.29
      - settle, behavioural oscillator and dividers fitted to block runs, transistor detector
    * - lock_settle_settled, net drift, ps
      - at most 3 ps
-     - 0.46
-     - 0.10
-     - 0.16
+     - 0.39
+     - 0.36
+     - 0.03
      - settle, as above
    * - lock_count, cycles a reference cycle off 32
      - 0
@@ -391,9 +391,9 @@ noise, never figures of a noiseless run.
      - tencycle, whole loop, schematic
    * - step_agreement, model against transistors, %
      - at most 20 %
-     - 2.61
-     - 2.98
-     - 2.03
+     - 2.68
+     - 4.12
+     - 2.20
      - tencycle, whole loop and model
    * - detector_memory, threshold after a late decision less after an early one, ps (project row)
      - within ±1 ps
@@ -418,7 +418,7 @@ noise, never figures of a noiseless run.
      - 0.090
      -  
      -  
-     - flow, routed netlist with extracted wiring (flow bench at commit 3854005)
+     - flow, routed netlist with extracted wiring
    * - flow_hold, worst hold slack, slow and fast corners, ns
      - at least 0
      - 0.075
@@ -449,8 +449,8 @@ Power
 -----
 
 Each block of konquad_analog draws from its own 1.2 V supply in one transistor run at tt, open loop at the band,
-fine code and divider trim that the loop bench's searches find (band 9, fine code 143, trim 1), with the divider and
-the phase buffers extracted and the other blocks schematic (``make power`` at commit cbfaf86, which runs
+fine code and divider trim that the loop bench's searches find (band 9, fine code 142, trim 2), with the divider and
+the phase buffers extracted and the other blocks schematic (``make power`` at commit fc0da33, which runs
 ``python3 benches/blocks/power.py``). Each supply is averaged over three whole reference periods after the oscillator has settled.
 
 .. list-table::
@@ -467,10 +467,10 @@ the phase buffers extracted and the other blocks schematic (``make power`` at co
      - 4.13 mW
    * - divider
      - div2_scl
-     - 2.83 mW
+     - 2.88 mW
    * - converters
      - four cml2cmos
-     - 5.09 mW
+     - 5.10 mW
    * - phase buffers
      - four phase_buf
      - 2.55 mW
@@ -485,15 +485,15 @@ the phase buffers extracted and the other blocks schematic (``make power`` at co
      - 0.009 mW
    * - analog total
      -
-     - 14.83 mW
+     - 14.89 mW
    * - lane samplers (bench loads, outside the IP)
      - four lane_sampler
      - 0.38 mW
 
 A supply pays for the charge that its block puts into the inputs that it drives. The converters drive the TSPC
 clock inputs, so the TSPC supply carries only the flops' own nodes, and the phase buffers drive the lane samplers'
-clock inputs and their wires. The closed loop's supply drew 14.84 mW in the loop bench of the CI run of commit
-231166f, against 14.83 mW here.
+clock inputs and their wires. The closed loop's supply drew 14.90 mW in the loop bench of the CI run of commit
+0cd7c99, against 14.89 mW here.
 
 The logic draws 7.04 mW at 1.2 V and 25 °C (flow bench of the CI run of commit 231166f, routed netlist with
 extracted wiring and the typical Liberty), at the switching activity of the logic bench's cold start from its first
@@ -510,7 +510,7 @@ devices with a placement factor calibrated on the drawn cells. The coil is an es
 diameter), with the kit's 30 µm keep-out around it, in which no other block is placed. The logic's area is the core of
 the OpenROAD flow's floorplan, 50.3 % of it filled by 6,158 cells of 79,870 µm² (flow bench at
 commit 3854005). The table is from ``python3 scripts/area.py --logic FILE`` (what ``make area LOGIC=FILE`` runs) at commit
-231166f, with the flow bench's figures in FILE.
+0cd7c99, with the figures of the flow bench of its CI run in FILE.
 
 .. list-table::
    :header-rows: 1
@@ -523,51 +523,51 @@ commit 3854005). The table is from ``python3 scripts/area.py --logic FILE`` (wha
      - Share
    * - bias_cgm
      - 1
-     - estimate, placement factor 2.75
-     - 151.2 µm²
-     - 151.2 µm²
+     - estimate, placement factor 2.70
+     - 148.6 µm²
+     - 148.6 µm²
      - 0.1 %
    * - dco_core
      - 1
-     - estimate, placement factor 2.75
-     - 3,567 µm²
-     - 3,567 µm²
+     - estimate, placement factor 2.70
+     - 3,506 µm²
+     - 3,506 µm²
      - 1.4 %
    * - dco_coarse
      - 1
-     - estimate, placement factor 2.75
-     - 7,917 µm²
-     - 7,917 µm²
+     - estimate, placement factor 2.70
+     - 7,781 µm²
+     - 7,781 µm²
      - 3.2 %
    * - dco_fine (511 varactor units)
      - 1
-     - estimate, placement factor 2.75
-     - 3,898 µm²
-     - 3,898 µm²
+     - estimate, placement factor 2.70
+     - 3,831 µm²
+     - 3,831 µm²
      - 1.6 %
    * - dco_prop
      - 1
-     - estimate, placement factor 2.75
-     - 2.8 µm²
-     - 2.8 µm²
+     - estimate, placement factor 2.70
+     - 2.7 µm²
+     - 2.7 µm²
      - 0.0 %
    * - coil, with its 30 µm keep-out
      - 1
      - estimate from its geometry
      - 60,614 µm²
      - 60,614 µm²
-     - 24.6 %
+     - 24.7 %
    * - div2_scl
      - 1
      - layout
-     - 6,137 µm²
-     - 6,137 µm²
-     - 2.5 %
+     - 5,931 µm²
+     - 5,931 µm²
+     - 2.4 %
    * - cml2cmos
      - 4
-     - estimate, placement factor 2.75
-     - 995.6 µm²
-     - 3,982 µm²
+     - estimate, placement factor 2.70
+     - 978.5 µm²
+     - 3,914 µm²
      - 1.6 %
    * - phase_buf
      - 4
@@ -604,20 +604,20 @@ commit 3854005). The table is from ``python3 scripts/area.py --logic FILE`` (wha
      - flow, core area
      - 158,700 µm²
      - 158,700 µm²
-     - 64.5 %
+     - 64.6 %
    * - total
      -
      -
      -
-     - 246,134 µm²
+     - 245,593 µm²
      - 100 %
 
 
-The analog blocks take 87,434 µm², and the oscillator with its coil 76,000 µm² of that, the coil alone 60,600 µm².
+The analog blocks take 86,893 µm², and the oscillator with its coil 75,700 µm² of that, the coil alone 60,600 µm².
 The logic's core is the largest block. Its floorplan utilisation of 45 % (50.3 % after the timing repairs) was chosen in the flow because a trial at 70 % closed
 timing worse at the slow corner and took longer to route (*Design notes*, the logic through the flow). The sum is of
 the blocks and leaves out the routing between them and the supply rails. With a placement factor of 2.0 or 3.0 for
-every estimated analog block in place of the calibrated ones, the analog sum would be 82,100 or 89,500 µm².
+every estimated analog block in place of the calibrated ones, the analog sum would be 81,900 or 89,300 µm².
 
 
 Plots
@@ -643,6 +643,6 @@ with the oscillator's own tail diode). The lock transient is the closed loop at 
 lock_tt_settled 0.217 ps, drawn by ``python3 scripts/plots.py --loop FOLDER``. The phase noise by source is the jitter
 bench's method at tt (``python3 scripts/phase_noise_plot.py``, model estimate from simulated sensitivities and device
 noise). The divider's lock characteristics come from ``python3 scripts/divider_plot.py --corner tt`` (extracted
-layout of the resized divider, run on commit 1c38de4), and the layout plot shows the drawn divider (left) and phase
+layout of the divider with its trim floor at 20 units, run on commit fc0da33), and the layout plot shows the drawn divider (left) and phase
 buffer (right), from ``python3 scripts/plot_layout.py`` after ``make layout``. The other blocks are not drawn, so the
 layout plot shows only those two cells.

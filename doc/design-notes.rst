@@ -310,6 +310,9 @@ gives twice the free-running frequency 3.241, 4.079 and 6.964 GHz at trims 0, 1 
 4.089 and 6.964 GHz. At trim 1, 3.96 and 4.20 GHz are held with 49 and 63 mV of differential drive, and the
 output phase follows the arcsine with a half-range of 336 MHz at 0.137 V, so the tank's 0.8 V keeps the divider in
 its static regime.
+With the trim floor at 20 units (run on commit fc0da33, doc/divider_lock.png) twice the free-running frequency is
+2.525, 4.161 and 6.491 GHz at trims 0, 2 and 8, the dips lie at 2.493, 4.171 and 6.491 GHz, and the phase's
+half-range is 333 MHz at 0.137 V.
 
 Quadrature spacing over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2188,6 +2191,180 @@ and flow_setup, flow_hold and flow_violations failed because that commit had no 
 open item fails, so the pending list does not carry a row through, and konquad can't be released while quad_error is
 unmet. The flow rows are met in the CI run of commit 231166f. The release run was not repeated after the flow landed.
 
+The trim floor at fast, hot corners
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ff, 1.14 V, 125 °C (ff_hot_low) and ff, 1.26 V, 125 °C (bcs) trim code 0 ran the divider at 2.061 and
+       2.147 GHz, above the search's target, so the trim search set cal_fail and the loop would not lock.
+     - The floor of 26 units was set while the converters loaded the divider more. With their input bias at 5 kOhm
+       the divider runs faster, and its fastest case is fast and hot, not ff_cold, which the crossings had run
+       only at low supply and before that change.
+     - A floor of 20 units. The crossings judge the divider's search as the logic ends it, and run ff, 1.26 V,
+       125 °C (ff_hot_high).
+
+The search's end rule is the logic's: it fails when code 0 still runs above 2.0 GHz by more than one count of its
+32-cycle window (2.0039 GHz), when code 31 runs below it by more than that, or when a code that it runs lies outside
+the 1 to 3 GHz in which the count reads. ``div.find_trim`` raises on it, and ``python3 scripts/crossings.py --block
+divider`` on commit 8cd05dd (extracted divider) found cal_fail at ff_hot_low and ff_hot_high and the search's codes
+2, 2, 1 and 1 at ss_cold_low, ss_cold_high, ss_hot_bcs and ff_cold_wcs.
+
+Code 0 must run below the target at the fastest case, and code 1, where trim resets and the search starts, above
+the 1.15 GHz that the count needs at the slowest. Code 0 is measured only where code 1 is above the target, so it
+may run slower than 1.15 GHz where code 1 is below it. Free-running frequencies at one code spread by a factor of 1.6
+over the corners and crossings (1.332 to 2.147 GHz at code 0 with the floor of 26), more than the 1.74 between
+1.15 and 2.0 GHz leaves for margins if one code had to meet both ends. Floors of 18 to 21 units were tried on the
+extracted netlist with the floor's multiplier edited (scratch runs of ``div.free_running``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Floor
+     - Code 0 at ff, 1.26 V, 125 °C (GHz)
+     - Code 1 at ss, 1.26 V, -40 °C (GHz)
+     - Code 2 at tt (GHz)
+   * - 18
+     - 1.599
+     - 1.310
+     - 1.980
+   * - 19
+     - 1.670
+     - 1.359
+     - 2.029
+   * - 20
+     - 1.741
+     - 1.410
+     - 2.080
+   * - 21
+     - 1.811
+     - 1.456
+     - 2.132
+   * - 26 (before)
+     - 2.147
+     - 1.696
+     - 2.381
+
+A segment's current passes its switch, whose drop degenerates the segment's units, so code 2 of a lower floor does
+not run at code 1 of the old one: with 18 units code 2 gave 1.980 GHz at tt against the old code 1's 2.039 GHz.
+20 units keeps code 0 13 % under the target at the fastest case and code 1 23 % over 1.15 GHz at the slowest, and
+keeps code 2, the benches' fixed trim, at or above the old code 1 at tt, ss_hot and ff_cold. The drawn divider
+(commit fc0da33) runs these codes (GHz, scratch runs of ``div.free_running``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 1
+     - Code 2
+     - Code 3
+     - Code 31
+   * - tt
+     - 1.262
+     - 1.712
+     - 2.080
+     - 2.455
+     - 4.660
+   * - ss_hot
+     - 1.279
+     - 1.641
+     - 1.909
+     - 2.144
+     - 3.795
+   * - ff_cold
+     - 1.370
+     - 1.852
+     - 2.253
+     - 2.689
+     - 6.048
+   * - ss_cold_low
+     - 1.007
+     - 1.421
+     - 1.758
+     - 2.122
+     - 4.710
+   * - ss_cold_high
+     - 1.024
+     - 1.410
+     - 1.734
+     - 2.087
+     - 5.022
+   * - ff_hot_low
+     - 1.673
+     - 2.146
+     - 2.482
+     - 2.790
+     - 4.691
+   * - ff_hot_high
+     - 1.741
+     - 2.247
+     - 2.642
+     - 3.006
+     - 5.135
+   * - ss_hot_bcs
+     - 1.378
+     - 1.780
+     - 2.057
+     - 2.308
+     - 4.021
+   * - ff_cold_wcs
+     - 1.225
+     - 1.600
+     - 1.939
+     - 2.286
+     - 5.804
+
+The search lands on codes 2, 2 and 1 at tt, ss_hot and ff_cold and on codes 1 to 3 at the six crossings, without
+cal_fail, and the divider holds 4.0 GHz at each (``python3 scripts/crossings.py`` on commit fc0da33,
+doc/crossings.rst). The drawn floor takes four rows in place of six, and the cell is 79.08 x 75.00 µm against
+79.08 x 77.60 µm. The fixed trim of the quad, settle and jitter benches moves from code 1 (34 units) to code 2
+(36 units).
+
+The quad bench over the 20 seeds at tt (``signoff sim signoff/konquad.toml quad --corner tt --samples 20``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Divider netlist
+     - Worst of 20 (ps)
+     - rms of 20 (ps)
+   * - floor 26, trim 1 (commit baee4da)
+     - 7.947
+     - 4.763
+   * - floor 18, trim 2, the old extracted netlist with the floor's multiplier edited
+     - 8.035
+     - 4.811
+   * - floor 20, trim 2, the same
+     - 7.991
+     - 4.764
+   * - floor 20, trim 2, the redrawn layout's netlist with its devices put back in the old order
+     - 7.991
+     - 4.763
+   * - floor 20, trim 2, the redrawn layout's netlist as extracted
+     - 8.305
+     - 4.601
+
+The kit draws each transistor's mismatch when ngspice expands it, so a seed gives a device the draws of its place in
+the netlist. The redrawn trim mirror changes Magic's numbering, the joined netlist lists the divider's devices in
+another order, and the same 20 seeds draw a new sample for the divider. The divider's device count is unchanged, so
+the converters and phase buffers keep their draws. With the old order restored the 20 seeds give 7.991 ps worst
+and 4.763 ps rms, against 7.947 and 4.763 ps before: each seed moves by up to 0.15 ps with the divider's current at
+the fixed trim, and the worst seed (seed 7) by +0.044 ps. As extracted, the worst seed is seed 3 at 8.305 ps and the
+rms is 4.601 ps, and the four spacings' sigmas are 2.83, 2.57, 3.86 and 3.22 ps against 2.96, 3.07, 3.65 and
+3.41 ps before.
+
+In the CI run of commit 0cd7c99 every other row holds where it held. The search now takes four steps at ss_hot
+(codes 1, 2, 4 and 3) against two, and lock_time is 10.62, 11.26 and 10.11 µs at tt, ss_hot and ff_cold against
+10.11 µs at each before. div_lock_high is 7.19, 6.06 and 6.81 GHz against 7.00, 6.62 and 7.75 GHz, because the
+search's codes run at 2.080, 1.909 and 1.852 GHz against 2.039, 2.099 and 2.213 GHz. The analog power is 14.90 mW in
+the loop bench against 14.84 mW.
+
 CPU time of CI
 --------------
 
@@ -2426,6 +2603,17 @@ quad 2.29 against 3.21) and the others by 5 to 30 % with the same decks (loop 20
 against 16.85, spur 6.53 against 9.21, flow 10.75 against 11.97), so the two runs also differ by the machine's
 speed under load, which the ring read idle does not see. On a machine 1.7 times slower than the reference the run
 would take about 210 CPU-minutes, 105 minutes on 2 cores, under the 120-minute limit.
+
+The trim floor's CI run
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``.ci/run`` of commit 0cd7c99 (the trim floor at 20 units) ran on a clean clone with an empty HOME and a copy of
+the plan's folder beside it. 45 short free-running runs of the divider (2.2 CPU-minutes on three cores) ran beside it,
+and nothing else. It ended green in 24 minutes: 552 tests passed,
+signoff/divider.toml ended SIGNOFF PASS, signoff/konquad.toml SIGNOFF OPEN with 27 of 28 rows met and quad_error on
+the pending list, and the four planted faults were caught. It took 86.6 CPU-minutes (85.7 user and 0.9 system). The
+speed ring read 12.38 CPU-s just before it and 12.41 CPU-s just after, so the run is 118.6 to 118.9 CPU-minutes at
+the reference speed, within the 140 allowed.
 
 Earlier releases
 ~~~~~~~~~~~~~~~~

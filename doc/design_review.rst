@@ -266,8 +266,8 @@ The landed release was read as netlists and waveforms, and ``.ci/run`` was rerun
    * - R11
      - A divider whose currents grow faster than its fixed route loads runs faster at every trim, so at k of 6.1 trim 0 would run at about 2.2 GHz at tt and 2.47 GHz at ff_cold and the trim search would set cal_fail.
      - minor
-     - The trim floor is 26 units, so code 0 runs at 1.391, 1.535 and 1.714 GHz at ss_hot, tt and ff_cold and the search finds 2.0 GHz at codes 3, 1 and 1 (drawn divider). With the converters' input bias at 5 kOhm, which loads the divider's outputs less, the CI run of commit 1c38de4 gives code 0 at 1.572, 1.620 and 1.755 GHz and codes 2, 1 and 1 (div bench, extracted). The range from ss_hot to ff_cold at one code is wider than the margins at its ends allow, so 2.0 GHz lies near the bottom of the range at every corner rather than at its middle.
-     - div bench at every corner.
+     - The trim floor is 20 units, so code 0 runs below 2.0 GHz at every corner and crossing and code 1, where the search starts, above 1.15 GHz (design, Blocks, and F1). The range at one code is wider over the corners than the margins at its ends allow, so 2.0 GHz lies near the bottom of the range at every corner rather than at its middle.
+     - div bench at every corner, and the divider's row of ``make crossings``.
    * - R12
      - model/fit.py imported the benches and ran block simulations itself, so the model depended on the benches it should only be fitted from.
      - minor
@@ -334,3 +334,22 @@ The landed tree of the clock-path redesign was read as netlists and waveforms, a
      - minor
      - The settling of bb_early after the retime edge was measured at tt, ss_hot and ff_cold for fb edges bisected to within 1e-22 s of the threshold and scanned over ±0.2 ps, after an early and after a late decision. bb_early settles within 2.33 ns of the falling edge, which leaves at least 1.43 ns before the next rising edge less the register's setup, and the flop always ends on a full rail (design notes, the detector's resolution). The detector is unchanged. The flow gives bb_early that settling as its input delay (2.4 ns), and the logic takes it through one last choice before each register that it steers, with 0.97 ns of setup slack at the slow corner. The row is closed.
      - ``make detector-resolution`` (outside CI), and the flow bench (flow_setup, with bb_early at 2.4 ns).
+
+
+Faults found after release 1.0
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - At ff, 125 °C, 1.14 and 1.26 V, trim code 0 ran at 2.061 and 2.147 GHz, so the trim search set cal_fail.
+     - serious
+     - Trim floor lowered from 26 to 20 units.
+     - the divider's row of ``make crossings``, div bench.
