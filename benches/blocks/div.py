@@ -42,8 +42,8 @@ SEARCH_HIGH = 10.0e9
 SEARCH_STEPS = 5
 
 # A code that the divider follows at 4 GHz at every corner, for benches that drive it without the calibration's
-# search. The search picks it at tt and ff_cold, and at ss_hot, where it picks 3, the divider still holds 4 GHz at
-# code 2 (quad bench). Code 16 free-runs at 4.6 GHz at ff_cold.
+# search. The search picks it at tt and ss_hot, and at ff_cold, where it picks 1, the divider still holds 4 GHz at
+# code 2 (settle bench's chain run). Code 16 free-runs at 4.7 GHz at ff_cold.
 FIXED_TRIM = 2
 
 # The logic's search counts over a 32-cycle window, 512 counts at the target. One count off is reached, and the
