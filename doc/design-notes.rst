@@ -2254,7 +2254,7 @@ A segment's current passes its switch, whose drop degenerates the segment's unit
 not run at code 1 of the old one: with 18 units code 2 gave 1.980 GHz at tt against the old code 1's 2.039 GHz.
 20 units keeps code 0 13 % under the target at the fastest case and code 1 23 % over 1.15 GHz at the slowest, and
 keeps code 2, the benches' fixed trim, at or above the old code 1 at tt, ss_hot and ff_cold. The drawn divider
-(commit fc0da33) runs these codes (GHz, scratch runs of ``div.free_running``):
+(commit fc0da33, extracted layout) runs these codes (GHz, scratch runs of ``div.free_running``):
 
 .. list-table::
    :header-rows: 1
@@ -2326,7 +2326,8 @@ doc/crossings.rst). The drawn floor takes four rows in place of six, and the cel
 79.08 x 77.60 µm. The fixed trim of the quad, settle and jitter benches moves from code 1 (34 units) to code 2
 (36 units).
 
-The quad bench over the 20 seeds at tt (``signoff sim signoff/konquad.toml quad --corner tt --samples 20``):
+The quad bench over the 20 seeds at tt (``signoff sim signoff/konquad.toml quad --corner tt --samples 20``, extracted
+divider and phase buffers):
 
 .. list-table::
    :header-rows: 1
@@ -2361,9 +2362,10 @@ rms is 4.601 ps, and the four spacings' sigmas are 2.83, 2.57, 3.86 and 3.22 ps 
 
 In the CI run of commit 0cd7c99 every other row holds where it held. The search now takes four steps at ss_hot
 (codes 1, 2, 4 and 3) against two, and lock_time is 10.62, 11.26 and 10.11 µs at tt, ss_hot and ff_cold against
-10.11 µs at each before. div_lock_high is 7.19, 6.06 and 6.81 GHz against 7.00, 6.62 and 7.75 GHz, because the
-search's codes run at 2.080, 1.909 and 1.852 GHz against 2.039, 2.099 and 2.213 GHz. The analog power is 14.90 mW in
-the loop bench against 14.84 mW.
+10.11 µs at each before (model driving the RTL). div_lock_high is 7.19, 6.06 and 6.81 GHz against 7.00, 6.62 and
+7.75 GHz (div bench, extracted), because the search's codes run at 2.080, 1.909 and 1.852 GHz against 2.039, 2.099
+and 2.213 GHz. The analog power is 14.90 mW in the loop bench against 14.84 mW (whole loop, schematic with the
+divider and phase buffers extracted).
 
 CPU time of CI
 --------------

@@ -77,7 +77,7 @@ The coil and the tank wiring are the only parts of the loop outside the drawn ce
      - L, R, 2 C
    * - div2_scl
      - Two SCL latches with PMOS loads and NMOS clocked tails. The tank drives the tails through cmim with an rppd bias, so the clock common mode is the same with the oscillator running or stopped. trim0..trim4 set the free-running frequency.
-     - Clocked tail 24/0.16, 24 times the tail bias diode, sized and lengthened against its share of the quadrature error. Evaluate pair 10/0.13, regenerative pair 6.6/0.13. Loads 18/0.25 at twelve times a 1.5/0.25 load diode, the longest that keeps the trim's top above 2.0 GHz at ss_hot. Coupling cmim of 152 fF (10 x 10 um), 0.57 of the tank swing at the tail gates, with 2.2 kΩ gate bias. Trim current from 0.5/6.5 units on a local 2/0.5 diode fed with 50 µA from vbp, a floor of 20 units and switched segments of 8, 16, 32, 64 and 128, so that code 0 runs below 2.0 GHz at every corner and crossing (1.741 GHz at its fastest, ff, 1.26 V, 125 °C) and code 1, where the search starts, above 1.15 GHz (1.410 GHz at its slowest, ss, 1.26 V, -40 °C).
+     - Clocked tail 24/0.16, 24 times the tail bias diode, sized and lengthened against its share of the quadrature error. Evaluate pair 10/0.13, regenerative pair 6.6/0.13. Loads 18/0.25 at twelve times a 1.5/0.25 load diode, the longest that keeps the trim's top above 2.0 GHz at ss_hot. Coupling cmim of 152 fF (10 x 10 um), 0.57 of the tank swing at the tail gates, with 2.2 kΩ gate bias. Trim current from 0.5/6.5 units on a local 2/0.5 diode fed with 50 µA from vbp, a floor of 20 units and switched segments of 8, 16, 32, 64 and 128, so that code 0 runs below 2.0 GHz at every corner and crossing (1.741 GHz at its fastest, ff, 1.26 V, 125 °C) and code 1, where the search starts, above 1.15 GHz (1.410 GHz at its slowest, ss, 1.26 V, -40 °C), from free-running runs of the extracted layout on commit fc0da33 (*Design notes*, the trim floor at fast, hot corners).
      - 32 MOS, 2 rppd, 2 cmim
    * - cml2cmos
      - Differential pair and AC-coupled inverters. The inputs reach the pair through cmim onto a bias of 0.7 of vdd, because the divider's outputs cross near 0.3 V, where the pair's tail would leave saturation. Four copies (ip/in, qp/qn, in/ip, qn/qp). Each also drives a clock inverter (tclk) with a TSPC clock load. The tail mirrors a 2/0.5 diode of the cell's own, fed by one 50 µA bias PMOS unit on vbp, so the tails' gate area stays off vbn.
@@ -327,10 +327,10 @@ After reset the sequencer waits until the reference has been present for 64 cycl
 #. acquisition, intermediate and tracking gears, then lock
 
 The trim search climbs through codes 1, 2, 4, 8 and 16 while the divider runs below 2.0 GHz, bisects between the last two codes, and takes the nearer of the two codes around the target.
-Code 0 is measured only when code 1 is already above the target. At the slow, cold crossings code 0 runs under the count's 1.15 GHz (1.007 GHz at ss, 1.14 V, -40 °C), where the search never measures it.
+Code 0 is measured only when code 1 is already above the target. At the slow, cold crossings code 0 runs under the count's 1.15 GHz (1.007 GHz at ss, 1.14 V, -40 °C, extracted layout, commit fc0da33), where the search never measures it.
 The search therefore never tries a code above the target's upper neighbour, which keeps fb_clk inside the 72 to 175 MHz for which the count and the watchdog are built, although at ff_cold the divider's upper trim codes run above 2.8 GHz.
-It takes up to 9 steps. In the model bench's cold starts it takes 2 steps at tt and ff_cold and 4 at ss_hot, where the oscillator starts 2.92 µs after reset.
-trim resets to 1, which runs the divider between 1.41 and 2.25 GHz over the corners and crossings.
+It takes up to 9 steps. In the model bench's cold starts it takes 2 steps at tt and ff_cold and 4 at ss_hot, where the oscillator starts 2.92 µs after reset (model driving the RTL, CI run of commit 0cd7c99).
+trim resets to 1, which runs the divider between 1.41 and 2.25 GHz over the corners and crossings (extracted layout, commit fc0da33).
 
 Both calibrations count by sampling count[7:0] at each reference edge.
 The increment mod 16 against the target of 16 a cycle gives the frequency error in 2 GHz cycles, which is unambiguous within ±1 GHz.
