@@ -14,7 +14,8 @@ sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").r
 
 from konquad import spice  # noqa: E402
 from benches.model_runs import fit  # noqa: E402
-from model.sweeps import COLD_LIMIT_CYCLES, PERIOD, RELOCK_LIMIT_CYCLES, run_sweeps, worst, worst_time  # noqa: E402
+from model.sweeps import (COLD_LIMIT_CYCLES, PERIOD, RELOCK_LIMIT_CYCLES, near_rail, restarts,  # noqa: E402
+                          run_sweeps, worst, worst_time)
 
 
 def describe(case):
@@ -74,6 +75,15 @@ def main():
     relock_time, relock_missing = worst_time(relock, "relock_time_s", RELOCK_LIMIT_CYCLES * PERIOD)
     print(f"lock_time_us = {lock_time * 1e6:.4g}")
     print(f"relock_time_us = {relock_time * 1e6:.4g}")
+    rail = near_rail(relock)
+    if not rail:
+        rail = [{"name": "relock_near_rail", "relock_time_s": None}]
+    rail_time, _ = worst_time(rail, "relock_time_s", RELOCK_LIMIT_CYCLES * PERIOD)
+    print(f"relock_near_rail_us = {rail_time * 1e6:.4g}")
+    restarted = [case["name"] for case in relock if restarts(case)]
+    print(f"relock_restarts = {len(restarted)}")
+    if restarted:
+        print(f"# relocks that restarted the coarse search: {', '.join(restarted)}")
     slowest, _ = worst(relock, "relock_time_s")
     if slowest is not None and "phase_s" in slowest:
         print(f"# slowest relock {slowest['name']}: return {slowest['phase_s'] * 1e9:.2f} ns, drift "

@@ -32,6 +32,16 @@ EDGE_CASES = ((3.0e-9, 64), (1.0e-9, -64), (2.0e-9, -64), (5.0e-9, 64), (6.0e-9,
 HALF_PERIOD_PHASES = tuple(3.0e-9 + 0.25e-9 * step for step in range(9))
 HALF_PERIOD_CASES = tuple((phase_s, sign * (1 if step % 4 < 2 else -1) * (64 if step % 2 == 0 else 40))
                           for step, phase_s in enumerate(HALF_PERIOD_PHASES) for sign in (1, -1))
+# Held codes of the near-rail chains. The band search leaves a lock's code within about 110 LSB of the middle
+# (146 to 366 at tt), the die's temperature moves it by up to 77 LSB more, and 64 LSB of drift in an outage
+# then leaves the code the loop needs within a few LSB of a rail.
+RAIL_CODES = (70, 442)
+# A return toward the rail starts from a held code within this distance of the chain's, or the code is drifted
+# back first, as after a relock that left the band.
+RAIL_TOLERANCE_LSB = 4
+# Their returns, written for the bottom rail and mirrored at the top one: toward the rail at odd half
+# nanoseconds and back away at whole ones, so that together they step through the period by 0.5 ns.
+RAIL_CASES = tuple(case for step in range(8) for case in ((1e-9 * (step + 0.5), 64), (1e-9 * ((step + 1) % 8), -64)))
 # Aimed returns of the chains at held codes 84 and 428, away from the rail and back, each aimed from the last
 # one's slew so that the drift carries the phase over the half period in the slew's first cycle. That window is
 # one cycle of drift wide, about 10 ps, and no fixed grid of returns finds it at every corner.
@@ -125,6 +135,17 @@ def state_changes(records, from_s=0.0):
     return changes
 
 
+def near_rail(cases):
+    """The relock cases of the near-rail chains, their cold starts left out."""
+    prefixes = tuple(f"relock_code{code}_" for code in RAIL_CODES)
+    return [case for case in cases if case["name"].startswith(prefixes)]
+
+
+def restarts(case):
+    """Whether a relock case's states after the return include the coarse search."""
+    return any(state == "coarse" for _, state, _ in case.get("states", []))
+
+
 def worst(cases, key):
     """The case with the largest value of key, and the names of cases that have none."""
     missing = [case["name"] for case in cases if case.get(key) is None]
@@ -153,14 +174,14 @@ def lsb_hz(params, band=8, code=256):
 
 
 def relock_cases(code):
-    """Relock cases of the chain at this held code: the common ones, then EDGE_CASES and HALF_PERIOD_CASES facing
-    its nearer rail."""
+    """Relock cases of the chain at this held code: RAIL_CASES facing the nearer rail at a near-rail code, and
+    otherwise the common ones, then EDGE_CASES and HALF_PERIOD_CASES facing the nearer rail."""
     if code == RELOCK_CODE:
         return RELOCK_CASES
+    common, facing = ((), RAIL_CASES) if code in RAIL_CODES else (RELOCK_CASES, EDGE_CASES + HALF_PERIOD_CASES)
     if code < RELOCK_CODE:
-        return RELOCK_CASES + EDGE_CASES + HALF_PERIOD_CASES
-    facing = EDGE_CASES + HALF_PERIOD_CASES
-    return RELOCK_CASES + tuple((PERIOD - phase_s, -drift_lsb) for phase_s, drift_lsb in facing)
+        return common + facing
+    return common + tuple(((PERIOD - phase_s) % PERIOD, -drift_lsb) for phase_s, drift_lsb in facing)
 
 
 def ramp(start_hz, end_hz, cycles):
@@ -234,7 +255,8 @@ async def move_held_code(dut, plant, params, band, code):
 
 async def relock_chain(dut, params, seed, code=RELOCK_CODE):
     """One cold start, then each relock case in turn from the lock that the one before left. A chain at
-    another code drifts the held code there first."""
+    another code drifts the held code there first, and a near-rail chain drifts it back before each return
+    toward the rail that would start elsewhere."""
     suffix = "" if code == RELOCK_CODE else f"_code{code}"
     first, plant, records = await cold_start(dut, params, "relock_start" + suffix,
                                              drift_for_code(params, RELOCK_CODE), seed)
@@ -248,13 +270,21 @@ async def relock_chain(dut, params, seed, code=RELOCK_CODE):
                           "states": state_changes(moved, moved[0]["time"])})
             return cases
         first["held_code"] = moved[-1]["code"]
+        records = moved
+    toward = 1 if code < RELOCK_CODE else -1
     for phase_s, drift_lsb in relock_cases(code):
-        case, _ = await relock(dut, plant, f"relock{suffix}_{1e9 * phase_s:.2f}ns_{drift_lsb:+d}lsb", phase_s,
-                               drift_lsb)
+        name = f"relock{suffix}_{1e9 * phase_s:.2f}ns_{drift_lsb:+d}lsb"
+        if code in RAIL_CODES and drift_lsb * toward > 0 and abs(records[-1]["code"] - code) > RAIL_TOLERANCE_LSB:
+            moved, kept = await move_held_code(dut, plant, params, records[-1]["coarse"], code)
+            if not kept:
+                cases.append({"name": f"{name}_drift", "relock_time_s": None, "held_error_s": None,
+                              "states": state_changes(moved, moved[0]["time"])})
+                return cases
+        case, records = await relock(dut, plant, name, phase_s, drift_lsb)
         cases.append(case)
         if case["lock_s"] is None:
             return cases
-    if code == RELOCK_CODE:
+    if code == RELOCK_CODE or code in RAIL_CODES:
         return cases
 
     # aimed returns, away from the rail first
@@ -334,7 +364,7 @@ except ImportError:
     pass
 
 
-def run_sweeps(params, folder, lock_codes=LOCK_CODES, relock=True, seed=1, edge_codes=EDGE_CODES):
+def run_sweeps(params, folder, lock_codes=LOCK_CODES, relock=True, seed=1, edge_codes=EDGE_CODES + RAIL_CODES):
     """Builds the logic in folder and runs the sweeps in one Icarus process. Returns the case records."""
     from cocotb_tools.runner import get_results, get_runner
 

@@ -4,9 +4,9 @@ from types import SimpleNamespace
 import pytest
 
 from model.plant import Params
-from model.sweeps import (EDGE_CASES, HALF_PERIOD_CASES, HALF_PERIOD_PHASES, PERIOD, RELOCK_CASES, RELOCK_CODE,
-                           aim_crossing, drift_for_code, first_lock, half_period_crossings, held_error, ramp,
-                           relock_cases, slew_ends, slew_start, state_changes, worst, worst_time)
+from model.sweeps import (EDGE_CASES, HALF_PERIOD_CASES, HALF_PERIOD_PHASES, PERIOD, RAIL_CASES, RAIL_CODES, RELOCK_CASES,
+                           RELOCK_CODE, aim_crossing, near_rail, drift_for_code, first_lock, half_period_crossings, held_error,
+                           ramp, relock_cases, restarts, slew_ends, slew_start, state_changes, worst, worst_time)
 
 
 def records(locks, errors, reference=None):
@@ -216,3 +216,40 @@ def test_aim_crossing_holds_at_its_aim_and_wraps():
 def test_aim_crossing_refuses_bad_input(arguments):
     with pytest.raises(ValueError):
         aim_crossing(*arguments)
+
+
+def test_near_rail_chains_alternate_toward_and_away_from_the_nearer_rail():
+    assert RAIL_CODES == (70, 442)
+    for code, toward in ((70, 1), (442, -1)):
+        cases = relock_cases(code)
+        assert len(cases) == len(RAIL_CASES) == 16
+        assert [drift * toward for _, drift in cases] == [64, -64] * 8
+        held = 0
+        for _, drift in cases:
+            held += drift
+            assert held in (0, drift) and abs(held) <= 64
+        assert held == 0
+
+
+def test_near_rail_returns_cover_the_period_in_half_nanoseconds():
+    for code in RAIL_CODES:
+        phases = sorted(round(phase * 1e12) for phase, _ in relock_cases(code))
+        assert phases == list(range(0, 8000, 500))
+    # the top rail's chain mirrors the bottom one's phase and drift
+    for (phase, drift), (mirrored, mirrored_drift) in zip(relock_cases(70), relock_cases(442)):
+        assert mirrored == pytest.approx((PERIOD - phase) % PERIOD, abs=1e-15) and mirrored_drift == -drift
+
+
+def test_restarts_reads_the_coarse_search_in_a_case_s_states():
+    assert restarts({"states": [(1.0, "locked", 2), (1.1, "slew", 0), (9.0, "coarse", 0), (12.0, "locked", 2)]})
+    assert not restarts({"states": [(1.0, "locked", 2), (1.1, "slew", 0), (1.5, "acquire", 0), (3.0, "locked", 2)]})
+    assert not restarts({"name": "no states"})
+
+
+def test_near_rail_takes_the_chains_at_70_and_442_alone():
+    names = ["relock_start_code70", "relock_code70_0.50ns_+64lsb", "relock_code84_0.50ns_+64lsb",
+             "relock_code442_7.50ns_-64lsb_drift", "relock_code4420_1.00ns_+64lsb", "relock_0.50ns_+64lsb",
+             "relock_code700_0.50ns_+64lsb"]
+    cases = [{"name": name} for name in names]
+    assert [case["name"] for case in near_rail(cases)] == [names[1], names[3]]
+    assert near_rail([]) == []
