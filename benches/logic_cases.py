@@ -256,6 +256,29 @@ async def relock_near_rail(dut):
         check(case, "64 LSB of drift: held phase error under 10 ps", error < HELD_ERROR_S, f"{error * 1e12:.2f} ps")
 
 
+# relock from held code 70, where 64 LSB of drift leaves the code that the loop needs a few LSB from the rail,
+# below the intermediate step
+@cocotb.test()
+async def relock_at_the_rail(dut):
+    case = "relock a few LSB from the bottom rail"
+    plant = await locked_at_code(dut, case, 70)
+    if plant is None:
+        return
+
+    outage, records, locked_at = await outage_and_return(dut, plant, 32, 0.5e-9, 64 * LSB_HZ)
+    relocked_from_held = all(record["state"] not in ("coarse", "bias", "trim", "wait_reference")
+                             for record in records)
+    spent = (locked_at + 1) * PERIOD_S if locked_at is not None else None
+    check(case, "relocks from the held codes before the relock timeout", locked_at is not None and relocked_from_held,
+          f"state {records[-1]['state']}")
+    check(case, "relocks within 4 us of the return", spent is not None and spent <= RELOCK_BUDGET_S,
+          f"{spent * 1e6:.2f} us" if spent is not None else "no lock")
+    check(case, "code within 16 LSB of the rail", records[-1]["code"] < 16, f"code {records[-1]['code']}")
+    if locked_at is not None:
+        error = largest_error(await run(dut, plant, 64))
+        check(case, "held phase error under 10 ps", error < HELD_ERROR_S, f"{error * 1e12:.2f} ps")
+
+
 # The same held code with the reference back 3 ns late, so the slew starts about 3.8 ns early. Toward the rail
 # it would take about 6 us, and the relock must turn away from the rail and slip a cycle.
 @cocotb.test()

@@ -43,11 +43,9 @@ export HOLD_SLACK_MARGIN = 0.05
 export SKIP_INCREMENTAL_REPAIR = 1
 
 # routing and final report
-# Detailed routing takes the pin access that global routing computed, which saves a second run of about 80 CPU-s.
-# That holds while no cell is added after global routing: the incremental repair is skipped, and no antenna diode
-# has been needed.
-export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 \
-    -no_pin_access
+# Detailed routing computes its own pin access, because global routing's antenna repair can add diodes after
+# global routing computed it (DRT-0218 on a diode's pin).
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export POST_FINAL_REPORT_TCL = $(KONQUAD_FLOW)/final.tcl
 export PWR_NETS_VOLTAGES =

@@ -44,7 +44,7 @@ module konquad_logic (
     logic [8:0] forced_fine;
 
     // loop filter and count window
-    logic hold, slewing, far_rail, relocking, settled;
+    logic hold, slewing, far_rail, approach, relocking, settled;
     logic relock_ended, acquisition_ramp_ended, intermediate_ramp_ended;
     logic window_first, window_last;
     logic [9:0] ki_tracking_applied, ki_acquisition_applied, ki_intermediate_applied;
@@ -126,25 +126,43 @@ module konquad_logic (
 
     assign kp_tracking_applied = tracking_ramp ? ramp_kp : 8'd0;
     assign ki_tracking_applied = tracking_ramp ? ramp_ki : ki_tracking;
-    assign ki_acquisition_applied = acquisition_ramp ? ramp_ki : ki_acquisition;
-    assign ki_intermediate_applied = intermediate_ramp ? ramp_ki : ki_intermediate;
     assign settled = tracking_ramp && ramp_settled;
     assign acquisition_ramp_ended = acquisition_ramp && ramp_ended;
     assign intermediate_ramp_ended = intermediate_ramp && ramp_ended;
 
     // The relock slew steps by more than the largest drift in an outage (64 LSB), because a step equal to the
-    // drift cancels it and the phase stops moving. After the slew the acquisition step is smaller, and near a
-    // rail it shrinks to the integrator's distance from the rail, no lower than the intermediate step. A step
-    // clipped at the rail would pull the integrator's mean away from the code the loop needs.
-    logic [7:0] kp_acquisition_applied, kp_relock, rail_distance;
+    // drift cancels it and the phase stops moving, and a turned slew that nears the lock point steps by half
+    // as much, so that it passes the lock point by less before acquisition takes over.
+    // After the slew the acquisition step is smaller, and near a rail it shrinks to the integrator's distance
+    // from the rail. Within the intermediate step of a rail, the proportional steps of acquisition and of the
+    // intermediate gear halve until they fit, down to 1 LSB, and their integral steps halve with them. A step
+    // clipped at the rail pulls the integrator's mean away from the code that the loop needs and can hold it at
+    // the rail, and halving both steps keeps their ratio.
+    logic [7:0] kp_acquisition_applied, kp_intermediate_applied, kp_relock, rail_distance;
+    logic [2:0] rail_shift;
+
+    // a gain halved to nothing keeps 1, so that neither step vanishes at a rail
+    function automatic logic [9:0] halved(input logic [9:0] gain, input logic [2:0] shift);
+        halved = gain != '0 && (gain >> shift) == '0 ? 10'd1 : gain >> shift;
+    endfunction
+
+    always_comb begin
+        rail_shift = 3'd7;
+        for (int halvings = 6; halvings >= 0; halvings--)
+            if ((kp_intermediate >> halvings) <= rail_distance)
+                rail_shift = 3'(halvings);
+    end
 
     assign rail_distance = integrator[13] ? 8'(~integrator[12:5]) : integrator[12:5];
     assign kp_relock = kp_acquisition >> relock_kp_shift;
-    assign kp_acquisition_applied = slewing ? kp_slew
+    assign kp_intermediate_applied = 8'(halved({2'd0, kp_intermediate}, rail_shift));
+    assign kp_acquisition_applied = slewing ? (approach ? kp_slew >> 1 : kp_slew)
+                                  : rail_distance < kp_intermediate ? kp_intermediate_applied
                                   : !relocking ? kp_acquisition
                                   : rail_distance >= kp_relock ? kp_relock
-                                  : rail_distance >= kp_intermediate ? rail_distance
-                                  : kp_intermediate;
+                                  : rail_distance;
+    assign ki_acquisition_applied = halved(acquisition_ramp ? ramp_ki : ki_acquisition, rail_shift);
+    assign ki_intermediate_applied = halved(intermediate_ramp ? ramp_ki : ki_intermediate, rail_shift);
 
     // The lock windows of a relock are 32 cycles long, because a failed window would otherwise cost 128 cycles
     // of the 4 us relock budget. The count window follows them.
@@ -156,7 +174,8 @@ module konquad_logic (
     kq_loop_filter #(.WINDOW_LOG2_MAX(6)) filter (
         .clk, .rst_n, .bb_early,
         .window_log2,
-        .kp_acquisition(kp_acquisition_applied), .kp_intermediate, .kp_tracking(kp_tracking_applied),
+        .kp_acquisition(kp_acquisition_applied), .kp_intermediate(kp_intermediate_applied),
+        .kp_tracking(kp_tracking_applied),
         .ki_acquisition(slewing ? 10'd0 : ki_acquisition_applied), .ki_intermediate(ki_intermediate_applied),
         .ki_tracking(ki_tracking_applied),
         .load, .load_code, .load_gear(2'd0), .set_gear, .set_gear_value,
@@ -168,11 +187,12 @@ module konquad_logic (
     kq_sequencer sequencer (
         .clk, .rst_n, .lor, .bb_early,
         .open_loop(open_loop || force_codes), .restart, .check_min,
-        .gear, .code, .rail_distance, .settled, .window_first, .window_last, .window_early_before, .window_span,
+        .gear, .code, .rail_distance, .upper_half(integrator[13]), .settled, .window_first, .window_last,
+        .window_early_before, .window_span,
         .count_error, .count_within_one, .count_void, .count_position, .count_johnson,
         .count_first, .count_last, .count_discard, .count_ok,
         .load, .load_code, .set_gear(sequencer_set_gear), .set_gear_value(sequencer_gear_value),
-        .hold, .slewing, .far_rail, .relocking,
+        .hold, .slewing, .far_rail, .approach, .relocking,
         .coarse(sequencer_coarse), .trim(sequencer_trim), .osc_en, .bias_en,
         .state, .lock(lock_held), .lol, .cal_done, .cal_fail, .valid
     );

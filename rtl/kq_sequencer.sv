@@ -11,6 +11,7 @@ module kq_sequencer (
     input  logic [1:0]        gear,
     input  logic [8:0]        code,
     input  logic [7:0]        rail_distance,
+    input  logic              upper_half,
     input  logic              settled,
     input  logic              window_first,
     input  logic              window_last,
@@ -35,6 +36,7 @@ module kq_sequencer (
     output logic              hold,
     output logic              slewing,
     output logic              far_rail,
+    output logic              approach,
     output logic              relocking,
 
     output logic [3:0]        coarse,
@@ -183,6 +185,13 @@ module kq_sequencer (
 
     assign at_rise = count_johnson && count_position >= 4'd4 && count_position <= 4'd11;
 
+    // A turned slew meets the lock point from below with the integrator in the lower half, where the far rail is
+    // the fast one, and from above otherwise. Positions 7 and 8 are the counts (0.5 ns each) on either side of
+    // fb_clk's rise.
+    logic approaching;
+
+    assign approaching = count_johnson && (upper_half ? count_position == 4'd8 : count_position == 4'd7);
+
     // search step, keeping the trial when it runs at or below the target
     // The trim search climbs through codes 1, 2, 4, 8 and 16 before it bisects, so it never tries a code
     // above the first one found over the target. A fast corner's divider then stays below 2.8 GHz, where the
@@ -281,7 +290,7 @@ module kq_sequencer (
     // sequence
     assign slewing = state == SLEW;
 
-    localparam int SEQUENCE_BITS = 74;
+    localparam int SEQUENCE_BITS = 75;
 
     function automatic logic [SEQUENCE_BITS-1:0] sequenced(input logic bb_early);
         logic [3:0] state_next, coarse_next;
@@ -289,7 +298,7 @@ module kq_sequencer (
         logic [9:0] timer_next, relock_timer_next;
         logic [2:0] bit_index_next;
         logic signed [9:0] error_check_next;
-        logic zero_step_next, relocking_next, osc_en_next, far_rail_next;
+        logic zero_step_next, relocking_next, osc_en_next, far_rail_next, approach_next;
         logic lol_next, cal_done_next, cal_fail_next, valid_next;
         logic [1:0] passes_next, bad_windows_next, set_gear_value;
         logic [8:0] load_code;
@@ -308,6 +317,7 @@ module kq_sequencer (
         zero_step_next = zero_step;
         relocking_next = relocking;
         far_rail_next = far_rail;
+        approach_next = approach;
         osc_en_next = osc_en;
         lol_next = lol;
         cal_done_next = cal_done;
@@ -328,6 +338,7 @@ module kq_sequencer (
         end else if (lor_event && state != FAIL) begin
             lor_handled = 1'b1;
             far_rail_next = 1'b0;
+            approach_next = 1'b0;
             if (valid) begin
                 state_next = SLEW;
                 relocking_next = 1'b1;
@@ -411,6 +422,10 @@ module kq_sequencer (
                         state_next = ACQUIRE;
                     end else if (turn) begin
                         far_rail_next = 1'b1;
+                    // the turned slew ends its drive to the far rail one count from the lock point
+                    end else if (far_rail && approaching) begin
+                        far_rail_next = 1'b0;
+                        approach_next = 1'b1;
                     end
 
                 // the lock windows run alongside the handoff, and lock waits for its end
@@ -467,6 +482,7 @@ module kq_sequencer (
         if (state_next != state || restart) begin
             timer_next = '0;
             far_rail_next = 1'b0;
+            approach_next = 1'b0;
             passes_next = '0;
             bad_windows_next = '0;
             case (state_next)
@@ -524,7 +540,7 @@ module kq_sequencer (
         end
 
         return {state_next, timer_next, relock_timer_next, bit_index_next, trim_next, coarse_next,
-                error_check_next, zero_step_next, relocking_next, far_rail_next, osc_en_next, lol_next,
+                error_check_next, zero_step_next, relocking_next, far_rail_next, approach_next, osc_en_next, lol_next,
                 cal_done_next, cal_fail_next, valid_next, passes_next, bad_windows_next, lor_handled, lock_set,
                 lock_clear, load, load_code, set_gear, set_gear_value};
     endfunction
@@ -536,7 +552,7 @@ module kq_sequencer (
     assign search_step = (state == TRIM || state == COARSE) && step_end && !lor_event && !restart;
 
     localparam int CONTROL_BITS = 13;
-    localparam int REGISTER_BITS = 88;
+    localparam int REGISTER_BITS = 89;
 
     function automatic logic [REGISTER_BITS-1:0] registered(input logic bb_early,
                                                             input logic [SEQUENCE_BITS-1:0] sequence_next);
@@ -545,7 +561,7 @@ module kq_sequencer (
         logic [9:0] timer_next, relock_timer_next;
         logic [2:0] bit_index_next;
         logic signed [9:0] error_check_next;
-        logic zero_step_next, relocking_next, osc_en_next, far_rail_next;
+        logic zero_step_next, relocking_next, osc_en_next, far_rail_next, approach_next;
         logic lol_next, cal_done_next, cal_fail_next, valid_next;
         logic [1:0] passes_next, bad_windows_next;
         logic [CONTROL_BITS-1:0] controls;
@@ -555,7 +571,7 @@ module kq_sequencer (
         logic kept_any_search, climbing_search;
 
         {state_next, timer_next, relock_timer_next, bit_index_next, trim_next, coarse_next, error_check_next,
-         zero_step_next, relocking_next, far_rail_next, osc_en_next, lol_next, cal_done_next, cal_fail_next,
+         zero_step_next, relocking_next, far_rail_next, approach_next, osc_en_next, lol_next, cal_done_next, cal_fail_next,
          valid_next, passes_next, bad_windows_next, lor_handled, lock_set, lock_clear, controls} = sequence_next;
 
         {result_search, kept_any_search, climbing_search, error_low_search, error_high_search}
@@ -577,13 +593,13 @@ module kq_sequencer (
 
         if (advance)
             registered = {state_next, timer_next, relock_timer_next, bit_index_next, trim_next, coarse_next,
-                          error_check_next, zero_step_next, relocking_next, bb_early, far_rail_next, passes_next,
+                          error_check_next, zero_step_next, relocking_next, bb_early, far_rail_next, approach_next, passes_next,
                           bad_windows_next, osc_en_next, lol_next, cal_done_next, cal_fail_next, valid_next,
                           result_search, kept_any_search, climbing_search, error_low_search, error_high_search,
                           lor_event_next, lock_next};
         else
             registered = {state, timer, relock_timer, bit_index, trim, coarse, error_check, zero_step, relocking,
-                          decision_last, far_rail, passes, bad_windows, osc_en, lol, cal_done, cal_fail, valid,
+                          decision_last, far_rail, approach, passes, bad_windows, osc_en, lol, cal_done, cal_fail, valid,
                           result, kept_any, climbing, error_low, error_high, lor_event, lock};
     endfunction
 
@@ -625,6 +641,7 @@ module kq_sequencer (
             relocking <= 1'b0;
             decision_last <= 1'b0;
             far_rail <= 1'b0;
+            approach <= 1'b0;
             passes <= '0;
             bad_windows <= '0;
             trim <= TRIM_RESET;
@@ -637,7 +654,7 @@ module kq_sequencer (
             valid <= 1'b0;
         end else begin
             {state, timer, relock_timer, bit_index, trim, coarse, error_check, zero_step, relocking, decision_last,
-             far_rail, passes, bad_windows, osc_en, lol, cal_done, cal_fail, valid, result, kept_any, climbing,
+             far_rail, approach, passes, bad_windows, osc_en, lol, cal_done, cal_fail, valid, result, kept_any, climbing,
              error_low, error_high} <= registers_chosen[REGISTER_BITS-1:2];
             if (advance)
                 bias_en <= 1'b1;

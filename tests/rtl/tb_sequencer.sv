@@ -8,6 +8,7 @@ module tb_sequencer;
     logic [1:0] gear = 2'd2;
     logic [8:0] code = 9'd100;
     logic [7:0] rail_distance = 8'd100;
+    logic upper_half = 1'b0;
     logic settled = 1'b1, window_first = 1'b0, window_last = 1'b0;
     logic [6:0] window_early = 7'd32, window_early_before;
     logic [8:0] window_span = 9'd0;
@@ -17,7 +18,7 @@ module tb_sequencer;
     logic count_johnson = 1'b1;
 
     logic count_first, count_last, count_discard, count_ok;
-    logic hold, slewing, far_rail, relocking;
+    logic hold, slewing, far_rail, approach, relocking;
     logic [1:0] load, set_gear;
     logic [1:0][8:0] load_code;
     logic [1:0][1:0] set_gear_value;
@@ -134,6 +135,10 @@ module tb_sequencer;
         hold_decision(40);
         check(turned_at == 8, $sformatf("turned after 8 clipped cycles, not %0d", turned_at));
         check(far_rail && state == SLEW, "the turned slew drives the far rail");
+        count_position = 4'd9;
+        tick();
+        check(far_rail && !approach, "the far rail holds one count past the lock point, going away from it");
+        count_position = 4'd8;
 
         // half-period point: passed with the far rail kept
         bb_early = 1'b0;
@@ -147,13 +152,21 @@ module tb_sequencer;
         hold_decision(20);
         check(state == SLEW && far_rail, "the far rail holds after the half-period point");
 
+        // one count below the lock point the slew from the bottom rail leaves the far rail
+        count_position = 4'd7;
+        tick();
+        count_position = 4'd8;
+        check(state == SLEW && approach && !far_rail, "one count from the lock point the turned slew approaches it");
+        hold_decision(4);
+        check(state == SLEW && approach && !far_rail, "the approach holds until the change of decision");
+
         // zero phase ends the slew
         bb_early = 1'b1;
         #1;
         check(set_gear[1] && set_gear_value[1] == 2'd0, "the next change of decision restarts acquisition");
         check(!set_gear[0], "the same decision again does not end the slew");
         tick();
-        check(state == ACQUIRE && !far_rail, "the slew ends at the next change and releases the rail");
+        check(state == ACQUIRE && !far_rail && !approach, "the slew ends at the next change and releases the rail");
         lock_again("relock after the turned slew");
 
         // far from the rail the clipped slew is still fast and never turns
@@ -197,13 +210,22 @@ module tb_sequencer;
         check(state == ACQUIRE && turned_at < 0, "a short slew ends at its first change");
         lock_again("relock after the short slew");
 
-        // the top rail, slewing up
+        // the top rail, slewing up, with the count going away from the lock point from position 8 down
+        upper_half = 1'b1;
+        count_position = 4'd5;
         start_slew(1'b0, 8'd83, 9'd511);
         hold_decision(20);
-        check(turned_at == 8 && far_rail, "clipped at the top rail the slew turns");
+        check(turned_at == 8 && far_rail && !approach, "clipped at the top rail the slew turns");
+        count_position = 4'd7;
+        tick();
+        check(far_rail && !approach, "from the top rail the far rail holds one count below the lock point");
+        count_position = 4'd8;
+        tick();
+        check(approach && !far_rail, "from the top rail the turned slew approaches one count above the lock point");
         change_at(4'd1);
         change_at(4'd8);
-        check(state == ACQUIRE, "the top-rail slew ends at its second change");
+        check(state == ACQUIRE && !approach, "the top-rail slew ends at its second change");
+        upper_half = 1'b0;
         lock_again("relock after the top-rail slew");
 
         // an outage in a turned slew releases the rail and restarts the count
