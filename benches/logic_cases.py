@@ -232,6 +232,20 @@ async def locked_at_code(dut, case, code):
     return plant if kept else None
 
 
+async def relock_checked(dut, plant, case, delay_s, prefix=""):
+    """An outage with 64 LSB of drift toward the bottom rail and the reference back delay_s late, checked for a
+    relock from the held codes within 4 us. Returns the records of the relock and the cycle at which lock came."""
+    outage, records, locked_at = await outage_and_return(dut, plant, 32, delay_s, 64 * LSB_HZ)
+    relocked_from_held = all(record["state"] not in ("coarse", "bias", "trim", "wait_reference")
+                             for record in records)
+    spent = (locked_at + 1) * PERIOD_S if locked_at is not None else None
+    check(case, f"{prefix}relocks from the held codes before the relock timeout",
+          locked_at is not None and relocked_from_held, f"state {records[-1]['state']}")
+    check(case, f"{prefix}relocks within 4 us of the return", spent is not None and spent <= RELOCK_BUDGET_S,
+          f"{spent * 1e6:.2f} us" if spent is not None else "no lock")
+    return records, locked_at
+
+
 # relock from a held code near the bottom rail, where the code the loop needs lies within the acquisition
 # step of the rail (L1)
 @cocotb.test()
@@ -241,14 +255,7 @@ async def relock_near_rail(dut):
     if plant is None:
         return
 
-    outage, records, locked_at = await outage_and_return(dut, plant, 32, 0.5e-9, 64 * LSB_HZ)
-    relocked_from_held = all(record["state"] not in ("coarse", "bias", "trim", "wait_reference")
-                             for record in records)
-    spent = (locked_at + 1) * PERIOD_S if locked_at is not None else None
-    check(case, "64 LSB of drift: relocks from the held codes before the relock timeout",
-          locked_at is not None and relocked_from_held, f"state {records[-1]['state']}")
-    check(case, "64 LSB of drift: relocks within 4 us of the return", spent is not None and spent <= RELOCK_BUDGET_S,
-          f"{spent * 1e6:.2f} us" if spent is not None else "no lock")
+    records, locked_at = await relock_checked(dut, plant, case, 0.5e-9, "64 LSB of drift: ")
     check(case, "64 LSB of drift: code within 32 LSB of the rail", records[-1]["code"] < 32,
           f"code {records[-1]['code']}")
     if locked_at is not None:
@@ -265,14 +272,7 @@ async def relock_at_the_rail(dut):
     if plant is None:
         return
 
-    outage, records, locked_at = await outage_and_return(dut, plant, 32, 0.5e-9, 64 * LSB_HZ)
-    relocked_from_held = all(record["state"] not in ("coarse", "bias", "trim", "wait_reference")
-                             for record in records)
-    spent = (locked_at + 1) * PERIOD_S if locked_at is not None else None
-    check(case, "relocks from the held codes before the relock timeout", locked_at is not None and relocked_from_held,
-          f"state {records[-1]['state']}")
-    check(case, "relocks within 4 us of the return", spent is not None and spent <= RELOCK_BUDGET_S,
-          f"{spent * 1e6:.2f} us" if spent is not None else "no lock")
+    records, locked_at = await relock_checked(dut, plant, case, 0.5e-9)
     check(case, "code within 16 LSB of the rail", records[-1]["code"] < 16, f"code {records[-1]['code']}")
     if locked_at is not None:
         error = largest_error(await run(dut, plant, 64))
@@ -288,14 +288,7 @@ async def relock_near_rail_half_period(dut):
     if plant is None:
         return
 
-    outage, records, locked_at = await outage_and_return(dut, plant, 32, 3.0e-9, 64 * LSB_HZ)
-    relocked_from_held = all(record["state"] not in ("coarse", "bias", "trim", "wait_reference")
-                             for record in records)
-    spent = (locked_at + 1) * PERIOD_S if locked_at is not None else None
-    check(case, "relocks from the held codes before the relock timeout", locked_at is not None and relocked_from_held,
-          f"state {records[-1]['state']}")
-    check(case, "relocks within 4 us of the return", spent is not None and spent <= RELOCK_BUDGET_S,
-          f"{spent * 1e6:.2f} us" if spent is not None else "no lock")
+    records, locked_at = await relock_checked(dut, plant, case, 3.0e-9)
     slewing = [record for record in records if record["state"] == "slew"]
     check(case, "the slew leaves the rail", any(record["code"] > 255 for record in slewing),
           f"largest slew code {max((record['code'] for record in slewing), default=None)}")
