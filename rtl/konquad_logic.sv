@@ -48,6 +48,14 @@ module konquad_logic (
     logic relock_ended, acquisition_ramp_ended, intermediate_ramp_ended;
     logic window_first, window_last;
     logic [9:0] ki_tracking_applied, ki_acquisition_applied, ki_intermediate_applied;
+    // halvings of the gains near a rail (below)
+    logic [2:0] rail_shift, rail_shift_next;
+    logic [9:0] ki_acquisition_halved, ki_intermediate_halved;
+
+    // a gain halved to nothing keeps 1, so that neither step vanishes at a rail
+    function automatic logic [9:0] halved(input logic [9:0] gain, input logic [2:0] shift);
+        halved = gain != '0 && (gain >> shift) == '0 ? 10'd1 : gain >> shift;
+    endfunction
     logic [1:0] gear;
     logic [8:0] code, window_span;
     logic [13:0] integrator;
@@ -109,10 +117,12 @@ module konquad_logic (
 
     always_comb begin
         case (gear)
-            2'd0: {ramp_ki_start, ramp_stretch_log2, ramp_ki_final} = {ki_relock, relock_log2, ki_acquisition};
-            2'd1: {ramp_ki_start, ramp_stretch_log2, ramp_ki_final} = {{5'd0, ki_relock_intermediate},
+            2'd0: {ramp_ki_start, ramp_stretch_log2, ramp_ki_final} = {halved(ki_relock, rail_shift), relock_log2,
+                                                                        ki_acquisition_halved};
+            2'd1: {ramp_ki_start, ramp_stretch_log2, ramp_ki_final} = {halved({5'd0, ki_relock_intermediate},
+                                                                               rail_shift),
                                                                         {1'b0, relock_intermediate_log2},
-                                                                        ki_intermediate};
+                                                                        ki_intermediate_halved};
             default: {ramp_ki_start, ramp_stretch_log2, ramp_ki_final} = {ki_handoff, handoff_log2, ki_tracking};
         endcase
     end
@@ -126,6 +136,8 @@ module konquad_logic (
 
     assign kp_tracking_applied = tracking_ramp ? ramp_kp : 8'd0;
     assign ki_tracking_applied = tracking_ramp ? ramp_ki : ki_tracking;
+    assign ki_acquisition_applied = acquisition_ramp ? ramp_ki : ki_acquisition_halved;
+    assign ki_intermediate_applied = intermediate_ramp ? ramp_ki : ki_intermediate_halved;
     assign settled = tracking_ramp && ramp_settled;
     assign acquisition_ramp_ended = acquisition_ramp && ramp_ended;
     assign intermediate_ramp_ended = intermediate_ramp && ramp_ended;
@@ -138,31 +150,35 @@ module konquad_logic (
     // intermediate gear halve until they fit, down to 1 LSB, and their integral steps halve with them. A step
     // clipped at the rail pulls the integrator's mean away from the code that the loop needs and can hold it at
     // the rail, and halving both steps keeps their ratio.
+    // The halvings are registered, a cycle behind the integrator, and act on the gain registers ahead of the ramp,
+    // because the ramp's integral step starts the path that the integrator's sum and the code's step follow. The
+    // integrator moves by at most its integral step in that cycle.
     logic [7:0] kp_acquisition_applied, kp_intermediate_applied, kp_relock, rail_distance;
-    logic [2:0] rail_shift;
-
-    // a gain halved to nothing keeps 1, so that neither step vanishes at a rail
-    function automatic logic [9:0] halved(input logic [9:0] gain, input logic [2:0] shift);
-        halved = gain != '0 && (gain >> shift) == '0 ? 10'd1 : gain >> shift;
-    endfunction
 
     always_comb begin
-        rail_shift = 3'd7;
+        rail_shift_next = 3'd7;
         for (int halvings = 6; halvings >= 0; halvings--)
             if ((kp_intermediate >> halvings) <= rail_distance)
-                rail_shift = 3'(halvings);
+                rail_shift_next = 3'(halvings);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            rail_shift <= '0;
+        else
+            rail_shift <= rail_shift_next;
     end
 
     assign rail_distance = integrator[13] ? 8'(~integrator[12:5]) : integrator[12:5];
     assign kp_relock = kp_acquisition >> relock_kp_shift;
     assign kp_intermediate_applied = 8'(halved({2'd0, kp_intermediate}, rail_shift));
+    assign ki_acquisition_halved = halved(ki_acquisition, rail_shift);
+    assign ki_intermediate_halved = halved(ki_intermediate, rail_shift);
     assign kp_acquisition_applied = slewing ? (approach ? kp_slew >> 1 : kp_slew)
-                                  : rail_distance < kp_intermediate ? kp_intermediate_applied
+                                  : rail_shift != '0 ? kp_intermediate_applied
                                   : !relocking ? kp_acquisition
                                   : rail_distance >= kp_relock ? kp_relock
                                   : rail_distance;
-    assign ki_acquisition_applied = halved(acquisition_ramp ? ramp_ki : ki_acquisition, rail_shift);
-    assign ki_intermediate_applied = halved(intermediate_ramp ? ramp_ki : ki_intermediate, rail_shift);
 
     // The lock windows of a relock are 32 cycles long, because a failed window would otherwise cost 128 cycles
     // of the 4 us relock budget. The count window follows them.
