@@ -50,7 +50,8 @@ module konquad_logic (
     logic [9:0] ki_tracking_applied, ki_acquisition_applied, ki_intermediate_applied;
     // halvings of the gains near a rail (below)
     logic [2:0] rail_shift, rail_shift_next;
-    logic [9:0] ki_acquisition_halved, ki_intermediate_halved;
+    logic [9:0] ki_relock_halved, ki_relock_intermediate_halved, ki_acquisition_halved, ki_intermediate_halved;
+    logic [7:0] kp_intermediate_applied;
 
     // a gain halved to nothing keeps 1, so that neither step vanishes at a rail
     function automatic logic [9:0] halved(input logic [9:0] gain, input logic [2:0] shift);
@@ -117,10 +118,9 @@ module konquad_logic (
 
     always_comb begin
         case (gear)
-            2'd0: {ramp_ki_start, ramp_stretch_log2, ramp_ki_final} = {halved(ki_relock, rail_shift), relock_log2,
+            2'd0: {ramp_ki_start, ramp_stretch_log2, ramp_ki_final} = {ki_relock_halved, relock_log2,
                                                                         ki_acquisition_halved};
-            2'd1: {ramp_ki_start, ramp_stretch_log2, ramp_ki_final} = {halved({5'd0, ki_relock_intermediate},
-                                                                               rail_shift),
+            2'd1: {ramp_ki_start, ramp_stretch_log2, ramp_ki_final} = {ki_relock_intermediate_halved,
                                                                         {1'b0, relock_intermediate_log2},
                                                                         ki_intermediate_halved};
             default: {ramp_ki_start, ramp_stretch_log2, ramp_ki_final} = {ki_handoff, handoff_log2, ki_tracking};
@@ -150,10 +150,10 @@ module konquad_logic (
     // intermediate gear halve until they fit, down to 1 LSB, and their integral steps halve with them. A step
     // clipped at the rail pulls the integrator's mean away from the code that the loop needs and can hold it at
     // the rail, and halving both steps keeps their ratio.
-    // The halvings are registered, a cycle behind the integrator, and act on the gain registers ahead of the ramp,
-    // because the ramp's integral step starts the path that the integrator's sum and the code's step follow. The
-    // integrator moves by at most its integral step in that cycle.
-    logic [7:0] kp_acquisition_applied, kp_intermediate_applied, kp_relock, rail_distance;
+    // The halving count and the halved gains are registered, a cycle behind the integrator, because the ramp's
+    // integral step starts the path that the integrator's sum and the code's step follow. The integrator moves by
+    // at most its integral step in that cycle.
+    logic [7:0] kp_acquisition_applied, kp_relock, rail_distance;
 
     always_comb begin
         rail_shift_next = 3'd7;
@@ -163,17 +163,22 @@ module konquad_logic (
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             rail_shift <= '0;
-        else
+            {ki_relock_halved, ki_relock_intermediate_halved, ki_acquisition_halved, ki_intermediate_halved} <= '0;
+            kp_intermediate_applied <= '0;
+        end else begin
             rail_shift <= rail_shift_next;
+            ki_relock_halved <= halved(ki_relock, rail_shift_next);
+            ki_relock_intermediate_halved <= halved({5'd0, ki_relock_intermediate}, rail_shift_next);
+            ki_acquisition_halved <= halved(ki_acquisition, rail_shift_next);
+            ki_intermediate_halved <= halved(ki_intermediate, rail_shift_next);
+            kp_intermediate_applied <= 8'(halved({2'd0, kp_intermediate}, rail_shift_next));
+        end
     end
 
     assign rail_distance = integrator[13] ? 8'(~integrator[12:5]) : integrator[12:5];
     assign kp_relock = kp_acquisition >> relock_kp_shift;
-    assign kp_intermediate_applied = 8'(halved({2'd0, kp_intermediate}, rail_shift));
-    assign ki_acquisition_halved = halved(ki_acquisition, rail_shift);
-    assign ki_intermediate_halved = halved(ki_intermediate, rail_shift);
     assign kp_acquisition_applied = slewing ? (approach ? kp_slew >> 1 : kp_slew)
                                   : rail_shift != '0 ? kp_intermediate_applied
                                   : !relocking ? kp_acquisition
