@@ -211,8 +211,8 @@ Lock
 The loop acquires through three gears, each leaving on a 64-cycle window with 3/8 to 5/8 early decisions and at most
 24 LSB of integrator span, and the handoff to tracking halves its step and gain every 16 cycles. lock rises after two
 tracking windows with 20 to 44 early decisions, the integrator within ±8 LSB and the count error within ±1.
-lock rises 8.58 to 10.62 µs at tt, 9.73 to 11.26 µs at ss_hot and 8.58 to 10.11 µs at ff_cold after reset, over
-the model bench's six cold starts a corner (model driving the RTL, CI run of commit 0cd7c99).
+lock rises 8.58 to 10.62 µs at tt, 9.74 to 11.78 µs at ss_hot and 8.58 to 10.11 µs at ff_cold after reset, over
+the model bench's six cold starts a corner (model driving the RTL, CI run of commit 4da9908).
 
 Loss of lock
 ~~~~~~~~~~~~
@@ -229,17 +229,22 @@ The watchdog asserts lor after 4 fb_clk cycles (32 ns) without a reference edge.
 clock gate and so freezes every code, and sets the sticky copy in status. lor falls after 8 good reference cycles.
 Before the first lock the sequencer then restarts at bias settle. After a lock it relocks from the held codes: a slew
 with a large step on the code that ends where fb_clk's rising edge meets the reference edge, then acquisition,
-intermediate and tracking with shorter ramps and 32-cycle lock windows. A relock that has not reached tracking
+intermediate and tracking with shorter ramps, steps that halve within 16 LSB of a rail, and 32-cycle lock
+windows. A slew turned to the far rail finishes its last count before the lock point at half its step. A relock that has not reached tracking
 within 8 µs restarts the coarse search.
-The loop relocks 2.34 to 3.39 µs at tt, 2.36 to 3.50 µs at ss_hot and 2.34 to 3.32 µs at ff_cold after the
-reference returns, over the model bench's 92 returns a corner across the whole reference period, at held codes near
-both rails and with up to 64 LSB of drift toward and away from them (model driving the RTL, CI run of commit
-0cd7c99).
+The loop relocks 2.35 to 3.62 µs at tt, 2.36 to 3.68 µs at ss_hot and 2.34 to 3.74 µs at ff_cold after the
+reference returns, over the model bench's 124 returns a corner across the whole reference period, at held codes 84 and
+428 and at 70 and 442, where 64 LSB of drift toward the nearer rail leaves the needed code about 6 LSB from it, with
+up to 64 LSB of drift toward and away from the rails, and no relock restarts the coarse search (model driving the
+RTL, CI run of commit 4da9908). Held codes nearer a rail, with drift toward it, are not met: from held code 66 the
+relock took up to 5.7 and 5.9 µs at tt and ss_hot, and at ff_cold a lock reached code 0 and restarted the coarse search (model driving
+the RTL of commit f5263d4, design notes, relock near a rail); a needed code beyond the band needs another band, which
+the relock never tries.
 
 Results
 -------
 
-Every figure comes from the sign-off runs of ``.ci/run`` on a clean clone of commit 0cd7c99
+Every figure comes from the sign-off runs of ``.ci/run`` on a clean clone of commit 4da9908
 (``signoff run signoff/konquad.toml`` and, for div_hold, ``signoff run signoff/divider.toml``), and says whether it is
 from the extracted layout, the schematic or the model. A source marked extracted is a bench in which the drawn
 divider or phase buffers are the block under test, and one marked schematic is a bench of other blocks that carries
@@ -326,14 +331,26 @@ noise, never figures of a noiseless run.
    * - lock_time, worst cold start, µs
      - at most 20 µs
      - 10.62
-     - 11.26
+     - 11.78
      - 10.11
      - model, model driving the RTL
    * - relock_time, worst relock from held codes, µs
      - at most 4 µs
-     - 3.39
-     - 3.50
-     - 3.32
+     - 3.62
+     - 3.68
+     - 3.74
+     - model, model driving the RTL
+   * - relock_near_rail, worst relock from held codes 70 and 442, µs
+     - at most 4 µs
+     - 3.62
+     - 3.57
+     - 3.74
+     - model, model driving the RTL
+   * - relock_restarts, relocks that restart the coarse search
+     - 0
+     - 0
+     - 0
+     - 0
      - model, model driving the RTL
    * - lock_hold_model, largest phase error after lock, noiseless, ps
      - at most 10 ps
@@ -415,13 +432,13 @@ noise, never figures of a noiseless run.
      - logic, RTL in Icarus
    * - flow_setup, worst setup slack, slow and fast corners, ns
      - at least 0
-     - 0.090
+     - 0.126
      -  
      -  
      - flow, routed netlist with extracted wiring
    * - flow_hold, worst hold slack, slow and fast corners, ns
      - at least 0
-     - 0.075
+     - 0.069
      -  
      -  
      - flow, routed netlist with extracted wiring
@@ -443,7 +460,7 @@ the row needs (*Design notes*, the quadrature budget, schematic).
 The flow rows are judged on the routed logic at the flow's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners
 with a 5 % derate, ref_clk at 8 ns and fb_clk at 2.6 ns, and are written in the tt column. bb_early is budgeted
 2.4 ns after the falling reference edge, the detector's worst settling near its threshold, and its worst path leaves
-0.97 ns of setup slack at the slow corner.
+1.09 ns of setup slack at the slow corner.
 
 Power
 -----
@@ -493,12 +510,12 @@ the phase buffers extracted and the other blocks schematic (``make power`` at co
 A supply pays for the charge that its block puts into the inputs that it drives. The converters drive the TSPC
 clock inputs, so the TSPC supply carries only the flops' own nodes, and the phase buffers drive the lane samplers'
 clock inputs and their wires. The closed loop's supply drew 14.90 mW in the loop bench of the CI run of commit
-0cd7c99, against 14.89 mW here.
+4da9908, against 14.89 mW here.
 
-The logic draws 7.04 mW at 1.2 V and 25 °C (flow bench of the CI run of commit 231166f, routed netlist with
+The logic draws 7.61 mW at 1.2 V and 25 °C (flow bench of the CI run of commit 4da9908, routed netlist with
 extracted wiring and the typical Liberty), at the switching activity of the logic bench's cold start from its first
-lock to the end of its 128 held cycles. The clock tree takes 3.35 mW of it, the registers 3.07 mW and the
-combinational cells 0.62 mW. It is a figure of OpenSTA's power analysis, not of a transistor run, so it is stated apart from the analog total. With it the IP draws 21.9 mW at tt, within the
+lock to the end of its 128 held cycles. The clock tree takes 3.56 mW of it, the registers 3.40 mW and the
+combinational cells 0.66 mW. It is a figure of OpenSTA's power analysis, not of a transistor run, so it is stated apart from the analog total. With it the IP draws 22.5 mW at tt, within the
 60 mW of the power row's stretch, but the logic is over the 1.5 mW that the architecture budgets for it.
 
 Area
@@ -508,9 +525,9 @@ The drawn cells are measured from their layouts, and every other analog block is
 devices with a placement factor calibrated on the drawn cells. The coil is an estimate from its inductance of
 1.0 nH, taken as a symmetric octagonal spiral of two turns on TopMetal2 (15 µm wide, 2.1 µm apart, 186.2 µm outer
 diameter), with the kit's 30 µm keep-out around it, in which no other block is placed. The logic's area is the core of
-the OpenROAD flow's floorplan, 50.3 % of it filled by 6,158 cells of 79,870 µm² (flow bench at
-commit 3854005). The table is from ``python3 scripts/area.py --logic FILE`` (what ``make area LOGIC=FILE`` runs) at commit
-0cd7c99, with the figures of the flow bench of its CI run in FILE.
+the OpenROAD flow's floorplan, 50.5 % of it filled by 6,515 cells of 86,200 µm² (flow bench of the CI run of
+commit 4da9908). The table is from ``python3 scripts/area.py --logic FILE`` (what ``make area LOGIC=FILE`` runs) at commit
+4da9908, with the figures of the flow bench of its CI run in FILE.
 
 .. list-table::
    :header-rows: 1
@@ -538,13 +555,13 @@ commit 3854005). The table is from ``python3 scripts/area.py --logic FILE`` (wha
      - estimate, placement factor 2.70
      - 7,781 µm²
      - 7,781 µm²
-     - 3.2 %
+     - 3.0 %
    * - dco_fine (511 varactor units)
      - 1
      - estimate, placement factor 2.70
      - 3,831 µm²
      - 3,831 µm²
-     - 1.6 %
+     - 1.5 %
    * - dco_prop
      - 1
      - estimate, placement factor 2.70
@@ -556,19 +573,19 @@ commit 3854005). The table is from ``python3 scripts/area.py --logic FILE`` (wha
      - estimate from its geometry
      - 60,614 µm²
      - 60,614 µm²
-     - 24.7 %
+     - 23.5 %
    * - div2_scl
      - 1
      - layout
      - 5,931 µm²
      - 5,931 µm²
-     - 2.4 %
+     - 2.3 %
    * - cml2cmos
      - 4
      - estimate, placement factor 2.70
      - 978.5 µm²
      - 3,914 µm²
-     - 1.6 %
+     - 1.5 %
    * - phase_buf
      - 4
      - layout
@@ -602,19 +619,19 @@ commit 3854005). The table is from ``python3 scripts/area.py --logic FILE`` (wha
    * - konquad_logic
      - 1
      - flow, core area
-     - 158,700 µm²
-     - 158,700 µm²
-     - 64.6 %
+     - 170,700 µm²
+     - 170,700 µm²
+     - 66.3 %
    * - total
      -
      -
      -
-     - 245,593 µm²
+     - 257,593 µm²
      - 100 %
 
 
 The analog blocks take 86,893 µm², and the oscillator with its coil 75,700 µm² of that, the coil alone 60,600 µm².
-The logic's core is the largest block. Its floorplan utilisation of 45 % (50.3 % after the timing repairs) was chosen in the flow because a trial at 70 % closed
+The logic's core is the largest block. Its floorplan utilisation of 45 % (50.5 % after the timing repairs) was chosen in the flow because a trial at 70 % closed
 timing worse at the slow corner and took longer to route (*Design notes*, the logic through the flow). The sum is of
 the blocks and leaves out the routing between them and the supply rails. With a placement factor of 2.0 or 3.0 for
 every estimated analog block in place of the calibrated ones, the analog sum would be 81,900 or 89,300 µm².

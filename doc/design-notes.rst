@@ -2367,6 +2367,105 @@ In the CI run of commit 0cd7c99 every other row holds where it held. The search 
 and 2.213 GHz. The analog power is 14.90 mW in the loop bench against 14.84 mW (whole loop, schematic with the
 divider and phase buffers extracted).
 
+Relock near a rail
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - From held code 70 with 64 LSB of drift toward the bottom rail (442 toward the top one) the relock ran
+       into the rail, timed out after 8 µs and restarted the coarse search: 15.14, 16.16 and 15.14 µs at tt,
+       ss_hot and ff_cold for the first such return.
+     - Acquisition's step had a floor at the intermediate step (16 LSB) and the intermediate gear always stepped
+       16 LSB. With the needed code under 8 LSB from the rail the early step was clipped there, the applied
+       code's mean sat above the integrator, and the integrator ran to the rail and stayed.
+     - Within the intermediate step of a rail both gears' proportional steps halve until they fit beside the
+       rail, down to 1 LSB, with their integral steps halved alike. A turned slew leaves the far rail one count
+       before the lock point and finishes at half the slew step.
+
+The band search leaves a lock within about 110 LSB of the middle at tt (codes 146 to 366 in the model bench's cold
+starts of the CI run of commit 0cd7c99) and the die's temperature moves the needed code by up to 77 LSB more, so held
+codes 70 and 442 are ordinary, and 64 LSB of drift in an outage then leaves the needed code about 6 LSB from the rail.
+The model bench's relock chains held codes 84 and 428, where it stays about 20 LSB away. Two chains now hold 70 and
+442 and return every 0.5 ns across the period, toward the nearer rail and back, and the rows relock_near_rail and
+relock_restarts judge them. On the logic of commit 4f87299 every return toward the rail from code 70 that ran
+restarted the coarse search at each corner.
+
+Attempts, each judged on the near-rail chains and on the chains at 84 and 428 around the fits of the CI run of commit
+0cd7c99 (model.sweeps.run_sweeps in Icarus, scratch runs not kept), worst relock at tt, ss_hot and ff_cold:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change
+     - Near-rail chains, µs
+     - Chains at 84 and 428, µs
+   * - Both steps of acquisition halved from the relock step (32 LSB) until the proportional one fits beside the
+       rail, and both of the intermediate gear's from 16 LSB
+     - 4.31, 4.26, 4.61
+     - 5.86, 4.75, 4.77
+   * - As above, the integral step halved once or twice less than the proportional one
+     - 4.26 and 4.20, 4.26 and 4.40, 3.74 and 4.14
+     - not run
+   * - As the first, with 32-cycle windows in every gear of a relock
+     - 4.20, 3.94, 3.99
+     - 5.20, 5.26, 4.81
+   * - Acquisition as built before down to 16 LSB from the rail, and both gears' steps halved only within it
+     - 3.80, 4.19, 4.14
+     - 3.39, 3.50, 3.32, unchanged
+   * - As above, and a turned slew leaving the far rail two counts (1 ns) before the lock point for half the slew step
+     - 3.62, 3.76, 3.56
+     - 3.61, 3.77, 3.51
+   * - As above, one count (0.5 ns) before the lock point (commit f5263d4)
+     - 3.63, 3.56, 3.68
+     - 3.43, 3.51, 3.31
+   * - As above, with the halved integral steps registered, a cycle late
+     - 3.81, 3.90, 4.00
+     - 3.39, 3.62, 3.39
+   * - As above, with the halving count and the halved gains registered ahead of the ramp, as built (commits 06cab60
+       and 4da9908, the same figures)
+     - 3.62, 3.68, 3.69
+     - 3.46, 3.68, 3.33
+
+Halving from the relock step cut the integral gain at 16 to 31 LSB from the rail, where the chains at 84 and 428 had
+relocked, and slowed them. With the steps shrunk only within 16 LSB of the rail the integrator no longer sticks, but
+the relock still took up to 4.19 µs. In a trace of the first return toward the rail from code 70 at tt, the slew that
+turned to the far rail passed the lock point by 218 ps, and an early phase near the bottom rail comes back only as
+fast as the needed code's distance from the rail allows (about 1.7 ps a cycle at 6 LSB), so acquisition spent 180
+cycles on it and two more 64-cycle windows. Leaving the far rail one count before the lock point at half the slew step
+(127 LSB, at least 63 LSB beside the drift) cut the overshoot to 89 ps in the same trace. With two counts the longest
+slew of the near-rail chains took 0.86, 1.01 and 0.70 µs against 0.66, 0.78 and 0.52 µs with one, on returns with the
+drift away from the rail, where the half step runs slowest.
+
+The flow bench on commit f5263d4 (signoff sim flow at tt) missed setup at the slow corner by 0.71 ns: the halving of
+the integral step sat after the gain ramp, on the path from the ramp's registers through the integrator's sum and the
+code's step to the code register, which had 0.09 ns of slack before. Registering the halved steps put each gear
+change and ramp stage a cycle late and cost up to 0.31 µs near the rails. Registering the halving count, a cycle
+behind the integrator, and halving the gain registers before the ramp still missed by 0.43 ns (commit 06cab60), because
+the halving then led the ramp. The halved gains are now registers too, loaded with the count of the same cycle, so the
+ramp reads registers as before, with the figures of commit 06cab60. The same
+run found that global routing's antenna repair now adds a diode, and detailed routing stopped on its pin (DRT-0218)
+because it took global routing's pin access, so detailed routing computes its own again.
+
+In the CI run of commit 4da9908 (model driving the RTL, fitted at each corner) the near-rail chains relock within
+3.62, 3.57 and 3.74 µs at tt, ss_hot and ff_cold, the whole sweep of 124 returns a corner within 3.62, 3.68 and
+3.74 µs (3.39, 3.50 and 3.32 µs before, over 92 returns), and no relock restarts the coarse search. lock_time is
+10.62, 11.78 and 10.11 µs against 10.62, 11.26 and 10.11 µs: the slowest cold start at ss_hot took 0.52 µs, about one
+64-cycle window, longer. The flow keeps 0.126 ns of setup slack and 0.069 ns of hold slack with no violation, and the logic bench's 232
+checks pass.
+
+The held codes nearer the rails are not covered. Around the same fits, with the logic of commit f5263d4, chains at
+held codes 66 and 446 with the case set of the chains at 84 and 428, where 64 LSB of drift leaves the needed code
+about 2 LSB from the rail, relocked within 5.71 and 5.93 µs at tt and ss_hot, and at ff_cold a lock after a relock
+reached code 0, which drops lock and restarts the coarse search (8.06 µs for the next return). The early phase then
+comes back at 2 LSB, about 0.6 ps a cycle. This stands in signoff/pending (relock-held-codes). A needed code beyond
+the band needs another band, which the relock never tries.
+
 CPU time of CI
 --------------
 
@@ -2616,6 +2715,21 @@ signoff/divider.toml ended SIGNOFF PASS, signoff/konquad.toml SIGNOFF OPEN with 
 the pending list, and the four planted faults were caught. It took 86.6 CPU-minutes (85.7 user and 0.9 system). The
 speed ring read 12.38 CPU-s just before it and 12.41 CPU-s just after, so the run is 118.6 to 118.9 CPU-minutes at
 the reference speed, within the 140 allowed.
+
+The near-rail relock's CI run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``.ci/run`` of commit 4da9908 (the relock near a rail) ran on a clean clone with an empty HOME and a copy of the
+plan's folder beside it, with nothing else running. It ended green in 26 minutes: 556 tests passed,
+signoff/divider.toml ended SIGNOFF PASS, signoff/konquad.toml SIGNOFF OPEN with 29 of 30 rows met and quad_error on
+the pending list, and the four planted faults were caught. It took 95.9 CPU-minutes (95.0 user and 0.9 system). The
+speed ring read 12.38 CPU-s just before it and 12.34 CPU-s just after, so the run is 131.7 to 132.1 CPU-minutes at the
+reference speed, within the 140 allowed, and on a machine 1.7 times slower about 224 CPU-minutes, 112 minutes on 2
+cores. Against the run of commit 0cd7c99 (118.6 to 118.9) the flow bench grew to 13.78 CPU-minutes, because detailed
+routing computes its own pin access again and the logic has 6,515 cells against 6,158, and the model bench to 5.86
+CPU-minutes over its three corners with the 32 near-rail returns. Two earlier starts of this run were stopped and are
+not counted: one on commit 06cab60, whose flow missed setup, and one on commit 4da9908 whose clone a stopped run
+still wrote into.
 
 Earlier releases
 ~~~~~~~~~~~~~~~~

@@ -289,7 +289,7 @@ Logic
 -----
 
 The logic (rtl/, top konquad_logic) is synthesisable SystemVerilog clocked at 125 MHz by ref_clk through a clock gate, so it stops and holds every code when the reference stops.
-The stock OpenROAD flow of the kit's ihp-sg13g2 platform (flow/) maps it to 6,158 cells of 79,870 µm² on a core of 158,700 µm² (flow bench at commit 3854005), timed at its slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners with a 5 % derate (see *Design notes*, the logic through the flow). Every register that bb_early steers takes it through one 2:1 choice (kq_choice), the last logic before its D input, between next states formed with the decision fixed, because bb_early can settle up to 2.33 ns after the falling reference edge.
+The stock OpenROAD flow of the kit's ihp-sg13g2 platform (flow/) maps it to 6,515 cells of 86,200 µm² on a core of 170,700 µm² (flow bench of the CI run of commit 4da9908), timed at its slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners with a 5 % derate (see *Design notes*, the logic through the flow). Every register that bb_early steers takes it through one 2:1 choice (kq_choice), the last logic before its D input, between next states formed with the decision fixed, because bb_early can settle up to 2.33 ns after the falling reference edge.
 
 .. list-table::
    :header-rows: 1
@@ -360,8 +360,8 @@ Relock from held codes
 
 The relock path was changed from the architecture's plan, which missed 4 µs with oscillator drift in the outage (see *Design notes*).
 
-#. Slew: the acquisition gear with no integral gain and a step of kp_slew (255 LSB). It ends at a sign change of bb_early at the lock point, where fb_clk's rising edge meets the reference edge. The sign also changes at the half-period point, where fb_clk's falling edge meets the reference edge, and drift in the first cycles of a slew, or a slew that loses against it, can carry the phase over that point first (R13). The sequencer therefore reads the Johnson position of count[7:0], sampled at the same edges, and ends the slew only on a sign change within 4 counts (2 ns) of position 8, where fb_clk rises. A sign change elsewhere, or with a sample that is no Johnson state, is passed, and the slew follows the new sign toward the nearer lock point. A slew whose code is still clipped at a rail after 8 cycles, with the integrator within 192 LSB of that rail, turns: fine_t is driven to the far rail, and the slew passes the half-period point and ends at the lock point a reference cycle slipped. Clipped at a near rail the slew moves the phase at the level's distance from the rail less the drift, as little as about 20 LSB (5 ps a cycle) over up to half a period, while the far rail gives at least 255 LSB over up to a whole period.
-#. Acquisition: half the acquisition step (32 LSB), limited near a rail to the integrator's distance from it and never below the intermediate step, with an integral gain that starts at 8 LSB for 32 cycles and then drops to 4 LSB, after which the window restarts.
+#. Slew: the acquisition gear with no integral gain and a step of kp_slew (255 LSB). It ends at a sign change of bb_early at the lock point, where fb_clk's rising edge meets the reference edge. The sign also changes at the half-period point, where fb_clk's falling edge meets the reference edge, and drift in the first cycles of a slew, or a slew that loses against it, can carry the phase over that point first (R13). The sequencer therefore reads the Johnson position of count[7:0], sampled at the same edges, and ends the slew only on a sign change within 4 counts (2 ns) of position 8, where fb_clk rises. A sign change elsewhere, or with a sample that is no Johnson state, is passed, and the slew follows the new sign toward the nearer lock point. A slew whose code is still clipped at a rail after 8 cycles, with the integrator within 192 LSB of that rail, turns: fine_t is driven to the far rail, and the slew passes the half-period point and ends at the lock point a reference cycle slipped. Clipped at a near rail the slew moves the phase at the level's distance from the rail less the drift, as little as about 20 LSB (5 ps a cycle) over up to half a period, while the far rail gives at least 255 LSB over up to a whole period. A turned slew leaves the far rail one count (0.5 ns) before the lock point, at count position 7 from below with the integrator in the lower half, where the far rail is the fast one, and at 8 from above otherwise, and finishes at half the slew step (127 LSB, at least 63 LSB beside the drift), so that it passes the lock point by less before acquisition takes over. Near a rail an early phase comes back only as fast as the needed code's distance from the rail allows.
+#. Acquisition: half the acquisition step (32 LSB), limited near a rail to the integrator's distance from it, with an integral gain that starts at 8 LSB for 32 cycles and then drops to 4 LSB, after which the window restarts. Within the intermediate step (16 LSB) of a rail, the proportional steps of acquisition and of the intermediate gear halve until they fit beside the rail, down to 1 LSB, and their integral gains halve with them, so that no step over 1 LSB is clipped at the rail, where it would pull the integrator's mean away from the needed code and hold it at the rail. This holds in a cold start too. The halving count and the halved gains are registers, a cycle behind the integrator, so that the gain ramp reads registers.
 #. Intermediate: an integral ramp from 1/2 LSB for 16 cycles down to 1/4 LSB, after which the window restarts.
 #. Tracking with the handoff, and lock on two 32-cycle windows with 10 to 22 early decisions.
 

@@ -353,3 +353,8 @@ Faults found after release 1.0
      - serious
      - Trim floor lowered from 26 to 20 units.
      - the divider's row of ``make crossings``, div bench.
+   * - F2
+     - Held code 70 or 442, 64 LSB of drift railward: relock hit the rail and restarted the coarse search.
+     - serious
+     - Gear steps halve to fit beside the rail; turned slews end at half step.
+     - relock_near_rail, relock_restarts (model bench).

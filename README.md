@@ -13,7 +13,7 @@ from their extracted layouts, the logic in SystemVerilog taken through the stock
 ihp-sg13g2 platform, and a phase-domain model fitted at each corner that predicts lock time, relock time, jitter and
 bandwidth. The datasheet (`doc/datasheet.rst`) is its reference manual: pins, registers, behaviour, every row at
 three corners, power and area by block. One row is not met. The worst quadrature error of 20 mismatch seeds at tt is
-8.31 ps against 3 ps allowed (quad bench, extracted divider and phase buffers, CI run of commit 0cd7c99), after
+8.31 ps against 3 ps allowed (quad bench, extracted divider and phase buffers, CI run of commit 4da9908), after
 the three attempts of the clock-path redesign recorded in *Design notes*, so konquad is not signed off. A
 sensitivity table of the clock path (`make quad-budget` on commit f71c5ac, extracted divider and phase buffers, and
 candidate paths on schematic) shows the row out of reach for
@@ -42,7 +42,7 @@ ref_clk -> refbuf -> bbpd: StrongARM, SR latch, retime flop (falling ref edge)  
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 0cd7c99 (signoff/konquad.toml,
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 4da9908 (signoff/konquad.toml,
 and signoff/divider.toml for div_hold), at the corners tt (tt, 1.2 V, 25 °C), ss_hot (ss, 1.14 V, 125 °C, worst-case
 passives) and ff_cold (ff, 1.26 V, -40 °C, best-case passives). The divider (div2_scl) and the phase buffers
 (phase_buf) are drawn, and every bench simulates their extracted layouts. The other blocks are transistor simulations
@@ -67,8 +67,10 @@ stands in `signoff/pending` with its reason.
 | ref_spur, dBc | at most -40 dBc | -47.3 | -48.1 | -46.2 | spur, schematic driven by the model's sequence |
 | jitter, 10 kHz to 40 MHz at ck0, ps rms | at most 1.5 ps (1.2 stretch) | 0.65 | 0.59 | 0.89 | jitter, model estimate |
 | bandwidth, tracking jitter transfer, MHz | at most 12.5 MHz | 5.2 | 4.2 | 6.0 | jitter, model |
-| lock_time, worst cold start, µs | at most 20 µs | 10.62 | 11.26 | 10.11 | model, model driving the RTL |
-| relock_time, worst relock from held codes, µs | at most 4 µs | 3.39 | 3.50 | 3.32 | model, model driving the RTL |
+| lock_time, worst cold start, µs | at most 20 µs | 10.62 | 11.78 | 10.11 | model, model driving the RTL |
+| relock_time, worst relock from held codes, µs | at most 4 µs | 3.62 | 3.68 | 3.74 | model, model driving the RTL |
+| relock_near_rail, worst relock from held codes 70 and 442, µs | at most 4 µs | 3.62 | 3.57 | 3.74 | model, model driving the RTL |
+| relock_restarts, relocks that restart the coarse search | 0 | 0 | 0 | 0 | model, model driving the RTL |
 | lock_hold_model, largest phase error after lock, noiseless, ps | at most 10 ps | 0.71 | 0.61 | 0.90 | model, model driving the RTL |
 | lock_tt, largest phase error over the last 16 of 72 cycles, ps | at most 10 ps | 0.58 |  |  | loop, whole loop, schematic |
 | lock_tt_settled, net drift over those cycles, ps | at most 3 ps | 0.31 |  |  | loop, whole loop, schematic |
@@ -82,20 +84,20 @@ stands in `signoff/pending` with its reason.
 | detector_memory, threshold after a late decision less after an early one, ps (project row) | within ±1 ps | -0.093 | -0.273 | +0.118 | tencycle, the detector's aperture searches, schematic |
 | logic_bench, failed checks | 0 | 0 |  |  | logic, RTL in Icarus around the typical model |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic, RTL in Icarus |
-| flow_setup, worst setup slack, slow and fast corners, ns | at least 0 | 0.090 |  |  | flow, routed netlist with extracted wiring |
-| flow_hold, worst hold slack, slow and fast corners, ns | at least 0 | 0.075 |  |  | flow, routed netlist with extracted wiring |
+| flow_setup, worst setup slack, slow and fast corners, ns | at least 0 | 0.126 |  |  | flow, routed netlist with extracted wiring |
+| flow_hold, worst hold slack, slow and fast corners, ns | at least 0 | 0.069 |  |  | flow, routed netlist with extracted wiring |
 | flow_violations, routing and antenna violations | 0 | 0 |  |  | flow, detailed routing |
 
 The divider runs in its static regime, so it holds lock from the 2.0 GHz bound of the div bench's search upward and
 the low figure is a bound, not an edge (see *Design notes*). The four planted faults were caught in this run: band_slip by osc_low, detector_slip by lock_time, logic_slip by logic_bench, and layout_slip (a via left out of the divider's clock_p feed) by LVS. In this run signoff/divider.toml ended
 `SIGNOFF PASS` and signoff/konquad.toml `SIGNOFF OPEN`. Every item that failed (quad_error) stands in
 `signoff/pending`, so konquad is not signed off. The datasheet gives power by block (analog 14.90 mW in the loop
-bench, and the logic 7.04 mW from the flow's power analysis) and area by block (245,593 µm² in all, of it
-158,700 µm² the logic's core).
+bench, and the logic 7.61 mW from the flow's power analysis) and area by block (257,593 µm² in all, of it
+170,700 µm² the logic's core).
 
-That run ended green in 24 minutes of wall time on 8 cores with 86.6 CPU-minutes (85.7 user and 0.9 system). The
-speed ring read 12.38 CPU-s before it and 12.41 CPU-s after, against 17.0 on the machine that sets the budget, so the
-run is 118.6 to 118.9 CPU-minutes at the reference speed, within the 140 allowed.
+That run ended green in 26 minutes of wall time on 8 cores with 95.9 CPU-minutes (95.0 user and 0.9 system). The
+speed ring read 12.38 CPU-s before it and 12.34 CPU-s after, against 17.0 on the machine that sets the budget, so the
+run is 131.7 to 132.1 CPU-minutes at the reference speed, within the 140 allowed.
 
 ## Set-up and use
 
