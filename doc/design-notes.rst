@@ -2434,13 +2434,13 @@ Attempts, each judged on the near-rail chains and on the chains at 84 and 428 ar
 
 Halving from the relock step cut the integral gain at 16 to 31 LSB from the rail, where the chains at 84 and 428 had
 relocked, and slowed them. With the steps shrunk only within 16 LSB of the rail the integrator no longer sticks, but
-the relock still took up to 4.19 µs. In a trace of the first return toward the rail from code 70 at tt, the slew that
-turned to the far rail passed the lock point by 218 ps, and an early phase near the bottom rail comes back only as
-fast as the needed code's distance from the rail allows (about 1.7 ps a cycle at 6 LSB), so acquisition spent 180
-cycles on it and two more 64-cycle windows. Leaving the far rail one count before the lock point at half the slew step
-(127 LSB, at least 63 LSB beside the drift) cut the overshoot to 89 ps in the same trace. With two counts the longest
-slew of the near-rail chains took 0.86, 1.01 and 0.70 µs against 0.66, 0.78 and 0.52 µs with one, on returns with the
-drift away from the rail, where the half step runs slowest.
+the relock still took up to 4.19 µs. In a trace of the first return toward the rail from code 70 at tt (model driving
+the RTL, same fit), the slew that turned to the far rail passed the lock point by 218 ps, and an early phase near the
+bottom rail comes back only as fast as the needed code's distance from the rail allows (about 1.7 ps a cycle at 6
+LSB), so acquisition spent 180 cycles on it and two more 64-cycle windows. Leaving the far rail one count before the
+lock point at half the slew step (127 LSB, at least 63 LSB beside the drift) cut the overshoot to 89 ps in the same
+trace. With two counts the longest slew of the near-rail chains took 0.86, 1.01 and 0.70 µs against 0.66, 0.78 and
+0.52 µs with one, on returns with the drift away from the rail, where the half step runs slowest.
 
 The flow bench on commit f5263d4 (signoff sim flow at tt) missed setup at the slow corner by 0.71 ns: the halving of
 the integral step sat after the gain ramp, on the path from the ramp's registers through the integrator's sum and the

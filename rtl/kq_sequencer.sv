@@ -571,8 +571,9 @@ module kq_sequencer (
         logic kept_any_search, climbing_search;
 
         {state_next, timer_next, relock_timer_next, bit_index_next, trim_next, coarse_next, error_check_next,
-         zero_step_next, relocking_next, far_rail_next, approach_next, osc_en_next, lol_next, cal_done_next, cal_fail_next,
-         valid_next, passes_next, bad_windows_next, lor_handled, lock_set, lock_clear, controls} = sequence_next;
+         zero_step_next, relocking_next, far_rail_next, approach_next, osc_en_next, lol_next, cal_done_next,
+         cal_fail_next, valid_next, passes_next, bad_windows_next, lor_handled, lock_set, lock_clear,
+         controls} = sequence_next;
 
         {result_search, kept_any_search, climbing_search, error_low_search, error_high_search}
             = {result, kept_any, climbing, error_low, error_high};
@@ -593,14 +594,14 @@ module kq_sequencer (
 
         if (advance)
             registered = {state_next, timer_next, relock_timer_next, bit_index_next, trim_next, coarse_next,
-                          error_check_next, zero_step_next, relocking_next, bb_early, far_rail_next, approach_next, passes_next,
-                          bad_windows_next, osc_en_next, lol_next, cal_done_next, cal_fail_next, valid_next,
-                          result_search, kept_any_search, climbing_search, error_low_search, error_high_search,
-                          lor_event_next, lock_next};
+                          error_check_next, zero_step_next, relocking_next, bb_early, far_rail_next, approach_next,
+                          passes_next, bad_windows_next, osc_en_next, lol_next, cal_done_next, cal_fail_next,
+                          valid_next, result_search, kept_any_search, climbing_search, error_low_search,
+                          error_high_search, lor_event_next, lock_next};
         else
             registered = {state, timer, relock_timer, bit_index, trim, coarse, error_check, zero_step, relocking,
-                          decision_last, far_rail, approach, passes, bad_windows, osc_en, lol, cal_done, cal_fail, valid,
-                          result, kept_any, climbing, error_low, error_high, lor_event, lock};
+                          decision_last, far_rail, approach, passes, bad_windows, osc_en, lol, cal_done, cal_fail,
+                          valid, result, kept_any, climbing, error_low, error_high, lor_event, lock};
     endfunction
 
     logic [REGISTER_BITS-1:0] registers_after[2], registers_chosen;
@@ -654,8 +655,8 @@ module kq_sequencer (
             valid <= 1'b0;
         end else begin
             {state, timer, relock_timer, bit_index, trim, coarse, error_check, zero_step, relocking, decision_last,
-             far_rail, approach, passes, bad_windows, osc_en, lol, cal_done, cal_fail, valid, result, kept_any, climbing,
-             error_low, error_high} <= registers_chosen[REGISTER_BITS-1:2];
+             far_rail, approach, passes, bad_windows, osc_en, lol, cal_done, cal_fail, valid, result, kept_any,
+             climbing, error_low, error_high} <= registers_chosen[REGISTER_BITS-1:2];
             if (advance)
                 bias_en <= 1'b1;
         end

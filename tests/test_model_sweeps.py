@@ -4,9 +4,10 @@ from types import SimpleNamespace
 import pytest
 
 from model.plant import Params
-from model.sweeps import (EDGE_CASES, HALF_PERIOD_CASES, HALF_PERIOD_PHASES, PERIOD, RAIL_CASES, RAIL_CODES, RELOCK_CASES,
-                           RELOCK_CODE, aim_crossing, near_rail, drift_for_code, first_lock, half_period_crossings, held_error,
-                           ramp, relock_cases, restarts, slew_ends, slew_start, state_changes, worst, worst_time)
+from model.sweeps import (EDGE_CASES, HALF_PERIOD_CASES, HALF_PERIOD_PHASES, PERIOD, RAIL_CASES, RAIL_CODES,
+                          RELOCK_CASES, RELOCK_CODE, aim_crossing, drift_for_code, first_lock, half_period_crossings,
+                          held_error, near_rail, ramp, relock_cases, restarts, slew_ends, slew_start, state_changes,
+                          worst, worst_time)
 
 
 def records(locks, errors, reference=None):
