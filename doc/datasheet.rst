@@ -459,8 +459,9 @@ the row needs (*Design notes*, the quadrature budget, schematic).
 
 The flow rows are judged on the routed logic at the flow's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners
 with a 5 % derate, ref_clk at 8 ns and fb_clk at 2.6 ns, and are written in the tt column. bb_early is budgeted
-2.4 ns after the falling reference edge, the detector's worst settling near its threshold, and its worst path leaves
-1.09 ns of setup slack at the slow corner.
+2.4 ns after the falling reference edge, which covers the detector's settling with fb down to about 1e-22 s from its
+threshold at tt, ss_hot and ff_cold (closer offsets settle later), and its worst path leaves 1.09 ns of setup slack
+at the slow corner.
 
 Power
 -----

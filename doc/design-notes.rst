@@ -847,7 +847,8 @@ clock gate and tree, so it rises later than v(ref), and that latency is not coun
      - early, full rail
      - 60, 1263
 
-The margin is at least 1.43 ns at every corner, so detector-resolution is met as far as the simulator can place fb.
+The margin is at least 1.43 ns at each of the three corners, so detector-resolution is met as far as the simulator
+can place fb.
 In every run bb_early and bb_prop ended on a full rail at the next retime edge, and bb_early crossed vdd/2 at most
 once between the two retime edges. On the side that keeps the previous decision the flop's output returned to its
 rail after a runt of at most 0.13, 0.11 and 0.18 V at tt, ss_hot and ff_cold. Each of the six scans of 21 offsets
@@ -2465,6 +2466,98 @@ about 2 LSB from the rail, relocked within 5.71 and 5.93 µs at tt and ss_hot, a
 reached code 0, which drops lock and restarts the coarse search (8.06 µs for the next return). The early phase then
 comes back at 2 LSB, about 0.6 ps a cycle. This stands in signoff/pending (relock-held-codes). A needed code beyond
 the band needs another band, which the relock never tries.
+
+Claims narrowed after release 1.0
+---------------------------------
+
+The design, the datasheet and the SDC said more than the runs show in three places. Each now says what the runs
+give, and this section keeps the figures.
+
+The count outputs' load
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Nothing gave a load for count0..count7, and the SDC named sg13g2_buf_4 as their driver, which reads as a buffered
+output that may take a long route. They leave tspc_div16's flop output inverters (1.2 and 0.6 µm) unbuffered, and
+count0, count4 and count5 also feed the fifth stage's majority gate, so a load on them is on the counter's one-clock
+path. The loads that the project's runs give them are the TSPC block bench's at tt (``python3
+benches/blocks/tspc.py``: one sg13g2_inv_1 input and 5 fF on each of count0..count6, an sg13g2_inv_2 and 10 fF on
+count7) and, at tt, ss_hot and ff_cold, the whole-loop benches', with nothing on count0..count6 outside
+konquad_analog and the detector and 15 fF on count7 inside it. A heavier load can make the chain miscount at the
+slow corners, and no bench runs one. The design's Blocks and Ports tables and the SDC comment on the drivers now say
+so.
+
+The trim code's sense
+~~~~~~~~~~~~~~~~~~~~~
+
+The sign-convention table said that a higher trim code raises the divider's free-running frequency. Every segment
+switch is one 1/0.13 device, so a larger segment drops more across its switch and its units lose more of their
+current, and a carry that turns on one large segment in place of the smaller ones below it can lower the current.
+Free-running frequency of I at every code, tt, extracted divider (scratch runs of ``div.free_running`` on commit
+b1e960b, outside signoff, 2.6 CPU-minutes), in GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes
+     - +0
+     - +1
+     - +2
+     - +3
+     - +4
+     - +5
+     - +6
+     - +7
+   * - 0 to 7
+     - 1.262
+     - 1.712
+     - 2.080
+     - 2.455
+     - 2.640
+     - 2.927
+     - 3.141
+     - 3.343
+   * - 8 to 15
+     - 3.245
+     - 3.431
+     - 3.575
+     - 3.717
+     - 3.787
+     - 3.904
+     - 3.999
+     - 4.095
+   * - 16 to 23
+     - 3.746
+     - 3.867
+     - 3.965
+     - 4.063
+     - 4.113
+     - 4.198
+     - 4.267
+     - 4.339
+   * - 24 to 31
+     - 4.302
+     - 4.371
+     - 4.428
+     - 4.487
+     - 4.517
+     - 4.570
+     - 4.614
+     - 4.660
+
+Setting any one bit with the others held raises the frequency at every code. The carries into code 8, 16 and 24
+lower it by 98, 349 and 37 MHz, and the divider's power with it (4.424 mW at code 7, 4.316 mW at code 8). Codes
+0 to 3 match the table of the trim floor at fast, hot corners above. A code forced through register 6 therefore
+steps down at those carries. The calibration's search climbs 1, 2, 4, 8 and 16 and bisects between the last two,
+and it lands on codes 1 to 3 at every corner and crossing run, below the first of these carries. Only tt was run
+here.
+
+The detector's settling budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The design, the datasheet and the SDC gave 2.33 ns as bb_early's worst settling near the threshold, which reads as
+a bound. It is the worst of the runs in The detector's resolution, which place fb down to about 1e-22 s from the
+threshold at tt, ss_hot and ff_cold. The retime flop resolves later the closer fb lies to the threshold, so a closer
+offset settles later than 2.33 ns, and no other corner was run. The three now say what the 2.4 ns budget covers.
 
 CPU time of CI
 --------------

@@ -92,7 +92,7 @@ The coil and the tank wiring are the only parts of the loop outside the drawn ce
      - Wide series input pair for setup time. Fast discharge of the middle node, with a weaker output stage, limits the glitch. Output inverter 1.2 and 0.6 drives the wire.
      - 11 MOS
    * - tspc_div16
-     - Self-correcting Johnson counter of 8 tspc_dff clocked at 2 GHz by tclk0. Each bit is a 125 MHz square wave, and count7 is fb_clk.
+     - Self-correcting Johnson counter of 8 tspc_dff clocked at 2 GHz by tclk0. Each bit is a 125 MHz square wave, and count7 is fb_clk. The bits leave the flops' output inverters unbuffered, and count0, count4 and count5 also feed the majority gate, so their load is on the counter's one-clock path (see Ports).
      - Mirror majority gate (NMOS 0.6, PMOS 1.6), fast enough at 3 GHz. 8 fF for 60 µm of clock spine.
      - 8 tspc_dff, 16 MOS, wire
    * - tspc_clkload
@@ -207,7 +207,7 @@ The trim sets the divider's free-running frequency near 2.0 GHz. The floor of it
    * - bb_prop
      - Follows bb_early. A 1 drives the dco_prop gates high and lowers the frequency by one LSB.
    * - trim4..trim0
-     - A higher trim code adds tail and load current and raises the divider's free-running frequency.
+     - Setting a trim bit adds its segment's tail and load current and raises the divider's free-running frequency. A carry can lower it, because each segment's switch drop degenerates its units: at tt codes 8, 16 and 24 run below 7, 15 and 23 (*Design notes*, the trim code's sense).
 
 Loop
 ----
@@ -289,7 +289,7 @@ Logic
 -----
 
 The logic (rtl/, top konquad_logic) is synthesisable SystemVerilog clocked at 125 MHz by ref_clk through a clock gate, so it stops and holds every code when the reference stops.
-The stock OpenROAD flow of the kit's ihp-sg13g2 platform (flow/) maps it to 6,515 cells of 86,200 µm² on a core of 170,700 µm² (flow bench of the CI run of commit 4da9908), timed at its slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners with a 5 % derate (see *Design notes*, the logic through the flow). Every register that bb_early steers takes it through one 2:1 choice (kq_choice), the last logic before its D input, between next states formed with the decision fixed, because bb_early can settle up to 2.33 ns after the falling reference edge.
+The stock OpenROAD flow of the kit's ihp-sg13g2 platform (flow/) maps it to 6,515 cells of 86,200 µm² on a core of 170,700 µm² (flow bench of the CI run of commit 4da9908), timed at its slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners with a 5 % derate (see *Design notes*, the logic through the flow). Every register that bb_early steers takes it through one 2:1 choice (kq_choice), the last logic before its D input, between next states formed with the decision fixed, because bb_early settled up to 2.33 ns after the falling reference edge with fb placed down to about 1e-22 s from the threshold at tt, ss_hot and ff_cold, and settles later the closer fb lies to it.
 
 .. list-table::
    :header-rows: 1
@@ -441,7 +441,7 @@ The ports below are those of konquad_analog.
      - Retimed decision, changes on the falling ref_in edge and is stable around the rising edge
    * - count0..count7
      - output
-     - Johnson state of tspc_div16, sampled by the logic. count7 is fb_clk.
+     - Johnson state of tspc_div16, sampled by the logic. count7 is fb_clk. The TSPC block bench (tt) loads count0..count6 with one sg13g2_inv_1 input and 5 fF each and count7 with an sg13g2_inv_2 and 10 fF, route and logic input together, and in this cell count7 also drives the detector and 15 fF. A heavier load can make the chain miscount at the slow corners.
    * - ck0, ck90, ck180, ck270
      - output
      - 2.000 GHz CMOS phases, one lane sampler each

@@ -358,3 +358,8 @@ Faults found after release 1.0
      - serious
      - Gear steps halve to fit beside the rail; turned slews end at half step.
      - relock_near_rail, relock_restarts (model bench).
+   * - F3
+     - Documents implied a monotonic trim, gave count0..count7 no load, and read bb_early's 2.33 ns as a bound.
+     - minor
+     - Each claim narrowed to its runs.
+     - tt trim sweep in the design notes; no check.

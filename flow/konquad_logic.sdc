@@ -14,7 +14,8 @@ create_generated_clock -name clk -source [get_ports ref_clk] -master_clock ref_c
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# drivers and loads
+# drivers and loads. count* and fb_clk leave the TSPC chain's own flop output inverters (1.2/0.6 um) unbuffered, and
+# buf_4 stands in for them. The load that they may drive is in konquad design, Ports.
 set inputs [get_ports {reg_addr* reg_wdata* reg_we bb_early count* rst_n}]
 set codes [get_ports {coarse* fine_t* trim* osc_en bias_en}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [concat $inputs [get_ports {ref_clk fb_clk}]]
@@ -32,10 +33,10 @@ set_output_delay {*}$outside -min 0.0 [get_ports reg_rdata*]
 
 # The detector and the oscillator take the reference from the same buffer as ref_clk, not through this logic's
 # tree, so bb_early and the codes count from the ref_clk pin. bb_early leaves the detector's retime flop on the
-# falling edge. Near the threshold the flop resolves late, and bb_early settled up to 2.33 ns after the edge at
-# ss_hot in the design notes' section The detector's resolution, so its budget is 2.4 ns. The codes must settle
-# within half a cycle of the rising edge, so that each acts on the tank for at least half of the cycle that the
-# next decision measures.
+# falling edge. Near the threshold the flop resolves later the closer fb lies to it. With fb placed down to about
+# 1e-22 s from the threshold at tt, ss_hot and ff_cold, bb_early settled up to 2.33 ns after the edge, at ss_hot
+# (design notes, The detector's resolution), so its budget is 2.4 ns. The codes must settle within half a cycle of
+# the rising edge, so that each acts on the tank for at least half of the cycle that the next decision measures.
 set_input_delay -clock ref_clk -clock_fall -max 2.4 [get_ports bb_early]
 set_input_delay -clock ref_clk -clock_fall -min 0.1 [get_ports bb_early]
 set_output_delay -clock ref_clk -max 4.0 $codes
