@@ -2824,6 +2824,17 @@ CPU-minutes over its three corners with the 32 near-rail returns. Two earlier st
 not counted: one on commit 06cab60, whose flow missed setup, and one on commit 4da9908 whose clone a stopped run
 still wrote into.
 
+The documents' CI run
+~~~~~~~~~~~~~~~~~~~~~
+
+The ``.ci/run`` of commit 7799324, which changed documents and one SDC comment after commit b1e960b, ran on a clean
+clone with an empty HOME and ../shared beside it. It ended green in 38 minutes with the figures of the run above, and
+took 136.9 CPU-minutes (135.6 user and 1.3 system). The speed ring read 16.70 CPU-s just before it and 13.76, 14.04
+and 13.67 CPU-s idle after it, so the run is 139.4 CPU-minutes at the reference speed by the ring before and 165.8 to
+170.3 by the rings after. The same benches took 94.4 CPU-minutes in the run of commit b1e960b with the ring at 12.29
+and 12.68 CPU-s (126.6 to 130.6 at the reference speed), so the machine ran about 1.45 times slower during this run
+than then, which the idle rings after it did not show.
+
 Earlier releases
 ~~~~~~~~~~~~~~~~
 

@@ -207,7 +207,7 @@ The trim sets the divider's free-running frequency near 2.0 GHz. The floor of it
    * - bb_prop
      - Follows bb_early. A 1 drives the dco_prop gates high and lowers the frequency by one LSB.
    * - trim4..trim0
-     - Setting a trim bit adds its segment's tail and load current and raises the divider's free-running frequency. A carry can lower it, because each segment's switch drop degenerates its units: at tt codes 8, 16 and 24 run below 7, 15 and 23 (*Design notes*, the trim code's sense).
+     - Setting a trim bit adds its segment's tail and load current and raises the divider's free-running frequency. A carry can lower it, because each segment's switch drop degenerates its units: at tt (extracted) codes 8, 16 and 24 run below 7, 15 and 23 (*Design notes*, the trim code's sense).
 
 Loop
 ----
