@@ -2835,6 +2835,14 @@ and 13.67 CPU-s idle after it, so the run is 139.4 CPU-minutes at the reference 
 and 12.68 CPU-s (126.6 to 130.6 at the reference speed), so the machine ran about 1.45 times slower during this run
 than then, which the idle rings after it did not show.
 
+The ``.ci/run`` of commit 00ed939, which added the paragraph above, ran the same way and ended green in 35 minutes
+with the same figures. It took 124.1 CPU-minutes (122.9 user and 1.2 system). The ring read 15.21 CPU-s just before
+it, 13.78 and 14.59 CPU-s during it (at 13 and 28 minutes) and 13.78 CPU-s after it, so the run is 138.7 to 153.0
+CPU-minutes at the reference speed. The three runs of these benches on this machine took 94.4, 136.9 and 124.1
+CPU-minutes, a spread of 1.45, while the ring moved by 1.36 at most, so the ring does not follow CI's CPU here
+to better than about 15 %, and the budget of 140 is not shown met. It stands in signoff/pending (ci-cpu) until the
+benches are cut.
+
 Earlier releases
 ~~~~~~~~~~~~~~~~
 

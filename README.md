@@ -97,7 +97,9 @@ bench, and the logic 7.61 mW from the flow's power analysis) and area by block (
 
 That run ended green in 26 minutes of wall time on 8 cores with 95.9 CPU-minutes (95.0 user and 0.9 system). The
 speed ring read 12.38 CPU-s before it and 12.34 CPU-s after, against 17.0 on the machine that sets the budget, so the
-run is 131.7 to 132.1 CPU-minutes at the reference speed, within the 140 allowed.
+run is 131.7 to 132.1 CPU-minutes at the reference speed, within the 140 allowed. Two later runs of the same benches
+(commits 7799324 and 00ed939) scaled to 139.4 to 170.3 and 138.7 to 153.0 by the rings around them (*Design notes*,
+the documents' CI run), so the budget is not shown met and stands in `signoff/pending` (ci-cpu).
 
 ## Set-up and use
 
