@@ -24,10 +24,10 @@ MEASURE = 1.5e-9
 LEAST_CYCLES = 5
 
 
-def sweep(corner, folder, cells=None, settle=SETTLE, measure=MEASURE):
+def sweep(corner, folder, cells=None, settle=SETTLE, measure=MEASURE, sessions=osc.PARALLEL):
     """Band ends as two arrays of Hz (fine code 0, fine code 511), band 0 first."""
     points = [(band, code, 0) for band in range(osc.BANDS) for code in (0, osc.FINE_MAX)]
-    results = osc.run_sessions(points, cells, corner, folder, settle=settle, measure=measure)
+    results = osc.run_sessions(points, cells, corner, folder, settle=settle, measure=measure, sessions=sessions)
     short = [point for point, result in zip(points, results) if result["cycles"] < LEAST_CYCLES]
     if short:
         band, code, _ = short[0]
@@ -36,19 +36,22 @@ def sweep(corner, folder, cells=None, settle=SETTLE, measure=MEASURE):
     return frequencies[:, 0], frequencies[:, 1]
 
 
-def main():
-    corner = spice.corner_from_environment("tt")
-    folder = Path(os.environ.get("SIGNOFF_DIR", f"/tmp/konquad-run/bands/{corner.name}"))
-    low, high = sweep(corner, folder)
+def figures(low, high):
+    """The smallest overlap and its pair's lower band, the largest band step and the narrowest span."""
     overlaps = osc.band_overlaps(low, high)
     worst = int(np.argmin(overlaps))
-    figures = {
+    return {
         "overlap_pct": overlaps[worst],
         "worst_pair_low_band": worst,
         "band_step_max_mhz": np.max(np.diff(low)) / 1e6,
-        "span_min_mhz": np.min(high - low) / 1e6,
+        "span_min_mhz": np.min(np.asarray(high) - np.asarray(low)) / 1e6,
     }
-    for name, value in figures.items():
+
+
+def main():
+    corner = spice.corner_from_environment("tt")
+    folder = Path(os.environ.get("SIGNOFF_DIR", f"/tmp/konquad-run/bands/{corner.name}"))
+    for name, value in figures(*sweep(corner, folder)).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -3,6 +3,7 @@
 import argparse
 import csv
 import sys
+import tomllib
 import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import quad  # noqa: E402
+from benches import bands, quad  # noqa: E402
 from benches.blocks import bbpd, clockpath, div, osc, tspc  # noqa: E402
 from konquad import spice  # noqa: E402
 
@@ -24,6 +25,16 @@ CROSSINGS = {
     "ff_cold_wcs": Corner("ff_cold_wcs", "ff", 1.26, -40, "wcs", "wcs", "wcs"),
 }
 RUNS = Path("/tmp/konquad-run/crossings")
+LIMITS = ROOT / "signoff" / "konquad.limits.toml"
+
+
+def limit(name, bound, path=LIMITS):
+    """The min or max of a spec row of the locked limits."""
+    with open(path, "rb") as handle:
+        rows = {row.get("name"): row for row in tomllib.load(handle).get("spec", [])}
+    if bound not in rows.get(name, {}):
+        raise KeyError(f"{Path(path).name} gives no {bound} for {name}")
+    return float(rows[name][bound])
 
 
 def oscillator(corner, folder):
@@ -36,6 +47,34 @@ def oscillator(corner, folder):
         "osc_f_max_ghz": found["high"] / 1e9,
         "osc_top_step_khz": (found["high"] - found["below_top"]) / 1e3,
     }
+
+
+def oscillator_misses(figures):
+    """The oscillator's row: the range of the specification at both ends, and the top fine step."""
+    misses = []
+    highest_low, lowest_high = limit("osc_low", "max"), limit("osc_high", "min")
+    largest_step = limit("osc_fine_step", "max")
+    if figures["osc_f_min_ghz"] > highest_low:
+        misses.append(f"band 0 at fine code 0 runs at {figures['osc_f_min_ghz']:.4g} GHz, above {highest_low:g} GHz")
+    if figures["osc_f_max_ghz"] < lowest_high:
+        misses.append(f"band 15 at fine code 511 runs at {figures['osc_f_max_ghz']:.4g} GHz, below {lowest_high:g} GHz")
+    if figures["osc_top_step_khz"] > largest_step:
+        misses.append(f"the top fine step is {figures['osc_top_step_khz']:.4g} kHz, above {largest_step:g} kHz")
+    return misses
+
+
+def band_overlap(corner, folder):
+    low, high = bands.sweep(corner, folder / "bands", sessions=1)
+    return {f"bands_{name}": value for name, value in bands.figures(low, high).items()}
+
+
+def band_misses(figures):
+    """The overlap of every pair of adjacent bands, judged at its smallest."""
+    least = limit("osc_overlap", "min")
+    if figures["bands_overlap_pct"] >= least:
+        return []
+    pair = int(figures["bands_worst_pair_low_band"])
+    return [f"bands {pair} and {pair + 1} overlap by {figures['bands_overlap_pct']:.4g} %, under {least:g} %"]
 
 
 def divider(corner, folder):
@@ -89,9 +128,9 @@ def quadrature(corner, folder):
     return result
 
 
-BLOCKS = {"oscillator": oscillator, "divider": divider, "detector": detector, "tspc": chain, "clockpath": clock_path,
-          "quad": quadrature}
-ROWS = {"divider": divider_misses}
+BLOCKS = {"oscillator": oscillator, "bands": band_overlap, "divider": divider, "detector": detector, "tspc": chain,
+          "clockpath": clock_path, "quad": quadrature}
+ROWS = {"oscillator": oscillator_misses, "bands": band_misses, "divider": divider_misses}
 
 
 def job(corner, block):

@@ -195,11 +195,16 @@ def test_run_sessions_missing_wave_fails(tmp_path, monkeypatch):
 def test_bands_sweep_orders_the_band_ends(monkeypatch, tmp_path):
     from benches import bands
 
-    def fake_sessions(points, cells, corner, folder, settle, measure):
+    asked = []
+
+    def fake_sessions(points, cells, corner, folder, settle, measure, sessions):
+        asked.append(sessions)
         return [{"freq_hz": 3.7e9 + 30e6 * band + 60e6 * (code > 0), "cycles": 6} for band, code, _ in points]
 
     monkeypatch.setattr(osc, "run_sessions", fake_sessions)
     low, high = bands.sweep(osc.spice.CORNERS["tt"], tmp_path)
+    bands.sweep(osc.spice.CORNERS["tt"], tmp_path, sessions=1)
+    assert asked == [osc.PARALLEL, 1]
     assert low == pytest.approx(3.7e9 + 30e6 * np.arange(16))
     assert high - low == pytest.approx(np.full(16, 60e6))
     assert osc.band_overlaps(low, high) == pytest.approx(np.full(15, 50.0))
@@ -208,10 +213,29 @@ def test_bands_sweep_orders_the_band_ends(monkeypatch, tmp_path):
 def test_bands_sweep_refuses_a_run_too_short_to_time(monkeypatch, tmp_path):
     from benches import bands
 
-    def fake_sessions(points, cells, corner, folder, settle, measure):
+    def fake_sessions(points, cells, corner, folder, settle, measure, sessions):
         return [{"freq_hz": 3.7e9 + 30e6 * band + 60e6 * (code > 0), "cycles": 4 if (band, code) == (9, 511) else 6}
                 for band, code, _ in points]
 
     monkeypatch.setattr(osc, "run_sessions", fake_sessions)
     with pytest.raises(osc.spice.SimulationError, match="band 9 at fine code 511"):
         bands.sweep(osc.spice.CORNERS["tt"], tmp_path)
+
+
+@pytest.mark.parametrize("steps, worst", [([7e6, 5e6], 0), ([5e6, 7e6], 1)])
+def test_band_figures_name_the_worst_pair_in_either_order(steps, worst):
+    from benches import bands
+
+    low, high = bank([10e6, 10e6, 12e6], steps)
+    found = bands.figures(low, high)
+    assert found["worst_pair_low_band"] == worst
+    assert found["overlap_pct"] == pytest.approx(30.0 if worst == 0 else 100 * 3 / 12)
+    assert found["band_step_max_mhz"] == pytest.approx(7.0)
+    assert found["span_min_mhz"] == pytest.approx(10.0)
+
+
+def test_band_figures_bad_input_fails():
+    from benches import bands
+
+    with pytest.raises(ValueError):
+        bands.figures([3.7e9], [3.76e9])
