@@ -127,7 +127,7 @@ C {lab_pin.sym} 2270 770 0 1 {name=l77 lab=cb3}
 C {lab_pin.sym} 2230 800 0 1 {name=l78 lab=c3}
 C {lab_pin.sym} 2270 830 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 2270 800 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=C9 model=cap_cmim w=23.29u l=23.29u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=C9 model=cap_cmim w=23.65u l=23.65u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -30 0 1 {name=l81 lab=outp}
 C {lab_pin.sym} 3000 30 0 1 {name=l82 lab=outn}
-T {fixed tank capacitance, 0.82 pF, centres the range between ss and ff with crossed passives. 29 fF under 0.85 pF to make room for the divider clock input} 3060 -40 0 0 0.25 0.25 {}
+T {fixed tank capacitance, 843 fF, centres the range between ss and ff with crossed passives} 3060 -40 0 0 0.25 0.25 {}

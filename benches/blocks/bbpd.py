@@ -59,11 +59,11 @@ def deck(cells=None, corner=spice.CORNERS["tt"], offsets=(0.0,), shift=0.0, ref_
 
     lines.append("xpd vddp vss ref fb bb_early bb_prop bbpd")
 
-    # the logic's input flop and dco_prop's varactor pair
+    # the logic's input flop and dco_prop's inverter
     lines.append("xlogic sink early_wire vdda vss sg13g2_inv_1")
     lines.append("rearly bb_early early_wire 10")
     lines.append("xearlywire bb_early vss cparasitic c=15f")
-    lines.append("xvaractor bb_prop vss cparasitic c=2f")
+    lines.append("xpropgate bb_prop vss cparasitic c=2f")
     lines.append("xpropwire bb_prop vss cparasitic c=3f")
 
     vectors = "v(ref) v(fb) v(bb_early) v(bb_prop) i(vpd) i(vbuf)"
