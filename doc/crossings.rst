@@ -9,9 +9,11 @@ transistors.
 Each block's shortest bench was run once at every crossing, outside CI, by ``make crossings``
 (``python3 scripts/crossings.py``), with two ngspice runs at a time. The divider and the phase buffers are their
 extracted layouts, the other cells their schematics.
-The figures below are from the run of commit fc0da33 (the divider's trim floor at 20 units), which took 8.0
-CPU-minutes and 4.1 minutes of wall time. It writes its figures to ``/tmp/konquad-run/crossings/crossings.csv``,
-judges the divider's row, and exits with an error when that row is missed at any crossing.
+The figures below are from the run of commit f05a166, which took 18.0 CPU-minutes and 9.1 minutes of wall time
+while other runs shared the machine. It writes its figures to ``/tmp/konquad-run/crossings/crossings.csv``, judges
+the rows of the oscillator, the band overlap and the divider, and exits with an error when one of them is missed at
+any crossing. The oscillator's bounds are those of osc_low, osc_high, osc_fine_step and osc_overlap, read from
+``signoff/konquad.limits.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +69,10 @@ block bench gives it.
    * - Oscillator
      - ``osc.run`` at band 0 with fine code 0, and at band 15 with fine codes 510 and 511, divider as the load
      - lowest frequency at most 3.90 GHz, highest at least 4.10 GHz, top step at most 250 kHz
+   * - Bands
+     - ``bands.sweep``, every band at fine codes 0 and 511 (1.5 ns settle, 1.5 ns timed), one run at a time,
+       divider as the load
+     - every pair of adjacent bands overlaps by at least 30 % of the wider band
    * - Divider
      - ``div.find_trim``, the calibration's own search (climbing from code 1, then bisecting) with the oscillator stopped, then ``div.driven`` at
        4.0 GHz at the trim found
@@ -103,33 +109,77 @@ Oscillator
      - Band 15, fine 511 (GHz)
      - Step from 510 to 511 (kHz)
    * - ss_cold_low
-     - 3.627
-     - 4.228
-     - 120
+     - 3.613
+     - 4.224
+     - 144
    * - ss_cold_high
-     - 3.626
-     - 4.218
-     - 124
+     - 3.605
+     - 4.213
+     - 159
    * - ff_hot_low
-     - 3.778
-     - 4.360
-     - 230
+     - 3.783
+     - 4.358
+     - 200
    * - ff_hot_high
-     - 3.749
-     - 4.324
-     - 238
+     - 3.755
+     - 4.321
+     - 206
    * - ss_hot_bcs
-     - 3.871
-     - 4.464
-     - 176
+     - 3.874
+     - 4.472
+     - 174
    * - ff_cold_wcs
-     - 3.576
-     - 4.154
-     - 165
+     - 3.555
+     - 4.141
+     - 192
 
-The fixed tank capacitor is 817 fF, 29 fF less than before the divider was resized, because the resized divider loads
-the tank with 57.6 fF a side more. The least margin is 29 MHz below 3.90 GHz at ss_hot_bcs and 54 MHz above
+The fixed tank capacitor is 843 fF. The least margin is 26 MHz below 3.90 GHz at ss_hot_bcs and 41 MHz above
 4.10 GHz at ff_cold_wcs.
+
+Bands
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Smallest overlap (%)
+     - Pair
+     - Largest band step (MHz)
+     - Narrowest span (MHz)
+   * - ss_cold_low
+     - 34.4
+     - 7 and 8
+     - 41.8
+     - 49.9
+   * - ss_cold_high
+     - 41.9
+     - 7 and 8
+     - 41.0
+     - 55.5
+   * - ff_hot_low
+     - 59.0
+     - 7 and 8
+     - 36.6
+     - 72.7
+   * - ff_hot_high
+     - 59.9
+     - 7 and 8
+     - 35.9
+     - 73.2
+   * - ss_hot_bcs
+     - 48.1
+     - 7 and 8
+     - 39.7
+     - 61.7
+   * - ff_cold_wcs
+     - 55.9
+     - 11 and 12
+     - 37.9
+     - 67.0
+
+The smallest overlap is at slow transistors in the cold, where the fine varactors' swing is smallest against a band
+step that does not shrink with it (*Design notes*, the fine LSB at slow, cold crossings).
 
 Divider
 ~~~~~~~

@@ -467,8 +467,8 @@ Power
 -----
 
 Each block of konquad_analog draws from its own 1.2 V supply in one transistor run at tt, open loop at the band,
-fine code and divider trim that the loop bench's searches find (band 9, fine code 142, trim 2), with the divider and
-the phase buffers extracted and the other blocks schematic (``make power`` at commit fc0da33, which runs
+fine code and divider trim that the loop bench's searches find (band 9, fine code 183, trim 2), with the divider and
+the phase buffers extracted and the other blocks schematic (``make power`` at commit f05a166, which runs
 ``python3 benches/blocks/power.py``). Each supply is averaged over three whole reference periods after the oscillator has settled.
 
 .. list-table::
@@ -482,7 +482,7 @@ the phase buffers extracted and the other blocks schematic (``make power`` at co
      - 0.12 mW
    * - oscillator
      - dco_core (with its tail diode), dco_coarse, dco_fine, dco_prop
-     - 4.13 mW
+     - 4.12 mW
    * - divider
      - div2_scl
      - 2.88 mW
@@ -503,7 +503,7 @@ the phase buffers extracted and the other blocks schematic (``make power`` at co
      - 0.009 mW
    * - analog total
      -
-     - 14.89 mW
+     - 14.87 mW
    * - lane samplers (bench loads, outside the IP)
      - four lane_sampler
      - 0.38 mW
@@ -655,12 +655,13 @@ Plots
 
 .. image:: layout.png
 
-The tuning curves come from the osc bench's runs at each corner (``python3 scripts/plots.py --tuning``, schematic,
-with the oscillator's own tail diode). The lock transient is the closed loop at tt from ``make loop`` on commit
-1840a23 (schematic, with the divider and phase buffers extracted), whose loop bench gave lock_tt 0.53 ps and
-lock_tt_settled 0.217 ps, drawn by ``python3 scripts/plots.py --loop FOLDER``. The phase noise by source is the jitter
-bench's method at tt (``python3 scripts/phase_noise_plot.py``, model estimate from simulated sensitivities and device
-noise). The divider's lock characteristics come from ``python3 scripts/divider_plot.py --corner tt`` (extracted
+The tuning curves come from the osc bench's runs at each corner (``python3 scripts/plots.py --tuning`` on commit
+f05a166, schematic). The lock transient is the closed loop at tt from the loop bench on commit f05a166 (``signoff
+sim signoff/konquad.toml loop --corner tt``, which ``make loop`` runs, schematic with the divider and phase buffers
+extracted), which gave lock_tt 0.20 ps and lock_tt_settled 0.084 ps, drawn by ``python3 scripts/plots.py --loop
+FOLDER``. The phase noise by source is the jitter
+bench's method at tt (``python3 scripts/phase_noise_plot.py`` on commit f05a166, model estimate from simulated
+sensitivities and device noise). The divider's lock characteristics come from ``python3 scripts/divider_plot.py --corner tt`` (extracted
 layout of the divider with its trim floor at 20 units, run on commit fc0da33), and the layout plot shows the drawn divider (left) and phase
 buffer (right), from ``python3 scripts/plot_layout.py`` after ``make layout``. The other blocks are not drawn, so the
 layout plot shows only those two cells.

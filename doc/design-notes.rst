@@ -754,7 +754,7 @@ The retime flop (sg13g2_dfrbp_1, clocked by ref_n) takes the SR latch's output o
 drives bb_early. The logic registers bb_early at the next rising edge, 4 ns later, in the integrator, the code, the
 window counts and the sequencer's last decision, so the time that bb_early takes to settle after the falling edge
 must leave those registers their setup time and the paths that lead to them. bb_prop is the flop's Q_N through one
-inverter and drives dco_prop's varactor pair directly, so no register samples it. Near the threshold the StrongARM's
+inverter and drives dco_prop's inverter, so no register samples it. Near the threshold the StrongARM's
 decision reverses late in the cycle (The detector's memory), and the reversal can reach the flop's D input at its
 clock edge.
 
@@ -916,7 +916,7 @@ delay from the settling above, 2.4 ns after the falling edge, and each register 
 through one last 2:1 choice, which leaves 0.97 ns of setup slack at the flow's slow corner (1.08 V, 125 °C) with
 the 5 % derate (Release 1.0: the logic through the flow). The rate in lock is an estimate from an assumed density,
 not from the loop bench's phase record. Only bb_early's settling was compared with a register's setup, because
-bb_prop drives a varactor and nothing samples it. Its settling, up to 2.21 ns at ss_hot, delays one proportional
+bb_prop drives dco_prop's inverter and nothing samples it. Its settling, up to 2.21 ns at ss_hot, delays one proportional
 step inside such a cycle.
 
 Relock across the period
@@ -2558,6 +2558,150 @@ The design, the datasheet and the SDC gave 2.33 ns as bb_early's worst settling 
 a bound. It is the worst of the runs in The detector's resolution, which place fb down to about 1e-22 s from the
 threshold at tt, ss_hot and ff_cold. The retime flop resolves later the closer fb lies to the threshold, so a closer
 offset settles later than 2.33 ns, and no other corner was run. The three now say what the 2.4 ns budget covers.
+
+The fine LSB at slow, cold crossings
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ss, 1.14 V, -40 °C with worst-case passives (ss_cold_low) bands 7 and 8 overlapped by 21.2 %, and by
+       25.7 % at 1.26 V (ss_cold_high), against 30 %. CI's bands run covers only tt, ss_hot and ff_cold, and the
+       crossings run measured only the range's ends.
+     - The varactor had its source and drain on the tank and its gate driven to vdd by the unit's inverter. It
+       inverts only while vdd less the tank's voltage exceeds a threshold that the tank's own common mode (0.57 of
+       vdd) raises through the body effect, so at slow transistors in the cold little of each cycle inverts. The
+       LSB at 4.0 GHz fell to 101.7 kHz at ss_cold_low against 187.3 kHz at ff_hot_high, and the fine span fell
+       under 1/0.7 of a band step, which does not shrink with it.
+     - The pair takes the tank on its gates, and the unit drives its sources and drains to vss or vdd. Driven to
+       vss, the tank's common mode inverts the channel with no body effect. The LSB at 4.0 GHz now spans 125.3 to
+       175.8 kHz, and the smallest overlap is 34.4 % (ss_cold_low).
+
+The crossings run now sweeps every band at each crossing (``bands.sweep``, one ngspice run at a time) and judges
+the smallest overlap against osc_overlap's bound, and the oscillator's range and top step against osc_low,
+osc_high and osc_fine_step, with the bounds read from the locked limits. On the release oscillator (commit e63bf2e,
+``python3 scripts/crossings.py --block oscillator --block bands``, 8.2 CPU-minutes) it failed at ss_cold_low
+(21.22 %) and ss_cold_high (25.71 %), and gave 48.1 to 64.2 % at the other four crossings. The range and the top
+step were met at all six.
+
+Attempts, in scratch runs of the osc bench's session deck (2 ns settle and 2 ns timed) on the netlists of commit
+4c946db with dco_varunit and dco_prop replaced, at the three corners and six crossings. The LSB is band 8's span
+over 511 codes (3.83 to 4.21 GHz over the runs), and the overlap is that of bands 7 and 8 at ss_cold_low. 43 CPU-minutes in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 24 12 24
+
+   * - Pair
+     - LSB at ss_cold_low, tt and ff_hot_high (kHz)
+     - Spread
+     - Overlap at ss_cold_low (%)
+   * - release: NMOS 0.15/0.255, source and drain on the tank, gate from the inverter
+     - 96.2, 136.8, 189.8
+     - 1.97
+     - 20.3
+   * - PMOS 0.15/0.255, gate on the tank, source and drain on the inverter's output, well at vdd
+     - 75.0, 102.8, 141.4
+     - 1.89
+     - -4.8
+   * - NMOS 0.15/0.255, gate on the tank, source and drain on the control line
+     - 145.5, 176.9, 205.5
+     - 1.41
+     - 46.4
+   * - the same at lengths 0.20, 0.21 and 0.22 µm
+     - 99.9 to 116.4, 123.1 to 142.7, 145.4 to 167.4
+     - 1.44 to 1.46
+     - 21.8, 27.7 and 32.9
+   * - the same at 0.225 µm with the fixed cmim at 843 fF (as built, with the buffer)
+     - 117.9, 144.9, 169.5
+     - 1.44
+     - 35.1
+   * - the same at 0.23 µm with the fixed cmim at 839 fF
+     - 122.4, 149.7, 175.3
+     - 1.43
+     - 37.3
+
+The PMOS pair keeps one inverter and the sense, but its overdrive is vdd less the common mode, 0.43 of vdd, so it
+spread the LSB almost as much. The NMOS pair with its gate on the tank takes the whole common mode as overdrive. In
+full band sweeps at ss_cold_low the smallest overlap was 32.2, 34.5 and 37.1 % at 0.22, 0.225 and 0.23 µm. 0.225 µm
+leaves 4.4 points over 30 % there, with a top step of 206 kHz at ff_hot_high against 250 kHz, and moves the tt LSB
+at 4.0 GHz from 138.3 to 147.6 kHz. At 0.22 µm with the release's 817 fF fixed cmim, band 0 ran at 3.903 GHz at
+ss_hot_bcs, so the fixed cmim went to 843 fF (23.65 µm a side).
+
+This pair lowers its capacitance when its node is high, the opposite of the release pair, so the unit's own inverter
+became a buffer of two on the oscillator supply, and dco_prop gained one inverter so that bb_prop high still lowers
+the frequency. The first inverter is the release's, so each control line carries the same load as before (about
+14 fF for a 16-LSB line at tt), and dco_prop's input is about 0.9 fF, within the 2 fF that the detector bench hangs on
+bb_prop. Driving the pairs straight from the lines would have removed the inverters, and the 81 session runs of the
+attempt at 0.225 µm then took 171 CPU-s against 308 CPU-s with the buffer, but the lines would have carried the logic's supply and ground onto
+the varactors, so it was not taken.
+
+LSB at 4.0 GHz and largest one-code step (``fine.measure``, the fine bench's method, scratch runs outside signoff on
+commits e63bf2e and f05a166, 6.9 and 9.9 CPU-minutes with other runs sharing the machine), in kHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LSB before
+     - LSB now
+     - Largest step before
+     - Largest step now
+   * - tt
+     - 138.3
+     - 147.6
+     - 171.2
+     - 175.6
+   * - ss_hot
+     - 124.0
+     - 130.7
+     - 143.7
+     - 148.5
+   * - ff_cold
+     - 155.4
+     - 166.8
+     - 208.1
+     - 208.7
+   * - ss_cold_low
+     - 101.7
+     - 125.3
+     - 121.1
+     - 143.3
+   * - ss_cold_high
+     - 105.8
+     - 140.8
+     - 124.1
+     - 155.0
+   * - ff_hot_low
+     - 178.5
+     - 162.5
+     - 232.0
+     - 202.0
+   * - ff_hot_high
+     - 187.3
+     - 166.2
+     - 235.7
+     - 205.2
+   * - ss_hot_bcs
+     - 126.4
+     - 128.8
+     - 175.7
+     - 173.4
+   * - ff_cold_wcs
+     - 147.0
+     - 175.8
+     - 164.6
+     - 187.9
+
+The design had said that the LSB lies between 120 and 160 kHz at 4.0 GHz at every corner, which the release met at
+the three corners alone. ``make power`` on commit f05a166 (2.50 CPU-minutes, band 9, fine code 183, trim 2) gives
+4.115 mW for the oscillator's supply and 14.871 mW for the analog total, against 4.13 and 14.89 mW on commit
+fc0da33. The range's margins at the crossings fell from 29 and 54 MHz to 26 and 41 MHz (band 0 at
+ss_hot_bcs, band 15 at ff_cold_wcs, Crossings page).
 
 CPU time of CI
 --------------

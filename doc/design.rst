@@ -57,20 +57,20 @@ The coil and the tank wiring are the only parts of the loop outside the drawn ce
      - 10 MOS, 1 cmim
    * - dco_coarse
      - 4-bit binary-weighted switched cmim bank (c0..c3), differential, and the fixed tank capacitance.
-     - 66 fF cmim unit a side, 1, 2, 4 and 8 units, small enough that the fine span overlaps adjacent bands by 30 % at ss_hot. NMOS switch 20/0.13 x 8 a unit, on-state Q near 35. The switch nodes are biased through 20 kΩ rppd from the control so that the off state has low loss. Fixed 0.85 pF cmim across the tank, which keeps band 0 below 3.90 GHz with slow transistors and best-case passives.
+     - 66 fF cmim unit a side, 1, 2, 4 and 8 units, small enough that the fine span overlaps adjacent bands by at least 30 % at every corner and crossing. NMOS switch 20/0.13 x 8 a unit, on-state Q near 35. The switch nodes are biased through 20 kΩ rppd from the control so that the off state has low loss. Fixed 843 fF cmim across the tank, which keeps band 0 below 3.90 GHz with slow transistors and best-case passives.
      - 12 MOS, 8 rppd, 9 cmim
    * - dco_varunit
-     - One fine-tuning unit: a varactor pair and its own inverter, which presents a static load to the control line.
-     - Varactor sg13_lv_nmos 0.15/0.255 with rfmode=0. The length sets the 0.22 fF swing. Inverter 0.3 and 0.15.
-     - 4 MOS
+     - One fine-tuning unit: a varactor pair with its gates on the tank, and its own buffer of two inverters on the oscillator supply, which drives the pair's sources and drains and presents a static load to the control line.
+     - Varactor sg13_lv_nmos 0.15/0.225 with rfmode=0. The length sets the LSB. Inverters 0.3 and 0.15.
+     - 6 MOS
    * - dco_fine
      - Thermometer-coded varactor bank. 31 units of 16 LSB (f0..f30) and 15 units of 1 LSB (f31..f45), 511 steps.
      - A 16-LSB unit is dco_varunit with m = 16.
      - 46 dco_varunit
    * - dco_prop
      - The proportional path of the tracking gear, one 1-LSB varactor pair driven by bb_prop. It acts in every gear.
-     - The same pair as dco_varunit, with no inverter.
-     - 2 MOS
+     - The same pair as dco_varunit, driven through one inverter.
+     - 4 MOS
    * - coil
      - Pi model of the coil, in the dco level, outside the drawn cells.
      - 1.0 nH in series with 2.51 Ω (Q 10 at 4 GHz), 40 fF to substrate at each end. The tank wiring adds 20 fF a side.
@@ -128,10 +128,12 @@ oscillator frequency, so the gate charge of its 84 units changes as the tank sta
 loop, that charge took 14 ns at tt and about 20 ns at ss_hot to restore, and the frequency followed at about 0.6 MHz a
 mV for tens of ns. On its own diode of two units it settles in about 2 ns.
 
-dco_coarse also holds the fixed 0.85 pF differential cmim, to keep every tank device in a drawn cell.
+dco_coarse also holds the fixed 843 fF differential cmim, to keep every tank device in a drawn cell.
 
 The 1-LSB varactor is an rfmode=0 sg13_lv_nmos, because the smallest rfmode=1 device has far more gate capacitance than one LSB needs.
-Its gate is driven by the unit's inverter, and its source and drain are tied to the tank node.
+Its gate is the tank node, and its source and drain are driven to vss or vdd by the unit's buffer.
+Driven to vss, the channel is inverted by the tank's own common mode (0.57 of vdd) with no body effect. Driven to vdd, it stays off over the whole swing.
+A pair with its source and drain on the tank and its gate driven to vdd inverts only while vdd less the tank's voltage exceeds a threshold raised by the body effect, and at ss, 1.14 V, -40 °C its LSB at 4.0 GHz fell to 101.7 kHz against 138.3 kHz at tt (*Design notes*, the fine LSB at slow, cold crossings).
 A 16-LSB unit is 16 copies of the 1-LSB unit (m = 16), never a multi-finger device, because the kit's rf model adds capacitance for each finger.
 
 The Johnson counter corrects itself through its fifth stage, which takes the majority of count4, count0 and count5 instead of count4.
@@ -183,11 +185,11 @@ Frequency plan and sign conventions
 -----------------------------------
 
 The tank is about 1.0 nH and 1.6 pF.
-It tunes 3.70 to 4.28 GHz at tt, 3.60 to 4.19 GHz at ss_hot and 3.80 to 4.35 GHz at ff_cold (osc bench, schematic), so that the range of 3.90 to 4.10 GHz is covered at every corner.
-The sixteen bands step by 33 MHz on average at tt, and by at most 38.4 MHz.
-The fine LSB must lie between 120 and 160 kHz at 4.0 GHz at every corner.
-The lower bound keeps the fine span of 511 LSB at least 1/0.7 of a band step, for an overlap of 30% between adjacent bands. The upper bound keeps the tracking limit cycle's sideband below -40 dBc.
-One LSB moves the phase by 0.28 ps a reference cycle.
+It tunes 3.70 to 4.28 GHz at tt, 3.60 to 4.20 GHz at ss_hot and 3.79 to 4.35 GHz at ff_cold (osc bench runs of ``python3 scripts/plots.py --tuning`` on commit f05a166, schematic), so that the range of 3.90 to 4.10 GHz is covered at every corner.
+The sixteen bands step by 33.2 MHz on average at tt, and by at most 38.8 MHz.
+The fine LSB at 4.0 GHz lies between 125 kHz (ss, 1.14 V, -40 °C) and 176 kHz (ff, 1.26 V, -40 °C, worst-case passives) over the three corners and the six crossings, and is 147.6 kHz at tt (the fine bench's method on commit f05a166, *Design notes*, the fine LSB at slow, cold crossings).
+The lower end keeps the fine span of 511 LSB above 1/0.7 of a band step, for an overlap of 30 % between adjacent bands. A larger LSB raises the tracking limit cycle's sideband, which the spur bench judges at the three corners.
+One LSB moves the phase by 0.30 ps a reference cycle at tt.
 The trim sets the divider's free-running frequency near 2.0 GHz. The floor of its trim current keeps code 0 below the target at the fastest corner, and code 1 above the lower limit that the count needs at the slowest (see Logic).
 
 .. list-table::
@@ -199,13 +201,13 @@ The trim sets the divider's free-running frequency near 2.0 GHz. The floor of it
    * - c3..c0 (coarse code)
      - A higher code gives a higher frequency. A bit that is high turns its switch off, which takes its capacitor out of the tank. c0 switches one unit and c3 eight.
    * - Fine code 0..511
-     - A higher code gives a higher frequency. A control line that is high drives the varactor gate low and lowers the capacitance.
+     - A higher code gives a higher frequency. A control line that is high drives its varactors' sources and drains high, which holds their channels off and lowers the capacitance.
    * - f0..f45
      - Thermometer lines, filled from the lowest line up. code[8:4] sets how many of f0..f30 are high, and code[3:0] how many of f31..f45. The code is 16 times the first count plus the second.
    * - bb_early
      - 1 means that the feedback edge came before the reference edge. It steps the integrator down.
    * - bb_prop
-     - Follows bb_early. A 1 drives the dco_prop gates high and lowers the frequency by one LSB.
+     - Follows bb_early. A 1 drives the sources and drains of the dco_prop pair low through its inverter and lowers the frequency by one LSB.
    * - trim4..trim0
      - Setting a trim bit adds its segment's tail and load current and raises the divider's free-running frequency. A carry can lower it, because each segment's switch drop degenerates its units: at tt (extracted) codes 8, 16 and 24 run below 7, 15 and 23 (*Design notes*, the trim code's sense).
 

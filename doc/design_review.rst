@@ -363,3 +363,8 @@ Faults found after release 1.0
      - minor
      - Each claim narrowed to its runs.
      - tt trim sweep in the design notes; no check.
+   * - F4
+     - At ss, -40 °C, bands 7 and 8 overlapped by 21.2 % (1.14 V) and 25.7 % (1.26 V).
+     - serious
+     - Varactor gates on the tank, sources and drains driven by a buffer.
+     - the bands row of ``make crossings``, bands bench.
