@@ -211,8 +211,8 @@ Lock
 The loop acquires through three gears, each leaving on a 64-cycle window with 3/8 to 5/8 early decisions and at most
 24 LSB of integrator span, and the handoff to tracking halves its step and gain every 16 cycles. lock rises after two
 tracking windows with 20 to 44 early decisions, the integrator within ±8 LSB and the count error within ±1.
-lock rises 8.58 to 10.62 µs at tt, 9.74 to 11.78 µs at ss_hot and 8.58 to 10.11 µs at ff_cold after reset, over
-the model bench's six cold starts a corner (model driving the RTL, CI run of commit 4da9908).
+lock rises 9.10 to 10.63 µs at tt, 9.22 to 12.30 µs at ss_hot and 8.58 to 9.60 µs at ff_cold after reset, over
+the model bench's six cold starts a corner (model driving the RTL, CI run of commit 650e5f1).
 
 Loss of lock
 ~~~~~~~~~~~~
@@ -232,11 +232,11 @@ with a large step on the code that ends where fb_clk's rising edge meets the ref
 intermediate and tracking with shorter ramps, steps that halve within 16 LSB of a rail, and 32-cycle lock
 windows. A slew turned to the far rail finishes its last count before the lock point at half its step. A relock that has not reached tracking
 within 8 µs restarts the coarse search.
-The loop relocks 2.35 to 3.62 µs at tt, 2.36 to 3.68 µs at ss_hot and 2.34 to 3.74 µs at ff_cold after the
+The loop relocks 2.34 to 3.73 µs at tt, 2.36 to 3.86 µs at ss_hot and 2.34 to 3.99 µs at ff_cold after the
 reference returns, over the model bench's 124 returns a corner across the whole reference period, at held codes 84 and
 428 and at 70 and 442, where 64 LSB of drift toward the nearer rail leaves the needed code about 6 LSB from it, with
 up to 64 LSB of drift toward and away from the rails, and no relock restarts the coarse search (model driving the
-RTL, CI run of commit 4da9908). Held codes nearer a rail, with drift toward it, are not met: from held code 66 the
+RTL, CI run of commit 650e5f1). Held codes nearer a rail, with drift toward it, are not met: from held code 66 the
 relock took up to 5.7 and 5.9 µs at tt and ss_hot, and at ff_cold a lock reached code 0 and restarted the coarse search (model driving
 the RTL of commit f5263d4, design notes, relock near a rail); a needed code beyond the band needs another band, which
 the relock never tries.
@@ -244,7 +244,7 @@ the relock never tries.
 Results
 -------
 
-Every figure comes from the sign-off runs of ``.ci/run`` on a clean clone of commit 4da9908
+Every figure comes from the sign-off runs of ``.ci/run`` on a clean clone of commit 650e5f1
 (``signoff run signoff/konquad.toml`` and, for div_hold, ``signoff run signoff/divider.toml``), and says whether it is
 from the extracted layout, the schematic or the model. A source marked extracted is a bench in which the drawn
 divider or phase buffers are the block under test, and one marked schematic is a bench of other blocks that carries
@@ -264,27 +264,27 @@ noise, never figures of a noiseless run.
      - Bench, source
    * - osc_low, lowest frequency (band 0, fine 0)
      - at most 3.90 GHz
-     - 3.706
-     - 3.606
-     - 3.798
+     - 3.698
+     - 3.601
+     - 3.786
      - osc, schematic
    * - osc_high, highest frequency (band 15, fine 511)
      - at least 4.10 GHz
-     - 4.288
-     - 4.201
-     - 4.355
+     - 4.284
+     - 4.200
+     - 4.349
      - osc, schematic
    * - osc_overlap, smallest overlap of adjacent bands, %
      - at least 30 %
-     - 47.9
-     - 34.3
-     - 60.3
+     - 50.6
+     - 37.8
+     - 61.8
      - bands, schematic
    * - osc_fine_step, largest one-code step, kHz
      - at most 250 kHz
-     - 171.2
-     - 143.7
-     - 208.1
+     - 175.6
+     - 148.5
+     - 208.7
      - fine, schematic
    * - div_lock_low, lowest input held at the searched trim, GHz
      - at most 3.90 GHz
@@ -312,39 +312,39 @@ noise, never figures of a noiseless run.
      - quad, extracted divider and phase buffers
    * - ref_spur, dBc
      - at most -40 dBc
-     - -47.3
-     - -48.1
-     - -46.2
+     - -47.0
+     - -48.2
+     - -46.0
      - spur, schematic driven by the model's sequence
    * - jitter, 10 kHz to 40 MHz at ck0, ps rms
      - at most 1.5 ps (1.2 stretch)
-     - 0.65
-     - 0.59
-     - 0.89
+     - 0.53
+     - 0.55
+     - 0.80
      - jitter, model estimate
    * - bandwidth, tracking jitter transfer, MHz
      - at most 12.5 MHz
-     - 5.2
-     - 4.2
-     - 6.0
+     - 5.6
+     - 4.4
+     - 6.1
      - jitter, model
    * - lock_time, worst cold start, µs
      - at most 20 µs
-     - 10.62
-     - 11.78
-     - 10.11
+     - 10.63
+     - 12.30
+     - 9.60
      - model, model driving the RTL
    * - relock_time, worst relock from held codes, µs
      - at most 4 µs
-     - 3.62
-     - 3.68
-     - 3.74
+     - 3.73
+     - 3.86
+     - 3.99
      - model, model driving the RTL
    * - relock_near_rail, worst relock from held codes 70 and 442, µs
      - at most 4 µs
-     - 3.62
-     - 3.57
-     - 3.74
+     - 3.73
+     - 3.86
+     - 3.99
      - model, model driving the RTL
    * - relock_restarts, relocks that restart the coarse search
      - 0
@@ -354,25 +354,25 @@ noise, never figures of a noiseless run.
      - model, model driving the RTL
    * - lock_hold_model, largest phase error after lock, noiseless, ps
      - at most 10 ps
-     - 0.71
+     - 0.77
      - 0.61
-     - 0.90
+     - 0.94
      - model, model driving the RTL
    * - lock_tt, largest phase error over the last 16 of 72 cycles, ps
      - at most 10 ps
-     - 0.58
+     - 0.20
      -  
      -  
      - loop, whole loop, schematic
    * - lock_tt_settled, net drift over those cycles, ps
      - at most 3 ps
-     - 0.31
+     - 0.08
      -  
      -  
      - loop, whole loop, schematic
    * - power, closed loop, analog, mW
      - at most 90 mW (60 stretch)
-     - 14.90
+     - 14.88
      -  
      -  
      - loop, whole loop, schematic
@@ -384,15 +384,15 @@ noise, never figures of a noiseless run.
      - loop, whole loop, schematic
    * - lock_settle, largest phase error after the handoff, ps
      - at most 10 ps
-     - 0.62
-     - 0.68
-     - 0.29
+     - 0.82
+     - 0.83
+     - 0.60
      - settle, behavioural oscillator and dividers fitted to block runs, transistor detector
    * - lock_settle_settled, net drift, ps
      - at most 3 ps
-     - 0.39
-     - 0.36
-     - 0.03
+     - 0.53
+     - 0.38
+     - 0.80
      - settle, as above
    * - lock_count, cycles a reference cycle off 32
      - 0
@@ -408,9 +408,9 @@ noise, never figures of a noiseless run.
      - tencycle, whole loop, schematic
    * - step_agreement, model against transistors, %
      - at most 20 %
-     - 2.68
-     - 4.12
-     - 2.20
+     - 1.58
+     - 2.31
+     - 3.71
      - tencycle, whole loop and model
    * - detector_memory, threshold after a late decision less after an early one, ps (project row)
      - within ±1 ps
@@ -510,8 +510,8 @@ the phase buffers extracted and the other blocks schematic (``make power`` at co
 
 A supply pays for the charge that its block puts into the inputs that it drives. The converters drive the TSPC
 clock inputs, so the TSPC supply carries only the flops' own nodes, and the phase buffers drive the lane samplers'
-clock inputs and their wires. The closed loop's supply drew 14.90 mW in the loop bench of the CI run of commit
-4da9908, against 14.89 mW here.
+clock inputs and their wires. The closed loop's supply drew 14.88 mW in the loop bench of the CI run of commit
+650e5f1, against 14.87 mW here.
 
 The logic draws 7.61 mW at 1.2 V and 25 °C (flow bench of the CI run of commit 4da9908, routed netlist with
 extracted wiring and the typical Liberty), at the switching activity of the logic bench's cold start from its first
@@ -527,8 +527,8 @@ devices with a placement factor calibrated on the drawn cells. The coil is an es
 1.0 nH, taken as a symmetric octagonal spiral of two turns on TopMetal2 (15 µm wide, 2.1 µm apart, 186.2 µm outer
 diameter), with the kit's 30 µm keep-out around it, in which no other block is placed. The logic's area is the core of
 the OpenROAD flow's floorplan, 50.5 % of it filled by 6,515 cells of 86,200 µm² (flow bench of the CI run of
-commit 4da9908). The table is from ``python3 scripts/area.py --logic FILE`` (what ``make area LOGIC=FILE`` runs) at commit
-4da9908, with the figures of the flow bench of its CI run in FILE.
+commit 650e5f1). The table is from ``python3 scripts/area.py --logic FILE`` (what ``make area LOGIC=FILE`` runs) at commit
+650e5f1, with the figures of the flow bench of its CI run in FILE.
 
 .. list-table::
    :header-rows: 1
@@ -550,31 +550,31 @@ commit 4da9908). The table is from ``python3 scripts/area.py --logic FILE`` (wha
      - estimate, placement factor 2.70
      - 3,506 µm²
      - 3,506 µm²
-     - 1.4 %
+     - 1.3 %
    * - dco_coarse
      - 1
      - estimate, placement factor 2.70
-     - 7,781 µm²
-     - 7,781 µm²
+     - 7,829 µm²
+     - 7,829 µm²
      - 3.0 %
    * - dco_fine (511 varactor units)
      - 1
      - estimate, placement factor 2.70
-     - 3,831 µm²
-     - 3,831 µm²
-     - 1.5 %
+     - 6,218 µm²
+     - 6,218 µm²
+     - 2.4 %
    * - dco_prop
      - 1
      - estimate, placement factor 2.70
-     - 2.7 µm²
-     - 2.7 µm²
+     - 7.4 µm²
+     - 7.4 µm²
      - 0.0 %
    * - coil, with its 30 µm keep-out
      - 1
      - estimate from its geometry
      - 60,614 µm²
      - 60,614 µm²
-     - 23.5 %
+     - 23.3 %
    * - div2_scl
      - 1
      - layout
@@ -622,20 +622,20 @@ commit 4da9908). The table is from ``python3 scripts/area.py --logic FILE`` (wha
      - flow, core area
      - 170,700 µm²
      - 170,700 µm²
-     - 66.3 %
+     - 65.6 %
    * - total
      -
      -
      -
-     - 257,593 µm²
+     - 260,033 µm²
      - 100 %
 
 
-The analog blocks take 86,893 µm², and the oscillator with its coil 75,700 µm² of that, the coil alone 60,600 µm².
+The analog blocks take 89,333 µm², and the oscillator with its coil 78,175 µm² of that, the coil alone 60,600 µm².
 The logic's core is the largest block. Its floorplan utilisation of 45 % (50.5 % after the timing repairs) was chosen in the flow because a trial at 70 % closed
 timing worse at the slow corner and took longer to route (*Design notes*, the logic through the flow). The sum is of
 the blocks and leaves out the routing between them and the supply rails. With a placement factor of 2.0 or 3.0 for
-every estimated analog block in place of the calibrated ones, the analog sum would be 81,900 or 89,300 µm².
+every estimated analog block in place of the calibrated ones, the analog sum would be 83,700 or 92,000 µm².
 
 
 Plots

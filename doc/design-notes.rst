@@ -2987,6 +2987,32 @@ CPU-minutes, a spread of 1.45, while the ring moved by 1.36 at most, so the ring
 to better than about 15 %, and the budget of 140 is not shown met. It stands in signoff/pending (ci-cpu) until the
 benches are cut.
 
+The varactor's CI run
+~~~~~~~~~~~~~~~~~~~~~
+
+The ``.ci/run`` of commit 650e5f1 (the varactor with its gate on the tank, and its documents) ran on a clean clone
+with an empty HOME and ../shared beside it. It ended green in 33 minutes: 566 tests, divider SIGNOFF PASS, konquad
+SIGNOFF OPEN with 29 of 30 rows (quad_error at 8.31 ps, the same 20 figures as before, because the quad bench holds no
+oscillator device), and the four faults caught. It took 117.7 CPU-minutes (116.7 user and 1.0 system), of which
+ngspice took 89.0: the loop bench 26.2, tencycle 17.3, spur 8.9, jitter 7.6, settle 5.2, detector_slip 5.2, bands
+5.0, model 3.8, div 3.6, fine 3.6 and quad 2.6. The speed ring read 12.35 CPU-s before it, 12.56 and 13.60 CPU-s
+during it (at 11 and 23 minutes) and 12.65 CPU-s after it, so the run is 147.1 to 162.0 CPU-minutes at the
+reference speed, over the 140 allowed. The four runs of the same benches on this machine since commit b1e960b took
+94.4 to 136.9 CPU-minutes, and ngspice took 89.5 of 117.5 in the last one, so the varactor moved the benches' CPU by
+under 1 %. The budget stays in signoff/pending (ci-cpu).
+
+Against the run of commit 4da9908 the rows that the oscillator feeds moved as follows (tt, ss_hot, ff_cold):
+osc_overlap 47.9, 34.3 and 60.3 % to 50.6, 37.8 and 61.8 %, osc_fine_step 171.2, 143.7 and 208.1 kHz to 175.6,
+148.5 and 208.7 kHz, ref_spur -47.3, -48.1 and -46.2 dBc to -47.0, -48.2 and -46.0 dBc, jitter 0.65, 0.59 and
+0.89 ps to 0.53, 0.55 and 0.80 ps, lock_time 10.62, 11.78 and 10.11 µs to 10.63, 12.30 and 9.60 µs, relock_time
+3.62, 3.68 and 3.74 µs to 3.73, 3.86 and 3.99 µs, and lock_tt 0.58 to 0.20 ps. relock_time and relock_near_rail
+at ff_cold now leave 8 ns, one reference cycle, under the 4 µs row. The slowest case is the near-rail chain's return
+at 5.5 ns with 64 LSB of drift toward the bottom rail from held code 71: it spent 2.30 µs in acquisition against
+1.28 µs before, and 0.64 µs in the intermediate gear against 1.36 µs, because acquisition against the rail now passes
+its window two 64-cycle windows later (model bench, ``signoff sim`` at ff_cold on commit f05a166 and on commit
+4c946db, the same figures as CI). The held codes nearer a rail than 70 and 442 stay in signoff/pending
+(relock-held-codes).
+
 Earlier releases
 ~~~~~~~~~~~~~~~~
 

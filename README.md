@@ -13,7 +13,7 @@ from their extracted layouts, the logic in SystemVerilog taken through the stock
 ihp-sg13g2 platform, and a phase-domain model fitted at each corner that predicts lock time, relock time, jitter and
 bandwidth. The datasheet (`doc/datasheet.rst`) is its reference manual: pins, registers, behaviour, every row at
 three corners, power and area by block. One row is not met. The worst quadrature error of 20 mismatch seeds at tt is
-8.31 ps against 3 ps allowed (quad bench, extracted divider and phase buffers, CI run of commit 4da9908), after
+8.31 ps against 3 ps allowed (quad bench, extracted divider and phase buffers, CI run of commit 650e5f1), after
 the three attempts of the clock-path redesign recorded in *Design notes*, so konquad is not signed off. A
 sensitivity table of the clock path (`make quad-budget` on commit f71c5ac, extracted divider and phase buffers, and
 candidate paths on schematic) shows the row out of reach for
@@ -42,7 +42,7 @@ ref_clk -> refbuf -> bbpd: StrongARM, SR latch, retime flop (falling ref edge)  
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 4da9908 (signoff/konquad.toml,
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 650e5f1 (signoff/konquad.toml,
 and signoff/divider.toml for div_hold), at the corners tt (tt, 1.2 V, 25 °C), ss_hot (ss, 1.14 V, 125 °C, worst-case
 passives) and ff_cold (ff, 1.26 V, -40 °C, best-case passives). The divider (div2_scl) and the phase buffers
 (phase_buf) are drawn, and every bench simulates their extracted layouts. The other blocks are transistor simulations
@@ -56,31 +56,31 @@ stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
-| osc_low, lowest frequency (band 0, fine 0) | at most 3.90 GHz | 3.706 | 3.606 | 3.798 | osc, schematic |
-| osc_high, highest frequency (band 15, fine 511) | at least 4.10 GHz | 4.288 | 4.201 | 4.355 | osc, schematic |
-| osc_overlap, smallest overlap of adjacent bands, % | at least 30 % | 47.9 | 34.3 | 60.3 | bands, schematic |
-| osc_fine_step, largest one-code step, kHz | at most 250 kHz | 171.2 | 143.7 | 208.1 | fine, schematic |
+| osc_low, lowest frequency (band 0, fine 0) | at most 3.90 GHz | 3.698 | 3.601 | 3.786 | osc, schematic |
+| osc_high, highest frequency (band 15, fine 511) | at least 4.10 GHz | 4.284 | 4.200 | 4.349 | osc, schematic |
+| osc_overlap, smallest overlap of adjacent bands, % | at least 30 % | 50.6 | 37.8 | 61.8 | bands, schematic |
+| osc_fine_step, largest one-code step, kHz | at most 250 kHz | 175.6 | 148.5 | 208.7 | fine, schematic |
 | div_lock_low, lowest input held at the searched trim, GHz | at most 3.90 GHz | 2.00 | 2.00 | 2.00 | div, extracted |
 | div_lock_high, highest input held at the searched trim, GHz | at least 4.10 GHz | 7.19 | 6.06 | 6.81 | div, extracted |
 | div_hold, inputs of 3.90, 4.00 and 4.10 GHz not held | 0 | 0 | 0 | 0 | divhold, extracted divider and phase buffers |
 | quad_error, 20 mismatch seeds, untrimmed, ps | at most 3 ps | 1.43 to 8.31, missed (15 of 20 over 3 ps) |  |  | quad, extracted divider and phase buffers |
-| ref_spur, dBc | at most -40 dBc | -47.3 | -48.1 | -46.2 | spur, schematic driven by the model's sequence |
-| jitter, 10 kHz to 40 MHz at ck0, ps rms | at most 1.5 ps (1.2 stretch) | 0.65 | 0.59 | 0.89 | jitter, model estimate |
-| bandwidth, tracking jitter transfer, MHz | at most 12.5 MHz | 5.2 | 4.2 | 6.0 | jitter, model |
-| lock_time, worst cold start, µs | at most 20 µs | 10.62 | 11.78 | 10.11 | model, model driving the RTL |
-| relock_time, worst relock from held codes, µs | at most 4 µs | 3.62 | 3.68 | 3.74 | model, model driving the RTL |
-| relock_near_rail, worst relock from held codes 70 and 442, µs | at most 4 µs | 3.62 | 3.57 | 3.74 | model, model driving the RTL |
+| ref_spur, dBc | at most -40 dBc | -47.0 | -48.2 | -46.0 | spur, schematic driven by the model's sequence |
+| jitter, 10 kHz to 40 MHz at ck0, ps rms | at most 1.5 ps (1.2 stretch) | 0.53 | 0.55 | 0.80 | jitter, model estimate |
+| bandwidth, tracking jitter transfer, MHz | at most 12.5 MHz | 5.6 | 4.4 | 6.1 | jitter, model |
+| lock_time, worst cold start, µs | at most 20 µs | 10.63 | 12.30 | 9.60 | model, model driving the RTL |
+| relock_time, worst relock from held codes, µs | at most 4 µs | 3.73 | 3.86 | 3.99 | model, model driving the RTL |
+| relock_near_rail, worst relock from held codes 70 and 442, µs | at most 4 µs | 3.73 | 3.86 | 3.99 | model, model driving the RTL |
 | relock_restarts, relocks that restart the coarse search | 0 | 0 | 0 | 0 | model, model driving the RTL |
-| lock_hold_model, largest phase error after lock, noiseless, ps | at most 10 ps | 0.71 | 0.61 | 0.90 | model, model driving the RTL |
-| lock_tt, largest phase error over the last 16 of 72 cycles, ps | at most 10 ps | 0.58 |  |  | loop, whole loop, schematic |
-| lock_tt_settled, net drift over those cycles, ps | at most 3 ps | 0.31 |  |  | loop, whole loop, schematic |
-| power, closed loop, analog, mW | at most 90 mW (60 stretch) | 14.90 |  |  | loop, whole loop, schematic |
+| lock_hold_model, largest phase error after lock, noiseless, ps | at most 10 ps | 0.77 | 0.61 | 0.94 | model, model driving the RTL |
+| lock_tt, largest phase error over the last 16 of 72 cycles, ps | at most 10 ps | 0.20 |  |  | loop, whole loop, schematic |
+| lock_tt_settled, net drift over those cycles, ps | at most 3 ps | 0.08 |  |  | loop, whole loop, schematic |
+| power, closed loop, analog, mW | at most 90 mW (60 stretch) | 14.88 |  |  | loop, whole loop, schematic |
 | prop_sign, wrong signs of dco_prop | 0 | 0 |  |  | loop, whole loop, schematic |
-| lock_settle, largest phase error after the handoff, ps | at most 10 ps | 0.62 | 0.68 | 0.29 | settle, behavioural oscillator and dividers fitted to block runs, transistor detector |
-| lock_settle_settled, net drift, ps | at most 3 ps | 0.39 | 0.36 | 0.03 | settle, as above |
+| lock_settle, largest phase error after the handoff, ps | at most 10 ps | 0.82 | 0.83 | 0.60 | settle, behavioural oscillator and dividers fitted to block runs, transistor detector |
+| lock_settle_settled, net drift, ps | at most 3 ps | 0.53 | 0.38 | 0.80 | settle, as above |
 | lock_count, cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | tencycle, whole loop, schematic |
 | lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | tencycle, whole loop, schematic |
-| step_agreement, model against transistors, % | at most 20 % | 2.68 | 4.12 | 2.20 | tencycle, whole loop and model |
+| step_agreement, model against transistors, % | at most 20 % | 1.58 | 2.31 | 3.71 | tencycle, whole loop and model |
 | detector_memory, threshold after a late decision less after an early one, ps (project row) | within ±1 ps | -0.093 | -0.273 | +0.118 | tencycle, the detector's aperture searches, schematic |
 | logic_bench, failed checks | 0 | 0 |  |  | logic, RTL in Icarus around the typical model |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic, RTL in Icarus |
@@ -91,15 +91,15 @@ stands in `signoff/pending` with its reason.
 The divider runs in its static regime, so it holds lock from the 2.0 GHz bound of the div bench's search upward and
 the low figure is a bound, not an edge (see *Design notes*). The four planted faults were caught in this run: band_slip by osc_low, detector_slip by lock_time, logic_slip by logic_bench, and layout_slip (a via left out of the divider's clock_p feed) by LVS. In this run signoff/divider.toml ended
 `SIGNOFF PASS` and signoff/konquad.toml `SIGNOFF OPEN`. Every item that failed (quad_error) stands in
-`signoff/pending`, so konquad is not signed off. The datasheet gives power by block (analog 14.90 mW in the loop
-bench, and the logic 7.61 mW from the flow's power analysis) and area by block (257,593 µm² in all, of it
+`signoff/pending`, so konquad is not signed off. The datasheet gives power by block (analog 14.88 mW in the loop
+bench, and the logic 7.61 mW from the flow's power analysis) and area by block (260,033 µm² in all, of it
 170,700 µm² the logic's core).
 
-That run ended green in 26 minutes of wall time on 8 cores with 95.9 CPU-minutes (95.0 user and 0.9 system). The
-speed ring read 12.38 CPU-s before it and 12.34 CPU-s after, against 17.0 on the machine that sets the budget, so the
-run is 131.7 to 132.1 CPU-minutes at the reference speed, within the 140 allowed. Two later runs of the same benches
-(commits 7799324 and 00ed939) scaled to 139.4 to 170.3 and 138.7 to 153.0 by the rings around them (*Design notes*,
-the documents' CI run), so the budget is not shown met and stands in `signoff/pending` (ci-cpu).
+That run ended green in 33 minutes of wall time on 8 cores with 117.7 CPU-minutes (116.7 user and 1.0 system). The
+speed ring read 12.35 CPU-s before it, 12.56 and 13.60 CPU-s during it and 12.65 CPU-s after, against 17.0 on the
+machine that sets the budget, so the run is 147.1 to 162.0 CPU-minutes at the reference speed, over the 140 allowed.
+The budget is not met and stands in `signoff/pending` (ci-cpu). The run of commit 4da9908 took 95.9 CPU-minutes,
+131.7 to 132.1 at the reference speed (*Design notes*, CPU time of CI).
 
 ## Set-up and use
 
