@@ -2589,7 +2589,8 @@ osc_high and osc_fine_step, with the bounds read from the locked limits. On the 
 step were met at all six.
 
 Attempts, in scratch runs of the osc bench's session deck (2 ns settle and 2 ns timed) on the netlists of commit
-4c946db with dco_varunit and dco_prop replaced, at the three corners and six crossings. The LSB is band 8's span
+4c946db with dco_varunit and dco_prop replaced (schematic oscillator, extracted divider as its load), at the three
+corners and six crossings. The LSB is band 8's span
 over 511 codes (3.83 to 4.21 GHz over the runs), and the overlap is that of bands 7 and 8 at ss_cold_low. 43 CPU-minutes in all.
 
 .. list-table::
@@ -2641,7 +2642,8 @@ attempt at 0.225 µm then took 171 CPU-s against 308 CPU-s with the buffer, but 
 the varactors, so it was not taken.
 
 LSB at 4.0 GHz and largest one-code step (``fine.measure``, the fine bench's method, scratch runs outside signoff on
-commits e63bf2e and f05a166, 6.9 and 9.9 CPU-minutes with other runs sharing the machine), in kHz:
+commits e63bf2e and f05a166, schematic oscillator with the extracted divider as its load, 6.9 and 9.9 CPU-minutes
+with other runs sharing the machine), in kHz:
 
 .. list-table::
    :header-rows: 1

@@ -187,7 +187,7 @@ Frequency plan and sign conventions
 The tank is about 1.0 nH and 1.6 pF.
 It tunes 3.70 to 4.28 GHz at tt, 3.60 to 4.20 GHz at ss_hot and 3.79 to 4.35 GHz at ff_cold (osc bench runs of ``python3 scripts/plots.py --tuning`` on commit f05a166, schematic), so that the range of 3.90 to 4.10 GHz is covered at every corner.
 The sixteen bands step by 33.2 MHz on average at tt, and by at most 38.8 MHz.
-The fine LSB at 4.0 GHz lies between 125 kHz (ss, 1.14 V, -40 °C) and 176 kHz (ff, 1.26 V, -40 °C, worst-case passives) over the three corners and the six crossings, and is 147.6 kHz at tt (the fine bench's method on commit f05a166, *Design notes*, the fine LSB at slow, cold crossings).
+The fine LSB at 4.0 GHz lies between 125 kHz (ss, 1.14 V, -40 °C) and 176 kHz (ff, 1.26 V, -40 °C, worst-case passives) over the three corners and the six crossings, and is 147.6 kHz at tt (the fine bench's method on commit f05a166, schematic oscillator with the extracted divider as its load, *Design notes*, the fine LSB at slow, cold crossings).
 The lower end keeps the fine span of 511 LSB above 1/0.7 of a band step, for an overlap of 30 % between adjacent bands. A larger LSB raises the tracking limit cycle's sideband, which the spur bench judges at the three corners.
 One LSB moves the phase by 0.30 ps a reference cycle at tt.
 The trim sets the divider's free-running frequency near 2.0 GHz. The floor of its trim current keeps code 0 below the target at the fastest corner, and code 1 above the lower limit that the count needs at the slowest (see Logic).

@@ -51,7 +51,7 @@ def test_limit_missing_row_or_file_fails(tmp_path):
     with pytest.raises(KeyError):
         crossings.limit("osc_overlap", "max")
     with pytest.raises(KeyError):
-        crossings.limit("nokit_overlap", "min")
+        crossings.limit("no_such_row", "min")
     with pytest.raises(FileNotFoundError):
         crossings.limit("osc_overlap", "min", tmp_path / "none.toml")
     garbled = tmp_path / "garbled.toml"
