@@ -3003,6 +3003,12 @@ reference speed, over the 140 allowed. The four runs of the same benches on this
 94.4 to 136.9 CPU-minutes, and ngspice took 89.5 of 117.5 in the last one, so the varactor moved the benches' CPU by
 under 1 %. The budget stays in signoff/pending (ci-cpu).
 
+The ``.ci/run`` of commit dc9f301, which changed only documents and the name of a test's missing row after commit
+650e5f1, ran the same way and ended green in 40 minutes with the same figures in every row. It took 142.7
+CPU-minutes (141.5 user and 1.2 system), ngspice 107.0 of them, for the same simulations. The ring read 13.55 CPU-s
+before it, 15.80 and 14.73 CPU-s during it and 14.81 CPU-s after it, so the run is 153.5 to 179.0 CPU-minutes at the
+reference speed. The same work took 21 % more CPU than an hour earlier, while the ring moved by up to 28 %.
+
 Against the run of commit 4da9908 the rows that the oscillator feeds moved as follows (tt, ss_hot, ff_cold):
 osc_overlap 47.9, 34.3 and 60.3 % to 50.6, 37.8 and 61.8 %, osc_fine_step 171.2, 143.7 and 208.1 kHz to 175.6,
 148.5 and 208.7 kHz, ref_spur -47.3, -48.1 and -46.2 dBc to -47.0, -48.2 and -46.0 dBc, jitter 0.65, 0.59 and
